@@ -1,0 +1,85 @@
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import tech
+
+
+class Canvas:
+    """One top cell being drawn, in database units, with the net of every routing shape."""
+
+    def __init__(self, name: str):
+        self.layout = kdb.Layout()
+        self.layout.dbu = tech.DBU
+        self.top = self.layout.create_cell(name)
+        self.shapes: list[tuple[str, kdb.Box, str | None]] = []
+        self.labels: list[tuple[str, kdb.Box, str]] = []
+        self._index = {}
+
+    def _layer(self, layer: tech.Layer, datatype: int | None = None) -> int:
+        key = (layer.layer, layer.datatype if datatype is None else datatype)
+        if key not in self._index:
+            self._index[key] = self.layout.layer(*key)
+        return self._index[key]
+
+    def box(self, layer: tech.Layer, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> kdb.Box:
+        for value in (x0, y0, x1, y1):
+            if value % tech.GRID:
+                raise AssertionError(f"{layer.name} edge {value} nm is off the {tech.GRID} nm grid")
+        shape = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self._layer(layer)).insert(shape)
+        if layer.name in tech.ROUTING:
+            self.shapes.append((layer.name, shape, net))
+        return shape
+
+    def region(self, layer: tech.Layer, region: kdb.Region):
+        self.top.shapes(self._layer(layer)).insert(region)
+
+    def label(self, layer: tech.Layer, shape: kdb.Box, net: str):
+        """Pin shape and text for a port, on the shape's own metal."""
+        self.top.shapes(self._layer(layer, layer.pin)).insert(shape)
+        centre = shape.center()
+        self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
+        self.labels.append((layer.name, shape, net))
+
+    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box) -> "Cell":
+        """Move the boundary's corner to the origin and sort metal into pins and obstructions."""
+        shift = kdb.Trans(-boundary.left, -boundary.bottom)
+        self.top.transform(shift)
+        pins = {port: [] for port in ports}
+        obstructions = []
+        for layer, shape, net in self.shapes:
+            moved = shape.transformed(shift)
+            if net in pins and layer == "met1":
+                pins[net].append((layer, moved))
+            else:
+                obstructions.append((layer, moved))
+        missing = [port for port in ports if not pins[port]]
+        if missing:
+            raise AssertionError(f"ports without met1: {missing}")
+        return Cell(self.top.name, ports, self.layout, self.top, netlist, pins, obstructions,
+                    boundary.transformed(shift))
+
+    def bbox(self, *names: str) -> kdb.Box:
+        box = kdb.Box()
+        for key, index in self._index.items():
+            layer = next((l for l in tech.LAYERS.values() if (l.layer, l.datatype) == key), None)
+            if layer is None or (names and layer.name not in names):
+                continue
+            box += self.top.bbox_per_layer(index)
+        return box
+
+
+@dataclass
+class Cell:
+    """A drawn primitive: geometry, netlist and abstract from one description."""
+
+    name: str
+    ports: list[str]
+    layout: kdb.Layout
+    top: kdb.Cell
+    netlist: str
+    pins: dict[str, list[tuple[str, kdb.Box]]] = field(default_factory=dict)
+    obstructions: list[tuple[str, kdb.Box]] = field(default_factory=list)
+    boundary: kdb.Box = field(default_factory=kdb.Box)
+    uses: dict[str, str] = field(default_factory=dict)   # LEF USE of supply-like ports

@@ -1,0 +1,98 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Canvas, Cell
+from ..route import spread, cut
+from ..tech import rule
+from . import choice, length_nm, refuse
+
+KINDS = {
+    "ptap": {"implant": tech.PSDM, "well": None},
+    "ntap": {"implant": tech.NSDM, "well": tech.NWELL},
+}
+DEFAULT_WIDTH = 0.41
+MIN_INNER = 1000
+
+
+def ring_width_nm(value) -> int:
+    width = length_nm("width", value, "tap_width")
+    if width < rule("licon") + 2 * rule("diff_licon") or width < rule("mcon") + 2 * rule("m1_mcon"):
+        refuse("width", value, "leaves no room for a contact across the ring")
+    return width
+
+
+def draw_ring(canvas: Canvas, inner: kdb.Box, kind: str, width: int, net: str) -> kdb.Box:
+    """A closed tap ring around `inner`, with contacts, li and met1 all round; returns its outer box."""
+    outer = inner.enlarged(width, width)
+    ring = kdb.Region(outer) - kdb.Region(inner)
+    canvas.region(tech.TAP, ring)
+    grow = rule("implant_diff")
+    implant = kdb.Region(outer.enlarged(grow, grow)) - kdb.Region(inner.enlarged(-grow, -grow))
+    canvas.region(KINDS[kind]["implant"], implant)
+
+    # SIDES
+    bottom = (outer.left, outer.bottom, outer.right, inner.bottom)
+    top = (outer.left, inner.top, outer.right, outer.top)
+    left = (outer.left, inner.bottom, inner.left, inner.top)
+    right = (inner.right, inner.bottom, outer.right, inner.top)
+    for side in (bottom, top, left, right):
+        canvas.box(tech.LI, *side, net=net)
+        canvas.box(tech.MET1, *side, net=net)
+
+    # CONTACTS
+    middle = width // 2
+    for y in (outer.bottom + middle, outer.top - middle):
+        y = y // tech.GRID * tech.GRID
+        for x in spread(outer.left, outer.right, rule("tap_licon_end"), rule("licon"), rule("licon_space")):
+            cut(canvas, tech.LICON, rule("licon"), x + rule("licon") // 2, y)
+        for x in spread(outer.left, outer.right, rule("m1_mcon_end"), rule("mcon"), rule("mcon_space")):
+            cut(canvas, tech.MCON, rule("mcon"), x + rule("mcon") // 2, y)
+    for x in (outer.left + middle, outer.right - middle):
+        x = x // tech.GRID * tech.GRID
+        for y in spread(inner.bottom, inner.top, rule("licon_space"), rule("licon"), rule("licon_space")):
+            cut(canvas, tech.LICON, rule("licon"), x, y + rule("licon") // 2)
+        for y in spread(inner.bottom, inner.top, rule("mcon_space"), rule("mcon"), rule("mcon_space")):
+            cut(canvas, tech.MCON, rule("mcon"), x, y + rule("mcon") // 2)
+    canvas.label(tech.MET1, kdb.Box(*bottom), net)
+    return outer
+
+
+def well_box(outer: kdb.Box) -> kdb.Box:
+    grow = rule("nwell_ntap")
+    return outer.enlarged(grow, grow)
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A tap ring around an empty box of w by h um."""
+
+    name: str
+    w: float
+    h: float
+    kind: str = "ptap"
+    width: float = DEFAULT_WIDTH
+
+    def __post_init__(self):
+        choice("kind", self.kind, KINDS)
+        for parameter in ("w", "h"):
+            value = getattr(self, parameter)
+            if length_nm(parameter, value) < MIN_INNER:
+                refuse(parameter, value, f"must be at least {tech.um(MIN_INNER)} um so that every side holds a contact")
+        ring_width_nm(self.width)
+
+    ports = ("b",)
+
+    def build(self) -> Cell:
+        canvas = Canvas(self.name)
+        inner = kdb.Box(0, 0, tech.nm(self.w), tech.nm(self.h))
+        outer = draw_ring(canvas, inner, self.kind, ring_width_nm(self.width), "b")
+        boundary = outer
+        if KINDS[self.kind]["well"]:
+            boundary = well_box(outer)
+            canvas.box(tech.NWELL, boundary.left, boundary.bottom, boundary.right, boundary.top)
+        netlist = f".subckt {self.name} b\n.ends {self.name}\n"
+        cell = canvas.finish(list(self.ports), netlist, boundary)
+        cell.uses["b"] = "POWER" if KINDS[self.kind]["well"] else "GROUND"
+        return cell

@@ -1,0 +1,165 @@
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Canvas, Cell
+from ..devices import MOS, mos_row
+from ..route import cut, spread
+from ..tech import rule
+from . import choice, count, length_nm, ratio
+from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
+
+MOST_UNITS = 16
+BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
+BUS_PITCH = BUS + 2 * rule("m1_space")
+RING_MARGIN = 400                                      # metal and poly clearance inside the ring
+RING_IMPLANT = 2 * rule("implant_diff") + rule("implant_space")
+
+
+def spread_evenly(a: int, b: int) -> str:
+    """a letters A and b letters B, each kind spread evenly over the string."""
+    marks = [((k + 0.5) / a, 1, "A") for k in range(a)] + [((k + 0.5) / b, 0, "B") for k in range(b)]
+    return "".join(letter for _, _, letter in sorted(marks))
+
+
+def centroid_order(inputs: int, outputs: int) -> str:
+    """A palindrome of input (A) and output (B) units, so that both share the row's centre."""
+    if inputs % 2 and outputs % 2:
+        inputs, outputs = 2 * inputs, 2 * outputs
+    half = spread_evenly(inputs // 2, outputs // 2)
+    middle = "A" if inputs % 2 else "B" if outputs % 2 else ""
+    return half + middle + half[::-1]
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """Current mirror with interleaved units: out/in = ratio."""
+
+    name: str
+    device: str = "nfet_01v8"
+    w: float = 1.0           # um, each finger
+    l: float = 1.0           # um
+    fingers: int = 2         # per unit, even so each unit ends on a source
+    ratio: int | str = 1     # out over in: an integer or 'p/q'
+    dummies: int = 1         # dummy fingers at each end
+    ring_width: float = DEFAULT_WIDTH
+
+    ports = ("in", "out", "s", "b")
+
+    def __post_init__(self):
+        choice("device", self.device, MOS)
+        length_nm("w", self.w, "mos_width")
+        length_nm("l", self.l, "poly_width")
+        count("fingers", self.fingers, 2, 16, even=True)
+        ratio("ratio", self.ratio, MOST_UNITS)
+        count("dummies", self.dummies, 1, 4)
+        ring_width_nm(self.ring_width)
+
+    @property
+    def order(self) -> str:
+        fraction = ratio("ratio", self.ratio, MOST_UNITS)
+        return centroid_order(fraction.denominator, fraction.numerator)
+
+    def build(self) -> Cell:
+        w, l = tech.nm(self.w), tech.nm(self.l)
+        f, d = self.fingers, self.dummies
+        order = self.order
+        canvas = Canvas(self.name)
+        row = mos_row(canvas, self.device, w, l, 2 * d + f * len(order))
+
+        # NETS OF GATES AND COLUMNS
+        drain = {"A": "in", "B": "out"}
+        columns = ["s"] * (d + 1)
+        for unit in order:
+            for finger in range(f):
+                columns.append(drain[unit] if finger % 2 == 0 else "s")
+        columns += ["s"] * d
+        active = row.gates[d:len(row.gates) - d]
+
+        # GATE BAR ABOVE THE ROW
+        licon, half = rule("licon"), rule("licon") // 2
+        reach = max(rule("polycon_diff"), rule("polycon_pdiff"))
+        bar_bottom = w + reach
+        inner = range(d + 1, len(columns) - d - 1)
+        for gx0, gx1 in active:
+            canvas.box(tech.POLY, gx0, w, gx1, bar_bottom - rule("poly_licon"))
+        canvas.box(tech.POLY, active[0][0], bar_bottom - rule("poly_licon"),
+                   active[-1][1], bar_bottom + licon + rule("poly_licon"))
+        centres = [sum(row.columns[k]) // 2 for k in inner]
+        for cx in centres:
+            cut(canvas, tech.LICON, licon, cx, bar_bottom + half)
+        canvas.box(tech.LI, centres[0] - half - rule("li_licon_end"), bar_bottom,
+                   centres[-1] + half + rule("li_licon_end"), bar_bottom + licon, net="in")
+        npc = rule("npc_licon")
+        canvas.box(tech.NPC, centres[0] - half - npc, bar_bottom - npc, centres[-1] + half + npc,
+                   bar_bottom + licon + npc)
+
+        # DUMMY GATES TIED TO THE SOURCE BELOW THE ROW
+        pad_top = -reach
+        pad_bottom = pad_top - licon
+        for side in (range(d), range(len(row.gates) - d, len(row.gates))):
+            pads = []
+            for k in side:
+                gx0, gx1 = row.gates[k]
+                cx = (gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID
+                reach_x = half + rule("poly_licon")
+                canvas.box(tech.POLY, gx0, pad_bottom - rule("poly_licon_end"), gx1, -rule("endcap"))
+                canvas.box(tech.POLY, min(gx0, cx - reach_x), pad_bottom - rule("poly_licon_end"),
+                           max(gx1, cx + reach_x), pad_top + rule("poly_licon_end"))
+                cut(canvas, tech.LICON, licon, cx, pad_bottom + half)
+                pads.append(cx)
+            first, last = side[0], side[-1] + 1
+            canvas.box(tech.LI, row.columns[first][0], pad_bottom, row.columns[last][1], pad_top, net="s")
+            canvas.box(tech.NPC, pads[0] - half - npc, pad_bottom - npc, pads[-1] + half + npc, pad_top + npc)
+
+        # BUSES BELOW THE ROW
+        first_bus_top = pad_bottom - rule("poly_licon_end") - RING_MARGIN
+        bus_nets = ["in", "out", "s"]
+        bus_y = {net: first_bus_top - k * BUS_PITCH - BUS // 2 for k, net in enumerate(bus_nets)}
+        for k, net in enumerate(columns):
+            x0, x1 = row.columns[k]
+            cy = bus_y[net]
+            top = bar_bottom if net == "in" else row.li_top
+            canvas.box(tech.LI, x0, cy - half, x1, top, net=net)
+            cut(canvas, tech.MCON, rule("mcon"), x0 + half, cy)
+        # Every bus spans the whole row, so each port sees the same wire and can be reached from either end.
+        span = (row.columns[0][0] - rule("m1_mcon_end"), row.columns[-1][1] + rule("m1_mcon_end"))
+        buses = {}
+        for net in bus_nets:
+            buses[net] = canvas.box(tech.MET1, span[0], bus_y[net] - BUS // 2, span[1], bus_y[net] + BUS // 2,
+                                    net=net)
+            canvas.label(tech.MET1, buses[net], net)
+
+        # GUARD RING
+        content = canvas.bbox("diff", "poly", "li1", "met1", "npc")
+        x0, y0, x1, y1 = row.diff
+        inner_box = content.enlarged(RING_MARGIN, RING_MARGIN) + kdb.Box(x0, y0, x1, y1).enlarged(
+            RING_IMPLANT, RING_IMPLANT)
+        well = MOS[self.device]["well"]
+        kind = "ntap" if well else "ptap"
+        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width), "b")
+        if well:
+            boundary = well_box(boundary)
+            canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)
+        cell = canvas.finish(list(self.ports), self.netlist(order), boundary)
+        cell.uses["b"] = "POWER" if well else "GROUND"
+        return cell
+
+    def netlist(self, order: str) -> str:
+        model = MOS[self.device]["model"]
+        size = f"w={self.w:g} l={self.l:g}"
+        lines = [f".subckt {self.name} in out s b"]
+        index = {"A": 0, "B": 0}
+        for unit in order:
+            for _ in range(self.fingers):
+                index[unit] += 1
+                if unit == "A":
+                    lines.append(f"XIN{index[unit]} in in s b {model} {size}")
+                else:
+                    lines.append(f"XOUT{index[unit]} out in s b {model} {size}")
+        for k in range(2 * self.dummies):
+            lines.append(f"XDUM{k + 1} s s s b {model} {size}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"

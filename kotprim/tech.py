@@ -1,0 +1,123 @@
+from dataclasses import dataclass
+
+KIT = "sky130"
+DBU = 0.001        # um per database unit
+GRID = 5           # manufacturing grid, in database units
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    layer: int
+    datatype: int
+    label: int | None = None   # datatype of text on this layer
+    pin: int | None = None     # datatype of pin shapes
+
+
+NWELL = Layer("nwell", 64, 20, 5, 16)
+DIFF = Layer("diff", 65, 20)
+TAP = Layer("tap", 65, 44)
+POLY = Layer("poly", 66, 20, 5, 16)
+LICON = Layer("licon1", 66, 44)
+NPC = Layer("npc", 95, 20)
+NSDM = Layer("nsdm", 93, 44)
+PSDM = Layer("psdm", 94, 20)
+LI = Layer("li1", 67, 20, 5, 16)
+MCON = Layer("mcon", 67, 44)
+MET1 = Layer("met1", 68, 20, 5, 16)
+VIA = Layer("via", 68, 44)
+MET2 = Layer("met2", 69, 20, 5, 16)
+BOUNDARY = Layer("prBoundary", 235, 4)
+
+LAYERS = {layer.name: layer for layer in
+          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, BOUNDARY)}
+ROUTING = ("li1", "met1", "met2")
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str       # the kit's rule name
+    value: int      # database units
+    text: str
+
+
+def _rules(*entries):
+    return {key: Rule(name, value, text) for key, name, value, text in entries}
+
+
+# Each value is the kit's periphery rule, in nm. Where two rules bear on one
+# dimension the drawing takes the larger, noted beside it.
+RULES = _rules(
+    ("diff_width", "difftap.1", 150, "minimum diffusion width"),
+    ("mos_width", "difftap.2", 420, "minimum transistor width"),
+    ("diff_space", "difftap.3", 270, "minimum diffusion and tap spacing"),
+    ("tap_width", "difftap.4", 290, "minimum tap width"),
+    ("nwell_pdiff", "difftap.8", 180, "nwell enclosure of p+ diffusion"),
+    ("nwell_ndiff", "difftap.9", 340, "nwell spacing to n+ diffusion"),
+    ("nwell_ntap", "difftap.10", 180, "nwell enclosure of n-tap"),
+    ("nwell_ptap", "difftap.11", 130, "nwell spacing to p-tap"),
+    ("nwell_width", "nwell.1", 840, "minimum nwell width"),
+    ("nwell_space", "nwell.2a", 1270, "minimum nwell spacing"),
+    ("poly_width", "poly.1a", 150, "minimum poly width, so minimum gate length"),
+    ("poly_space", "poly.2", 210, "minimum poly spacing"),
+    ("poly_diff", "poly.4", 75, "poly on field to diffusion spacing"),
+    ("poly_tap", "poly.5", 55, "poly to tap spacing"),
+    ("sd_extension", "poly.7", 250, "diffusion extension beyond the gate"),
+    ("endcap", "poly.8", 130, "poly extension beyond diffusion"),
+    ("licon", "licon.1", 170, "contact size"),
+    ("licon_space", "licon.2", 170, "contact spacing"),
+    ("diff_licon", "licon.5a", 40, "diffusion enclosure of contact"),
+    ("diff_licon_end", "licon.5c", 60, "diffusion enclosure of contact in one direction"),
+    ("tap_licon_end", "licon.7", 120, "tap enclosure of contact in one direction"),
+    ("poly_licon", "licon.8", 50, "poly enclosure of contact"),
+    ("poly_licon_end", "licon.8a", 80, "poly enclosure of contact in one direction"),
+    ("licon_gate", "licon.11", 55, "diffusion contact to gate spacing"),
+    ("polycon_diff", "licon.14", 190, "poly contact to n+ diffusion spacing"),
+    ("polycon_pdiff", "licon.9", 235, "poly contact to p+ diffusion spacing (licon.9 with psd.5a)"),
+    ("npc_licon", "licon.15", 100, "npc enclosure of poly contact"),
+    ("npc_difflicon", "licon.4", 90, "npc spacing to diffusion contact"),
+    ("npc_width", "npc.1", 270, "minimum npc width"),
+    ("npc_space", "npc.2", 270, "minimum npc spacing"),
+    ("implant_width", "nsd.1", 380, "minimum nsdm and psdm width"),
+    ("implant_space", "nsd.2", 380, "minimum nsdm and psdm spacing"),
+    ("implant_diff", "nsd.5a", 125, "implant enclosure of diffusion and tap"),
+    ("li_width", "li.1", 170, "minimum li width"),
+    ("li_space", "li.3", 170, "minimum li spacing"),
+    ("li_licon_end", "li.5", 80, "li enclosure of contact in one direction"),
+    ("li_area", "li.6", 56100, "minimum li area, in nm2"),
+    ("mcon", "ct.1", 170, "mcon size"),
+    ("mcon_space", "ct.2", 190, "mcon spacing"),
+    ("m1_width", "m1.1", 140, "minimum met1 width"),
+    ("m1_space", "m1.2", 140, "minimum met1 spacing"),
+    ("m1_mcon", "m1.4", 30, "met1 enclosure of mcon"),
+    ("m1_mcon_end", "m1.5", 60, "met1 enclosure of mcon on two adjacent sides"),
+    ("m1_area", "m1.6", 83000, "minimum met1 area, in nm2"),
+    ("via", "via.1a", 150, "via size"),
+    ("via_space", "via.2", 170, "via spacing"),
+    ("m1_via", "via.4a", 55, "met1 enclosure of via"),
+    ("m1_via_end", "via.5a", 85, "met1 enclosure of via on two adjacent sides"),
+    ("m2_width", "m2.1", 140, "minimum met2 width"),
+    ("m2_space", "m2.2", 140, "minimum met2 spacing"),
+    ("m2_via", "m2.4", 55, "met2 enclosure of via"),
+    ("m2_via_end", "m2.5", 85, "met2 enclosure of via on two adjacent sides"),
+)
+
+
+def rule(key: str) -> int:
+    return RULES[key].value
+
+
+def um(value_nm: int) -> float:
+    return round(value_nm * DBU, 6)
+
+
+def nm(value_um: float) -> int:
+    return int(round(value_um / DBU))
+
+
+def snap_up(value_nm: int) -> int:
+    return -(-value_nm // GRID) * GRID
+
+
+def on_grid(value_um: float) -> bool:
+    return nm(value_um) % GRID == 0 and abs(nm(value_um) * DBU - value_um) < 1e-9

@@ -1,0 +1,82 @@
+import tempfile
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import tech
+from .cell import Cell
+
+
+def gds(cell: Cell) -> bytes:
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{cell.name}.gds"
+        cell.layout.write(str(path), options)
+        return path.read_bytes()
+
+
+def spice(cell: Cell, source: str) -> str:
+    return f"* {cell.name}, written by kotprim from {source}\n" + cell.netlist
+
+
+def _rect(box: kdb.Box) -> str:
+    return " ".join(f"{tech.um(v):.3f}" for v in (box.left, box.bottom, box.right, box.top))
+
+
+def lef(cell: Cell, source: str) -> str:
+    width, height = tech.um(cell.boundary.width()), tech.um(cell.boundary.height())
+    lines = [
+        f"# {cell.name}, written by kotprim from {source}",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {cell.name}",
+        "  CLASS BLOCK ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        "  ORIGIN 0 0 ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
+    ]
+    for port in cell.ports:
+        lines += [
+            f"  PIN {port}",
+            "    DIRECTION INOUT ;",
+            f"    USE {cell.uses.get(port, 'SIGNAL')} ;",
+            "    PORT",
+        ]
+        for layer in tech.ROUTING:
+            boxes = [box for name, box in cell.pins[port] if name == layer]
+            if boxes:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        RECT {_rect(box)} ;" for box in _merged(boxes)]
+        lines += ["    END", f"  END {port}"]
+    lines.append("  OBS")
+    for layer in tech.ROUTING:
+        boxes = [box for name, box in cell.obstructions if name == layer]
+        if boxes:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {_rect(box)} ;" for box in _merged(boxes)]
+    lines += ["  END", f"END {cell.name}", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def _merged(boxes: list[kdb.Box]) -> list[kdb.Box]:
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(box)
+    pieces = region.merged().decompose_trapezoids_to_region(kdb.TrapezoidDecompositionMode.TD_htrapezoids.to_i())
+    return sorted((piece.bbox() for piece in pieces.each()), key=lambda b: (b.bottom, b.left))
+
+
+def write(cell: Cell, folder: Path, source: str) -> list[Path]:
+    """GDS, SPICE and LEF of one cell under folder/gds, folder/spice and folder/lef."""
+    views = {
+        folder / "gds" / f"{cell.name}.gds": gds(cell),
+        folder / "spice" / f"{cell.name}.spice": spice(cell, source).encode(),
+        folder / "lef" / f"{cell.name}.lef": lef(cell, source).encode(),
+    }
+    for path, data in views.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(data)
+    return list(views)

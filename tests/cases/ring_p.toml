@@ -1,0 +1,7 @@
+kit = "sky130"
+primitive = "guardring"
+
+[params]
+w = 4.0
+h = 3.0
+kind = "ptap"

@@ -54,8 +54,13 @@ def build(paths: list[Path], out: Path) -> list[Path]:
         names[primitive.name] = path
         cells.append((primitive.build(), path))
     written = []
-    for cell, path in cells:
-        written += views.write(cell, out, path.as_posix())
+    try:
+        for cell, path in cells:
+            written += views.write(cell, out, path.as_posix())
+    except OSError as error:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise CaseError(f"{out}: cannot write the views ({error})") from None
     return written
 
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from . import tech
 from .cell import Canvas
-from .route import spread
+from .route import cut, spread
 from .tech import rule
 
 MOS = {
@@ -57,3 +57,50 @@ def mos_row(canvas: Canvas, device: str, w_nm: int, l_nm: int, gates: int, x0: i
     return Row((x0, y0, x1, y0 + w_nm), columns, [(gx, gx + l_nm) for gx in gate_x], li_bottom, li_top)
 
 
+
+
+def poly_contact_reach() -> int:
+    return max(rule("polycon_diff"), rule("polycon_pdiff"))
+
+
+def gate_bar(canvas: Canvas, row: Row, first: int, last: int, net: str) -> int:
+    """Joins gates first..last in a contacted poly bar above the row; returns the contacts' lower edge."""
+    size, half = rule("licon"), rule("licon") // 2
+    top = row.diff[3]
+    bottom = top + poly_contact_reach()
+    gates = row.gates[first:last + 1]
+    for gx0, gx1 in gates:
+        canvas.box(tech.POLY, gx0, top, gx1, bottom - rule("poly_licon"))
+    canvas.box(tech.POLY, gates[0][0], bottom - rule("poly_licon"), gates[-1][1], bottom + size + rule("poly_licon"))
+    centres = [sum(row.columns[k]) // 2 for k in range(first + 1, last + 1)]
+    for cx in centres:
+        cut(canvas, tech.LICON, size, cx, bottom + half)
+    canvas.box(tech.LI, centres[0] - half - rule("li_licon_end"), bottom,
+               centres[-1] + half + rule("li_licon_end"), bottom + size, net=net)
+    npc = rule("npc_licon")
+    canvas.box(tech.NPC, centres[0] - half - npc, bottom - npc, centres[-1] + half + npc, bottom + size + npc)
+    return bottom
+
+
+def tie_gates_below(canvas: Canvas, row: Row, gates: range, net: str) -> int:
+    """Contacts each gate below the row and joins it in li1 to the columns on both sides, which must carry `net`.
+
+    Returns the lowest edge drawn.
+    """
+    size, half = rule("licon"), rule("licon") // 2
+    pad_top = row.diff[1] - poly_contact_reach()
+    pad_bottom = pad_top - size
+    pads = []
+    for k in gates:
+        gx0, gx1 = row.gates[k]
+        cx = (gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID
+        reach = half + rule("poly_licon")
+        lowest = pad_bottom - rule("poly_licon_end")
+        canvas.box(tech.POLY, gx0, lowest, gx1, row.diff[1] - rule("endcap"))
+        canvas.box(tech.POLY, min(gx0, cx - reach), lowest, max(gx1, cx + reach), pad_top + rule("poly_licon_end"))
+        cut(canvas, tech.LICON, size, cx, pad_bottom + half)
+        pads.append(cx)
+    canvas.box(tech.LI, row.columns[gates[0]][0], pad_bottom, row.columns[gates[-1] + 1][1], pad_top, net=net)
+    npc = rule("npc_licon")
+    canvas.box(tech.NPC, pads[0] - half - npc, pad_bottom - npc, pads[-1] + half + npc, pad_top + npc)
+    return min(lowest, pad_bottom - npc)

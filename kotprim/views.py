@@ -76,7 +76,14 @@ def write(cell: Cell, folder: Path, source: str) -> list[Path]:
         folder / "spice" / f"{cell.name}.spice": spice(cell, source).encode(),
         folder / "lef" / f"{cell.name}.lef": lef(cell, source).encode(),
     }
-    for path, data in views.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_bytes(data)
-    return list(views)
+    written = []
+    try:
+        for path, data in views.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_bytes(data)
+            written.append(path)
+    except OSError:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
+    return written

@@ -1,3 +1,5 @@
+import math
+import re
 from fractions import Fraction
 
 from .. import tech
@@ -11,6 +13,8 @@ def length_nm(parameter: str, value, minimum: str | None = None) -> int:
     """A length in um, checked against the grid and, if named, a kit rule's minimum."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         refuse(parameter, value, "must be a length in um")
+    if not math.isfinite(value):
+        refuse(parameter, value, "must be a finite length in um")
     if not tech.on_grid(value):
         refuse(parameter, value, f"is off the {tech.um(tech.GRID)} um manufacturing grid")
     if minimum is not None:
@@ -30,23 +34,20 @@ def count(parameter: str, value, least: int, most: int, even: bool = False) -> i
     return value
 
 
-def ratio(parameter: str, value, most: int) -> Fraction:
-    """An integer or 'p/q' string, both terms at most `most` once reduced."""
-    if isinstance(value, bool):
-        refuse(parameter, value, "must be an integer or a string 'p/q'")
+RATIO = re.compile(r"\s*\d+\s*(/\s*\d+\s*)?\Z")
+
+
+def ratio(parameter: str, value) -> Fraction:
+    """An integer, or a string 'p' or 'p/q' of whole numbers, greater than zero."""
+    if isinstance(value, bool) or not isinstance(value, (int, str)) or (
+            isinstance(value, str) and not RATIO.match(value)):
+        refuse(parameter, value, "must be an integer or a string 'p/q' of two whole numbers")
     try:
-        if isinstance(value, int):
-            fraction = Fraction(value)
-        elif isinstance(value, str):
-            fraction = Fraction(value.strip())
-        else:
-            raise TypeError
-    except (TypeError, ValueError, ZeroDivisionError):
-        refuse(parameter, value, "must be an integer or a string 'p/q' of two positive integers")
+        fraction = Fraction(value.replace(" ", "") if isinstance(value, str) else value)
+    except ZeroDivisionError:
+        refuse(parameter, value, "has a zero denominator")
     if fraction <= 0:
         refuse(parameter, value, "must be greater than zero")
-    if fraction.numerator > most or fraction.denominator > most:
-        refuse(parameter, value, f"needs more than {most} units on one side once reduced")
     return fraction
 
 

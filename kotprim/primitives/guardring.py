@@ -16,10 +16,10 @@ DEFAULT_WIDTH = 0.41
 MIN_INNER = 1000
 
 
-def ring_width_nm(value) -> int:
-    width = length_nm("width", value, "tap_width")
+def ring_width_nm(value, parameter: str = "width") -> int:
+    width = length_nm(parameter, value, "tap_width")
     if width < rule("licon") + 2 * rule("diff_licon") or width < rule("mcon") + 2 * rule("m1_mcon"):
-        refuse("width", value, "leaves no room for a contact across the ring")
+        refuse(parameter, value, "leaves no room for a contact across the ring")
     return width
 
 

@@ -5,13 +5,13 @@ import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
-from ..devices import MOS, mos_row
+from ..devices import MOS, gate_bar, mos_row, tie_gates_below
 from ..route import cut, spread
 from ..tech import rule
 from . import choice, count, length_nm, ratio
 from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
 
-MOST_UNITS = 16
+MOST_UNITS = 32                                        # drawn units of one device
 BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
 BUS_PITCH = BUS + 2 * rule("m1_space")
 RING_MARGIN = 400                                      # metal and poly clearance inside the ring
@@ -53,14 +53,21 @@ class Mirror:
         length_nm("w", self.w, "mos_width")
         length_nm("l", self.l, "poly_width")
         count("fingers", self.fingers, 2, 16, even=True)
-        ratio("ratio", self.ratio, MOST_UNITS)
+        inputs, outputs = self.units
+        if max(inputs, outputs) > MOST_UNITS:
+            raise ValueError(f"ratio = {self.ratio!r}: needs {inputs} input and {outputs} output units, more than "
+                             f"{MOST_UNITS} on one side (odd counts on both sides are doubled to share a centroid)")
         count("dummies", self.dummies, 1, 4)
-        ring_width_nm(self.ring_width)
+        ring_width_nm(self.ring_width, "ring_width")
 
     @property
     def order(self) -> str:
-        fraction = ratio("ratio", self.ratio, MOST_UNITS)
+        fraction = ratio("ratio", self.ratio)
         return centroid_order(fraction.denominator, fraction.numerator)
+
+    @property
+    def units(self) -> tuple[int, int]:
+        return self.order.count("A"), self.order.count("B")
 
     def build(self) -> Cell:
         w, l = tech.nm(self.w), tech.nm(self.l)
@@ -76,46 +83,15 @@ class Mirror:
             for finger in range(f):
                 columns.append(drain[unit] if finger % 2 == 0 else "s")
         columns += ["s"] * d
-        active = row.gates[d:len(row.gates) - d]
 
-        # GATE BAR ABOVE THE ROW
-        licon, half = rule("licon"), rule("licon") // 2
-        reach = max(rule("polycon_diff"), rule("polycon_pdiff"))
-        bar_bottom = w + reach
-        inner = range(d + 1, len(columns) - d - 1)
-        for gx0, gx1 in active:
-            canvas.box(tech.POLY, gx0, w, gx1, bar_bottom - rule("poly_licon"))
-        canvas.box(tech.POLY, active[0][0], bar_bottom - rule("poly_licon"),
-                   active[-1][1], bar_bottom + licon + rule("poly_licon"))
-        centres = [sum(row.columns[k]) // 2 for k in inner]
-        for cx in centres:
-            cut(canvas, tech.LICON, licon, cx, bar_bottom + half)
-        canvas.box(tech.LI, centres[0] - half - rule("li_licon_end"), bar_bottom,
-                   centres[-1] + half + rule("li_licon_end"), bar_bottom + licon, net="in")
-        npc = rule("npc_licon")
-        canvas.box(tech.NPC, centres[0] - half - npc, bar_bottom - npc, centres[-1] + half + npc,
-                   bar_bottom + licon + npc)
-
-        # DUMMY GATES TIED TO THE SOURCE BELOW THE ROW
-        pad_top = -reach
-        pad_bottom = pad_top - licon
-        for side in (range(d), range(len(row.gates) - d, len(row.gates))):
-            pads = []
-            for k in side:
-                gx0, gx1 = row.gates[k]
-                cx = (gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID
-                reach_x = half + rule("poly_licon")
-                canvas.box(tech.POLY, gx0, pad_bottom - rule("poly_licon_end"), gx1, -rule("endcap"))
-                canvas.box(tech.POLY, min(gx0, cx - reach_x), pad_bottom - rule("poly_licon_end"),
-                           max(gx1, cx + reach_x), pad_top + rule("poly_licon_end"))
-                cut(canvas, tech.LICON, licon, cx, pad_bottom + half)
-                pads.append(cx)
-            first, last = side[0], side[-1] + 1
-            canvas.box(tech.LI, row.columns[first][0], pad_bottom, row.columns[last][1], pad_top, net="s")
-            canvas.box(tech.NPC, pads[0] - half - npc, pad_bottom - npc, pads[-1] + half + npc, pad_top + npc)
+        # GATES
+        bar_bottom = gate_bar(canvas, row, d, len(row.gates) - d - 1, "in")
+        pad_bottom = min(tie_gates_below(canvas, row, range(d), "s"),
+                         tie_gates_below(canvas, row, range(len(row.gates) - d, len(row.gates)), "s"))
 
         # BUSES BELOW THE ROW
-        first_bus_top = pad_bottom - rule("poly_licon_end") - RING_MARGIN
+        half = rule("mcon") // 2
+        first_bus_top = pad_bottom - RING_MARGIN
         bus_nets = ["in", "out", "s"]
         bus_y = {net: first_bus_top - k * BUS_PITCH - BUS // 2 for k, net in enumerate(bus_nets)}
         for k, net in enumerate(columns):
@@ -139,7 +115,7 @@ class Mirror:
             RING_IMPLANT, RING_IMPLANT)
         well = MOS[self.device]["well"]
         kind = "ntap" if well else "ptap"
-        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width), "b")
+        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width, "ring_width"), "b")
         if well:
             boundary = well_box(boundary)
             canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)

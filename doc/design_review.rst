@@ -1,0 +1,154 @@
+Design review
+=============
+
+This table tracks the findings against the architecture. Rows R1 to R9
+come from the design review of the architecture, and rows S1 to S3 from a
+second review of the same plan. Each row gives the case that would fail,
+the fix the project takes and the test or run that will cover it. A row is
+closed when its named test or run exists and passes in CI, and the row then
+names it. Only the first step of the architecture is built so far, and none
+of the tests or runs below exist yet, so all rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 20 5
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - res_xhigh_po has no temperature coefficient in ngspice
+     - A 1.41 um by 20 um resistor reads 29.59 kOhm at -40, 27 and 85 C
+       although its card gives tc1 = -2.47e-3. A bias on it looks flat in
+       the benches while f0 in silicon moves about 35 %.
+     - high
+     - The bias resistor is res_high_po, which keeps its coefficients.
+       res_xhigh_po is used only for the CMFB sense resistors.
+     - Kit-behaviour test with one resistor of each kind at three
+       temperatures
+     - open
+   * - R2
+     - Passive corners leave no room for f3db and Zin
+     - With gm set by a resistor, res and cap high at -40 C put f3db near
+       0.6 MHz and Zin up to 7.2 kOhm. Res and cap low at 85 C put f3db
+       near 1.5 MHz.
+     - high
+     - The bias form is chosen on the schematic by its worst margin over
+       corners and crossings. Passing crossings become CI corners, and a
+       2-bit trim is the fallback.
+     - Crossing table from ``signoff sim ... ac --schematic --corner`` in
+       step 4, kept in the lowpass design notes
+     - open
+   * - R3
+     - Realised gm is below target and Zin fails at low-gm corners
+     - The 18.6 /V pair and a tail mirror at 0.18 V give 44.5 uS at tt.
+       With C3 sized for 50 uS, Zin(100 kHz) reaches 6.37 kOhm at ss,
+       -40 C and 1.62 V.
+     - high
+     - The input pair is 16/1 per side, C3 is sized from the ``.op`` gm,
+       and the common mode is referred to a device Vgs.
+     - Sizing test that reads the ``.op`` gm, and the ac bench on the
+       schematic at tt -40 C and at ss -40 C 1.62 V
+     - open
+   * - R4
+     - CMFB loops have no dominant pole
+     - The CM nodes carry only 50 to 100 fF, and a loop crosses over at 15
+       to 80 MHz with negative phase margin by hand. The linear benches
+       still pass, and an input step alone misses the y loop.
+     - medium
+     - Both loops are compensated on purpose, and the cm bench steps the
+       input common mode and vdd.
+     - Overshoot and settling rows of the cm bench for both loops at tt,
+       ss and ff
+     - open
+   * - R5
+     - Start-up bench cannot fail on a stuck reference
+     - settle_us is taken against the run's own final value, so a
+       reference stuck near 1 uA settles and passes. The ``.op`` of the ac
+       bench can still land on the working state.
+     - medium
+     - The bench prints idd_end_ua and both CM voltages after a 10 us and
+       a 1 ms ramp and holds them to fixed limits.
+     - Planted fault that removes the start-up device and must fail the
+       startup row
+     - open
+   * - R6
+     - Planted mirror fault can lower the supply current
+     - Doubling the ratio in the mirror generator also changes the loop of
+       the reference. Its current halves and the supply drops to about
+       15 uA, and spec:supply passes.
+     - medium
+     - The fault doubles only the bias-distribution mirror in
+       designs/lowpass (about 57 uA at tt by hand).
+     - Fault run in report.json, compared with the hand figure in the
+       patch header
+     - open
+   * - R7
+     - Mismatch budget does not close
+     - Each tail counts in full in f3db. A K = 4 reference gives about
+       4.3 % on all gm and three small tails add 3.5 %, about 6 % against
+       the 5 % limit.
+     - medium
+     - sizing.py budgets 3.5 % with K = 8, long strong-inversion pmos
+       mirrors and tails of at least 16 um2 at gm/Id of 10 or less.
+     - 30-sample mismatch row on the schematic in step 4, then
+       ``make montecarlo``
+     - open
+   * - R8
+     - Crossings came after layout and steps were too large
+     - A crossing missed after layout changes the bias, the tails and the
+       C3 units, and schematic and layout are both redone. The first step
+       held far more than one step can carry.
+     - medium
+     - Crossings and the bias choice move to the schematic in step 4.
+       Step 1 is cut to the MOS devices, the mirror and the flow.
+     - ``signoff run --only`` at the end of each step, with the wall time
+       of its flow runs recorded
+     - open
+   * - R9
+     - CI fits in 60 minutes only on both cores
+     - About 270 ngspice runs plus DRC, LVS, extraction and the fault
+       copies take 50 to 60 minutes when run in series.
+     - medium
+     - Both configurations run at the same time, the primitives keep one
+       mismatch case, and .ci/run prints each configuration's wall time.
+     - Wall times in the CI log of the first landing with the block
+     - open
+   * - S1
+     - Start-up and CM stability are not checked at -40 C or 85 C
+     - At ss, 1.62 V and -40 C a start-up branch that works at 27 C can
+       leave the reference at zero current, while the ``.op`` of the ac
+       rows finds the working state. A CMFB loop that rings only at a
+       temperature end escapes too.
+     - high
+     - The startup and cm rows will run at -40, 27 and 85 C at all three
+       corners, and both benches run at those points in the bias study.
+     - startup and cm rows with ``temp = [-40, 27, 85]``, and both benches
+       in the schematic bias study
+     - open
+   * - S2
+     - No gate runs the guard-ring rule on real layouts
+     - A lowpass layout with a gap in the ring around the bias passes the
+       kit's DRC and LVS. The planted fault only asks that
+       ``kotprim check`` fails on the patched block.
+     - high
+     - ``make check`` will run ``kotprim check`` on each primitive case
+       with a ring and on the unpatched lowpass GDS, and fail on any
+       violation.
+     - ``kotprim check`` step of ``make check`` over the ringed cases and
+       the unpatched lowpass GDS
+     - open
+   * - S3
+     - A trim search can hide the mismatch spread
+     - If each of the 30 samples of f3db_spread picks its own trim code, a
+       true sigma of 7 % can read about 4 % and pass the 5 % limit.
+     - medium
+     - The trim code is found once per process and passive corner at 27 C
+       without mismatch and held for every sample, temperature and bench.
+       The trim pins go in the port table.
+     - 30-sample f3db_spread row run with the stored trim code
+     - open

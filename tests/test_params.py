@@ -1,0 +1,104 @@
+import pytest
+
+from kotprim import GuardRing, Mirror
+
+
+def refusal(primitive, parameter, value, **base):
+    with pytest.raises(ValueError) as error:
+        primitive(name="probe", **{**base, parameter: value})
+    return str(error.value)
+
+
+# MIRROR
+
+@pytest.mark.parametrize("parameter, value", [
+    ("w", 0.42),
+    ("l", 0.15),
+    ("fingers", 2),
+    ("fingers", 16),
+    ("ratio", 16),
+    ("ratio", "1/16"),
+    ("ratio", "3/2"),
+    ("ratio", 15),
+    ("ratio", 32),
+    ("dummies", 1),
+    ("dummies", 4),
+    ("ring_width", 0.29),
+])
+def test_mirror_accepts_limit(parameter, value):
+    Mirror(name="probe", **{parameter: value}).build()
+
+
+@pytest.mark.parametrize("parameter, value, rule", [
+    ("w", 0.415, "difftap.2"),
+    ("l", 0.145, "poly.1a"),
+    ("w", 1.0025, "grid"),
+    ("fingers", 0, None),
+    ("fingers", 3, None),
+    ("fingers", 18, None),
+    ("ratio", 0, None),
+    ("ratio", -1, None),
+    ("ratio", 17, None),
+    ("ratio", "1/17", None),
+    ("ratio", 33, None),
+    ("ratio", "1.5", None),
+    ("ratio", "0.25", None),
+    ("ratio", "1e1", None),
+    ("w", float("inf"), None),
+    ("l", float("nan"), None),
+    ("ratio", "abc", None),
+    ("ratio", "1/0", None),
+    ("ratio", True, None),
+    ("ratio", 1.5, None),
+    ("dummies", 0, None),
+    ("dummies", 5, None),
+    ("device", "nokit", None),
+])
+def test_mirror_refuses_past_limit(parameter, value, rule):
+    message = refusal(Mirror, parameter, value)
+    assert f"{parameter} = {value!r}" in message
+    if rule:
+        assert rule in message
+
+
+def test_mirror_refuses_thin_ring():
+    message = refusal(Mirror, "ring_width", 0.285)
+    assert "ring_width = 0.285" in message
+    assert "difftap.4" in message
+
+
+@pytest.mark.parametrize("ratio, units", [(15, (2, 30)), ("15/13", (26, 30)), (32, (1, 32)), ("1/16", (16, 1))])
+def test_mirror_units_after_doubling(ratio, units):
+    assert Mirror(name="probe", ratio=ratio).units == units
+
+
+def test_mirror_refusal_counts_doubled_units():
+    message = refusal(Mirror, "ratio", 17)
+    assert "2 input and 34 output units" in message
+
+
+# GUARD RING
+
+@pytest.mark.parametrize("parameter, value", [
+    ("w", 1.0),
+    ("h", 1.0),
+    ("width", 0.29),
+])
+def test_ring_accepts_limit(parameter, value):
+    params = {"w": 2.0, "h": 2.0, parameter: value}
+    GuardRing(name="probe", **params).build()
+
+
+@pytest.mark.parametrize("parameter, value, rule", [
+    ("w", 0.995, None),
+    ("h", 0.995, None),
+    ("h", 1.0025, "grid"),
+    ("kind", "nokit", None),
+    ("width", 0.285, "difftap.4"),
+    ("w", float("inf"), None),
+])
+def test_ring_refuses_past_limit(parameter, value, rule):
+    message = refusal(GuardRing, parameter, value, w=2.0, h=2.0)
+    assert f"{parameter} = {value!r}" in message
+    if rule:
+        assert rule in message

@@ -1,0 +1,45 @@
+# kotprim
+
+kotprim is a Python library that draws analog layout primitives for the SKY130 process and writes, for each cell, a SPICE subcircuit, a GDS layout and a LEF abstract from one description. The drawing uses `klayout.db` and the kit's own device names (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`), and no kit PCell.
+
+Today it draws:
+
+| Primitive | What it is |
+|---|---|
+| mirror | nfet_01v8 or pfet_01v8 current mirror, ratio as a parameter, interleaved units on a common centroid, a dummy at each end, its own guard ring |
+| guardring | a closed p-tap or n-tap ring with li1 and met1 all round and one tie port |
+
+The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is being proved on `lowpass`, a second-order gm-C baseband filter, which is not built yet (see `signoff/pending`).
+
+## Use
+
+A cell is described by a case file:
+
+```toml
+kit = "sky130"
+primitive = "mirror"
+
+[params]
+device = "nfet_01v8"
+w = 2.0          # um, each finger
+l = 1.0          # um
+fingers = 2      # per unit
+ratio = 4        # out over in, or "p/q"
+```
+
+`kotprim build tests/cases/mirror_n4.toml` writes `build/gds/mirror_n4.gds`, `build/spice/mirror_n4.spice` and `build/lef/mirror_n4.lef`. A value the kit cannot draw is refused with the parameter, the value and the rule, and nothing is written.
+
+## Set-up and checks
+
+The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. Two commands do the work:
+
+```sh
+make          # installs kotprim and pytest, and builds every case in tests/cases
+make check    # pytest, a fresh build, and signoff run signoff/primitives.toml
+```
+
+`make lef` refreshes the committed LEF views under `lef/` after a change to the drawing.
+
+## Sign-off
+
+`signoff` is installed on the machine and is the project's sign-off: it runs DRC in KLayout and Magic, LVS with Magic and Netgen, extraction, the LEF check and the benches over corners. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and is not a sign-off. `.ci/run` prints that list after each run.

@@ -1,0 +1,61 @@
+# kotprim primitives
+
+Every primitive is a frozen dataclass whose constructor checks each parameter against the kit's rules. A value it cannot draw raises a `ValueError` that names the parameter, the value and the rule (for example `w = 0.415: is under the minimum transistor width of 0.42 um (difftap.2)`). Building it returns a `Cell` with the geometry, the `.subckt` and the LEF abstract, drawn from one description. All lengths are in um and must lie on the 0.005 um grid.
+
+## Current mirror
+
+The mirror is one row of fingers on a shared diffusion. Fingers are grouped in units of `fingers` each, and a unit belongs to the input device (A, diode-connected) or the output device (B). Within a unit the fingers share their drains, so every unit begins and ends on a source column and units can abut on a common source. The units are placed as a palindrome (`BBABB` for 4:1, `ABBA` for 1:1), so both devices share the row's centre. When both unit counts are odd they are doubled, because an odd count of each cannot be mirrored about one centre. A dummy finger at each end (more with `dummies`) has its gate, source and drain on `s`.
+
+The active gates join a poly bar above the row, contacted above every inner column. The input drains run up in li1 to that bar, which makes the diode connection without metal. Below the row, three met1 buses carry `in`, `out` and `s` across the whole width, each column dropping to its own bus in li1. The row is closed by a guard ring of p-tap (nfet) or n-tap in the nwell (pfet), which is the body port.
+
+| Port | Description |
+|---|---|
+| in | input current, diode-connected drains and every active gate |
+| out | output current |
+| s | common source, and every dummy |
+| b | body, the guard ring (substrate for nfet_01v8, the nwell for pfet_01v8) |
+
+| Parameter | Default | Limit |
+|---|---|---|
+| device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
+| w | 1.0 | each finger, at least 0.42 (difftap.2) |
+| l | 1.0 | at least 0.15 (poly.1a) |
+| fingers | 2 | per unit, even, 2 to 16 |
+| ratio | 1 | out over in, an integer or `"p/q"`, with p and q at most 16 once reduced, greater than 0 |
+| dummies | 1 | dummy fingers at each end, 1 to 4 |
+| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+The SPICE view has one instance of the kit device per finger, dummies included, and no `m=`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions.
+
+## Guard ring
+
+The guard ring is a closed ring of tap around an inner box of `w` by `h` um, with contacts, li1 and met1 all round and the single port `b` on met1. A `ptap` ring is p+ tap on the substrate. An `ntap` ring is n+ tap inside an nwell that covers the ring with 0.18 um to spare (difftap.10). The inner box must be at least 1.0 um each way, so that every side holds a contact, and the tap width at least 0.29 um.
+
+The lone ring has no device, and signoff's LVS refuses a cell whose schematic holds no device. That item stands open in `signoff/pending` as a tool row, and `tests/test_ring.py` checks the ring's connectivity in its place.
+
+## Cases
+
+| Case | Primitive | Size |
+|---|---|---|
+| mirror_n1 | mirror | nfet_01v8, 2/1 um fingers, 2 per unit, 1:1 (ABBA) |
+| mirror_n4 | mirror | nfet_01v8, 2/1 um fingers, 2 per unit, 4:1 (BBABB) |
+| mirror_p2 | mirror | pfet_01v8, 2/2 um fingers, 2 per unit, 2:1 (BAB) |
+| ring_p | guardring | ptap around 4 by 3 um |
+
+## Mirror ratio bench
+
+`benches/mirror.sp` feeds each mirror its input current, 1.25 uA per input finger, and holds the output at half the supply. It prints `ratio_err_pct`, the output current over the drawn ratio times the input current, less one, in percent, once for each mirror in the order mirror_n1, mirror_n4, mirror_p2.
+
+The row holds the error within plus or minus 5 %. Every tail of lowpass is fed through one bias-distribution mirror, so a systematic ratio error moves every gm together and f0 with it. The architecture leaves about 8 % of the f0 window for temperature, transistors and centring once the passive corners are taken, and 5 % is the share we give to the mirrors. The error at half the supply is mostly channel-length modulation, because the output sits 0.16 V to 0.38 V away from the diode's own drain voltage (the `vin_*` figures of the same runs).
+
+The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists, run on 2026-12-21 (build/signoff/primitives/spec/mirror/*/run.log).
+
+| Corner | mirror_n1 | mirror_n4 | mirror_p2 |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 3.29 % | 3.29 % | -0.32 % |
+| ss, 1.62 V, 27 C | 1.97 % | 1.97 % | -0.45 % |
+| ff, 1.98 V, 27 C | 4.61 % | 4.61 % | -0.19 % |
+
+mirror_n1 and mirror_n4 read the same because both run 1.25 uA per finger into the same output voltage. The ff corner leaves 0.39 points of margin on the nfet mirrors, where the output sits 0.38 V above the diode.
+
+The bench is compared with a second simulation in `tests/test_mirror_bench.py`. It runs the bench on the schematic views at tt and 27 C, and separately a single diode finger and a single output finger of each device at the same current per finger and the same output voltage. The unit pair shows the channel-length error alone, so the drawn ratio must add nothing, and the two agree within 0.5 points. A ratio off by two would read about +100 % or -50 %, and in and out swapped on the 4:1 mirror would read -94 %.

@@ -62,7 +62,7 @@ def single_finger_deck() -> str:
 @pytest.fixture(scope="module")
 def bench_and_fingers(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror")
-    cases = [ROOT / f"tests/cases/mirror_{name}.toml" for name in ("n1", "n4", "p2")]
+    cases = sorted((ROOT / "tests/cases").glob("mirror_*.toml"))
     spice_files = [path for path in build(cases, folder / "build") if path.suffix == ".spice"]
     bench = figures(ngspice(folder, bench_deck(spice_files)), "ratio_err_pct")
     second = folder / "fingers"

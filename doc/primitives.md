@@ -39,12 +39,16 @@ The lone ring has no device, and signoff's LVS refuses a cell whose schematic ho
 |---|---|---|
 | mirror_n1 | mirror | nfet_01v8, 2/1 um fingers, 2 per unit, 1:1 (ABBA) |
 | mirror_n4 | mirror | nfet_01v8, 2/1 um fingers, 2 per unit, 4:1 (BBABB) |
+| mirror_n32 | mirror | nfet_01v8, 1/0.5 um fingers, 4 per unit, 3:2, 2 dummies at each end |
 | mirror_p2 | mirror | pfet_01v8, 2/2 um fingers, 2 per unit, 2:1 (BAB) |
+| mirror_p14_min | mirror | pfet_01v8, 0.42/0.15 um fingers (the minimum), 2 per unit, 1:4, ring of 0.29 um |
 | ring_p | guardring | ptap around 4 by 3 um |
 
 ## Mirror ratio bench
 
-`benches/mirror.sp` feeds each mirror its input current, 1.25 uA per input finger, and holds the output at half the supply. It prints `ratio_err_pct`, the output current over the drawn ratio times the input current, less one, in percent, once for each mirror in the order mirror_n1, mirror_n4, mirror_p2.
+`benches/mirror.sp` feeds each mirror its input current, 1.25 uA per input finger, and holds the output at half the supply. It prints `ratio_err_pct`, the output current over the drawn ratio times the input current, less one, in percent, once for each of mirror_n1, mirror_n4 and mirror_p2 in that order. These are sized for bias distribution (L of 1 um and more), and the row holds them.
+
+mirror_n32 and mirror_p14_min are in the cases to cover the drawing (odd unit counts, four fingers per unit, two dummies, minimum sizes and ring width) in DRC, LVS and LEF. Their errors are printed as `sweep_n32_err_pct` and `sweep_p14_min_err_pct`, which no row judges, so that a user can see what a short mirror does.
 
 The row holds the error within plus or minus 5 %. Every tail of lowpass is fed through one bias-distribution mirror, so a systematic ratio error moves every gm together and f0 with it. The architecture leaves about 8 % of the f0 window for temperature, transistors and centring once the passive corners are taken, and 5 % is the share we give to the mirrors. The error at half the supply is mostly channel-length modulation, because the output sits 0.16 V to 0.38 V away from the diode's own drain voltage (the `vin_*` figures of the same runs).
 
@@ -55,6 +59,14 @@ The figures below are from `signoff run signoff/primitives.toml` on the extracte
 | tt, 1.8 V, 27 C | 3.29 % | 3.29 % | -0.32 % |
 | ss, 1.62 V, 27 C | 1.97 % | 1.97 % | -0.45 % |
 | ff, 1.98 V, 27 C | 4.61 % | 4.61 % | -0.19 % |
+
+| Corner | mirror_n32 (sweep) | mirror_p14_min (sweep) |
+|---|---|---|
+| tt, 1.8 V, 27 C | 5.64 % | 16.3 % |
+| ss, 1.62 V, 27 C | 3.41 % | 2.50 % |
+| ff, 1.98 V, 27 C | 7.99 % | 43.2 % |
+
+A 0.15 um pfet mirror is no bias mirror. At ff its diode has 0.59 V across it and the output 0.99 V (`vin_p14_min` of the same run), and at minimum length that 0.40 V of difference gives the 43 %. At ss the two differ by 0.05 V and the error is 2.5 %.
 
 mirror_n1 and mirror_n4 read the same because both run 1.25 uA per finger into the same output voltage. The ff corner leaves 0.39 points of margin on the nfet mirrors, where the output sits 0.38 V above the diode.
 

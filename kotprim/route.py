@@ -1,6 +1,5 @@
 from . import tech
 from .cell import Canvas
-from .tech import rule
 
 
 def spread(lo: int, hi: int, end: int, size: int, space: int) -> list[int]:
@@ -19,22 +18,3 @@ def cut(canvas: Canvas, layer: tech.Layer, size: int, cx: int, cy: int) -> tuple
     box = (cx - half, cy - half, cx - half + size, cy - half + size)
     canvas.box(layer, *box)
     return box
-
-
-def mcon_row(canvas: Canvas, x0: int, x1: int, cy: int, end: int | None = None) -> list[int]:
-    """mcons along x between x0 and x1 at height cy; returns their centres."""
-    size = rule("mcon")
-    end = rule("m1_mcon_end") if end is None else end
-    centres = [left + size // 2 for left in spread(x0, x1, end, size, rule("mcon_space"))]
-    for cx in centres:
-        cut(canvas, tech.MCON, size, cx, cy)
-    return centres
-
-
-def mcon_column(canvas: Canvas, cx: int, y0: int, y1: int, end: int | None = None) -> list[int]:
-    size = rule("mcon")
-    end = rule("m1_mcon_end") if end is None else end
-    centres = [bottom + size // 2 for bottom in spread(y0, y1, end, size, rule("mcon_space"))]
-    for cy in centres:
-        cut(canvas, tech.MCON, size, cx, cy)
-    return centres

@@ -25,12 +25,10 @@ PSDM = Layer("psdm", 94, 20)
 LI = Layer("li1", 67, 20, 5, 16)
 MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20, 5, 16)
-VIA = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20, 5, 16)
-BOUNDARY = Layer("prBoundary", 235, 4)
 
 LAYERS = {layer.name: layer for layer in
-          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, BOUNDARY)}
+          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, MET2)}
 ROUTING = ("li1", "met1", "met2")
 
 
@@ -92,14 +90,6 @@ RULES = _rules(
     ("m1_mcon", "m1.4", 30, "met1 enclosure of mcon"),
     ("m1_mcon_end", "m1.5", 60, "met1 enclosure of mcon on two adjacent sides"),
     ("m1_area", "m1.6", 83000, "minimum met1 area, in nm2"),
-    ("via", "via.1a", 150, "via size"),
-    ("via_space", "via.2", 170, "via spacing"),
-    ("m1_via", "via.4a", 55, "met1 enclosure of via"),
-    ("m1_via_end", "via.5a", 85, "met1 enclosure of via on two adjacent sides"),
-    ("m2_width", "m2.1", 140, "minimum met2 width"),
-    ("m2_space", "m2.2", 140, "minimum met2 spacing"),
-    ("m2_via", "m2.4", 55, "met2 enclosure of via"),
-    ("m2_via_end", "m2.5", 85, "met2 enclosure of via on two adjacent sides"),
 )
 
 

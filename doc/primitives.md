@@ -52,7 +52,7 @@ mirror_n32 and mirror_p14_min are in the cases to cover the drawing (odd unit co
 
 The row holds the error within plus or minus 5 %. Every tail of lowpass is fed through one bias-distribution mirror, so a systematic ratio error moves every gm together and f0 with it. The architecture leaves about 8 % of the f0 window for temperature, transistors and centring once the passive corners are taken, and 5 % is the share we give to the mirrors. The error at half the supply is mostly channel-length modulation, because the output sits 0.16 V to 0.38 V away from the diode's own drain voltage (the `vin_*` figures of the same runs).
 
-The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists, run on 2026-12-21 (build/signoff/primitives/spec/mirror/*/run.log).
+The figures below are from the `signoff run signoff/primitives.toml` that `.ci/run` made on a clean clone on 2026-12-21, on the extracted netlists (build/signoff/primitives/spec/mirror/CORNER/run.log).
 
 | Corner | mirror_n1 | mirror_n4 | mirror_p2 |
 |---|---|---|---|

@@ -1,13 +1,9 @@
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 from . import PRIMITIVES, tech, views
-
-NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
-
 
 class CaseError(ValueError):
     pass
@@ -31,8 +27,6 @@ def load_case(path: Path):
     if kind not in PRIMITIVES:
         raise CaseError(f"{path}: primitive = {kind!r}: not one of {', '.join(sorted(PRIMITIVES))}")
     name = data.get("name", path.stem)
-    if not isinstance(name, str) or not NAME.match(name):
-        raise CaseError(f"{path}: name = {name!r}: must be lower-case letters, digits and _ , starting with a letter")
     params = data.get("params", {})
     if not isinstance(params, dict):
         raise CaseError(f"{path}: params must be a table")

@@ -102,3 +102,15 @@ def test_ring_refuses_past_limit(parameter, value, rule):
     assert f"{parameter} = {value!r}" in message
     if rule:
         assert rule in message
+
+
+@pytest.mark.parametrize("primitive", [Mirror, GuardRing])
+@pytest.mark.parametrize("value", ["Mirror", "1mirror", "mirror n1", ""])
+def test_cell_name_refused(primitive, value):
+    base = {"w": 2.0, "h": 2.0} if primitive is GuardRing else {}
+    with pytest.raises(ValueError, match="name = "):
+        primitive(**{**base, "name": value})
+
+
+def test_cell_name_accepted():
+    Mirror(name="m").build()

@@ -9,6 +9,14 @@ def refuse(parameter: str, value, reason: str):
     raise ValueError(f"{parameter} = {value!r}: {reason}")
 
 
+NAME = re.compile(r"[a-z][a-z0-9_]*\Z")
+
+
+def cell_name(value):
+    if not isinstance(value, str) or not NAME.match(value):
+        refuse("name", value, "must be lower-case letters, digits and _, starting with a letter")
+
+
 def length_nm(parameter: str, value, minimum: str | None = None) -> int:
     """A length in um, checked against the grid and, if named, a kit rule's minimum."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):

@@ -6,7 +6,7 @@ from .. import tech
 from ..cell import Canvas, Cell
 from ..route import spread, cut
 from ..tech import rule
-from . import choice, length_nm, refuse
+from . import cell_name, choice, length_nm, refuse
 
 KINDS = {
     "ptap": {"implant": tech.PSDM, "well": None},
@@ -75,6 +75,7 @@ class GuardRing:
     width: float = DEFAULT_WIDTH
 
     def __post_init__(self):
+        cell_name(self.name)
         choice("kind", self.kind, KINDS)
         for parameter in ("w", "h"):
             value = getattr(self, parameter)

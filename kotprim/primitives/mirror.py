@@ -1,14 +1,13 @@
 from dataclasses import dataclass
-from fractions import Fraction
 
 import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
 from ..devices import MOS, gate_bar, mos_row, tie_gates_below
-from ..route import cut, spread
+from ..route import cut
 from ..tech import rule
-from . import choice, count, length_nm, ratio
+from . import cell_name, choice, count, length_nm, ratio
 from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
 
 MOST_UNITS = 32                                        # drawn units of one device
@@ -49,6 +48,7 @@ class Mirror:
     ports = ("in", "out", "s", "b")
 
     def __post_init__(self):
+        cell_name(self.name)
         choice("device", self.device, MOS)
         length_nm("w", self.w, "mos_width")
         length_nm("l", self.l, "poly_width")

@@ -57,8 +57,6 @@ def mos_row(canvas: Canvas, device: str, w_nm: int, l_nm: int, gates: int, x0: i
     return Row((x0, y0, x1, y0 + w_nm), columns, [(gx, gx + l_nm) for gx in gate_x], li_bottom, li_top)
 
 
-
-
 def poly_contact_reach() -> int:
     return max(rule("polycon_diff"), rule("polycon_pdiff"))
 

@@ -86,3 +86,19 @@ def test_missing_label_is_reported(ring):
     layout = ring.dup()
     layout.top_cell().shapes(layout.layer(*LABEL)).clear()
     assert ring_faults(layout) == ["no label b on met1"]
+
+
+def test_gap_of_one_grid_step_is_reported(ring):
+    layout = ring.dup()
+    outline = shapes(layout, "tap").bbox()
+    middle = outline.center().y // 5 * 5
+    gap = kdb.Region(kdb.Box(outline.left - 100, middle, outline.left + 1000, middle + 5))
+    replace(layout, LAYERS["tap"], shapes(layout, "tap") - gap)
+    assert ring_faults(layout) == ["tap is not one closed ring"]
+
+
+def test_empty_layout_fails():
+    layout = kdb.Layout()
+    layout.create_cell("empty")
+    faults = ring_faults(layout)
+    assert "tap is not one closed ring" in faults and "no licon" in faults and "no label b on met1" in faults

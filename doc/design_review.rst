@@ -1,13 +1,13 @@
 Design review
 =============
 
-This table tracks the findings against the architecture. Rows R1 to R9
-come from the design review of the architecture, and rows S1 to S3 from a
-second review of the same plan. Each row gives the case that would fail,
-the fix the project takes and the test or run that will cover it. A row is
-closed when its named test or run exists and passes in CI, and the row then
-names it. Only the first step of the architecture is built so far, and none
-of the tests or runs below exist yet, so all rows are open.
+This table tracks the findings against the architecture and the library.
+Rows R1 to R9 come from the design review of the architecture, rows S1 to
+S3 from a second review of the same plan, and rows D1 onwards from runs on
+the landed library. Each row gives the case that would fail, the fix the
+project takes and the test or run that covers it. A row is closed when its
+named test or run exists and passes in CI, and the row then names it. The
+rows of the architecture stay open until the step that builds their test.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ of the tests or runs below exist yet, so all rows are open.
        The trim pins go in the port table.
      - 30-sample f3db_spread row run with the stored trim code
      - open
+   * - D1
+     - Mirror dummy ties break poly.2 at short gate length
+     - A random draw of 80 mirror parameter sets (seed 20261221) found
+       three mirrors with two or more dummies at each end and l under
+       0.2 um that failed poly.2 in KLayout and Magic. Each dummy gate had
+       its own contacted pad about 0.27 um wide on a gate pitch of
+       l + 0.28 um, so neighbouring pads stood about l + 0.01 um apart.
+     - high
+     - The dummy gates of each end are joined by one contacted poly bar.
+       A draw of 60 more sets (seed 20261222, 8 of them with l under
+       0.2 um and two or more dummies) then passed DRC, LVS and LEF, and the
+       old drawing failed poly.2 on those 8 and on no other set.
+     - The cases mirror_n_short_dummies, mirror_n_narrow_short_dummies and
+       mirror_p_short_dummies in ``signoff run signoff/primitives.toml``
+     - closed

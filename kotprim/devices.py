@@ -81,23 +81,27 @@ def gate_bar(canvas: Canvas, row: Row, first: int, last: int, net: str) -> int:
 
 
 def tie_gates_below(canvas: Canvas, row: Row, gates: range, net: str) -> int:
-    """Contacts each gate below the row and joins it in li1 to the columns on both sides, which must carry `net`.
-
-    Returns the lowest edge drawn.
+    """Joins gates in one contacted poly bar below the row and ties it in li1 to the columns on both sides,
+    which must carry `net`. Returns the lowest edge drawn.
     """
     size, half = rule("licon"), rule("licon") // 2
     pad_top = row.diff[1] - poly_contact_reach()
     pad_bottom = pad_top - size
+    reach = half + rule("poly_licon")
+    lowest = pad_bottom - rule("poly_licon_end")
     pads = []
     for k in gates:
         gx0, gx1 = row.gates[k]
-        cx = (gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID
-        reach = half + rule("poly_licon")
-        lowest = pad_bottom - rule("poly_licon_end")
+        pads.append((gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID)
         canvas.box(tech.POLY, gx0, lowest, gx1, row.diff[1] - rule("endcap"))
-        canvas.box(tech.POLY, min(gx0, cx - reach), lowest, max(gx1, cx + reach), pad_top + rule("poly_licon_end"))
+
+    # One bar for all the gates, because a pad of its own on each gate at l under 0.2 um leaves the pads
+    # closer than poly.2.
+    first, last = row.gates[gates[0]], row.gates[gates[-1]]
+    canvas.box(tech.POLY, min(first[0], pads[0] - reach), lowest, max(last[1], pads[-1] + reach),
+               pad_top + rule("poly_licon_end"))
+    for cx in pads:
         cut(canvas, tech.LICON, size, cx, pad_bottom + half)
-        pads.append(cx)
     canvas.box(tech.LI, row.columns[gates[0]][0], pad_bottom, row.columns[gates[-1] + 1][1], pad_top, net=net)
     npc = rule("npc_licon")
     canvas.box(tech.NPC, pads[0] - half - npc, pad_bottom - npc, pads[-1] + half + npc, pad_top + npc)

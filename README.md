@@ -31,14 +31,16 @@ ratio = 4        # out over in, or "p/q"
 
 ## Set-up and checks
 
-The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. Two commands do the work:
+The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. make comes from Debian's packages. Two commands do all the set-up, one runs the main job and one runs the tests:
 
 ```sh
-make          # installs kotprim and pytest, and builds every case in tests/cases
+apt-get update && apt-get install -y make   # Debian's tools that the flow uses
+make setup    # installs kotprim and pytest
+make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
 make check    # pytest, a fresh build, and signoff run signoff/primitives.toml
 ```
 
-`make lef` refreshes the committed LEF views under `lef/` after a change to the drawing.
+`make` alone does `make setup` and `make cells`. `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

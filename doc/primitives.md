@@ -4,7 +4,7 @@ Every primitive is a frozen dataclass whose constructor checks each parameter ag
 
 ## Current mirror
 
-The mirror is one row of fingers on a shared diffusion. Fingers are grouped in units of `fingers` each, and a unit belongs to the input device (A, diode-connected) or the output device (B). Within a unit the fingers share their drains, so every unit begins and ends on a source column and units can abut on a common source. The units are placed as a palindrome (`BBABB` for 4:1, `ABBA` for 1:1), so both devices share the row's centre. When both unit counts are odd they are doubled, because an odd count of each cannot be mirrored about one centre. A dummy finger at each end (more with `dummies`) has its gate, source and drain on `s`.
+The mirror is one row of fingers on a shared diffusion. Fingers are grouped in units of `fingers` each, and a unit belongs to the input device (A, diode-connected) or the output device (B). Within a unit the fingers share their drains, so every unit begins and ends on a source column and units can abut on a common source. The units are placed as a palindrome (`BBABB` for 4:1, `ABBA` for 1:1), so both devices share the row's centre. When both unit counts are odd they are doubled, because an odd count of each cannot be mirrored about one centre. A dummy finger at each end (more with `dummies`) has its gate, source and drain on `s`. The dummy gates of each end are joined by one contacted poly bar below the row, tied in li1 to the source columns beside them. A pad of its own on each dummy gate would leave neighbouring pads closer than poly.2 at a gate length under about 0.2 um.
 
 The active gates join a poly bar above the row, contacted above every inner column. The input drains run up in li1 to that bar, which makes the diode connection without metal. Below the row, three met1 buses carry `in`, `out` and `s` across the whole width, each column dropping to its own bus in li1. The row is closed by a guard ring of p-tap (nfet) or n-tap in the nwell (pfet), which is the body port.
 
@@ -42,13 +42,16 @@ The lone ring has no device, and signoff's LVS refuses a cell whose schematic ho
 | mirror_n32 | mirror | nfet_01v8, 1/0.5 um fingers, 4 per unit, 3:2, 2 dummies at each end |
 | mirror_p2 | mirror | pfet_01v8, 2/2 um fingers, 2 per unit, 2:1 (BAB) |
 | mirror_p14_min | mirror | pfet_01v8, 0.42/0.15 um fingers (the minimum), 2 per unit, 1:4, ring of 0.29 um |
+| mirror_n_short_dummies | mirror | nfet_01v8, 1.69/0.17 um fingers, 6 per unit, 2:1, 3 dummies at each end, ring of 0.70 um |
+| mirror_n_narrow_short_dummies | mirror | nfet_01v8, 0.865/0.165 um fingers, 2 per unit, 2:1, 3 dummies at each end, ring of 0.31 um |
+| mirror_p_short_dummies | mirror | pfet_01v8, 3.495/0.15 um fingers, 4 per unit, 1:4, 3 dummies at each end, ring of 0.505 um |
 | ring_p | guardring | ptap around 4 by 3 um |
 
 ## Mirror ratio bench
 
 `benches/mirror.sp` feeds each mirror its input current, 1.25 uA per input finger, and holds the output at half the supply. It prints `ratio_err_pct`, the output current over the drawn ratio times the input current, less one, in percent, once for each of mirror_n1, mirror_n4 and mirror_p2 in that order. These are sized for bias distribution (L of 1 um and more), and the row holds them.
 
-mirror_n32 and mirror_p14_min are in the cases to cover the drawing (odd unit counts, four fingers per unit, two dummies, minimum sizes and ring width) in DRC, LVS and LEF. Their errors are printed as `sweep_n32_err_pct` and `sweep_p14_min_err_pct`, which no row judges, so that a user can see what a short mirror does.
+mirror_n32 and mirror_p14_min are in the cases to cover the drawing (odd unit counts, four fingers per unit, two dummies, minimum sizes and ring width) in DRC, LVS and LEF. Their errors are printed as `sweep_n32_err_pct` and `sweep_p14_min_err_pct`, which no row judges, so that a user can see what a short mirror does. The three `*_short_dummies` cases hold several dummies at a gate length under 0.2 um, where the dummy gate ties once broke poly.2, and no bench runs them.
 
 The row holds the error within plus or minus 5 %. Every tail of lowpass is fed through one bias-distribution mirror, so a systematic ratio error moves every gm together and f0 with it. The architecture leaves about 8 % of the f0 window for temperature, transistors and centring once the passive corners are taken, and 5 % is the share we give to the mirrors. The error at half the supply is mostly channel-length modulation, because the output sits 0.16 V to 0.38 V away from the diode's own drain voltage (the `vin_*` figures of the same runs).
 

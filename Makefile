@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
 CONFIGS := signoff/primitives.toml
+RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -L '^primitive = "guardring"' $(CASES)))
 
-.PHONY: all setup cells lef test check clean
+.PHONY: all setup cells lef rules test check clean
 
 all: setup cells
 
@@ -18,10 +19,14 @@ lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
+# The guard-ring rule on every case that holds a MOS device
+rules: cells
+	$(PYTHON) -m kotprim check $(RINGED)
+
 test:
 	$(PYTHON) -m pytest -q
 
-check: cells test
+check: cells test rules
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \

@@ -139,8 +139,11 @@ rows of the architecture stay open until the step that builds their test.
      - ``make check`` will run ``kotprim check`` on each primitive case
        with a ring and on the unpatched lowpass GDS, and fail on any
        violation.
-     - ``kotprim check`` step of ``make check`` over the ringed cases and
-       the unpatched lowpass GDS
+     - ``make rules`` in ``make check`` runs ``kotprim check`` on every
+       primitive case with a MOS device, and the fault
+       ``diffpair_ring_removed`` in signoff/primitives.toml shows that it
+       catches a missing ring. The unpatched lowpass GDS joins the step
+       with the layout.
      - open
    * - S3
      - A trim search can hide the mismatch spread
@@ -166,4 +169,18 @@ rows of the architecture stay open until the step that builds their test.
        old drawing failed poly.2 on those 8 and on no other set.
      - The cases mirror_n_short_dummies, mirror_n_narrow_short_dummies and
        mirror_p_short_dummies in ``signoff run signoff/primitives.toml``
+     - closed
+   * - D2
+     - Diff pair end-gate pads break li.3 at short gate length
+     - A random draw of 60 diff pair parameter sets (seed 20261223), made
+       while the primitive was built, found two with l under 0.2 um whose
+       end-gate contacts failed li.3 in KLayout and Magic. The li1 below
+       each lone gate contact came within about 0.15 um of the li1 of the
+       column beside it, where the row's top contacts reach the diff edge.
+     - high
+     - The li1 of a lone gate contact encloses it sideways and not below.
+       The same draw then passed DRC, LVS and LEF, and so did a draw of 80
+       more sets (seed 20261224).
+     - The case diffpair_n_short_gate_pads in
+       ``signoff run signoff/primitives.toml``
      - closed

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import PRIMITIVES, tech, views
+from . import PRIMITIVES, rules, tech, views
 
 class CaseError(ValueError):
     pass
@@ -58,13 +58,39 @@ def build(paths: list[Path], out: Path) -> list[Path]:
     return written
 
 
+# Exit status of check: 1 when a layout breaks the rule, 2 when the rule could not run on one.
+VIOLATED, NOT_RUN = 1, 2
+
+
+def check(paths: list[Path], cell: str | None) -> int:
+    status = 0
+    for path in paths:
+        try:
+            report = rules.check(path, cell)
+        except rules.CheckError as error:
+            print(f"kotprim: {error}", file=sys.stderr)
+            status = NOT_RUN
+            continue
+        print(report)
+        if report.violations:
+            status = max(status, VIOLATED)
+    return status
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="kotprim", description="SKY130 analog primitives")
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="write GDS, SPICE and LEF for case files")
     build_command.add_argument("cases", nargs="+", type=Path)
     build_command.add_argument("--out", type=Path, default=Path("build"))
+    check_command = commands.add_parser(
+        "check", help=f"run the guard-ring rule {rules.NAME}: every MOS device in a closed tap ring of the "
+                      f"right kind within {rules.DISTANCE} um")
+    check_command.add_argument("gds", nargs="+", type=Path)
+    check_command.add_argument("--cell", help="the cell to check, when it is not the single top cell")
     arguments = parser.parse_args(argv)
+    if arguments.command == "check":
+        return check(arguments.gds, arguments.cell)
     try:
         for path in build(arguments.cases, arguments.out):
             print(path)

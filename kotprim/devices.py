@@ -80,29 +80,49 @@ def gate_bar(canvas: Canvas, row: Row, first: int, last: int, net: str) -> int:
     return bottom
 
 
-def tie_gates_below(canvas: Canvas, row: Row, gates: range, net: str) -> int:
-    """Joins gates in one contacted poly bar below the row and ties it in li1 to the columns on both sides,
-    which must carry `net`. Returns the lowest edge drawn.
+def gate_pad(canvas: Canvas, row: Row, k: int, net: str) -> int:
+    """Contacts gate k alone above the row, the pad centred on the gate; returns the contact's lower edge."""
+    size, half = rule("licon"), rule("licon") // 2
+    top = row.diff[3]
+    bottom = top + poly_contact_reach()
+    gx0, gx1 = row.gates[k]
+    cx = (gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID
+    reach = half + rule("poly_licon")
+    canvas.box(tech.POLY, gx0, top, gx1, bottom)
+    canvas.box(tech.POLY, min(gx0, cx - reach), bottom - rule("poly_licon_end"), max(gx1, cx + reach),
+               bottom + size + rule("poly_licon_end"))
+    cut(canvas, tech.LICON, size, cx, bottom + half)
+    # li1 encloses the contact sideways, because below it the li1 would come too close to the row's own.
+    canvas.box(tech.LI, cx - half - rule("li_licon_end"), bottom, cx - half + size + rule("li_licon_end"),
+               bottom + size, net=net)
+    npc = rule("npc_licon")
+    canvas.box(tech.NPC, cx - half - npc, bottom - npc, cx - half + size + npc, bottom + size + npc)
+    return bottom
+
+
+def tie_gates_below(canvas: Canvas, row: Row, gates: range, columns: range) -> int:
+    """Joins gates in one poly bar below the row, contacted under each of `columns`.
+
+    The caller runs the li1 of those columns down across the bar, which ties the gates to their net.
+    Returns the lowest edge drawn.
     """
     size, half = rule("licon"), rule("licon") // 2
     pad_top = row.diff[1] - poly_contact_reach()
     pad_bottom = pad_top - size
-    reach = half + rule("poly_licon")
     lowest = pad_bottom - rule("poly_licon_end")
-    pads = []
     for k in gates:
         gx0, gx1 = row.gates[k]
-        pads.append((gx0 + (gx1 - gx0) // 2) // tech.GRID * tech.GRID)
         canvas.box(tech.POLY, gx0, lowest, gx1, row.diff[1] - rule("endcap"))
 
     # One bar for all the gates, because a pad of its own on each gate at l under 0.2 um leaves the pads
     # closer than poly.2.
-    first, last = row.gates[gates[0]], row.gates[gates[-1]]
-    canvas.box(tech.POLY, min(first[0], pads[0] - reach), lowest, max(last[1], pads[-1] + reach),
-               pad_top + rule("poly_licon_end"))
-    for cx in pads:
-        cut(canvas, tech.LICON, size, cx, pad_bottom + half)
-    canvas.box(tech.LI, row.columns[gates[0]][0], pad_bottom, row.columns[gates[-1] + 1][1], pad_top, net=net)
+    left = min(row.gates[gates[0]][0], row.columns[columns[0]][0] - rule("poly_licon"))
+    right = max(row.gates[gates[-1]][1], row.columns[columns[-1]][1] + rule("poly_licon"))
+    canvas.box(tech.POLY, left, lowest, right, pad_top + rule("poly_licon_end"))
+    for k in columns:
+        x0, x1 = row.columns[k]
+        canvas.box(tech.LICON, x0, pad_bottom, x1, pad_top)
     npc = rule("npc_licon")
-    canvas.box(tech.NPC, pads[0] - half - npc, pad_bottom - npc, pads[-1] + half + npc, pad_top + npc)
+    canvas.box(tech.NPC, row.columns[columns[0]][0] - npc, pad_bottom - npc, row.columns[columns[-1]][1] + npc,
+               pad_top + npc)
     return min(lowest, pad_bottom - npc)

@@ -47,21 +47,17 @@ MACRO mirror_n1
       RECT 0.000 0.000 15.130 0.410 ;
       RECT 0.000 0.410 0.410 6.050 ;
       RECT 14.720 0.410 15.130 6.460 ;
-      RECT 1.080 0.870 1.250 2.740 ;
+      RECT 1.080 0.870 1.250 5.160 ;
       RECT 2.360 0.870 2.530 5.160 ;
       RECT 4.920 0.870 5.090 5.160 ;
       RECT 7.480 0.870 7.650 5.160 ;
       RECT 10.040 0.870 10.210 5.160 ;
-      RECT 12.600 0.870 12.770 2.740 ;
+      RECT 12.600 0.870 12.770 5.160 ;
       RECT 13.880 0.870 14.050 5.160 ;
       RECT 3.640 1.440 3.810 5.160 ;
       RECT 11.320 1.440 11.490 5.160 ;
       RECT 6.200 2.010 6.370 5.380 ;
       RECT 8.760 2.010 8.930 5.380 ;
-      RECT 1.080 2.740 2.360 2.910 ;
-      RECT 12.600 2.740 13.880 2.910 ;
-      RECT 1.080 2.910 1.250 5.160 ;
-      RECT 12.600 2.910 12.770 5.160 ;
       RECT 3.560 5.380 11.570 5.550 ;
       RECT 0.000 6.050 14.720 6.460 ;
   END

@@ -47,8 +47,8 @@ MACRO mirror_n32
       RECT 0.000 0.000 21.050 0.410 ;
       RECT 0.000 0.410 0.410 5.050 ;
       RECT 20.640 0.410 21.050 5.460 ;
-      RECT 1.080 0.870 1.250 2.740 ;
-      RECT 1.860 0.870 2.030 2.740 ;
+      RECT 1.080 0.870 1.250 4.150 ;
+      RECT 1.860 0.870 2.030 4.150 ;
       RECT 2.640 0.870 2.810 4.150 ;
       RECT 4.200 0.870 4.370 4.150 ;
       RECT 5.760 0.870 5.930 4.150 ;
@@ -59,8 +59,8 @@ MACRO mirror_n32
       RECT 13.560 0.870 13.730 4.150 ;
       RECT 15.120 0.870 15.290 4.150 ;
       RECT 16.680 0.870 16.850 4.150 ;
-      RECT 18.240 0.870 18.410 2.740 ;
-      RECT 19.020 0.870 19.190 2.740 ;
+      RECT 18.240 0.870 18.410 4.150 ;
+      RECT 19.020 0.870 19.190 4.150 ;
       RECT 19.800 0.870 19.970 4.150 ;
       RECT 3.420 1.440 3.590 4.150 ;
       RECT 4.980 1.440 5.150 4.150 ;
@@ -72,12 +72,6 @@ MACRO mirror_n32
       RECT 8.100 2.010 8.270 4.380 ;
       RECT 12.780 2.010 12.950 4.380 ;
       RECT 14.340 2.010 14.510 4.380 ;
-      RECT 1.080 2.740 2.640 2.910 ;
-      RECT 18.240 2.740 19.800 2.910 ;
-      RECT 1.080 2.910 1.250 4.150 ;
-      RECT 1.860 2.910 2.030 4.150 ;
-      RECT 18.240 2.910 18.410 4.150 ;
-      RECT 19.020 2.910 19.190 4.150 ;
       RECT 3.340 4.380 17.710 4.550 ;
       RECT 0.000 5.050 20.640 5.460 ;
   END

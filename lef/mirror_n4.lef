@@ -47,23 +47,19 @@ MACRO mirror_n4
       RECT 0.000 0.000 17.690 0.410 ;
       RECT 0.000 0.410 0.410 6.050 ;
       RECT 17.280 0.410 17.690 6.460 ;
-      RECT 1.080 0.870 1.250 2.740 ;
+      RECT 1.080 0.870 1.250 5.160 ;
       RECT 2.360 0.870 2.530 5.160 ;
       RECT 4.920 0.870 5.090 5.160 ;
       RECT 7.480 0.870 7.650 5.160 ;
       RECT 10.040 0.870 10.210 5.160 ;
       RECT 12.600 0.870 12.770 5.160 ;
-      RECT 15.160 0.870 15.330 2.740 ;
+      RECT 15.160 0.870 15.330 5.160 ;
       RECT 16.440 0.870 16.610 5.160 ;
       RECT 3.640 1.440 3.810 5.160 ;
       RECT 6.200 1.440 6.370 5.160 ;
       RECT 11.320 1.440 11.490 5.160 ;
       RECT 13.880 1.440 14.050 5.160 ;
       RECT 8.760 2.010 8.930 5.380 ;
-      RECT 1.080 2.740 2.360 2.910 ;
-      RECT 15.160 2.740 16.440 2.910 ;
-      RECT 1.080 2.910 1.250 5.160 ;
-      RECT 15.160 2.910 15.330 5.160 ;
       RECT 3.560 5.380 14.130 5.550 ;
       RECT 0.000 6.050 17.280 6.460 ;
   END

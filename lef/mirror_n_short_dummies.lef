@@ -47,9 +47,9 @@ MACRO mirror_n_short_dummies
       RECT 0.000 0.000 13.710 0.700 ;
       RECT 0.000 0.700 0.700 6.030 ;
       RECT 13.010 0.700 13.710 6.730 ;
-      RECT 1.370 1.160 1.540 3.030 ;
-      RECT 1.820 1.160 1.990 3.030 ;
-      RECT 2.270 1.160 2.440 3.030 ;
+      RECT 1.370 1.160 1.540 5.125 ;
+      RECT 1.820 1.160 1.990 5.125 ;
+      RECT 2.270 1.160 2.440 5.125 ;
       RECT 2.720 1.160 2.890 5.125 ;
       RECT 3.620 1.160 3.790 5.125 ;
       RECT 4.520 1.160 4.690 5.125 ;
@@ -59,9 +59,9 @@ MACRO mirror_n_short_dummies
       RECT 8.120 1.160 8.290 5.125 ;
       RECT 9.020 1.160 9.190 5.125 ;
       RECT 9.920 1.160 10.090 5.125 ;
-      RECT 10.820 1.160 10.990 3.030 ;
-      RECT 11.270 1.160 11.440 3.030 ;
-      RECT 11.720 1.160 11.890 3.030 ;
+      RECT 10.820 1.160 10.990 5.125 ;
+      RECT 11.270 1.160 11.440 5.125 ;
+      RECT 11.720 1.160 11.890 5.125 ;
       RECT 12.170 1.160 12.340 5.125 ;
       RECT 3.170 1.730 3.340 5.125 ;
       RECT 4.070 1.730 4.240 5.125 ;
@@ -72,14 +72,6 @@ MACRO mirror_n_short_dummies
       RECT 5.870 2.300 6.040 5.360 ;
       RECT 6.770 2.300 6.940 5.360 ;
       RECT 7.670 2.300 7.840 5.360 ;
-      RECT 1.370 3.030 2.720 3.200 ;
-      RECT 10.820 3.030 12.170 3.200 ;
-      RECT 1.370 3.200 1.540 5.125 ;
-      RECT 1.820 3.200 1.990 5.125 ;
-      RECT 2.270 3.200 2.440 5.125 ;
-      RECT 10.820 3.200 10.990 5.125 ;
-      RECT 11.270 3.200 11.440 5.125 ;
-      RECT 11.720 3.200 11.890 5.125 ;
       RECT 3.090 5.360 10.620 5.530 ;
       RECT 0.000 6.030 13.010 6.730 ;
   END

@@ -47,23 +47,19 @@ MACRO mirror_p14_min
       RECT 0.180 0.180 7.430 0.470 ;
       RECT 0.180 0.470 0.470 4.530 ;
       RECT 7.140 0.470 7.430 4.820 ;
-      RECT 1.140 0.930 1.310 2.800 ;
+      RECT 1.140 0.930 1.310 3.580 ;
       RECT 1.570 0.930 1.740 3.580 ;
       RECT 2.430 0.930 2.600 3.580 ;
       RECT 3.290 0.930 3.460 3.580 ;
       RECT 4.150 0.930 4.320 3.580 ;
       RECT 5.010 0.930 5.180 3.580 ;
-      RECT 5.870 0.930 6.040 2.800 ;
+      RECT 5.870 0.930 6.040 3.580 ;
       RECT 6.300 0.930 6.470 3.580 ;
       RECT 3.720 1.500 3.890 3.580 ;
       RECT 2.000 2.070 2.170 3.860 ;
       RECT 2.860 2.070 3.030 3.860 ;
       RECT 4.580 2.070 4.750 3.860 ;
       RECT 5.440 2.070 5.610 3.860 ;
-      RECT 1.140 2.800 1.570 2.970 ;
-      RECT 5.870 2.800 6.300 2.970 ;
-      RECT 1.140 2.970 1.310 3.580 ;
-      RECT 5.870 2.970 6.040 3.580 ;
       RECT 1.920 3.860 5.690 4.030 ;
       RECT 0.180 4.530 7.140 4.820 ;
   END

@@ -47,19 +47,15 @@ MACRO mirror_p2
       RECT 0.180 0.180 20.750 0.590 ;
       RECT 0.180 0.590 0.590 6.230 ;
       RECT 20.340 0.590 20.750 6.640 ;
-      RECT 1.260 1.050 1.430 2.920 ;
+      RECT 1.260 1.050 1.430 5.340 ;
       RECT 3.540 1.050 3.710 5.340 ;
       RECT 8.100 1.050 8.270 5.340 ;
       RECT 12.660 1.050 12.830 5.340 ;
-      RECT 17.220 1.050 17.390 2.920 ;
+      RECT 17.220 1.050 17.390 5.340 ;
       RECT 19.500 1.050 19.670 5.340 ;
       RECT 5.820 1.620 5.990 5.340 ;
       RECT 14.940 1.620 15.110 5.340 ;
       RECT 10.380 2.190 10.550 5.560 ;
-      RECT 1.260 2.920 3.540 3.090 ;
-      RECT 17.220 2.920 19.500 3.090 ;
-      RECT 1.260 3.090 1.430 5.340 ;
-      RECT 17.220 3.090 17.390 5.340 ;
       RECT 5.740 5.560 15.190 5.730 ;
       RECT 0.180 6.230 20.340 6.640 ;
   END

@@ -47,9 +47,9 @@ MACRO mirror_p_short_dummies
       RECT 0.180 0.180 13.880 0.685 ;
       RECT 0.180 0.685 0.685 7.820 ;
       RECT 13.375 0.685 13.880 8.325 ;
-      RECT 1.355 1.145 1.525 3.015 ;
-      RECT 1.785 1.145 1.955 3.015 ;
-      RECT 2.215 1.145 2.385 3.015 ;
+      RECT 1.355 1.145 1.525 6.860 ;
+      RECT 1.785 1.145 1.955 6.860 ;
+      RECT 2.215 1.145 2.385 6.860 ;
       RECT 2.645 1.145 2.815 6.860 ;
       RECT 3.505 1.145 3.675 6.860 ;
       RECT 4.365 1.145 4.535 6.860 ;
@@ -60,9 +60,9 @@ MACRO mirror_p_short_dummies
       RECT 8.665 1.145 8.835 6.860 ;
       RECT 9.525 1.145 9.695 6.860 ;
       RECT 10.385 1.145 10.555 6.860 ;
-      RECT 11.245 1.145 11.415 3.015 ;
-      RECT 11.675 1.145 11.845 3.015 ;
-      RECT 12.105 1.145 12.275 3.015 ;
+      RECT 11.245 1.145 11.415 6.860 ;
+      RECT 11.675 1.145 11.845 6.860 ;
+      RECT 12.105 1.145 12.275 6.860 ;
       RECT 12.535 1.145 12.705 6.860 ;
       RECT 6.515 1.715 6.685 6.860 ;
       RECT 7.375 1.715 7.545 6.860 ;
@@ -74,14 +74,6 @@ MACRO mirror_p_short_dummies
       RECT 9.095 2.285 9.265 7.150 ;
       RECT 9.955 2.285 10.125 7.150 ;
       RECT 10.815 2.285 10.985 7.150 ;
-      RECT 1.355 3.015 2.645 3.185 ;
-      RECT 11.245 3.015 12.535 3.185 ;
-      RECT 1.355 3.185 1.525 6.860 ;
-      RECT 1.785 3.185 1.955 6.860 ;
-      RECT 2.215 3.185 2.385 6.860 ;
-      RECT 11.245 3.185 11.415 6.860 ;
-      RECT 11.675 3.185 11.845 6.860 ;
-      RECT 12.105 3.185 12.275 6.860 ;
       RECT 2.995 7.150 11.065 7.320 ;
       RECT 0.180 7.820 13.375 8.325 ;
   END

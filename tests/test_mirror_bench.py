@@ -1,15 +1,9 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from kotprim.cli import build
-
-ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+from simulate import MODELS, ROOT, figures, ngspice
 
 # Each mirror of benches/mirror.sp in print order: device, finger size, current per finger, drawn ratio.
 MIRRORS = [
@@ -17,20 +11,6 @@ MIRRORS = [
     ("nfet", "w=2 l=1", 1.25e-6, 4),
     ("pfet", "w=2 l=2", 1.25e-6, 2),
 ]
-
-
-def ngspice(folder: Path, deck: str) -> str:
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return run.stdout
-
-
-def figures(text: str, name: str) -> list[float]:
-    values = [float(value) for key, value in FIGURE.findall(text) if key == name]
-    assert values, f"no {name} printed"
-    return values
 
 
 def bench_deck(spice_files: list[Path]) -> str:

@@ -1,6 +1,6 @@
 import pytest
 
-from kotprim import GuardRing, Mirror
+from kotprim import DiffPair, GuardRing, Mirror
 
 
 def refusal(primitive, parameter, value, **base):
@@ -77,6 +77,45 @@ def test_mirror_refusal_counts_doubled_units():
     assert "2 input and 34 output units" in message
 
 
+# DIFF PAIR
+
+@pytest.mark.parametrize("parameter, value", [
+    ("w", 0.42),
+    ("l", 0.15),
+    ("fingers", 2),
+    ("fingers", 16),
+    ("dummies", 1),
+    ("dummies", 4),
+    ("ring_width", 0.29),
+    ("device", "pfet_01v8"),
+])
+def test_diffpair_accepts_limit(parameter, value):
+    DiffPair(name="probe", **{parameter: value}).build()
+
+
+@pytest.mark.parametrize("parameter, value, rule", [
+    ("w", 0.415, "difftap.2"),
+    ("l", 0.145, "poly.1a"),
+    ("l", 1.0025, "grid"),
+    ("fingers", 0, None),
+    ("fingers", 1, None),
+    ("fingers", 3, "even"),
+    ("fingers", 15, "even"),
+    ("fingers", 18, None),
+    ("fingers", 2.0, None),
+    ("dummies", 0, None),
+    ("dummies", 5, None),
+    ("ring_width", 0.285, "difftap.4"),
+    ("device", "nokit", None),
+    ("w", float("nan"), None),
+])
+def test_diffpair_refuses_past_limit(parameter, value, rule):
+    message = refusal(DiffPair, parameter, value)
+    assert f"{parameter} = {value!r}" in message
+    if rule:
+        assert rule in message
+
+
 # GUARD RING
 
 @pytest.mark.parametrize("parameter, value", [
@@ -104,7 +143,7 @@ def test_ring_refuses_past_limit(parameter, value, rule):
         assert rule in message
 
 
-@pytest.mark.parametrize("primitive", [Mirror, GuardRing])
+@pytest.mark.parametrize("primitive", [Mirror, DiffPair, GuardRing])
 @pytest.mark.parametrize("value", ["Mirror", "1mirror", "mirror n1", ""])
 def test_cell_name_refused(primitive, value):
     base = {"w": 2.0, "h": 2.0} if primitive is GuardRing else {}

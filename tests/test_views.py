@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from kotprim import Mirror, cli, views
+from kotprim import DiffPair, Mirror, cli, views
+from kotprim.primitives.diffpair import pair_order
 from kotprim.primitives.mirror import centroid_order
 
 CASES = sorted((Path(__file__).parent / "cases").glob("*.toml"))
@@ -96,3 +97,41 @@ def test_centroid_order(inputs, outputs):
     scale = 2 if inputs % 2 and outputs % 2 else 1
     assert order == order[::-1]
     assert (order.count("A"), order.count("B")) == (scale * inputs, scale * outputs)
+
+
+# DIFF PAIR NETLIST AND ORDER
+
+@pytest.mark.parametrize("fingers, dummies", [(2, 1), (4, 2), (6, 3)])
+def test_diffpair_devices(tmp_path, fingers, dummies):
+    cell = DiffPair(name="pair", w=2.0, l=0.5, fingers=fingers, dummies=dummies).build()
+    views.write(cell, tmp_path, "test")
+    lines = (tmp_path / "spice" / "pair.spice").read_text().splitlines()
+    groups = defaultdict(int)
+    for line in lines:
+        match = INSTANCE.match(line)
+        if match:
+            _, drain, gate, source, bulk, width, length = match.groups()
+            assert (source, bulk, float(width), float(length)) == ("s", "b", 2.0, 0.5)
+            groups[drain, gate] += 1
+    devices = {("d1", "g1"): fingers, ("d2", "g2"): fingers, ("d1", "s"): 2, ("s", "s"): 2 * dummies - 2}
+    assert dict(groups) == {key: count for key, count in devices.items() if count}
+    assert sum(groups.values()) == len([line for line in lines if line.startswith("X")])
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 16])
+def test_pair_order_shares_centroid(fingers):
+    order = pair_order(fingers)
+    assert order == order[::-1]
+    assert order.count("A") == order.count("B") == fingers
+    centre = (len(order) - 1) / 2
+    for letter in "AB":
+        places = [k for k, unit in enumerate(order) if unit == letter]
+        assert sum(places) / len(places) == centre
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 16])
+def test_pair_order_pairs_around_drains(fingers):
+    """From a drain at each end, fingers 2k-1 and 2k share a drain column, so they must be the same side."""
+    order = pair_order(fingers)
+    for k in range(1, len(order) - 1, 2):
+        assert order[k] == order[k + 1]

@@ -86,8 +86,9 @@ class Mirror:
 
         # GATES
         bar_bottom = gate_bar(canvas, row, d, len(row.gates) - d - 1, "in")
-        pad_bottom = min(tie_gates_below(canvas, row, range(d), "s"),
-                         tie_gates_below(canvas, row, range(len(row.gates) - d, len(row.gates)), "s"))
+        gates = len(row.gates)
+        pad_bottom = min(tie_gates_below(canvas, row, range(d), range(d)),
+                         tie_gates_below(canvas, row, range(gates - d, gates), range(gates - d + 1, gates + 1)))
 
         # BUSES BELOW THE ROW
         half = rule("mcon") // 2

@@ -1,0 +1,142 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Canvas, Cell
+from ..devices import MOS, gate_bar, gate_pad, mos_row, tie_gates_below
+from ..route import cut
+from ..tech import rule
+from . import cell_name, choice, count, length_nm, refuse
+from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
+from .mirror import BUS, BUS_PITCH, RING_IMPLANT, RING_MARGIN
+
+MOST_FINGERS = 16         # per side
+
+
+def pair_order(fingers: int) -> str:
+    """ABBA repeated: a palindrome whose B fingers pair up around a shared drain, as do the inner A fingers."""
+    return "ABBA" * (fingers // 2)
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """Differential pair of single fingers in one common-centroid row with a shared source."""
+
+    name: str
+    device: str = "nfet_01v8"
+    w: float = 1.0           # um, each finger
+    l: float = 1.0           # um
+    fingers: int = 2         # per side
+    dummies: int = 1         # dummy fingers at each end
+    ring_width: float = DEFAULT_WIDTH
+
+    ports = ("d1", "d2", "g1", "g2", "s", "b")
+
+    def __post_init__(self):
+        cell_name(self.name)
+        choice("device", self.device, MOS)
+        length_nm("w", self.w, "mos_width")
+        length_nm("l", self.l, "poly_width")
+        count("fingers", self.fingers, 2, MOST_FINGERS)
+        if self.fingers % 2:
+            refuse("fingers", self.fingers, "must be even, because an odd count of fingers on each side cannot "
+                                            "share one centroid in a single row")
+        count("dummies", self.dummies, 1, 4)
+        ring_width_nm(self.ring_width, "ring_width")
+
+    @property
+    def order(self) -> str:
+        return pair_order(self.fingers)
+
+    def build(self) -> Cell:
+        w, l = tech.nm(self.w), tech.nm(self.l)
+        d, order = self.dummies, self.order
+        canvas = Canvas(self.name)
+        row = mos_row(canvas, self.device, w, l, 2 * d + len(order))
+        gates = len(row.gates)
+
+        # NETS OF COLUMNS
+        # Active columns alternate drain and source from a drain at each end, so the end drains are d1.
+        drain = {"A": "d1", "B": "d2"}
+        columns = ["s"] * d
+        for k in range(len(order) + 1):
+            columns.append("s" if k % 2 else drain[order[max(k - 1, 0)]])
+        columns += ["s"] * d
+
+        # GATE CONTACTS ABOVE THE ROW
+        gate = {"A": "g1", "B": "g2"}
+        contacts = []
+        for first in [0] + list(range(1, len(order) - 1, 2)) + [len(order) - 1]:
+            k = d + first
+            net = gate[order[first]]
+            if first in (0, len(order) - 1):
+                bottom = gate_pad(canvas, row, k, net)
+                x0 = (row.gates[k][0] + (row.gates[k][1] - row.gates[k][0]) // 2) // tech.GRID * tech.GRID
+                contacts.append((x0 - rule("licon") // 2, net))
+            else:
+                bottom = gate_bar(canvas, row, k, k + 1, net)
+                contacts.append((row.columns[k + 1][0], net))
+        npc = rule("npc_licon")
+        canvas.box(tech.NPC, contacts[0][0] - npc, bottom - npc, contacts[-1][0] + rule("licon") + npc,
+                   bottom + rule("licon") + npc)
+
+        # DUMMY TIES BELOW THE ROW
+        pad_bottom = min(tie_gates_below(canvas, row, range(d), range(d)),
+                         tie_gates_below(canvas, row, range(gates - d, gates), range(gates - d + 1, gates + 1)))
+
+        # BUSES
+        half = rule("mcon") // 2
+        buses = {}
+        below = ["d1", "d2", "s"]
+        below_y = {net: pad_bottom - RING_MARGIN - k * BUS_PITCH - BUS // 2 for k, net in enumerate(below)}
+        above = ["g1", "g2"]
+        first_above = bottom + rule("licon") + RING_MARGIN
+        above_y = {net: first_above + k * BUS_PITCH + BUS // 2 for k, net in enumerate(above)}
+        for k, net in enumerate(columns):
+            x0, x1 = row.columns[k]
+            cy = below_y[net]
+            canvas.box(tech.LI, x0, cy - half, x1, row.li_top, net=net)
+            cut(canvas, tech.MCON, rule("mcon"), x0 + half, cy)
+        for x0, net in contacts:
+            cy = above_y[net]
+            canvas.box(tech.LI, x0, bottom, x0 + rule("licon"), cy + half, net=net)
+            cut(canvas, tech.MCON, rule("mcon"), x0 + half, cy)
+        edges = [x for x0, x1 in row.columns for x in (x0, x1)]
+        span = (min(edges) - rule("m1_mcon_end"), max(edges) + rule("m1_mcon_end"))
+        for net, cy in list(below_y.items()) + list(above_y.items()):
+            buses[net] = canvas.box(tech.MET1, span[0], cy - BUS // 2, span[1], cy + BUS // 2, net=net)
+            canvas.label(tech.MET1, buses[net], net)
+
+        # GUARD RING
+        content = canvas.bbox("diff", "poly", "li1", "met1", "npc")
+        x0, y0, x1, y1 = row.diff
+        inner_box = content.enlarged(RING_MARGIN, RING_MARGIN) + kdb.Box(x0, y0, x1, y1).enlarged(
+            RING_IMPLANT, RING_IMPLANT)
+        well = MOS[self.device]["well"]
+        kind = "ntap" if well else "ptap"
+        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width, "ring_width"), "b")
+        if well:
+            boundary = well_box(boundary)
+            canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)
+        cell = canvas.finish(list(self.ports), self.netlist(), boundary)
+        cell.uses["b"] = "POWER" if well else "GROUND"
+        return cell
+
+    def netlist(self) -> str:
+        model = MOS[self.device]["model"]
+        size = f"w={self.w:g} l={self.l:g}"
+        lines = [f".subckt {self.name} d1 d2 g1 g2 s b"]
+        index = {"A": 0, "B": 0}
+        for unit in self.order:
+            index[unit] += 1
+            if unit == "A":
+                lines.append(f"XA{index[unit]} d1 g1 s b {model} {size}")
+            else:
+                lines.append(f"XB{index[unit]} d2 g2 s b {model} {size}")
+        # The inner dummy of each end shares the end drain column of d1 and is held off with its gate on s.
+        for k in range(2 * self.dummies):
+            inner = k in (self.dummies - 1, self.dummies)
+            lines.append(f"XDUM{k + 1} {'d1' if inner else 's'} s s b {model} {size}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"

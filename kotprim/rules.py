@@ -1,0 +1,190 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import tech
+
+NAME = "guardring.1"
+
+# Every kotprim primitive draws its ring's inner edge within 2.735 um of its row, and 5 um keeps a ring
+# drawn around a whole block from counting as a device's own guard ring.
+DISTANCE = 5.0                      # um, from a device to its ring's inner edge on each side
+
+GDS_HEADER = b"\x00\x06\x00\x02"    # the HEADER record that opens every GDS stream
+RING_OF = {"nfet": "p-tap", "pfet": "n-tap"}
+TAP_OF = {"p-tap": "tap in psdm outside nwell", "n-tap": "tap in nsdm inside nwell"}
+
+
+class CheckError(ValueError):
+    """The rule could not run on a layout."""
+
+
+@dataclass(frozen=True)
+class Violation:
+    path: str
+    cell: str
+    device: str
+    x: float    # um, centre of the device's bounding box
+    y: float
+    what: str
+
+    def __str__(self) -> str:
+        return (f"{NAME}: {self.path} {self.cell}: {self.device} device at ({self.x:.3f}, {self.y:.3f}) um: "
+                f"{self.what}")
+
+
+@dataclass(frozen=True)
+class Report:
+    path: str
+    cell: str
+    devices: int
+    violations: list[Violation]
+
+    def __str__(self) -> str:
+        if self.violations:
+            return "\n".join(str(violation) for violation in self.violations)
+        each = "it lies" if self.devices == 1 else "each lies"
+        noun = "device" if self.devices == 1 else "devices"
+        return (f"{NAME} passed: {self.path} {self.cell}: {self.devices} MOS {noun} checked, {each} in a closed "
+                f"tap ring of the right kind within {DISTANCE} um")
+
+
+# READING
+
+def load(path: Path, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout in a GDS file and the cell to check: the one named, or else the single top cell."""
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    try:
+        with path.open("rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise CheckError(f"{path}: not readable ({error.strerror})") from None
+    # klayout also reads OASIS, DXF, CIF and more, so the format is settled before it reads anything.
+    if head != GDS_HEADER:
+        raise CheckError(f"{path}: not a GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not readable as GDS ({error})") from None
+
+    # CELL
+    if layout.cells() == 0:
+        raise CheckError(f"{path}: holds no cell")
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise CheckError(f"{path}: no cell named {name!r}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            names = ", ".join(sorted(top.name for top in tops))
+            raise CheckError(f"{path}: {len(tops)} top cells ({names}); name the one to check with --cell")
+        cell = tops[0]
+    if all(drawn(cell, index).is_empty() for index in layout.layer_indexes()):
+        raise CheckError(f"{path}: cell {cell.name} has no shapes")
+    return layout, cell
+
+
+def drawn(cell: kdb.Cell, index: int) -> kdb.Region:
+    # Without the flags a region of text alone counts as not empty.
+    shapes = cell.begin_shapes_rec(index)
+    shapes.shape_flags = kdb.Shapes.SRegions
+    return kdb.Region(shapes)
+
+
+def flat(layout: kdb.Layout, cell: kdb.Cell, layer: tech.Layer) -> kdb.Region:
+    index = layout.find_layer(layer.layer, layer.datatype)
+    if index is None:
+        return kdb.Region()
+    return drawn(cell, index)
+
+
+# RINGS
+
+def holes_around(device: kdb.Polygon, rings: kdb.Region) -> list[kdb.Box]:
+    """Bounding boxes of the ring holes that hold the whole device."""
+    box = device.bbox()
+    inside = kdb.Region(device)
+    found = []
+    for ring in rings.each():
+        if not box.inside(ring.bbox()):
+            continue
+        for n in range(ring.holes()):
+            hole = kdb.Polygon(list(ring.each_point_hole(n)))
+            if box.inside(hole.bbox()) and (inside - kdb.Region(hole)).is_empty():
+                found.append(hole.bbox())
+    return found
+
+
+def gaps(device: kdb.Box, hole: kdb.Box) -> dict[str, int]:
+    return {
+        "left": device.left - hole.left,
+        "right": hole.right - device.right,
+        "bottom": device.bottom - hole.bottom,
+        "top": hole.top - device.top,
+    }
+
+
+def fault(device: kdb.Polygon, kind: str, rings: dict[str, kdb.Region], limit: int, dbu: float) -> str | None:
+    """What the device lacks, or None when its own ring is in place."""
+    want = RING_OF[kind]
+    holes = holes_around(device, rings[want])
+    if not holes:
+        other = RING_OF["pfet" if kind == "nfet" else "nfet"]
+        if holes_around(device, rings[other]):
+            return f"no closed {want} ring around it; a closed {other} ring encloses it"
+        if holes_around(device, rings["tap"]):
+            return (f"no closed {want} ring around it; a closed tap ring encloses it, but not all of it is "
+                    f"{TAP_OF[want]}")
+        return f"no closed {want} ring around it"
+
+    box = device.bbox()
+    over = []
+    for hole in holes:
+        beyond = {side: gap for side, gap in gaps(box, hole).items() if gap > limit}
+        if not beyond:
+            return None
+        over.append(beyond)
+    nearest = min(over, key=lambda beyond: max(beyond.values()))
+    sides = [f"{gap * dbu:.3f} um{' from it' if k == 0 else ''} on the {side}"
+             for k, (side, gap) in enumerate(nearest.items())]
+    return f"the closed {want} ring lies {' and '.join(sides)}, over {DISTANCE} um"
+
+
+# RULE
+
+def check(path: Path, name: str | None = None) -> Report:
+    """Every MOS device in the cell must sit in a closed tap ring of the right kind within DISTANCE."""
+    layout, cell = load(path, name)
+    dbu = layout.dbu
+
+    def layer(which: tech.Layer) -> kdb.Region:
+        return flat(layout, cell, which)
+
+    devices = layer(tech.DIFF).merged().interacting(layer(tech.POLY))
+    if devices.is_empty():
+        raise CheckError(f"{path}: cell {cell.name} has no MOS device (no diff touched by poly)")
+
+    # TAP KINDS
+    nwell, tap = layer(tech.NWELL), layer(tech.TAP)
+    rings = {
+        "p-tap": ((tap & layer(tech.PSDM)) - nwell).merged(),
+        "n-tap": (tap & layer(tech.NSDM) & nwell).merged(),
+        "tap": tap.merged(),
+    }
+
+    # DEVICES
+    limit = int(round(DISTANCE / dbu))
+    violations = []
+    polygons = sorted(devices.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    for device in polygons:
+        kind = "nfet" if kdb.Region(device).overlapping(nwell).is_empty() else "pfet"
+        what = fault(device, kind, rings, limit, dbu)
+        if what:
+            box = device.bbox()
+            violations.append(Violation(str(path), cell.name, kind, (box.left + box.right) / 2 * dbu,
+                                        (box.bottom + box.top) / 2 * dbu, what))
+    return Report(str(path), cell.name, len(polygons), violations)

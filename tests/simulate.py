@@ -1,0 +1,23 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+MODELS = COMBINED / "sky130.lib.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def ngspice(folder: Path, deck: str) -> str:
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout
+
+
+def figures(text: str, name: str) -> list[float]:
+    values = [float(value) for key, value in FIGURE.findall(text) if key == name]
+    assert values, f"no {name} printed"
+    return values

@@ -7,7 +7,10 @@ Today it draws:
 | Primitive | What it is |
 |---|---|
 | mirror | nfet_01v8 or pfet_01v8 current mirror, ratio as a parameter, interleaved units on a common centroid, a dummy at each end, its own guard ring |
+| diffpair | nfet_01v8 or pfet_01v8 differential pair, single fingers in ABBA order on one common centroid with a shared source, dummies at both ends, its own guard ring |
 | guardring | a closed p-tap or n-tap ring with li1 and met1 all round and one tie port |
+
+`kotprim check GDS` runs the library's own guard-ring rule, `guardring.1`, on a layout: every MOS device must lie in a closed tap ring of the right kind within 5 um.
 
 The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is being proved on `lowpass`, a second-order gm-C baseband filter, which is not built yet (see `signoff/pending`).
 
@@ -37,7 +40,7 @@ The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `kl
 apt-get update && apt-get install -y make   # Debian's tools that the flow uses
 make setup    # installs kotprim and pytest
 make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
-make check    # pytest, a fresh build, and signoff run signoff/primitives.toml
+make check    # pytest, a fresh build, the guard-ring rule, and signoff run signoff/primitives.toml
 ```
 
 `make` alone does `make setup` and `make cells`. `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.

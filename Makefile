@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
 CONFIGS := signoff/primitives.toml
-RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -L '^primitive = "guardring"' $(CASES)))
+RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair)"' $(CASES)))
 
 .PHONY: all setup cells lef rules test check clean
 
@@ -19,7 +19,7 @@ lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-# The guard-ring rule on every case that holds a MOS device
+# The guard-ring rule on every case that holds a MOS device (the mirrors and diff pairs)
 rules: cells
 	$(PYTHON) -m kotprim check $(RINGED)
 

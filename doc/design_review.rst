@@ -28,9 +28,11 @@ rows of the architecture stay open until the step that builds their test.
      - high
      - The bias resistor is res_high_po, which keeps its coefficients.
        res_xhigh_po is used only for the CMFB sense resistors.
-     - Kit-behaviour test with one resistor of each kind at three
-       temperatures
-     - open
+     - ``tests/test_kit_resistors.py``: res_xhigh_po reads 29.586,
+       29.590 and 29.580 kOhm at -40, 27 and 85 C and res_high_po 4.751,
+       4.884 and 5.040 kOhm. The lowpass bias takes res_high_po when the
+       schematic is built.
+     - closed
    * - R2
      - Passive corners leave no room for f3db and Zin
      - With gm set by a resistor, res and cap high at -40 C put f3db near
@@ -183,4 +185,44 @@ rows of the architecture stay open until the step that builds their test.
        more sets (seed 20261224).
      - The case diffpair_n_short_gate_pads in
        ``signoff run signoff/primitives.toml``
+     - closed
+   * - D3
+     - The guard-ring rule refuses devices that share one ring
+     - A review of the diff pair and the rule drew two nfet rows 2 um
+       apart inside one p-tap ring 1 um from both. Each device was refused
+       with the ring 13.49 um beyond it. The architecture lets a primitive
+       leave its own ring off for placement inside a larger ring.
+     - medium
+     - No change to the rule. Every device keeps a ring of its own, and no
+       primitive has an option to leave its ring off. A layout that needs
+       shared rings first needs a way for the rule to accept them, which
+       a block ring must not be able to use.
+     - ``test_two_devices_sharing_one_ring_fail`` in tests/test_rules.py
+       holds the present behaviour
+     - open
+   * - D4
+     - A closed tap ring without contacts passed the guard-ring rule
+     - The same review drew a p-tap ring with no licon, li1 or met1
+       around an nfet, and ``kotprim check`` passed it. Alone the cell
+       fails Magic's LU.2, but inside a block with other taps within 15 um
+       nothing flagged it.
+     - low
+     - The rule asks for a contact on each of the ring's four sides.
+     - ``test_ring_without_contacts_fails`` and
+       ``test_ring_without_contacts_on_one_side_fails`` in
+       tests/test_rules.py
+     - closed
+   * - D5
+     - MOS sizes outside the models' range, and netlists that rounded
+       sizes
+     - The review built a diff pair with l = 20.2 um, which passed DRC,
+       LVS and LEF but has no model in ngspice. A finger of 1000.005 um
+       was written as w=1000 in the netlist, and one of 1009.995 um as
+       w=1010, which has no model either.
+     - low
+     - The mirror and the diff pair refuse l over 20 um and w over
+       100 um, and every netlist writes sizes with all their grid digits.
+     - ``test_mirror_refuses_past_limit``,
+       ``test_diffpair_refuses_past_limit`` and
+       ``test_netlist_keeps_every_grid_digit``
      - closed

@@ -1,8 +1,11 @@
 from .cell import Cell
+from .primitives.caparray import CapArray
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing
 from .primitives.mirror import Mirror
+from .primitives.resarray import ResArray
 
-PRIMITIVES = {"mirror": Mirror, "diffpair": DiffPair, "guardring": GuardRing}
+PRIMITIVES = {"mirror": Mirror, "diffpair": DiffPair, "caparray": CapArray, "guardring": GuardRing,
+              "resarray": ResArray}
 
-__all__ = ["Cell", "DiffPair", "GuardRing", "Mirror", "PRIMITIVES"]
+__all__ = ["CapArray", "Cell", "DiffPair", "GuardRing", "Mirror", "PRIMITIVES", "ResArray"]

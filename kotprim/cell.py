@@ -42,7 +42,7 @@ class Canvas:
         self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
         self.labels.append((layer.name, shape, net))
 
-    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box) -> "Cell":
+    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1") -> "Cell":
         """Move the boundary's corner to the origin and sort metal into pins and obstructions."""
         shift = kdb.Trans(-boundary.left, -boundary.bottom)
         self.top.transform(shift)
@@ -50,13 +50,13 @@ class Canvas:
         obstructions = []
         for layer, shape, net in self.shapes:
             moved = shape.transformed(shift)
-            if net in pins and layer == "met1":
+            if net in pins and layer == pin_layer:
                 pins[net].append((layer, moved))
             else:
                 obstructions.append((layer, moved))
         missing = [port for port in ports if not pins[port]]
         if missing:
-            raise AssertionError(f"ports without met1: {missing}")
+            raise AssertionError(f"ports without {pin_layer}: {missing}")
         return Cell(self.top.name, ports, self.layout, self.top, netlist, pins, obstructions,
                     boundary.transformed(shift))
 

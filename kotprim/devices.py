@@ -5,6 +5,9 @@ from .cell import Canvas
 from .route import cut, spread
 from .tech import rule
 
+LONGEST = 20.0      # um, the longest gate that the kit's nfet_01v8 and pfet_01v8 models bin
+WIDEST = 100.0      # um, the widest finger that kotprim draws
+
 MOS = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "implant": tech.NSDM, "well": None},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": tech.PSDM, "well": tech.NWELL},

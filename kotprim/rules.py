@@ -104,8 +104,8 @@ def flat(layout: kdb.Layout, cell: kdb.Cell, layer: tech.Layer) -> kdb.Region:
 
 # RINGS
 
-def holes_around(device: kdb.Polygon, rings: kdb.Region) -> list[kdb.Box]:
-    """Bounding boxes of the ring holes that hold the whole device."""
+def holes_around(device: kdb.Polygon, rings: kdb.Region) -> list[tuple[kdb.Box, kdb.Polygon]]:
+    """Bounding boxes of the ring holes that hold the whole device, each with its ring."""
     box = device.bbox()
     inside = kdb.Region(device)
     found = []
@@ -115,8 +115,21 @@ def holes_around(device: kdb.Polygon, rings: kdb.Region) -> list[kdb.Box]:
         for n in range(ring.holes()):
             hole = kdb.Polygon(list(ring.each_point_hole(n)))
             if box.inside(hole.bbox()) and (inside - kdb.Region(hole)).is_empty():
-                found.append(hole.bbox())
+                found.append((hole.bbox(), ring))
     return found
+
+
+def bare_sides(ring: kdb.Polygon, hole: kdb.Box, contacts: kdb.Region) -> list[str]:
+    """Sides of the ring, beyond the hole's box, that hold no contact."""
+    outer = ring.bbox()
+    strips = {
+        "left": kdb.Box(outer.left, outer.bottom, hole.left, outer.top),
+        "right": kdb.Box(hole.right, outer.bottom, outer.right, outer.top),
+        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+        "top": kdb.Box(outer.left, hole.top, outer.right, outer.top),
+    }
+    tap = kdb.Region(ring)
+    return [side for side, strip in strips.items() if (tap & kdb.Region(strip) & contacts).is_empty()]
 
 
 def gaps(device: kdb.Box, hole: kdb.Box) -> dict[str, int]:
@@ -128,7 +141,8 @@ def gaps(device: kdb.Box, hole: kdb.Box) -> dict[str, int]:
     }
 
 
-def fault(device: kdb.Polygon, kind: str, rings: dict[str, kdb.Region], limit: int, dbu: float) -> str | None:
+def fault(device: kdb.Polygon, kind: str, rings: dict[str, kdb.Region], contacts: kdb.Region, limit: int,
+          dbu: float) -> str | None:
     """What the device lacks, or None when its own ring is in place."""
     want = RING_OF[kind]
     holes = holes_around(device, rings[want])
@@ -142,12 +156,19 @@ def fault(device: kdb.Polygon, kind: str, rings: dict[str, kdb.Region], limit: i
         return f"no closed {want} ring around it"
 
     box = device.bbox()
-    over = []
-    for hole in holes:
+    over, bare = [], []
+    for hole, ring in holes:
         beyond = {side: gap for side, gap in gaps(box, hole).items() if gap > limit}
-        if not beyond:
+        if beyond:
+            over.append(beyond)
+            continue
+        sides = bare_sides(ring, hole, contacts)
+        if not sides:
             return None
-        over.append(beyond)
+        bare.append(sides)
+    if bare:
+        fewest = min(bare, key=len)
+        return f"the closed {want} ring around it has no contact on its {' and '.join(fewest)}"
     nearest = min(over, key=lambda beyond: max(beyond.values()))
     sides = [f"{gap * dbu:.3f} um{' from it' if k == 0 else ''} on the {side}"
              for k, (side, gap) in enumerate(nearest.items())]
@@ -175,6 +196,7 @@ def check(path: Path, name: str | None = None) -> Report:
         "n-tap": (tap & layer(tech.NSDM) & nwell).merged(),
         "tap": tap.merged(),
     }
+    contacts = layer(tech.LICON)
 
     # DEVICES
     limit = int(round(DISTANCE / dbu))
@@ -182,7 +204,7 @@ def check(path: Path, name: str | None = None) -> Report:
     polygons = sorted(devices.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
     for device in polygons:
         kind = "nfet" if kdb.Region(device).overlapping(nwell).is_empty() else "pfet"
-        what = fault(device, kind, rings, limit, dbu)
+        what = fault(device, kind, rings, contacts, limit, dbu)
         if what:
             box = device.bbox()
             violations.append(Violation(str(path), cell.name, kind, (box.left + box.right) / 2 * dbu,

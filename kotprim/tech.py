@@ -26,10 +26,19 @@ LI = Layer("li1", 67, 20, 5, 16)
 MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20, 5, 16)
 MET2 = Layer("met2", 69, 20, 5, 16)
+VIA2 = Layer("via2", 69, 44)
+MET3 = Layer("met3", 70, 20, 5, 16)
+VIA3 = Layer("via3", 70, 44)
+CAPM = Layer("capm", 89, 44)
+MET4 = Layer("met4", 71, 20, 5, 16)
+POLYRES = Layer("polyres", 66, 13)
+RPM = Layer("rpm", 86, 20)
+URPM = Layer("urpm", 79, 20)
 
 LAYERS = {layer.name: layer for layer in
-          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, MET2)}
-ROUTING = ("li1", "met1", "met2")
+          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, MET2, VIA2, MET3, VIA3, CAPM, MET4,
+           POLYRES, RPM, URPM)}
+ROUTING = ("li1", "met1", "met2", "met3", "met4")
 
 
 @dataclass(frozen=True)
@@ -90,6 +99,44 @@ RULES = _rules(
     ("m1_mcon", "m1.4", 30, "met1 enclosure of mcon"),
     ("m1_mcon_end", "m1.5", 60, "met1 enclosure of mcon on two adjacent sides"),
     ("m1_area", "m1.6", 83000, "minimum met1 area, in nm2"),
+    ("m2_width", "m2.1", 140, "minimum met2 width"),
+    ("m2_space", "m2.2", 140, "minimum met2 spacing"),
+    ("via2", "via2.1a", 200, "via2 size"),
+    ("via2_space", "via2.2", 200, "via2 spacing"),
+    ("m2_via2", "via2.4a", 85, "met2 enclosure of via2 on two adjacent sides (via2.4 is 40)"),
+    ("m3_via2", "via2.5", 85, "met3 enclosure of via2 on two adjacent sides (m3.4 is 65)"),
+    ("m3_width", "m3.1", 300, "minimum met3 width"),
+    ("m3_space", "m3.2", 300, "minimum met3 spacing"),
+    ("via3", "via3.1", 200, "via3 size"),
+    ("via3_space", "via3.2", 200, "via3 spacing"),
+    ("m3_via3", "via3.5", 90, "met3 enclosure of via3 on two adjacent sides (via3.4 is 60)"),
+    ("m4_via3", "m4.3", 65, "met4 enclosure of via3"),
+    ("m4_width", "m4.1", 300, "minimum met4 width"),
+    ("m4_space", "m4.2", 300, "minimum met4 spacing"),
+    ("capm_width", "capm.1", 1000, "minimum capm width"),
+    ("capm_space", "capm.2a", 840, "minimum capm spacing"),
+    ("plate_space", "capm.2b", 1200, "minimum spacing of met3 bottom plates, each capm grown by capm.3"),
+    ("m3_capm", "capm.3", 140, "met3 enclosure of capm"),
+    ("capm_via3", "capm.4", 140, "capm enclosure of via3"),
+    ("capm_other_via3", "capm.5", 140, "capm spacing to via3 outside it"),
+    ("capm_via2", "capm.8", 140, "capm spacing to via2, 0.1 um from via2 grown by its 0.04 um enclosure (Magic)"),
+    ("capm_other_m3", "capm.2b_a", 1340, "capm spacing to met3 of another plate, capm.2b plus capm.3 (Magic's MiM rule)"),
+    # POLY RESISTORS
+    ("prec_0p35", "rpm.1b", 350, "width of the 0p35 precision resistor"),
+    ("prec_0p69", "rpm.1c", 690, "width of the 0p69 precision resistor"),
+    ("prec_1p41", "rpm.1d", 1410, "width of the 1p41 precision resistor"),
+    ("prec_2p85", "rpm.1e", 2850, "width of the 2p85 precision resistor"),
+    ("prec_5p73", "rpm.1f", 5730, "width of the 5p73 precision resistor"),
+    # Magic checks 0.35 um of body inside the two 0.08 um contact overlaps, so the 0.5 um that the kit's
+    # generators allow fails it.
+    ("prec_length", "P+ poly.1a", 510, "minimum precision resistor length"),
+    ("prec_space", "poly.9", 480, "poly resistor spacing to poly, diffusion and tap"),
+    ("rpm_width", "rpm.1a", 1270, "minimum rpm and urpm width"),
+    ("rpm_prec", "rpm.3", 200, "rpm and urpm enclosure of the precision resistor"),
+    ("npc_prec", "rpm.5", 95, "npc enclosure of the precision resistor"),
+    ("slot_width", "licon.1b", 190, "width of a licon slot in a precision resistor"),
+    ("slot_length", "licon.1c", 2000, "length of a licon slot in a precision resistor"),
+    ("slot_space", "licon.2c", 510, "spacing of licon slots side by side"),
 )
 
 
@@ -107,6 +154,11 @@ def nm(value_um: float) -> int:
 
 def snap_up(value_nm: int) -> int:
     return -(-value_nm // GRID) * GRID
+
+
+def text(value_um: float) -> str:
+    """A length in um as a netlist writes it, every grid digit kept."""
+    return f"{nm(value_um) * DBU:.3f}".rstrip("0").rstrip(".")
 
 
 def on_grid(value_um: float) -> bool:

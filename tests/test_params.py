@@ -14,6 +14,8 @@ def refusal(primitive, parameter, value, **base):
 @pytest.mark.parametrize("parameter, value", [
     ("w", 0.42),
     ("l", 0.15),
+    ("w", 100.0),
+    ("l", 20.0),
     ("fingers", 2),
     ("fingers", 16),
     ("ratio", 16),
@@ -32,6 +34,8 @@ def test_mirror_accepts_limit(parameter, value):
 @pytest.mark.parametrize("parameter, value, rule", [
     ("w", 0.415, "difftap.2"),
     ("l", 0.145, "poly.1a"),
+    ("w", 100.005, "widest finger"),
+    ("l", 20.005, "models bin"),
     ("w", 1.0025, "grid"),
     ("fingers", 0, None),
     ("fingers", 3, None),
@@ -82,6 +86,8 @@ def test_mirror_refusal_counts_doubled_units():
 @pytest.mark.parametrize("parameter, value", [
     ("w", 0.42),
     ("l", 0.15),
+    ("w", 100.0),
+    ("l", 20.0),
     ("fingers", 2),
     ("fingers", 16),
     ("dummies", 1),
@@ -96,6 +102,8 @@ def test_diffpair_accepts_limit(parameter, value):
 @pytest.mark.parametrize("parameter, value, rule", [
     ("w", 0.415, "difftap.2"),
     ("l", 0.145, "poly.1a"),
+    ("w", 100.005, "widest finger"),
+    ("l", 20.005, "models bin"),
     ("l", 1.0025, "grid"),
     ("fingers", 0, None),
     ("fingers", 1, None),

@@ -166,6 +166,47 @@ def test_nearest_of_two_far_rings_is_named(tmp_path, capsys, nearer_first):
     assert "lies 6.000 um from it on the left" in line and "8.000" not in line
 
 
+def test_ring_without_contacts_fails(tmp_path, capsys):
+    canvas = Canvas("bare")
+    box = device(canvas)
+    ring(canvas, box)
+    layer_shapes(canvas, tech.LICON).clear()
+    row = mos_row(canvas, "nfet_01v8", 1000, 500, 2)      # the device's own contacts, without the ring's
+    [line] = violations(write(canvas, tmp_path / "bare.gds"), capsys)
+    assert line.endswith("the closed p-tap ring around it has no contact on its left and right and bottom and top")
+    assert kdb.Box(*row.diff) == box
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_ring_without_contacts_on_one_side_fails(tmp_path, capsys, side):
+    canvas = Canvas("bare_side")
+    box = device(canvas)
+    outer = ring(canvas, box)
+    strip = {
+        "left": kdb.Box(outer.left, outer.bottom, outer.left + WIDTH, outer.top),
+        "right": kdb.Box(outer.right - WIDTH, outer.bottom, outer.right, outer.top),
+        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, outer.bottom + WIDTH),
+        "top": kdb.Box(outer.left, outer.top - WIDTH, outer.right, outer.top),
+    }[side]
+    shapes = layer_shapes(canvas, tech.LICON)
+    kept = kdb.Region(shapes).not_interacting(kdb.Region(strip))
+    shapes.clear()
+    shapes.insert(kept)
+    [line] = violations(write(canvas, tmp_path / "bare_side.gds"), capsys)
+    assert line.endswith(f"the closed p-tap ring around it has no contact on its {side}")
+
+
+def test_two_devices_sharing_one_ring_fail(tmp_path, capsys):
+    """Each device needs its own ring: one ring 1 um from two rows 6 um apart lies over 5 um beyond each."""
+    canvas = Canvas("shared")
+    left = device(canvas)
+    right = device(canvas, x0=left.right + 6000)
+    ring(canvas, left + right)
+    lines = violations(write(canvas, tmp_path / "shared.gds"), capsys)
+    assert len(lines) == 2
+    assert all("the closed p-tap ring lies" in line for line in lines)
+
+
 def test_own_ring_inside_a_block_ring_passes(tmp_path, capsys):
     canvas = Canvas("nested")
     box = device(canvas)
@@ -482,9 +523,17 @@ def test_module_entry_point(tmp_path):
 
 # THE LIBRARY'S OWN CASES
 
+MOS_PRIMITIVES = ("mirror", "diffpair")     # the primitives that hold MOS devices, as make rules takes them
+
+
 def device_cases() -> list[Path]:
     return [path for path in sorted(CASES.glob("*.toml"))
-            if tomllib.loads(path.read_text()).get("primitive") != "guardring"]
+            if tomllib.loads(path.read_text()).get("primitive") in MOS_PRIMITIVES]
+
+
+def test_make_rules_takes_the_same_primitives():
+    makefile = (ROOT / "Makefile").read_text()
+    assert f"'^primitive = \"({'|'.join(MOS_PRIMITIVES)})\"'" in makefile
 
 
 def test_cases_are_found():

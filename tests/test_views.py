@@ -135,3 +135,9 @@ def test_pair_order_pairs_around_drains(fingers):
     order = pair_order(fingers)
     for k in range(1, len(order) - 1, 2):
         assert order[k] == order[k + 1]
+
+
+@pytest.mark.parametrize("w, text", [(99.995, "w=99.995"), (10.005, "w=10.005"), (2.0, "w=2 ")])
+def test_netlist_keeps_every_grid_digit(w, text):
+    assert text in Mirror(name="probe", w=w).netlist("ABBA")
+    assert text in DiffPair(name="probe", w=w).netlist()

@@ -3,6 +3,7 @@ import re
 from fractions import Fraction
 
 from .. import tech
+from ..devices import LONGEST, WIDEST
 
 
 def refuse(parameter: str, value, reason: str):
@@ -30,6 +31,14 @@ def length_nm(parameter: str, value, minimum: str | None = None) -> int:
         if tech.nm(value) < limit.value:
             refuse(parameter, value, f"is under the {limit.text} of {tech.um(limit.value)} um ({limit.name})")
     return tech.nm(value)
+
+
+def mos_size(w, l):
+    """Finger width and gate length of a MOS primitive, each within the kit's rules and its models' range."""
+    if length_nm("w", w, "mos_width") > tech.nm(WIDEST):
+        refuse("w", w, f"is over {WIDEST} um, the widest finger that kotprim draws")
+    if length_nm("l", l, "poly_width") > tech.nm(LONGEST):
+        refuse("l", l, f"is over {LONGEST} um, the longest gate that the kit's models bin")
 
 
 def count(parameter: str, value, least: int, most: int, even: bool = False) -> int:

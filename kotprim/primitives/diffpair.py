@@ -1,15 +1,13 @@
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from .. import tech
 from ..cell import Canvas, Cell
 from ..devices import MOS, gate_bar, gate_pad, mos_row, tie_gates_below
 from ..route import cut
 from ..tech import rule
-from . import cell_name, choice, count, length_nm, refuse
-from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
-from .mirror import BUS, BUS_PITCH, RING_IMPLANT, RING_MARGIN
+from . import cell_name, choice, count, mos_size, refuse
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, ring_row, ring_width_nm
+from .mirror import BUS, BUS_PITCH
 
 MOST_FINGERS = 16         # per side
 
@@ -36,8 +34,7 @@ class DiffPair:
     def __post_init__(self):
         cell_name(self.name)
         choice("device", self.device, MOS)
-        length_nm("w", self.w, "mos_width")
-        length_nm("l", self.l, "poly_width")
+        mos_size(self.w, self.l)
         count("fingers", self.fingers, 2, MOST_FINGERS)
         if self.fingers % 2:
             refuse("fingers", self.fingers, "must be even, because an odd count of fingers on each side cannot "
@@ -109,23 +106,15 @@ class DiffPair:
             canvas.label(tech.MET1, buses[net], net)
 
         # GUARD RING
-        content = canvas.bbox("diff", "poly", "li1", "met1", "npc")
-        x0, y0, x1, y1 = row.diff
-        inner_box = content.enlarged(RING_MARGIN, RING_MARGIN) + kdb.Box(x0, y0, x1, y1).enlarged(
-            RING_IMPLANT, RING_IMPLANT)
-        well = MOS[self.device]["well"]
-        kind = "ntap" if well else "ptap"
-        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width, "ring_width"), "b")
-        if well:
-            boundary = well_box(boundary)
-            canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)
+        width = ring_width_nm(self.ring_width, "ring_width")
+        boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
         cell = canvas.finish(list(self.ports), self.netlist(), boundary)
-        cell.uses["b"] = "POWER" if well else "GROUND"
+        cell.uses["b"] = use
         return cell
 
     def netlist(self) -> str:
         model = MOS[self.device]["model"]
-        size = f"w={self.w:g} l={self.l:g}"
+        size = f"w={tech.text(self.w)} l={tech.text(self.l)}"
         lines = [f".subckt {self.name} d1 d2 g1 g2 s b"]
         index = {"A": 0, "B": 0}
         for unit in self.order:

@@ -14,6 +14,8 @@ KINDS = {
 }
 DEFAULT_WIDTH = 0.41
 MIN_INNER = 1000
+RING_MARGIN = 400                                            # metal and poly clearance inside the ring
+RING_IMPLANT = 2 * rule("implant_diff") + rule("implant_space")
 
 
 def ring_width_nm(value, parameter: str = "width") -> int:
@@ -57,6 +59,17 @@ def draw_ring(canvas: Canvas, inner: kdb.Box, kind: str, width: int, net: str) -
             cut(canvas, tech.MCON, rule("mcon"), x, y + rule("mcon") // 2)
     canvas.label(tech.MET1, kdb.Box(*bottom), net)
     return outer
+
+
+def ring_row(canvas: Canvas, diff: tuple[int, int, int, int], well: tech.Layer | None, width: int) -> tuple[kdb.Box, str]:
+    """Closes a drawn MOS row in its own tap ring, the body port b; returns the cell's boundary and b's LEF use."""
+    content = canvas.bbox("diff", "poly", "li1", "met1", "npc")
+    inner = content.enlarged(RING_MARGIN, RING_MARGIN) + kdb.Box(*diff).enlarged(RING_IMPLANT, RING_IMPLANT)
+    boundary = draw_ring(canvas, inner, "ntap" if well else "ptap", width, "b")
+    if well:
+        boundary = well_box(boundary)
+        canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)
+    return boundary, "POWER" if well else "GROUND"
 
 
 def well_box(outer: kdb.Box) -> kdb.Box:

@@ -1,20 +1,16 @@
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from .. import tech
 from ..cell import Canvas, Cell
 from ..devices import MOS, gate_bar, mos_row, tie_gates_below
 from ..route import cut
 from ..tech import rule
-from . import cell_name, choice, count, length_nm, ratio
-from .guardring import DEFAULT_WIDTH, draw_ring, ring_width_nm, well_box
+from . import cell_name, choice, count, mos_size, ratio
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, ring_row, ring_width_nm
 
 MOST_UNITS = 32                                        # drawn units of one device
 BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
 BUS_PITCH = BUS + 2 * rule("m1_space")
-RING_MARGIN = 400                                      # metal and poly clearance inside the ring
-RING_IMPLANT = 2 * rule("implant_diff") + rule("implant_space")
 
 
 def spread_evenly(a: int, b: int) -> str:
@@ -50,8 +46,7 @@ class Mirror:
     def __post_init__(self):
         cell_name(self.name)
         choice("device", self.device, MOS)
-        length_nm("w", self.w, "mos_width")
-        length_nm("l", self.l, "poly_width")
+        mos_size(self.w, self.l)
         count("fingers", self.fingers, 2, 16, even=True)
         inputs, outputs = self.units
         if max(inputs, outputs) > MOST_UNITS:
@@ -110,23 +105,15 @@ class Mirror:
             canvas.label(tech.MET1, buses[net], net)
 
         # GUARD RING
-        content = canvas.bbox("diff", "poly", "li1", "met1", "npc")
-        x0, y0, x1, y1 = row.diff
-        inner_box = content.enlarged(RING_MARGIN, RING_MARGIN) + kdb.Box(x0, y0, x1, y1).enlarged(
-            RING_IMPLANT, RING_IMPLANT)
-        well = MOS[self.device]["well"]
-        kind = "ntap" if well else "ptap"
-        boundary = draw_ring(canvas, inner_box, kind, ring_width_nm(self.ring_width, "ring_width"), "b")
-        if well:
-            boundary = well_box(boundary)
-            canvas.box(well, boundary.left, boundary.bottom, boundary.right, boundary.top)
+        width = ring_width_nm(self.ring_width, "ring_width")
+        boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
         cell = canvas.finish(list(self.ports), self.netlist(order), boundary)
-        cell.uses["b"] = "POWER" if well else "GROUND"
+        cell.uses["b"] = use
         return cell
 
     def netlist(self, order: str) -> str:
         model = MOS[self.device]["model"]
-        size = f"w={self.w:g} l={self.l:g}"
+        size = f"w={tech.text(self.w)} l={tech.text(self.l)}"
         lines = [f".subckt {self.name} in out s b"]
         index = {"A": 0, "B": 0}
         for unit in order:

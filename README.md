@@ -8,6 +8,8 @@ Today it draws:
 |---|---|
 | mirror | nfet_01v8 or pfet_01v8 current mirror, ratio as a parameter, interleaved units on a common centroid, a dummy at each end, its own guard ring |
 | diffpair | nfet_01v8 or pfet_01v8 differential pair, single fingers in ABBA order on one common centroid with a shared source, dummies at both ends, its own guard ring |
+| caparray | cap_mim_m3_1 unit-cap array, groups on a common centroid, optional anti-parallel halves, a ring of dummy units |
+| resarray | res_xhigh_po or res_high_po strips of the kit's widths, groups in series or parallel on a common centroid, dummies at both ends, its own guard ring |
 | guardring | a closed p-tap or n-tap ring with li1 and met1 all round and one tie port |
 
 `kotprim check GDS` runs the library's own guard-ring rule, `guardring.1`, on a layout: every MOS device must lie in a closed tap ring of the right kind within 5 um.

@@ -18,8 +18,8 @@ The active gates join a poly bar above the row, contacted above every inner colu
 | Parameter | Default | Limit |
 |---|---|---|
 | device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
-| w | 1.0 | each finger, at least 0.42 (difftap.2) |
-| l | 1.0 | at least 0.15 (poly.1a) |
+| w | 1.0 | each finger, from 0.42 (difftap.2) to 100 |
+| l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per unit, even, 2 to 16 |
 | ratio | 1 | out over in, an integer or `"p/q"`, with p and q at most 16 once reduced, greater than 0 |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
@@ -45,11 +45,62 @@ Each end finger is contacted alone above the row. Each pair of fingers around an
 | Parameter | Default | Limit |
 |---|---|---|
 | device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
-| w | 1.0 | each finger, at least 0.42 (difftap.2) |
-| l | 1.0 | at least 0.15 (poly.1a) |
+| w | 1.0 | each finger, from 0.42 (difftap.2) to 100 |
+| l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per side, even, 2 to 16 |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
 | ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+## Poly resistor array
+
+The array is one row of parallel poly strips of one of the kit's precision resistors, res_xhigh_po (2000 Ohm per square) or res_high_po (325 Ohm per square), all of one width `w` and one body length `l`. Each group has `segments` strips, joined in series or in parallel. The strips of all groups lie in a common-centroid order, by default the groups followed by their mirror image and repeated (`ABBA`, `ABBAABBA`, `ABCCBA`), so that every group shares the centre of the row. An odd segment count fits such an order only with one group. Any other order can be given as `order`, and the constructor refuses it unless every group has its segments and its centroid at the row's centre. `dummies` strips at each end are whole strips with both heads on `b`.
+
+Each strip is drawn as Magic and the kit's deck read a precision resistor. The body is poly under a poly_rs marker (66/13) of exactly `w` by `l`. Each head runs 2.08 um of poly beyond the marker and holds licon slots of 0.19 by 2.0 um (licon.1b, licon.1c) that end at the marker's edge. There is one slot at 0.35 and 0.69 um, two at 1.41, four at 2.85 and eight at 5.73, as rpm.1g to rpm.1k allow. One urpm box (res_xhigh_po) or rpm box (res_high_po) covers the row 0.2 um beyond the poly (rpm.3), one npc box 0.095 um beyond it (rpm.5), and psdm fills the inside of the ring. Magic takes the 0.08 um of marker next to each slot as contact and adds 0.16 um back to the length, so it extracts the kit's sized device, for example `sky130_fd_pr__res_xhigh_po_0p69`, with the drawn `l`. Strips stand 0.21 um apart (poly.2). At w = 0.35 they stand 0.35 um apart, because the slots of neighbouring strips would otherwise come closer than 0.51 um (licon.2c).
+
+Each head is covered in li1. At both ends of the row, met1 tracks join the heads. The series joins come first, packed by their left ends, and then one track for each port, which spans all the groups' strips. The first four tracks at each end lie over the heads, so their mcons sit on the slots, and li1 runs beyond a head only to a further track. The port tracks run `a_1`, `b_1` and so on outwards, and then the second ports in the reverse order of the groups. The two ends of every group then lie as far from their heads in total as those of any other group. The dummy heads at each end are joined in li1 to the side of the ring. The row is closed by a p-tap guard ring 0.48 um from the poly (poly.9), which is the body port.
+
+| Port | Description |
+|---|---|
+| G_1, G_2 | the two ends of group G, where a series group starts at G_1 on the lower head of its leftmost strip |
+| b | body, the guard ring and every dummy strip |
+
+| Parameter | Default | Limit |
+|---|---|---|
+| device | res_xhigh_po | res_xhigh_po or res_high_po |
+| w | 0.69 | 0.35, 0.69, 1.41, 2.85 or 5.73 (rpm.1b to rpm.1f) |
+| l | 10.0 | each segment, from 0.51 (P+ poly.1a) to 1000 |
+| segments | 2 | per group, 1 to 16 |
+| join | series | series or parallel |
+| groups | 2 | a count, named a, b and so on, or a list of 1 to 8 names of lower-case letters and digits |
+| order | none | the letters A, B and so on for the groups in turn, each group `segments` times with its centroid at the row's centre |
+| dummies | 1 | dummy strips at each end, 1 to 4 |
+| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+The kit's generators in Magic and KLayout draw these resistors down to l = 0.5 um. Magic checks the body less its two 0.08 um contact overlaps against the 0.35 um width rule of P+ poly.1a, and we found that a res_xhigh_po_0p35 of 0.5 um drawn by Magic's own generator fails Magic's full DRC. We take 0.51 um as the minimum.
+
+The SPICE view has one instance of the kit's sized device per strip, with its `l` and no `m=`, dummies included with all three terminals on `b`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions.
+
+## MIM capacitor array
+
+The array is a grid of cap_mim_m3_1 units, each a capm plate of `w` by `l` um on its own met3 bottom plate. `rows` by `columns` units are shared among the groups, and every unit left over is a dummy. A ring of dummy units surrounds the grid unless `dummies` is false. The units of each group lie in pairs placed point-symmetric about the centre of the grid, so every group shares the grid's centroid. A group with an odd unit count takes the centre unit, which only a grid with an odd number of units has. A group named in `split` is drawn as two anti-parallel halves, each itself on the common centroid. Half a has its top plate on `G_p` and its bottom plate on `G_n`, and half b the reverse, so both ports of a floating capacitor see the same bottom-plate parasitic.
+
+Each unit's top plate reaches a met4 track over its column through a column of via3, and its bottom plate reaches a met2 track below its row through a met3 tab and a via2. Every track runs the whole column or row and ends on a met3 bus outside the array, above it for the top plates and to the right of it for the bottom plates. A net with both top and bottom plates (the two nets of a split group, and `dummy`) joins its two buses at the corner, and these nets take the outermost buses, so that no bus crosses another. Wherever the array has a dummy net, a dummy track runs before, between and after the groups' tracks, which keeps one group's wiring away from the next. Bottom plates stand 1.2 um apart (capm.2b), and every met3 of another net at least 1.34 um from a capm, which is Magic's form of the rule.
+
+| Port | Description |
+|---|---|
+| G_top, G_bot | top and bottom plate of group G |
+| G_p, G_n | the two ports of a split group G |
+| dummy | every dummy unit, top and bottom plate joined, and the shield tracks; tie it to ground |
+
+| Parameter | Default | Limit |
+|---|---|---|
+| w, l | 5.0 | each unit, at least 1.0 (capm.1), and w wide enough for the met4 tracks of a column (0.48 um plus 0.7 um for each track after the first) |
+| rows, columns | 2 | units shared among the groups, 1 to 40 each, at most 400 units with the ring |
+| groups | a = 2, b = 2 | a table of names and unit counts, at most rows times columns units in all |
+| split | none | groups drawn as two anti-parallel halves, each with an even unit count |
+| dummies | true | a ring of dummy units |
+
+The SPICE view has one cap_mim_m3_1 instance per unit, top plate first, dummies included. The LEF view has every port as a met3 pin and all other met2, met3 and met4 as obstructions.
 
 ## Guard ring
 
@@ -59,9 +110,9 @@ The lone ring has no device, and signoff's LVS refuses a cell whose schematic ho
 
 ## Guard-ring rule
 
-`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed or broken ring is flagged even where the kit's DRC and LVS pass.
+`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides, and the ring's tap must hold a contact on each of its four sides. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed ring, a gap in its tap or a side without contacts is flagged even where the kit's DRC and LVS pass. Each device needs a ring of its own. Two devices that share one ring pass only while the ring lies within 5 um of each of them, so a primitive's ring cannot yet be left out for placement inside a larger ring.
 
-Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, or on which side and how far the nearest closed ring lies. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass.
+Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, on which side and how far the nearest closed ring lies, or which sides of the ring have no contact. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass.
 
 `make rules` runs the rule on every case in tests/cases that holds a MOS device, and `make check` runs it before signoff. The fault `diffpair_ring_removed` in signoff/primitives.toml applies tests/faults/diffpair_no_ring.patch, a deliberate test bug that leaves the pair's ring out, to a copy of the project, and `make rules` must then print `no closed p-tap ring around it`.
 
@@ -82,6 +133,12 @@ Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: W
 | diffpair_p2 | diffpair | pfet_01v8, 2/0.5 um fingers, 2 a side (ABBA) |
 | diffpair_p6_min | diffpair | pfet_01v8, 0.42/0.15 um fingers (the minimum), 6 a side, 2 dummies at each end, ring of 0.29 um |
 | diffpair_n_short_gate_pads | diffpair | nfet_01v8, 2.695/0.17 um fingers, 2 a side, 2 dummies at each end, ring of 0.605 um |
+| cap_small | caparray | 5 by 5 um units, 2 by 2 with a ring of dummies, groups a and b of 2 units |
+| cap_lowpass | caparray | 9.8 by 9.8 um units, 6 by 8 with a ring of dummies, c2 of 16 units and c3 of 32, both split, the shape of lowpass's C2 and C3 |
+| res_sense_xhigh | resarray | res_xhigh_po, 0.69/55 um strips, 6 in series a group, groups p and n (ABBA repeated), 1.04 MOhm each, the CMFB sense pair |
+| res_bias_high | resarray | res_high_po, 1.41/42 um strips, 4 in series, one group, 39.8 kOhm |
+| res_small | resarray | res_high_po, 0.35/0.51 um strips (the minimum), 2 in parallel a group, groups a and b (ABBA), 735 Ohm each |
+| res_wide | resarray | res_xhigh_po, 5.73/2 um strips, 3 in series, one group, 2 dummies at each end, ring of 0.29 um, 2.21 kOhm |
 | ring_p | guardring | ptap around 4 by 3 um |
 
 ## Mirror ratio bench
@@ -125,3 +182,69 @@ The kit gives nfet_01v8 a threshold mismatch alone, 3.356 mV um over the square 
 | `signoff run signoff/primitives.toml`, 30 samples on the extracted netlist at tt | 1.43 mV | -0.33 mV |
 
 The signoff figures are from the run made on 2026-12-21 while this step was built (build/signoff/primitives/spec/offset/tt_sample_*/run.log). The test holds the 100 copies within 20 % of the hand figure, where half the gate area would read 41 % high and twice the area 29 % low, and 100 copies scatter about 7 %.
+
+
+## Capacitor bench
+
+`benches/caparray.sp` drives one port of each group with 1 V at 1 MHz, holds every other port at 0 V, and takes the capacitance from the current into the group's other port. It prints `cap_err_pct`, the capacitance over the kit's nominal for the group's drawn units, less one, in percent, for cap_small's a and b and cap_lowpass's c2 and c3 in that order, and the capacitances themselves as `*_pf`. The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um), so a 9.8 um unit is 198.0 fF, C2 of 16 units 3.168 pF and C3 of 32 units 6.336 pF.
+
+The row `cap_value` holds the error from 0 % to 6 %. The configuration has no cap corner, so the kit's model gives exactly the nominal at tt, ss and ff, and on the extracted netlist every difference is wiring between the group's two nets, which can only add. The upper limit keeps that wiring under 6 %, so that a design sized from the nominal is off by no more than that, and the lower limit fails an array with a unit missing (C2 reads 6.3 % low and C3 3.1 % low, before the wiring).
+
+| Group | Nominal | Extracted, tt | Error |
+|---|---|---|---|
+| cap_small a | 0.1061 pF | 0.1074 pF | 1.23 % |
+| cap_small b | 0.1061 pF | 0.1074 pF | 1.25 % |
+| cap_lowpass c2 | 3.168 pF | 3.326 pF | 4.99 % |
+| cap_lowpass c3 | 6.336 pF | 6.527 pF | 3.01 % |
+
+These are from `signoff run signoff/primitives.toml --only spec` on 2026-12-21 (build/signoff/primitives/spec/caparray/tt/run.log), and ss and ff read the same. In the netlist that run extracted (build/signoff/primitives/netlists/cap_lowpass.spice), the wiring between c2_p and c2_n is 158 fF and between c3_p and c3_n 191 fF. About 1.8 fF of it comes from each unit, where Magic puts the fringe of the met4 track over the unit onto the met3 bottom plate below the capm. Between the two groups each pair of nets has 39 fF to 54 fF, and each net has 186 fF to 240 fF to the dummy net, which the lowpass layout ties to ground. An earlier drawing without the dummy tracks gave 162 fF between c2_p and c3_n but 34 fF between c2_n and c3_p, because the tracks of c2_p and c3_n lay side by side in every column.
+
+`tests/test_caparray.py` runs the same bench on the schematic views, where no wiring exists, and holds each group within 0.1 % of the hand figure from the case file. Half or twice the units, or C2 and C3 swapped, would read 50 % off or more.
+
+## Resistor bench
+
+`benches/resistor.sp` feeds each group of the four resistor cases a small current from the supply, with the group's second port and the body at ground, so that each group drops 0.15 V to 0.22 V. It prints the resistance of each group as `r_CASE_GROUP` in Ohm, and `res_err_pct`, the resistance over the kit's nominal for the drawn size at 27 C, less one, in percent. The order is sense p, sense n, bias, small a, small b and wide. The deck computes each nominal from the kit's cards, as the squares of the effective body times the sheet resistance, plus the heads.
+
+| Device | Nominal of one strip, w and l in um |
+|---|---|
+| res_xhigh_po | 2000 (l - 0.0592) / weff + 2 x 188.2 / (weff + 1.41), with weff = w - 0.056 - 0.0672 max(0.69 - w, 0) |
+| res_high_po | 325 (l + 0.247) / weff x (1 - 3 x 0.514e-3 + 9 x 0.122e-5) + 345.83 / (weff + 0.1558), with weff = w - 0.001 - 0.0672 max(0.69 - w, 0) |
+
+The row `resistor_value` holds the error within plus or minus 4 %. The configuration's corners reach these resistors only through the poly width of the models (sw_polycd, 5.5 nm a side). That moves res_high_po by -2.76 % at ss and +2.93 % at ff at w = 0.35 um, and by 0.78 % at 1.41 um, and it leaves res_xhigh_po within 0.03 %. The limit holds the narrowest strip's corners with a point to spare. A drawn size that the extraction reads otherwise moves far more. A width one step off reads about -50 % or +100 %, a segment more or less in the bias resistor 25 %, the bias resistor joined in parallel -94 %, and a 0.51 um strip extracted with its 0.16 um of contact overlap 11 % high.
+
+The figures below are from `signoff run signoff/primitives.toml --only drc,lvs,lef,pex,spec` on the extracted netlists, made on 2026-12-21 in a scratch copy of the project that held only the four resistor cases (/tmp/resarray-check, build/signoff/primitives/spec/resistor/CORNER/run.log).
+
+| Corner | sense p | sense n | bias | small a | small b | wide |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | -0.006 % | -0.006 % | 0.000 % | 0.000 % | 0.000 % | -0.021 % |
+| ss, 1.62 V, 27 C | -0.006 % | -0.006 % | -0.77 % | -2.76 % | -2.76 % | -0.021 % |
+| ff, 1.98 V, 27 C | -0.006 % | -0.006 % | 0.79 % | 2.93 % | 2.93 % | -0.021 % |
+
+The row does not see the kit's resistance corners, because no corner of the configuration sets `res`. At those corners the kit moves the sheet resistance of res_high_po by +14 % and -15 %, that of res_xhigh_po by 15 % either way, and the heads by 12.5 %. We did not run them.
+
+signoff extracts these cells with capacitance only, so the row sees no wiring resistance either. In a scratch run with `parasitics = "rc"` on 2026-12-21 (/tmp/resarray-check/rc), Magic put 24 Ohm to 44 Ohm between each port and each head of res_small, and at tt the groups read +0.02 % (sense), +0.14 % (bias), +4.6 % (small) and +0.81 % (wide) over the nominal. The two groups of res_small agreed within 0.04 %, and so did the two of res_sense_xhigh. A drawing with every track beyond the heads and the port tracks in group order read +14.3 % and +17.1 % for the two groups of res_small in the same kind of run. A resistor under about 1 kOhm must be sized with its wiring. We did not find out how much of that wiring is Magic counting the slot contact, which the kit's head resistance already holds.
+
+The bench is compared with a hand calculation in `tests/test_resarray.py`. The test runs the bench on the schematic views at tt and 27 C and takes a hand figure for each group from its case file and the kit's cards. It reads the sheet resistances and the temperature coefficients from the kit and checks that the cards still hold every other term it uses. Each group must lie within 1 % of its hand figure, where a factor of two reads +100 % or -50 % and a segment more or less in the bias resistor 25 %.
+
+| Group | Hand figure | Bench, schematic, tt | Bench, extracted, tt |
+|---|---|---|---|
+| res_sense_xhigh p and n | 1.04099 MOhm | 1.04095 MOhm | 1.04094 MOhm |
+| res_bias_high a | 39.803 kOhm | 39.803 kOhm | 39.803 kOhm |
+| res_small a and b | 735.4 Ohm | 735.4 Ohm | 735.4 Ohm |
+| res_wide r | 2211.7 Ohm | 2211.3 Ohm | 2211.3 Ohm |
+
+res_xhigh_po reads up to 0.02 % under its hand figure through its voltage coefficient and the temperature coefficient of its heads, which the hand figure leaves out.
+
+## Poly resistors over temperature in ngspice
+
+`tests/test_kit_resistors.py` simulates one res_xhigh_po and one res_high_po, both w = 1.41 um and l = 20 um, at 10 uA in one ngspice run at -40, 27 and 85 C. The second column is our hand figure from the coefficients on the card of res_xhigh_po.
+
+| Temperature | res_xhigh_po in ngspice | res_xhigh_po by its card | res_high_po in ngspice |
+|---|---|---|---|
+| -40 C | 29.586 kOhm | 34.65 kOhm | 4.751 kOhm |
+| 27 C | 29.590 kOhm | 29.45 kOhm | 4.884 kOhm |
+| 85 C | 29.580 kOhm | 25.50 kOhm | 5.040 kOhm |
+
+The card of res_xhigh_po writes the body as a resistor whose value is an expression of v(t1,t2), for its voltage coefficient, and puts tc1 = -2.47e-3 per K and tc2 = 2.7e-6 per K2 on its model. ngspice turns such a resistor into a behavioural source (`b.xxhigh.x0.brbody` in its expanded listing), which takes no coefficient from the model. Only the heads keep theirs. res_xhigh_po therefore reads the same within 0.04 % from -40 C to 85 C, where the card means +17 % at -40 C and -14 % at 85 C against the simulated value. res_high_po follows its card's 0.514e-3 per K and 0.122e-5 per K2. The test holds res_xhigh_po flat within 0.1 % and res_high_po within 0.1 % of its card, so a kit or an ngspice that restores the coefficient fails it and tells us.
+
+A current set by a res_xhigh_po shows no drift from that resistor in simulation, though by its card the resistor moves by about 30 % over the range. The CMFB sense pair divides by a ratio of two equal res_xhigh_po and does not care. A bias current from a res_xhigh_po does, and lowpass's temperature benches must allow for it, for instance by biasing from res_high_po, which ngspice does move with temperature.

@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
-CONFIGS := signoff/primitives.toml
-RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair)"' $(CASES)))
+CONFIGS := signoff/primitives.toml signoff/lowpass.toml
+RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 
-.PHONY: all setup cells lef rules test check clean
+.PHONY: all setup cells lowpass lef rules test check clean
 
 all: setup cells
 
@@ -13,6 +13,10 @@ setup:
 cells:
 	rm -rf build/gds build/spice build/lef
 	$(PYTHON) -m kotprim build $(CASES)
+
+# The lowpass schematic: its kotprim cells, then the block that instantiates them
+lowpass: cells
+	$(PYTHON) designs/lowpass/sizing.py --netlist build/spice/lowpass.spice
 
 # The committed LEF views under lef/ are held equal to the build by [[rebuilt]].
 lef: cells
@@ -26,13 +30,16 @@ rules: cells
 test:
 	$(PYTHON) -m pytest -q
 
-check: cells test rules
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
-	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+# Both configurations run at the same time, each printing its own wall time.
+check: cells lowpass test rules
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  ( start=$$(date +%s); signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
+	    code=$$?; echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" \
+	    >> build/$$(basename $$config .toml).signoff.txt; exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.txt; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -53,9 +53,11 @@ rows of the architecture stay open until the step that builds their test.
      - high
      - The input pair is 16/1 per side, C3 is sized from the ``.op`` gm,
        and the common mode is referred to a device Vgs.
-     - Sizing test that reads the ``.op`` gm, and the ac bench on the
-       schematic at tt -40 C and at ss -40 C 1.62 V
-     - open
+     - ``tests/test_lowpass_sizing.py`` reads the ``.op`` gm (54.95 uS)
+       and holds the committed C3 within 1 % of the sizing, and
+       ``signoff run signoff/lowpass.toml`` holds Zin at ss, -40 C and
+       1.62 V to 2.90 kOhm on the schematic
+     - closed
    * - R4
      - CMFB loops have no dominant pole
      - The CM nodes carry only 50 to 100 fF, and a loop crosses over at 15
@@ -64,8 +66,9 @@ rows of the architecture stay open until the step that builds their test.
      - medium
      - Both loops are compensated on purpose, and the cm bench steps the
        input common mode and vdd.
-     - Overshoot and settling rows of the cm bench for both loops at tt,
-       ss and ff
+     - The eight cm rows of signoff/lowpass.toml at tt, ss and ff and
+       -40, 27 and 85 C, on the schematic: every loop settles within
+       0.53 us. They stay open until the layout is extracted.
      - open
    * - R5
      - Start-up bench cannot fail on a stuck reference
@@ -97,8 +100,9 @@ rows of the architecture stay open until the step that builds their test.
      - medium
      - sizing.py budgets 3.5 % with K = 8, long strong-inversion pmos
        mirrors and tails of at least 16 um2 at gm/Id of 10 or less.
-     - 30-sample mismatch row on the schematic in step 4, then
-       ``make montecarlo``
+     - The 30-sample f3db_spread row on the schematic reads 2.74 %
+       against sizing.py's prediction of 2.46 %. ``make montecarlo``
+       is not built yet.
      - open
    * - R8
      - Crossings came after layout and steps were too large
@@ -225,4 +229,20 @@ rows of the architecture stay open until the step that builds their test.
      - ``test_mirror_refuses_past_limit``,
        ``test_diffpair_refuses_past_limit`` and
        ``test_netlist_keeps_every_grid_digit``
+     - closed
+   * - D6
+     - Wide fingers in long rows break Magic's latch-up rules
+     - A random draw of 48 transistor parameter sets (seed 2026) found six
+       with fingers of 30.6 um to 83.6 um in long rows that failed LU.2 or
+       LU.3 in Magic, although the ring was closed. A diff pair of 40/2 um
+       fingers, 8 a side, failed LU.2 as well.
+     - medium
+     - The transistor, the mirror and the diff pair draw the cell in
+       their constructors and refuse a w that leaves any point of the
+       diffusion more than 14.9 um from the ring's contacts. Magic's reach
+       is 14.915 um, found by a sweep across the edge.
+     - The cases fet_p_latchup, mirror_latchup and diffpair_latchup at
+       the widest w their rows allow, in ``signoff run
+       signoff/primitives.toml``, and the limit tests in
+       tests/test_params.py and tests/test_transistor.py
      - closed

@@ -1,6 +1,18 @@
+from pathlib import Path
+
 import pytest
 
-from kotprim import DiffPair, GuardRing, Mirror
+from kotprim import DiffPair, GuardRing, Mirror, cli, tech
+from kotprim.primitives.guardring import REACH
+from test_transistor import contact_reach_covers
+
+CASES = Path(__file__).parent / "cases"
+
+# Rows long enough that only the finger width sets how far the diffusion lies from the taps
+MIRROR_ROW = {"l": 2.0, "fingers": 4, "ratio": 4}
+WIDEST_IN_MIRROR_ROW = 25.92
+PAIR_ROW = {"l": 2.0, "fingers": 8}
+WIDEST_IN_PAIR_ROW = 24.76
 
 
 def refusal(primitive, parameter, value, **base):
@@ -81,6 +93,30 @@ def test_mirror_refusal_counts_doubled_units():
     assert "2 input and 34 output units" in message
 
 
+@pytest.mark.parametrize("device, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+def test_mirror_widest_finger_in_a_long_row(device, rule):
+    params = {**MIRROR_ROW, "device": device}
+    cell = Mirror(name="probe", w=WIDEST_IN_MIRROR_ROW, **params).build()
+    assert contact_reach_covers(cell, tech.nm(REACH))
+    assert not contact_reach_covers(cell, tech.nm(REACH) - 10)
+    message = refusal(Mirror, "w", WIDEST_IN_MIRROR_ROW + 0.005, **params)
+    assert f"w = {WIDEST_IN_MIRROR_ROW + 0.005!r}: leaves diffusion 14.902 um" in message
+    assert "row of 22 gates" in message
+    assert rule in message
+    assert "more fingers of a smaller w" in message
+
+
+def test_mirror_short_row_takes_the_widest_finger():
+    cell = Mirror(name="probe", w=100.0, l=2.0, fingers=2, ratio=4).build()
+    assert contact_reach_covers(cell, tech.nm(REACH))
+
+
+def test_mirror_latchup_case_is_the_widest():
+    case = cli.load_case(CASES / "mirror_latchup.toml")
+    assert case.w == WIDEST_IN_MIRROR_ROW
+    assert {key: getattr(case, key) for key in MIRROR_ROW} == MIRROR_ROW
+
+
 # DIFF PAIR
 
 @pytest.mark.parametrize("parameter, value", [
@@ -122,6 +158,25 @@ def test_diffpair_refuses_past_limit(parameter, value, rule):
     assert f"{parameter} = {value!r}" in message
     if rule:
         assert rule in message
+
+
+@pytest.mark.parametrize("device, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+def test_diffpair_widest_finger_in_a_long_row(device, rule):
+    params = {**PAIR_ROW, "device": device}
+    cell = DiffPair(name="probe", w=WIDEST_IN_PAIR_ROW, **params).build()
+    assert contact_reach_covers(cell, tech.nm(REACH))
+    assert not contact_reach_covers(cell, tech.nm(REACH) - 10)
+    message = refusal(DiffPair, "w", WIDEST_IN_PAIR_ROW + 0.005, **params)
+    assert f"w = {WIDEST_IN_PAIR_ROW + 0.005!r}: leaves diffusion 14.902 um" in message
+    assert "row of 18 gates" in message
+    assert rule in message
+    assert "more fingers of a smaller w" in message
+
+
+def test_diffpair_latchup_case_is_the_widest():
+    case = cli.load_case(CASES / "diffpair_latchup.toml")
+    assert case.w == WIDEST_IN_PAIR_ROW
+    assert {key: getattr(case, key) for key in PAIR_ROW} == PAIR_ROW
 
 
 # GUARD RING

@@ -523,7 +523,7 @@ def test_module_entry_point(tmp_path):
 
 # THE LIBRARY'S OWN CASES
 
-MOS_PRIMITIVES = ("mirror", "diffpair")     # the primitives that hold MOS devices, as make rules takes them
+MOS_PRIMITIVES = ("mirror", "diffpair", "transistor")  # the primitives that hold MOS devices, as make rules takes them
 
 
 def device_cases() -> list[Path]:

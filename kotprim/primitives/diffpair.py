@@ -1,12 +1,14 @@
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from .. import tech
 from ..cell import Canvas, Cell
 from ..devices import MOS, gate_bar, gate_pad, mos_row, tie_gates_below
 from ..route import cut
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, refuse
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, ring_row, ring_width_nm
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
 from .mirror import BUS, BUS_PITCH
 
 MOST_FINGERS = 16         # per side
@@ -41,12 +43,14 @@ class DiffPair:
                                             "share one centroid in a single row")
         count("dummies", self.dummies, 1, 4)
         ring_width_nm(self.ring_width, "ring_width")
+        within_reach(self.draw()[3], self.w, self.l, self.device, 2 * self.dummies + len(self.order))
 
     @property
     def order(self) -> str:
         return pair_order(self.fingers)
 
-    def build(self) -> Cell:
+    def draw(self) -> tuple[Canvas, kdb.Box, str, int]:
+        """The drawn canvas, its boundary, the LEF use of b, and how far the diffusion lies from the ring's taps."""
         w, l = tech.nm(self.w), tech.nm(self.l)
         d, order = self.dummies, self.order
         canvas = Canvas(self.name)
@@ -108,6 +112,10 @@ class DiffPair:
         # GUARD RING
         width = ring_width_nm(self.ring_width, "ring_width")
         boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
+        return canvas, boundary, use, farthest_from_taps(canvas, row.diff)
+
+    def build(self) -> Cell:
+        canvas, boundary, use, _ = self.draw()
         cell = canvas.finish(list(self.ports), self.netlist(), boundary)
         cell.uses["b"] = use
         return cell

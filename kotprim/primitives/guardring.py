@@ -77,6 +77,48 @@ def well_box(outer: kdb.Box) -> kdb.Box:
     return outer.enlarged(grow, grow)
 
 
+# LATCH-UP REACH
+# Magic's latch-up rules grow the tap contacts by 14.915 um in square steps and want all diffusion inside, so a
+# wide finger in a long row fails although the ring is closed. We keep every point within 14.9 um.
+REACH = 14.9                         # um
+LATCHUP = {"nfet_01v8": "LU.2", "pfet_01v8": "LU.3"}
+
+
+def deepest(low: int, high: int, near: int, far: int) -> int:
+    """How far a point of low..high can lie from the nearer of two contact edges, near below it and far above."""
+    middle = (near + far) / 2
+    if middle < low:
+        return far - low
+    if middle > high:
+        return high - near
+    return (far - near) // 2
+
+
+def farthest_from_taps(canvas: Canvas, diff: tuple[int, int, int, int]) -> int:
+    """How far the diffusion's farthest point lies from the ring's contacts, along x or y, in nm."""
+    layout, top = canvas.layout, canvas.top
+    tap = kdb.Region(top.shapes(layout.layer(tech.TAP.layer, tech.TAP.datatype)))
+    licon = kdb.Region(top.shapes(layout.layer(tech.LICON.layer, tech.LICON.datatype)))
+    contacts = [polygon.bbox() for polygon in (licon & tap).each()]
+    x0, y0, x1, y1 = diff
+    beside = [box for box in contacts if box.bottom < y1 and box.top > y0]
+    over = [box for box in contacts if box.left < x1 and box.right > x0]
+    left = max(box.right for box in beside if box.right <= x0)
+    right = min(box.left for box in beside if box.left >= x1)
+    bottom = max(box.top for box in over if box.top <= y0)
+    top_edge = min(box.bottom for box in over if box.bottom >= y1)
+    return min(deepest(x0, x1, left, right), deepest(y0, y1, bottom, top_edge))
+
+
+def within_reach(farthest_nm: int, w: float, l: float, device: str, gates: int):
+    """Refuses the finger width w of a ringed MOS row whose diffusion lies farther than REACH from the contacts."""
+    farthest = tech.um(farthest_nm)
+    if farthest > REACH:
+        refuse("w", w, f"leaves diffusion {farthest:.3f} um from the nearest contact of the guard ring in a "
+                       f"row of {gates} gates of l = {l} um, over the {REACH} um of "
+                       f"{LATCHUP[device]}; draw more fingers of a smaller w")
+
+
 @dataclass(frozen=True)
 class GuardRing:
     """A tap ring around an empty box of w by h um."""

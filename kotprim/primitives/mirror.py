@@ -1,12 +1,14 @@
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from .. import tech
 from ..cell import Canvas, Cell
 from ..devices import MOS, gate_bar, mos_row, tie_gates_below
 from ..route import cut
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, ratio
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, ring_row, ring_width_nm
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
 
 MOST_UNITS = 32                                        # drawn units of one device
 BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
@@ -54,6 +56,8 @@ class Mirror:
                              f"{MOST_UNITS} on one side (odd counts on both sides are doubled to share a centroid)")
         count("dummies", self.dummies, 1, 4)
         ring_width_nm(self.ring_width, "ring_width")
+        gates = 2 * self.dummies + self.fingers * len(self.order)
+        within_reach(self.draw()[3], self.w, self.l, self.device, gates)
 
     @property
     def order(self) -> str:
@@ -64,7 +68,8 @@ class Mirror:
     def units(self) -> tuple[int, int]:
         return self.order.count("A"), self.order.count("B")
 
-    def build(self) -> Cell:
+    def draw(self) -> tuple[Canvas, kdb.Box, str, int]:
+        """The drawn canvas, its boundary, the LEF use of b, and how far the diffusion lies from the ring's taps."""
         w, l = tech.nm(self.w), tech.nm(self.l)
         f, d = self.fingers, self.dummies
         order = self.order
@@ -107,7 +112,11 @@ class Mirror:
         # GUARD RING
         width = ring_width_nm(self.ring_width, "ring_width")
         boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
-        cell = canvas.finish(list(self.ports), self.netlist(order), boundary)
+        return canvas, boundary, use, farthest_from_taps(canvas, row.diff)
+
+    def build(self) -> Cell:
+        canvas, boundary, use, _ = self.draw()
+        cell = canvas.finish(list(self.ports), self.netlist(self.order), boundary)
         cell.uses["b"] = use
         return cell
 

@@ -1,0 +1,47 @@
+lowpass current gain, input impedance and supply current, differential current in, outputs held at 0.9 V
+
+vsupply vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 lowpass
+
+* DIFFERENTIAL INPUT CURRENT
+* Current sources only, so the block's own loop sets the input common mode. The zero-volt sources measure the
+* current into each input.
+isource_p 0 drive_p dc 0 ac 0.5
+vsense_p drive_p inp 0
+isource_n drive_n 0 dc 0 ac 0.5
+vsense_n drive_n inn 0
+
+* LOAD
+vload_p outp 0 0.9
+vload_n outn 0 0.9
+
+.control
+op
+let idd_ua = -1e6 * i(vsupply)
+echo "idd_ua = $&idd_ua"
+
+ac dec 100 1k 100meg
+let iin = i(vsense_p) - i(vsense_n)
+let gain = db((i(vload_p) - i(vload_n)) / iin)
+let zin = mag((v(inp) - v(inn)) / iin)
+
+* GAIN AND IMPEDANCE
+meas ac gain10k find gain at=10e3
+meas ac gain100k find gain at=100e3
+meas ac gain300k find gain at=300e3
+meas ac gain10m find gain at=10e6
+meas ac zin100k find zin at=100e3
+let level = gain100k - 3
+meas ac f3db when gain=$&level fall=1 from=100e3
+
+let f3db_mhz = f3db / 1e6
+let atten10m_db = gain100k - gain10m
+let zin100k_kohm = zin100k / 1e3
+echo "gain_db = $&gain10k"
+echo "gain_db = $&gain100k"
+echo "gain_db = $&gain300k"
+echo "f3db_mhz = $&f3db_mhz"
+echo "atten10m_db = $&atten10m_db"
+echo "zin100k_kohm = $&zin100k_kohm"
+.endc
+.end

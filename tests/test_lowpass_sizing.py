@@ -1,0 +1,129 @@
+import importlib.util
+import math
+
+import pytest
+
+from simulate import MODELS, ROOT, figures, ngspice
+
+SPEC = importlib.util.spec_from_file_location("sizing", ROOT / "designs/lowpass/sizing.py")
+sizing = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sizing)
+
+
+# PARSING THE OPERATING POINT
+
+def op_text(values: dict[str, float]) -> str:
+    lines = []
+    for cell, gm in values.items():
+        for side in "ab":
+            for k in range(1, sizing.FINGERS + 1):
+                probe = f"@m.xdut.x{cell}.x{side}{k}.msky130_fd_pr__nfet_01v8"
+                lines += [f"gm {probe} = {gm / sizing.FINGERS}", f"id {probe} = 6e-07"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pair_gm_sums_fingers():
+    gms = sizing.pair_gm(op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6}))
+    assert gms == pytest.approx({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6})
+
+
+@pytest.mark.parametrize("g1, g2", [(50e-6, 60e-6), (60e-6, 50e-6)])
+def test_gyrator_gm_is_the_geometric_mean_in_either_order(g1, g2):
+    assert sizing.gyrator_gm({"g1": g1, "g2": g2}) == pytest.approx(math.sqrt(50e-6 * 60e-6))
+
+
+def test_missing_finger_is_refused():
+    text = op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6})
+    text = "\n".join(line for line in text.splitlines() if "xg2.xb3." not in line)
+    with pytest.raises(sizing.SizingError, match="side b of xg2"):
+        sizing.pair_gm(text)
+
+
+def test_garbled_value_is_refused():
+    text = op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6}).replace("gm @m.xdut.xgo.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-05", "gm @m.xdut.xgo.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-O5")
+    with pytest.raises(sizing.SizingError, match="unreadable"):
+        sizing.pair_gm(text)
+
+
+def test_empty_output_is_refused():
+    with pytest.raises(sizing.SizingError):
+        sizing.pair_gm("")
+    with pytest.raises(sizing.SizingError):
+        sizing.gm_per_id("")
+
+
+# FILTER FORMULAS
+
+def test_maximally_flat_capacitors():
+    """56 uS at 1 MHz and Q = 0.707: C3 = gm / (sqrt 2 w0) = 6.30 pF and C2 = C3 / 2."""
+    c3, c2 = sizing.capacitors(56e-6)
+    assert c3 == pytest.approx(6.302e-12, rel=1e-3)
+    assert c2 == pytest.approx(c3 / 2)
+    assert sizing.f0_of(56e-6, c2, c3) == pytest.approx(1e6)
+
+
+def test_zin_at_resonance_is_one_over_g():
+    gm, c3, c2 = 56e-6, 6.3e-12, 3.15e-12
+    f0 = sizing.f0_of(gm, c2, c3)
+    assert abs(sizing.zin(f0, gm, gm, c2, c3)) == pytest.approx(1 / gm)
+    assert abs(sizing.zin(1e5, gm, gm, c2, c3)) == pytest.approx(2 * math.pi * 1e5 * 2 * c3 / gm ** 2, rel=0.02)
+
+
+# THE SCHEMATIC
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lowpass")
+    netlist = sizing.write_netlist(folder / "spice" / "lowpass.spice")
+    text = ngspice(folder, sizing.op_deck(netlist))
+    gms = sizing.pair_gm(text)
+    return folder, netlist, gms, sizing.gm_per_id(text)
+
+
+def test_committed_unit_is_sized_from_the_operating_point(schematic):
+    _, _, gms, _ = schematic
+    c3, _ = sizing.capacitors(sizing.gyrator_gm(gms))
+    drawn = sizing.C3_UNITS * sizing.unit_capacitance(sizing.committed_unit())
+    assert drawn == pytest.approx(c3, rel=0.01)
+
+
+def test_mismatch_budget_closes(schematic):
+    _, _, _, ratios = schematic
+    assert sizing.mismatch_budget(ratios)["total"] < 0.035
+
+
+def test_zin_matches_ac(schematic):
+    """ngspice's .ac of the schematic against the formula at 100 kHz and at f0. C2 and C3 swapped would halve
+    or double Zin at 100 kHz, and Zin at f0 is 1/gm, which a factor of two in gm would show."""
+    folder, netlist, gms, _ = schematic
+    gm = sizing.gyrator_gm(gms)
+    side = sizing.committed_unit()
+    c3 = sizing.C3_UNITS * sizing.unit_capacitance(side)
+    c2 = sizing.C2_UNITS * sizing.unit_capacitance(side)
+    f0 = sizing.f0_of(gm, c2, c3)
+    deck = "\n".join([
+        "lowpass input impedance",
+        f".lib {MODELS} tt",
+        ".temp 27",
+        f".include {netlist}",
+        "vsupply vdd 0 1.8",
+        "iinp 0 inp dc 0 ac 0.5",
+        "iinn 0 inn dc 0 ac -0.5",
+        "voutp outp 0 0.9",
+        "voutn outn 0 0.9",
+        "xdut inp inn outp outn vdd 0 lowpass",
+        ".options rshunt=1e12",
+        ".control",
+        "ac dec 200 1e4 1e7",
+        "let z = mag(v(inp) - v(inn))",
+        "meas ac low find z at=1e5",
+        f"meas ac peak find z at={f0:.6g}",
+        'echo "zin_low = $&low"',
+        'echo "zin_f0 = $&peak"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = ngspice(folder, deck)
+    low, peak = figures(text, "zin_low")[0], figures(text, "zin_f0")[0]
+    assert low == pytest.approx(abs(sizing.zin(1e5, gm, gms["gr"], c2, c3)), rel=0.05)
+    assert peak == pytest.approx(1 / gms["gr"], rel=0.1)

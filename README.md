@@ -8,13 +8,14 @@ Today it draws:
 |---|---|
 | mirror | nfet_01v8 or pfet_01v8 current mirror, ratio as a parameter, interleaved units on a common centroid, a dummy at each end, its own guard ring |
 | diffpair | nfet_01v8 or pfet_01v8 differential pair, single fingers in ABBA order on one common centroid with a shared source, dummies at both ends, its own guard ring |
+| transistor | one nfet_01v8 or pfet_01v8 device of one or more fingers, for a start-up device, a diode or a switch, its own guard ring |
 | caparray | cap_mim_m3_1 unit-cap array, groups on a common centroid, optional anti-parallel halves, a ring of dummy units |
 | resarray | res_xhigh_po or res_high_po strips of the kit's widths, groups in series or parallel on a common centroid, dummies at both ends, its own guard ring |
 | guardring | a closed p-tap or n-tap ring with li1 and met1 all round and one tie port |
 
 `kotprim check GDS` runs the library's own guard-ring rule, `guardring.1`, on a layout: every MOS device must lie in a closed tap ring of the right kind within 5 um.
 
-The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is being proved on `lowpass`, a second-order gm-C baseband filter, which is not built yet (see `signoff/pending`).
+The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is proved on `lowpass`, a current-mode second-order gm-C baseband filter built only from kotprim cells (designs/lowpass, [doc/lowpass_design.md](doc/lowpass_design.md)). Its schematic is held to the specification in signoff/lowpass.toml, and its layout is not built yet (see `signoff/pending`).
 
 ## Use
 
@@ -36,16 +37,16 @@ ratio = 4        # out over in, or "p/q"
 
 ## Set-up and checks
 
-The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. make comes from Debian's packages. Two commands do all the set-up, one runs the main job and one runs the tests:
+The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. make and patch come from Debian's packages. Two commands do all the set-up, one runs the main job and one runs the tests:
 
 ```sh
-apt-get update && apt-get install -y make   # Debian's tools that the flow uses
+apt-get update && apt-get install -y make patch   # Debian's tools that the flow uses
 make setup    # installs kotprim and pytest
 make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
-make check    # pytest, a fresh build, the guard-ring rule, and signoff run signoff/primitives.toml
+make check    # pytest, a fresh build, the guard-ring rule, and signoff run on signoff/primitives.toml and signoff/lowpass.toml
 ```
 
-`make` alone does `make setup` and `make cells`. `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
+`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py` sizes its capacitors from the operating point. `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

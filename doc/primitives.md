@@ -18,12 +18,14 @@ The active gates join a poly bar above the row, contacted above every inner colu
 | Parameter | Default | Limit |
 |---|---|---|
 | device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
-| w | 1.0 | each finger, from 0.42 (difftap.2) to 100 |
+| w | 1.0 | each finger, from 0.42 (difftap.2) to 100, and no point of the diffusion more than 14.9 um from the ring's contacts (LU.2, LU.3) |
 | l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per unit, even, 2 to 16 |
 | ratio | 1 | out over in, an integer or `"p/q"`, with p and q at most 16 once reduced, greater than 0 |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
 | ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+As in the transistor, the constructor draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts, and the message gives the distance. In a 4:1 mirror of 4 fingers a unit at l = 2 um (22 gates) this holds `w` to 25.92 um (mirror_latchup), while the same mirror with 2 fingers a unit (12 gates, a row 27.6 um long) takes `w` up to 100 um.
 
 The SPICE view has one instance of the kit device per finger, dummies included, and no `m=`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions.
 
@@ -45,11 +47,39 @@ Each end finger is contacted alone above the row. Each pair of fingers around an
 | Parameter | Default | Limit |
 |---|---|---|
 | device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
-| w | 1.0 | each finger, from 0.42 (difftap.2) to 100 |
+| w | 1.0 | each finger, from 0.42 (difftap.2) to 100, and no point of the diffusion more than 14.9 um from the ring's contacts (LU.2, LU.3) |
 | l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per side, even, 2 to 16 |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
 | ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+The constructor refuses a `w` that leaves the diffusion more than 14.9 um from the ring's contacts, as in the mirror and the transistor. With 8 fingers a side at l = 2 um (18 gates) this holds `w` to 24.76 um (diffpair_latchup).
+
+## Transistor
+
+The transistor is one device on its own, for a start-up device, a diode or a switch. It is one row of `fingers` fingers on a shared diffusion. Source and drain columns alternate from a source at the left, so an even count ends on a source and an odd count on a drain. All gates join one poly bar above the row, contacted above every inner column, and a single finger has a pad of its own centred on its gate. Each gate contact runs up in li1 to the met1 bus of g above the row. Below the row, two met1 buses carry d and s across the whole width, d nearer the row, and each column drops to its own bus in li1. The row is closed by a guard ring of p-tap (nfet) or n-tap in the nwell (pfet), which is the body port. A diode is the same cell with d and g joined one level up.
+
+`dummies` dummy fingers at each end have their gates on s and share one poly bar below the row at each end, as in the mirror. Every dummy column is a source, so with an even finger count every dummy has all three terminals on s. With an odd count the inner dummy at the right shares the end drain column. It is held off with its gate on its source, and the SPICE view holds it as an off device on d.
+
+Magic's latch-up rules LU.2 and LU.3 grow the tap contacts by 14.915 um in square steps and want all diffusion inside. The ring's contacts are the cell's only taps, so a wide finger in a long row breaks the rule although the ring is closed. The constructor therefore draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts along x or y, and the message gives the distance. In a row longer than about 30 um this holds `w` to about 25.7 um, while a short row takes `w` up to 100 um. In a scratch sweep across that edge, Magic passed every cell with the diffusion up to 14.912 um from the contacts and failed every cell from 14.917 um.
+
+| Port | Description |
+|---|---|
+| d | drain |
+| g | gate of every finger |
+| s | source, and the gates of every dummy |
+| b | body, the guard ring (substrate for nfet_01v8, the nwell for pfet_01v8) |
+
+| Parameter | Default | Limit |
+|---|---|---|
+| device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
+| w | 1.0 | each finger, from 0.42 (difftap.2) to 100, and no point of the diffusion more than 14.9 um from the ring's contacts (LU.2, LU.3) |
+| l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
+| fingers | 1 | 1 to 16 |
+| dummies | 0 | dummy fingers at each end, 0 to 4 |
+| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+
+The SPICE view has one instance of the kit device per finger and per dummy, and no `m=`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions. `tests/test_transistor.py` extracts the devices of the drawn layout with klayout and compares them with the SPICE view by drain and source, gate, w and l. It does this for odd and even finger counts, with and without dummies, for both devices.
 
 ## Poly resistor array
 
@@ -139,6 +169,12 @@ Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: W
 | res_bias_high | resarray | res_high_po, 1.41/42 um strips, 4 in series, one group, 39.8 kOhm |
 | res_small | resarray | res_high_po, 0.35/0.51 um strips (the minimum), 2 in parallel a group, groups a and b (ABBA), 735 Ohm each |
 | res_wide | resarray | res_xhigh_po, 5.73/2 um strips, 3 in series, one group, 2 dummies at each end, ring of 0.29 um, 2.21 kOhm |
+| mirror_latchup | mirror | nfet_01v8, 25.92/2 um fingers, 4 a unit, ratio 4, the widest finger that LU.2 allows in this row |
+| diffpair_latchup | diffpair | nfet_01v8, 24.76/2 um fingers, 8 a side, the widest finger that LU.2 allows in this row |
+| fet_n_startup | transistor | nfet_01v8, one 1/4 um finger, a start-up device |
+| fet_p_min | transistor | pfet_01v8, 0.42/0.15 um fingers (the minimum), 2 fingers |
+| fet_n_wide | transistor | nfet_01v8, 5/0.5 um fingers, 6 fingers, 2 dummies at each end |
+| fet_p_latchup | transistor | pfet_01v8, 25.705/2.19 um fingers, 16 fingers, 4 dummies at each end, ring of 0.605 um, the widest finger that LU.3 allows in this row |
 | ring_p | guardring | ptap around 4 by 3 um |
 
 ## Mirror ratio bench

@@ -3,7 +3,7 @@ CASES := $(sort $(wildcard tests/cases/*.toml))
 CONFIGS := signoff/primitives.toml signoff/lowpass.toml
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 
-.PHONY: all setup cells lowpass lef rules test check clean
+.PHONY: all setup cells lowpass montecarlo lef rules test check clean
 
 all: setup cells
 
@@ -17,6 +17,10 @@ cells:
 # The lowpass schematic: its kotprim cells, then the block that instantiates them
 lowpass: cells
 	$(PYTHON) designs/lowpass/sizing.py --netlist build/spice/lowpass.spice
+
+# 300 mismatch samples of the ac bench at tt, outside CI; on the schematic until the layout exists
+montecarlo: lowpass
+	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
 
 # The committed LEF views under lef/ are held equal to the build by [[rebuilt]].
 lef: cells

@@ -7,6 +7,9 @@ lowpass common-mode loops, a 0.5 uA common-mode current step into both inputs an
 
 vsupply vdd 0 pwl(0 {vdd} {start_vddstep} {vdd} {start_vddstep + 10n} {vdd + 0.05})
 xdut inp inn outp outn vdd 0 lowpass
+* The sense resistors' behavioural body lets the operating point run off to kilovolts on the sense nodes, so
+* the solver starts from the block's own levels.
+.nodeset v(inp)=0.9 v(inn)=0.9 v(xdut.yp)=0.9 v(xdut.yn)=0.9 v(xdut.sm1)=0.9 v(xdut.sm2)=0.9
 
 * COMMON-MODE INPUT CURRENT
 istep_p 0 inp pwl(0 0 {start_cmstep} 0 {start_cmstep + 10n} 0.5u)

@@ -42,9 +42,14 @@ rows of the architecture stay open until the step that builds their test.
      - The bias form is chosen on the schematic by its worst margin over
        corners and crossings. Passing crossings become CI corners, and a
        2-bit trim is the fallback.
-     - Crossing table from ``signoff sim ... ac --schematic --corner`` in
-       step 4, kept in the lowpass design notes
-     - open
+     - The bias study in doc/lowpass_design.md compared a PTAT loop near
+       weak inversion with the same loop in strong inversion at every
+       corner and crossing. The chosen PTAT form passes every crossing
+       after its capacitors were centred (f3db 0.722 to 1.346 MHz, Zin at
+       most 4.12 kOhm, supply at most 46.7 uA), and the nine crossings are
+       corners of signoff/lowpass.toml, so CI holds them. No trim was
+       needed.
+     - closed
    * - R3
      - Realised gm is below target and Zin fails at low-gm corners
      - The 18.6 /V pair and a tail mirror at 0.18 V give 44.5 uS at tt.
@@ -112,9 +117,10 @@ rows of the architecture stay open until the step that builds their test.
      - medium
      - Crossings and the bias choice move to the schematic in step 4.
        Step 1 is cut to the MOS devices, the mirror and the flow.
-     - ``signoff run --only`` at the end of each step, with the wall time
-       of its flow runs recorded
-     - open
+     - The crossings, the bias choice and the margins were settled on
+       the schematic in the step before any lowpass layout, and every
+       step's closing note records the wall time of its signoff runs
+     - closed
    * - R9
      - CI fits in 60 minutes only on both cores
      - About 270 ngspice runs plus DRC, LVS, extraction and the fault
@@ -159,8 +165,9 @@ rows of the architecture stay open until the step that builds their test.
      - The trim code is found once per process and passive corner at 27 C
        without mismatch and held for every sample, temperature and bench.
        The trim pins go in the port table.
-     - 30-sample f3db_spread row run with the stored trim code
-     - open
+     - No trim is built: the bias study found every crossing met without
+       one (doc/lowpass_design.md), so no sample can pick its own code
+     - closed
    * - D1
      - Mirror dummy ties break poly.2 at short gate length
      - A random draw of 80 mirror parameter sets (seed 20261221) found

@@ -56,7 +56,7 @@ def test_empty_output_is_refused():
 
 def test_maximally_flat_capacitors():
     """56 uS at 1 MHz and Q = 0.707: C3 = gm / (sqrt 2 w0) = 6.30 pF and C2 = C3 / 2."""
-    c3, c2 = sizing.capacitors(56e-6)
+    c3, c2 = sizing.capacitors(56e-6, 1e6)
     assert c3 == pytest.approx(6.302e-12, rel=1e-3)
     assert c2 == pytest.approx(c3 / 2)
     assert sizing.f0_of(56e-6, c2, c3) == pytest.approx(1e6)
@@ -80,11 +80,30 @@ def schematic(tmp_path_factory):
     return folder, netlist, gms, sizing.gm_per_id(text)
 
 
+@pytest.mark.parametrize("drawn, target", [(0.9e6, 1.0e6), (1.1e6, 1.0e6)])
+def test_f0_is_scaled_by_the_measured_shortfall(drawn, target):
+    assert sizing.f0_for(target, drawn, 1.05e6) == pytest.approx(1.05e6 * target / drawn)
+
+
+def test_missing_or_garbled_f3db_is_refused():
+    with pytest.raises(sizing.SizingError):
+        sizing.read_f3db("f3db = \n")
+    with pytest.raises(sizing.SizingError):
+        sizing.read_f3db("")
+    with pytest.raises(sizing.SizingError):
+        sizing.read_f3db("f3db = 9.9e5O\n")
+
+
 def test_committed_unit_is_sized_from_the_operating_point(schematic):
-    _, _, gms, _ = schematic
-    c3, _ = sizing.capacitors(sizing.gyrator_gm(gms))
-    drawn = sizing.C3_UNITS * sizing.unit_capacitance(sizing.committed_unit())
-    assert drawn == pytest.approx(c3, rel=0.01)
+    """The committed unit is the fixed point of the sizing: with it, the schematic's f3db sits on the target."""
+    folder, netlist, gms, _ = schematic
+    f3db = sizing.read_f3db(ngspice(folder, sizing.f3db_deck(netlist)))
+    assert f3db == pytest.approx(sizing.F3DB, rel=0.01)
+    gm = sizing.gyrator_gm(gms)
+    side = sizing.committed_unit()
+    c2, c3 = (units * sizing.unit_capacitance(side) for units in (sizing.C2_UNITS, sizing.C3_UNITS))
+    f0 = sizing.f0_for(sizing.F3DB, f3db, sizing.f0_of(gm, c2, c3))
+    assert c3 == pytest.approx(sizing.capacitors(gm, f0)[0], rel=0.01)
 
 
 def test_mismatch_budget_closes(schematic):
@@ -112,7 +131,7 @@ def test_zin_matches_ac(schematic):
         "voutp outp 0 0.9",
         "voutn outn 0 0.9",
         "xdut inp inn outp outn vdd 0 lowpass",
-        ".options rshunt=1e12",
+        sizing.NODESET,
         ".control",
         "ac dec 200 1e4 1e7",
         "let z = mag(v(inp) - v(inn))",

@@ -23,9 +23,9 @@ xdpbn pb nb vss vss lp_nunit
 xdpb pb pb vdd vdd lp_punit4
 
 * COMMON-MODE REFERENCE
-* A replica of one side of an input pair at 2.5 uA, on lp_rcm, so the reference tracks the pair's vgs.
-xcrp cmref pb vdd vdd lp_punit4
-xcrn cmref cmref crs vss lp_replica
+* Half of one side of an input pair at half its current, on lp_rcm, so the reference tracks the pair's vgs.
+xcrp cmref pb vdd vdd lp_punit2
+xcrn cmref cmref crs vss lp_replica_half
 xcrr crs vss vss lp_rcm
 
 * TRANSCONDUCTORS

@@ -17,13 +17,15 @@ NETLIST = ROOT / "build/spice/lowpass.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = ROOT / "designs/lowpass/cells"
 
-F0 = 1.0e6                   # Hz, the geometric centre of the 0.7 to 1.4 MHz window
+F3DB = math.sqrt(0.7e6 * 1.4e6)   # Hz, the geometric centre of the specification's window
 Q = 1 / math.sqrt(2)         # maximally flat
 MIM = 2e-15                  # F/um2 over (w + 0.15 um) by (l + 0.15 um), the kit's cap_mim_m3_1
 MIM_GROWTH = 0.15            # um
 C3_UNITS, C2_UNITS = 32, 16  # each a multiple of four, so both anti-parallel halves pair about the centre
 GRID = 0.005
 TRANSCONDUCTORS = ("gr", "g1", "g2", "go")
+# The operating point starts from the block's own levels, as in the benches.
+NODESET = ".nodeset v(inp)=0.9 v(inn)=0.9 v(xdut.yp)=0.9 v(xdut.yn)=0.9 v(xdut.sm1)=0.9 v(xdut.sm2)=0.9"
 FINGERS = 4                  # fingers a side of lp_pair
 
 # Pelgrom coefficients of the kit (sw_mm_vth0 of models_global.spice), V um, and the size factor that its
@@ -76,6 +78,7 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
         "voutp outp 0 0.9",
         "voutn outn 0 0.9",
         "xdut inp inn outp outn vdd 0 lowpass",
+        NODESET,
         ".control",
         "op",
     ]
@@ -148,7 +151,7 @@ def gyrator_gm(gms: dict[str, float]) -> float:
     return math.sqrt(gms["g1"] * gms["g2"])
 
 
-def capacitors(gm: float, f0: float = F0, q: float = Q) -> tuple[float, float]:
+def capacitors(gm: float, f0: float, q: float = Q) -> tuple[float, float]:
     """C3 and C2 in F for the half circuit 2 C2, gm, L = 2 C3 / gm^2: w0 = gm / (2 sqrt(C2 C3)), Q = sqrt(C2 / C3)."""
     w0 = 2 * math.pi * f0
     c3 = gm / (2 * q * w0)
@@ -174,6 +177,50 @@ def zin(f: float, gm: float, g: float, c2: float, c3: float) -> complex:
 
 def f0_of(gm: float, c2: float, c3: float) -> float:
     return gm / (2 * math.sqrt(c2 * c3)) / (2 * math.pi)
+
+
+def f3db_deck(netlist: Path) -> str:
+    return "\n".join([
+        "lowpass -3 dB frequency for sizing",
+        f".lib {MODELS} tt",
+        ".temp 27",
+        f".include {netlist}",
+        "vsupply vdd 0 1.8",
+        "iinp 0 inp dc 0 ac 0.5",
+        "iinn 0 inn dc 0 ac -0.5",
+        "voutp outp 0 0.9",
+        "voutn outn 0 0.9",
+        "xdut inp inn outp outn vdd 0 lowpass",
+        NODESET,
+        ".control",
+        "ac dec 200 1e4 1e7",
+        "let gain = db(i(voutp) - i(voutn))",
+        "meas ac reference find gain at=1e5",
+        "let corner = reference - 3",
+        "meas ac f3db when gain=$&corner fall=1 from=1e5",
+        'echo "f3db = $&f3db"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_f3db(text: str) -> float:
+    found = re.findall(r"^f3db = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise SizingError("no -3 dB frequency in the run")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SizingError(f"unreadable -3 dB frequency {found[0]!r}") from None
+
+
+def f0_for(f3db_target: float, f3db_drawn: float, f0_drawn: float) -> float:
+    """The formula's f0 that puts the schematic's f3db on the target.
+
+    The devices add capacitance at the nodes beyond C2 and C3, so the schematic's f3db falls short of the formula's
+    f0 by a ratio that one .ac of the drawn block measures; the capacitors are sized for the target over that ratio.
+    """
+    return f3db_target * f0_drawn / f3db_drawn
 
 
 # MISMATCH BUDGET
@@ -240,22 +287,26 @@ def main() -> int:
     text = ngspice(op_deck(NETLIST))
     gms = pair_gm(text)
     gm = gyrator_gm(gms)
-    c3, c2 = capacitors(gm)
-    side = unit_side(c3)
     drawn = committed_unit()
+    c3_drawn, c2_drawn = C3_UNITS * unit_capacitance(drawn), C2_UNITS * unit_capacitance(drawn)
+    f0_drawn = f0_of(gm, c2_drawn, c3_drawn)
+    f3db_drawn = read_f3db(ngspice(f3db_deck(NETLIST)))
+    f0 = f0_for(F3DB, f3db_drawn, f0_drawn)
+    c3, c2 = capacitors(gm, f0)
+    side = unit_side(c3)
     print("| Transconductor | gm, one side |")
     print("|---|---|")
     for cell, value in gms.items():
         print(f"| {cell} | {value * 1e6:.2f} uS |")
     print()
-    print(f"gyrator gm {gm * 1e6:.2f} uS, C3 {c3 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF")
-    print(f"unit side for {C3_UNITS} units of C3: {side:.3f} um; committed lp_cmain: {drawn:.3f} um")
-    c3_drawn, c2_drawn = C3_UNITS * unit_capacitance(drawn), C2_UNITS * unit_capacitance(drawn)
-    print(f"drawn C3 {c3_drawn * 1e12:.3f} pF, C2 {c2_drawn * 1e12:.3f} pF, f0 {f0_of(gm, c2_drawn, c3_drawn) / 1e6:.3f} MHz")
-    f0 = f0_of(gm, c2_drawn, c3_drawn)
-    for f in (1e5, f0):
+    print(f"gyrator gm {gm * 1e6:.2f} uS")
+    print(f"committed lp_cmain: {drawn:.3f} um, C3 {c3_drawn * 1e12:.3f} pF, C2 {c2_drawn * 1e12:.3f} pF, "
+          f"f0 by the formula {f0_drawn / 1e6:.3f} MHz, f3db of the schematic {f3db_drawn / 1e6:.3f} MHz")
+    print(f"for f3db = {F3DB / 1e6:.3f} MHz: f0 {f0 / 1e6:.3f} MHz, C3 {c3 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
+          f"unit side {side:.3f} um")
+    for f in (1e5, f0_drawn):
         value = abs(zin(f, gm, gms["gr"], c2_drawn, c3_drawn))
-        print(f"Zin at {f / 1e6:.3f} MHz: {value / 1e3:.3f} kOhm")
+        print(f"Zin of the committed unit at {f / 1e6:.3f} MHz: {value / 1e3:.3f} kOhm")
     print(f"Zin at w0, 1/gm of GR: {1 / gms['gr'] / 1e3:.3f} kOhm")
     print()
     print("| Mismatch source | sigma over mean |")

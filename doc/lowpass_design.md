@@ -20,33 +20,35 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 | loads | xlf*, xlc*, xlyf*, xlyc*, xlo* | lp_pfix6, lp_pctl2, lp_pfix3, lp_pctl1, lp_punit4 | pmos current sources, three quarters fixed from pb and a quarter from the common-mode loop |
 | common-mode loops | xs1, xc1, xc1t, xc1d and xs2, xc2, xc2t, xc2d | lp_rsense, lp_cmfb_pair, lp_nunit, lp_pctl2 | sense through two 1.04 MOhm res_xhigh_po, compare with cmref, drive the controlled loads |
 | compensation | xcc | lp_ccomp | 0.2 pF across each sense resistor and 0.41 pF from each loop's pmos gate to vdd |
-| common-mode reference | xcrp, xcrn, xcrr | lp_punit4, lp_replica, lp_rcm | one side of an input pair at 2.5 uA on 120 kOhm of res_high_po |
-| reference | xrefp, xrefn1, xrefn8, xrefr | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, over 33 kOhm of res_high_po |
+| common-mode reference | xcrp, xcrn, xcrr | lp_punit2, lp_replica_half, lp_rcm | half of one side of an input pair at 1.25 uA, the same current density, on 240 kOhm of res_high_po |
+| reference | xrefp, xrefn1, xrefn8, xrefr | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
 | start-up | xsup1, xsup2, xsus, xsuk | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
-| distribution | xdcopy, xdnb, xdpbn, xdpb | lp_ref_pcopy, lp_nunit, lp_punit4 | copies the reference to nb, which biases every tail, and to pb |
+| distribution | xdcopy, xdnb, xdpbn, xdpb | lp_ref_pcopy, lp_nunit, lp_punit4 | copies twice the reference current to nb, which biases every tail and both loops, and to pb |
 
 Each transconductor is an nmos common-centroid pair of 4/1 um fingers, four a side (16/1 um a side), on a 5 uA tail. The pmos devices of sky130 need 1.1 V to 1.36 V of source-gate voltage at 2.5 uA, so the pairs are nmos only and every branch holds one pmos. The outputs of GO are held at 0.9 V by the load, and GO's pmos sources come from pb like its tail, so only mismatch reaches the load as a DC current.
 
-The common mode of the inputs and of y is referred to cmref, the gate of a replica of one side of an input pair at 2.5 uA, standing on lp_rcm. The pairs' tails therefore keep about the replica's 0.3 V on lp_rcm when the threshold rises at ss and -40 C. Each loop senses its common mode at the middle of two 1.04 MOhm res_xhigh_po, compares it with cmref in a small nmos pair, and drives a quarter of the load current through a pmos diode. The loads take three quarters of their current from pb, so a loop needs only a small correction and its loop gain stays low. A capacitor across each sense resistor cancels the pole of the sense node, and a capacitor from each loop's pmos gate to vdd slows the loop.
+The common mode of the inputs and of y is referred to cmref, the gate of a replica of half of one side of an input pair at half its current, standing on lp_rcm. The pairs' tails therefore keep about the replica's 0.3 V on lp_rcm when the threshold rises at ss and -40 C. Each loop senses its common mode at the middle of two 1.04 MOhm res_xhigh_po, compares it with cmref in a small nmos pair, and drives a quarter of the load current through a pmos diode. The loads take three quarters of their current from pb, so a loop needs only a small correction and its loop gain stays low. A capacitor across each sense resistor cancels the pole of the sense node, and a capacitor from each loop's pmos gate to vdd slows the loop.
 
-The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) feeds lp_ref_n1 and lp_ref_n8, eight times wider, with lp_rbias under the wider one. Near weak inversion the current is about n Vt ln(8) over the resistor, 84 mV across 33 kOhm, or 2.5 uA at tt and 27 C. Its weak-inversion gm over Id then falls with temperature as the current rises, so gm and f0 stay nearly flat. The bias resistor is res_high_po, whose temperature coefficients ngspice applies (design review R1). While the reference is off, ng sits at ground, the sense device lp_su_sense is off, su is pulled up by two long pmos in series, and lp_su_kick pulls pg down until current flows. The start-up branch draws 0.16 uA to 0.48 uA once the reference runs.
+The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) feeds lp_ref_n1 and lp_ref_n8, eight times wider, with lp_rbias under the wider one. Near weak inversion the current is about n Vt ln(8) over the resistor, 78 mV across 61 kOhm, or 1.27 uA at tt and 27 C, and lp_ref_pcopy copies twice that to nb. Its weak-inversion gm over Id then falls with temperature as the current rises, so gm and f0 stay nearly flat. The bias resistor is res_high_po, whose temperature coefficients ngspice applies (design review R1). While the reference is off, ng sits at ground, the sense device lp_su_sense is off, su is pulled up by two long pmos in series, and lp_su_kick pulls pg down until current flows. The start-up branch draws 0.16 uA to 0.48 uA once the reference runs.
 
 ## Sizing
 
-`designs/lowpass/sizing.py` runs the operating point of the schematic at tt and 27 C in ngspice, sums the gm of the four fingers of each side of every pair, and sizes C3 and C2 from the gyrator's gm (the geometric mean of G1 and G2). C3 has 32 units and C2 16, each a multiple of four so that both anti-parallel halves pair about the centre of the array, and the script sets the side of the square unit. `make lowpass` writes the schematic netlist with the same script (`--netlist`).
+`designs/lowpass/sizing.py` runs the operating point of the schematic at tt and 27 C in ngspice and sums the gm of the four fingers of each side of every pair. C3 and C2 follow from the gyrator's gm (the geometric mean of G1 and G2) for Q = 0.707. The devices load the capacitor nodes beyond C2 and C3, so the schematic's f3db falls short of the formula's f0. The script measures that shortfall with one .ac of the drawn block and sizes the capacitors so that f3db lands on 0.990 MHz, the geometric centre of the 0.7 to 1.4 MHz window, which the bias study needs. C3 has 32 units and C2 16, each a multiple of four so that both anti-parallel halves pair about the centre of the array, and the script sets the side of the square unit. The committed unit is the script's fixed point. `make lowpass` writes the schematic netlist with the same script (`--netlist`).
 
 | Quantity | Value |
 |---|---|
-| gm of one side, GR, G1, G2 and GO | 54.95 uS |
-| C3 = gm / (sqrt(2) w0) at f0 = 1.0 MHz | 6.184 pF |
-| C2 = C3 / 2 | 3.092 pF |
-| unit side for 32 units of C3 | 9.68 um, as committed in designs/lowpass/cells/lp_cmain.toml |
-| Zin(100 kHz), bandpass formula | 2.574 kOhm |
-| Zin(w0) = 1 / gm of GR | 18.20 kOhm |
+| gm of one side, GR, G1, G2 and GO | 55.44 uS |
+| f3db of the schematic over f0 of the formula | 0.954 |
+| f0 for f3db = 0.990 MHz | 1.038 MHz |
+| C3 = gm / (sqrt(2) w0) | 6.008 pF |
+| C2 = C3 / 2 | 3.004 pF |
+| unit side for 32 units of C3 | 9.54 um, as committed in designs/lowpass/cells/lp_cmain.toml |
+| Zin(100 kHz), bandpass formula | 2.457 kOhm |
+| Zin(w0) = 1 / gm of GR | 18.04 kOhm |
 
-These are the script's output on 2026-12-21 (`python3 designs/lowpass/sizing.py`). The 54.95 uS is under the architecture's 56 uS, because the tail mirror delivers 4.9 uA with 0.30 V across it. C3 is sized from the realised gm, as design review R3 asks.
+These are the script's output on 2026-12-21 (`python3 designs/lowpass/sizing.py`). The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
 
-`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C. Zin reads 2.623 kOhm at 100 kHz against 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The test holds 5 % at 100 kHz and 10 % at f0. C2 and C3 swapped would double Zin at 100 kHz, and half or twice the gm would halve or double it at f0. The same test holds the committed unit within 1 % of the script's C3.
+`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. C2 and C3 swapped would double Zin at 100 kHz, and half or twice the gm would halve or double it at f0. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the committed unit at the script's fixed point, with the schematic's f3db within 1 % of 0.990 MHz.
 
 ## Operating point
 
@@ -54,40 +56,77 @@ From ngspice .op of the schematic with the ac bench's sources, on 2026-12-21.
 
 | Node or current | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
-| inputs and y, common mode | 0.931 V | 0.903 V | 0.960 V |
-| cmref | 0.933 V | 0.910 V | 0.958 V |
-| tail node of GR | 0.303 V | 0.231 V | 0.369 V |
-| pg, reference pmos gate | 0.618 V | 0.356 V | 0.874 V |
-| pb, load pmos gate | 0.661 V | 0.399 V | 0.918 V |
-| cmg1, controlled pmos gate | 0.670 V | 0.403 V | 0.930 V |
-| reference current | 2.51 uA | 2.06 uA | 2.77 uA |
-| supply current | 37.3 uA | 30.2 uA | 43.1 uA |
+| inputs and y, common mode | 0.934 V | 0.904 V | 0.966 V |
+| cmref | 0.937 V | 0.911 V | 0.965 V |
+| tail node of GR | 0.306 V | 0.231 V | 0.374 V |
+| pg, reference pmos gate | 0.682 V | 0.408 V | 0.947 V |
+| pb, load pmos gate | 0.660 V | 0.399 V | 0.917 V |
+| cmg1, controlled pmos gate | 0.669 V | 0.403 V | 0.928 V |
+| reference current, one branch | 1.27 uA | 1.03 uA | 1.46 uA |
+| tail current of GR | 4.94 uA | 3.98 uA | 5.72 uA |
+| start-up branch | 0.27 uA | 0.16 uA | 0.42 uA |
+| supply current | 33.9 uA | 27.2 uA | 39.4 uA |
 
-At ss, 1.62 V and -40 C the tail mirror keeps 0.23 V across it, the reference's pmos mirror 1.26 V of source-gate voltage, and lp_ref_n8 0.29 V from drain to source.
+At ss, 1.62 V and -40 C the tail mirror keeps 0.23 V across it and the reference's pmos mirror 1.21 V of source-gate voltage.
+
+## Bias study
+
+The gm of every transconductor is set by its tail, so the bias decides how f3db, Zin and the supply move with process, temperature and the passives. We compared two forms on the schematic, both self-biased loops with a 1:1 pmos mirror over two nmos and a res_high_po resistor, so that only the reference changed.
+
+- Form A, the PTAT loop above. The nmos run near weak inversion, so the current goes as n Vt ln(K) / R and the pairs' gm, near weak inversion too, as that current over n Vt. gm then goes as ln(K) / R, which leaves temperature out to first order.
+- Form B, the same loop in strong inversion (lp_ref_n1 of 1/8 um, four of them in lp_ref_n8, K = 4, 74 kOhm). Its current goes as 1 / (mu R^2), which rises with temperature as the mobility falls, and the pairs' gm follows the current.
+
+Both ran the ac bench at the specification's corners and at the crossings (`signoff sim signoff/lowpass.toml ac --schematic --corner NAME --at temp=-40,27,85 --samples 0`, 2026-12-21, on copies of the project under /tmp that differed only in the reference's cells). The worst of each row over all of them:
+
+| Form | f3db (MHz) | Zin (kOhm) | supply (uA) | gain (dB) |
+|---|---|---|---|---|
+| A, PTAT near weak inversion | 0.718 to 1.358 | 4.18 at most | 47.4 at most | -0.41 at the lowest |
+| B, strong inversion | 0.554 to 1.655 | 6.95 at most | 57.9 at most | -0.73 at the lowest |
+| limit | 0.7 to 1.4 | 5 | 50 | -1.5 to 1.5 |
+
+Form B moves f3db by 27 % from -40 to 85 C at tt and by the square of the resistor's corner, and misses f3db, Zin and the supply at the passive corners. Form A moves f3db by 4 % over temperature and only as the resistor's corner itself, so we chose form A. Those runs were made with the common-mode loops' tails at half their present current, and their figures differ from the final ones below by under 1 %.
+
+Form A first missed two crossings. With f3db centred on 0.954 MHz it read 0.695 MHz at ss with both passives high at -40 C, and the supply reached 51.8 uA with both passives low at 85 C. We mended both without a trim. The capacitors are now sized for f3db = 0.990 MHz, the window's geometric centre, and the reference runs at half its first current with twice the copy ratio, and the common-mode reference at half its current, which take 3.5 uA from the supply at tt. A trim of the distribution mirror is therefore not built.
 
 ## Margins on the schematic
 
-`signoff run signoff/lowpass.toml` on 2026-12-21, every row on the schematic (items ROW/schematic, build/signoff/lowpass/spec/values.csv). The gain is the lowest of the three frequencies.
+`signoff run signoff/lowpass.toml` on 2026-12-21, every row on the schematic (items ROW/schematic, build/signoff/lowpass/spec/values.csv). The specification's corners are tt, ss and ff, and the crossings of the bias study are kept as corners of signoff/lowpass.toml, each run at -40, 27 and 85 C. The slow and cold crossing is the ss corner at -40 C. The gain is the lowest of the three frequencies.
 
 | Corner | f3db (MHz) | gain (dB) | attenuation (dB) | supply (uA) | Zin (kOhm) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 0.919 | -0.305 | 41.17 | 30.9 | 2.824 |
-| tt, 1.8 V, 27 C | 0.954 | -0.287 | 40.52 | 37.3 | 2.623 |
-| tt, 1.8 V, 85 C | 0.956 | -0.288 | 40.48 | 42.7 | 2.613 |
-| ss, 1.62 V, -40 C | 0.906 | -0.310 | 41.41 | 30.2 | 2.904 |
-| ss, 1.62 V, 27 C | 0.944 | -0.291 | 40.69 | 36.8 | 2.676 |
-| ss, 1.62 V, 85 C | 0.948 | -0.292 | 40.62 | 42.2 | 2.655 |
-| ff, 1.98 V, -40 C | 0.929 | -0.301 | 40.97 | 31.5 | 2.761 |
-| ff, 1.98 V, 27 C | 0.962 | -0.285 | 40.38 | 37.8 | 2.582 |
-| ff, 1.98 V, 85 C | 0.961 | -0.286 | 40.37 | 43.1 | 2.581 |
+| tt, 1.8 V, -40 C | 0.949 | -0.295 | 40.61 | 27.9 | 2.723 |
+| tt, 1.8 V, 27 C | 0.990 | -0.277 | 39.89 | 33.9 | 2.509 |
+| tt, 1.8 V, 85 C | 0.994 | -0.277 | 39.81 | 38.9 | 2.488 |
+| ss, 1.62 V, -40 C | 0.933 | -0.302 | 40.90 | 27.2 | 2.816 |
+| ss, 1.62 V, 27 C | 0.977 | -0.282 | 40.11 | 33.3 | 2.575 |
+| ss, 1.62 V, 85 C | 0.983 | -0.282 | 39.99 | 38.3 | 2.542 |
+| ff, 1.98 V, -40 C | 0.963 | -0.291 | 40.35 | 28.6 | 2.645 |
+| ff, 1.98 V, 27 C | 1.001 | -0.274 | 39.70 | 34.5 | 2.455 |
+| ff, 1.98 V, 85 C | 1.003 | -0.274 | 39.65 | 39.4 | 2.444 |
+| ff at 1.62 V, -40 C | 0.922 | -0.313 | 41.09 | 26.9 | 2.879 |
+| ff at 1.62 V, 85 C | 0.973 | -0.291 | 40.16 | 37.8 | 2.593 |
+| ss, passives high, -40 C | 0.722 | -0.398 | 45.35 | 23.6 | 4.120 |
+| ss, passives high, 85 C | 0.761 | -0.362 | 44.43 | 33.4 | 3.714 |
+| tt, passives high, -40 C | 0.734 | -0.385 | 45.04 | 24.3 | 3.979 |
+| tt, passives high, 85 C | 0.769 | -0.354 | 44.25 | 33.8 | 3.635 |
+| ff, passives high, -40 C | 0.746 | -0.376 | 44.78 | 24.9 | 3.862 |
+| ff, passives high, 85 C | 0.776 | -0.349 | 44.08 | 34.3 | 3.567 |
+| ss, passives low, -40 C | 1.254 | -0.258 | 35.80 | 32.4 | 1.807 |
+| ss, passives low, 85 C | 1.319 | -0.245 | 34.91 | 45.5 | 1.636 |
+| tt, passives low, -40 C | 1.275 | -0.253 | 35.51 | 33.2 | 1.748 |
+| tt, passives low, 85 C | 1.334 | -0.241 | 34.72 | 46.1 | 1.601 |
+| ff, passives low, -40 C | 1.293 | -0.251 | 35.26 | 33.9 | 1.701 |
+| ff, passives low, 85 C | 1.346 | -0.239 | 34.57 | 46.7 | 1.574 |
+| tt, res high and cap low, 27 C | 0.996 | -0.274 | 39.80 | 29.5 | 2.841 |
+| tt, res low and cap high, 27 C | 1.022 | -0.271 | 39.32 | 40.3 | 2.074 |
 | limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
-| worst margin | 0.206 MHz low side | 1.19 dB | 10.37 dB | 6.9 uA | 2.10 kOhm |
+| worst margin | 0.022 MHz (ss, passives high, -40 C) | 1.10 dB | 4.57 dB | 3.3 uA (ff, passives low, 85 C) | 0.88 kOhm |
 
-f3db sits at 0.91 to 0.96 MHz rather than 1.0 MHz, because the devices load the capacitor nodes beyond C2 and C3. Its low side has 23 % of margin, which the passive corners of the bias study will use most. The supply rises with temperature as the PTAT reference does.
+The crossings' other temperatures, which the configuration runs as well, lie inside these. The f3db window is nearly used up by the passives. The resistor's corner moves gm as 1/R and the capacitor's corner moves f0 as 1/C, which spread f3db by 1.86 to 1 against the window's 2 to 1. The margin is 3 % at the low side and 4 % at the high side, and the layout's wiring capacitance (about 5 % on C2 in the cap array's extraction) will have to be taken into the sizing again.
 
-The 30-sample mismatch row gives sigma over mean of f3db of 2.74 % at tt (limit 5 %). sizing.py predicts 2.46 % from the kit's Pelgrom coefficients and the gm over Id of the operating point. The reference's nmos pair (1.60 %) and the copy from the reference to the distribution (1.38 %) move every gm together, and each tail adds 1.50 % to its own cell, of which f3db sees about 1.13 %. A 30-sample sigma scatters about 13 %, so the two agree.
+The 30-sample mismatch row gives sigma over mean of f3db of 4.00 % at tt (limit 5 %), and `make montecarlo`, 300 samples of the ac bench on the schematic at tt, gives 3.4 % (sigma 0.0339 MHz, f3db 0.872 to 1.081 MHz, 2026-12-21). sizing.py predicts 2.72 % from the kit's Pelgrom coefficients and the gm over Id of the operating point. The reference's nmos pair (1.60 %) and the copy from the reference to the distribution (1.76 %) move every gm together, and each tail adds 1.50 % to its own cell, of which f3db sees about 1.12 %. The 300 samples read a quarter more than the prediction, so some source is missing from it, and the architecture's aim of 3.5 % is met by a small margin only.
 
-ngspice's gmin stepping put one mismatch sample into a false operating point, with y at -0.83 V and a sense node at -1092 V, through the behavioural body of res_xhigh_po. signoff/lowpass.toml sets `rshunt=1e12`, which draws 1 pA at 1 V from every node, and the sample then solves normally.
+ngspice can settle the operating point of this block on a false solution, with a sense node of the common-mode loops hundreds of volts or kilovolts outside the supply, because the body of res_xhigh_po is a behavioural resistor whose value falls at large voltages. We saw it at ff with both passives high and in mismatch samples, and also on the second of two operating points in one run. Every bench therefore starts the operating point from the block's own levels with `.nodeset` on the inputs, y and the two sense nodes. With that, every corner, crossing and the 300 mismatch samples solved without a false point or a transient fallback.
 
 ## Common-mode loops
 
@@ -101,21 +140,20 @@ The rows are the project's own, held at tt, ss and ff at -40, 27 and 85 C.
 | overshoot of the input common mode, current step | at most 150 mV | the step charges the nodes' common-mode capacitance before the loop answers, and 150 mV above the final value still leaves the loads 0.5 V of source-drain voltage at ss and 1.62 V |
 | overshoot, every other step and loop | at most 20 mV | a 50 mV step of vdd, or a common-mode step at the inputs, must not carry y or the inputs far past their new level |
 
-Figures from `signoff run signoff/lowpass.toml` on 2026-12-21, on the schematic (build/signoff/lowpass/spec/values.csv). The current step moves the input common mode by 41 mV to 47 mV and y by -1.6 mV to -1.9 mV, and the vdd step moves both by about 3.7 mV.
+Figures from the final `signoff run signoff/lowpass.toml` on 2026-12-21, on the schematic, over the three corners and the nine crossings, each at -40, 27 and 85 C (build/signoff/lowpass/spec/values.csv).
 
-| Corner | current step, input (overshoot mV, settle us) | current step, y | vdd step, input | vdd step, y |
-|---|---|---|---|---|
-| tt, -40 C | 86.3, 0.398 | 5.40, 0.516 | 6.14, 0.365 | 4.61, 0.176 |
-| tt, 27 C | 79.8, 0.337 | 5.83, 0.466 | 5.88, 0.308 | 4.61, 0.230 |
-| tt, 85 C | 76.9, 0.376 | 5.45, 0.439 | 5.72, 0.227 | 4.64, 0.226 |
-| ss, -40 C | 83.2, 0.384 | 7.00, 0.521 | 6.96, 0.368 | 5.28, 0.251 |
-| ss, 27 C | 77.2, 0.330 | 6.79, 0.469 | 6.46, 0.305 | 5.20, 0.243 |
-| ss, 85 C | 74.3, 0.308 | 6.29, 0.440 | 6.14, 0.227 | 5.17, 0.235 |
-| ff, -40 C | 89.3, 0.408 | 4.00, 0.438 | 5.89, 0.364 | 4.40, 0.171 |
-| ff, 27 C | 81.9, 0.408 | 4.77, 0.459 | 5.66, 0.310 | 4.40, 0.220 |
-| ff, 85 C | 78.7, 0.381 | 4.51, 0.429 | 5.53, 0.225 | 4.44, 0.218 |
+| Row | Best | Worst | Limit |
+|---|---|---|---|
+| current step, input, overshoot | 59.2 mV (ss, passives low, 85 C) | 117.1 mV (ff, passives high, -40 C) | 150 mV |
+| current step, input, settling | 0.224 us | 0.690 us (ff, passives high, -40 C) | 2 us |
+| current step, y, overshoot | 4.94 mV | 8.34 mV (ss, passives low, -40 C) | 20 mV |
+| current step, y, settling | 0.292 us | 0.697 us (ss, passives high, -40 C) | 2 us |
+| vdd step, input, overshoot | 5.92 mV | 8.55 mV (ss, passives high, -40 C) | 20 mV |
+| vdd step, input, settling | 0.149 us | 0.506 us (ff, passives high, -40 C) | 2 us |
+| vdd step, y, overshoot | 5.10 mV | 6.23 mV (ss, passives high, 85 C) | 20 mV |
+| vdd step, y, settling | 0.166 us | 0.247 us (ss, passives high, -40 C) | 2 us |
 
-Every loop settles within 0.53 us. The input loop's overshoot at the current step is larger than its shift, because 1 uA flows into the input nodes for about 0.1 us before the loop takes it up. Each loop drives only a quarter of the load current, which keeps its gain low, and the capacitors of lp_ccomp cancel the pole of the sense node and slow the pmos gate, so neither loop rings.
+Every loop settles within 0.70 us. With the first bias, at typical passives, the current step moved the input common mode by 41 mV to 47 mV and y by -1.6 mV to -1.9 mV, and the input's overshoot was larger than its move, because 1 uA flows into the input nodes for about 0.1 us before the loop takes it up. Each loop drives only a quarter of the load current, which keeps its gain low, and the capacitors of lp_ccomp cancel the pole of the sense node and slow the pmos gate, so neither loop rings. The overshoot grows as the loop slows. With the loops' tails at half their current, tried during the bias study to save supply, the input's overshoot reached 223 mV at ff with high passives, so the tails stayed at 2.5 uA and the supply was saved in the reference instead.
 
 ## Not done yet
 

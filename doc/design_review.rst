@@ -83,8 +83,11 @@ rows of the architecture stay open until the step that builds their test.
      - medium
      - The bench prints idd_end_ua and both CM voltages after a 10 us and
        a 1 ms ramp and holds them to fixed limits.
-     - Planted fault that removes the start-up device and must fail the
-       startup row
+     - The eight startup rows of signoff/lowpass.toml at every corner
+       and crossing at -40, 27 and 85 C. With the start-up device removed
+       by hand in a copy, every 10 us row fails at tt, ss and ff at every
+       temperature (doc/lowpass_design.md). The planted fault comes with
+       the layout.
      - open
    * - R6
      - Planted mirror fault can lower the supply current
@@ -139,9 +142,10 @@ rows of the architecture stay open until the step that builds their test.
      - high
      - The startup and cm rows will run at -40, 27 and 85 C at all three
        corners, and both benches run at those points in the bias study.
-     - startup and cm rows with ``temp = [-40, 27, 85]``, and both benches
-       in the schematic bias study
-     - open
+     - The startup and cm rows of signoff/lowpass.toml run with
+       ``temp = [-40, 27, 85]`` at the three corners and the nine
+       crossings, on the schematic
+     - closed
    * - S2
      - No gate runs the guard-ring rule on real layouts
      - A lowpass layout with a gap in the ring around the bias passes the

@@ -155,6 +155,61 @@ Figures from the final `signoff run signoff/lowpass.toml` on 2026-12-21, on the 
 
 Every loop settles within 0.70 us. With the first bias, at typical passives, the current step moved the input common mode by 41 mV to 47 mV and y by -1.6 mV to -1.9 mV, and the input's overshoot was larger than its move, because 1 uA flows into the input nodes for about 0.1 us before the loop takes it up. Each loop drives only a quarter of the load current, which keeps its gain low, and the capacitors of lp_ccomp cancel the pole of the sense node and slow the pmos gate, so neither loop rings. The overshoot grows as the loop slows. With the loops' tails at half their current, tried during the bias study to save supply, the input's overshoot reached 223 mV at ff with high passives, so the tails stayed at 2.5 uA and the supply was saved in the reference instead.
 
+## Start-up
+
+`benches/startup.sp` ramps vdd from 0 V to the corner's supply in 10 us, and in a second run in 1 ms. Both runs start from all-zero initial conditions (`uic`), so the reference starts from zero current and only the start-up branch can wake it. The inputs are fed by zero current sources and the outputs are held at 0.9 V, as in the ac bench. 20 us after the end of each ramp the bench prints the supply current, the input common mode, (v(inp) + v(inn)) / 2, and the y common mode, (v(yp) + v(yn)) / 2. It also prints the settling time, the time from the end of the ramp until the supply current stays within a fixed band of 20 uA to 50 uA. A current still outside the band at the end reads the whole hold of 20 us, so a reference that stays off can never read a short settling time. A run that stops short prints the names of its figures with no number. The time step is at most 7.5 ns in the 10 us run and 255 ns in the 1 ms run. The bench and its comparison with an ideal model are described in the tests (tests/test_startup_bench.py).
+
+| Figure | 10 us ramp | 1 ms ramp |
+|---|---|---|
+| supply current (uA) | idd10u_ua | idd1m_ua |
+| input common mode (V) | cmin10u_v | cmin1m_v |
+| y common mode (V) | cmy10u_v | cmy1m_v |
+| settling of the supply current (us) | settle10u_us | settle1m_us |
+
+The rows are the project's own, held at every corner and crossing at -40, 27 and 85 C.
+
+| Row | Limit | Why |
+|---|---|---|
+| supply current, each ramp | 20 uA to 50 uA | the block draws 23.6 uA to 46.7 uA over its corners, crossings and temperatures, and a reference stuck at zero current leaves it under 2 nA. 50 uA is the specification's supply limit |
+| input and y common mode, each ramp | 0.80 V to 1.05 V | the operating points lie at 0.871 V to 0.983 V, and a block whose reference is off leaves both common modes below 0.12 V, so the band is wide enough to hold a small move of the common-mode reference and still separates the two states by 0.68 V |
+| settling of the supply current, each ramp | at most 5 us | the start-up branch must have the block running within a few us of a full supply, and a reference woken by leakage alone takes hundreds of us |
+
+Figures from the final `signoff run signoff/lowpass.toml` on 2026-12-21, on the schematic (build/signoff/lowpass/spec/values.csv). The 1 ms ramp gives the same figures as the 10 us ramp to the five digits printed.
+
+| Corner | supply (uA) | input common mode (V) | y common mode (V) | settling (us) |
+|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 27.89 | 0.903 | 0.903 | 0 |
+| tt, 1.8 V, 27 C | 33.88 | 0.934 | 0.934 | 0 |
+| tt, 1.8 V, 85 C | 38.85 | 0.969 | 0.969 | 0 |
+| ss, 1.62 V, -40 C | 27.22 | 0.904 | 0.904 | 0 |
+| ss, 1.62 V, 27 C | 33.30 | 0.935 | 0.935 | 0 |
+| ss, 1.62 V, 85 C | 38.32 | 0.970 | 0.970 | 0 |
+| ff, 1.98 V, -40 C | 28.56 | 0.900 | 0.900 | 0 |
+| ff, 1.98 V, 27 C | 34.45 | 0.931 | 0.931 | 0 |
+| ff, 1.98 V, 85 C | 39.36 | 0.966 | 0.966 | 0 |
+
+Over the nine crossings the supply lies at 23.6 uA (ss, passives high, -40 C) to 46.7 uA (ff, passives low, 85 C) and the common modes at 0.871 V (ff at 1.62 V, -40 C) to 0.983 V (res low and cap high, 85 C), and every point settles in 0 us, because the current is in its band before the ramp ends. The figures equal the operating point of the ac bench.
+
+### Without the start-up device
+
+We deleted xsuk in a copy of the final project under /tmp, rebuilt the netlist with `make lowpass` and ran `signoff sim signoff/lowpass.toml startup --schematic --corner CORNER --at temp=-40,27,85` there on 2026-12-21.
+
+| Corner | 10 us: supply (uA) | input cm (V) | y cm (V) | settling (us) | 1 ms: supply (uA) | input cm (V) | y cm (V) | settling (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 0.00012 | 0.042 | 0.057 | 20 | 0.00012 | 0.098 | 0.087 | 20 |
+| tt, 27 C | 0.00016 | 0.042 | 0.059 | 20 | 0.00017 | 0.090 | 0.084 | 20 |
+| tt, 85 C | 0.00077 | 0.039 | 0.056 | 20 | 38.85 | 0.969 | 0.969 | 0 |
+| ss, -40 C | 0.00010 | 0.038 | 0.053 | 20 | 0.00010 | 0.087 | 0.079 | 20 |
+| ss, 27 C | 0.00012 | 0.039 | 0.055 | 20 | 0.00013 | 0.082 | 0.078 | 20 |
+| ss, 85 C | 0.00048 | 0.036 | 0.053 | 20 | 0.00034 | 0.051 | 0.058 | 20 |
+| ff, -40 C | 0.00015 | 0.046 | 0.062 | 20 | 0.00014 | 0.110 | 0.096 | 20 |
+| ff, 27 C | 0.00025 | 0.046 | 0.063 | 20 | 0.00024 | 0.099 | 0.091 | 20 |
+| ff, 85 C | 0.00120 | 0.042 | 0.060 | 20 | 39.36 | 0.966 | 0.966 | 0 |
+
+The 10 us run fails every row at every point. The 1 ms run stays off except at tt and ff at 85 C, where the block wakes before the ramp ends and passes that run's rows. It wakes through leakage. While the reference is off, ng sits near ground and the only current in lp_ref_n8 is its off-state current, which pulls pg away from vdd. At 85 C that current is about thirteen times larger than at 27 C, the loop gain around the reference passes one while vdd rises, and the loop regenerates from picoamperes over a few hundred us. So the 10 us rows catch a missing start-up device at every point, and the 1 ms rows at seven of nine. The planted fault that removes the device comes with the layout.
+
+The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V the drain junctions of the output loads conduct from the load sources into vdd, and the supply current reads negative (about -1.8 mA at the first time point of the 10 us run at tt and 27 C). This is over long before the reference wakes, and a run with the loads ramped together with vdd entered its band at the same time to within one time step.
+
 ## Not done yet
 
-The start-up bench, the bias study with its crossings, the layout, the extraction and the planted faults come in later steps, and each stands in signoff/pending.
+The layout of the block, its extraction and LEF, the planted faults, the noise and im3 benches, the Verilog-A model and the datasheet come in later steps, and each stands in signoff/pending.

@@ -71,9 +71,10 @@ rows of the architecture stay open until the step that builds their test.
      - medium
      - Both loops are compensated on purpose, and the cm bench steps the
        input common mode and vdd.
-     - The eight cm rows of signoff/lowpass.toml at tt, ss and ff and
-       -40, 27 and 85 C, on the schematic: every loop settles within
-       0.53 us. They stay open until the layout is extracted.
+     - The eight cm rows of signoff/lowpass.toml at every corner and
+       crossing at -40, 27 and 85 C, on the schematic, with overshoot
+       limits that the under-damped first design fails (row D7). They
+       stay open until the layout is extracted.
      - open
    * - R5
      - Start-up bench cannot fail on a stuck reference
@@ -257,3 +258,56 @@ rows of the architecture stay open until the step that builds their test.
        signoff/primitives.toml``, and the limit tests in
        tests/test_params.py and tests/test_transistor.py
      - closed
+   * - D7
+     - Common-mode loops rang with 25 to 34 degrees of phase margin
+     - A fresh review broke each loop at the sense gate of its CMFB pair
+       and found 25 to 30 degrees on the input loop and 30 to 34 on the
+       y loop at tt, ss and ff. The input common mode swung +123, +10,
+       +61 mV around +43 mV after the 0.5 uA step, and the cm rows passed
+       it, because their overshoot limit of 150 mV also passed a loop at
+       20 degrees (129 mV).
+     - high
+     - The 0.41 pF capacitors from each loop's pmos gate to vdd, which
+       lowered the second pole, are removed (59 to 73 degrees, 20 dB of
+       gain margin). The overshoot limits are now 40 mV, 4 mV, 5 mV and
+       4.5 mV, which the first design fails.
+     - The cm overshoot rows of signoff/lowpass.toml
+     - closed
+   * - D8
+     - The common-mode loops' range is under 1 uA of input current
+     - The same review stepped 1 uA into each input at ss, -40 C and
+       1.62 V. The controlled loads fell to 1.8 nA, the input common mode
+       rose to 1.123 V and the cm rows failed. At -1 uA the tails of GR
+       and G1 left saturation.
+     - low
+     - None yet. The mixer's DC common-mode current is not given, so the
+       block is held to the bench's 0.5 uA. A wider range needs a larger
+       controlled share of the loads, which raises the loops' gain.
+     - doc/lowpass_design.md, common-mode loops
+     - open
+   * - D9
+     - The mismatch spread exceeds the architecture's 3.5 % aim at -40 C
+     - The review's 300-sample run of the first design read 3.67 % at
+       -40 C and 2.95 % at 27 C. sizing.py's budget looks at 27 C only,
+       and the tail's gm over Id is 12 at -40 C, against the aim of 10.
+       ``make montecarlo`` on the present design reads 3.4 % at 27 C.
+     - low
+     - None yet. The row's limit of 5 % holds, and the budget and the
+       tails are taken up again with the layout, whose wiring moves the
+       capacitors.
+     - f3db_spread row, ``make montecarlo``
+     - open
+   * - D10
+     - The bias distribution is drawn from transistor cells, not mirrors
+     - The same review noted that the copy of the reference, the
+       distribution diode and the six tails are separate transistor
+       cells, so their matching depends on placement, which the
+       simulation does not model, and the planted fault that doubles the
+       distribution mirror's ratio has no ratio parameter.
+     - low
+     - The copy ratio is the finger count of lp_ref_pcopy against the
+       reference mirror, and the planted fault will double that count.
+       The layout step places the distribution diode among the tails or
+       draws them as one mirror cell.
+     - The planted mirror fault, with the layout
+     - open

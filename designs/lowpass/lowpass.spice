@@ -66,8 +66,8 @@ xc2d cmg2 cmg2 vdd vdd lp_pctl2
 
 * CAPACITORS
 * C2 between the inputs and C3 between yp and yn, each in two anti-parallel halves; the compensation array
-* holds a capacitor across each sense resistor and one from each loop's pmos gate to vdd.
+* holds a capacitor across each sense resistor.
 xcm inp inn yp yn vss lp_cmain
-xcc inp sm1 inn sm1 yp sm2 yn sm2 vdd cmg1 vdd cmg2 lp_ccomp
+xcc inp sm1 inn sm1 yp sm2 yn sm2 lp_ccomp
 
 .ends lowpass

@@ -19,7 +19,7 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 | C2, C3 | xcm | lp_cmain | floating between the inputs and between yp and yn, each in two anti-parallel halves |
 | loads | xlf*, xlc*, xlyf*, xlyc*, xlo* | lp_pfix6, lp_pctl2, lp_pfix3, lp_pctl1, lp_punit4 | pmos current sources, three quarters fixed from pb and a quarter from the common-mode loop |
 | common-mode loops | xs1, xc1, xc1t, xc1d and xs2, xc2, xc2t, xc2d | lp_rsense, lp_cmfb_pair, lp_nunit, lp_pctl2 | sense through two 1.04 MOhm res_xhigh_po, compare with cmref, drive the controlled loads |
-| compensation | xcc | lp_ccomp | 0.2 pF across each sense resistor and 0.41 pF from each loop's pmos gate to vdd |
+| compensation | xcc | lp_ccomp | 0.2 pF across each sense resistor |
 | common-mode reference | xcrp, xcrn, xcrr | lp_punit2, lp_replica_half, lp_rcm | half of one side of an input pair at 1.25 uA, the same current density, on 240 kOhm of res_high_po |
 | reference | xrefp, xrefn1, xrefn8, xrefr | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
 | start-up | xsup1, xsup2, xsus, xsuk | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
@@ -27,7 +27,7 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 
 Each transconductor is an nmos common-centroid pair of 4/1 um fingers, four a side (16/1 um a side), on a 5 uA tail. The pmos devices of sky130 need 1.1 V to 1.36 V of source-gate voltage at 2.5 uA, so the pairs are nmos only and every branch holds one pmos. The outputs of GO are held at 0.9 V by the load, and GO's pmos sources come from pb like its tail, so only mismatch reaches the load as a DC current.
 
-The common mode of the inputs and of y is referred to cmref, the gate of a replica of half of one side of an input pair at half its current, standing on lp_rcm. The pairs' tails therefore keep about the replica's 0.3 V on lp_rcm when the threshold rises at ss and -40 C. Each loop senses its common mode at the middle of two 1.04 MOhm res_xhigh_po, compares it with cmref in a small nmos pair, and drives a quarter of the load current through a pmos diode. The loads take three quarters of their current from pb, so a loop needs only a small correction and its loop gain stays low. A capacitor across each sense resistor cancels the pole of the sense node, and a capacitor from each loop's pmos gate to vdd slows the loop.
+The common mode of the inputs and of y is referred to cmref, the gate of a replica of half of one side of an input pair at half its current, standing on lp_rcm. The pairs' tails therefore keep about the replica's 0.3 V on lp_rcm when the threshold rises at ss and -40 C. Each loop senses its common mode at the middle of two 1.04 MOhm res_xhigh_po, compares it with cmref in a small nmos pair, and drives a quarter of the load current through a pmos diode. The loads take three quarters of their current from pb, so a loop needs only a small correction and its loop gain stays low. A capacitor across each sense resistor cancels the pole of the sense node. The loops need no other compensation, because each drives only a quarter of the load current.
 
 The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) feeds lp_ref_n1 and lp_ref_n8, eight times wider, with lp_rbias under the wider one. Near weak inversion the current is about n Vt ln(8) over the resistor, 78 mV across 61 kOhm, or 1.27 uA at tt and 27 C, and lp_ref_pcopy copies twice that to nb. Its weak-inversion gm over Id then falls with temperature as the current rises, so gm and f0 stay nearly flat. The bias resistor is res_high_po, whose temperature coefficients ngspice applies (design review R1). While the reference is off, ng sits at ground, the sense device lp_su_sense is off, su is pulled up by two long pmos in series, and lp_su_kick pulls pg down until current flows. The start-up branch draws 0.16 uA to 0.48 uA once the reference runs.
 
@@ -130,30 +130,43 @@ ngspice can settle the operating point of this block on a false solution, with a
 
 ## Common-mode loops
 
-`benches/cm.sp` runs one transient from the operating point. At 5 us a common-mode current of 0.5 uA steps into each input, and at 25 us vdd steps up by 50 mV, each in 10 ns. For the input common mode, (v(inp) + v(inn)) / 2, and the y common mode, (v(yp) + v(yn)) / 2, it prints after each step the shift, the overshoot (the largest excursion beyond the range from the value before the step to the final value) and the settling time into a band of 1 mV or 10 % of the shift, whichever is larger. A loop still moving at the end of its 19.9 us window reads 15 us or more. The bench and its comparison with an ideal model of known loops are described in the tests (tests/test_cm_bench.py, tests/test_ac_bench.py).
+`benches/cm.sp` runs one transient from the operating point. At 5 us a common-mode current of 0.5 uA steps into each input, and at 25 us vdd steps up by 50 mV, each in 10 ns. For the input common mode, (v(inp) + v(inn)) / 2, and the y common mode, (v(yp) + v(yn)) / 2, it prints after each step the shift, the overshoot (the largest excursion beyond the range from the value before the step to the final value) and the settling time into a band of 1 mV or 10 % of the shift, whichever is larger. A loop still moving at the end of its 19.9 us window reads 15 us or more. The bench and its comparison with an ideal model of known loops are in tests/test_cm_bench.py.
 
-The rows are the project's own, held at tt, ss and ff at -40, 27 and 85 C.
+Each loop drives only a quarter of the load current, which keeps its gain low (31 dB for the input loop and 43 dB to 51 dB for the y loop), and the capacitor across each sense resistor cancels the pole of the sense node. The loop gain was measured by breaking each loop at the sense gate of its CMFB pair, with an inductor for DC and the AC injected through a capacitor, and a copy of the pair's sense side keeping the gate's load (a scratch deck run at tt, ss and ff at -40 and 85 C on 2026-12-21).
+
+| Loop | unity gain | phase margin | gain margin |
+|---|---|---|---|
+| inputs | 12.5 MHz to 15.5 MHz | 59 to 65 degrees | 20 dB |
+| y | 7.8 MHz to 9.5 MHz | 72 to 73 degrees | 24 dB |
+
+The first design also had 0.41 pF from each loop's pmos gate to vdd, meant to slow the loops. A review of that design found that it lowered the second pole instead, to 25 to 34 degrees of margin, and that both loops rang after the current step. Those capacitors are gone. The y loop's measurement failed at tt and 85 C, where its DC gain read -16 dB, so that point is not in the table.
+
+The rows are the project's own, held at every corner and crossing at -40, 27 and 85 C.
 
 | Row | Limit | Why |
 |---|---|---|
 | settling, each step and each loop | at most 2 us | a common-mode disturbance must be gone within a few periods of the 1 MHz band, and a loop still moving at the end of the window reads 15 us or more |
-| overshoot of the input common mode, current step | at most 150 mV | the step charges the nodes' common-mode capacitance before the loop answers, and 150 mV above the final value still leaves the loads 0.5 V of source-drain voltage at ss and 1.62 V |
-| overshoot, every other step and loop | at most 20 mV | a 50 mV step of vdd, or a common-mode step at the inputs, must not carry y or the inputs far past their new level |
+| overshoot of the input common mode, current step | at most 40 mV | the design with the gate capacitors (27 degrees) read 59 mV to 117 mV, and the review's run with them doubled (20 degrees) 129 mV, while the loop at 59 degrees and more reads 16 mV at most |
+| overshoot of the y common mode, current step | at most 4 mV | the design with the gate capacitors (32 degrees) read 4.9 mV to 8.3 mV |
+| overshoot of the input common mode, vdd step | at most 5 mV | the design with the gate capacitors read 5.9 mV to 8.6 mV |
+| overshoot of the y common mode, vdd step | at most 4.5 mV | the design with the gate capacitors read 5.1 mV to 6.2 mV |
+
+The figures of the design with the gate capacitors are from the last `signoff run signoff/lowpass.toml` before they were removed, on 2026-12-21, over the same 36 points.
 
 Figures from the final `signoff run signoff/lowpass.toml` on 2026-12-21, on the schematic, over the three corners and the nine crossings, each at -40, 27 and 85 C (build/signoff/lowpass/spec/values.csv).
 
 | Row | Best | Worst | Limit |
 |---|---|---|---|
-| current step, input, overshoot | 59.2 mV (ss, passives low, 85 C) | 117.1 mV (ff, passives high, -40 C) | 150 mV |
-| current step, input, settling | 0.224 us | 0.690 us (ff, passives high, -40 C) | 2 us |
-| current step, y, overshoot | 4.94 mV | 8.34 mV (ss, passives low, -40 C) | 20 mV |
-| current step, y, settling | 0.292 us | 0.697 us (ss, passives high, -40 C) | 2 us |
-| vdd step, input, overshoot | 5.92 mV | 8.55 mV (ss, passives high, -40 C) | 20 mV |
-| vdd step, input, settling | 0.149 us | 0.506 us (ff, passives high, -40 C) | 2 us |
-| vdd step, y, overshoot | 5.10 mV | 6.23 mV (ss, passives high, 85 C) | 20 mV |
-| vdd step, y, settling | 0.166 us | 0.247 us (ss, passives high, -40 C) | 2 us |
+| current step, input, overshoot | 9.74 mV | 15.36 mV (tt, res high and cap low, -40 C) | 40 mV |
+| current step, input, settling | 0.046 us | 0.100 us (ss, passives high, -40 C) | 2 us |
+| current step, y, overshoot | 0.31 mV | 1.91 mV (tt, res high and cap low, -40 C) | 4 mV |
+| current step, y, settling | 0.064 us | 0.125 us (ss, passives high, -40 C) | 2 us |
+| vdd step, input, overshoot | 2.93 mV | 3.44 mV (tt, res high and cap low, -40 C) | 5 mV |
+| vdd step, input, settling | 0.176 us | 0.250 us (ss, passives high, -40 C) | 2 us |
+| vdd step, y, overshoot | 2.99 mV | 3.62 mV (ss, passives high, -40 C) | 4.5 mV |
+| vdd step, y, settling | 0.185 us | 0.263 us (ss, passives high, -40 C) | 2 us |
 
-Every loop settles within 0.70 us. With the first bias, at typical passives, the current step moved the input common mode by 41 mV to 47 mV and y by -1.6 mV to -1.9 mV, and the input's overshoot was larger than its move, because 1 uA flows into the input nodes for about 0.1 us before the loop takes it up. Each loop drives only a quarter of the load current, which keeps its gain low, and the capacitors of lp_ccomp cancel the pole of the sense node and slow the pmos gate, so neither loop rings. The overshoot grows as the loop slows. With the loops' tails at half their current, tried during the bias study to save supply, the input's overshoot reached 223 mV at ff with high passives, so the tails stayed at 2.5 uA and the supply was saved in the reference instead.
+A loop drives a quarter of the load current, so its range is limited. The review found that at ss, -40 C and 1.62 V a common-mode current of 1 uA into each input, twice the bench's step, leaves the controlled loads at 1.8 nA and moves the input common mode from 0.903 V to 1.123 V, and that -1 uA takes the tails of GR and G1 out of saturation. The mixer's DC common-mode current is not stated in the specification or the architecture, and the block is held to 0.5 uA a side only.
 
 ## Start-up
 

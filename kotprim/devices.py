@@ -5,6 +5,8 @@ from .cell import Canvas
 from .route import cut, spread
 from .tech import rule
 
+BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
+BUS_PITCH = BUS + 2 * rule("m1_space")
 LONGEST = 20.0      # um, the longest gate that the kit's nfet_01v8 and pfet_01v8 models bin
 WIDEST = 100.0      # um, the widest finger that kotprim draws
 
@@ -129,3 +131,19 @@ def tie_gates_below(canvas: Canvas, row: Row, gates: range, columns: range) -> i
     canvas.box(tech.NPC, row.columns[columns[0]][0] - npc, pad_bottom - npc, row.columns[columns[-1]][1] + npc,
                pad_top + npc)
     return min(lowest, pad_bottom - npc)
+
+
+def drop(canvas: Canvas, x0: int, x1: int, y0: int, y1: int, cy: int, net: str):
+    """li1 from x0 to x1 and y0 to y1 that lands on a met1 bus at cy through one mcon."""
+    canvas.box(tech.LI, x0, y0, x1, y1, net=net)
+    cut(canvas, tech.MCON, rule("mcon"), x0 + rule("mcon") // 2, cy)
+
+
+def row_buses(canvas: Canvas, row: Row, bus_y: dict[str, int]) -> dict:
+    """A labelled met1 bus for each net across the whole row, so each port can be reached from either end."""
+    span = (row.columns[0][0] - rule("m1_mcon_end"), row.columns[-1][1] + rule("m1_mcon_end"))
+    buses = {}
+    for net, cy in bus_y.items():
+        buses[net] = canvas.box(tech.MET1, span[0], cy - BUS // 2, span[1], cy + BUS // 2, net=net)
+        canvas.label(tech.MET1, buses[net], net)
+    return buses

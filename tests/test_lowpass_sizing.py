@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from simulate import MODELS, ROOT, figures, ngspice
+from simulate import ROOT, figures, ngspice
 
 SPEC = importlib.util.spec_from_file_location("sizing", ROOT / "designs/lowpass/sizing.py")
 sizing = importlib.util.module_from_spec(SPEC)
@@ -120,28 +120,14 @@ def test_zin_matches_ac(schematic):
     c3 = sizing.C3_UNITS * sizing.unit_capacitance(side)
     c2 = sizing.C2_UNITS * sizing.unit_capacitance(side)
     f0 = sizing.f0_of(gm, c2, c3)
-    deck = "\n".join([
-        "lowpass input impedance",
-        f".lib {MODELS} tt",
-        ".temp 27",
-        f".include {netlist}",
-        "vsupply vdd 0 1.8",
-        "iinp 0 inp dc 0 ac 0.5",
-        "iinn 0 inn dc 0 ac -0.5",
-        "voutp outp 0 0.9",
-        "voutn outn 0 0.9",
-        "xdut inp inn outp outn vdd 0 lowpass",
-        sizing.NODESET,
-        ".control",
+    deck = sizing.ac_deck(netlist, "lowpass input impedance", [
         "ac dec 200 1e4 1e7",
         "let z = mag(v(inp) - v(inn))",
         "meas ac low find z at=1e5",
         f"meas ac peak find z at={f0:.6g}",
         'echo "zin_low = $&low"',
         'echo "zin_f0 = $&peak"',
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ])
     text = ngspice(folder, deck)
     low, peak = figures(text, "zin_low")[0], figures(text, "zin_f0")[0]
     assert low == pytest.approx(abs(sizing.zin(1e5, gm, gms["gr"], c2, c3)), rel=0.05)

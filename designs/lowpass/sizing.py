@@ -179,9 +179,10 @@ def f0_of(gm: float, c2: float, c3: float) -> float:
     return gm / (2 * math.sqrt(c2 * c3)) / (2 * math.pi)
 
 
-def f3db_deck(netlist: Path) -> str:
+def ac_deck(netlist: Path, title: str, control: list[str]) -> str:
+    """The block at tt and 27 C with the ac bench's sources, and these lines in its control section."""
     return "\n".join([
-        "lowpass -3 dB frequency for sizing",
+        title,
         f".lib {MODELS} tt",
         ".temp 27",
         f".include {netlist}",
@@ -193,15 +194,21 @@ def f3db_deck(netlist: Path) -> str:
         "xdut inp inn outp outn vdd 0 lowpass",
         NODESET,
         ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def f3db_deck(netlist: Path) -> str:
+    return ac_deck(netlist, "lowpass -3 dB frequency for sizing", [
         "ac dec 200 1e4 1e7",
         "let gain = db(i(voutp) - i(voutn))",
         "meas ac reference find gain at=1e5",
         "let corner = reference - 3",
         "meas ac f3db when gain=$&corner fall=1 from=1e5",
         'echo "f3db = $&f3db"',
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ])
 
 
 def read_f3db(text: str) -> float:

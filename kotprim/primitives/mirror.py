@@ -4,15 +4,12 @@ import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
-from ..devices import MOS, gate_bar, mos_row, tie_gates_below
-from ..route import cut
+from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, ratio
 from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
 
 MOST_UNITS = 32                                        # drawn units of one device
-BUS = rule("mcon") + 2 * rule("m1_mcon_end")          # met1 bus height
-BUS_PITCH = BUS + 2 * rule("m1_space")
 
 
 def spread_evenly(a: int, b: int) -> str:
@@ -97,17 +94,8 @@ class Mirror:
         bus_y = {net: first_bus_top - k * BUS_PITCH - BUS // 2 for k, net in enumerate(bus_nets)}
         for k, net in enumerate(columns):
             x0, x1 = row.columns[k]
-            cy = bus_y[net]
-            top = bar_bottom if net == "in" else row.li_top
-            canvas.box(tech.LI, x0, cy - half, x1, top, net=net)
-            cut(canvas, tech.MCON, rule("mcon"), x0 + half, cy)
-        # Every bus spans the whole row, so each port sees the same wire and can be reached from either end.
-        span = (row.columns[0][0] - rule("m1_mcon_end"), row.columns[-1][1] + rule("m1_mcon_end"))
-        buses = {}
-        for net in bus_nets:
-            buses[net] = canvas.box(tech.MET1, span[0], bus_y[net] - BUS // 2, span[1], bus_y[net] + BUS // 2,
-                                    net=net)
-            canvas.label(tech.MET1, buses[net], net)
+            drop(canvas, x0, x1, bus_y[net] - half, bar_bottom if net == "in" else row.li_top, bus_y[net], net)
+        row_buses(canvas, row, bus_y)
 
         # GUARD RING
         width = ring_width_nm(self.ring_width, "ring_width")

@@ -5,11 +5,11 @@ import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
+from ..devices import BUS, BUS_PITCH
 from ..route import spread
 from ..tech import rule
 from . import cell_name, choice, count, length_nm, refuse
 from .guardring import DEFAULT_WIDTH, RING_MARGIN, draw_ring, ring_width_nm
-from .mirror import BUS, BUS_PITCH
 
 DEVICES = {
     "res_xhigh_po": {"model": "sky130_fd_pr__res_xhigh_po", "marker": tech.URPM},

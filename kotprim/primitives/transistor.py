@@ -4,12 +4,10 @@ import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
-from ..devices import MOS, gate_bar, gate_pad, mos_row, tie_gates_below
-from ..route import cut
+from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, gate_pad, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size
 from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
-from .mirror import BUS, BUS_PITCH
 
 MOST_FINGERS = 16
 
@@ -76,17 +74,10 @@ class Transistor:
         gate_y = bottom + rule("licon") + RING_MARGIN + BUS // 2
         for k, net in enumerate(self.columns):
             x0, x1 = row.columns[k]
-            cy = below_y[net]
-            canvas.box(tech.LI, x0, cy - half, x1, row.li_top, net=net)
-            cut(canvas, tech.MCON, rule("mcon"), x0 + half, cy)
+            drop(canvas, x0, x1, below_y[net] - half, row.li_top, below_y[net], net)
         for x0 in contacts:
-            canvas.box(tech.LI, x0, bottom, x0 + rule("licon"), gate_y + half, net="g")
-            cut(canvas, tech.MCON, rule("mcon"), x0 + half, gate_y)
-        edges = [x for x0, x1 in row.columns for x in (x0, x1)]
-        span = (min(edges) - rule("m1_mcon_end"), max(edges) + rule("m1_mcon_end"))
-        for net, cy in list(below_y.items()) + [("g", gate_y)]:
-            bus = canvas.box(tech.MET1, span[0], cy - BUS // 2, span[1], cy + BUS // 2, net=net)
-            canvas.label(tech.MET1, bus, net)
+            drop(canvas, x0, x0 + rule("licon"), bottom, gate_y + half, gate_y, "g")
+        row_buses(canvas, row, {**below_y, "g": gate_y})
 
         # GUARD RING
         width = ring_width_nm(self.ring_width, "ring_width")

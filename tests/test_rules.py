@@ -196,6 +196,28 @@ def test_ring_without_contacts_on_one_side_fails(tmp_path, capsys, side):
     assert line.endswith(f"the closed p-tap ring around it has no contact on its {side}")
 
 
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_ring_with_fewer_bare_sides_is_named(tmp_path, capsys, inner_first):
+    """Two closed rings in reach, the inner bare on the left only and the outer bare all round, drawn in both
+    orders: the message names the inner ring's one bare side."""
+    canvas = Canvas("two_bare")
+    box = device(canvas)
+    shapes = layer_shapes(canvas, tech.LICON)
+    kept = kdb.Region(shapes)
+    rings = [dict(left=1000, bottom=1000, right=1000, top=1000), dict(left=3000, bottom=3000, right=3000, top=3000)]
+    outers = []
+    for margins in rings if inner_first else rings[::-1]:
+        outers.append(ring(canvas, box, **margins))
+    inner, outer = (outers if inner_first else outers[::-1])
+    ring_contacts = kdb.Region(shapes) - kept
+    left_strip = kdb.Region(kdb.Box(inner.left, inner.bottom, inner.left + WIDTH, inner.top))
+    keep = (ring_contacts & kdb.Region(inner)) - left_strip
+    shapes.clear()
+    shapes.insert(kept + keep)
+    [line] = violations(write(canvas, tmp_path / "two_bare.gds"), capsys)
+    assert line.endswith("the closed p-tap ring around it has no contact on its left")
+
+
 def test_two_devices_sharing_one_ring_fail(tmp_path, capsys):
     """Each device needs its own ring: one ring 1 um from two rows 6 um apart lies over 5 um beyond each."""
     canvas = Canvas("shared")

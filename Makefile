@@ -27,7 +27,7 @@ lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-# The guard-ring rule on every case that holds a MOS device (the mirrors and diff pairs)
+# The guard-ring rule on every case that holds a MOS device (mirrors, diff pairs and transistors)
 rules: cells
 	$(PYTHON) -m kotprim check $(RINGED)
 

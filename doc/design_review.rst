@@ -4,10 +4,11 @@ Design review
 This table tracks the findings against the architecture and the library.
 Rows R1 to R9 come from the design review of the architecture, rows S1 to
 S3 from a second review of the same plan, and rows D1 onwards from random
-draws, probes and fresh reviews of the library and the block. Each row gives the case that would fail, the fix the
-project takes and the test or run that covers it. A row is closed when its
-named test or run exists and passes in CI, and the row then names it. The
-rows of the architecture stay open until the step that builds their test.
+draws, probes and fresh reviews of the library and the block. Each row
+gives the case that would fail, the fix the project takes and the test or
+run that covers it. A row is closed when its named test or run exists and
+passes in CI, and the row then names it. The rows of the architecture stay
+open until the step that builds their test.
 
 .. list-table::
    :header-rows: 1

@@ -21,3 +21,12 @@ def figures(text: str, name: str) -> list[float]:
     values = [float(value) for key, value in FIGURE.findall(text) if key == name]
     assert values, f"no {name} printed"
     return values
+
+
+def with_parameters(model: Path, **values) -> str:
+    """An ideal model's text with some defaults of its .subckt line changed."""
+    text = model.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\+.*\b{name})=\S+", rf"\g<1>={value:.6g}", text)
+        assert count == 1, f"no parameter {name} on the .subckt line"
+    return text

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from simulate import FIGURE, ROOT, figures, ngspice
+from simulate import FIGURE, ROOT, figures, ngspice, with_parameters
 
 MODEL = ROOT / "tests/cases/lowpass_ideal.spice"
 NOMINAL = {"gm": 56e-6, "c2": 3.15e-12, "c3": 6.3e-12, "isupply": 29e-6}
@@ -16,12 +16,7 @@ TOLERANCE = {"gain_db": 0.002, "atten10m_db": 0.01, "f3db_mhz": 0.002, "zin100k_
 
 
 def model(**values) -> str:
-    """The ideal model with some defaults of its .subckt line changed."""
-    text = MODEL.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\+.*\b{name})=\S+", rf"\g<1>={value:.6g}", text)
-        assert count == 1, f"no parameter {name} on the .subckt line"
-    return text
+    return with_parameters(MODEL, **values)
 
 
 def bench_deck(bench: str, cell: Path) -> str:

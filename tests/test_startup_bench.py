@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from simulate import FIGURE, ROOT, figures, ngspice
+from simulate import FIGURE, ROOT, figures, ngspice, with_parameters
 from test_ac_bench import bench_deck
 
 MODEL = ROOT / "tests/cases/lowpass_startup_ideal.spice"
@@ -39,11 +39,7 @@ def name(quantity: str, ramp: str) -> str:
 
 
 def model(**values) -> str:
-    text = MODEL.read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"(?m)^(\+.*\b{key})=\S+", rf"\g<1>={value:.6g}", text)
-        assert count == 1, f"no parameter {key} on the .subckt line"
-    return text
+    return with_parameters(MODEL, **values)
 
 
 def run(folder: Path, cell_text: str) -> str:

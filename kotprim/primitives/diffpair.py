@@ -3,11 +3,11 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .. import tech
-from ..cell import Canvas, Cell
+from ..cell import Canvas
 from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, gate_pad, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, refuse
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm, within_reach
 
 MOST_FINGERS = 16         # per side
 
@@ -18,7 +18,7 @@ def pair_order(fingers: int) -> str:
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(RingedRow):
     """Differential pair of single fingers in one common-centroid row with a shared source."""
 
     name: str
@@ -99,15 +99,7 @@ class DiffPair:
         row_buses(canvas, row, {**below_y, **above_y})
 
         # GUARD RING
-        width = ring_width_nm(self.ring_width, "ring_width")
-        boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
-        return canvas, boundary, use, farthest_from_taps(canvas, row.diff)
-
-    def build(self) -> Cell:
-        canvas, boundary, use, _ = self.draw()
-        cell = canvas.finish(list(self.ports), self.netlist(), boundary)
-        cell.uses["b"] = use
-        return cell
+        return close_row(canvas, row, self.device, self.ring_width)
 
     def netlist(self) -> str:
         model = MOS[self.device]["model"]

@@ -4,6 +4,7 @@ import klayout.db as kdb
 
 from .. import tech
 from ..cell import Canvas, Cell
+from ..devices import MOS, Row
 from ..route import spread, cut
 from ..tech import rule
 from . import cell_name, choice, length_nm, refuse
@@ -117,6 +118,22 @@ def within_reach(farthest_nm: int, w: float, l: float, device: str, gates: int):
         refuse("w", w, f"leaves diffusion {farthest:.3f} um from the nearest contact of the guard ring in a "
                        f"row of {gates} gates of l = {l} um, over the {REACH} um of "
                        f"{LATCHUP[device]}; draw more fingers of a smaller w")
+
+
+def close_row(canvas: Canvas, row: Row, device: str, ring_width) -> tuple[Canvas, kdb.Box, str, int]:
+    """Closes a MOS row in its own ring; returns the canvas, the boundary, b's LEF use and the latch-up reach."""
+    boundary, use = ring_row(canvas, row.diff, MOS[device]["well"], ring_width_nm(ring_width, "ring_width"))
+    return canvas, boundary, use, farthest_from_taps(canvas, row.diff)
+
+
+class RingedRow:
+    """build() of the MOS primitives, whose draw() ends in close_row()."""
+
+    def build(self) -> Cell:
+        canvas, boundary, use, _ = self.draw()
+        cell = canvas.finish(list(self.ports), self.netlist(), boundary)
+        cell.uses["b"] = use
+        return cell
 
 
 @dataclass(frozen=True)

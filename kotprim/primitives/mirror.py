@@ -3,11 +3,11 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from .. import tech
-from ..cell import Canvas, Cell
+from ..cell import Canvas
 from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, ratio
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, farthest_from_taps, ring_row, ring_width_nm, within_reach
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm, within_reach
 
 MOST_UNITS = 32                                        # drawn units of one device
 
@@ -28,7 +28,7 @@ def centroid_order(inputs: int, outputs: int) -> str:
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(RingedRow):
     """Current mirror with interleaved units: out/in = ratio."""
 
     name: str
@@ -98,17 +98,10 @@ class Mirror:
         row_buses(canvas, row, bus_y)
 
         # GUARD RING
-        width = ring_width_nm(self.ring_width, "ring_width")
-        boundary, use = ring_row(canvas, row.diff, MOS[self.device]["well"], width)
-        return canvas, boundary, use, farthest_from_taps(canvas, row.diff)
+        return close_row(canvas, row, self.device, self.ring_width)
 
-    def build(self) -> Cell:
-        canvas, boundary, use, _ = self.draw()
-        cell = canvas.finish(list(self.ports), self.netlist(self.order), boundary)
-        cell.uses["b"] = use
-        return cell
-
-    def netlist(self, order: str) -> str:
+    def netlist(self, order: str | None = None) -> str:
+        order = order or self.order
         model = MOS[self.device]["model"]
         size = f"w={tech.text(self.w)} l={tech.text(self.l)}"
         lines = [f".subckt {self.name} in out s b"]

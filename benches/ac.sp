@@ -3,8 +3,10 @@ lowpass current gain, input impedance and supply current, differential current i
 vsupply vdd 0 {vdd}
 xdut inp inn outp outn vdd 0 lowpass
 * The sense resistors' behavioural body lets the operating point run off to kilovolts on the sense nodes, so
-* the solver starts from the block's own levels.
+* the solver starts from the block's own levels. Where that start does not converge, the supplies are stepped up
+* from zero instead of stepping gmin, because gmin stepping has led a mismatch sample to a sense node at 1.2 kV.
 .nodeset v(inp)=0.9 v(inn)=0.9 v(xdut.yp)=0.9 v(xdut.yn)=0.9 v(xdut.sm1)=0.9 v(xdut.sm2)=0.9
+.options gminsteps=0
 
 * DIFFERENTIAL INPUT CURRENT
 * Current sources only, so the block's own loop sets the input common mode. The zero-volt sources measure the

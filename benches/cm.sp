@@ -8,8 +8,10 @@ lowpass common-mode loops, a 0.5 uA common-mode current step into both inputs an
 vsupply vdd 0 pwl(0 {vdd} {start_vddstep} {vdd} {start_vddstep + 10n} {vdd + 0.05})
 xdut inp inn outp outn vdd 0 lowpass
 * The sense resistors' behavioural body lets the operating point run off to kilovolts on the sense nodes, so
-* the solver starts from the block's own levels.
+* the solver starts from the block's own levels. Where that start does not converge, the supplies are stepped up
+* from zero instead of stepping gmin, because gmin stepping has led a mismatch sample to a sense node at 1.2 kV.
 .nodeset v(inp)=0.9 v(inn)=0.9 v(xdut.yp)=0.9 v(xdut.yn)=0.9 v(xdut.sm1)=0.9 v(xdut.sm2)=0.9
+.options gminsteps=0
 
 * COMMON-MODE INPUT CURRENT
 istep_p 0 inp pwl(0 0 {start_cmstep} 0 {start_cmstep + 10n} 0.5u)

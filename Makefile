@@ -18,9 +18,11 @@ cells:
 lowpass: cells
 	$(PYTHON) designs/lowpass/sizing.py --netlist build/spice/lowpass.spice
 
-# 300 mismatch samples of the ac bench at tt, outside CI; on the schematic until the layout exists
+# 300 mismatch samples of the ac bench at tt, outside CI, on the schematic until the layout exists. The spread is
+# recorded in designs/lowpass/montecarlo.toml, which the mismatch budget's test reads.
 montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
+	$(PYTHON) designs/lowpass/montecarlo.py
 
 # The committed LEF views under lef/ are held equal to the build by [[rebuilt]].
 lef: cells

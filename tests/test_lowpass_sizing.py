@@ -48,8 +48,6 @@ def test_garbled_value_is_refused():
 def test_empty_output_is_refused():
     with pytest.raises(sizing.SizingError):
         sizing.pair_gm("")
-    with pytest.raises(sizing.SizingError):
-        sizing.gm_per_id("")
 
 
 # FILTER FORMULAS
@@ -76,8 +74,7 @@ def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lowpass")
     netlist = sizing.write_netlist(folder / "spice" / "lowpass.spice")
     text = ngspice(folder, sizing.op_deck(netlist))
-    gms = sizing.pair_gm(text)
-    return folder, netlist, gms, sizing.gm_per_id(text)
+    return folder, netlist, sizing.pair_gm(text)
 
 
 @pytest.mark.parametrize("drawn, target", [(0.9e6, 1.0e6), (1.1e6, 1.0e6)])
@@ -96,7 +93,7 @@ def test_missing_or_garbled_f3db_is_refused():
 
 def test_committed_unit_is_sized_from_the_operating_point(schematic):
     """The committed unit is the fixed point of the sizing: with it, the schematic's f3db sits on the target."""
-    folder, netlist, gms, _ = schematic
+    folder, netlist, gms = schematic
     f3db = sizing.read_f3db(ngspice(folder, sizing.f3db_deck(netlist)))
     assert f3db == pytest.approx(sizing.F3DB, rel=0.01)
     gm = sizing.gyrator_gm(gms)
@@ -106,15 +103,10 @@ def test_committed_unit_is_sized_from_the_operating_point(schematic):
     assert c3 == pytest.approx(sizing.capacitors(gm, f0)[0], rel=0.01)
 
 
-def test_mismatch_budget_closes(schematic):
-    _, _, _, ratios = schematic
-    assert sizing.mismatch_budget(ratios)["total"] < 0.035
-
-
 def test_zin_matches_ac(schematic):
     """ngspice's .ac of the schematic against the formula at 100 kHz and at f0. C2 and C3 swapped would halve
-    or double Zin at 100 kHz, and Zin at f0 is 1/gm, which a factor of two in gm would show."""
-    folder, netlist, gms, _ = schematic
+    Zin at 100 kHz, and Zin at f0 is 1/gm, which half or twice the gm would double or halve."""
+    folder, netlist, gms = schematic
     gm = sizing.gyrator_gm(gms)
     side = sizing.committed_unit()
     c3 = sizing.C3_UNITS * sizing.unit_capacitance(side)

@@ -10,11 +10,11 @@ import subprocess
 import sys
 import tempfile
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/spice/lowpass.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = ROOT / "designs/lowpass/cells"
 
 F3DB = math.sqrt(0.7e6 * 1.4e6)   # Hz, the geometric centre of the specification's window
@@ -24,21 +24,26 @@ MIM_GROWTH = 0.15            # um
 C3_UNITS, C2_UNITS = 32, 16  # each a multiple of four, so both anti-parallel halves pair about the centre
 GRID = 0.005
 TRANSCONDUCTORS = ("gr", "g1", "g2", "go")
-# The operating point starts from the block's own levels, as in the benches.
+# The operating point starts from the block's own levels and steps the supplies where that fails, as in the benches.
 NODESET = ".nodeset v(inp)=0.9 v(inn)=0.9 v(xdut.yp)=0.9 v(xdut.yn)=0.9 v(xdut.sm1)=0.9 v(xdut.sm2)=0.9"
+OPTIONS = ".options gminsteps=0"
 FINGERS = 4                  # fingers a side of lp_pair
-
-# Pelgrom coefficients of the kit (sw_mm_vth0 of models_global.spice), V um, and the size factor that its
-# subcircuits apply at each drawn finger.
-PELGROM = {"nfet": 3.356e-3, "pfet": 5.856e-3}
-BUDGET_DEVICES = {
-    "pmos_reference": "@m.xdut.xrefp.xin1.msky130_fd_pr__pfet_01v8",
-    "tail": "@m.xdut.xgrt.xm1.msky130_fd_pr__nfet_01v8",
-}
+MONTECARLO = ROOT / "designs/lowpass/montecarlo.toml"
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def models() -> Path:
+    """The kit's ngspice library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise SizingError(f"no kit library {path} under PDK_ROOT")
+    return path
 
 
 # SCHEMATIC
@@ -46,16 +51,23 @@ class SizingError(RuntimeError):
 def write_netlist(out: Path) -> Path:
     """The block's kotprim cells, drawn under out's folder, followed by the block that instantiates them."""
     sys.path.insert(0, str(ROOT))
-    from kotprim.cli import build
+    from kotprim.cli import CaseError, build
 
+    if out.suffix != ".spice":
+        raise SizingError(f"--netlist {out}: the schematic netlist must be a .spice file")
     folder = out.parent / "lowpass_cells"
     cells = sorted(CELLS.glob("*.toml"))
-    spice = [path for path in build(cells, folder) if path.suffix == ".spice"]
-    text = ["* lowpass schematic, written by designs/lowpass/sizing.py from designs/lowpass"]
-    text += [path.read_text() for path in sorted(spice)]
-    text.append((ROOT / "designs/lowpass/lowpass.spice").read_text())
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(text))
+    try:
+        spice = [path for path in build(cells, folder) if path.suffix == ".spice"]
+        text = ["* lowpass schematic, written by designs/lowpass/sizing.py from designs/lowpass"]
+        text += [path.read_text() for path in sorted(spice)]
+        text.append((ROOT / "designs/lowpass/lowpass.spice").read_text())
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(text))
+    except CaseError as error:
+        raise SizingError(str(error)) from None
+    except OSError as error:
+        raise SizingError(f"cannot write {out} ({error.strerror or error})") from None
     return out
 
 
@@ -69,7 +81,7 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
                 probes.append(f"@m.xdut.x{cell}.x{letter.lower()}{k}.msky130_fd_pr__nfet_01v8")
     lines = [
         "lowpass operating point for sizing",
-        f".lib {MODELS} {corner}",
+        f".lib {models()} {corner}",
         f".temp {temp}",
         f".include {netlist}",
         f"vsupply vdd 0 {vdd}",
@@ -79,48 +91,35 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
         "voutn outn 0 0.9",
         "xdut inp inn outp outn vdd 0 lowpass",
         NODESET,
+        OPTIONS,
         ".control",
         "op",
     ]
     for probe in probes:
         lines.append(f'echo "gm {probe} = $&{probe}[gm]"')
         lines.append(f'echo "id {probe} = $&{probe}[id]"')
-    for name, probe in BUDGET_DEVICES.items():
-        lines.append(f'echo "gm {name} = $&{probe}[gm]"')
-        lines.append(f'echo "id {name} = $&{probe}[id]"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def ngspice(deck: str) -> str:
     with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         Path(folder, "deck.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        try:
+            run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                 timeout=1800)
+        except FileNotFoundError:
+            raise SizingError("no ngspice on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SizingError("ngspice did not finish within 30 minutes") from None
     if run.returncode != 0:
-        raise SizingError(f"ngspice failed: {run.stdout[-1500:]}{run.stderr[-500:]}")
+        last = (run.stdout + run.stderr).strip().splitlines()[-3:]
+        raise SizingError(f"ngspice failed: {' / '.join(last)}")
     return run.stdout
 
 
 LINE = re.compile(r"^(gm|id) @m\.xdut\.x(\w+)\.x([ab])(\d+)\.msky130_fd_pr__nfet_01v8 = (\S+)$", re.M)
-
-
-BUDGET_LINE = re.compile(r"^(gm|id) (\w+) = (\S+)$", re.M)
-
-
-def gm_per_id(text: str) -> dict[str, float]:
-    """gm over id of the devices that the mismatch budget needs, in 1/V."""
-    values = {(kind, name): value for kind, name, value in BUDGET_LINE.findall(text)}
-    ratios = {}
-    for name in BUDGET_DEVICES:
-        try:
-            gm, current = float(values["gm", name]), abs(float(values["id", name]))
-        except (KeyError, ValueError):
-            raise SizingError(f"no readable gm and id of {name}") from None
-        if current <= 0 or gm <= 0:
-            raise SizingError(f"{name} carries no current")
-        ratios[name] = gm / current
-    return ratios
 
 
 def pair_gm(text: str) -> dict[str, float]:
@@ -183,7 +182,7 @@ def ac_deck(netlist: Path, title: str, control: list[str]) -> str:
     """The block at tt and 27 C with the ac bench's sources, and these lines in its control section."""
     return "\n".join([
         title,
-        f".lib {MODELS} tt",
+        f".lib {models()} tt",
         ".temp 27",
         f".include {netlist}",
         "vsupply vdd 0 1.8",
@@ -193,6 +192,7 @@ def ac_deck(netlist: Path, title: str, control: list[str]) -> str:
         "voutn outn 0 0.9",
         "xdut inp inn outp outn vdd 0 lowpass",
         NODESET,
+        OPTIONS,
         ".control",
         *control,
         ".endc",
@@ -231,45 +231,224 @@ def f0_for(f3db_target: float, f3db_drawn: float, f0_drawn: float) -> float:
 
 
 # MISMATCH BUDGET
+# Every draw of the kit's mismatch model in the block is a source: the threshold of each MOS finger, the area
+# capacitance of each MIM unit, and the body and the heads of each poly resistor segment. Each source is moved
+# by one sigma either way in one ngspice run, and the budget is the root sum of squares of the moves of f3db.
 
-def kit_factor(w: float, l: float, device: str) -> float:
-    """The size factor that the kit's nfet_01v8 and pfet_01v8 subcircuits put on their threshold mismatch."""
-    if device == "nfet":
-        return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
-    return 1.0
-
-
-def sigma_vth(device: str, w: float, l: float, fingers: int) -> float:
-    return PELGROM[device] * kit_factor(w, l, device) / math.sqrt(w * l) / math.sqrt(fingers)
-
-
-def copy_error(device: str, w: float, l: float, fingers_in: int, fingers_out: int, gm_per_id: float) -> float:
-    """sigma of the relative error of a current copied from one device to another of the same finger."""
-    one = sigma_vth(device, w, l, 1)
-    return gm_per_id * one * math.sqrt(1 / fingers_in + 1 / fingers_out)
+KIT_MISMATCH = ("sw_mm_vth0_sky130_fd_pr__nfet_01v8", "sw_mm_vth0_sky130_fd_pr__pfet_01v8", "sw_mm_cmim",
+                "sw_mm_sky130_fd_pr__res_high_po", "sw_mm_sky130_fd_pr__res_xhigh_po",
+                "sw_mm_sky130_fd_pr__res_generic_po_head")
+BUDGET_SWEEP = "ac dec 200 1e5 2e6"
+CONFIDENCE = 2               # sigmas of a sample sigma within which the budget must meet the Monte Carlo figure
 
 
-def mismatch_budget(gm_per_id: dict[str, float]) -> dict[str, float]:
-    """Predicted sigma over mean of f3db from each source, and the total.
+@dataclass(frozen=True)
+class Source:
+    device: str              # path in the block, for example xgrt.xm1
+    kind: str
+    sigma: float             # one sigma: V for a threshold, relative for a capacitance or a resistance
+    probes: tuple            # (ngspice instance parameter, how one sigma moves it), one draw for all of them
 
-    f0 goes as the gyrator's gm over the capacitors, and at a Q near 0.707 f3db follows f0, so every tail
-    enters through its gm, which goes as its current in weak inversion. The reference moves every gm together.
-    """
-    reference_pair = sigma_vth("nfet", 4, 2, 1) * math.sqrt(1 + 1 / 8) / 0.083   # over the 83 mV of lp_rbias
-    reference_mirror = copy_error("pfet", 2, 4, 4, 4, gm_per_id["pmos_reference"]) * 0.033 / 0.083
-    copy = copy_error("pfet", 2, 4, 4, 4, gm_per_id["pmos_reference"])
-    tail = copy_error("nfet", 2, 4, 1, 2, gm_per_id["tail"])
-    common = math.sqrt(reference_pair ** 2 + reference_mirror ** 2 + copy ** 2)
-    # f0 goes as sqrt(gm1 gm2), so each gyrator tail counts half; GR moves Q and f3db by about a quarter.
-    tails = tail * math.sqrt(0.5 ** 2 + 0.5 ** 2 + 0.25 ** 2)
-    return {
-        "reference pair": reference_pair,
-        "reference mirror": reference_mirror,
-        "copy to the distribution": copy,
-        "each tail": tail,
-        "tails through f3db": tails,
-        "total": math.sqrt(common ** 2 + tails ** 2),
-    }
+
+def kit_mismatch(text: str) -> dict[str, float]:
+    """The matching constants of the kit's models_global.spice that the block's devices use."""
+    constants = {}
+    for name in KIT_MISMATCH:
+        found = re.findall(rf"^\+\s*{name}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
+            raise SizingError(f"no single matching constant {name} in the kit's models")
+        try:
+            constants[name] = float(found[0])
+        except ValueError:
+            raise SizingError(f"unreadable matching constant {name} = {found[0]!r}") from None
+    return constants
+
+
+def kit_factor(w: float, l: float) -> float:
+    """The size factor that the kit's nfet_01v8 puts on its threshold, mismatch included."""
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def cell_devices(text: str) -> dict[str, list[tuple[str, str, dict[str, float]]]]:
+    """Kit devices of every cell subcircuit in the netlist: instance, kit model and sizes."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1]
+            cells[name] = []
+        elif head == ".ends":
+            name = None
+        elif name and head.startswith("x"):
+            sizes = {}
+            for word in words:
+                key, equal, value = word.partition("=")
+                if equal:
+                    try:
+                        sizes[key.lower()] = float(value)
+                    except ValueError:
+                        raise SizingError(f"unreadable size {word!r} in {name}") from None
+            model = [word for word in words if "=" not in word][-1]
+            cells[name].append((head, model, sizes))
+    return cells
+
+
+def block_instances(text: str) -> list[tuple[str, str]]:
+    """Instance and cell of every line of the lowpass subcircuit."""
+    match = re.search(r"^\.subckt lowpass .*?$(.*?)^\.ends lowpass", text, re.M | re.S)
+    if not match:
+        raise SizingError("no lowpass subcircuit in the netlist")
+    return [(line.split()[0].lower(), line.split()[-1]) for line in match.group(1).splitlines()
+            if line.strip() and line.split()[0].lower().startswith("x")]
+
+
+def mismatch_sources(text: str, constants: dict[str, float]) -> list[Source]:
+    """Every mismatch draw of the block's schematic netlist, with its sigma from the kit's own expressions."""
+    cells = cell_devices(text)
+    head = constants["sw_mm_sky130_fd_pr__res_generic_po_head"]
+    sources = []
+    for instance, cell in block_instances(text):
+        if cell not in cells:
+            raise SizingError(f"{instance} is a {cell}, which the netlist does not define")
+        for device, model, sizes in cells[cell]:
+            path = f"{instance}.{device}"
+            where = f"xdut.{path}"
+            kind = model.removeprefix("sky130_fd_pr__")
+            w, l = sizes.get("w"), sizes.get("l")
+            if kind in ("nfet_01v8", "pfet_01v8"):
+                sigma = constants[f"sw_mm_vth0_{model}"] / math.sqrt(w * l)
+                if kind == "nfet_01v8":
+                    sigma *= kit_factor(w, l)
+                probe = f"@m.{where}.m{model}[delvto]"
+                sources.append(Source(path, f"{kind} threshold", sigma, ((probe, "shift"),)))
+            elif kind == "cap_mim_m3_1":
+                sigma = constants["sw_mm_cmim"] / math.sqrt((w + MIM_GROWTH) * (l + MIM_GROWTH))
+                sources.append(Source(path, "cap_mim_m3_1 area", sigma, ((f"@c.{where}.c1[capacitance]", "scale"),)))
+            elif re.fullmatch(r"res_x?high_po_\d+p\d+", kind):
+                base, _, suffix = kind.rpartition("_")
+                w = float(suffix.replace("p", "."))
+                body = constants[f"sw_mm_sky130_fd_pr__{base}"] / math.sqrt(w * l)
+                if base == "res_high_po":
+                    sources.append(Source(path, f"{base} body", body, ((f"@r.{where}.x0.rbody[resistance]", "scale"),)))
+                    sources.append(Source(path, f"{base} head", head / math.sqrt(w),
+                                          ((f"@r.{where}.x0.rhead[resistance]", "scale"),)))
+                else:
+                    # The body is a behavioural source whose current is multiplied by m, so m = 1 / (1 + s).
+                    sources.append(Source(path, f"{base} body", body, ((f"@b.{where}.x0.brbody[m]", "inverse"),)))
+                    heads = tuple((f"@r.{where}.x0.{end}[resistance]", "scale") for end in ("rend1", "rend2"))
+                    sources.append(Source(path, f"{base} heads", head / math.sqrt(w), heads))
+            else:
+                raise SizingError(f"{path} is a {model}, whose mismatch the budget does not know")
+    return sources
+
+
+def f3db_lines(label: str) -> list[str]:
+    return [
+        BUDGET_SWEEP,
+        "let gain = db(i(voutp) - i(voutn))",
+        "meas ac reference find gain at=1e5",
+        "let corner = reference - 3",
+        "meas ac f3db when gain=$&corner fall=1 from=1e5",
+        f'echo "{label} = $&f3db"',
+        "destroy all",
+    ]
+
+
+def moved(how: str, value: str, sign: int, sigma: float) -> str:
+    """An ngspice expression of a saved value moved by one sigma in the sign's direction."""
+    step = f"{sign * sigma:.6e}"
+    if how == "shift":
+        return f"{value} + {step}"
+    if how == "scale":
+        return f"{value} * (1 + {step})"
+    return f"{value} / (1 + {step})"
+
+
+def budget_deck(netlist: Path, sources: list[Source]) -> str:
+    """One run: f3db of the block as drawn, then with each source one sigma up and one sigma down."""
+    control = f3db_lines("budget nominal")
+    for k, source in enumerate(sources):
+        for sign, name in ((1, "up"), (-1, "down")):
+            for j, (probe, how) in enumerate(source.probes):
+                control += [f"let saved{j} = {probe}",
+                            f"alter {probe} = {moved(how, f'saved{j}', sign, source.sigma)}"]
+            control += f3db_lines(f"budget {k} {name}")
+            control += [f"alter {probe} = saved{j}" for j, (probe, _) in enumerate(source.probes)]
+    return ac_deck(netlist, "lowpass mismatch budget", control)
+
+
+BUDGET_FIGURE = re.compile(r"^budget (nominal|\d+ up|\d+ down) = (\S+)$", re.M)
+
+
+def source_moves(text: str, count: int) -> tuple[float, list[float]]:
+    """f3db as drawn, and the move of f3db over it for one sigma of each source, from the run's output."""
+    values = {}
+    for key, value in BUDGET_FIGURE.findall(text):
+        if key in values:
+            raise SizingError(f"budget {key} printed twice")
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise SizingError(f"unreadable f3db of budget {key}: {value!r}") from None
+    expected = ["nominal"] + [f"{k} {name}" for k in range(count) for name in ("up", "down")]
+    missing = [key for key in expected if key not in values]
+    if missing or len(values) != len(expected):
+        raise SizingError(f"the budget run printed {len(values)} of {len(expected)} figures; first missing: "
+                          f"{missing[:3]}")
+    nominal = values["nominal"]
+    if not nominal > 0:
+        raise SizingError(f"f3db as drawn is {nominal}")
+    return nominal, [(values[f"{k} up"] - values[f"{k} down"]) / (2 * nominal) for k in range(count)]
+
+
+def budget_table(sources: list[Source], moves: list[float]) -> list[tuple[str, int, float]]:
+    """Each instance of the block with its count of sources and their root sum of squares, largest first."""
+    groups = {}
+    for source, move in zip(sources, moves, strict=True):
+        instance = source.device.split(".")[0]
+        count, squares = groups.get(instance, (0, 0.0))
+        groups[instance] = (count + 1, squares + move * move)
+    table = [(instance, count, math.sqrt(squares)) for instance, (count, squares) in groups.items()]
+    return sorted(table, key=lambda row: (-row[2], row[0]))
+
+
+def budget_total(moves: list[float]) -> float:
+    return math.sqrt(sum(move * move for move in moves))
+
+
+def mismatch_budget(netlist: Path) -> tuple[float, list[Source], list[float]]:
+    """f3db as drawn, every mismatch source of the netlist and the relative move of f3db for one sigma of each."""
+    global_models = models().parent / "continuous/models_global.spice"
+    try:
+        text = global_models.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the kit's matching constants ({error})") from None
+    constants = kit_mismatch(text)
+    sources = mismatch_sources(netlist.read_text(), constants)
+    nominal, moves = source_moves(ngspice(budget_deck(netlist, sources)), len(sources))
+    return nominal, sources, moves
+
+
+def montecarlo_figure(path: Path) -> dict:
+    """The sigma over mean of f3db and its sample count, as make montecarlo recorded them."""
+    try:
+        data = tomllib.loads(path.read_text())
+        figure, samples = data["sigma_over_mean"], data["samples"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path}: no Monte Carlo figure ({error})") from None
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise SizingError(f"{path}: samples = {samples!r} is no sample count")
+    if isinstance(figure, bool) or not isinstance(figure, float) or not 0 < figure < 1:
+        raise SizingError(f"{path}: sigma_over_mean = {figure!r} is no relative spread")
+    return data
+
+
+def agrees(budget: float, figure: float, samples: int) -> bool:
+    """The budget lies within CONFIDENCE standard errors of a Monte Carlo sigma of this many samples."""
+    return abs(budget - figure) <= CONFIDENCE * figure / math.sqrt(2 * (samples - 1))
 
 
 # COMMITTED UNIT
@@ -281,18 +460,10 @@ def committed_unit() -> float:
     return params["w"]
 
 
-def main() -> int:
-    parser = argparse.ArgumentParser(description="size lowpass from its operating point")
-    parser.add_argument("--netlist", type=Path, help="only write the schematic netlist to this file")
-    arguments = parser.parse_args()
-    if arguments.netlist:
-        write_netlist(arguments.netlist)
-        return 0
+def size() -> None:
     if not NETLIST.is_file():
-        print(f"sizing: {NETLIST} is missing; run make lowpass first", file=sys.stderr)
-        return 1
-    text = ngspice(op_deck(NETLIST))
-    gms = pair_gm(text)
+        raise SizingError(f"{NETLIST} is missing; run make lowpass first")
+    gms = pair_gm(ngspice(op_deck(NETLIST)))
     gm = gyrator_gm(gms)
     drawn = committed_unit()
     c3_drawn, c2_drawn = C3_UNITS * unit_capacitance(drawn), C2_UNITS * unit_capacitance(drawn)
@@ -316,10 +487,35 @@ def main() -> int:
         print(f"Zin of the committed unit at {f / 1e6:.3f} MHz: {value / 1e3:.3f} kOhm")
     print(f"Zin at w0, 1/gm of GR: {1 / gms['gr'] / 1e3:.3f} kOhm")
     print()
-    print("| Mismatch source | sigma over mean |")
-    print("|---|---|")
-    for source, value in mismatch_budget(gm_per_id(text)).items():
-        print(f"| {source} | {100 * value:.2f} % |")
+
+    nominal, sources, moves = mismatch_budget(NETLIST)
+    print(f"mismatch budget: {len(sources)} sources, f3db as drawn {nominal / 1e6:.4f} MHz")
+    print()
+    print("| Instance | Sources | sigma over mean of f3db |")
+    print("|---|---|---|")
+    for instance, count, value in budget_table(sources, moves):
+        print(f"| {instance} | {count} | {100 * value:.3f} % |")
+    total = budget_total(moves)
+    print(f"| total | {len(sources)} | {100 * total:.3f} % |")
+    figure = montecarlo_figure(MONTECARLO)
+    print()
+    print(f"make montecarlo: {100 * figure['sigma_over_mean']:.3f} % over {figure['samples']} samples; the budget "
+          f"{'agrees' if agrees(total, figure['sigma_over_mean'], figure['samples']) else 'does not agree'} "
+          f"within {CONFIDENCE} standard errors")
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="size lowpass from its operating point")
+    parser.add_argument("--netlist", type=Path, help="only write the schematic netlist to this file")
+    arguments = parser.parse_args()
+    try:
+        if arguments.netlist:
+            write_netlist(arguments.netlist)
+        else:
+            size()
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

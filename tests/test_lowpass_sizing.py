@@ -1,5 +1,8 @@
 import importlib.util
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
@@ -124,3 +127,55 @@ def test_zin_matches_ac(schematic):
     low, peak = figures(text, "zin_low")[0], figures(text, "zin_f0")[0]
     assert low == pytest.approx(abs(sizing.zin(1e5, gm, gms["gr"], c2, c3)), rel=0.05)
     assert peak == pytest.approx(1 / gms["gr"], rel=0.1)
+
+
+# FAILURES OF THE SCRIPT
+
+def run_script(*arguments, **environment):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    env.update(environment)
+    return subprocess.run([sys.executable, str(ROOT / "designs/lowpass/sizing.py"), *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def one_line_failure(run) -> str:
+    assert run.returncode == 1, run.stdout + run.stderr
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("sizing: "), run.stderr
+    return lines[0]
+
+
+def test_unset_pdk_root_is_refused():
+    assert "PDK_ROOT is not set" in one_line_failure(run_script())
+
+
+def test_wrong_pdk_root_is_refused(tmp_path):
+    assert "no kit library" in one_line_failure(run_script(PDK_ROOT=str(tmp_path)))
+
+
+def test_missing_ngspice_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="no ngspice on PATH"):
+        sizing.ngspice("title\n.end\n")
+
+
+def test_failed_ngspice_run_is_refused():
+    with pytest.raises(sizing.SizingError, match="ngspice failed"):
+        sizing.ngspice("title\nxbroken 1 0 no_such_cell\n.control\nop\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("name", ["lowpass.txt", "folder"])
+def test_wrong_netlist_name_is_refused(tmp_path, name):
+    (tmp_path / "folder").mkdir()
+    assert "must be a .spice file" in one_line_failure(run_script("--netlist", str(tmp_path / name)))
+    assert not (tmp_path / "lowpass_cells").exists()
+
+
+def test_unwritable_netlist_is_refused(tmp_path):
+    (tmp_path / "file").write_text("")
+    assert "cannot write" in one_line_failure(run_script("--netlist", str(tmp_path / "file" / "lowpass.spice")))
+
+
+def test_netlist_on_a_folder_is_refused(tmp_path):
+    (tmp_path / "lowpass.spice").mkdir()
+    assert "cannot write" in one_line_failure(run_script("--netlist", str(tmp_path / "lowpass.spice")))

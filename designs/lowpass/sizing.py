@@ -461,6 +461,7 @@ def committed_unit() -> float:
 
 
 def size() -> None:
+    models()
     if not NETLIST.is_file():
         raise SizingError(f"{NETLIST} is missing; run make lowpass first")
     gms = pair_gm(ngspice(op_deck(NETLIST)))

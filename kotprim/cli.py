@@ -1,12 +1,22 @@
 import argparse
+import codecs
+import contextlib
+import dataclasses
 import sys
 import tomllib
 from pathlib import Path
 
 from . import PRIMITIVES, rules, tech, views
 
+BYTE_ORDER_MARKS = (codecs.BOM_UTF8, codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)
+
+
 class CaseError(ValueError):
     pass
+
+
+def one_line(error: BaseException) -> str:
+    return " ".join(str(error).split())
 
 
 def load_case(path: Path):
@@ -14,9 +24,18 @@ def load_case(path: Path):
     if not path.is_file():
         raise CaseError(f"{path}: no such case file")
     try:
-        data = tomllib.loads(path.read_text())
+        raw = path.read_bytes()
+    except OSError as error:
+        raise CaseError(f"{path}: not readable ({error.strerror})") from None
+    if raw.startswith(BYTE_ORDER_MARKS):
+        raise CaseError(f"{path}: starts with a byte order mark, which tomllib does not read; save it as UTF-8 "
+                        f"without one")
+    try:
+        data = tomllib.loads(raw.decode("utf-8"))
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CaseError(f"{path}: not readable as TOML ({error})") from None
+        raise CaseError(f"{path}: not readable as TOML ({one_line(error)})") from None
+    if not data:
+        raise CaseError(f"{path}: empty case file, with no kit, primitive or params")
     unknown = set(data) - {"kit", "primitive", "name", "params"}
     if unknown:
         raise CaseError(f"{path}: unknown keys {sorted(unknown)}")
@@ -24,38 +43,60 @@ def load_case(path: Path):
     if kit != tech.KIT:
         raise CaseError(f"{path}: kit = {kit!r}: kotprim draws only for the kit {tech.KIT!r}")
     kind = data.get("primitive")
-    if kind not in PRIMITIVES:
+    if not isinstance(kind, str) or kind not in PRIMITIVES:
         raise CaseError(f"{path}: primitive = {kind!r}: not one of {', '.join(sorted(PRIMITIVES))}")
     name = data.get("name", path.stem)
     params = data.get("params", {})
     if not isinstance(params, dict):
         raise CaseError(f"{path}: params must be a table")
+    known = {field.name for field in dataclasses.fields(PRIMITIVES[kind])} - {"name"}
+    if set(params) - known:
+        raise CaseError(f"{path}: {kind} has no parameter {', '.join(sorted(set(params) - known))}; its parameters "
+                        f"are {', '.join(sorted(known))}")
     try:
         return PRIMITIVES[kind](name=name, **params)
-    except TypeError as error:
-        raise CaseError(f"{path}: {error}") from None
     except ValueError as error:
-        raise CaseError(f"{path}: {kind} {name}: {error}") from None
+        raise CaseError(f"{path}: {kind} {name}: {one_line(error)}") from None
+    except Exception as error:
+        raise CaseError(f"{path}: {kind} {name}: could not be drawn ({type(error).__name__}: {one_line(error)})") \
+            from None
 
 
 def build(paths: list[Path], out: Path) -> list[Path]:
-    """Every case is drawn before any file is written, so a bad case leaves build/ untouched."""
-    cells, names = [], {}
+    """Every case is drawn, and every view written under a temporary name, before any view takes its own name.
+
+    A bad case, a failed write or a killed build then leaves the earlier views in out as they were.
+    """
+    files, names = {}, {}
     for path in paths:
         primitive = load_case(path)
         if primitive.name in names:
             raise CaseError(f"{path}: name {primitive.name!r} is taken by {names[primitive.name]}")
         names[primitive.name] = path
-        cells.append((primitive.build(), path))
-    written = []
+        try:
+            files.update(views.files(primitive.build(), out, path.as_posix()))
+        except Exception as error:
+            raise CaseError(f"{path}: {primitive.name}: could not be drawn ({type(error).__name__}: "
+                            f"{one_line(error)})") from None
+
+    # Folders this build makes
+    made = set()
+    for path in files:
+        folder = path.parent
+        while not folder.exists() and folder != folder.parent:
+            made.add(folder)
+            folder = folder.parent
     try:
-        for cell, path in cells:
-            written += views.write(cell, out, path.as_posix())
+        staged = views.stage(files)
     except OSError as error:
-        for path in written:
-            path.unlink(missing_ok=True)
-        raise CaseError(f"{out}: cannot write the views ({error})") from None
-    return written
+        for folder in sorted(made, key=lambda folder: len(folder.parts), reverse=True):
+            with contextlib.suppress(OSError):
+                folder.rmdir()
+        raise CaseError(f"{out}: cannot write the views ({one_line(error)})") from None
+    try:
+        return views.commit(staged)
+    except OSError as error:
+        raise CaseError(f"{out}: cannot move the views into place ({one_line(error)})") from None
 
 
 # Exit status of check: 1 when a layout breaks the rule, 2 when the rule could not run on one.
@@ -82,7 +123,7 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="write GDS, SPICE and LEF for case files")
     build_command.add_argument("cases", nargs="+", type=Path)
-    build_command.add_argument("--out", type=Path, default=Path("build"))
+    build_command.add_argument("--out", default="build", help="the folder for the views (default build)")
     check_command = commands.add_parser(
         "check", help=f"run the guard-ring rule {rules.NAME}: every MOS device in a closed tap ring of the "
                       f"right kind within {rules.DISTANCE} um")
@@ -91,8 +132,12 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     if arguments.command == "check":
         return check(arguments.gds, arguments.cell)
+    if not arguments.out.strip():
+        print(f"kotprim: --out {arguments.out!r}: names no folder, and the views would go into the current one; "
+              f"give a folder", file=sys.stderr)
+        return 1
     try:
-        for path in build(arguments.cases, arguments.out):
+        for path in build(arguments.cases, Path(arguments.out)):
             print(path)
     except CaseError as error:
         print(f"kotprim: {error}", file=sys.stderr)

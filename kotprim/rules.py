@@ -1,3 +1,4 @@
+import struct
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,7 @@ NAME = "guardring.1"
 DISTANCE = 5.0                      # um, from a device to its ring's inner edge on each side
 
 GDS_HEADER = b"\x00\x06\x00\x02"    # the HEADER record that opens every GDS stream
+ENDLIB, STRNAME, SNAME = 0x04, 0x06, 0x12          # GDS record types
 RING_OF = {"nfet": "p-tap", "pfet": "n-tap"}
 TAP_OF = {"p-tap": "tap in psdm outside nwell", "n-tap": "tap in nsdm inside nwell"}
 
@@ -57,13 +59,17 @@ def load(path: Path, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
     try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
+        data = path.read_bytes()
     except OSError as error:
         raise CheckError(f"{path}: not readable ({error.strerror})") from None
     # klayout also reads OASIS, DXF, CIF and more, so the format is settled before it reads anything.
-    if head != GDS_HEADER:
+    if data[:len(GDS_HEADER)] != GDS_HEADER:
         raise CheckError(f"{path}: not a GDS file")
+
+    # klayout stops on a cyclic hierarchy with an internal error of its own, so the references are read first.
+    loop = cycle(data)
+    if loop:
+        raise CheckError(f"{path}: cyclic cell hierarchy ({' -> '.join(loop)}), which no layout can hold")
     layout = kdb.Layout()
     try:
         layout.read(str(path))
@@ -86,6 +92,48 @@ def load(path: Path, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     if all(drawn(cell, index).is_empty() for index in layout.layer_indexes()):
         raise CheckError(f"{path}: cell {cell.name} has no shapes")
     return layout, cell
+
+
+def cycle(data: bytes) -> list[str]:
+    """The names around the first cycle of cell references in a GDS stream, the first name repeated at the
+    end, or an empty list. A truncated stream ends the reading, and klayout reports it."""
+    children: dict[str, list[str]] = {}
+    current = None
+    position = 0
+    while position + 4 <= len(data):
+        length, record = struct.unpack_from(">HB", data, position)
+        if length < 4 or record == ENDLIB:
+            break
+        if record in (STRNAME, SNAME):
+            name = data[position + 4:position + length].rstrip(b"\0").decode("latin-1")
+            if record == STRNAME:
+                current = name
+                children.setdefault(current, [])
+            elif current is not None:
+                children[current].append(name)
+        position += length
+
+    # DEPTH-FIRST SEARCH
+    # Names are taken in sorted order, so that the cycle reported does not hang on the order of the stream.
+    done: set[str] = set()
+    for root in sorted(children):
+        if root in done:
+            continue
+        trail, on_trail = [(root, iter(sorted(set(children[root]))))], {root}
+        while trail:
+            name, below = trail[-1]
+            child = next(below, None)
+            if child is None:
+                trail.pop()
+                on_trail.discard(name)
+                done.add(name)
+            elif child in on_trail:
+                names = [entry for entry, _ in trail]
+                return names[names.index(child):] + [child]
+            elif child not in done and child in children:
+                trail.append((child, iter(sorted(set(children[child])))))
+                on_trail.add(child)
+    return []
 
 
 def drawn(cell: kdb.Cell, index: int) -> kdb.Region:
@@ -120,16 +168,20 @@ def holes_around(device: kdb.Polygon, rings: kdb.Region) -> list[tuple[kdb.Box, 
 
 
 def bare_sides(ring: kdb.Polygon, hole: kdb.Box, contacts: kdb.Region) -> list[str]:
-    """Sides of the ring, beyond the hole's box, that hold no contact."""
+    """Sides of the ring, beyond the hole's box, that hold no contact wholly in their own tap.
+
+    A side runs between the hole's corners. A cut in a corner would otherwise count for both sides it joins,
+    so two cuts at opposite corners would pass as a contact on every side.
+    """
     outer = ring.bbox()
     strips = {
-        "left": kdb.Box(outer.left, outer.bottom, hole.left, outer.top),
-        "right": kdb.Box(hole.right, outer.bottom, outer.right, outer.top),
-        "bottom": kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom),
-        "top": kdb.Box(outer.left, hole.top, outer.right, outer.top),
+        "left": kdb.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": kdb.Box(hole.right, hole.bottom, outer.right, hole.top),
+        "bottom": kdb.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": kdb.Box(hole.left, hole.top, hole.right, outer.top),
     }
     tap = kdb.Region(ring)
-    return [side for side, strip in strips.items() if (tap & kdb.Region(strip) & contacts).is_empty()]
+    return [side for side, strip in strips.items() if contacts.inside(tap & kdb.Region(strip)).is_empty()]
 
 
 def gaps(device: kdb.Box, hole: kdb.Box) -> dict[str, int]:
@@ -180,6 +232,14 @@ def fault(device: kdb.Polygon, kind: str, rings: dict[str, kdb.Region], contacts
 def check(path: Path, name: str | None = None) -> Report:
     """Every MOS device in the cell must sit in a closed tap ring of the right kind within DISTANCE."""
     layout, cell = load(path, name)
+    try:
+        return devices_in_rings(path, layout, cell)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: the rule could not run on cell {cell.name} ({' '.join(str(error).split())})") \
+            from None
+
+
+def devices_in_rings(path: Path, layout: kdb.Layout, cell: kdb.Cell) -> Report:
     dbu = layout.dbu
 
     def layer(which: tech.Layer) -> kdb.Region:

@@ -1,3 +1,6 @@
+import contextlib
+import errno
+import os
 import tempfile
 from pathlib import Path
 
@@ -69,21 +72,56 @@ def _merged(boxes: list[kdb.Box]) -> list[kdb.Box]:
     return sorted((piece.bbox() for piece in pieces.each()), key=lambda b: (b.bottom, b.left))
 
 
-def write(cell: Cell, folder: Path, source: str) -> list[Path]:
-    """GDS, SPICE and LEF of one cell under folder/gds, folder/spice and folder/lef."""
-    views = {
+def files(cell: Cell, folder: Path, source: str) -> dict[Path, bytes]:
+    """GDS, SPICE and LEF of one cell, each under the path it goes to in folder/gds, folder/spice and folder/lef."""
+    return {
         folder / "gds" / f"{cell.name}.gds": gds(cell),
         folder / "spice" / f"{cell.name}.spice": spice(cell, source).encode(),
         folder / "lef" / f"{cell.name}.lef": lef(cell, source).encode(),
     }
-    written = []
+
+
+def temporary(path: Path) -> Path:
+    # Hidden and without the view's suffix, so that no glob of the views takes a file left by a killed build.
+    return path.with_name(f".{path.name}.{os.getpid()}.part")
+
+
+def stage(contents: dict[Path, bytes]) -> dict[Path, Path]:
+    """Writes every file under a temporary name in its own folder and returns each path with its temporary.
+
+    Nothing is left on an error, and no file under its final name has been touched.
+    """
+    staged = {}
     try:
-        for path, data in views.items():
+        for path, data in contents.items():
+            if path.is_dir():
+                raise IsADirectoryError(errno.EISDIR, "a folder stands where the view goes", str(path))
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_bytes(data)
-            written.append(path)
-    except OSError:
-        for path in written:
-            path.unlink(missing_ok=True)
+            staged[path] = temporary(path)
+            staged[path].write_bytes(data)
+    except BaseException:
+        discard(staged)
         raise
-    return written
+    return staged
+
+
+def discard(staged: dict[Path, Path]):
+    for part in staged.values():
+        with contextlib.suppress(OSError):
+            part.unlink(missing_ok=True)
+
+
+def commit(staged: dict[Path, Path]) -> list[Path]:
+    """Moves every staged file to its final name; each move replaces the earlier file in one step."""
+    try:
+        for path, part in staged.items():
+            os.replace(part, path)
+    except BaseException:
+        discard(staged)
+        raise
+    return list(staged)
+
+
+def write(cell: Cell, folder: Path, source: str) -> list[Path]:
+    """GDS, SPICE and LEF of one cell under folder/gds, folder/spice and folder/lef."""
+    return commit(stage(files(cell, folder, source)))

@@ -1,10 +1,16 @@
+import errno
+import signal
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from kotprim import cli
+from kotprim import GuardRing, Mirror, cli
 
-GOOD = Path(__file__).parent / "cases" / "ring_p.toml"
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "ring_p.toml"
 
 BAD = {
     "garbled": ('kit = "sky130"\nprimitive = "guardring\n', "not readable as TOML"),
@@ -93,3 +99,175 @@ def test_build_returns_views(tmp_path):
     paths = cli.build([GOOD], out)
     assert sorted(path.relative_to(out).as_posix() for path in paths) == written(out)
     assert len(paths) == 3
+
+
+# CASE FILES THAT HOLD NOTHING OR START WRONG
+
+@pytest.mark.parametrize("text", ["", "\n  \n", "# only a comment\n"])
+def test_empty_case_file(tmp_path, capsys, text):
+    path = tmp_path / "empty.toml"
+    path.write_text(text)
+    out = tmp_path / "out"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"kotprim: {path}: empty case file, with no kit, primitive or params\n"
+    assert written(out) == []
+
+
+def test_case_file_with_a_byte_order_mark(tmp_path, capsys):
+    path = tmp_path / "marked.toml"
+    path.write_bytes(b"\xef\xbb\xbf" + GOOD.read_bytes())
+    out = tmp_path / "out"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"kotprim: {path}: starts with a byte order mark")
+    assert written(out) == []
+
+
+@pytest.mark.parametrize("value", [["mirror"], ["mirror", "diffpair"]])
+def test_primitive_that_is_no_name(tmp_path, capsys, value):
+    path = tmp_path / "listed.toml"
+    path.write_text(f'kit = "sky130"\nprimitive = {value!r}\n'.replace("'", '"'))
+    out = tmp_path / "out"
+    assert cli.main(["build", str(path), "--out", str(out)]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"kotprim: {path}: primitive = {value!r}: not one of caparray, diffpair")
+    assert written(out) == []
+
+
+# THE OUTPUT FOLDER
+
+@pytest.mark.parametrize("value", ["", " "])
+def test_out_that_names_no_folder(tmp_path, monkeypatch, capsys, value):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", str(GOOD), "--out", value]) == 1
+    assert capsys.readouterr().err.startswith(f"kotprim: --out {value!r}: names no folder")
+    assert written(tmp_path) == []
+
+
+# ERRORS WHILE DRAWING
+
+@pytest.mark.parametrize("where", ["build", "constructor"])
+def test_error_while_drawing_is_one_line(tmp_path, monkeypatch, capsys, where):
+    def fail(*arguments):
+        raise RuntimeError("Value out of range\nin Box.__init__")
+
+    if where == "build":
+        monkeypatch.setattr(GuardRing, "build", fail)
+        case, name = GOOD, "ring_p"
+    else:
+        monkeypatch.setattr(Mirror, "draw", fail)
+        case, name = CASES / "mirror_n1.toml", "mirror mirror_n1"
+    out = tmp_path / "out"
+    assert cli.main(["build", str(case), "--out", str(out)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err == (f"kotprim: {case}: {name}: could not be drawn (RuntimeError: Value out of range in "
+                          f"Box.__init__)\n")
+    assert written(out) == []
+
+
+# A BUILD THAT FAILS OR IS KILLED WHILE WRITING
+
+def ring_cases(folder: Path, w: float) -> list[Path]:
+    paths = []
+    for name in ("ring_a", "ring_b"):
+        path = folder / f"{name}.toml"
+        path.write_text(f'kit = "sky130"\nprimitive = "guardring"\n[params]\nw = {w}\nh = 3.0\n')
+        paths.append(path)
+    return paths
+
+
+def contents(out: Path) -> dict[str, bytes]:
+    return {path.relative_to(out).as_posix(): path.read_bytes() for path in out.rglob("*") if path.is_file()}
+
+
+def earlier_build(tmp_path: Path) -> tuple[Path, list[Path], dict[str, bytes]]:
+    """Views of two rings in out, then their cases changed so that a new build would change their GDS and LEF."""
+    out = tmp_path / "out"
+    cases = ring_cases(tmp_path, 4.0)
+    cli.build(cases, out)
+    before = contents(out)
+    assert len(before) == 6
+    ring_cases(tmp_path, 5.0)
+    return out, cases, before
+
+
+@pytest.mark.parametrize("failing", ["ring_a.spice", "ring_b.gds", "ring_b.spice", "ring_b.lef"])
+def test_failed_write_keeps_earlier_views(tmp_path, monkeypatch, capsys, failing):
+    out, cases, before = earlier_build(tmp_path)
+    write_bytes = Path.write_bytes
+
+    def full_disk(path, data):
+        if failing in path.name:
+            raise OSError(errno.ENOSPC, "No space left on device", str(path))
+        return write_bytes(path, data)
+
+    monkeypatch.setattr(Path, "write_bytes", full_disk)
+    assert cli.main(["build", *map(str, cases), "--out", str(out)]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"kotprim: {out}: cannot write the views")
+    assert "No space left on device" in line
+    assert contents(out) == before
+    assert written(out) == sorted(before)
+
+    # Once the disk has room again, the same build replaces the GDS and LEF of both rings
+    monkeypatch.undo()
+    paths = cli.build(cases, out)
+    after = contents(out)
+    assert sorted(after) == sorted(before) == written(out) == sorted(path.relative_to(out).as_posix() for path in paths)
+    changed = {name for name in after if after[name] != before[name]}
+    assert changed == {f"{kind}/ring_{side}.{kind}" for kind in ("gds", "lef") for side in "ab"}
+
+
+def test_failed_first_build_leaves_no_folders(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "new" / "out"
+    write_bytes = Path.write_bytes
+
+    def full_disk(path, data):
+        if "ring_b.lef" in path.name:
+            raise OSError(errno.ENOSPC, "No space left on device", str(path))
+        return write_bytes(path, data)
+
+    monkeypatch.setattr(Path, "write_bytes", full_disk)
+    assert cli.main(["build", *map(str, ring_cases(tmp_path, 4.0)), "--out", str(out)]) == 1
+    assert "cannot write the views" in capsys.readouterr().err
+    assert not (tmp_path / "new").exists()
+
+
+def test_view_folder_in_the_way_keeps_earlier_views(tmp_path, capsys):
+    out, cases, before = earlier_build(tmp_path)
+    (out / "lef" / "ring_b.lef").unlink()
+    (out / "lef" / "ring_b.lef").mkdir()
+    del before["lef/ring_b.lef"]
+    assert cli.main(["build", *map(str, cases), "--out", str(out)]) == 1
+    assert "ring_b.lef" in capsys.readouterr().err
+    assert contents(out) == before
+
+
+KILLED_BUILD = """
+import os, signal, sys
+from pathlib import Path
+from kotprim import cli
+
+write_bytes = Path.write_bytes
+
+def write_then_die(path, data):
+    if "ring_b.lef" in path.name:
+        os.kill(os.getpid(), signal.SIGKILL)
+    return write_bytes(path, data)
+
+Path.write_bytes = write_then_die
+cli.build([Path(arg) for arg in sys.argv[2:]], Path(sys.argv[1]))
+"""
+
+
+def test_killed_build_keeps_earlier_views(tmp_path):
+    out, cases, before = earlier_build(tmp_path)
+    done = subprocess.run([sys.executable, "-c", KILLED_BUILD, str(out), *map(str, cases)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == -signal.SIGKILL
+    after = contents(out)
+    assert {name: data for name, data in after.items() if name in before} == before
+    left = [path for path in after if path not in before]
+    assert left
+    assert all(Path(path).name.startswith(".") and path.endswith(".part") for path in left), left

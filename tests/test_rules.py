@@ -10,6 +10,7 @@ import pytest
 from kotprim import cli, rules, tech
 from kotprim.cell import Canvas
 from kotprim.devices import mos_row
+from kotprim.route import cut
 from kotprim.primitives.guardring import DEFAULT_WIDTH, draw_ring, well_box
 
 ROOT = Path(__file__).parent.parent
@@ -216,6 +217,61 @@ def test_ring_with_fewer_bare_sides_is_named(tmp_path, capsys, inner_first):
     shapes.insert(kept + keep)
     [line] = violations(write(canvas, tmp_path / "two_bare.gds"), capsys)
     assert line.endswith("the closed p-tap ring around it has no contact on its left")
+
+
+def bare_ring(canvas: Canvas) -> kdb.Box:
+    """A device in a ring without contacts; returns the ring's outer box."""
+    outer = ring(canvas, device(canvas))
+    layer_shapes(canvas, tech.LICON).clear()
+    mos_row(canvas, "nfet_01v8", 1000, 500, 2)      # the device's own contacts again
+    return outer
+
+
+def add_cuts(canvas: Canvas, centres: list[tuple[int, int]]):
+    for x, y in centres:
+        cut(canvas, tech.LICON, tech.rule("licon"), x, y)
+
+
+def corners(outer: kdb.Box, shift: int = 0) -> dict[str, tuple[int, int]]:
+    """Centres of the ring's corner squares, moved `shift` along the bottom and top sides."""
+    half = WIDTH // 2 // tech.GRID * tech.GRID
+    return {
+        "bottom left": (outer.left + half + shift, outer.bottom + half),
+        "bottom right": (outer.right - half - shift, outer.bottom + half),
+        "top left": (outer.left + half + shift, outer.top - half),
+        "top right": (outer.right - half - shift, outer.top - half),
+    }
+
+
+def side_centres(outer: kdb.Box) -> list[tuple[int, int]]:
+    half = WIDTH // 2 // tech.GRID * tech.GRID
+    x = outer.center().x // tech.GRID * tech.GRID
+    y = outer.center().y // tech.GRID * tech.GRID
+    return [(outer.left + half, y), (outer.right - half, y), (x, outer.bottom + half), (x, outer.top - half)]
+
+
+@pytest.mark.parametrize("pair", [("bottom left", "top right"), ("top left", "bottom right")])
+def test_cuts_in_opposite_corners_count_for_no_side(tmp_path, capsys, pair):
+    """Each side's strip once took in both its corners, so two corner cuts passed as a contact on every side."""
+    canvas = Canvas("corners")
+    outer = bare_ring(canvas)
+    add_cuts(canvas, [corners(outer)[corner] for corner in pair])
+    [line] = violations(write(canvas, tmp_path / "corners.gds"), capsys)
+    assert line.endswith("the closed p-tap ring around it has no contact on its left and right and bottom and top")
+
+    # The same ring with one more cut in the middle of each side passes
+    add_cuts(canvas, side_centres(outer))
+    passes(write(canvas, tmp_path / "sides.gds"), capsys)
+
+
+def test_cut_across_the_edge_of_a_corner_counts_for_no_side(tmp_path, capsys):
+    """A cut half in the corner and half in the bottom or top side does not lie in that side's own tap."""
+    canvas = Canvas("across")
+    outer = bare_ring(canvas)
+    shift = WIDTH // 2 // tech.GRID * tech.GRID
+    add_cuts(canvas, [corners(outer, shift)[corner] for corner in ("bottom left", "top right")])
+    [line] = violations(write(canvas, tmp_path / "across.gds"), capsys)
+    assert line.endswith("the closed p-tap ring around it has no contact on its left and right and bottom and top")
 
 
 def test_two_devices_sharing_one_ring_fail(tmp_path, capsys):
@@ -505,6 +561,81 @@ def test_diff_without_poly_is_no_device(tmp_path, capsys):
     canvas.box(tech.DIFF, 0, 0, 1000, 1000)
     ring(canvas, kdb.Box(0, 0, 1000, 1000))
     refused([str(write(canvas, tmp_path / "diode.gds"))], capsys, "has no MOS device")
+
+
+def hierarchy(tmp_path: Path, name: str, references: dict[str, str]) -> Path:
+    """A GDS of cells a, b, c and d, each holding a device and an instance of the cell named in `references`.
+
+    Each instance is written as one of d, and its name is then changed in the written stream.
+    """
+    canvas = Canvas("a")
+    ring(canvas, device(canvas))
+    layout = canvas.layout
+    cells = {"a": canvas.top}
+    for cell in "bcd":
+        cells[cell] = layout.create_cell(cell)
+        cells[cell].copy_shapes(canvas.top)
+    for cell in references:
+        cells[cell].insert(kdb.CellInstArray(cells["d"].cell_index(), kdb.Trans(0, False, 40000, 0)))
+    data = write(canvas, tmp_path / f"{name}.gds").read_bytes()
+    for cell, target in references.items():
+        start = data.index(b"\x00\x06\x06\x06" + cell.encode() + b"\x00")
+        sname = data.index(b"\x00\x06\x12\x06d\x00", start)
+        data = data[:sname] + b"\x00\x06\x12\x06" + target.encode() + b"\x00" + data[sname + 6:]
+    path = tmp_path / f"{name}.gds"
+    path.write_bytes(data)
+    return path
+
+
+@pytest.mark.parametrize("references, loop", [
+    ({"a": "b", "b": "a"}, "a -> b -> a"),
+    ({"b": "a", "a": "b"}, "a -> b -> a"),
+    ({"a": "b", "b": "c", "c": "b"}, "b -> c -> b"),
+    ({"a": "a"}, "a -> a"),
+])
+def test_cyclic_hierarchy_fails(tmp_path, capsys, references, loop):
+    path = hierarchy(tmp_path, "cyclic", references)
+    reason = f"{path}: cyclic cell hierarchy ({loop}), which no layout can hold"
+    refused([str(path)], capsys, reason)
+    assert cli.main(["check", str(path), "--cell", "a"]) == cli.NOT_RUN
+    assert capsys.readouterr().err == f"kotprim: {reason}\n"
+
+    # A cell reached along two paths is no cycle: a holds b and c, and both hold d
+    canvas = Canvas("a")
+    ring(canvas, device(canvas))
+    cells = {name: canvas.layout.create_cell(name) for name in "bcd"}
+    cells["d"].copy_shapes(canvas.top)
+    for parent, child, x, y in (("a", "b", 40000, 0), ("a", "c", 0, 40000), ("b", "d", 0, 0), ("c", "d", 0, 0)):
+        holder = canvas.top if parent == "a" else cells[parent]
+        holder.insert(kdb.CellInstArray(cells[child].cell_index(), kdb.Trans(0, False, x, y)))
+    passes(write(canvas, tmp_path / "diamond.gds"), capsys, devices=3)
+
+
+def test_error_of_klayout_in_the_rule_is_its_own_error(tmp_path, capsys, monkeypatch):
+    canvas = Canvas("ringed")
+    ring(canvas, device(canvas))
+    path = write(canvas, tmp_path / "ringed.gds")
+
+    def fail(*arguments):
+        raise RuntimeError("Internal error: dbRegion.cc\nwas not true")
+
+    monkeypatch.setattr(rules, "flat", fail)
+    refused([str(path)], capsys, f"{path}: the rule could not run on cell ringed (Internal error: dbRegion.cc was "
+                                 f"not true)")
+
+
+# SEVERAL FILES
+def test_error_of_klayout_in_the_rule_is_its_own_error(tmp_path, capsys, monkeypatch):
+    canvas = Canvas("ringed")
+    ring(canvas, device(canvas))
+    path = write(canvas, tmp_path / "ringed.gds")
+
+    def fail(*arguments):
+        raise RuntimeError("Internal error: dbRegion.cc\nwas not true")
+
+    monkeypatch.setattr(rules, "flat", fail)
+    refused([str(path)], capsys, f"{path}: the rule could not run on cell ringed (Internal error: dbRegion.cc was "
+                                 f"not true)")
 
 
 # SEVERAL FILES

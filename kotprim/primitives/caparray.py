@@ -13,6 +13,7 @@ MODEL = "sky130_fd_pr__cap_mim_m3_1"
 DUMMY = "dummy"
 GROUP = re.compile(r"[a-z][a-z0-9]*\Z")
 MOST_UNITS = 400                                     # drawn units, dummies included
+LARGEST_UNIT = 30.0                                  # um, each side of a unit (wmax and lmax of the kit's generator)
 
 # Top plates reach met4 tracks over each column, bottom plates met2 tracks below each row, and both end on
 # met3 buses outside the array. Tracks of the dummy net shield one group from the next, and the met4 tracks
@@ -50,8 +51,10 @@ class CapArray:
 
     def __post_init__(self):
         cell_name(self.name)
-        length_nm("w", self.w, "capm_width")
-        length_nm("l", self.l, "capm_width")
+        for parameter in ("w", "l"):
+            length_nm(parameter, getattr(self, parameter), LARGEST_UNIT,
+                      f"is over {LARGEST_UNIT} um, the largest cap_mim_m3_1 unit that the kit's Magic generator draws",
+                      "capm_width")
         count("rows", self.rows, 1, 40)
         count("columns", self.columns, 1, 40)
         if isinstance(self.dummies, bool) is False:
@@ -64,7 +67,8 @@ class CapArray:
                                               f"starting with a letter, and not {DUMMY!r}")
             if isinstance(units, bool) or not isinstance(units, int) or units < 1:
                 refuse("groups", self.groups, f"group {group!r} must have a whole number of units, at least 1")
-        if not isinstance(self.split, (list, tuple)) or any(group not in self.groups for group in self.split):
+        if not isinstance(self.split, (list, tuple)) or any(
+                not isinstance(group, str) or group not in self.groups for group in self.split):
             refuse("split", self.split, f"must list groups of {sorted(self.groups)}")
         for group in self.split:
             if self.groups[group] % 2:

@@ -7,7 +7,7 @@ from ..cell import Canvas
 from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, gate_pad, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size, refuse
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm, within_reach
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm
 
 MOST_FINGERS = 16         # per side
 
@@ -41,7 +41,7 @@ class DiffPair(RingedRow):
                                             "share one centroid in a single row")
         count("dummies", self.dummies, 1, 4)
         ring_width_nm(self.ring_width, "ring_width")
-        within_reach(self.draw()[3], self.w, self.l, self.device, 2 * self.dummies + len(self.order))
+        self.within_reach(2 * self.dummies + len(self.order))
 
     @property
     def order(self) -> str:

@@ -1,3 +1,4 @@
+import copy
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -15,12 +16,16 @@ KINDS = {
 }
 DEFAULT_WIDTH = 0.41
 MIN_INNER = 1000
+MOST_INNER = 1000.0           # um, each side of a lone ring's inner box, as the longest resistor segment
+# The ring holds one row of contacts along the middle of its tap, so a wider tap adds area and no contacts.
+WIDEST_RING = 10.0            # um, tap width of any guard ring
 RING_MARGIN = 400                                            # metal and poly clearance inside the ring
 RING_IMPLANT = 2 * rule("implant_diff") + rule("implant_space")
 
 
 def ring_width_nm(value, parameter: str = "width") -> int:
-    width = length_nm(parameter, value, "tap_width")
+    width = length_nm(parameter, value, WIDEST_RING,
+                      f"is over {WIDEST_RING} um, the widest guard ring tap that kotprim draws", "tap_width")
     if width < rule("licon") + 2 * rule("diff_licon") or width < rule("mcon") + 2 * rule("m1_mcon"):
         refuse(parameter, value, "leaves no room for a contact across the ring")
     return width
@@ -111,15 +116,6 @@ def farthest_from_taps(canvas: Canvas, diff: tuple[int, int, int, int]) -> int:
     return min(deepest(x0, x1, left, right), deepest(y0, y1, bottom, top_edge))
 
 
-def within_reach(farthest_nm: int, w: float, l: float, device: str, gates: int):
-    """Refuses the finger width w of a ringed MOS row whose diffusion lies farther than REACH from the contacts."""
-    farthest = tech.um(farthest_nm)
-    if farthest > REACH:
-        refuse("w", w, f"leaves diffusion {farthest:.3f} um from the nearest contact of the guard ring in a "
-                       f"row of {gates} gates of l = {l} um, over the {REACH} um of "
-                       f"{LATCHUP[device]}; draw more fingers of a smaller w")
-
-
 def close_row(canvas: Canvas, row: Row, device: str, ring_width) -> tuple[Canvas, kdb.Box, str, int]:
     """Closes a MOS row in its own ring; returns the canvas, the boundary, b's LEF use and the latch-up reach."""
     boundary, use = ring_row(canvas, row.diff, MOS[device]["well"], ring_width_nm(ring_width, "ring_width"))
@@ -127,7 +123,30 @@ def close_row(canvas: Canvas, row: Row, device: str, ring_width) -> tuple[Canvas
 
 
 class RingedRow:
-    """build() of the MOS primitives, whose draw() ends in close_row()."""
+    """build() and the latch-up reach of the MOS primitives, whose draw() ends in close_row()."""
+
+    def within_reach(self, gates: int):
+        """Refuses the finger width w of a row whose diffusion lies farther than REACH from the ring's contacts.
+
+        The ring_width has its own ceiling, checked before. The contacts run along the middle of the ring's tap,
+        so a wide ring moves them away from the row, and the refusal then also offers a narrower ring.
+        """
+        farthest = tech.um(self.draw()[3])
+        if farthest <= REACH:
+            return
+        advice = "draw more fingers of a smaller w"
+        least = tech.um(rule("tap_width"))
+        if self.ring_width > least and tech.um(self.thinned(least).draw()[3]) <= REACH:
+            advice += f", or a narrower ring (ring_width = {least} keeps it within reach)"
+        refuse("w", self.w, f"leaves diffusion {farthest:.3f} um from the nearest contact of the guard ring in a row "
+                            f"of {gates} gates of l = {self.l} um, over the {REACH} um of {LATCHUP[self.device]}; "
+                            f"{advice}")
+
+    def thinned(self, ring_width: float) -> "RingedRow":
+        """The same row in a ring of another width, made without the constructor's checks."""
+        row = copy.copy(self)
+        object.__setattr__(row, "ring_width", ring_width)
+        return row
 
     def build(self) -> Cell:
         canvas, boundary, use, _ = self.draw()
@@ -151,7 +170,8 @@ class GuardRing:
         choice("kind", self.kind, KINDS)
         for parameter in ("w", "h"):
             value = getattr(self, parameter)
-            if length_nm(parameter, value) < MIN_INNER:
+            beyond = f"is over {MOST_INNER} um, the longest side of the inner box that kotprim draws"
+            if length_nm(parameter, value, MOST_INNER, beyond) < MIN_INNER:
                 refuse(parameter, value, f"must be at least {tech.um(MIN_INNER)} um so that every side holds a contact")
         ring_width_nm(self.width)
 

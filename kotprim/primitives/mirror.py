@@ -6,8 +6,8 @@ from .. import tech
 from ..cell import Canvas
 from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, mos_row, row_buses, tie_gates_below
 from ..tech import rule
-from . import cell_name, choice, count, mos_size, ratio
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm, within_reach
+from . import cell_name, choice, count, mos_size, ratio, refuse
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm
 
 MOST_UNITS = 32                                        # drawn units of one device
 
@@ -49,16 +49,16 @@ class Mirror(RingedRow):
         count("fingers", self.fingers, 2, 16, even=True)
         inputs, outputs = self.units
         if max(inputs, outputs) > MOST_UNITS:
-            raise ValueError(f"ratio = {self.ratio!r}: needs {inputs} input and {outputs} output units, more than "
-                             f"{MOST_UNITS} on one side (odd counts on both sides are doubled to share a centroid)")
+            refuse("ratio", self.ratio, f"needs {inputs} input and {outputs} output units, more than {MOST_UNITS} on "
+                                        f"one side (odd counts on both sides are doubled to share a centroid)")
         count("dummies", self.dummies, 1, 4)
         ring_width_nm(self.ring_width, "ring_width")
         gates = 2 * self.dummies + self.fingers * len(self.order)
-        within_reach(self.draw()[3], self.w, self.l, self.device, gates)
+        self.within_reach(gates)
 
     @property
     def order(self) -> str:
-        fraction = ratio("ratio", self.ratio)
+        fraction = ratio("ratio", self.ratio, MOST_UNITS)
         return centroid_order(fraction.denominator, fraction.numerator)
 
     @property

@@ -34,11 +34,12 @@ HEAD = rule("poly_licon_end") + rule("slot_length")   # poly beyond the body at 
 
 
 def width_nm(value) -> int:
-    width = length_nm("w", value)
+    names = [tech.RULES[key].name for key, _, _ in WIDTHS.values()]
+    sizes = ", ".join(f"{tech.um(size):g}" for size in WIDTHS)
+    wrong = f"is not one of the kit's precision resistor widths {sizes} um ({names[0]} to {names[-1]})"
+    width = length_nm("w", value, tech.um(max(WIDTHS)), wrong)
     if width not in WIDTHS:
-        names = [tech.RULES[key].name for key, _, _ in WIDTHS.values()]
-        sizes = ", ".join(f"{tech.um(size):g}" for size in WIDTHS)
-        refuse("w", value, f"is not one of the kit's precision resistor widths {sizes} um ({names[0]} to {names[-1]})")
+        refuse("w", value, wrong)
     return width
 
 
@@ -116,8 +117,8 @@ class ResArray:
         cell_name(self.name)
         choice("device", self.device, DEVICES)
         width_nm(self.w)
-        if length_nm("l", self.l, "prec_length") > tech.nm(MOST_LENGTH):
-            refuse("l", self.l, f"must be at most {MOST_LENGTH} um, the longest segment drawn")
+        length_nm("l", self.l, MOST_LENGTH, f"must be at most {MOST_LENGTH} um, the longest segment drawn",
+                  "prec_length")
         count("segments", self.segments, 1, MOST_SEGMENTS)
         choice("join", self.join, JOINS)
         names = group_names(self.groups)

@@ -7,7 +7,7 @@ from ..cell import Canvas
 from ..devices import BUS, BUS_PITCH, MOS, drop, gate_bar, gate_pad, mos_row, row_buses, tie_gates_below
 from ..tech import rule
 from . import cell_name, choice, count, mos_size
-from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm, within_reach
+from .guardring import DEFAULT_WIDTH, RING_MARGIN, RingedRow, close_row, ring_width_nm
 
 MOST_FINGERS = 16
 
@@ -39,7 +39,7 @@ class Transistor(RingedRow):
         count("fingers", self.fingers, 1, MOST_FINGERS)
         count("dummies", self.dummies, 0, 4)
         ring_width_nm(self.ring_width, "ring_width")
-        within_reach(self.draw()[3], self.w, self.l, self.device, self.fingers + 2 * self.dummies)
+        self.within_reach(self.fingers + 2 * self.dummies)
 
     @property
     def columns(self) -> list[str]:

@@ -2,6 +2,12 @@
 
 Every primitive is a frozen dataclass whose constructor checks each parameter against the kit's rules. A value it cannot draw raises a `ValueError` that names the parameter, the value and the rule (for example `w = 0.415: is under the minimum transistor width of 0.42 um (difftap.2)`). Building it returns a `Cell` with the geometry, the `.subckt` and the LEF abstract, drawn from one description. All lengths are in um and must lie on the 0.005 um grid.
 
+Every length has a ceiling, given below with each primitive, and a length over it is refused before anything is drawn. A guard ring's tap is at most 10 um wide in every primitive. The ring holds one row of contacts along the middle of its tap, so a wider tap adds area and no contacts.
+
+A cell name is lower-case letters, digits and `_`, starts with a letter and has at most 64 characters. It must not start with `sky130_fd_pr__`, the prefix of the kit's own devices. A cell named after a kit device (`sky130_fd_pr__nfet_01v8`) clashes with the kit's subcircuit, and ngspice ignored the second definition and stopped with a fatal error when we included such a view after the kit's tt library.
+
+`kotprim build` draws every case before it writes anything. It then writes every view of every cell under a hidden temporary name in its own folder, and only when all are written moves each one to its final name with `os.replace`. A bad case, a failed write or a killed build therefore leaves the earlier views as they were. A killed build can leave hidden files named like `.ring_p.lef.PID.part` beside them, which no glob of the views takes. An error while drawing is reported as one line, never a traceback, and `--out ""` is refused.
+
 ## Current mirror
 
 The mirror is one row of fingers on a shared diffusion. Fingers are grouped in units of `fingers` each, and a unit belongs to the input device (A, diode-connected) or the output device (B). Within a unit the fingers share their drains, so every unit begins and ends on a source column and units can abut on a common source. The units are placed as a palindrome (`BBABB` for 4:1, `ABBA` for 1:1), so both devices share the row's centre. When both unit counts are odd they are doubled, because an odd count of each cannot be mirrored about one centre. A dummy finger at each end (more with `dummies`) has its gate, source and drain on `s`. The dummy gates of each end are joined by one poly bar below the row, contacted under the outer source columns, whose li1 runs down across it. A pad of its own on each dummy gate would leave neighbouring pads closer than poly.2 at a gate length under about 0.2 um.
@@ -21,11 +27,11 @@ The active gates join a poly bar above the row, contacted above every inner colu
 | w | 1.0 | each finger, from 0.42 (difftap.2) to 100, and no point of the diffusion more than 14.9 um from the ring's contacts (LU.2, LU.3) |
 | l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per unit, even, 2 to 16 |
-| ratio | 1 | out over in, an integer or `"p/q"`, with p and q at most 16 once reduced, greater than 0 |
+| ratio | 1 | out over in, an integer or `"p/q"`, greater than 0, with p and q at most 32 once reduced, and at most 16 when both are odd, because both counts are then doubled |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
-| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+| ring_width | 0.41 | tap width of the guard ring, from 0.29 (difftap.4) to 10 |
 
-As in the transistor, the constructor draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts, and the message gives the distance. In a 4:1 mirror of 4 fingers a unit at l = 2 um (22 gates) this holds `w` to 25.92 um (mirror_latchup), while the same mirror with 2 fingers a unit (12 gates, a row 27.6 um long) takes `w` up to 100 um.
+As in the transistor, the constructor draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts, and the message gives the distance. A ratio past its limit is refused before the unit order is made, so even a ratio of 1e11 is refused at once. In a 4:1 mirror of 4 fingers a unit at l = 2 um (22 gates) this holds `w` to 25.92 um (mirror_latchup), while the same mirror with 2 fingers a unit (12 gates, a row 27.6 um long) takes `w` up to 100 um.
 
 The SPICE view has one instance of the kit device per finger, dummies included, and no `m=`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions.
 
@@ -51,7 +57,7 @@ Each end finger is contacted alone above the row. Each pair of fingers around an
 | l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 2 | per side, even, 2 to 16 |
 | dummies | 1 | dummy fingers at each end, 1 to 4 |
-| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+| ring_width | 0.41 | tap width of the guard ring, from 0.29 (difftap.4) to 10 |
 
 The constructor refuses a `w` that leaves the diffusion more than 14.9 um from the ring's contacts, as in the mirror and the transistor. With 8 fingers a side at l = 2 um (18 gates) this holds `w` to 24.76 um (diffpair_latchup).
 
@@ -61,7 +67,7 @@ The transistor is one device on its own, for a start-up device, a diode or a swi
 
 `dummies` dummy fingers at each end have their gates on s and share one poly bar below the row at each end, as in the mirror. Every dummy column is a source, so with an even finger count every dummy has all three terminals on s. With an odd count the inner dummy at the right shares the end drain column. It is held off with its gate on its source, and the SPICE view holds it as an off device on d.
 
-Magic's latch-up rules LU.2 and LU.3 grow the tap contacts by 14.915 um in square steps and want all diffusion inside. The ring's contacts are the cell's only taps, so a wide finger in a long row breaks the rule although the ring is closed. The constructor therefore draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts along x or y, and the message gives the distance. In a row longer than about 30 um this holds `w` to about 25.7 um, while a short row takes `w` up to 100 um. In a scratch sweep across that edge, Magic passed every cell with the diffusion up to 14.912 um from the contacts and failed every cell from 14.917 um.
+Magic's latch-up rules LU.2 and LU.3 grow the tap contacts by 14.915 um in square steps and want all diffusion inside. The ring's contacts are the cell's only taps, so a wide finger in a long row breaks the rule although the ring is closed. The constructor therefore draws the cell and refuses a `w` that leaves any point of the diffusion more than 14.9 um from the ring's contacts along x or y, and the message gives the distance. A wider ring moves its contacts away from the row, so when the same row in a ring of 0.29 um would be within reach, the message also offers a narrower ring. `ring_width` is checked against its own limit of 10 um first. In a row longer than about 30 um this holds `w` to about 25.7 um, while a short row takes `w` up to 100 um. In a scratch sweep across that edge, Magic passed every cell with the diffusion up to 14.912 um from the contacts and failed every cell from 14.917 um.
 
 | Port | Description |
 |---|---|
@@ -77,7 +83,7 @@ Magic's latch-up rules LU.2 and LU.3 grow the tap contacts by 14.915 um in squar
 | l | 1.0 | from 0.15 (poly.1a) to 20, the longest gate the kit's models bin |
 | fingers | 1 | 1 to 16 |
 | dummies | 0 | dummy fingers at each end, 0 to 4 |
-| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+| ring_width | 0.41 | tap width of the guard ring, from 0.29 (difftap.4) to 10 |
 
 The SPICE view has one instance of the kit device per finger and per dummy, and no `m=`. The LEF view has every port as a met1 pin and all other li1 and met1 as obstructions. `tests/test_transistor.py` extracts the devices of the drawn layout with klayout and compares them with the SPICE view by drain and source, gate, w and l. It does this for odd and even finger counts, with and without dummies, for both devices.
 
@@ -104,7 +110,7 @@ Each head is covered in li1. At both ends of the row, met1 tracks join the heads
 | groups | 2 | a count, named a, b and so on, or a list of 1 to 8 names of lower-case letters and digits |
 | order | none | the letters A, B and so on for the groups in turn, each group `segments` times with its centroid at the row's centre |
 | dummies | 1 | dummy strips at each end, 1 to 4 |
-| ring_width | 0.41 | tap width of the guard ring, at least 0.29 (difftap.4) |
+| ring_width | 0.41 | tap width of the guard ring, from 0.29 (difftap.4) to 10 |
 
 The kit's generators in Magic and KLayout draw these resistors down to l = 0.5 um. Magic checks the body less its two 0.08 um contact overlaps against the 0.35 um width rule of P+ poly.1a, and we found that a res_xhigh_po_0p35 of 0.5 um drawn by Magic's own generator fails Magic's full DRC. We take 0.51 um as the minimum.
 
@@ -124,7 +130,7 @@ Each unit's top plate reaches a met4 track over its column through a column of v
 
 | Parameter | Default | Limit |
 |---|---|---|
-| w, l | 5.0 | each unit, at least 1.0 (capm.1), and w wide enough for the met4 tracks of a column (0.48 um plus 0.7 um for each track after the first) |
+| w, l | 5.0 | each unit, from 1.0 (capm.1) to 30, the largest unit that the kit's Magic generator draws (its wmax and lmax), and w wide enough for the met4 tracks of a column (0.48 um plus 0.7 um for each track after the first) |
 | rows, columns | 2 | units shared among the groups, 1 to 40 each, at most 400 units with the ring |
 | groups | a = 2, b = 2 | a table of names and unit counts, at most rows times columns units in all |
 | split | none | groups drawn as two anti-parallel halves, each with an even unit count |
@@ -134,15 +140,15 @@ The SPICE view has one cap_mim_m3_1 instance per unit, top plate first, dummies 
 
 ## Guard ring
 
-The guard ring is a closed ring of tap around an inner box of `w` by `h` um, with contacts, li1 and met1 all round and the single port `b` on met1. A `ptap` ring is p+ tap on the substrate. An `ntap` ring is n+ tap inside an nwell that covers the ring with 0.18 um to spare (difftap.10). The inner box must be at least 1.0 um each way, so that every side holds a contact, and the tap width at least 0.29 um.
+The guard ring is a closed ring of tap around an inner box of `w` by `h` um, with contacts, li1 and met1 all round and the single port `b` on met1. A `ptap` ring is p+ tap on the substrate. An `ntap` ring is n+ tap inside an nwell that covers the ring with 0.18 um to spare (difftap.10). The inner box must be at least 1.0 um each way, so that every side holds a contact, and at most 1000 um, the same ceiling as a resistor segment's. The tap width `width` must be from 0.29 um to 10 um.
 
 The lone ring has no device, and signoff's LVS refuses a cell whose schematic holds no device. That item stands open in `signoff/pending` as a tool row, and `tests/test_ring.py` checks the ring's connectivity in its place.
 
 ## Guard-ring rule
 
-`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides, and the ring's tap must hold a contact on each of its four sides. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed ring, a gap in its tap or a side without contacts is flagged even where the kit's DRC and LVS pass. Each device needs a ring of its own. Two devices that share one ring pass only while the ring lies within 5 um of each of them, so a primitive's ring cannot yet be left out for placement inside a larger ring.
+`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides, and the ring's tap must hold a contact on each of its four sides. A side runs between the corners of the hole, and a contact counts for it only when the contact lies wholly in that side's tap. A cut in a corner counts for no side, because it would otherwise count for both sides it joins, and two cuts at opposite corners would pass as a contact on all four. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed ring, a gap in its tap or a side without contacts is flagged even where the kit's DRC and LVS pass. Each device needs a ring of its own. Two devices that share one ring pass only while the ring lies within 5 um of each of them, so a primitive's ring cannot yet be left out for placement inside a larger ring.
 
-Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, on which side and how far the nearest closed ring lies, or which sides of the ring have no contact. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass.
+Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, on which side and how far the nearest closed ring lies, or which sides of the ring have no contact. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a cyclic cell hierarchy, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass. The cell references are read from the stream before klayout reads it, because klayout stops on a cycle with an internal error of its own.
 
 `make rules` runs the rule on every case in tests/cases that holds a MOS device, and `make check` runs it before signoff. The fault `diffpair_ring_removed` in signoff/primitives.toml applies tests/faults/diffpair_no_ring.patch, a deliberate test bug that leaves the pair's ring out, to a copy of the project, and `make rules` must then print `no closed p-tap ring around it`.
 

@@ -86,8 +86,8 @@ open until the step that builds their test.
      - The bench prints idd_end_ua and both CM voltages after a 10 us and
        a 1 ms ramp and holds them to fixed limits.
      - The eight startup rows of signoff/lowpass.toml at every corner
-       and crossing at -40, 27 and 85 C. With the start-up device removed
-       by hand in a copy, every 10 us row fails at tt, ss and ff at every
+       and crossing at -40, 27 and 85 C. With the start-up device deleted
+       in a copy of the project, every 10 us row fails at tt, ss and ff at every
        temperature (doc/lowpass_design.md). The planted fault comes with
        the layout.
      - open
@@ -312,3 +312,82 @@ open until the step that builds their test.
        draws them as one mirror cell.
      - The planted mirror fault, with the layout
      - open
+   * - L6
+     - The mismatch budget in sizing.py weighted the tails by half
+     - At Q = 0.707 a 1 % step of each tail moves f3db by -0.87 %,
+       +0.85 % and +0.89 % (GR, G1, G2), where sizing.py used 0.25, 0.5
+       and 0.5. It counted the nb diode once for each tail, gave the copy
+       to nb 4 output fingers where lp_ref_pcopy has 8 and took 83 mV
+       across lp_rbias where the operating point gives 78 mV. Its 2.72 %
+       matched the 300-sample 3.4 % only loosely, and its test passed on
+       a wrong model.
+     - medium
+     - sizing.py lists all 339 mismatch draws of the kit in the
+       schematic netlist and moves each by one sigma either way in one
+       ngspice run, so a source common to every tail is one source and
+       each weight is measured. The budget reads 3.23 % against the
+       300-sample 3.43 % of commit d090e94, 1.4 standard errors apart.
+       The largest source is the reference's pmos mirror, whose diode
+       also drives the copy to nb. No gap beyond the Monte Carlo
+       figure's confidence is left, so no pending row is needed.
+     - ``tests/test_mismatch_budget.py`` holds the budget within two
+       standard errors of designs/lowpass/montecarlo.toml, which
+       ``make montecarlo`` writes, fails the old 2.72 %, and compares
+       the weight of lp_ref_n1 with sigma over the voltage across
+       lp_rbias. The table is in doc/lowpass_design.md.
+     - closed
+   * - L7
+     - The start-up pull-up sat in a model bin that BSIM4 rejects at ss
+     - lp_su_pull (pfet_01v8, 0.42 by 20 um) falls in pshort_model.41,
+       whose ss parameters give Pclm = -0.00102. BSIM4's check stops on
+       it as fatal, but the kit's init sets ng_nomodcheck, so every run
+       simulated it with a negative channel-length modulation, and a
+       netlist without that setting could not run ss.
+     - medium
+     - lp_su_pull is 0.5 by 20 um, which passes the check at tt, ss, ff,
+       sf and fs (the bin's Pclm turns negative below 0.47 um at ss).
+       The startup rows hold at tt, ss and ff at -40, 27 and 85 C, and
+       the start-up branch draws 0.31 uA at tt and 27 C, up from 0.27
+       uA. signoff/lowpass.toml unsets ng_nomodcheck, so every signoff
+       run of the block checks its bins.
+     - ``tests/test_model_bins.py`` runs the block's operating point at
+       tt, ss and ff with the check on and fails on any fatal check, and
+       shows that the old device fails at ss.
+     - closed
+   * - L8
+     - The primitives accepted input they could not draw, and a failed
+       build could leave mixed views
+     - A guard ring of w = 1e308 um ended in an OverflowError, 3e6 um in
+       a TypeError from klayout and 1e6 um in a 732 MB GDS. A mirror
+       ratio of 1e11 ran out of memory. A cell could take a kit device's
+       name. A failed write deleted good views of other cells, and a
+       ring with two corner cuts only passed guardring.1.
+     - medium
+     - Every length has a ceiling refused before drawing
+       (doc/primitives.md), a ratio's p and q are checked before the order
+       is made, names are at most 64 characters and may not start with
+       ``sky130_fd_pr__``, any error while drawing becomes one line, views
+       are staged under temporary names and moved into place only when
+       all are written, and a corner cut counts for no side. sizing.py
+       fails in one line and needs PDK_ROOT.
+     - ``tests/test_limits.py``, ``tests/test_cli.py``,
+       ``tests/test_rules.py`` (two corner cuts must fail) and the
+       failure tests of ``tests/test_lowpass_sizing.py``. Each failed on
+       the code before the fix.
+     - closed
+   * - D11
+     - A mismatch sample settled on a false operating point
+     - In the 300 samples of ``make montecarlo`` on the design after
+       commit 9bc42e2, sample 147 did not converge from the nodeset, and
+       gmin stepping settled with sm2 at 1.2 kV and a supply current of
+       -746.5 uA. f3db read 13.0 MHz and the spread 67.6 %. The earlier
+       3.4 % had been taken before that commit.
+     - medium
+     - The ac and cm benches and sizing.py set ``.options gminsteps=0``,
+       so a failed start steps the supplies up from zero. Sample 147 then
+       settles at 34.55 uA, the same point that a fuller nodeset finds,
+       and all 300 samples lie between 30.2 and 36.7 uA.
+     - ``make montecarlo`` at commit d090e94 (3.43 %). A false point in
+       the 30 samples of CI moves f3db tenfold and fails the
+       f3db_spread row.
+     - closed

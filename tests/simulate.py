@@ -4,7 +4,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set; the tests need the folder that holds sky130A")
+COMBINED = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 MODELS = COMBINED / "sky130.lib.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 

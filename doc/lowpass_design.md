@@ -29,7 +29,7 @@ Each transconductor is an nmos common-centroid pair of 4/1 um fingers, four a si
 
 The common mode of the inputs and of y is referred to cmref, the gate of a replica of half of one side of an input pair at half its current, standing on lp_rcm. The pairs' tails therefore keep about the replica's 0.3 V on lp_rcm when the threshold rises at ss and -40 C. Each loop senses its common mode at the middle of two 1.04 MOhm res_xhigh_po, compares it with cmref in a small nmos pair, and drives a quarter of the load current through a pmos diode. The loads take three quarters of their current from pb, so a loop needs only a small correction and its loop gain stays low. A capacitor across each sense resistor cancels the pole of the sense node. The loops need no other compensation, because each drives only a quarter of the load current.
 
-The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) feeds lp_ref_n1 and lp_ref_n8, eight times wider, with lp_rbias under the wider one. Near weak inversion the current is about n Vt ln(8) over the resistor, 78 mV across 61 kOhm, or 1.27 uA at tt and 27 C, and lp_ref_pcopy copies twice that to nb. Its weak-inversion gm over Id then falls with temperature as the current rises, so gm and f0 stay nearly flat. The bias resistor is res_high_po, whose temperature coefficients ngspice applies (design review R1). While the reference is off, ng sits at ground, the sense device lp_su_sense is off, su is pulled up by two long pmos in series, and lp_su_kick pulls pg down until current flows. The start-up branch draws 0.16 uA to 0.48 uA once the reference runs.
+The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) feeds lp_ref_n1 and lp_ref_n8, eight times wider, with lp_rbias under the wider one. Near weak inversion the current is about n Vt ln(8) over the resistor, 78 mV across 61 kOhm, or 1.27 uA at tt and 27 C, and lp_ref_pcopy copies twice that to nb. Its weak-inversion gm over Id then falls with temperature as the current rises, so gm and f0 stay nearly flat. The bias resistor is res_high_po, whose temperature coefficients ngspice applies (design review R1). While the reference is off, ng sits at ground, the sense device lp_su_sense is off, su is pulled up by two long pmos in series, and lp_su_kick pulls pg down until current flows. The start-up branch draws 0.17 uA (ss, -40 C) to 0.50 uA (ff, 27 C) once the reference runs. Its two pull-ups are 0.5 by 20 um, because at 0.42 um the bin's Pclm turns negative at ss, which BSIM4's parameter check rejects (design review L7).
 
 ## Sizing
 
@@ -48,11 +48,11 @@ The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) fee
 
 These are the script's output on 2026-12-21 (`python3 designs/lowpass/sizing.py`). The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
 
-`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. C2 and C3 swapped would double Zin at 100 kHz, and half or twice the gm would halve or double it at f0. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the committed unit at the script's fixed point, with the schematic's f3db within 1 % of 0.990 MHz.
+`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the committed unit at the script's fixed point, with the schematic's f3db within 1 % of 0.990 MHz.
 
 ## Operating point
 
-From ngspice .op of the schematic with the ac bench's sources, on 2026-12-21.
+From ngspice .op of the schematic with the ac bench's sources, rerun at commit d090e94 (lp_su_pull at 0.5 um) on 2026-12-21. Only the start-up branch moved in the digits shown.
 
 | Node or current | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
@@ -64,7 +64,7 @@ From ngspice .op of the schematic with the ac bench's sources, on 2026-12-21.
 | cmg1, controlled pmos gate | 0.669 V | 0.403 V | 0.928 V |
 | reference current, one branch | 1.27 uA | 1.03 uA | 1.46 uA |
 | tail current of GR | 4.94 uA | 3.98 uA | 5.72 uA |
-| start-up branch | 0.27 uA | 0.16 uA | 0.42 uA |
+| start-up branch | 0.31 uA | 0.17 uA | 0.48 uA |
 | supply current | 33.9 uA | 27.2 uA | 39.4 uA |
 
 At ss, 1.62 V and -40 C the tail mirror keeps 0.23 V across it and the reference's pmos mirror 1.21 V of source-gate voltage.
@@ -124,9 +124,37 @@ Form A first missed two crossings. With f3db centred on 0.954 MHz it read 0.695 
 
 The crossings' other temperatures, which the configuration runs as well, lie inside these. The f3db window is nearly used up by the passives. The resistor's corner moves gm as 1/R and the capacitor's corner moves f0 as 1/C, which spread f3db by 1.86 to 1 against the window's 2 to 1. The margin is 3 % at the low side and 4 % at the high side, and the layout's wiring capacitance (about 5 % on C2 in the cap array's extraction) will have to be taken into the sizing again.
 
-The 30-sample mismatch row gives sigma over mean of f3db of 4.00 % at tt (limit 5 %), and `make montecarlo`, 300 samples of the ac bench on the schematic at tt, gives 3.4 % (sigma 0.0339 MHz, f3db 0.872 to 1.081 MHz, 2026-12-21). sizing.py predicts 2.72 % from the kit's Pelgrom coefficients and the gm over Id of the operating point. The reference's nmos pair (1.60 %) and the copy from the reference to the distribution (1.76 %) move every gm together, and each tail adds 1.50 % to its own cell, of which f3db sees about 1.12 %. The 300 samples read a quarter more than the prediction, so some source is missing from it, and the architecture's aim of 3.5 % is met by a small margin only.
+The 30-sample mismatch row gives sigma over mean of f3db of 4.00 % at tt (limit 5 %), and the mismatch budget below accounts for it.
 
-ngspice can settle the operating point of this block on a false solution, with a sense node of the common-mode loops hundreds of volts or kilovolts outside the supply, because the body of res_xhigh_po is a behavioural resistor whose value falls at large voltages. We saw it at ff with both passives high and in mismatch samples, and also on the second of two operating points in one run. Every bench therefore starts the operating point from the block's own levels with `.nodeset` on the inputs, y and the two sense nodes. With that, every corner, crossing and the 300 mismatch samples solved without a false point or a transient fallback.
+ngspice can settle the operating point of this block on a false solution, with a sense node of the common-mode loops hundreds of volts or kilovolts outside the supply, because the body of res_xhigh_po is a behavioural resistor whose value falls at large voltages. We saw it at ff with both passives high, in mismatch samples, and on the second of two operating points in one run. Every bench therefore starts the operating point from the block's own levels with `.nodeset` on the inputs, y and the two sense nodes.
+
+The nodeset alone was not enough. In the 300-sample run of `make montecarlo` on the design of commit 9bc42e2 and later, sample 147 (seed 147) did not converge from the nodeset, and ngspice's gmin stepping then settled with sm2 at 1.2 kV and the supply current at -746.5 uA, which read as f3db = 13.0 MHz and a spread of 67.6 %. The same sample converges to the block's own operating point (34.55 uA) when the supplies are stepped up from zero instead. The ac and cm benches and sizing.py therefore set `.options gminsteps=0`, so that a start that fails falls back to source stepping. In the 300 samples of commit d090e94, 71 samples took that fallback and every one settled with the supply current between 30.2 uA and 36.7 uA. A false operating point in the 30 samples of CI would still show, because it moves f3db by an order of magnitude and fails the f3db_spread row.
+
+## Mismatch budget
+
+f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tail count in full, and the budget is taken from the circuit itself. sizing.py lists every draw of the kit's mismatch model in the schematic netlist (339 sources): the threshold of every MOS finger, the area capacitance of every MIM unit, and the body and the heads of every poly resistor segment. Each sigma is the kit's own expression (models_global.spice and the device subcircuits, with the size factor that nfet_01v8 puts on its threshold). One ngspice run at tt and 27 C then moves each source by one sigma up and one sigma down, alone, and measures f3db each time. A source's weight is half the swing of f3db over f3db as drawn, and the budget is the root sum of squares of the weights. A source that reaches every tail (the reference, the copy and the nb diode) is one source and is counted once.
+
+| Instance | Cell | Sources | sigma over mean of f3db |
+|---|---|---|---|
+| xrefp | lp_ref_pmirror, the reference's pmos mirror | 10 | 2.064 % |
+| xrefn1 | lp_ref_n1, the reference's single nmos | 1 | 1.372 % |
+| xdnb | lp_nunit, the nb diode of every tail | 1 | 1.204 % |
+| xdcopy | lp_ref_pcopy, the copy to nb | 8 | 0.868 % |
+| xg2t, xgrt, xg1t | lp_ntail, the tails of G2, GR and G1 | 2 each | 0.777 %, 0.761 %, 0.737 % |
+| xrefn8 | lp_ref_n8 | 8 | 0.489 % |
+| xdpb, xcrp, xdpbn | pb diode, common-mode reference source, pb copy | 4, 2, 1 | 0.203 %, 0.163 %, 0.128 % |
+| xrefr | lp_rbias, bodies and heads | 20 | 0.126 % |
+| the 31 other instances | loads, pairs, loops, capacitors, start-up | 278 | 0.101 % together |
+| total | | 339 | 3.228 % |
+| `make montecarlo`, 300 samples | | | 3.429 % |
+
+The weights are from `python3 designs/lowpass/sizing.py` at commit 2a3ada7 on 2026-12-21. The 300-sample figure is from the `signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300` of `make montecarlo` at commit d090e94 (sigma 0.0339 MHz, f3db 0.872 MHz to 1.081 MHz), recorded in designs/lowpass/montecarlo.toml. A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here, so the budget lies 1.4 standard errors below the Monte Carlo figure. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure. The weights of the earlier budget (2.72 %) lie 5 standard errors below it and fail that test.
+
+The largest source is the reference's pmos mirror, and the earlier budget had it wrong. Its four diode fingers set pg, which is also the gate of the copy to nb, so each diode finger moves the PTAT loop and the copy at once (-0.47 %/mV of f3db per finger, against +0.17 %/mV for each of the mirror's output fingers and +0.15 %/mV for each of the copy's eight fingers). The earlier budget took the mirror through the loop alone and gave the copy four fingers where lp_ref_pcopy has eight. Its tails were weighted 0.25, 0.5 and 0.5, and the perturbation gives +0.41 %/mV, -0.40 %/mV and -0.42 %/mV a finger for GR, G1 and G2, so each tail counts in full. GO's tail moves f3db by under 0.001 %. The resistors and capacitors add 0.13 % together, most of it the bodies and heads of lp_rbias. No source of the 300-sample spread is left unexplained beyond the Monte Carlo figure's own confidence.
+
+One weight is compared with a hand figure in the test. A threshold step on lp_ref_n1 adds to the 77.5 mV across lp_rbias at tt and 27 C, so the reference current and every gm move by sigma over that voltage. lp_ref_n1's sigma of 1.254 mV gives 1.62 % by hand calculation and 1.37 % by perturbation, in the same sense. The pairs run near moderate inversion, where gm grows a little more slowly than the current.
+
+The architecture aimed at 3.5 %, and the budget meets it by 0.27 points. A sample of 30 scatters about 13 % about the true spread, so the 30-sample row (limit 5 %) reads 4.00 % here.
 
 ## Common-mode loops
 

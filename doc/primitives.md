@@ -170,7 +170,7 @@ Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: W
 | diffpair_p6_min | diffpair | pfet_01v8, 0.42/0.15 um fingers (the minimum), 6 a side, 2 dummies at each end, ring of 0.29 um |
 | diffpair_n_short_gate_pads | diffpair | nfet_01v8, 2.695/0.17 um fingers, 2 a side, 2 dummies at each end, ring of 0.605 um |
 | cap_small | caparray | 5 by 5 um units, 2 by 2 with a ring of dummies, groups a and b of 2 units |
-| cap_lowpass | caparray | 9.8 by 9.8 um units, 6 by 8 with a ring of dummies, c2 of 16 units and c3 of 32, both split, the shape of lowpass's C2 and C3 |
+| lp_cmain | caparray | 9.54 by 9.54 um units, 6 by 8 with a ring of dummies, c2 of 16 units and c3 of 32, both split: lowpass's own C2 and C3, a link to designs/lowpass/cells/lp_cmain.toml so that the bench follows the block's sizing |
 | res_sense_xhigh | resarray | res_xhigh_po, 0.69/55 um strips, 6 in series a group, groups p and n (ABBA repeated), 1.04 MOhm each, the CMFB sense pair |
 | res_bias_high | resarray | res_high_po, 1.41/42 um strips, 4 in series, one group, 39.8 kOhm |
 | res_small | resarray | res_high_po, 0.35/0.51 um strips (the minimum), 2 in parallel a group, groups a and b (ABBA), 735 Ohm each |
@@ -228,7 +228,7 @@ The signoff figures are from the run made on 2026-12-21 while this step was buil
 
 ## Capacitor bench
 
-`benches/caparray.sp` drives one port of each group with 1 V at 1 MHz, holds every other port at 0 V, and takes the capacitance from the current into the group's other port. It prints `cap_err_pct`, the capacitance over the kit's nominal for the group's drawn units, less one, in percent, for cap_small's a and b and cap_lowpass's c2 and c3 in that order, and the capacitances themselves as `*_pf`. The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um), so a 9.8 um unit is 198.0 fF, C2 of 16 units 3.168 pF and C3 of 32 units 6.336 pF.
+`benches/caparray.sp` drives one port of each group with 1 V at 1 MHz, holds every other port at 0 V, and takes the capacitance from the current into the group's other port. It prints `cap_err_pct`, the capacitance over the kit's nominal for the group's drawn units, less one, in percent, for cap_small's a and b and lp_cmain's c2 and c3 in that order, and the capacitances themselves as `*_pf`. The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um), so lowpass's 9.54 um unit is 187.8 fF, C2 of 16 units 3.005 pF and C3 of 32 units 6.009 pF.
 
 The row `cap_value` holds the error from 0 % to 6 %. The configuration has no cap corner, so the kit's model gives exactly the nominal at tt, ss and ff, and on the extracted netlist every difference is wiring between the group's two nets, which can only add. The upper limit keeps that wiring under 6 %, so that a design sized from the nominal is off by no more than that, and the lower limit fails an array with a unit missing (C2 reads 6.3 % low and C3 3.1 % low, before the wiring).
 
@@ -236,10 +236,10 @@ The row `cap_value` holds the error from 0 % to 6 %. The configuration has no ca
 |---|---|---|---|
 | cap_small a | 0.1061 pF | 0.1074 pF | 1.23 % |
 | cap_small b | 0.1061 pF | 0.1074 pF | 1.25 % |
-| cap_lowpass c2 | 3.168 pF | 3.326 pF | 4.99 % |
-| cap_lowpass c3 | 6.336 pF | 6.527 pF | 3.01 % |
+| lp_cmain c2 | 3.005 pF | 3.160 pF | 5.18 % |
+| lp_cmain c3 | 6.009 pF | 6.197 pF | 3.12 % |
 
-These are from `signoff run signoff/primitives.toml --only spec` on 2026-12-21 (build/signoff/primitives/spec/caparray/tt/run.log), and ss and ff read the same. In the netlist that run extracted (build/signoff/primitives/netlists/cap_lowpass.spice), the wiring between c2_p and c2_n is 158 fF and between c3_p and c3_n 191 fF. About 1.8 fF of it comes from each unit, where Magic puts the fringe of the met4 track over the unit onto the met3 bottom plate below the capm. Between the two groups each pair of nets has 39 fF to 54 fF, and each net has 186 fF to 240 fF to the dummy net, which the lowpass layout ties to ground. An earlier drawing without the dummy tracks gave 162 fF between c2_p and c3_n but 34 fF between c2_n and c3_p, because the tracks of c2_p and c3_n lay side by side in every column.
+These are from `signoff run signoff/primitives.toml` on the commit that put lp_cmain in place of the earlier 9.8 um case, on 2026-12-21 (build/signoff/primitives/spec/caparray/tt/run.log), and ss and ff read the same. In the netlist that run extracted (build/signoff/primitives/netlists/lp_cmain.spice), the wiring between c2_p and c2_n is 156 fF and between c3_p and c3_n 187 fF. About 1.8 fF of it comes from each unit, where Magic puts the fringe of the met4 track over the unit onto the met3 bottom plate below the capm. Between the two groups each pair of nets has 38 fF to 52 fF, and each net has 183 fF to 235 fF to the dummy net, which the lowpass layout ties to ground. C2 reads 5.18 %, close to the row's 6 %, so the wiring of the block's array is taken into its sizing after extraction. An earlier drawing without the dummy tracks gave 162 fF between c2_p and c3_n but 34 fF between c2_n and c3_p, because the tracks of c2_p and c3_n lay side by side in every column.
 
 `tests/test_caparray.py` runs the same bench on the schematic views, where no wiring exists, and holds each group within 0.1 % of the hand figure from the case file. Half or twice the units, or C2 and C3 swapped, would read 50 % off or more.
 

@@ -25,6 +25,7 @@ PSDM = Layer("psdm", 94, 20)
 LI = Layer("li1", 67, 20, 5, 16)
 MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20, 5, 16)
+VIA1 = Layer("via", 68, 44)         # via1, named "via" in the kit's layer map
 MET2 = Layer("met2", 69, 20, 5, 16)
 VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20, 5, 16)
@@ -36,7 +37,7 @@ RPM = Layer("rpm", 86, 20)
 URPM = Layer("urpm", 79, 20)
 
 LAYERS = {layer.name: layer for layer in
-          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, MET2, VIA2, MET3, VIA3, CAPM, MET4,
+          (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, CAPM, MET4,
            POLYRES, RPM, URPM)}
 ROUTING = ("li1", "met1", "met2", "met3", "met4")
 
@@ -94,25 +95,43 @@ RULES = _rules(
     ("li_area", "li.6", 56100, "minimum li area, in nm2"),
     ("mcon", "ct.1", 170, "mcon size"),
     ("mcon_space", "ct.2", 190, "mcon spacing"),
+    ("li_mcon", "ct.4", 0, "li enclosure of mcon"),
     ("m1_width", "m1.1", 140, "minimum met1 width"),
     ("m1_space", "m1.2", 140, "minimum met1 spacing"),
     ("m1_mcon", "m1.4", 30, "met1 enclosure of mcon"),
     ("m1_mcon_end", "m1.5", 60, "met1 enclosure of mcon on two adjacent sides"),
     ("m1_area", "m1.6", 83000, "minimum met1 area, in nm2"),
+    ("via1", "via.1a", 150, "via1 size"),
+    ("via1_space", "via.2", 170, "via1 spacing"),
+    ("m1_via1", "via.4a", 55, "met1 enclosure of via1"),
+    ("m1_via1_end", "via.5a", 85, "met1 enclosure of via1 on two adjacent sides"),
     ("m2_width", "m2.1", 140, "minimum met2 width"),
     ("m2_space", "m2.2", 140, "minimum met2 spacing"),
+    ("m2_via1", "m2.4", 55, "met2 enclosure of via1"),
+    ("m2_via1_end", "m2.5", 85, "met2 enclosure of via1 on two adjacent sides"),
+    ("m2_area", "m2.6", 67600, "minimum met2 area, in nm2"),
     ("via2", "via2.1a", 200, "via2 size"),
     ("via2_space", "via2.2", 200, "via2 spacing"),
     ("m2_via2", "via2.4a", 85, "met2 enclosure of via2 on two adjacent sides (via2.4 is 40)"),
-    ("m3_via2", "via2.5", 85, "met3 enclosure of via2 on two adjacent sides (m3.4 is 65)"),
+    ("m2_via2_all", "via2.4", 40, "met2 enclosure of via2"),
+    ("m3_via2", "m3.4", 85, "met3 enclosure of via2 in the capacitor array's tabs, 20 nm over the 65 of m3.4"),
+    ("m3_via2_all", "m3.4", 65, "met3 enclosure of via2"),
     ("m3_width", "m3.1", 300, "minimum met3 width"),
     ("m3_space", "m3.2", 300, "minimum met3 spacing"),
+    ("m3_area", "m3.6", 240000, "minimum met3 area, in nm2"),
     ("via3", "via3.1", 200, "via3 size"),
     ("via3_space", "via3.2", 200, "via3 spacing"),
     ("m3_via3", "via3.5", 90, "met3 enclosure of via3 on two adjacent sides (via3.4 is 60)"),
+    ("m3_via3_all", "via3.4", 60, "met3 enclosure of via3"),
     ("m4_via3", "m4.3", 65, "met4 enclosure of via3"),
     ("m4_width", "m4.1", 300, "minimum met4 width"),
     ("m4_space", "m4.2", 300, "minimum met4 spacing"),
+    ("m4_area", "m4.4a", 240000, "minimum met4 area, in nm2"),
+    ("wide_width", "m1.3ab", 3000, "width above which a metal line needs the wide spacing of m1.3ab to m4.5ab"),
+    ("m1_wide_space", "m1.3ab", 280, "minimum met1 spacing to a line over 3 um wide"),
+    ("m2_wide_space", "m2.3ab", 280, "minimum met2 spacing to a line over 3 um wide"),
+    ("m3_wide_space", "m3.3cd", 400, "minimum met3 spacing to a line over 3 um wide"),
+    ("m4_wide_space", "m4.5ab", 400, "minimum met4 spacing to a line over 3 um wide"),
     ("capm_width", "capm.1", 1000, "minimum capm width"),
     ("capm_space", "capm.2a", 840, "minimum capm spacing"),
     ("plate_space", "capm.2b", 1200, "minimum spacing of met3 bottom plates, each capm grown by capm.3"),

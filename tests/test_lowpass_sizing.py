@@ -20,7 +20,7 @@ def op_text(values: dict[str, float]) -> str:
     for cell, gm in values.items():
         for side in "ab":
             for k in range(1, sizing.FINGERS + 1):
-                probe = f"@m.xdut.x{cell}.x{side}{k}.msky130_fd_pr__nfet_01v8"
+                probe = f"@m.xdut.x{cell}.xpair.x{side}{k}.msky130_fd_pr__nfet_01v8"
                 lines += [f"gm {probe} = {gm / sizing.FINGERS}", f"id {probe} = 6e-07"]
     return "\n".join(lines) + "\n"
 
@@ -37,13 +37,14 @@ def test_gyrator_gm_is_the_geometric_mean_in_either_order(g1, g2):
 
 def test_missing_finger_is_refused():
     text = op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6})
-    text = "\n".join(line for line in text.splitlines() if "xg2.xb3." not in line)
+    text = "\n".join(line for line in text.splitlines() if "xg2.xpair.xb3." not in line)
     with pytest.raises(sizing.SizingError, match="side b of xg2"):
         sizing.pair_gm(text)
 
 
 def test_garbled_value_is_refused():
-    text = op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6}).replace("gm @m.xdut.xgo.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-05", "gm @m.xdut.xgo.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-O5")
+    text = op_text({"gr": 50e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6}).replace("gm @m.xdut.xgo.xpair.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-05",
+                  "gm @m.xdut.xgo.xpair.xa1.msky130_fd_pr__nfet_01v8 = 1.4e-O5")
     with pytest.raises(sizing.SizingError, match="unreadable"):
         sizing.pair_gm(text)
 

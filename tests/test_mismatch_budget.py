@@ -88,11 +88,22 @@ def test_every_draw_of_the_kit_is_a_source_with_the_kit_sigma():
         ("@r.xdut.xtwo.xp_1.x0.rend1[resistance]", "scale"), ("@r.xdut.xtwo.xp_1.x0.rend2[resistance]", "scale"))
 
 
+def test_parts_are_walked_in_netlist_order():
+    parts = BLOCK.replace(".subckt lowpass inp inn outp outn vdd vss", ".subckt part a b s\nxone a b s s cell_n\n.ends part\n"
+                          ".subckt lowpass inp inn outp outn vdd vss\nxpart inp inn vss part")
+    devices = [path for path, _, _ in sizing.kit_devices(parts)]
+    assert devices == ["xpart.xone.xm1", "xpart.xone.xm2", "xone.xm1", "xone.xm2", "xtwo.xr_1", "xtwo.xp_1",
+                       "xtwo.xc1"]
+
+
 def test_unknown_device_or_cell_is_refused():
     with pytest.raises(sizing.SizingError, match="does not know"):
         sizing.mismatch_sources(BLOCK.replace("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"), CONSTANTS)
     with pytest.raises(sizing.SizingError, match="does not define"):
         sizing.mismatch_sources(BLOCK.replace("xtwo inp inn vss cell_rc", "xtwo inp inn vss cell_gone"), CONSTANTS)
+    with pytest.raises(sizing.SizingError, match="contains itself"):
+        sizing.mismatch_sources(BLOCK.replace("XM2 d g s b sky130_fd_pr__pfet_01v8 w=2 l=4", "XM2 d g s b cell_n"),
+                                CONSTANTS)
     with pytest.raises(sizing.SizingError, match="no lowpass"):
         sizing.mismatch_sources(BLOCK.replace("lowpass", "highpass"), CONSTANTS)
 
@@ -236,6 +247,6 @@ def test_reference_weight_matches_the_hand_figure(budget):
     text = ngspice(folder, sizing.ac_deck(netlist, "voltage across the bias resistor",
                                           ["op", 'echo "vrs = $&v(xdut.rs)"']))
     resistor = figures(text, "vrs")[0]
-    (move, sigma), = [(move, item.sigma) for item, move in zip(sources, moves) if item.device == "xrefn1.xm1"]
+    (move, sigma), = [(move, item.sigma) for item, move in zip(sources, moves) if item.device == "xbias.xrefn1.xm1"]
     assert 0.06 < resistor < 0.10
     assert move / (sigma / resistor) == pytest.approx(1, abs=0.25)

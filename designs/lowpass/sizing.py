@@ -76,9 +76,9 @@ def write_netlist(out: Path) -> Path:
 def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.8) -> str:
     probes = []
     for cell in TRANSCONDUCTORS:
-        for side, letter in (("a", "A"), ("b", "B")):
+        for side in "ab":
             for k in range(1, FINGERS + 1):
-                probes.append(f"@m.xdut.x{cell}.x{letter.lower()}{k}.msky130_fd_pr__nfet_01v8")
+                probes.append(f"@m.xdut.x{cell}.xpair.x{side}{k}.msky130_fd_pr__nfet_01v8")
     lines = [
         "lowpass operating point for sizing",
         f".lib {models()} {corner}",
@@ -119,7 +119,7 @@ def ngspice(deck: str) -> str:
     return run.stdout
 
 
-LINE = re.compile(r"^(gm|id) @m\.xdut\.x(\w+)\.x([ab])(\d+)\.msky130_fd_pr__nfet_01v8 = (\S+)$", re.M)
+LINE = re.compile(r"^(gm|id) @m\.xdut\.x(\w+)\.xpair\.x([ab])(\d+)\.msky130_fd_pr__nfet_01v8 = (\S+)$", re.M)
 
 
 def pair_gm(text: str) -> dict[str, float]:
@@ -244,7 +244,7 @@ CONFIDENCE = 2               # sigmas of a sample sigma within which the budget 
 
 @dataclass(frozen=True)
 class Source:
-    device: str              # path in the block, for example xgrt.xm1
+    device: str              # path in the block, for example xgr.xtail.xm1
     kind: str
     sigma: float             # one sigma: V for a threshold, relative for a capacitance or a resistance
     probes: tuple            # (ngspice instance parameter, how one sigma moves it), one draw for all of them
@@ -269,8 +269,8 @@ def kit_factor(w: float, l: float) -> float:
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
 
-def cell_devices(text: str) -> dict[str, list[tuple[str, str, dict[str, float]]]]:
-    """Kit devices of every cell subcircuit in the netlist: instance, kit model and sizes."""
+def subcircuits(text: str) -> dict[str, list[tuple[str, str, dict[str, float]]]]:
+    """Instances of every subcircuit in the netlist: name, subcircuit or kit model, and sizes."""
     cells, name = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -296,52 +296,61 @@ def cell_devices(text: str) -> dict[str, list[tuple[str, str, dict[str, float]]]
     return cells
 
 
-def block_instances(text: str) -> list[tuple[str, str]]:
-    """Instance and cell of every line of the lowpass subcircuit."""
-    match = re.search(r"^\.subckt lowpass .*?$(.*?)^\.ends lowpass", text, re.M | re.S)
-    if not match:
+def kit_devices(text: str) -> list[tuple[str, str, dict[str, float]]]:
+    """Every kit device under lowpass, in netlist order: its path in the block, kit model and sizes."""
+    cells = subcircuits(text)
+    if "lowpass" not in cells:
         raise SizingError("no lowpass subcircuit in the netlist")
-    return [(line.split()[0].lower(), line.split()[-1]) for line in match.group(1).splitlines()
-            if line.strip() and line.split()[0].lower().startswith("x")]
+    devices = []
+
+    def walk(cell: str, prefix: str, above: tuple[str, ...]):
+        for instance, model, sizes in cells[cell]:
+            path = f"{prefix}{instance}"
+            if model.startswith("sky130_fd_pr__"):
+                devices.append((path, model, sizes))
+            elif model not in cells:
+                raise SizingError(f"{path} is a {model}, which the netlist does not define")
+            elif model in above:
+                raise SizingError(f"{path} is a {model}, which contains itself")
+            else:
+                walk(model, f"{path}.", above + (model,))
+
+    walk("lowpass", "", ("lowpass",))
+    return devices
 
 
 def mismatch_sources(text: str, constants: dict[str, float]) -> list[Source]:
     """Every mismatch draw of the block's schematic netlist, with its sigma from the kit's own expressions."""
-    cells = cell_devices(text)
     head = constants["sw_mm_sky130_fd_pr__res_generic_po_head"]
     sources = []
-    for instance, cell in block_instances(text):
-        if cell not in cells:
-            raise SizingError(f"{instance} is a {cell}, which the netlist does not define")
-        for device, model, sizes in cells[cell]:
-            path = f"{instance}.{device}"
-            where = f"xdut.{path}"
-            kind = model.removeprefix("sky130_fd_pr__")
-            w, l = sizes.get("w"), sizes.get("l")
-            if kind in ("nfet_01v8", "pfet_01v8"):
-                sigma = constants[f"sw_mm_vth0_{model}"] / math.sqrt(w * l)
-                if kind == "nfet_01v8":
-                    sigma *= kit_factor(w, l)
-                probe = f"@m.{where}.m{model}[delvto]"
-                sources.append(Source(path, f"{kind} threshold", sigma, ((probe, "shift"),)))
-            elif kind == "cap_mim_m3_1":
-                sigma = constants["sw_mm_cmim"] / math.sqrt((w + MIM_GROWTH) * (l + MIM_GROWTH))
-                sources.append(Source(path, "cap_mim_m3_1 area", sigma, ((f"@c.{where}.c1[capacitance]", "scale"),)))
-            elif re.fullmatch(r"res_x?high_po_\d+p\d+", kind):
-                base, _, suffix = kind.rpartition("_")
-                w = float(suffix.replace("p", "."))
-                body = constants[f"sw_mm_sky130_fd_pr__{base}"] / math.sqrt(w * l)
-                if base == "res_high_po":
-                    sources.append(Source(path, f"{base} body", body, ((f"@r.{where}.x0.rbody[resistance]", "scale"),)))
-                    sources.append(Source(path, f"{base} head", head / math.sqrt(w),
-                                          ((f"@r.{where}.x0.rhead[resistance]", "scale"),)))
-                else:
-                    # The body is a behavioural source whose current is multiplied by m, so m = 1 / (1 + s).
-                    sources.append(Source(path, f"{base} body", body, ((f"@b.{where}.x0.brbody[m]", "inverse"),)))
-                    heads = tuple((f"@r.{where}.x0.{end}[resistance]", "scale") for end in ("rend1", "rend2"))
-                    sources.append(Source(path, f"{base} heads", head / math.sqrt(w), heads))
+    for path, model, sizes in kit_devices(text):
+        where = f"xdut.{path}"
+        kind = model.removeprefix("sky130_fd_pr__")
+        w, l = sizes.get("w"), sizes.get("l")
+        if kind in ("nfet_01v8", "pfet_01v8"):
+            sigma = constants[f"sw_mm_vth0_{model}"] / math.sqrt(w * l)
+            if kind == "nfet_01v8":
+                sigma *= kit_factor(w, l)
+            probe = f"@m.{where}.m{model}[delvto]"
+            sources.append(Source(path, f"{kind} threshold", sigma, ((probe, "shift"),)))
+        elif kind == "cap_mim_m3_1":
+            sigma = constants["sw_mm_cmim"] / math.sqrt((w + MIM_GROWTH) * (l + MIM_GROWTH))
+            sources.append(Source(path, "cap_mim_m3_1 area", sigma, ((f"@c.{where}.c1[capacitance]", "scale"),)))
+        elif re.fullmatch(r"res_x?high_po_\d+p\d+", kind):
+            base, _, suffix = kind.rpartition("_")
+            w = float(suffix.replace("p", "."))
+            body = constants[f"sw_mm_sky130_fd_pr__{base}"] / math.sqrt(w * l)
+            if base == "res_high_po":
+                sources.append(Source(path, f"{base} body", body, ((f"@r.{where}.x0.rbody[resistance]", "scale"),)))
+                sources.append(Source(path, f"{base} head", head / math.sqrt(w),
+                                      ((f"@r.{where}.x0.rhead[resistance]", "scale"),)))
             else:
-                raise SizingError(f"{path} is a {model}, whose mismatch the budget does not know")
+                # The body is a behavioural source whose current is multiplied by m, so m = 1 / (1 + s).
+                sources.append(Source(path, f"{base} body", body, ((f"@b.{where}.x0.brbody[m]", "inverse"),)))
+                heads = tuple((f"@r.{where}.x0.{end}[resistance]", "scale") for end in ("rend1", "rend2"))
+                sources.append(Source(path, f"{base} heads", head / math.sqrt(w), heads))
+        else:
+            raise SizingError(f"{path} is a {model}, whose mismatch the budget does not know")
     return sources
 
 
@@ -405,10 +414,10 @@ def source_moves(text: str, count: int) -> tuple[float, list[float]]:
 
 
 def budget_table(sources: list[Source], moves: list[float]) -> list[tuple[str, int, float]]:
-    """Each instance of the block with its count of sources and their root sum of squares, largest first."""
+    """Each cell instance of the block with its count of sources and their root sum of squares, largest first."""
     groups = {}
     for source, move in zip(sources, moves, strict=True):
-        instance = source.device.split(".")[0]
+        instance = source.device.rpartition(".")[0]
         count, squares = groups.get(instance, (0, 0.0))
         groups[instance] = (count + 1, squares + move * move)
     table = [(instance, count, math.sqrt(squares)) for instance, (count, squares) in groups.items()]

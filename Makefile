@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
-CONFIGS := signoff/primitives.toml signoff/lowpass.toml
+CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_parts.toml
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
+PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass montecarlo lef rules test check clean
+.PHONY: all setup cells lowpass parts montecarlo lef rules test check clean
 
 all: setup cells
 
@@ -18,6 +19,10 @@ cells:
 lowpass: cells
 	$(PYTHON) designs/lowpass/sizing.py --netlist build/spice/lowpass.spice
 
+# The parts of lowpass as GDS, SPICE and LEF under build/parts, for signoff/lowpass_parts.toml
+parts:
+	$(PYTHON) designs/lowpass/layout.py
+
 # 300 mismatch samples of the ac bench at tt, outside CI, on the schematic until the layout exists. The spread is
 # recorded in designs/lowpass/montecarlo.toml, which the mismatch budget's test reads.
 montecarlo: lowpass
@@ -29,15 +34,16 @@ lef: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-# The guard-ring rule on every case that holds a MOS device (mirrors, diff pairs and transistors)
-rules: cells
-	$(PYTHON) -m kotprim check $(RINGED)
+# The guard-ring rule on every case that holds a MOS device (mirrors, diff pairs and transistors) and on every
+# part of lowpass that holds one
+rules: cells parts
+	$(PYTHON) -m kotprim check $(RINGED) $(PARTS)
 
 test:
 	$(PYTHON) -m pytest -q
 
-# Both configurations run at the same time, each printing its own wall time.
-check: cells lowpass test rules
+# The configurations run at the same time, each printing its own wall time.
+check: cells lowpass parts test rules
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	  ( start=$$(date +%s); signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
 	    code=$$?; echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" \

@@ -3,8 +3,9 @@ Design review
 
 This table tracks the findings against the architecture and the library.
 Rows R1 to R9 come from the design review of the architecture, rows S1 to
-S3 from a second review of the same plan, and rows D1 onwards from random
-draws, probes and fresh reviews of the library and the block. Each row
+S3 from a second review of the same plan, rows L1 to L8 from the review of
+the layout step, and rows D1 onwards from random draws, probes and fresh
+reviews of the library and the block. Each row
 gives the case that would fail, the fix the project takes and the test or
 run that covers it. A row is closed when its named test or run exists and
 passes in CI, and the row then names it. The rows of the architecture stay
@@ -311,6 +312,69 @@ open until the step that builds their test.
        The layout step places the distribution diode among the tails or
        draws them as one mirror cell.
      - The planted mirror fault, with the layout
+     - open
+   * - L1
+     - Wires cannot leave a kotprim cell on li1 or met1
+     - Every MOS cell and resarray closes a ring of tap, li1 and met1
+       around its met1 buses. A met1 wire from the pair's s bus to the
+       tail's d bus crosses both rings and shorts the tail node to vss. A
+       vertical met2 route across lp_cmain shorts to its bottom-plate
+       tracks, and an n-tap ring around lp_cmfb or lp_bias fills their
+       nfets' ground with nwell.
+     - high
+     - Wires between cells run on met2 and met3 and reach a cell's met1
+       bus through via1 inside its ring (designs/lowpass/layout.py).
+       lp_cmain and lp_ccomp are parts of their own, obstructions on met2
+       to met4. No part stands in an n-tap ring.
+     - ``signoff run signoff/lowpass_parts.toml``, in CI: DRC in KLayout
+       and Magic, LVS and LEF pass on all six parts (doc/lowpass_layout.md).
+       The block's DRC and LVS come with its assembly.
+     - open
+   * - L2
+     - Two planted faults would not be caught after the split
+     - The primitives always draw their rings, so dropping the block's
+       outer rings leaves every device in its own ring and the rule
+       passes. The top plates of lp_cmain are joined inside the cell, so
+       a change to the block's placement cannot float them. A layout
+       fault reaches only nets labelled in the top cell.
+     - high
+     - The ring fault skips the own ring of lp_pair in a patched copy of
+       kotprim. The capacitor fault removes the via3 of half the units in
+       caparray.py or the lp_cmain case. yp, yn, sm1 and sm2 stay nets of
+       the top (kept so in the split of lowpass.spice).
+     - The ring fault with the block's assembly, the capacitor fault with
+       its extraction, each a ``[[fault]]`` of signoff/lowpass.toml.
+     - open
+   * - L3
+     - A 1 % hold on the unit side spends the low-side margin of f3db
+     - A unit is 2 fF/um2 times (w + 0.15 um)^2, so 1 % of the 9.54 um
+       side is 2 % of capacitance and about 1.8 % of f3db, and the worst
+       corner reads 0.722 MHz against 0.7 MHz on the schematic.
+     - medium
+     - A project row holds the extracted netlist's f3db at tt and 27 C
+       within 0.5 % of 0.990 MHz.
+     - The centring row of signoff/lowpass.toml, with the extraction.
+     - open
+   * - L4
+     - Every row at 36 points comes to about 330 runs
+     - Three corners and nine crossings at three temperatures are 36
+       points, and every bench with mismatch and faults at each comes to
+       318 to 354 runs.
+     - medium
+     - The crossings move to signoff/lowpass_crossings.toml, so noise,
+       im3 and the faults run at the specification's 9 points.
+     - The split of the configuration with the block's assembly, and a
+       timed ``taskset -c 0,1 make check`` at the end of each layout step.
+     - open
+   * - L5
+     - A finite source halves f3db
+     - A source resistance near 1/gm on each input adds to GR's gm in the
+       damping and brings f3db to about half at tt. Near Q = 0.707 f3db
+       falls by about (1/Rs)/gm.
+     - medium
+     - sizing.py makes no claim to absorb it. The datasheet states the
+       driving conditions from a drive study outside CI.
+     - The drive study's table, with one point compared with the formula.
      - open
    * - L6
      - The mismatch budget in sizing.py weighted the tails by half

@@ -1,0 +1,291 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from kotprim import route, tech, views  # noqa: E402
+from kotprim.cell import Canvas, Cell  # noqa: E402
+from kotprim.cli import CaseError, load_case  # noqa: E402
+
+CELLS = ROOT / "designs/lowpass/cells"
+SCHEMATIC = ROOT / "designs/lowpass/lowpass.spice"
+OUT = ROOT / "build/parts"
+
+# FLOORPLAN
+# Each part with MOS devices is two rows of its cells about one routing channel. The lower row is mirrored, so
+# that the buses of both rows face the channel. Differential halves stand one above the other, so that each pair
+# of nets sees the same cells and the same length of channel.
+ROWS = {
+    "lp_gm": (["xpair"], ["xtail"]),
+    "lp_loads": (["xlfp", "xlcp", "xlyfp", "xlycp", "xlop"], ["xlfn", "xlcn", "xlyfn", "xlycn", "xlon"]),
+    "lp_cmfb": (["xsense", "xload"], ["xamp", "xtail"]),
+    "lp_bias": (["xrefp", "xdcopy", "xdpb", "xcrp", "xsup1", "xsup2"],
+                ["xrefn1", "xrefn8", "xsus", "xsuk", "xdnb", "xdpbn", "xcrn", "xrefr", "xcrr"]),
+}
+PAIRS = {
+    "lp_gm": [("d1", "d2"), ("g1", "g2")],
+    "lp_loads": [("inp", "inn"), ("yp", "yn"), ("outp", "outn")],
+    "lp_cmfb": [("p", "n")],
+    "lp_bias": [],
+}
+SINGLE = ("lp_cmain", "lp_ccomp")   # parts that are one kotprim cell each
+
+GAP = 2000              # between cells of a row; more than nwell.2a, so the wells of two pmos cells never come close
+CLEARANCE = 1000        # between a row and the channel
+STUB = 300              # met2 from a bus to its track
+STUB_PITCH = 520         # the met2 pads of two via2 on one track keep m2.2 between them
+TRACK = 400             # met3 track in the channel
+TRACK_PITCH = 800
+PIN = 1000              # length of a port's pin at the part's left edge
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# SCHEMATIC
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple[str, ...]
+
+
+def subcircuits(text: str) -> dict[str, tuple[list[str], list[Instance]]]:
+    """Ports and instances of every subcircuit of the block's netlist."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].lower().startswith("x"):
+            found[name][1].append(Instance(words[0].lower(), words[-1], tuple(words[1:-1])))
+    return found
+
+
+# CELLS
+
+def kotprim_cell(name: str, cache: dict[str, Cell]) -> Cell:
+    if name not in cache:
+        try:
+            cache[name] = load_case(CELLS / f"{name}.toml").build()
+        except CaseError as error:
+            raise LayoutError(str(error)) from None
+    return cache[name]
+
+
+def place(canvas: Canvas, cell: Cell, x: int, y: int, mirrored: bool) -> kdb.Trans:
+    """An instance of the cell with its boundary's lower left corner at x, y; mirrored about the x axis."""
+    if canvas.layout.has_cell(cell.name):
+        index = canvas.layout.cell_by_name(cell.name)
+    else:
+        copy = canvas.layout.create_cell(cell.name)
+        copy.copy_tree(cell.top)
+        index = copy.cell_index()
+    box = cell.boundary
+    if mirrored:
+        trans = kdb.Trans(kdb.Trans.M0, x - box.left, y + box.top)
+    else:
+        trans = kdb.Trans(kdb.Trans.R0, x - box.left, y - box.bottom)
+    canvas.top.insert(kdb.CellInstArray(index, trans))
+
+    # The cell's metal is an obstruction of the part's abstract.
+    for layer, shape in cell.obstructions + [pin for pins in cell.pins.values() for pin in pins]:
+        canvas.shapes.append((layer, shape.transformed(trans), None))
+    return trans
+
+
+# CHANNEL
+
+@dataclass
+class Stub:
+    """A met2 line from one cell's buses of a net down or up to the net's track."""
+
+    net: str
+    low: int                # allowed x of the line, from low to high
+    high: int
+    buses: list[int]        # y of every bus of the net that the line takes a via from
+    track: int = 0
+    x: int | None = None
+
+    @property
+    def span(self) -> tuple[int, int]:
+        ends = self.buses + [self.track]
+        return min(ends) - STUB_PITCH, max(ends) + STUB_PITCH
+
+
+def facing(boxes: list[kdb.Box], channel_y: int) -> kdb.Box:
+    """The horizontal piece of a port's metal nearest the channel."""
+    flat = [box for box in boxes if box.width() > box.height()]
+    if not flat:
+        raise LayoutError("a port has no horizontal bus to take a via")
+    return min(flat, key=lambda box: abs(box.center().y - channel_y))
+
+
+def assign(stubs: list[Stub]):
+    """Gives every stub the least x from which it keeps STUB_PITCH from every stub whose span it shares,
+    earliest deadline first."""
+    placed = []
+    for stub in sorted(stubs, key=lambda item: (item.high, item.low)):
+        low, high = stub.span
+        x = -(-stub.low // tech.GRID) * tech.GRID
+        while True:
+            clash = [other.x for other in placed if abs(other.x - x) < STUB_PITCH
+                     and other.span[0] < high and low < other.span[1]]
+            if not clash:
+                break
+            x = max(clash) + STUB_PITCH
+        if x > stub.high:
+            raise LayoutError(f"no room for the stub of {stub.net} between {tech.um(stub.low)} and "
+                              f"{tech.um(stub.high)} um")
+        stub.x = x
+        placed.append(stub)
+
+
+def track_order(nets: list[str], pairs: list[tuple[str, str]]) -> list[str]:
+    """Nets in channel order, each differential pair on two neighbouring tracks."""
+    order, paired = [], {net for pair in pairs for net in pair}
+    for first, second in pairs:
+        order += [net for net in (first, second) if net in nets]
+    return order + sorted(net for net in nets if net not in paired)
+
+
+# PARTS
+
+def draw_part(name: str, parts: dict, cache: dict[str, Cell]) -> Cell:
+    ports, instances = parts[name]
+    by_name = {instance.name: instance for instance in instances}
+    top_row, bottom_row = ROWS[name]
+    if sorted(top_row + bottom_row) != sorted(by_name):
+        raise LayoutError(f"{name}: the floorplan places {sorted(top_row + bottom_row)}, the netlist holds "
+                          f"{sorted(by_name)}")
+    canvas = Canvas(name)
+
+    # NETS OF EVERY PORT OF EVERY CELL
+    connections = []
+    for instance in instances:
+        cell = kotprim_cell(instance.cell, cache)
+        if len(cell.ports) != len(instance.nets):
+            raise LayoutError(f"{name}.{instance.name}: {len(instance.nets)} nets for the {len(cell.ports)} ports "
+                              f"of {cell.name}")
+        connections.append((instance, cell))
+    nets = sorted({net for instance in instances for net in instance.nets})
+    order = track_order(nets, PAIRS[name])
+
+    # PLACEMENT
+    channel = len(order) * TRACK_PITCH
+    bottom_height = max(kotprim_cell(by_name[item].cell, cache).boundary.height() for item in bottom_row)
+    channel_bottom = bottom_height + CLEARANCE
+    channel_top = channel_bottom + channel
+    transforms, boxes = {}, {}
+    for row, mirrored in ((bottom_row, True), (top_row, False)):
+        x = 0
+        for item in row:
+            cell = kotprim_cell(by_name[item].cell, cache)
+            height = cell.boundary.height()
+            y = bottom_height - height if mirrored else channel_top + CLEARANCE
+            transforms[item] = place(canvas, cell, x, y, mirrored)
+            boxes[item] = kdb.Box(x, y, x + cell.boundary.width(), y + height)
+            x += cell.boundary.width() + GAP
+
+    # STUBS
+    # One line for each net of each cell, with a via on every bus of that net that it crosses.
+    track_y = {net: channel_top - TRACK_PITCH // 2 - k * TRACK_PITCH for k, net in enumerate(order)}
+    centre = (channel_bottom + channel_top) // 2
+    stubs = []
+    margin = tech.rule("via1") // 2 + tech.rule("m1_via1_end")
+    for instance, cell in connections:
+        buses = {}
+        for port, net in zip(cell.ports, instance.nets):
+            bus = facing([box.transformed(transforms[instance.name]) for _, box in cell.pins[port]], centre)
+            buses.setdefault(net, []).append(bus)
+        for net, found in buses.items():
+            low = max(bus.left for bus in found) + margin
+            high = min(bus.right for bus in found) - margin
+            stubs.append(Stub(net, low, high, [bus.center().y for bus in found], track_y[net]))
+    assign(stubs)
+
+    # TRACKS
+    spans = {}
+    for stub in stubs:
+        low, high = spans.get(stub.net, (stub.x, stub.x))
+        spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+    for first, second in PAIRS[name]:
+        low = min(spans[first][0], spans[second][0])
+        high = max(spans[first][1], spans[second][1])
+        spans[first] = spans[second] = (low, high)
+    left = min(box.left for box in boxes.values()) - PIN - CLEARANCE
+    for net in order:
+        low, high = spans[net]
+        start = left if net in ports else low - TRACK // 2
+        route.wire(canvas, "met3", [(start, track_y[net]), (high + TRACK // 2, track_y[net])], TRACK, net)
+        if net in ports:
+            canvas.label(tech.MET3, kdb.Box(left, track_y[net] - TRACK // 2, left + PIN, track_y[net] + TRACK // 2),
+                         net)
+    for stub in stubs:
+        for bus in stub.buses:
+            route.via_stack(canvas, stub.x, bus, "met1", "met2", stub.net, along="x")
+        far = max(stub.buses, key=lambda bus: abs(bus - stub.track))
+        route.wire(canvas, "met2", [(stub.x, far), (stub.x, stub.track)], STUB, stub.net)
+        route.via_stack(canvas, stub.x, stub.track, "met2", "met3", stub.net, along="x")
+
+    boundary = kdb.Box(left, 0, max(box.right for box in boxes.values()), max(box.top for box in boxes.values()))
+    return canvas.finish(ports, part_netlist(name, parts, cache), boundary, pin_layer="met3")
+
+
+def part_netlist(name: str, parts: dict, cache: dict[str, Cell]) -> str:
+    """The part's subcircuit after the subcircuits of its cells."""
+    ports, instances = parts[name]
+    cells = sorted({instance.cell for instance in instances})
+    text = [kotprim_cell(cell, cache).netlist for cell in cells]
+    text.append(f".subckt {name} {' '.join(ports)}")
+    text += [f"{instance.name} {' '.join(instance.nets)} {instance.cell}" for instance in instances]
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
+
+
+def parts_of(text: str) -> dict:
+    parts = subcircuits(text)
+    missing = [name for name in ROWS if name not in parts]
+    if missing:
+        raise LayoutError(f"{SCHEMATIC}: no subcircuit {', '.join(missing)}")
+    return parts
+
+
+def build(out: Path = OUT) -> list[Path]:
+    parts = parts_of(SCHEMATIC.read_text())
+    cache: dict[str, Cell] = {}
+    files = {}
+    for name in list(ROWS) + list(SINGLE):
+        cell = draw_part(name, parts, cache) if name in ROWS else kotprim_cell(name, cache)
+        files.update(views.files(cell, out, SCHEMATIC.relative_to(ROOT).as_posix()))
+    return views.commit(views.stage(files))
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="draw the parts of lowpass")
+    parser.add_argument("--out", type=Path, default=OUT)
+    arguments = parser.parse_args()
+    try:
+        for path in build(arguments.out):
+            print(path)
+    except (LayoutError, OSError, ValueError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+import importlib.util
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from simulate import ROOT
+
+SPEC = importlib.util.spec_from_file_location("layout", ROOT / "designs/lowpass/layout.py")
+layout = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(layout)
+
+PITCH = layout.STUB_PITCH
+
+
+# NETLIST
+
+def test_subcircuits_give_ports_and_instances():
+    text = "* title\n.subckt part a b\nxone a b cell\n* comment\nXtwo b a cell\n.ends part\n"
+    ports, instances = layout.subcircuits(text)["part"]
+    assert ports == ["a", "b"]
+    assert instances == [layout.Instance("xone", "cell", ("a", "b")), layout.Instance("xtwo", "cell", ("b", "a"))]
+
+
+def test_missing_part_is_refused():
+    text = layout.SCHEMATIC.read_text().replace(".subckt lp_gm ", ".subckt lp_gone ")
+    with pytest.raises(layout.LayoutError, match="lp_gm"):
+        layout.parts_of(text)
+
+
+def test_floorplan_must_place_every_instance(monkeypatch):
+    parts = layout.parts_of(layout.SCHEMATIC.read_text())
+    monkeypatch.setitem(layout.ROWS, "lp_gm", (["xpair"], []))
+    with pytest.raises(layout.LayoutError, match="floorplan"):
+        layout.draw_part("lp_gm", parts, {})
+
+
+def test_wrong_port_count_is_refused():
+    parts = layout.parts_of(layout.SCHEMATIC.read_text().replace("xtail s nb vss vss lp_ntail", "xtail s nb vss lp_ntail"))
+    with pytest.raises(layout.LayoutError, match="3 nets for the 4 ports"):
+        layout.draw_part("lp_gm", parts, {})
+
+
+# CHANNEL
+
+def test_pairs_take_neighbouring_tracks():
+    order = layout.track_order(["vss", "d2", "nb", "g1", "d1", "g2"], [("d1", "d2"), ("g1", "g2"), ("x1", "x2")])
+    assert order == ["d1", "d2", "g1", "g2", "nb", "vss"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_facing_takes_the_bus_nearest_the_channel(reverse):
+    near, far = kdb.Box(0, 900, 5000, 1190), kdb.Box(0, 100, 5000, 390)
+    side = kdb.Box(0, 0, 410, 5000)
+    boxes = [far, side, near]
+    assert layout.facing(boxes[::-1] if reverse else boxes, 3000) == near
+
+
+def test_port_without_a_horizontal_bus_is_refused():
+    with pytest.raises(layout.LayoutError, match="horizontal"):
+        layout.facing([kdb.Box(0, 0, 410, 5000)], 3000)
+
+
+def stub(net, low, high, bus, track):
+    return layout.Stub(net, low, high, [bus], track)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stubs_that_share_a_span_keep_the_pitch(reverse):
+    stubs = [stub("a", 1000, 9000, 0, 5000), stub("b", 1000, 3000, 0, 6000), stub("c", 2000, 2500, 1000, 4000)]
+    layout.assign(stubs[::-1] if reverse else stubs)
+    xs = sorted(item.x for item in stubs)
+    assert all(second - first >= PITCH for first, second in zip(xs, xs[1:]))
+    assert all(item.low <= item.x <= item.high for item in stubs)
+
+
+def test_stubs_apart_in_y_may_share_an_x():
+    below = stub("a", 1000, 1000, 0, 2000)
+    above = stub("b", 1000, 1000, 10000, 8000)
+    layout.assign([below, above])
+    assert below.x == above.x == 1000
+
+
+def test_stub_without_room_is_refused():
+    with pytest.raises(layout.LayoutError, match="no room for the stub of b"):
+        layout.assign([stub("a", 1000, 1000, 0, 5000), stub("b", 1000, 1000 + PITCH - 5, 0, 5000)])
+
+
+def test_stub_just_within_room_is_placed():
+    stubs = [stub("a", 1000, 1000, 0, 5000), stub("b", 1000, 1000 + PITCH, 0, 5000)]
+    layout.assign(stubs)
+    assert [item.x for item in stubs] == [1000, 1000 + PITCH]
+
+
+# PARTS
+
+@pytest.fixture(scope="module")
+def parts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("parts")
+    paths = layout.build(folder)
+    return folder, paths
+
+
+def test_every_part_has_its_three_views(parts):
+    folder, paths = parts
+    names = list(layout.ROWS) + list(layout.SINGLE)
+    assert sorted(path.relative_to(folder).as_posix() for path in paths) == sorted(
+        f"{view}/{name}.{suffix}" for name in names for view, suffix in (("gds", "gds"), ("spice", "spice"),
+                                                                        ("lef", "lef")))
+
+
+@pytest.mark.parametrize("name", list(layout.ROWS))
+def test_every_port_is_labelled_on_met3_in_the_top_cell(parts, name):
+    folder, _ = parts
+    part = kdb.Layout()
+    part.read(str(folder / "gds" / f"{name}.gds"))
+    top = part.top_cell()
+    assert top.name == name
+    labels = {shape.text_string for shape in top.shapes(part.layer(70, 5)).each() if shape.is_text()}
+    ports, _ = layout.subcircuits(layout.SCHEMATIC.read_text())[name]
+    assert labels == set(ports)
+
+
+@pytest.mark.parametrize("name", list(layout.ROWS))
+def test_netlist_holds_the_part_after_its_cells(parts, name):
+    folder, _ = parts
+    text = (folder / "spice" / f"{name}.spice").read_text()
+    ports, instances = layout.subcircuits(layout.SCHEMATIC.read_text())[name]
+    assert f".subckt {name} {' '.join(ports)}" in text
+    for instance in instances:
+        assert text.index(f".subckt {instance.cell} ") < text.index(f".subckt {name} ")
+
+
+def test_script_fails_in_one_line(tmp_path):
+    (tmp_path / "build").write_text("")
+    run = subprocess.run([sys.executable, str(ROOT / "designs/lowpass/layout.py"), "--out", str(tmp_path / "build")],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert len(run.stderr.strip().splitlines()) == 1 and run.stderr.startswith("layout: ")
+
+
+# PICTURES
+
+PICTURE = importlib.util.spec_from_file_location("picture", ROOT / "designs/lowpass/picture.py")
+picture = importlib.util.module_from_spec(PICTURE)
+PICTURE.loader.exec_module(picture)
+
+
+def test_picture_of_a_part_is_small(parts, tmp_path):
+    folder, _ = parts
+    png = tmp_path / "lp_gm.png"
+    picture.picture(folder / "gds" / "lp_gm.gds", png)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 0 < png.stat().st_size <= picture.LARGEST
+
+
+def test_picture_of_a_missing_or_empty_layout_is_refused(tmp_path):
+    with pytest.raises(picture.PictureError, match="no layout"):
+        picture.picture(tmp_path / "gone.gds", tmp_path / "gone.png")
+    empty = kdb.Layout()
+    empty.create_cell("empty")
+    empty.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(picture.PictureError, match="empty"):
+        picture.picture(tmp_path / "empty.gds", tmp_path / "empty.png")

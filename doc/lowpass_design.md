@@ -10,20 +10,22 @@ The input current splits between a capacitor, a conductance and an inductor, and
 
 and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(2) w0).
 
-| Part | Instances | Cells | Role |
+| Function | Instances | Cells | Role |
 |---|---|---|---|
-| GR | xgr, xgrt | lp_pair, lp_ntail | gates and drains on the input nodes, the conductance G |
-| G1 | xg1, xg1t | lp_pair, lp_ntail | input nodes to yp and yn, drains crossed, the gyrator's first half |
-| G2 | xg2, xg2t | lp_pair, lp_ntail | yp and yn back to the input nodes, the gyrator's second half |
-| GO | xgo, xgot | lp_pair, lp_ntail | yp and yn to outp and outn, the output current |
+| GR | xgr (lp_gm: xpair, xtail) | lp_pair, lp_ntail | gates and drains on the input nodes, the conductance G |
+| G1 | xg1 (lp_gm) | lp_pair, lp_ntail | input nodes to yp and yn, drains crossed, the gyrator's first half |
+| G2 | xg2 (lp_gm) | lp_pair, lp_ntail | yp and yn back to the input nodes, the gyrator's second half |
+| GO | xgo (lp_gm) | lp_pair, lp_ntail | yp and yn to outp and outn, the output current |
 | C2, C3 | xcm | lp_cmain | floating between the inputs and between yp and yn, each in two anti-parallel halves |
-| loads | xlf*, xlc*, xlyf*, xlyc*, xlo* | lp_pfix6, lp_pctl2, lp_pfix3, lp_pctl1, lp_punit4 | pmos current sources, three quarters fixed from pb and a quarter from the common-mode loop |
-| common-mode loops | xs1, xc1, xc1t, xc1d and xs2, xc2, xc2t, xc2d | lp_rsense, lp_cmfb_pair, lp_nunit, lp_pctl2 | sense through two 1.04 MOhm res_xhigh_po, compare with cmref, drive the controlled loads |
+| loads | xloads (lp_loads: xlf*, xlc*, xlyf*, xlyc*, xlo*) | lp_pfix6, lp_pctl2, lp_pfix3, lp_pctl1, lp_punit4 | pmos current sources, three quarters fixed from pb and a quarter from the common-mode loop |
+| common-mode loops | xcmfb1 and xcmfb2 (lp_cmfb: xsense, xamp, xtail, xload) | lp_rsense, lp_cmfb_pair, lp_nunit, lp_pctl2 | sense through two 1.04 MOhm res_xhigh_po, compare with cmref, drive the controlled loads |
 | compensation | xcc | lp_ccomp | 0.2 pF across each sense resistor |
-| common-mode reference | xcrp, xcrn, xcrr | lp_punit2, lp_replica_half, lp_rcm | half of one side of an input pair at 1.25 uA, the same current density, on 240 kOhm of res_high_po |
-| reference | xrefp, xrefn1, xrefn8, xrefr | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
-| start-up | xsup1, xsup2, xsus, xsuk | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
-| distribution | xdcopy, xdnb, xdpbn, xdpb | lp_ref_pcopy, lp_nunit, lp_punit4 | copies twice the reference current to nb, which biases every tail and both loops, and to pb |
+| common-mode reference | xbias (lp_bias: xcrp, xcrn, xcrr) | lp_punit2, lp_replica_half, lp_rcm | half of one side of an input pair at 1.25 uA, the same current density, on 240 kOhm of res_high_po |
+| reference | xbias (xrefp, xrefn1, xrefn8, xrefr) | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
+| start-up | xbias (xsup1, xsup2, xsus, xsuk) | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
+| distribution | xbias (xdcopy, xdnb, xdpbn, xdpb) | lp_ref_pcopy, lp_nunit, lp_punit4 | copies twice the reference current to nb, which biases every tail and both loops, and to pb |
+
+The netlist is split into the parts of the layout (lp_bias, lp_gm, lp_loads and lp_cmfb, with the capacitor arrays), each a subcircuit that lowpass instantiates (doc/lowpass_layout.md). The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device. `signoff run signoff/lowpass.toml` before the split (commit 47249f6, the .ci/run of that commit) and after it (commit ac016ff) wrote identical spec/values.csv files, all 829 figures of both runs equal to the last digit, the 30 mismatch samples included.
 
 Each transconductor is an nmos common-centroid pair of 4/1 um fingers, four a side (16/1 um a side), on a 5 uA tail. The pmos devices of sky130 need 1.1 V to 1.36 V of source-gate voltage at 2.5 uA, so the pairs are nmos only and every branch holds one pmos. The outputs of GO are held at 0.9 V by the load, and GO's pmos sources come from pb like its tail, so only mismatch reaches the load as a DC current.
 
@@ -128,7 +130,7 @@ The 30-sample mismatch row gives sigma over mean of f3db of 4.00 % at tt (limit 
 
 ngspice can settle the operating point of this block on a false solution, with a sense node of the common-mode loops hundreds of volts or kilovolts outside the supply, because the body of res_xhigh_po is a behavioural resistor whose value falls at large voltages. We saw it at ff with both passives high, in mismatch samples, and on the second of two operating points in one run. Every bench therefore starts the operating point from the block's own levels with `.nodeset` on the inputs, y and the two sense nodes.
 
-The nodeset alone was not enough. In the 300-sample run of `make montecarlo` on the design of commit 9bc42e2 and later, sample 147 (seed 147) did not converge from the nodeset, and ngspice's gmin stepping then settled with sm2 at 1.2 kV and the supply current at -746.5 uA, which read as f3db = 13.0 MHz and a spread of 67.6 %. The same sample converges to the block's own operating point (34.55 uA) when the supplies are stepped up from zero instead. The ac and cm benches and sizing.py therefore set `.options gminsteps=0`, so that a start that fails falls back to source stepping. In the 300 samples of commit d090e94, 71 samples took that fallback and every one settled with the supply current between 30.2 uA and 36.7 uA. A false operating point in the 30 samples of CI would still show, because it moves f3db by an order of magnitude and fails the f3db_spread row.
+The nodeset alone was not enough. In the 300-sample run of `make montecarlo` on the design of commit 9bc42e2 and later, sample 147 (seed 147) did not converge from the nodeset, and ngspice's gmin stepping then settled with sm2 at 1.2 kV and the supply current at -746.5 uA, which read as f3db = 13.0 MHz and a spread of 67.6 %. The same sample converges to the block's own operating point (34.55 uA) when the supplies are stepped up from zero instead. The ac and cm benches and sizing.py therefore set `.options gminsteps=0`, so that a start that fails falls back to source stepping. In the 300 samples of commit d090e94, 71 samples took that fallback and every one settled with the supply current between 30.2 uA and 36.7 uA. A false operating point in the 30 samples of CI would still show, because it moves f3db by an order of magnitude and fails the f3db_spread row. In sample 30 of that row, source stepping also failed on the first operating point, which ngspice then found by its transient fallback (signoff notes it). The ac analysis' own operating point converged by source stepping, and the sample reads 30.17 uA and 0.896 MHz, inside the spread of the other samples.
 
 ## Mismatch budget
 
@@ -136,19 +138,19 @@ f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tai
 
 | Instance | Cell | Sources | sigma over mean of f3db |
 |---|---|---|---|
-| xrefp | lp_ref_pmirror, the reference's pmos mirror | 10 | 2.064 % |
-| xrefn1 | lp_ref_n1, the reference's single nmos | 1 | 1.372 % |
-| xdnb | lp_nunit, the nb diode of every tail | 1 | 1.204 % |
-| xdcopy | lp_ref_pcopy, the copy to nb | 8 | 0.868 % |
-| xg2t, xgrt, xg1t | lp_ntail, the tails of G2, GR and G1 | 2 each | 0.777 %, 0.761 %, 0.737 % |
-| xrefn8 | lp_ref_n8 | 8 | 0.489 % |
-| xdpb, xcrp, xdpbn | pb diode, common-mode reference source, pb copy | 4, 2, 1 | 0.203 %, 0.163 %, 0.128 % |
-| xrefr | lp_rbias, bodies and heads | 20 | 0.126 % |
-| the 31 other instances | loads, pairs, loops, capacitors, start-up | 278 | 0.101 % together |
+| xbias.xrefp | lp_ref_pmirror, the reference's pmos mirror | 10 | 2.064 % |
+| xbias.xrefn1 | lp_ref_n1, the reference's single nmos | 1 | 1.372 % |
+| xbias.xdnb | lp_nunit, the nb diode of every tail | 1 | 1.204 % |
+| xbias.xdcopy | lp_ref_pcopy, the copy to nb | 8 | 0.868 % |
+| xg2.xtail, xgr.xtail, xg1.xtail | lp_ntail, the tails of G2, GR and G1 | 2 each | 0.777 %, 0.761 %, 0.737 % |
+| xbias.xrefn8 | lp_ref_n8 | 8 | 0.489 % |
+| xbias.xdpb, xbias.xcrp, xbias.xdpbn | pb diode, common-mode reference source, pb copy | 4, 2, 1 | 0.203 %, 0.163 %, 0.128 % |
+| xbias.xrefr | lp_rbias, bodies and heads | 20 | 0.126 % |
+| the 31 other cell instances | loads, pairs, loops, capacitors, start-up | 278 | 0.101 % together |
 | total | | 339 | 3.228 % |
 | `make montecarlo`, 300 samples | | | 3.429 % |
 
-The weights are from `python3 designs/lowpass/sizing.py` at commit 2a3ada7 on 2026-12-21. The 300-sample figure is from the `signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300` of `make montecarlo` at commit d090e94 (sigma 0.0339 MHz, f3db 0.872 MHz to 1.081 MHz), recorded in designs/lowpass/montecarlo.toml. A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here, so the budget lies 1.4 standard errors below the Monte Carlo figure. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure. The weights of the earlier budget (2.72 %) lie 5 standard errors below it and fail that test.
+The weights are from `python3 designs/lowpass/sizing.py` at commit 2a3ada7 on 2026-12-21, and the same run at commit ac016ff, after the split into parts, gave every weight again to the digits shown. The 300-sample figure is from the `signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300` of `make montecarlo` at commit d090e94 (sigma 0.0339 MHz, f3db 0.872 MHz to 1.081 MHz), recorded in designs/lowpass/montecarlo.toml. A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here, so the budget lies 1.4 standard errors below the Monte Carlo figure. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure. The weights of the earlier budget (2.72 %) lie 5 standard errors below it and fail that test.
 
 The largest source is the reference's pmos mirror, and the earlier budget had it wrong. Its four diode fingers set pg, which is also the gate of the copy to nb, so each diode finger moves the PTAT loop and the copy at once (-0.47 %/mV of f3db per finger, against +0.17 %/mV for each of the mirror's output fingers and +0.15 %/mV for each of the copy's eight fingers). The earlier budget took the mirror through the loop alone and gave the copy four fingers where lp_ref_pcopy has eight. Its tails were weighted 0.25, 0.5 and 0.5, and the perturbation gives +0.41 %/mV, -0.40 %/mV and -0.42 %/mV a finger for GR, G1 and G2, so each tail counts in full. GO's tail moves f3db by under 0.001 %. The resistors and capacitors add 0.13 % together, most of it the bodies and heads of lp_rbias. No source of the 300-sample spread is left unexplained beyond the Monte Carlo figure's own confidence.
 

@@ -8,9 +8,12 @@ from . import tech
 class Canvas:
     """One top cell being drawn, in database units, with the net of every routing shape."""
 
-    def __init__(self, name: str):
-        self.layout = kdb.Layout()
-        self.layout.dbu = tech.DBU
+    def __init__(self, name: str, layout: kdb.Layout | None = None):
+        """A new top cell, in a layout of its own or in one that holds other cells already."""
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = tech.DBU
+        self.layout = layout
         self.top = self.layout.create_cell(name)
         self.shapes: list[tuple[str, kdb.Box, str | None]] = []
         self.labels: list[tuple[str, kdb.Box, str]] = []

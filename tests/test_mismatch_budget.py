@@ -245,7 +245,7 @@ def test_reference_weight_matches_the_hand_figure(budget):
     move by sigma over that voltage. The sign is the hand figure's, and a factor of two would fail."""
     folder, netlist, sources, moves = budget
     text = ngspice(folder, sizing.ac_deck(netlist, "voltage across the bias resistor",
-                                          ["op", 'echo "vrs = $&v(xdut.rs)"']))
+                                          ["op", 'echo "vrs = $&v(xdut.xbias.rs)"']))
     resistor = figures(text, "vrs")[0]
     (move, sigma), = [(move, item.sigma) for item, move in zip(sources, moves) if item.device == "xbias.xrefn1.xm1"]
     assert 0.06 < resistor < 0.10

@@ -86,22 +86,28 @@ def kotprim_cell(name: str, cache: dict[str, Cell]) -> Cell:
     return cache[name]
 
 
-def place(canvas: Canvas, cell: Cell, x: int, y: int, mirrored: bool) -> kdb.Trans:
-    """An instance of the cell with its boundary's lower left corner at x, y; mirrored about the x axis."""
+def placement(cell: Cell, x: int, y: int, mirror: str = "") -> kdb.Trans:
+    """The transformation that puts the cell's boundary with its lower left corner at x, y, mirrored about the x
+    axis ("x"), the y axis ("y") or not at all."""
+    box = cell.boundary
+    if mirror == "x":
+        return kdb.Trans(kdb.Trans.M0, x - box.left, y + box.top)
+    if mirror == "y":
+        return kdb.Trans(kdb.Trans.M90, x + box.right, y - box.bottom)
+    return kdb.Trans(kdb.Trans.R0, x - box.left, y - box.bottom)
+
+
+def place(canvas: Canvas, cell: Cell, trans: kdb.Trans) -> kdb.Trans:
+    """An instance of the cell, copied into the canvas's layout the first time it is placed."""
     if canvas.layout.has_cell(cell.name):
         index = canvas.layout.cell_by_name(cell.name)
     else:
         copy = canvas.layout.create_cell(cell.name)
         copy.copy_tree(cell.top)
         index = copy.cell_index()
-    box = cell.boundary
-    if mirrored:
-        trans = kdb.Trans(kdb.Trans.M0, x - box.left, y + box.top)
-    else:
-        trans = kdb.Trans(kdb.Trans.R0, x - box.left, y - box.bottom)
     canvas.top.insert(kdb.CellInstArray(index, trans))
 
-    # The cell's metal is an obstruction of the part's abstract.
+    # The cell's metal is an obstruction of the abstract above it.
     for layer, shape in cell.obstructions + [pin for pins in cell.pins.values() for pin in pins]:
         canvas.shapes.append((layer, shape.transformed(trans), None))
     return trans
@@ -164,14 +170,14 @@ def track_order(nets: list[str], pairs: list[tuple[str, str]]) -> list[str]:
 
 # PARTS
 
-def draw_part(name: str, parts: dict, cache: dict[str, Cell]) -> Cell:
+def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout | None = None) -> Cell:
     ports, instances = parts[name]
     by_name = {instance.name: instance for instance in instances}
     top_row, bottom_row = ROWS[name]
     if sorted(top_row + bottom_row) != sorted(by_name):
         raise LayoutError(f"{name}: the floorplan places {sorted(top_row + bottom_row)}, the netlist holds "
                           f"{sorted(by_name)}")
-    canvas = Canvas(name)
+    canvas = Canvas(name, layout)
 
     # NETS OF EVERY PORT OF EVERY CELL
     connections = []
@@ -196,7 +202,7 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell]) -> Cell:
             cell = kotprim_cell(by_name[item].cell, cache)
             height = cell.boundary.height()
             y = bottom_height - height if mirrored else channel_top + CLEARANCE
-            transforms[item] = place(canvas, cell, x, y, mirrored)
+            transforms[item] = place(canvas, cell, placement(cell, x, y, "x" if mirrored else ""))
             boxes[item] = kdb.Box(x, y, x + cell.boundary.width(), y + height)
             x += cell.boundary.width() + GAP
 
@@ -229,7 +235,7 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell]) -> Cell:
     left = min(box.left for box in boxes.values()) - PIN - CLEARANCE
     for net in order:
         low, high = spans[net]
-        start = left if net in ports else low - TRACK // 2
+        start = left + TRACK // 2 if net in ports else low - TRACK // 2
         route.wire(canvas, "met3", [(start, track_y[net]), (high + TRACK // 2, track_y[net])], TRACK, net)
         if net in ports:
             canvas.label(tech.MET3, kdb.Box(left, track_y[net] - TRACK // 2, left + PIN, track_y[net] + TRACK // 2),

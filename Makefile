@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
-CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_parts.toml
+CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossings.toml signoff/lowpass_parts.toml
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
@@ -15,29 +15,31 @@ cells:
 	rm -rf build/gds build/spice build/lef
 	$(PYTHON) -m kotprim build $(CASES)
 
-# The lowpass schematic: its kotprim cells, then the block that instantiates them
+# The lowpass block: its schematic netlist from its kotprim cells, then its GDS and LEF from its parts
 lowpass: cells
 	$(PYTHON) designs/lowpass/sizing.py --netlist build/spice/lowpass.spice
+	$(PYTHON) designs/lowpass/layout.py block
 
 # The parts of lowpass as GDS, SPICE and LEF under build/parts, for signoff/lowpass_parts.toml
 parts:
-	$(PYTHON) designs/lowpass/layout.py
+	$(PYTHON) designs/lowpass/layout.py parts
 
-# 300 mismatch samples of the ac bench at tt, outside CI, on the schematic until the layout exists. The spread is
-# recorded in designs/lowpass/montecarlo.toml, which the mismatch budget's test reads.
+# 300 mismatch samples of the ac bench at tt, outside CI, on the schematic. The spread is recorded in
+# designs/lowpass/montecarlo.toml, which the mismatch budget's test reads.
 montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
 	$(PYTHON) designs/lowpass/montecarlo.py
 
-# The committed LEF views under lef/ are held equal to the build by [[rebuilt]].
-lef: cells
-	mkdir -p lef
+# The committed LEF views under lef/ (the block's under lef/block) are held equal to the build by [[rebuilt]].
+lef: cells lowpass
+	mkdir -p lef/block
 	cp build/lef/*.lef lef/
+	cp build/block/lowpass.lef lef/block/
 
-# The guard-ring rule on every case that holds a MOS device (mirrors, diff pairs and transistors) and on every
-# part of lowpass that holds one
-rules: cells parts
-	$(PYTHON) -m kotprim check $(RINGED) $(PARTS)
+# The guard-ring rule on every case that holds a MOS device (mirrors, diff pairs and transistors), on every part
+# of lowpass that holds one and on the block
+rules: cells parts lowpass
+	$(PYTHON) -m kotprim check $(RINGED) $(PARTS) build/gds/lowpass.gds
 
 test:
 	$(PYTHON) -m pytest -q

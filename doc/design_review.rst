@@ -326,10 +326,11 @@ open until the step that builds their test.
        bus through via1 inside its ring (designs/lowpass/layout.py).
        lp_cmain and lp_ccomp are parts of their own, obstructions on met2
        to met4. No part stands in an n-tap ring.
-     - ``signoff run signoff/lowpass_parts.toml``, in CI: DRC in KLayout
-       and Magic, LVS and LEF pass on all six parts (doc/lowpass_layout.md).
-       The block's DRC and LVS come with its assembly.
-     - open
+     - ``signoff run signoff/lowpass_parts.toml`` and
+       ``signoff run signoff/lowpass.toml``, in CI: DRC in KLayout and
+       Magic, LVS and LEF pass on all six parts and on the block
+       (doc/lowpass_layout.md).
+     - closed
    * - L2
      - Two planted faults would not be caught after the split
      - The primitives always draw their rings, so dropping the block's
@@ -342,8 +343,10 @@ open until the step that builds their test.
        kotprim. The capacitor fault removes the via3 of half the units in
        caparray.py or the lp_cmain case. yp, yn, sm1 and sm2 stay nets of
        the top (kept so in the split of lowpass.spice).
-     - The ring fault with the block's assembly, the capacitor fault with
-       its extraction, each a ``[[fault]]`` of signoff/lowpass.toml.
+     - The ring fault, pair_ring_removed, is a ``[[fault]]`` of
+       signoff/lowpass.toml and caught in CI by ``kotprim check`` on the
+       block. The capacitor fault comes with the sizing on the extracted
+       netlist.
      - open
    * - L3
      - A 1 % hold on the unit side spends the low-side margin of f3db
@@ -363,9 +366,11 @@ open until the step that builds their test.
      - medium
      - The crossings move to signoff/lowpass_crossings.toml, so noise,
        im3 and the faults run at the specification's 9 points.
-     - The split of the configuration with the block's assembly, and a
-       timed ``taskset -c 0,1 make check`` at the end of each layout step.
-     - open
+     - signoff/lowpass_crossings.toml holds the crossings, and
+       signoff/lowpass.toml runs at the specification's 9 points. The
+       timed ``.ci/run`` under ``taskset -c 0,1`` of each layout step is in
+       doc/lowpass_layout.md.
+     - closed
    * - L5
      - A finite source halves f3db
      - A source resistance near 1/gm on each input adds to GR's gm in the
@@ -454,4 +459,64 @@ open until the step that builds their test.
      - ``make montecarlo`` at commit d090e94 (3.43 %). A false point in
        the 30 samples of CI moves f3db tenfold and fails the
        f3db_spread row.
+     - closed
+   * - D12
+     - A test still probed a net that the split had moved into a part
+     - After the split of lowpass.spice into parts, the hand check of the
+       mismatch budget printed ``v(xdut.rs)``, which had become
+       ``xdut.xbias.rs``. ngspice printed no value and the test failed,
+       so make check went red (fresh review of the parts, F1).
+     - high
+     - The test reads ``xdut.xbias.rs``. A check that cannot read its
+       value fails, so the miss showed at once.
+     - ``tests/test_mismatch_budget.py``, test of the reference's weight
+     - closed
+   * - D13
+     - Port pins of the parts reached 0.2 um outside their abstract
+     - Each port track started at the part's edge and ran on by half its
+       width, so every pin in the LEF started at x = -0.2 um. Two parts
+       placed 0.3 um apart by their LEF sizes shorted their ports, and
+       0.6 um apart broke m3.2 (fresh review, F2).
+     - medium
+     - Port tracks end at the part's edge.
+     - ``tests/test_layout.py``: every met1 to met4 shape of every part
+       lies inside its LEF size, and a shape outside is found.
+     - closed
+   * - D14
+     - The differential nets of the parts and the block were unbalanced
+     - In lp_loads the n halves stood below the channel and their stubs
+       crossed it, so inp and inn had 6.8 um and 19.6 um of met2 and
+       8.9 fF and 12.5 fF of wiring. In the block the channels put inn
+       beside yp, which gave inn 86 fF to yp against 42 fF for inp (fresh
+       review, F3, and the block's first extraction).
+     - medium
+     - lp_loads takes the first nets of its pairs from the top of its
+       channel and the second nets from the bottom, so both halves of a
+       pair have stubs of equal length and mirrored neighbours. The
+       block's channels stand each pair between two vss shields. The
+       pairs of lp_gm and lp_cmfb come from one cell, and their stubs
+       still differ by one track pitch, 0.8 um of met2. The MIM array
+       itself gives inn 52 fF and inp 38 fF to yp (doc/primitives.md),
+       which stays.
+     - ``tests/test_layout.py`` (equal met2 of each pair of lp_loads,
+       mirrored and shielded track orders), and the block's extraction
+       in doc/lowpass_layout.md.
+     - closed
+   * - D15
+     - Supply ports of the parts were marked as signals in their LEF
+     - vdd and vss were ``USE SIGNAL`` in the LEF of every part, where the
+       primitives mark their body pins POWER or GROUND (fresh review, F4).
+     - low
+     - vdd is POWER and vss GROUND in the LEF of every part and of the
+       block.
+     - The LEF views under build/parts and lef/block
+     - closed
+   * - D16
+     - A differential pair that a part lacks ended in a traceback
+     - A pair in ``PAIRS`` whose nets the part does not hold raised a
+       KeyError with a traceback instead of the script's one line (fresh
+       review, F5).
+     - low
+     - The part refuses such a pair with a LayoutError.
+     - ``tests/test_layout.py``, test of a pair that the part lacks
      - closed

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import sys
 
@@ -134,7 +135,8 @@ def test_netlist_holds_the_part_after_its_cells(parts, name):
 
 def test_script_fails_in_one_line(tmp_path):
     (tmp_path / "build").write_text("")
-    run = subprocess.run([sys.executable, str(ROOT / "designs/lowpass/layout.py"), "--out", str(tmp_path / "build")],
+    run = subprocess.run([sys.executable, str(ROOT / "designs/lowpass/layout.py"), "parts", "--out",
+                          str(tmp_path / "build")],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 1
     assert len(run.stderr.strip().splitlines()) == 1 and run.stderr.startswith("layout: ")
@@ -163,3 +165,74 @@ def test_picture_of_a_missing_or_empty_layout_is_refused(tmp_path):
     empty.write(str(tmp_path / "empty.gds"))
     with pytest.raises(picture.PictureError, match="empty"):
         picture.picture(tmp_path / "empty.gds", tmp_path / "empty.png")
+
+
+# ABSTRACTS AND BALANCE
+
+ROUTING = {(68, 20), (69, 20), (70, 20), (71, 20)}
+
+
+def metal_outside(path, boundary: kdb.Box) -> list[kdb.Box]:
+    drawn = kdb.Layout()
+    drawn.read(str(path))
+    top = drawn.top_cell()
+    found = []
+    for index in drawn.layer_indexes():
+        info = drawn.get_info(index)
+        if (info.layer, info.datatype) in ROUTING:
+            found += [box for box in (polygon.bbox() for polygon in kdb.Region(top.begin_shapes_rec(index)).each())
+                      if not box.inside(boundary)]
+    return found
+
+
+@pytest.mark.parametrize("name", list(layout.ROWS))
+def test_every_metal_of_a_part_lies_within_its_abstract(parts, name):
+    folder, _ = parts
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", (folder / "lef" / f"{name}.lef").read_text())
+    boundary = kdb.Box(0, 0, round(float(size[1]) * 1000), round(float(size[2]) * 1000))
+    assert metal_outside(folder / "gds" / f"{name}.gds", boundary) == []
+
+
+def test_metal_outside_the_abstract_is_found(tmp_path):
+    drawn = kdb.Layout()
+    top = drawn.create_cell("probe")
+    top.shapes(drawn.layer(70, 20)).insert(kdb.Box(-200, 0, 1000, 400))
+    drawn.write(str(tmp_path / "probe.gds"))
+    assert metal_outside(tmp_path / "probe.gds", kdb.Box(0, 0, 2000, 2000)) == [kdb.Box(-200, 0, 1000, 400)]
+
+
+def test_halves_in_two_rows_take_mirrored_tracks():
+    order = layout.mirrored_order(["inn", "inp", "pb", "vdd", "yn", "yp"], [("inp", "inn"), ("yp", "yn")])
+    assert order == ["inp", "yp", "pb", "vdd", "yn", "inn"]
+
+
+def test_pairs_between_shields_then_the_given_order():
+    slots = layout.shielded_order(["vss", "inn", "inp", "nb", "yp", "abc"], [("inp", "inn"), ("yp", "yn")],
+                                  ["nb", "vss", "pb"])
+    assert slots == [None, "inp", "inn", None, "nb", "vss", "abc", "yp"]
+
+
+def test_pair_that_the_part_lacks_is_refused(monkeypatch):
+    parts = layout.parts_of(layout.SCHEMATIC.read_text())
+    monkeypatch.setitem(layout.PAIRS, "lp_cmfb", [("p", "n"), ("x1", "x2")])
+    with pytest.raises(layout.LayoutError, match="x1, x2 is not two nets"):
+        layout.draw_part("lp_cmfb", parts, {})
+
+
+def test_load_halves_have_stubs_of_equal_length(monkeypatch):
+    """Each pair of loads stands one above the other, so the met2 of inp and inn, and of yp and yn, is as long."""
+    drawn = {}
+    finish = layout.Canvas.finish
+
+    def keep(canvas, *arguments, **keywords):
+        drawn.update(shapes=list(canvas.shapes))
+        return finish(canvas, *arguments, **keywords)
+
+    monkeypatch.setattr(layout.Canvas, "finish", keep)
+    layout.draw_part("lp_loads", layout.parts_of(layout.SCHEMATIC.read_text()), {})
+    length = {}
+    for net in ("inp", "inn", "yp", "yn", "outp", "outn"):
+        region = kdb.Region([shape for layer, shape, owner in drawn["shapes"] if layer == "met2" and owner == net])
+        length[net] = sum(box.height() for box in (polygon.bbox() for polygon in region.merged().each()))
+    assert length["inp"] > 0
+    assert (length["inp"], length["yp"], length["outp"]) == (length["inn"], length["yn"], length["outn"])

@@ -20,8 +20,8 @@ DEFAULTS = {"isupply": 37e-6, "istart": 0.0, "tau": 1e-6, "vin": 0.93, "vy": 0.9
 
 
 def row_limits() -> dict[str, tuple]:
-    """(min, max) of each start-up row of signoff/lowpass.toml, in the printed units, by figure."""
-    config = tomllib.loads((ROOT / "signoff/lowpass.toml").read_text())
+    """(min, max) of each start-up row of signoff/lowpass_rows.toml, in the printed units, by figure."""
+    config = tomllib.loads((ROOT / "signoff/lowpass_rows.toml").read_text())
     return {row["figure"]: (row.get("min"), row.get("max")) for row in config["spec"]
             if row["figure"].startswith("startup.")}
 

@@ -12,10 +12,13 @@ sys.path.insert(0, str(ROOT))
 from kotprim import route, tech, views  # noqa: E402
 from kotprim.cell import Canvas, Cell  # noqa: E402
 from kotprim.cli import CaseError, load_case  # noqa: E402
+from kotprim.primitives.guardring import draw_ring  # noqa: E402
 
 CELLS = ROOT / "designs/lowpass/cells"
 SCHEMATIC = ROOT / "designs/lowpass/lowpass.spice"
 OUT = ROOT / "build/parts"
+BLOCK_GDS = ROOT / "build/gds/lowpass.gds"
+BLOCK_LEF = ROOT / "build/block/lowpass.lef"
 
 # FLOORPLAN
 # Each part with MOS devices is two rows of its cells about one routing channel. The lower row is mirrored, so
@@ -34,7 +37,9 @@ PAIRS = {
     "lp_cmfb": [("p", "n")],
     "lp_bias": [],
 }
+MIRRORED = ("lp_loads",)             # parts whose differential halves stand one above the other
 SINGLE = ("lp_cmain", "lp_ccomp")   # parts that are one kotprim cell each
+USES = {"vdd": "POWER", "vss": "GROUND"}
 
 GAP = 2000              # between cells of a row; more than nwell.2a, so the wells of two pmos cells never come close
 CLEARANCE = 1000        # between a row and the channel
@@ -168,6 +173,29 @@ def track_order(nets: list[str], pairs: list[tuple[str, str]]) -> list[str]:
     return order + sorted(net for net in nets if net not in paired)
 
 
+def mirrored_order(nets: list[str], pairs: list[tuple[str, str]]) -> list[str]:
+    """Nets in channel order from the top, the first nets of the pairs from the top edge down and the second nets
+    from the bottom edge up, so that halves standing in the two rows have stubs of equal length and mirrored
+    neighbours."""
+    present = [(first, second) for first, second in pairs if first in nets and second in nets]
+    paired = {net for pair in present for net in pair}
+    middle = sorted(net for net in nets if net not in paired)
+    return [first for first, _ in present] + middle + [second for _, second in reversed(present)]
+
+
+def shielded_order(nets: list[str], pairs: list[tuple[str, str]], rest: list[str]) -> list[str | None]:
+    """Slots of a channel: each differential pair between two shields (None), so that both of its nets see the same
+    neighbours, then the other nets in the order of rest, and any left over."""
+    order: list[str | None] = [None]
+    paired = set()
+    for first, second in pairs:
+        if first in nets and second in nets:
+            order += [first, second, None]
+            paired |= {first, second}
+    others = [net for net in nets if net not in paired]
+    return order + [net for net in rest if net in others] + sorted(net for net in others if net not in rest)
+
+
 # PARTS
 
 def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout | None = None) -> Cell:
@@ -188,7 +216,10 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
                               f"of {cell.name}")
         connections.append((instance, cell))
     nets = sorted({net for instance in instances for net in instance.nets})
-    order = track_order(nets, PAIRS[name])
+    for pair in PAIRS[name]:
+        if not set(pair) <= set(nets):
+            raise LayoutError(f"{name}: the pair {pair[0]}, {pair[1]} is not two nets of the part")
+    order = mirrored_order(nets, PAIRS[name]) if name in MIRRORED else track_order(nets, PAIRS[name])
 
     # PLACEMENT
     channel = len(order) * TRACK_PITCH
@@ -248,7 +279,175 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
         route.via_stack(canvas, stub.x, stub.track, "met2", "met3", stub.net, along="x")
 
     boundary = kdb.Box(left, 0, max(box.right for box in boxes.values()), max(box.top for box in boxes.values()))
-    return canvas.finish(ports, part_netlist(name, parts, cache), boundary, pin_layer="met3")
+    cell = canvas.finish(ports, part_netlist(name, parts, cache), boundary, pin_layer="met3")
+    cell.uses.update({port: use for port, use in USES.items() if port in ports})
+    return cell
+
+
+# BLOCK
+# Two columns of parts stand about the block's vertical axis, each with its ports towards the axis: the left column
+# mirrored about the y axis, the right one as drawn. Each column has its own channel of met2 tracks beside the axis,
+# and met3 lines run from the ports to them. A net of both columns joins its two tracks with a met3 bridge below
+# the columns, where no line runs.
+COLUMNS = (["xbias", "xcm", "xloads", "xcc"], ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])   # top to bottom
+BLOCK_PAIRS = [("inp", "inn"), ("yp", "yn"), ("outp", "outn"), ("sm1", "sm2")]
+INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports
+# The nmos bias nets stand beside vss and the pmos gates beside vdd, so that a step of vdd reaches the gates of the
+# loads, which follow vdd, and not the tails' nb.
+BIAS_ORDER = ["cmref", "nb", "vss", "vdd", "pb", "cmg1", "cmg2"]
+PART_GAP = 3000         # between parts of a column
+BAND = 2000             # between the columns and the bridges
+RING_GAP = 2000         # between everything inside and the block's p-tap ring
+RING = 410
+
+
+@dataclass
+class Access:
+    """Where a line leaves a placed part: a port's met3 at the part's side towards the axis, or a vertical bus
+    whose foot a staircase takes down below the part."""
+
+    net: str
+    box: kdb.Box
+    below: bool
+
+
+def access(cell: Cell, port: str, trans: kdb.Trans, net: str) -> Access:
+    boxes = [box for layer, box in cell.pins[port] if layer == "met3"]
+    edge = [box for box in boxes if box.left == cell.boundary.left and box.width() >= box.height()]
+    if edge:
+        return Access(net, min(edge, key=lambda box: box.bottom).transformed(trans), False)
+    feet = [box for box in boxes if box.height() > box.width()]
+    if feet:
+        return Access(net, min(feet, key=lambda box: box.bottom).transformed(trans), True)
+    raise LayoutError(f"{cell.name}: port {port} has no met3 at its side or foot")
+
+
+def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
+    ports, instances = parts["lowpass"]
+    by_name = {instance.name: instance for instance in instances}
+    left_column, right_column = COLUMNS
+    if sorted(left_column + right_column) != sorted(by_name):
+        raise LayoutError(f"lowpass: the floorplan places {sorted(left_column + right_column)}, the netlist holds "
+                          f"{sorted(by_name)}")
+    canvas = Canvas("lowpass")
+    drawn = {}
+    for instance in instances:
+        if instance.cell not in drawn:
+            drawn[instance.cell] = draw_part(instance.cell, parts, cache, canvas.layout) if instance.cell in ROWS \
+                else kotprim_cell(instance.cell, cache)
+    for instance in instances:
+        cell = drawn[instance.cell]
+        if len(cell.ports) != len(instance.nets):
+            raise LayoutError(f"lowpass.{instance.name}: {len(instance.nets)} nets for the {len(cell.ports)} ports "
+                              f"of {cell.name}")
+
+    # CHANNELS
+    def column_nets(column: list[str]) -> list[str]:
+        return sorted({net for item in column for net in by_name[item].nets})
+
+    left_slots = shielded_order(column_nets(left_column), BLOCK_PAIRS, BIAS_ORDER)
+    right_slots = shielded_order(column_nets(right_column), BLOCK_PAIRS, BIAS_ORDER)
+    right_start = len(left_slots) * TRACK_PITCH + TRACK_PITCH
+    left_x = [k * TRACK_PITCH + TRACK_PITCH // 2 for k in range(len(left_slots))]
+    right_x = [right_start + k * TRACK_PITCH + TRACK_PITCH // 2 for k in range(len(right_slots))]
+    left_track = {net: x for net, x in zip(left_slots, left_x) if net}
+    right_track = {net: x for net, x in zip(right_slots, right_x) if net}
+    shields = [x for net, x in zip(left_slots + right_slots, left_x + right_x) if net is None]
+    left_order = [net for net in left_slots if net]
+    axis_left = -CLEARANCE - PIN
+    axis_right = right_start + len(right_slots) * TRACK_PITCH + CLEARANCE + PIN
+
+    # PLACEMENT
+    # Each column is stacked downwards from the same top; the left column is mirrored.
+    heights = [sum(drawn[by_name[item].cell].boundary.height() for item in column) + PART_GAP * (len(column) - 1)
+               for column in COLUMNS]
+    top = max(heights)
+    placed = {}
+    for column, mirror in ((left_column, "y"), (right_column, "")):
+        y = top
+        for item in column:
+            cell = drawn[by_name[item].cell]
+            y -= cell.boundary.height()
+            x = axis_left - cell.boundary.width() if mirror else axis_right
+            placed[item] = place(canvas, cell, placement(cell, x, y, mirror))
+            y -= PART_GAP
+
+    # LINES FROM THE PORTS
+    lines = []
+    for column, tracks in ((left_column, left_track), (right_column, right_track)):
+        for item in column:
+            instance, cell = by_name[item], drawn[by_name[item].cell]
+            for port, net in zip(cell.ports, instance.nets):
+                lines.append((tracks, access(cell, port, placed[item], net)))
+    stair = min(item.box.bottom for _, item in lines) - BAND
+    bridge_top = stair - BAND
+    steps = sorted((item for tracks, item in lines if item.below), key=lambda item: -item.box.left)
+    ends = {}
+    for tracks, item in lines:
+        x_track = tracks[item.net]
+        if item.below:
+            k = steps.index(item)
+            y = stair - k * TRACK_PITCH
+            x = item.box.center().x
+            route.wire(canvas, "met3", [(x, item.box.bottom), (x, y), (x_track, y)], TRACK, item.net)
+        else:
+            y = item.box.center().y
+            side = item.box.right if x_track > item.box.center().x else item.box.left
+            route.wire(canvas, "met3", [(side, y), (x_track, y)], min(item.box.height(), 2 * TRACK), item.net)
+        route.via_stack(canvas, x_track, y, "met2", "met3", item.net, along="x")
+        ends.setdefault((id(tracks), item.net), []).append(y)
+    if steps:
+        bridge_top = min(bridge_top, stair - len(steps) * TRACK_PITCH - BAND)
+
+    # BRIDGES AND TRACKS
+    both = [net for net in left_order if net in right_track]
+    bridge_y = {net: bridge_top - TRACK_PITCH // 2 - k * TRACK_PITCH for k, net in enumerate(both)}
+    floor = bridge_top - len(both) * TRACK_PITCH - BAND
+    for net in both:
+        start, end = left_track[net], right_track[net]
+        if net == "vss":
+            start, end = min([start] + shields), max([end] + shields)
+        route.wire(canvas, "met3", [(start, bridge_y[net]), (end, bridge_y[net])], TRACK, net)
+        for tracks in (left_track, right_track):
+            route.via_stack(canvas, tracks[net], bridge_y[net], "met2", "met3", net, along="x")
+            ends.setdefault((id(tracks), net), []).append(bridge_y[net])
+
+    # SHIELDS
+    # Each shield is a vss track that runs the height of the channel, so that the two nets of a pair see the same
+    # neighbours and no other pair.
+    if "vss" not in bridge_y:
+        raise LayoutError("lowpass: the shields need vss in both columns")
+    roof = max(y for ys in ends.values() for y in ys)
+    for x in shields:
+        route.wire(canvas, "met2", [(x, bridge_y["vss"]), (x, roof)], TRACK, "vss")
+        route.via_stack(canvas, x, bridge_y["vss"], "met2", "met3", "vss", along="x")
+
+    # RING
+    inner = canvas.top.bbox()
+    inner = kdb.Box(inner.left, floor, inner.right, inner.top).enlarged(RING_GAP, RING_GAP)
+    outer = draw_ring(canvas, inner, "ptap", RING, "vss")
+
+    # PORTS
+    # Ports and the inner nets of the benches are labelled where their left tracks cross the ring to the edge.
+    pinned = list(ports) + list(INNER)
+    for tracks in (left_track, right_track):
+        spans = {net: (min(ends[(id(tracks), net)]), max(ends[(id(tracks), net)])) for net in tracks}
+        for first, second in BLOCK_PAIRS:
+            if first in spans and second in spans:
+                spans[first] = spans[second] = (min(spans[first][0], spans[second][0]),
+                                                max(spans[first][1], spans[second][1]))
+        for net, x in tracks.items():
+            low, high = spans[net]
+            if tracks is left_track and net in pinned:
+                low = outer.bottom + TRACK // 2
+            route.wire(canvas, "met2", [(x, low), (x, high)], TRACK, net)
+    for net in pinned:
+        x = left_track[net]
+        canvas.label(tech.MET2, kdb.Box(x - TRACK // 2, outer.bottom, x + TRACK // 2, outer.bottom + PIN), net)
+    route.via_stack(canvas, left_track["vss"], outer.bottom + RING // 2, "met1", "met2", "vss", along="y")
+    cell = canvas.finish(ports, "", outer, pin_layer="met2")
+    cell.uses.update({port: use for port, use in USES.items() if port in ports})
+    return cell
 
 
 def part_netlist(name: str, parts: dict, cache: dict[str, Cell]) -> str:
@@ -280,12 +479,20 @@ def build(out: Path = OUT) -> list[Path]:
     return views.commit(views.stage(files))
 
 
+def build_block(gds: Path = BLOCK_GDS, lef: Path = BLOCK_LEF) -> list[Path]:
+    """The GDS and LEF of lowpass; its netlist is the schematic's, which sizing.py writes."""
+    cell = draw_block(parts_of(SCHEMATIC.read_text()), {})
+    source = SCHEMATIC.relative_to(ROOT).as_posix()
+    return views.commit(views.stage({gds: views.gds(cell), lef: views.lef(cell, source).encode()}))
+
+
 def main() -> int:
-    parser = argparse.ArgumentParser(description="draw the parts of lowpass")
-    parser.add_argument("--out", type=Path, default=OUT)
+    parser = argparse.ArgumentParser(description="draw the parts of lowpass, or the block from them")
+    parser.add_argument("what", choices=("parts", "block"))
+    parser.add_argument("--out", type=Path, default=OUT, help="the folder of the parts' views")
     arguments = parser.parse_args()
     try:
-        for path in build(arguments.out):
+        for path in build(arguments.out) if arguments.what == "parts" else build_block():
             print(path)
     except (LayoutError, OSError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)

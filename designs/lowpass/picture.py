@@ -9,9 +9,11 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[2]
 PARTS = ("lp_gm", "lp_loads", "lp_cmfb", "lp_bias", "lp_cmain", "lp_ccomp")
 GDS = ROOT / "build/parts/gds"
+BLOCK = ROOT / "build/gds/lowpass.gds"
 OUT = ROOT / "doc/lowpass_layout"
 WIDTH = 900                 # pixels, the longer side
-LARGEST = 150_000           # bytes a picture may take in the repository
+LARGEST = 150_000           # bytes a picture of a part may take in the repository
+LARGEST_BLOCK = 200_000
 # Implants, wells and markers hide the metal, so the picture shows the layers a reviewer routes on.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),
          (68, 44), (69, 44), (70, 44), (66, 13)}
@@ -21,10 +23,10 @@ class PictureError(RuntimeError):
     pass
 
 
-def picture(gds: Path, png: Path):
+def picture(gds: Path, png: Path, largest: int = LARGEST):
     """A PNG of the layout's top cell with every level of hierarchy drawn, in the kit's layer colours."""
     if not gds.is_file():
-        raise PictureError(f"{gds}: no layout; run make parts first")
+        raise PictureError(f"{gds}: no layout; run make parts and make lowpass first")
     properties = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if not properties.is_file():
         raise PictureError(f"no layer properties {properties} under PDK_ROOT")
@@ -42,8 +44,10 @@ def picture(gds: Path, png: Path):
     width, height = (WIDTH, round(WIDTH * box.height() / box.width())) if box.width() >= box.height() else \
         (round(WIDTH * box.width() / box.height()), WIDTH)
     view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
-    if png.stat().st_size > LARGEST:
-        raise PictureError(f"{png}: {png.stat().st_size} bytes, over {LARGEST}")
+    size = png.stat().st_size
+    if size > largest:
+        png.unlink()
+        raise PictureError(f"{png}: {size} bytes, over {largest}")
 
 
 def main() -> int:
@@ -55,6 +59,8 @@ def main() -> int:
         for name in PARTS:
             picture(GDS / f"{name}.gds", arguments.out / f"{name}.png")
             print(arguments.out / f"{name}.png")
+        picture(BLOCK, arguments.out / "lowpass.png", LARGEST_BLOCK)
+        print(arguments.out / "lowpass.png")
     except (PictureError, OSError) as error:
         print(f"picture: {error}", file=sys.stderr)
         return 1

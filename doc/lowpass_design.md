@@ -1,6 +1,6 @@
 # lowpass design note
 
-lowpass is the current-mode second-order gm-C low-pass filter of the 900 MHz receiver's baseband (the lead document, Section 2.3.3, Baseband Filtering), without its stop-band notch. It is built only from kotprim cells on nfet_01v8 and pfet_01v8 at 1.8 V. This note covers the schematic, which every binding row of the specification is held to until the layout exists.
+lowpass is the current-mode second-order gm-C low-pass filter of the 900 MHz receiver's baseband (the lead document, Section 2.3.3, Baseband Filtering), without its stop-band notch. It is built only from kotprim cells on nfet_01v8 and pfet_01v8 at 1.8 V. This note covers the circuit, its sizing and its figures on the schematic and on the extracted netlist of its layout (doc/lowpass_layout.md).
 
 ## Circuit
 
@@ -132,6 +132,51 @@ ngspice can settle the operating point of this block on a false solution, with a
 
 The nodeset alone was not enough. In the 300-sample run of `make montecarlo` on the design of commit 9bc42e2 and later, sample 147 (seed 147) did not converge from the nodeset, and ngspice's gmin stepping then settled with sm2 at 1.2 kV and the supply current at -746.5 uA, which read as f3db = 13.0 MHz and a spread of 67.6 %. The same sample converges to the block's own operating point (34.55 uA) when the supplies are stepped up from zero instead. The ac and cm benches and sizing.py therefore set `.options gminsteps=0`, so that a start that fails falls back to source stepping. In the 300 samples of commit d090e94, 71 samples took that fallback and every one settled with the supply current between 30.2 uA and 36.7 uA. A false operating point in the 30 samples of CI would still show, because it moves f3db by an order of magnitude and fails the f3db_spread row. In sample 30 of that row, source stepping also failed on the first operating point, which ngspice then found by its transient fallback (signoff notes it). The ac analysis' own operating point converged by source stepping, and the sample reads 30.17 uA and 0.896 MHz, inside the spread of the other samples.
 
+## Margins on the extracted netlist
+
+The block is laid out from its parts (doc/lowpass_layout.md), and every row now runs on Magic's extraction with capacitance only. `signoff run signoff/lowpass.toml` ran the specification's rows at tt, ss and ff at -40, 27 and 85 C on the tree of the commit that assembled the block, on 2026-12-21 (build/signoff/lowpass/spec/values.csv). Each cell gives the schematic's figure (the run of commit ac016ff, above) and then the extracted one. The gain is the lowest of the three frequencies.
+
+| Corner | f3db (MHz) | gain (dB) | attenuation (dB) | supply (uA) | Zin (kOhm) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, -40 C | 0.949 / 0.884 | -0.295 / -0.271 | 40.61 / 42.25 | 27.9 / 27.9 | 2.723 / 2.916 |
+| tt, 1.8 V, 27 C | 0.990 / 0.922 | -0.277 / -0.253 | 39.89 / 41.54 | 33.9 / 33.9 | 2.509 / 2.688 |
+| tt, 1.8 V, 85 C | 0.994 / 0.925 | -0.277 / -0.253 | 39.81 / 41.46 | 38.9 / 38.9 | 2.488 / 2.665 |
+| ss, 1.62 V, -40 C | 0.933 / 0.869 | -0.302 / -0.278 | 40.90 / 42.55 | 27.2 / 27.2 | 2.816 / 3.017 |
+| ss, 1.62 V, 27 C | 0.977 / 0.909 | -0.282 / -0.258 | 40.11 / 41.76 | 33.3 / 33.3 | 2.575 / 2.758 |
+| ss, 1.62 V, 85 C | 0.983 / 0.915 | -0.282 / -0.258 | 39.99 / 41.64 | 38.4 / 38.4 | 2.542 / 2.722 |
+| ff, 1.98 V, -40 C | 0.963 / 0.897 | -0.291 / -0.267 | 40.35 / 42.00 | 28.6 / 28.6 | 2.645 / 2.833 |
+| ff, 1.98 V, 27 C | 1.001 / 0.932 | -0.274 / -0.250 | 39.70 / 41.34 | 34.5 / 34.5 | 2.455 / 2.629 |
+| ff, 1.98 V, 85 C | 1.003 / 0.934 | -0.274 / -0.250 | 39.65 / 41.30 | 39.4 / 39.4 | 2.444 / 2.617 |
+| limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
+
+The 30-sample mismatch row reads 3.45 % on the extracted netlist (4.00 % on the schematic), within its 5 %.
+
+The wiring adds about 580 fF to 660 fF to each input and y node (doc/lowpass_layout.md), which lowers f3db by 6.9 % at every point and raises Zin by 7 %. At the specification's points f3db keeps 0.169 MHz of margin at the low side, but at the crossing with ss and both passives high at -40 C it falls to 0.677 MHz, and to 0.689 MHz and 0.700 MHz at tt and ff with both passives high at -40 C, under or at the 0.7 MHz limit (signoff/lowpass_crossings.toml, same run). The unit side of the MIM array is sized from the schematic, so the next step takes the shortfall from one .ac of the extracted netlist and redraws the array, as the architecture plans. Until then the row stands in signoff/pending with its figure.
+
+The common-mode rows show the layout more than any other.
+
+| Row | Schematic, worst | Extracted, worst | Limit |
+|---|---|---|---|
+| current step, input, overshoot | 12.7 mV | 9.62 mV (ss, -40 C) | 40 mV |
+| current step, y, overshoot | 1.50 mV | 4.83 mV (ff, -40 C) | 4 mV |
+| vdd step, input, overshoot | 3.43 mV | 8.82 mV (ss, 85 C) | 5 mV |
+| vdd step, y, overshoot | 3.61 mV | 7.28 mV (ff, 85 C) | 4.5 mV |
+| settling, every step and loop | 0.232 us | 0.677 us (current step, y, ss, -40 C) | 2 us |
+
+The schematic's figures are the worst of the specification's 9 points in the run of commit ac016ff. Three overshoot rows miss on the extracted netlist. We ran the cm bench at ff and 85 C on copies of the first extracted netlist with the wiring capacitors of one group of nets removed at a time (a scratch run on 2026-12-21):
+
+| Wiring capacitors removed | vdd step, input | vdd step, y | current step, y |
+|---|---|---|---|
+| none | 13.68 mV | 10.89 mV | 4.83 mV |
+| all | 3.96 mV | 4.04 mV | 0.98 mV |
+| those of nb | 9.09 mV | 7.28 mV | 5.10 mV |
+| those of pb | 9.64 mV | 7.64 mV | 5.15 mV |
+| those of cmg1 and cmg2 | 11.55 mV | 9.44 mV | 4.57 mV |
+| those of vdd | 11.80 mV | 9.42 mV | 4.83 mV |
+| those of inp, inn, yp and yn | 14.03 mV | 14.92 mV | 2.96 mV |
+
+The grounded capacitance of the input and y nodes is not the cause: 250 fF to 320 fF added to each node of the schematic left the vdd step's overshoot at 2.65 mV at ff and 85 C. The overshoot after a vdd step comes from the wiring of the bias nets. The tails' gate nb picks up the step, and the gates of the loads (pb, cmg1, cmg2) lag behind vdd, so the tails and the loads move apart until the loops correct them. A first mend ordered the block's channels so that nb stands beside vss and pb, cmg1 and cmg2 beside vdd, which brought the vdd step's overshoots at ff and 85 C from 13.68 mV and 10.89 mV to 8.70 mV and 7.28 mV. The three rows stand in signoff/pending with their worst figures until the next step mends them.
+
 ## Mismatch budget
 
 f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tail count in full, and the budget is taken from the circuit itself. sizing.py lists every draw of the kit's mismatch model in the schematic netlist (339 sources): the threshold of every MOS finger, the area capacitance of every MIM unit, and the body and the heads of every poly resistor segment. Each sigma is the kit's own expression (models_global.spice and the device subcircuits, with the size factor that nfet_01v8 puts on its threshold). One ngspice run at tt and 27 C then moves each source by one sigma up and one sigma down, alone, and measures f3db each time. A source's weight is half the swing of f3db over f3db as drawn, and the budget is the root sum of squares of the weights. A source that reaches every tail (the reference, the copy and the nb diode) is one source and is counted once.
@@ -255,4 +300,4 @@ The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V 
 
 ## Not done yet
 
-The layout of the block, its extraction and LEF, the planted faults, the noise and im3 benches, the Verilog-A model and the datasheet come in later steps, and each stands in signoff/pending.
+The sizing on the extracted netlist, the three common-mode overshoot rows, the three planted faults that remain, the 300 mismatch samples on the extracted netlist, the noise and im3 benches, the Verilog-A model and the datasheet come in later steps, and each stands in signoff/pending.

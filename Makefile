@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CASES := $(sort $(wildcard tests/cases/*.toml))
-CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossings.toml signoff/lowpass_parts.toml
+CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossings.toml signoff/lowpass_parts.toml \
+           signoff/lowpass_centre.toml
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 

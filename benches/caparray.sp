@@ -15,20 +15,16 @@ vb_rest2 sb_abot 0 0
 vb_rest3 sb_dum 0 0
 xsmall_b sb_atop sb_abot sb_top sb_bot sb_dum cap_small
 
-* LP_CMAIN: THE BLOCK'S OWN C2 AND C3, 16 AND 32 UNITS, EACH IN TWO ANTI-PARALLEL HALVES
+* LP_C2 AND LP_C3: THE BLOCK'S OWN C2 AND C3, 16 AND 32 UNITS, EACH IN TWO ANTI-PARALLEL HALVES
 vc2_drive c2_p 0 dc 0 ac 1
 vc2_sense c2_n 0 0
-vc2_rest1 c2_c3p 0 0
-vc2_rest2 c2_c3n 0 0
-vc2_rest3 c2_dum 0 0
-xlowpass_c2 c2_p c2_n c2_c3p c2_c3n c2_dum lp_cmain
+vc2_rest c2_dum 0 0
+xlowpass_c2 c2_p c2_n c2_dum lp_c2
 
 vc3_drive c3_p 0 dc 0 ac 1
 vc3_sense c3_n 0 0
-vc3_rest1 c3_c2p 0 0
-vc3_rest2 c3_c2n 0 0
-vc3_rest3 c3_dum 0 0
-xlowpass_c3 c3_c2p c3_c2n c3_p c3_n c3_dum lp_cmain
+vc3_rest c3_dum 0 0
+xlowpass_c3 c3_p c3_n c3_dum lp_c3
 
 .control
 ac lin 1 1e6 1e6
@@ -36,7 +32,7 @@ ac lin 1 1e6 1e6
 * NOMINAL OF A UNIT
 * The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um).
 let unit_small = 2e-15 * 5.15 * 5.15
-let unit_lowpass = 2e-15 * 9.69 * 9.69
+let unit_lowpass = 2e-15 * 9.395 * 9.395
 
 let w = 2 * pi * 1e6
 let small_a = abs(i(va_sense)) / w

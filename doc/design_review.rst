@@ -86,12 +86,13 @@ open until the step that builds their test.
      - medium
      - The bench prints idd_end_ua and both CM voltages after a 10 us and
        a 1 ms ramp and holds them to fixed limits.
-     - The eight startup rows of signoff/lowpass.toml at every corner
-       and crossing at -40, 27 and 85 C. With the start-up device deleted
-       in a copy of the project, every 10 us row fails at tt, ss and ff at every
-       temperature (doc/lowpass_design.md). The planted fault comes with
-       the layout.
-     - open
+     - The eight startup rows of signoff/lowpass.toml and
+       signoff/lowpass_crossings.toml on the extracted netlist, and the
+       planted fault no_startup of signoff/lowpass.toml (start-up kick
+       device deleted in schematic and layout), caught in CI by
+       startup_supply_10u: 0.0014 uA at tt and 27 C against the patch's
+       hand figure of under 2 nA.
+     - closed
    * - R6
      - Planted mirror fault can lower the supply current
      - Doubling the ratio in the mirror generator also changes the loop of
@@ -99,10 +100,12 @@ open until the step that builds their test.
        15 uA, and spec:supply passes.
      - medium
      - The fault doubles only the bias-distribution mirror in
-       designs/lowpass (about 57 uA at tt by hand).
-     - Fault run in report.json, compared with the hand figure in the
-       patch header
-     - open
+       designs/lowpass, the fingers of lp_ref_pcopy (about 65 uA at tt by
+       hand).
+     - The planted fault mirror_doubled of signoff/lowpass.toml, caught in
+       CI by spec:supply: 65.5 uA at tt and 27 C against the patch's hand
+       figure of 65 uA.
+     - closed
    * - R7
      - Mismatch budget does not close
      - Each tail counts in full in f3db. A K = 4 reference gives about
@@ -343,11 +346,13 @@ open until the step that builds their test.
        kotprim. The capacitor fault removes the via3 of half the units in
        caparray.py or the lp_cmain case. yp, yn, sm1 and sm2 stay nets of
        the top (kept so in the split of lowpass.spice).
-     - The ring fault, pair_ring_removed, is a ``[[fault]]`` of
-       signoff/lowpass.toml and caught in CI by ``kotprim check`` on the
-       block. The capacitor fault comes with the sizing on the extracted
-       netlist.
-     - open
+     - The ring fault, pair_ring_removed, is caught in CI by ``kotprim
+       check`` on the block, and the capacitor fault, half_capacitors
+       (every other unit of lp_c2 and lp_c3 without its via3), by
+       spec:f3db: 1.86 MHz at tt and 27 C against the patch's hand
+       figure of about 1.88 MHz. Both are ``[[fault]]`` entries of
+       signoff/lowpass.toml.
+     - closed
    * - L3
      - A 1 % hold on the unit side spends the low-side margin of f3db
      - A unit is 2 fF/um2 times (w + 0.15 um)^2, so 1 % of the 9.54 um
@@ -356,8 +361,10 @@ open until the step that builds their test.
      - medium
      - A project row holds the extracted netlist's f3db at tt and 27 C
        within 0.5 % of 0.990 MHz.
-     - The centring row of signoff/lowpass.toml, with the extraction.
-     - open
+     - The row f3db_centre of signoff/lowpass.toml, on the extracted
+       netlist with wire resistance, in CI. The unit is sized on that
+       netlist (doc/lowpass_design.md, sizing passes).
+     - closed
    * - L4
      - Every row at 36 points comes to about 330 runs
      - Three corners and nine crossings at three temperatures are 36
@@ -519,4 +526,75 @@ open until the step that builds their test.
      - low
      - The part refuses such a pair with a LayoutError.
      - ``tests/test_layout.py``, test of a pair that the part lacks
+     - closed
+   * - D17
+     - Three common-mode overshoot rows failed on the extracted netlist
+     - The first extraction of the block read 4.83 mV for the y loop after
+       the inputs' common-mode step (limit 4 mV), and 13.7 mV and 10.9 mV
+       after the vdd step (limits 5 mV and 4.5 mV), against 1.5 mV, 3.4 mV
+       and 3.6 mV on the schematic. Runs with groups of wiring capacitors
+       removed showed two causes. The 168 fF between the nets of C2 and
+       those of C3 in the one MIM array carried the inputs' common-mode
+       step into y. After a vdd step the wiring and the drain areas that
+       Magic gives the devices held the mirror gates pg and pb back from
+       vdd and pushed nb, so the tails and the loads parted for a while.
+       With no wiring at all the vdd step's y overshoot still read 4.66
+       mV at ss and 85 C.
+     - medium
+     - Three attempts, each recorded in doc/lowpass_design.md. The
+       channels put nb beside vss and pb, cmg1 and cmg2 beside vdd (8.7
+       mV). Gate capacitors of about 2 pF hold pg and pb to vdd and nb to
+       vss (about 2.3 mV). C2 and C3 are arrays of their own, lp_c2 and
+       lp_c3 (y loop 2.5 mV).
+     - The eight cm rows of signoff/lowpass.toml and
+       signoff/lowpass_crossings.toml on the extracted netlist
+     - closed
+   * - D18
+     - The causes first given for the missed common-mode rows were wrong
+     - The pending rows blamed the bias nets' wiring for the y loop's
+       overshoot, but removing that wiring made it worse (5.26 mV against
+       4.83 mV at ff and -40 C), and removing the input and y nodes'
+       wiring mended it. The note also planned a routing mend for the vdd
+       step, which the wiring and junction runs showed could not close it
+       (fresh review of the block, faults 1 and 2).
+     - medium
+     - The causes and mends of row D17, each taken from a run.
+     - doc/lowpass_design.md, common-mode loops on the extracted netlist
+     - closed
+   * - D19
+     - draw_block shorted nets for another order of its columns
+     - With lp_ccomp above another part of its column, its staircase ran
+       through lp_loads and joined nine nets, and with lp_ccomp in the
+       right column the steps crossed and joined sm1 and sm2. DRC passed
+       and only LVS failed, and no test drew the block (fresh review of
+       the block, fault 3).
+     - medium
+     - A part whose nets end at its foot must stand lowest in its column,
+       steps are ordered by their distance from the axis in each column,
+       and pins that do not reach the left column are refused.
+     - ``tests/test_layout.py``: the block's own routing joins no two nets
+       and leaves none open (klayout's netlist extraction, with a planted
+       short that it finds), and the refused orders.
+     - closed
+   * - D20
+     - Claims of mirrored and shielded neighbours went beyond the layout
+     - In lp_loads outp stood beside cmg1 and outn beside vdd (1.85 fF
+       and 6.47 fF to vdd). In the block the bridges and the lines from
+       the ports are not shielded, where inn runs 30 um beside yp (fresh
+       review of the block, faults 4 and 5).
+     - low
+     - doc/lowpass_layout.md says which pairs have mirrored neighbours
+       and where the shields end. The coupling is at the fF level.
+     - doc/lowpass_layout.md
+     - closed
+   * - D21
+     - An access point off the manufacturing grid stopped the block
+     - A MIM array of 9.175 um units put the middle of a met3 bus on a
+       2.5 nm step, and the block's line from it was refused as off the
+       5 nm grid.
+     - low
+     - Lines start from the middle of a bus rounded down to the grid,
+       with a width that stays inside the bus.
+     - ``tests/test_layout.py``, test of the middle on the grid, and every
+       re-sizing pass of the unit
      - closed

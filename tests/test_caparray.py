@@ -147,7 +147,7 @@ def hand_pf(case) -> dict[str, float]:
 @pytest.fixture(scope="module")
 def schematic_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("caparray")
-    cases = [ROOT / "tests/cases/cap_small.toml", ROOT / "tests/cases/lp_cmain.toml"]
+    cases = [ROOT / "tests/cases/cap_small.toml", ROOT / "tests/cases/lp_c2.toml", ROOT / "tests/cases/lp_c3.toml"]
     spice = [path for path in build(cases, folder / "build") if path.suffix == ".spice"]
     bench = (ROOT / "benches/caparray.sp").read_text().splitlines()
     deck = [bench[0], f".lib {MODELS} tt", ".temp 27"] + [f".include {path}" for path in spice] + bench[1:]
@@ -158,10 +158,10 @@ def test_schematic_matches_hand_figure(schematic_bench):
     """On the schematic views there is no wiring, so each group reads its hand figure; half or twice the
     units, or the two groups swapped, would read 50 % off or more."""
     small = hand_pf(ROOT / "tests/cases/cap_small.toml")
-    lowpass = hand_pf(ROOT / "tests/cases/lp_cmain.toml")
+    lowpass = {**hand_pf(ROOT / "tests/cases/lp_c2.toml"), **hand_pf(ROOT / "tests/cases/lp_c3.toml")}
     expected = [small["a"], small["b"], lowpass["c2"], lowpass["c3"]]
     names = ["small_a_pf", "small_b_pf", "lowpass_c2_pf", "lowpass_c3_pf"]
     measured = [figures(schematic_bench, name)[0] for name in names]
     assert measured == pytest.approx(expected, rel=1e-3)
     assert figures(schematic_bench, "cap_err_pct") == pytest.approx([0, 0, 0, 0], abs=0.1)
-    assert lowpass["c2"] == pytest.approx(3.005, abs=0.001) and lowpass["c3"] == pytest.approx(6.009, abs=0.001)
+    assert lowpass["c2"] == pytest.approx(2.825, abs=0.001) and lowpass["c3"] == pytest.approx(5.649, abs=0.001)

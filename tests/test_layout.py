@@ -236,3 +236,81 @@ def test_load_halves_have_stubs_of_equal_length(monkeypatch):
         length[net] = sum(box.height() for box in (polygon.bbox() for polygon in region.merged().each()))
     assert length["inp"] > 0
     assert (length["inp"], length["yp"], length["outp"]) == (length["inn"], length["yn"], length["outn"])
+
+
+# THE BLOCK
+
+CONDUCTORS = [("li1", 67, 20), ("mcon", 67, 44), ("met1", 68, 20), ("via", 68, 44), ("met2", 69, 20), ("via2", 69, 44),
+              ("met3", 70, 20), ("via3", 70, 44), ("met4", 71, 20)]
+
+
+def drawn_block(monkeypatch, columns=None):
+    """The block's layout and its own routing shapes, each with its net, in the block's coordinates."""
+    if columns:
+        monkeypatch.setattr(layout, "COLUMNS", columns)
+    kept = {}
+    finish = layout.Canvas.finish
+
+    def keep(canvas, ports, netlist, boundary, **keywords):
+        cell = finish(canvas, ports, netlist, boundary, **keywords)
+        if canvas.top.name == "lowpass":
+            shift = kdb.Trans(-boundary.left, -boundary.bottom)
+            kept.update(shapes=[(name, shape.transformed(shift), net) for name, shape, net in canvas.shapes if net],
+                        layout=canvas.layout, top=canvas.top)
+        return cell
+
+    monkeypatch.setattr(layout.Canvas, "finish", keep)
+    layout.draw_block(layout.parts_of(layout.SCHEMATIC.read_text()), {})
+    return kept
+
+
+def joined_nets(kept) -> tuple[list[set], dict]:
+    """Groups of the routing's nets that the flat metal joins, and the nets that lie in more than one piece."""
+    drawn, top = kept["layout"], kept["top"]
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(drawn, top, []))
+    layers = {name: extractor.make_layer(drawn.layer(number, datatype), name) for name, number, datatype in CONDUCTORS}
+    # A via3 on a MIM unit's top plate does not reach the met3 below it.
+    layers["via3"] = layers["via3"] - extractor.make_layer(drawn.layer(89, 44), "capm")
+    extractor.register(layers["via3"], "via3_metal")
+    names = [name for name, _, _ in CONDUCTORS]
+    for name in names:
+        extractor.connect(layers[name])
+    for lower, upper in zip(names, names[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    clusters, pieces = {}, {}
+    for name, shape, net in kept["shapes"]:
+        found = extractor.probe_net(layers[name], shape.center()) if name in layers else None
+        if found is not None:
+            clusters.setdefault(found.cluster_id, set()).add(net)
+            pieces.setdefault(net, set()).add(found.cluster_id)
+    return [nets for nets in clusters.values() if len(nets) > 1], {net: len(ids) for net, ids in pieces.items()
+                                                                   if len(ids) > 1}
+
+
+def test_block_routing_joins_no_two_nets_and_leaves_none_open(monkeypatch):
+    shorts, opens = joined_nets(drawn_block(monkeypatch))
+    assert shorts == [] and opens == {}
+
+
+def test_short_in_the_routing_is_found(monkeypatch):
+    kept = drawn_block(monkeypatch)
+    inp = next(shape for name, shape, net in kept["shapes"] if name == "met3" and net == "inp")
+    kept["top"].shapes(kept["layout"].layer(70, 20)).insert(inp.enlarged(0, 1000))
+    shorts, _ = joined_nets(kept)
+    assert any("inp" in nets for nets in shorts)
+
+
+def test_feet_above_another_part_are_refused(monkeypatch):
+    with pytest.raises(layout.LayoutError, match="must stand lowest"):
+        drawn_block(monkeypatch, (["xbias", "xc3", "xc2", "xcc", "xloads"], layout.COLUMNS[1]))
+
+
+def test_pins_out_of_the_left_column_are_refused(monkeypatch):
+    left, right = layout.COLUMNS
+    with pytest.raises(layout.LayoutError, match="must reach the left column"):
+        drawn_block(monkeypatch, (["xbias"], [item for item in left + right if item not in ("xbias", "xcc")] + ["xcc"]))
+
+
+def test_middle_stays_on_the_grid():
+    assert layout.middle(0, 605) == 300 and layout.middle(-605, 0) == -305 and layout.middle(100, 300) == 200

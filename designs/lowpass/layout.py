@@ -29,7 +29,8 @@ ROWS = {
     "lp_loads": (["xlfp", "xlcp", "xlyfp", "xlycp", "xlop"], ["xlfn", "xlcn", "xlyfn", "xlycn", "xlon"]),
     "lp_cmfb": (["xsense", "xload"], ["xamp", "xtail"]),
     "lp_bias": (["xrefp", "xdcopy", "xdpb", "xcrp", "xsup1", "xsup2"],
-                ["xrefn1", "xrefn8", "xsus", "xsuk", "xdnb", "xdpbn", "xcrn", "xrefr", "xcrr"]),
+                ["xrefn1", "xrefn8", "xsus", "xsuk", "xdnb", "xdpbn", "xcrn", "xbynb", "xbypg", "xbypb", "xrefr",
+                 "xcrr"]),
 }
 PAIRS = {
     "lp_gm": [("d1", "d2"), ("g1", "g2")],
@@ -38,7 +39,7 @@ PAIRS = {
     "lp_bias": [],
 }
 MIRRORED = ("lp_loads",)             # parts whose differential halves stand one above the other
-SINGLE = ("lp_cmain", "lp_ccomp")   # parts that are one kotprim cell each
+SINGLE = ("lp_c2", "lp_c3", "lp_ccomp")   # parts that are one kotprim cell each
 USES = {"vdd": "POWER", "vss": "GROUND"}
 
 GAP = 2000              # between cells of a row; more than nwell.2a, so the wells of two pmos cells never come close
@@ -289,7 +290,7 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
 # mirrored about the y axis, the right one as drawn. Each column has its own channel of met2 tracks beside the axis,
 # and met3 lines run from the ports to them. A net of both columns joins its two tracks with a met3 bridge below
 # the columns, where no line runs.
-COLUMNS = (["xbias", "xcm", "xloads", "xcc"], ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])   # top to bottom
+COLUMNS = (["xbias", "xc3", "xc2", "xloads", "xcc"], ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])   # top to bottom
 BLOCK_PAIRS = [("inp", "inn"), ("yp", "yn"), ("outp", "outn"), ("sm1", "sm2")]
 INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports
 # The nmos bias nets stand beside vss and the pmos gates beside vdd, so that a step of vdd reaches the gates of the
@@ -309,6 +310,11 @@ class Access:
     net: str
     box: kdb.Box
     below: bool
+
+
+def middle(low: int, high: int) -> int:
+    """The middle of low and high on the manufacturing grid, rounded down."""
+    return (low + high) // 2 // tech.GRID * tech.GRID
 
 
 def access(cell: Cell, port: str, trans: kdb.Trans, net: str) -> Access:
@@ -373,31 +379,40 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
             y -= PART_GAP
 
     # LINES FROM THE PORTS
-    lines = []
+    # A staircase runs below its part, so only the lowest part of a column may have feet; its steps are ordered
+    # from the foot nearest the axis, which turns highest, so that no step crosses another.
+    lines, steps = [], {}
     for column, tracks in ((left_column, left_track), (right_column, right_track)):
         for item in column:
             instance, cell = by_name[item], drawn[by_name[item].cell]
             for port, net in zip(cell.ports, instance.nets):
-                lines.append((tracks, access(cell, port, placed[item], net)))
+                found = access(cell, port, placed[item], net)
+                if found.below and item != column[-1]:
+                    raise LayoutError(f"lowpass: {item} reaches {net} only below it, so it must stand lowest in its "
+                                      f"column")
+                lines.append((tracks, found))
+        axis = min(tracks.values()) if tracks is right_track else max(tracks.values())
+        feet = sorted((item for owner, item in lines if owner is tracks and item.below),
+                      key=lambda item: abs(middle(item.box.left, item.box.right) - axis))
+        steps.update({id(item): k for k, item in enumerate(feet)})
     stair = min(item.box.bottom for _, item in lines) - BAND
     bridge_top = stair - BAND
-    steps = sorted((item for tracks, item in lines if item.below), key=lambda item: -item.box.left)
     ends = {}
     for tracks, item in lines:
         x_track = tracks[item.net]
         if item.below:
-            k = steps.index(item)
-            y = stair - k * TRACK_PITCH
-            x = item.box.center().x
+            y = stair - steps[id(item)] * TRACK_PITCH
+            x = middle(item.box.left, item.box.right)
             route.wire(canvas, "met3", [(x, item.box.bottom), (x, y), (x_track, y)], TRACK, item.net)
         else:
-            y = item.box.center().y
+            y = middle(item.box.bottom, item.box.top)
+            width = min(2 * (y - item.box.bottom), 2 * TRACK)
             side = item.box.right if x_track > item.box.center().x else item.box.left
-            route.wire(canvas, "met3", [(side, y), (x_track, y)], min(item.box.height(), 2 * TRACK), item.net)
+            route.wire(canvas, "met3", [(side, y), (x_track, y)], width, item.net)
         route.via_stack(canvas, x_track, y, "met2", "met3", item.net, along="x")
         ends.setdefault((id(tracks), item.net), []).append(y)
     if steps:
-        bridge_top = min(bridge_top, stair - len(steps) * TRACK_PITCH - BAND)
+        bridge_top = min(bridge_top, stair - max(steps.values()) * TRACK_PITCH - TRACK_PITCH - BAND)
 
     # BRIDGES AND TRACKS
     both = [net for net in left_order if net in right_track]
@@ -430,6 +445,9 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
     # PORTS
     # Ports and the inner nets of the benches are labelled where their left tracks cross the ring to the edge.
     pinned = list(ports) + list(INNER)
+    missing = [net for net in pinned if net not in left_track]
+    if missing:
+        raise LayoutError(f"lowpass: {', '.join(missing)} must reach the left column, where the pins stand")
     for tracks in (left_track, right_track):
         spans = {net: (min(ends[(id(tracks), net)]), max(ends[(id(tracks), net)])) for net in tracks}
         for first, second in BLOCK_PAIRS:

@@ -21,6 +21,11 @@ xdpb pb pb vdd vdd lp_punit4
 xcrp cmref pb vdd vdd lp_punit2
 xcrn cmref cmref crs vss lp_replica_half
 xcrr crs vss vss lp_rcm
+* Gate capacitors hold the mirror gates pg and pb to vdd and the tails' gate nb to vss when vdd steps, because the
+* wiring of the layout couples a step of vdd into them.
+xbypg vdd pg vdd vdd lp_byp_p
+xbypb vdd pb vdd vdd lp_byp_p
+xbynb vss nb vss vss lp_byp_n
 .ends lp_bias
 
 * TRANSCONDUCTOR
@@ -72,8 +77,10 @@ xcmfb1 inp inn sm1 cmref cmg1 nb vdd vss lp_cmfb
 xcmfb2 yp yn sm2 cmref cmg2 nb vdd vss lp_cmfb
 
 * CAPACITORS
-* C2 between the inputs and C3 between yp and yn, each in two anti-parallel halves; the compensation array
-* holds a capacitor across each sense resistor.
-xcm inp inn yp yn vss lp_cmain
+* C2 between the inputs and C3 between yp and yn, each an array of its own in two anti-parallel halves, so that a
+* step of the inputs' common mode does not couple into y; the compensation array holds a capacitor across each
+* sense resistor.
+xc2 inp inn vss lp_c2
+xc3 yp yn vss lp_c3
 xcc inp sm1 inn sm1 yp sm2 yn sm2 lp_ccomp
 .ends lowpass

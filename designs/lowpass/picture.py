@@ -7,7 +7,7 @@ import klayout.db as kdb
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-PARTS = ("lp_gm", "lp_loads", "lp_cmfb", "lp_bias", "lp_cmain", "lp_ccomp")
+PARTS = ("lp_gm", "lp_loads", "lp_cmfb", "lp_bias", "lp_c2", "lp_c3", "lp_ccomp")
 GDS = ROOT / "build/parts/gds"
 BLOCK = ROOT / "build/gds/lowpass.gds"
 OUT = ROOT / "doc/lowpass_layout"

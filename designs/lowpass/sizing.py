@@ -18,6 +18,9 @@ NETLIST = ROOT / "build/spice/lowpass.spice"
 CELLS = ROOT / "designs/lowpass/cells"
 
 F3DB = math.sqrt(0.7e6 * 1.4e6)   # Hz, the geometric centre of the specification's window
+# The unit is sized so that the extracted netlist sits on F3DB. The schematic, without the wiring, then reads this
+# much higher (sizing.py --extracted at the committed unit, doc/lowpass_design.md).
+SCHEMATIC_F3DB = 1.0510e6
 Q = 1 / math.sqrt(2)         # maximally flat
 MIM = 2e-15                  # F/um2 over (w + 0.15 um) by (l + 0.15 um), the kit's cap_mim_m3_1
 MIM_GROWTH = 0.15            # um
@@ -463,22 +466,31 @@ def agrees(budget: float, figure: float, samples: int) -> bool:
 # COMMITTED UNIT
 
 def committed_unit() -> float:
-    params = tomllib.loads((CELLS / "lp_cmain.toml").read_text())["params"]
-    if params["groups"] != {"c2": C2_UNITS, "c3": C3_UNITS} or params["w"] != params["l"]:
-        raise SizingError(f"lp_cmain is not {C2_UNITS} and {C3_UNITS} square units: {params}")
-    return params["w"]
+    """The side of the square unit that lp_c2 and lp_c3 share."""
+    sides = set()
+    for cell, group, units in (("lp_c2", "c2", C2_UNITS), ("lp_c3", "c3", C3_UNITS)):
+        params = tomllib.loads((CELLS / f"{cell}.toml").read_text())["params"]
+        if params["groups"] != {group: units} or params["w"] != params["l"]:
+            raise SizingError(f"{cell} is not {units} square units of {group}: {params}")
+        sides.add(params["w"])
+    if len(sides) != 1:
+        raise SizingError(f"lp_c2 and lp_c3 have units of different sides: {sorted(sides)}")
+    return sides.pop()
 
 
-def size() -> None:
+def size(extracted: Path | None = None) -> None:
+    """Sizes the unit from the schematic's gm and the f3db of the schematic, or of the extracted netlist where one
+    is given, and prints the mismatch budget after a sizing on the schematic."""
     models()
-    if not NETLIST.is_file():
-        raise SizingError(f"{NETLIST} is missing; run make lowpass first")
+    for path in (NETLIST, extracted):
+        if path is not None and not path.is_file():
+            raise SizingError(f"{path} is missing; run make lowpass (and signoff extract for the layout) first")
     gms = pair_gm(ngspice(op_deck(NETLIST)))
     gm = gyrator_gm(gms)
     drawn = committed_unit()
     c3_drawn, c2_drawn = C3_UNITS * unit_capacitance(drawn), C2_UNITS * unit_capacitance(drawn)
     f0_drawn = f0_of(gm, c2_drawn, c3_drawn)
-    f3db_drawn = read_f3db(ngspice(f3db_deck(NETLIST)))
+    f3db_drawn = read_f3db(ngspice(f3db_deck(extracted or NETLIST)))
     f0 = f0_for(F3DB, f3db_drawn, f0_drawn)
     c3, c2 = capacitors(gm, f0)
     side = unit_side(c3)
@@ -488,8 +500,9 @@ def size() -> None:
         print(f"| {cell} | {value * 1e6:.2f} uS |")
     print()
     print(f"gyrator gm {gm * 1e6:.2f} uS")
-    print(f"committed lp_cmain: {drawn:.3f} um, C3 {c3_drawn * 1e12:.3f} pF, C2 {c2_drawn * 1e12:.3f} pF, "
-          f"f0 by the formula {f0_drawn / 1e6:.3f} MHz, f3db of the schematic {f3db_drawn / 1e6:.3f} MHz")
+    print(f"committed unit of lp_c2 and lp_c3: {drawn:.3f} um, C3 {c3_drawn * 1e12:.3f} pF, C2 {c2_drawn * 1e12:.3f} pF, "
+          f"f0 by the formula {f0_drawn / 1e6:.3f} MHz, f3db of the {'extracted netlist' if extracted else 'schematic'} "
+          f"{f3db_drawn / 1e6:.4f} MHz")
     print(f"for f3db = {F3DB / 1e6:.3f} MHz: f0 {f0 / 1e6:.3f} MHz, C3 {c3 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF, "
           f"unit side {side:.3f} um")
     for f in (1e5, f0_drawn):
@@ -497,6 +510,8 @@ def size() -> None:
         print(f"Zin of the committed unit at {f / 1e6:.3f} MHz: {value / 1e3:.3f} kOhm")
     print(f"Zin at w0, 1/gm of GR: {1 / gms['gr'] / 1e3:.3f} kOhm")
     print()
+    if extracted:
+        return
 
     nominal, sources, moves = mismatch_budget(NETLIST)
     print(f"mismatch budget: {len(sources)} sources, f3db as drawn {nominal / 1e6:.4f} MHz")
@@ -517,12 +532,13 @@ def size() -> None:
 def main() -> int:
     parser = argparse.ArgumentParser(description="size lowpass from its operating point")
     parser.add_argument("--netlist", type=Path, help="only write the schematic netlist to this file")
+    parser.add_argument("--extracted", type=Path, help="take f3db from this extracted netlist (signoff extract)")
     arguments = parser.parse_args()
     try:
         if arguments.netlist:
             write_netlist(arguments.netlist)
         else:
-            size()
+            size(arguments.extracted)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

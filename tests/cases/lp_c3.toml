@@ -1,0 +1,1 @@
+../../designs/lowpass/cells/lp_c3.toml

@@ -1,1 +1,0 @@
-../../designs/lowpass/cells/lp_cmain.toml

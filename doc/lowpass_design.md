@@ -16,7 +16,7 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 | G1 | xg1 (lp_gm) | lp_pair, lp_ntail | input nodes to yp and yn, drains crossed, the gyrator's first half |
 | G2 | xg2 (lp_gm) | lp_pair, lp_ntail | yp and yn back to the input nodes, the gyrator's second half |
 | GO | xgo (lp_gm) | lp_pair, lp_ntail | yp and yn to outp and outn, the output current |
-| C2, C3 | xcm | lp_cmain | floating between the inputs and between yp and yn, each in two anti-parallel halves |
+| C2, C3 | xc2, xc3 | lp_c2, lp_c3 | floating between the inputs and between yp and yn, each an array of its own in two anti-parallel halves |
 | loads | xloads (lp_loads: xlf*, xlc*, xlyf*, xlyc*, xlo*) | lp_pfix6, lp_pctl2, lp_pfix3, lp_pctl1, lp_punit4 | pmos current sources, three quarters fixed from pb and a quarter from the common-mode loop |
 | common-mode loops | xcmfb1 and xcmfb2 (lp_cmfb: xsense, xamp, xtail, xload) | lp_rsense, lp_cmfb_pair, lp_nunit, lp_pctl2 | sense through two 1.04 MOhm res_xhigh_po, compare with cmref, drive the controlled loads |
 | compensation | xcc | lp_ccomp | 0.2 pF across each sense resistor |
@@ -24,6 +24,7 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 | reference | xbias (xrefp, xrefn1, xrefn8, xrefr) | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
 | start-up | xbias (xsup1, xsup2, xsus, xsuk) | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
 | distribution | xbias (xdcopy, xdnb, xdpbn, xdpb) | lp_ref_pcopy, lp_nunit, lp_punit4 | copies twice the reference current to nb, which biases every tail and both loops, and to pb |
+| gate capacitors | xbias (xbypg, xbypb, xbynb) | lp_byp_p, lp_byp_n | 24/5 um gates, two fingers, about 2 pF each, holding pg and pb to vdd and nb to vss when vdd steps |
 
 The netlist is split into the parts of the layout (lp_bias, lp_gm, lp_loads and lp_cmfb, with the capacitor arrays), each a subcircuit that lowpass instantiates (doc/lowpass_layout.md). The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device. `signoff run signoff/lowpass.toml` before the split (commit 47249f6, the .ci/run of that commit) and after it (commit ac016ff) wrote identical spec/values.csv files, all 829 figures of both runs equal to the last digit, the 30 mismatch samples included.
 
@@ -35,22 +36,36 @@ The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) fee
 
 ## Sizing
 
-`designs/lowpass/sizing.py` runs the operating point of the schematic at tt and 27 C in ngspice and sums the gm of the four fingers of each side of every pair. C3 and C2 follow from the gyrator's gm (the geometric mean of G1 and G2) for Q = 0.707. The devices load the capacitor nodes beyond C2 and C3, so the schematic's f3db falls short of the formula's f0. The script measures that shortfall with one .ac of the drawn block and sizes the capacitors so that f3db lands on 0.990 MHz, the geometric centre of the 0.7 to 1.4 MHz window, which the bias study needs. C3 has 32 units and C2 16, each a multiple of four so that both anti-parallel halves pair about the centre of the array, and the script sets the side of the square unit. The committed unit is the script's fixed point. `make lowpass` writes the schematic netlist with the same script (`--netlist`).
+`designs/lowpass/sizing.py` runs the operating point of the schematic at tt and 27 C in ngspice and sums the gm of the four fingers of each side of every pair. C3 and C2 follow from the gyrator's gm (the geometric mean of G1 and G2) for Q = 0.707. The devices and the layout's wiring load the capacitor nodes beyond C2 and C3, so f3db falls short of the formula's f0. The script measures that shortfall with one .ac of the extracted netlist with wire resistance (`signoff extract signoff/lowpass_centre.toml`, then `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`) and sizes the capacitors so that f3db lands on 0.990 MHz, the geometric centre of the 0.7 to 1.4 MHz window, which the bias study needs. C3 has 32 units and C2 16, each a multiple of four so that both anti-parallel halves pair about the centre of their array, and the script sets the side of the square unit that lp_c2 and lp_c3 share. The layout is then redrawn and extracted again until the unit stops moving. `make lowpass` writes the schematic netlist with the same script (`--netlist`).
+
+| Pass | Arrays | Unit side | f3db of the extracted netlist, tt, 27 C | Unit for 0.990 MHz |
+|---|---|---|---|---|
+| 1 | one array, lp_cmain | 9.540 um (sized on the schematic) | 0.9216 MHz | 9.200 um |
+| 2 | one array | 9.200 um | 0.9846 MHz | 9.175 um |
+| 3 | one array | 9.175 um | 0.9894 MHz | 9.175 um |
+| 4 | lp_c2 and lp_c3, gate capacitors in lp_bias | 9.175 um | 1.0093 MHz | 9.265 um |
+| 5 | lp_c2 and lp_c3 | 9.265 um | 0.9913 MHz | 9.270 um |
+| 6 | lp_c2 and lp_c3 | 9.270 um | 0.9903 MHz | 9.270 um, the fixed point with capacitance only |
+| 7 | lp_c2 and lp_c3, extraction with wire resistance | 9.270 um | 0.9847 MHz | 9.245 um |
+| 8 | lp_c2 and lp_c3, with wire resistance | 9.245 um | 0.9895 MHz | 9.245 um, the fixed point |
+
+The passes ran on 2026-12-21 and 2026-12-22 on the working tree of each step, each with `make lowpass`, `signoff extract` and `sizing.py --extracted`. Two arrays carry less wiring than one, so the unit grew back after the split, and the wires' resistance took it down again (see Wire resistance below). The row f3db_centre of signoff/lowpass_centre.toml holds the extracted netlist's f3db at tt and 27 C within 0.5 % of 0.990 MHz in every CI run.
 
 | Quantity | Value |
 |---|---|
 | gm of one side, GR, G1, G2 and GO | 55.44 uS |
-| f3db of the schematic over f0 of the formula | 0.954 |
-| f0 for f3db = 0.990 MHz | 1.038 MHz |
-| C3 = gm / (sqrt(2) w0) | 6.008 pF |
-| C2 = C3 / 2 | 3.004 pF |
-| unit side for 32 units of C3 | 9.54 um, as committed in designs/lowpass/cells/lp_cmain.toml |
-| Zin(100 kHz), bandpass formula | 2.457 kOhm |
+| unit side of lp_c2 and lp_c3 | 9.245 um |
+| C3, 32 units | 5.649 pF |
+| C2, 16 units | 2.825 pF |
+| f0 of the formula | 1.104 MHz |
+| f3db of the schematic (sizing.py, `SCHEMATIC_F3DB`) | 1.0510 MHz |
+| f3db of the extracted netlist with wire resistance | 0.9895 MHz |
+| Zin(100 kHz), bandpass formula | 2.310 kOhm |
 | Zin(w0) = 1 / gm of GR | 18.04 kOhm |
 
-These are the script's output on 2026-12-21 (`python3 designs/lowpass/sizing.py`). The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
+These are the script's output at the fixed point on 2026-12-22. The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
 
-`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the committed unit at the script's fixed point, with the schematic's f3db within 1 % of 0.990 MHz.
+`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the schematic's f3db within 1 % of the 1.0510 MHz that it reads at the fixed point, so a unit moved without a new sizing fails it.
 
 ## Operating point
 
@@ -134,48 +149,66 @@ The nodeset alone was not enough. In the 300-sample run of `make montecarlo` on 
 
 ## Margins on the extracted netlist
 
-The block is laid out from its parts (doc/lowpass_layout.md), and every row now runs on Magic's extraction with capacitance only. `signoff run signoff/lowpass.toml` ran the specification's rows at tt, ss and ff at -40, 27 and 85 C on the tree of the commit that assembled the block, on 2026-12-21 (build/signoff/lowpass/spec/values.csv). Each cell gives the schematic's figure (the run of commit ac016ff, above) and then the extracted one. The gain is the lowest of the three frequencies.
+The block is laid out from its parts (doc/lowpass_layout.md), and every row runs on Magic's extraction. `signoff run signoff/lowpass.toml` ran the specification's rows at tt, ss and ff at -40, 27 and 85 C on the tree of the commit that re-centred the block on its extraction, on 2026-12-22 (build/signoff/lowpass/spec/values.csv). Each cell gives the schematic's figure of the run before the layout (commit ac016ff) and then the extracted one. The gain is the lowest of the three frequencies. The unit is sized on the extracted netlist with wire resistance, so with capacitance only the extracted f3db reads about 0.5 % above the centre (0.995 MHz at tt and 27 C).
 
 | Corner | f3db (MHz) | gain (dB) | attenuation (dB) | supply (uA) | Zin (kOhm) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 0.949 / 0.884 | -0.295 / -0.271 | 40.61 / 42.25 | 27.9 / 27.9 | 2.723 / 2.916 |
-| tt, 1.8 V, 27 C | 0.990 / 0.922 | -0.277 / -0.253 | 39.89 / 41.54 | 33.9 / 33.9 | 2.509 / 2.688 |
-| tt, 1.8 V, 85 C | 0.994 / 0.925 | -0.277 / -0.253 | 39.81 / 41.46 | 38.9 / 38.9 | 2.488 / 2.665 |
-| ss, 1.62 V, -40 C | 0.933 / 0.869 | -0.302 / -0.278 | 40.90 / 42.55 | 27.2 / 27.2 | 2.816 / 3.017 |
-| ss, 1.62 V, 27 C | 0.977 / 0.909 | -0.282 / -0.258 | 40.11 / 41.76 | 33.3 / 33.3 | 2.575 / 2.758 |
-| ss, 1.62 V, 85 C | 0.983 / 0.915 | -0.282 / -0.258 | 39.99 / 41.64 | 38.4 / 38.4 | 2.542 / 2.722 |
-| ff, 1.98 V, -40 C | 0.963 / 0.897 | -0.291 / -0.267 | 40.35 / 42.00 | 28.6 / 28.6 | 2.645 / 2.833 |
-| ff, 1.98 V, 27 C | 1.001 / 0.932 | -0.274 / -0.250 | 39.70 / 41.34 | 34.5 / 34.5 | 2.455 / 2.629 |
-| ff, 1.98 V, 85 C | 1.003 / 0.934 | -0.274 / -0.250 | 39.65 / 41.30 | 39.4 / 39.4 | 2.444 / 2.617 |
+| tt, 1.8 V, -40 C | 0.949 / 0.955 | -0.295 / -0.279 | 40.61 / 40.68 | 27.9 / 27.9 | 2.723 / 2.708 |
+| tt, 1.8 V, 27 C | 0.990 / 0.995 | -0.277 / -0.262 | 39.89 / 39.97 | 33.9 / 33.9 | 2.509 / 2.496 |
+| tt, 1.8 V, 85 C | 0.994 / 0.999 | -0.277 / -0.262 | 39.81 / 39.89 | 38.9 / 38.9 | 2.488 / 2.475 |
+| ss, 1.62 V, -40 C | 0.933 / 0.938 | -0.302 / -0.286 | 40.90 / 40.98 | 27.2 / 27.2 | 2.816 / 2.801 |
+| ss, 1.62 V, 27 C | 0.977 / 0.982 | -0.282 / -0.267 | 40.11 / 40.19 | 33.3 / 33.3 | 2.575 / 2.561 |
+| ss, 1.62 V, 85 C | 0.983 / 0.988 | -0.282 / -0.267 | 39.99 / 40.07 | 38.4 / 38.4 | 2.542 / 2.528 |
+| ff, 1.98 V, -40 C | 0.963 / 0.969 | -0.291 / -0.275 | 40.35 / 40.43 | 28.6 / 28.6 | 2.645 / 2.631 |
+| ff, 1.98 V, 27 C | 1.001 / 1.006 | -0.274 / -0.260 | 39.70 / 39.77 | 34.5 / 34.5 | 2.455 / 2.441 |
+| ff, 1.98 V, 85 C | 1.003 / 1.009 | -0.274 / -0.260 | 39.65 / 39.73 | 39.4 / 39.4 | 2.444 / 2.430 |
 | limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
 
-The 30-sample mismatch row reads 3.45 % on the extracted netlist (4.00 % on the schematic), within its 5 %.
+The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz.
 
-The wiring adds about 580 fF to 660 fF to each input and y node (doc/lowpass_layout.md), which lowers f3db by 6.9 % at every point and raises Zin by 7 %. At the specification's points f3db keeps 0.169 MHz of margin at the low side, but at the crossing with ss and both passives high at -40 C it falls to 0.677 MHz, and to 0.689 MHz and 0.700 MHz at tt and ff with both passives high at -40 C, under or at the 0.7 MHz limit (signoff/lowpass_crossings.toml, same run). The unit side of the MIM array is sized from the schematic, so the next step takes the shortfall from one .ac of the extracted netlist and redraws the array, as the architecture plans. Until then the row stands in signoff/pending with its figure.
+### Wire resistance
 
-The common-mode rows show the layout more than any other.
+We ran the ac bench once on the extraction with wire resistance at tt and 27 C (`signoff sim` with `parasitics = "rc"`, on the tree of the unit of 9.27 um, 2026-12-22) beside the capacitance-only extraction of the same layout.
 
-| Row | Schematic, worst | Extracted, worst | Limit |
+| Figure | c | rc | Change | A tenth of the row's margin |
+|---|---|---|---|---|
+| f3db | 0.9903 MHz | 0.9846 MHz | -0.57 % | 0.029 MHz for the f3db row, 0.0005 MHz for the centring row |
+| gain at 300 kHz | -0.263 dB | -0.259 dB | +0.004 dB | 0.12 dB |
+| attenuation | 40.05 dB | 40.03 dB | -0.02 dB | 1.0 dB |
+| supply | 33.93 uA | 34.03 uA | +0.3 % | 1.6 uA |
+| Zin | 2.508 kOhm | 2.514 kOhm | +0.2 % | 0.25 kOhm |
+
+Every row of the specification moves by under a tenth of its margin, so signoff/lowpass.toml and signoff/lowpass_crossings.toml keep capacitance only. The centring row would move by more than its whole tolerance, so it runs with wire resistance in its own configuration, and the unit is sized on that extraction. The extraction with resistance holds about 15,000 resistors, and a run of the cm bench on it took several times as long as on the capacitance-only netlist, too long for CI at every point.
+
+### Common-mode loops on the extracted netlist
+
+The first extraction of the block missed three of the project's overshoot rows, and the cause of each was found by running the cm bench on the extracted netlist with groups of its wiring capacitors removed (scratch runs on 2026-12-21 and 2026-12-22).
+
+| Run, worst point | current step, y | vdd step, input | vdd step, y |
 |---|---|---|---|
-| current step, input, overshoot | 12.7 mV | 9.62 mV (ss, -40 C) | 40 mV |
-| current step, y, overshoot | 1.50 mV | 4.83 mV (ff, -40 C) | 4 mV |
-| vdd step, input, overshoot | 3.43 mV | 8.82 mV (ss, 85 C) | 5 mV |
-| vdd step, y, overshoot | 3.61 mV | 7.28 mV (ff, 85 C) | 4.5 mV |
-| settling, every step and loop | 0.232 us | 0.677 us (current step, y, ss, -40 C) | 2 us |
+| schematic, run of commit ac016ff | 1.50 mV | 3.43 mV | 3.61 mV |
+| first extraction, one MIM array | 4.83 mV (ff, -40 C) | 13.68 mV (ff, 85 C) | 10.89 mV (ff, 85 C) |
+| same, all wiring capacitors removed, ss and 85 C | 1.15 mV | 4.54 mV | 4.66 mV |
+| same, the inputs' capacitors to y removed, ff and -40 C | 2.11 mV | | |
+| same, the bias nets' capacitors removed, ff and -40 C | 5.26 mV | | |
+| attempt 1: channels with nb beside vss and pb, cmg1, cmg2 beside vdd | 4.83 mV | 8.82 mV (ss, 85 C) | 7.28 mV (ff, 85 C) |
+| attempt 2: gate capacitors of about 2 pF on pg, pb and nb | 4.76 mV | 2.27 mV | 2.34 mV |
+| attempt 3: C2 and C3 in arrays of their own (this design) | 2.53 mV (ss, -40 C) | 3.22 mV (ff, 85 C) | 2.41 mV (ff, 85 C) |
+| limit | 4 mV | 5 mV | 4.5 mV |
 
-The schematic's figures are the worst of the specification's 9 points in the run of commit ac016ff. Three overshoot rows miss on the extracted netlist. We ran the cm bench at ff and 85 C on copies of the first extracted netlist with the wiring capacitors of one group of nets removed at a time (a scratch run on 2026-12-21):
+- The y loop's overshoot after the inputs' common-mode step came from the 168 fF between the nets of C2 and those of C3 in the one MIM array, which carried the 46 mV step of the inputs' common mode into y. The bias nets' wiring had no part in it: removing it made the overshoot worse. With C2 and C3 in two arrays the coupling between the inputs and y is the channels' and bridges' few fF, and the row reads 2.5 mV.
+- The overshoot after a vdd step came from the bias. The wiring and the drain and source areas that Magic gives each device hold the mirror gates pg and pb back from vdd and push the tails' gate nb, so the tails and the loads part until the loops correct them. Without any wiring the y row still read 4.66 mV at ss and 85 C, so routing alone could not mend it. Gate capacitors hold pg and pb to vdd and nb to vss (lp_byp_p and lp_byp_n in lp_bias, 24/5 um, two fingers), and the rows read 2.1 mV to 3.2 mV. They lengthen the vdd step's settling from 0.45 us to 0.72 us, against the 2 us limit, and leave the start-up rows as they were.
+- Adding 250 fF to 320 fF from each input and y node to vss on the schematic left the vdd step's overshoot at 2.65 mV at ff and 85 C, so the grounded capacitance of those nodes is not a cause.
 
-| Wiring capacitors removed | vdd step, input | vdd step, y | current step, y |
-|---|---|---|---|
-| none | 13.68 mV | 10.89 mV | 4.83 mV |
-| all | 3.96 mV | 4.04 mV | 0.98 mV |
-| those of nb | 9.09 mV | 7.28 mV | 5.10 mV |
-| those of pb | 9.64 mV | 7.64 mV | 5.15 mV |
-| those of cmg1 and cmg2 | 11.55 mV | 9.44 mV | 4.57 mV |
-| those of vdd | 11.80 mV | 9.42 mV | 4.83 mV |
-| those of inp, inn, yp and yn | 14.03 mV | 14.92 mV | 2.96 mV |
+| Row | Worst on the extracted netlist | Limit |
+|---|---|---|
+| current step, input, overshoot | 13.40 mV (ff, -40 C) | 40 mV |
+| current step, y, overshoot | 2.53 mV (ss, -40 C) | 4 mV |
+| vdd step, input, overshoot | 3.22 mV (ff, 85 C) | 5 mV |
+| vdd step, y, overshoot | 2.41 mV (ff, 85 C) | 4.5 mV |
+| settling, every step and loop | 0.72 us (vdd step, y, ss, 85 C) | 2 us |
 
-The grounded capacitance of the input and y nodes is not the cause: 250 fF to 320 fF added to each node of the schematic left the vdd step's overshoot at 2.65 mV at ff and 85 C. The overshoot after a vdd step comes from the wiring of the bias nets. The tails' gate nb picks up the step, and the gates of the loads (pb, cmg1, cmg2) lag behind vdd, so the tails and the loads move apart until the loops correct them. A first mend ordered the block's channels so that nb stands beside vss and pb, cmg1 and cmg2 beside vdd, which brought the vdd step's overshoots at ff and 85 C from 13.68 mV and 10.89 mV to 8.70 mV and 7.28 mV. The three rows stand in signoff/pending with their worst figures until the next step mends them.
+These are the worst of the specification's 9 points in the run named above. At the crossings the worst are 16.3 mV, 3.21 mV, 3.30 mV and 2.62 mV and a settling of 0.81 us (signoff/lowpass_crossings.toml, same tree).
 
 ## Mismatch budget
 
@@ -300,4 +333,4 @@ The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V 
 
 ## Not done yet
 
-The sizing on the extracted netlist, the three common-mode overshoot rows, the three planted faults that remain, the 300 mismatch samples on the extracted netlist, the noise and im3 benches, the Verilog-A model and the datasheet come in later steps, and each stands in signoff/pending.
+The noise and im3 benches, the drive study, the Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.

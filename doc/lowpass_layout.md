@@ -1,14 +1,14 @@
 # lowpass layout
 
-The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the two capacitor arrays lp_cmain and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction and LEF), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
+The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the capacitor arrays lp_c2, lp_c3 and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction and LEF), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
 
 | Part | Holds | Instances in lowpass | Ports |
 |---|---|---|---|
 | lp_gm | one input pair (lp_pair) and its tail (lp_ntail) | 4 (xgr, xg1, xg2, xgo) | d1 d2 g1 g2 nb vss |
 | lp_loads | every pmos load of the inputs, y and the outputs | 1 (xloads) | inp inn yp yn outp outn pb cmg1 cmg2 vdd |
 | lp_cmfb | one common-mode loop: sense resistors, CMFB pair, its tail and its pmos diode | 2 (xcmfb1, xcmfb2) | p n sm cmref cmg nb vdd vss |
-| lp_bias | PTAT reference, start-up, distribution to nb and pb, common-mode reference | 1 (xbias) | nb pb cmref vdd vss |
-| lp_cmain | C2 and C3, the kotprim cell itself | 1 (xcm) | c2_p c2_n c3_p c3_n dummy |
+| lp_bias | PTAT reference, start-up, distribution to nb and pb, common-mode reference, gate capacitors on pg, pb and nb | 1 (xbias) | nb pb cmref vdd vss |
+| lp_c2, lp_c3 | C2 and C3, each a kotprim cell itself | 1 each (xc2, xc3) | c2_p c2_n dummy, c3_p c3_n dummy |
 | lp_ccomp | the four compensation capacitors, the kotprim cell itself | 1 (xcc) | f1_top to f4_bot |
 
 The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device as before. The sense nodes sm1 and sm2 and the nodes yp and yn stay nets of the top, because the benches start the operating point from them and a layout fault reaches only nets labelled in the top cell.
@@ -34,19 +34,21 @@ Sizes are the LEF sizes of the parts from `make parts`, and areas are signoff's 
 
 | Part | Width (um) | Height (um) | Area (um2) | Picture |
 |---|---|---|---|---|
-| lp_gm | 17.13 | 23.33 | 411.5 | ![lp_gm](lowpass_layout/lp_gm.png) |
-| lp_loads | 59.93 | 20.93 | 1,258.5 | ![lp_loads](lowpass_layout/lp_loads.png) |
-| lp_cmfb | 25.42 | 78.66 | 2,021.7 | ![lp_cmfb](lowpass_layout/lp_cmfb.png) |
-| lp_bias | 159.42 | 88.56 | 14,156 | ![lp_bias](lowpass_layout/lp_bias.png) |
-| lp_cmain | 117.20 | 122.76 | 14,387 | ![lp_cmain](lowpass_layout/lp_cmain.png) |
+| lp_gm | 17.13 | 23.33 | 406.8 | ![lp_gm](lowpass_layout/lp_gm.png) |
+| lp_loads | 59.93 | 20.93 | 1,254.3 | ![lp_loads](lowpass_layout/lp_loads.png) |
+| lp_cmfb | 25.42 | 78.66 | 2,005.9 | ![lp_cmfb](lowpass_layout/lp_cmfb.png) |
+| lp_bias | 165.40 | 88.56 | 14,680 | ![lp_bias](lowpass_layout/lp_bias.png) |
+| lp_c2 | 68.15 | 78.98 | 5,382.1 | ![lp_c2](lowpass_layout/lp_c2.png) |
+| lp_c3 | 111.05 | 78.98 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
 | lp_ccomp | 39.32 | 26.65 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
 
-The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts`), in the kit's layer colours with implants and wells left out.
+The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out.
 
 - lp_gm puts the pair above the channel and its tail below. Its seven tracks carry d1, d2, g1, g2, nb, the pair's source and vss.
-- lp_loads puts the p halves of the five loads above the channel and the n halves below, so each pair of loads shares its column.
+- lp_loads puts the p halves of the five loads above the channel and the n halves below, so each pair of loads shares its column. inp and inn, and yp and yn, have mirrored neighbours. outp and outn border the middle nets of the channel, outp beside cmg1 and outn beside vdd, so only their stubs are matched.
 - lp_cmfb puts the sense resistors (lp_rsense, 62 um tall) and the pmos diode above the channel, and the CMFB pair and its tail below.
-- lp_bias puts the six pmos cells above the channel and the seven nmos cells and both resistors below. The bias resistor lp_rbias (38 um tall) and the common-mode resistor lp_rcm (71 um tall) set the height of the lower row, so most of the part's area lies below the short nmos cells. The four copies of lp_gm, the loads, both loops and the bias come to 21,100 um2 against the 9,000 um2 of the architecture's estimate, and lp_bias alone to 14,156 um2. Folding lp_rcm into two shorter groups, or standing the resistors beside the rows, would take most of that back. The area row of the specification is a stretch row, and the block's area is measured once it is assembled.
+- lp_bias puts the six pmos cells above the channel, and the seven nmos cells, the three gate capacitors and both resistors below. The bias resistor lp_rbias (38 um tall) and the common-mode resistor lp_rcm (71 um tall) set the height of the lower row, so most of the part's area lies below the short nmos cells. Folding lp_rcm into two shorter groups, or standing the resistors beside the rows, would take most of that back.
+- lp_c2 and lp_c3 are the two MIM arrays of C2 and C3, each with its own ring of dummy units. They were one array (lp_cmain), where the units of C2 and C3 stood side by side and coupled about 170 fF from the inputs to y, which a step of the inputs' common mode carried into the y loop (doc/lowpass_design.md).
 
 ## Sign-off of the parts
 
@@ -66,29 +68,30 @@ The first run failed DRC on lp_cmfb and lp_loads, where two lines of one net 0.5
 
 ## The block
 
-The block stands its parts in two columns about a vertical axis, each with its ports towards the axis. The left column (lp_bias, lp_cmain, lp_loads and lp_ccomp, from the top) is mirrored about the y axis, and the right column (both copies of lp_cmfb and the four copies of lp_gm) stands as drawn. Each column has its own channel of vertical met2 tracks beside the axis, and a met3 line runs from each port to its net's track. A net of both columns joins its two tracks with a met3 bridge below the columns, where no line runs. The whole block stands in a p-tap ring with li1 and met1 all round, tied to vss.
+The block stands its parts in two columns about a vertical axis, each with its ports towards the axis. The left column (lp_bias, lp_c3, lp_c2, lp_loads and lp_ccomp, from the top) is mirrored about the y axis, and the right column (both copies of lp_cmfb and the four copies of lp_gm) stands as drawn. Each column has its own channel of vertical met2 tracks beside the axis, and a met3 line runs from each port to its net's track. A net of both columns joins its two tracks with a met3 bridge below the columns, where no line runs. The whole block stands in a p-tap ring with li1 and met1 all round, tied to vss.
 
-- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in both channels, so both nets of a pair have the same neighbours and no other pair. The two tracks of a pair run the same height, and the two bridges of a pair have the same length.
-- Beside the pairs the channels hold cmref, nb, vss, vdd, pb, cmg1 and cmg2 in that order, so that the tails' bias nb stands beside vss and the gates of the loads beside vdd (see the common-mode rows below).
-- lp_cmain and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel.
+- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in both channels, so both nets of a pair have the same neighbours along the tracks. The two tracks of a pair run the same height, and the two bridges of a pair have the same length. The bridges and the lines from the ports are not shielded, and there inn runs 30 um beside yp and inp 18 um beside yp, at the fF level against the arrays' own coupling.
+- Beside the pairs the channels hold cmref, nb, vss, vdd, pb, cmg1 and cmg2 in that order, so that the tails' bias nb stands beside vss and the gates of the loads beside vdd.
+- lp_c2, lp_c3 and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel. A part with such feet must stand lowest in its column, and layout.py refuses any other order.
 - The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the left channel cross the ring to the block's lower edge. vss takes a via onto the ring's met1 there.
-- The placement comes from the parts' bounding boxes, the two columns of `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates.
+- The placement comes from the parts' bounding boxes, the two columns of `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. A test draws the block and checks with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces.
 
-The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. We stand the parts in two columns about the channels instead, because every port then faces a channel and each pair runs side by side from its part to the axis. The MIM array stands in the left column, so the block is symmetric in its routing but not in its outline.
+The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. We stand the parts in two columns about the channels instead, because every port then faces a channel and each pair runs side by side from its part to the axis. The MIM arrays stand in the left column, so the block is symmetric in the order of its channels but not in its outline.
 
 | Part | Instances | Area of each (um2) | Area (um2) |
 |---|---|---|---|
-| lp_bias | 1 | 14,156 | 14,156 |
-| lp_cmain | 1 | 14,387 | 14,387 |
-| lp_cmfb | 2 | 2,021.7 | 4,043 |
-| lp_gm | 4 | 411.5 | 1,646 |
-| lp_loads | 1 | 1,258.5 | 1,259 |
+| lp_bias | 1 | 14,680 | 14,680 |
+| lp_c3 | 1 | 8,770.2 | 8,770 |
+| lp_c2 | 1 | 5,382.1 | 5,382 |
+| lp_cmfb | 2 | 2,005.9 | 4,012 |
+| lp_gm | 4 | 406.8 | 1,627 |
+| lp_loads | 1 | 1,254.3 | 1,254 |
 | lp_ccomp | 1 | 1,047.7 | 1,048 |
-| parts together | | | 36,539 |
-| channels, bridges, ring and the room beside the narrow right column | | | 29,401 |
-| lowpass, 225.66 um by 291.64 um | | | 65,940 |
+| parts together | | | 36,774 |
+| channels, bridges, ring and the room beside the narrow right column | | | 39,810 |
+| lowpass, 231.77 um by 329.83 um | | | 76,584 |
 
-The block's area, 65,940 um2 in signoff's figure, misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as the whole MIM array, because its two tall resistors set the height of its lower row, and the right column of narrow parts leaves room beside it. It stands in signoff/pending with its figure.
+The block's area misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as both MIM arrays together, because its two tall resistors set the height of its lower row, and the right column of narrow parts leaves room beside it. It stands in signoff/pending with its figure.
 
 ![lowpass](lowpass_layout/lowpass.png)
 
@@ -96,38 +99,38 @@ The picture is drawn by designs/lowpass/picture.py from build/gds/lowpass.gds, l
 
 ### Sign-off of the block
 
-`signoff run signoff/lowpass.toml` and `signoff run signoff/lowpass_crossings.toml` on 2026-12-21, on the tree of the commit that assembled the block:
+`signoff run` of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml on 2026-12-22, on the tree of the commit that re-centred the block on its extraction, each ended in SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | drc | passes in KLayout and Magic |
-| lvs | matches (70 devices and 27 nets after parallel fingers merge) |
-| pex | passes, 2,945 fF of wiring in all |
+| lvs | matches (73 devices and 27 nets after parallel fingers merge) |
+| pex | passes, 2,474 fF of wiring in all |
 | lef | passes, and lef/block/lowpass.lef equals the build (`[[rebuilt]]`) |
-| faults | pair_ring_removed, the own ring of lp_pair skipped in a patched copy of kotprim, is caught by `kotprim check` (guardring.1) |
-| spec | every row of the specification met at its 9 points on the extracted netlist, three common-mode overshoot rows missed, and at the crossings f3db missed at ss with both passives high (doc/lowpass_design.md) |
+| faults | all four caught: pair_ring_removed by `kotprim check` (guardring.1), half_capacitors by spec:f3db, mirror_doubled by spec:supply and no_startup by startup_supply_10u (doc/lowpass_design.md) |
+| spec | every row met at the specification's 9 points and at every crossing and temperature, on the extracted netlist (doc/lowpass_design.md); the area stretch row missed |
 
-`kotprim check build/gds/lowpass.gds` passes in `make rules`, with 37 MOS devices each in a closed ring of the right kind within 5 um.
+`kotprim check build/gds/lowpass.gds` passes in `make rules`, with 40 MOS devices each in a closed ring of the right kind within 5 um.
 
-The wiring capacitance of the block's nodes, from signoff's extracted netlist (build/signoff/lowpass/netlists/lowpass.spice) by `python3 designs/lowpass/wiring.py`:
+The wiring capacitance of the block's nodes, from signoff's extracted netlist (build/signoff/lowpass/netlists/lowpass.spice) of the same run by `python3 designs/lowpass/wiring.py`:
 
 | Node | Wiring (fF) | Largest share (fF) |
 |---|---|---|
-| inp | 583.0 | 265.8 to vss |
-| inn | 596.4 | 257.5 to vss |
-| yp | 661.5 | 301.6 to vss |
-| yn | 663.1 | 320.1 to vss |
-| outp | 40.8 | 11.0 to outn |
-| outn | 40.6 | 11.0 to outp |
-| sm1 | 94.6 | 37.4 to sm2 |
-| sm2 | 97.2 | 39.8 to vss |
-| nb | 148.9 | 74.4 to vss |
-| pb | 103.5 | 56.0 to vdd |
-| cmref | 117.5 | 53.1 to vss |
-| cmg1 | 70.2 | 27.8 to vdd |
-| cmg2 | 56.0 | 19.3 to cmg1 |
+| inp | 309.2 | 150.5 to vss |
+| inn | 318.4 | 152.2 to vss |
+| yp | 454.1 | 229.4 to vss |
+| yn | 457.1 | 236.9 to vss |
+| outp | 46.8 | 13.8 to outn |
+| outn | 46.6 | 13.8 to vss |
+| sm1 | 100.6 | 40.5 to vss |
+| sm2 | 103.1 | 43.1 to vss |
+| nb | 175.5 | 93.0 to vss |
+| pb | 122.1 | 68.9 to vdd |
+| cmref | 130.4 | 59.4 to vss |
+| cmg1 | 76.2 | 30.6 to vdd |
+| cmg2 | 60.6 | 22.0 to cmg1 |
 
-Most of the wiring on the input and y nodes is the MIM array's own, 250 fF to 320 fF from each node to its dummy net and the substrate, both on vss, and about 210 fF to 230 fF between the two nets of a pair. Within the array inn has 52 fF and inp 38 fF to yp (doc/primitives.md), which the block's shields cannot mend. Before the shields, the channels put inn beside yp and gave inn 86 fF to yp against 42 fF for inp.
+Most of the wiring on the input and y nodes is the MIM arrays' own: about 150 fF (C2) and 230 fF (C3) from each node to its array's dummy net and the substrate, both on vss, and 75 fF and 138 fF between the two nets of each array. With C2 and C3 in one array, as first drawn, each input had 250 fF to 270 fF to vss and each net of C2 38 fF to 52 fF to each net of C3, and before the shields the channels put inn beside yp, which gave inn 86 fF to yp against 42 fF for inp.
 
 ## Wall time
 
@@ -136,7 +139,9 @@ Timed runs on this 8-core machine:
 | Run | Cores | Wall time |
 |---|---|---|
 | `make parts` and `make lowpass` (layout only) | 1 | under 1 s each |
-| `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 26 s |
-| `signoff run signoff/lowpass.toml`, the block on its extraction | 6, beside the other two | 235 s |
-| `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 420 s |
-| `.ci/run` on a clean clone at the commit that drew the parts (809c25b), before the block | 2 (taskset -c 0,1) | 1,315 s, of which signoff/lowpass.toml 1,094 s on the schematic at 36 points |
+| `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 22 s |
+| `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s |
+| `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 470 s |
+| `signoff run signoff/lowpass_centre.toml`, with wire resistance | 6, beside the other two | 86 s |
+| `.ci/run` on a clean clone at the commit that drew the parts (809c25b) | 2 (taskset -c 0,1) | 1,315 s, of which signoff/lowpass.toml 1,094 s on the schematic at 36 points |
+| `.ci/run` on a clean clone at the commit that assembled the block (9a017ff) | 2 (taskset -c 0,1) | 1,400 s: signoff/lowpass.toml 686 s, signoff/lowpass_crossings.toml 1,172 s, signoff/lowpass_parts.toml 36 s, run at the same time |

@@ -25,11 +25,12 @@ lowpass: cells
 parts:
 	$(PYTHON) designs/lowpass/layout.py parts
 
-# 300 mismatch samples of the ac bench at tt, outside CI, on the schematic. The spread is recorded in
-# designs/lowpass/montecarlo.toml, which the mismatch budget's test reads.
+# 300 mismatch samples of the ac bench at tt, outside CI, first on the schematic, whose spread is recorded in
+# designs/lowpass/montecarlo.toml for the mismatch budget's test, then on the extracted netlist.
 montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
 	$(PYTHON) designs/lowpass/montecarlo.py
+	signoff sim signoff/lowpass.toml ac --corner tt --samples 300
 
 # The committed LEF views under lef/ (the block's under lef/block) are held equal to the build by [[rebuilt]].
 lef: cells lowpass

@@ -75,9 +75,9 @@ open until the step that builds their test.
        input common mode and vdd.
      - The eight cm rows of signoff/lowpass.toml at every corner and
        crossing at -40, 27 and 85 C, on the schematic, with overshoot
-       limits that the under-damped first design fails (row D7). They
-       stay open until the layout is extracted.
-     - open
+       limits that the under-damped first design fails (row D7), now on
+       the extracted netlist at every corner and crossing (row D17).
+     - closed
    * - R5
      - Start-up bench cannot fail on a stuck reference
      - settle_us is taken against the run's own final value, so a
@@ -295,7 +295,8 @@ open until the step that builds their test.
      - The review's 300-sample run of the first design read 3.67 % at
        -40 C and 2.95 % at 27 C. sizing.py's budget looks at 27 C only,
        and the tail's gm over Id is 12 at -40 C, against the aim of 10.
-       ``make montecarlo`` on the present design reads 3.4 % at 27 C.
+       ``make montecarlo`` on the present design reads 3.50 % at 27 C on
+       the schematic and 3.04 % on the extracted netlist.
      - low
      - None yet. The row's limit of 5 % holds, and the budget and the
        tails are taken up again with the layout, whose wiring moves the
@@ -598,3 +599,17 @@ open until the step that builds their test.
      - ``tests/test_layout.py``, test of the middle on the grid, and every
        re-sizing pass of the unit
      - closed
+   * - D22
+     - Source stepping can also settle on a false operating point
+     - In sample 163 of the 300 on the extracted netlist (commit dbe92ba),
+       the nodeset start failed, and source stepping settled the first
+       operating point with a supply current of -502 uA. The ac
+       analysis' own operating point found the block's, so f3db read
+       1.017 MHz, and no row reads that run's supply current.
+     - low
+     - None yet. The extracted netlist names the inner nets of the parts
+       as Magic joins them, so the nodeset cannot reach more of them than
+       yp, yn, sm1 and sm2. A false point at a corner of CI would read as
+       a negative supply current and fail spec:supply.
+     - doc/lowpass_design.md, mismatch budget
+     - open

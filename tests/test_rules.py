@@ -625,20 +625,6 @@ def test_error_of_klayout_in_the_rule_is_its_own_error(tmp_path, capsys, monkeyp
 
 
 # SEVERAL FILES
-def test_error_of_klayout_in_the_rule_is_its_own_error(tmp_path, capsys, monkeypatch):
-    canvas = Canvas("ringed")
-    ring(canvas, device(canvas))
-    path = write(canvas, tmp_path / "ringed.gds")
-
-    def fail(*arguments):
-        raise RuntimeError("Internal error: dbRegion.cc\nwas not true")
-
-    monkeypatch.setattr(rules, "flat", fail)
-    refused([str(path)], capsys, f"{path}: the rule could not run on cell ringed (Internal error: dbRegion.cc was "
-                                 f"not true)")
-
-
-# SEVERAL FILES
 
 def test_every_file_is_checked(tmp_path, capsys):
     clean = Canvas("clean")

@@ -15,7 +15,7 @@ Today it draws:
 
 `kotprim check GDS` runs the library's own guard-ring rule, `guardring.1`, on a layout: every MOS device must lie in a closed tap ring of the right kind within 5 um.
 
-The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is proved on `lowpass`, a current-mode second-order gm-C baseband filter built only from kotprim cells (designs/lowpass, [doc/lowpass_design.md](doc/lowpass_design.md)). Its schematic is held to the specification in signoff/lowpass.toml. Its parts are drawn and signed off as cells of their own in signoff/lowpass_parts.toml, and the block is assembled from them ([doc/lowpass_layout.md](doc/lowpass_layout.md)). Every row runs on Magic's extraction of the block in signoff/lowpass.toml (the specification's corners) and signoff/lowpass_crossings.toml (the crossings of the bias study), and what is not met yet stands in `signoff/pending`.
+The primitives, their ports and their limits are described in [doc/primitives.md](doc/primitives.md). The library is proved on `lowpass`, a current-mode second-order gm-C baseband filter built only from kotprim cells (designs/lowpass, [doc/lowpass_design.md](doc/lowpass_design.md)). Its schematic is held to the specification in signoff/lowpass.toml. Its parts are drawn and signed off as cells of their own in signoff/lowpass_parts.toml, and the block is assembled from them ([doc/lowpass_layout.md](doc/lowpass_layout.md)). Every row runs on Magic's extraction of the block in signoff/lowpass.toml (the specification's corners, the planted faults and the stretch benches), signoff/lowpass_crossings.toml (the crossings of the bias study) and signoff/lowpass_centre.toml (the centring of f3db, with wire resistance), and what is not met or built yet stands in `signoff/pending`.
 
 ## Use
 
@@ -43,10 +43,10 @@ The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `kl
 apt-get update && apt-get install -y make patch   # Debian's tools that the flow uses
 make setup    # installs kotprim and pytest
 make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
-make check    # pytest, a fresh build, the guard-ring rule, and signoff run on signoff/primitives.toml, signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_parts.toml
+make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```
 
-`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py` sizes its capacitors from the operating point. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
+`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

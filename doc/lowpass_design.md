@@ -212,29 +212,32 @@ These are the worst of the specification's 9 points in the run named above. At t
 
 ## Mismatch budget
 
-f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tail count in full, and the budget is taken from the circuit itself. sizing.py lists every draw of the kit's mismatch model in the schematic netlist (339 sources): the threshold of every MOS finger, the area capacitance of every MIM unit, and the body and the heads of every poly resistor segment. Each sigma is the kit's own expression (models_global.spice and the device subcircuits, with the size factor that nfet_01v8 puts on its threshold). One ngspice run at tt and 27 C then moves each source by one sigma up and one sigma down, alone, and measures f3db each time. A source's weight is half the swing of f3db over f3db as drawn, and the budget is the root sum of squares of the weights. A source that reaches every tail (the reference, the copy and the nb diode) is one source and is counted once.
+f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tail count in full, and the budget is taken from the circuit itself. sizing.py lists every draw of the kit's mismatch model in the schematic netlist (361 sources): the threshold of every MOS finger, the area capacitance of every MIM unit, and the body and the heads of every poly resistor segment. Each sigma is the kit's own expression (models_global.spice and the device subcircuits, with the size factor that nfet_01v8 puts on its threshold). One ngspice run at tt and 27 C then moves each source by one sigma up and one sigma down, alone, and measures f3db each time. A source's weight is half the swing of f3db over f3db as drawn, and the budget is the root sum of squares of the weights. A source that reaches every tail (the reference, the copy and the nb diode) is one source and is counted once.
 
 | Instance | Cell | Sources | sigma over mean of f3db |
 |---|---|---|---|
-| xbias.xrefp | lp_ref_pmirror, the reference's pmos mirror | 10 | 2.064 % |
+| xbias.xrefp | lp_ref_pmirror, the reference's pmos mirror | 10 | 2.065 % |
 | xbias.xrefn1 | lp_ref_n1, the reference's single nmos | 1 | 1.372 % |
 | xbias.xdnb | lp_nunit, the nb diode of every tail | 1 | 1.204 % |
-| xbias.xdcopy | lp_ref_pcopy, the copy to nb | 8 | 0.868 % |
-| xg2.xtail, xgr.xtail, xg1.xtail | lp_ntail, the tails of G2, GR and G1 | 2 each | 0.777 %, 0.761 %, 0.737 % |
-| xbias.xrefn8 | lp_ref_n8 | 8 | 0.489 % |
-| xbias.xdpb, xbias.xcrp, xbias.xdpbn | pb diode, common-mode reference source, pb copy | 4, 2, 1 | 0.203 %, 0.163 %, 0.128 % |
-| xbias.xrefr | lp_rbias, bodies and heads | 20 | 0.126 % |
-| the 31 other cell instances | loads, pairs, loops, capacitors, start-up | 278 | 0.101 % together |
-| total | | 339 | 3.228 % |
-| `make montecarlo`, 300 samples | | | 3.429 % |
+| xbias.xdcopy | lp_ref_pcopy, the copy to nb | 8 | 0.865 % |
+| xg2.xtail, xgr.xtail, xg1.xtail | lp_ntail, the tails of G2, GR and G1 | 2 each | 0.778 %, 0.761 %, 0.738 % |
+| xbias.xrefn8 | lp_ref_n8 | 8 | 0.486 % |
+| xbias.xdpb, xbias.xcrp, xbias.xdpbn | pb diode, common-mode reference source, pb copy | 4, 2, 1 | 0.201 %, 0.163 %, 0.127 % |
+| xbias.xrefr | lp_rbias, bodies and heads | 20 | 0.124 % |
+| the other cell instances | loads, pairs, loops, capacitors, gate capacitors, start-up | 300 | 0.10 % together |
+| total | | 361 | 3.227 % |
+| `make montecarlo`, 300 samples on the schematic | | | 3.502 % |
+| 300 samples on the extracted netlist | | | 3.036 % |
 
-The weights are from `python3 designs/lowpass/sizing.py` at commit 2a3ada7 on 2026-12-21, and the same run at commit ac016ff, after the split into parts, gave every weight again to the digits shown. The 300-sample figure is from the `signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300` of `make montecarlo` at commit d090e94 (sigma 0.0339 MHz, f3db 0.872 MHz to 1.081 MHz), recorded in designs/lowpass/montecarlo.toml. A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here, so the budget lies 1.4 standard errors below the Monte Carlo figure. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure. The weights of the earlier budget (2.72 %) lie 5 standard errors below it and fail that test.
+The weights are from `python3 designs/lowpass/sizing.py` on the tree of commit dbe92ba on 2026-12-22 (the block with lp_c2, lp_c3 and the gate capacitors). The first budget, at commit 2a3ada7 before the split into parts, gave 3.228 % from 339 sources with the same weights to the digits shown. The 300-sample figure on the schematic is from `make montecarlo` at commit dbe92ba (sigma 0.0368 MHz, f3db 0.941 MHz to 1.154 MHz), recorded in designs/lowpass/montecarlo.toml, and the one on the extracted netlist from `signoff sim signoff/lowpass.toml ac --corner tt --samples 300` at the same commit (sigma 0.0303 MHz, f3db 0.910 MHz to 1.076 MHz). A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here. The budget lies 1.9 standard errors below the schematic's figure, and at commit d090e94, before the parts, the figure was 3.429 % and the budget 1.4 standard errors below it. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure, so it passes now with little to spare, and the weights of the earlier budget (2.72 %) lie 5 standard errors below and fail it. The budget reads low in both runs, which suggests that about 0.2 points of the spread come from effects of second order in the sources, which a one-sigma perturbation of each source alone does not see.
+
+The extracted netlist reads 0.47 points lower than the schematic, three standard errors apart. Its devices stand in another order, so ngspice gives each a different draw, but that moves only the estimate's scatter. The budget is not run on the extracted netlist, because it perturbs the schematic's named instances, so the cause of the lower spread is not found yet. In sample 163 of the extracted run, source stepping settled the first operating point on a false solution with a supply current of -502 uA, and the ac analysis' own operating point found the block's (f3db 1.017 MHz). That sample's f3db is the block's, and no row of the run reads its false supply current.
 
 The largest source is the reference's pmos mirror, and the earlier budget had it wrong. Its four diode fingers set pg, which is also the gate of the copy to nb, so each diode finger moves the PTAT loop and the copy at once (-0.47 %/mV of f3db per finger, against +0.17 %/mV for each of the mirror's output fingers and +0.15 %/mV for each of the copy's eight fingers). The earlier budget took the mirror through the loop alone and gave the copy four fingers where lp_ref_pcopy has eight. Its tails were weighted 0.25, 0.5 and 0.5, and the perturbation gives +0.41 %/mV, -0.40 %/mV and -0.42 %/mV a finger for GR, G1 and G2, so each tail counts in full. GO's tail moves f3db by under 0.001 %. The resistors and capacitors add 0.13 % together, most of it the bodies and heads of lp_rbias. No source of the 300-sample spread is left unexplained beyond the Monte Carlo figure's own confidence.
 
 One weight is compared with a hand figure in the test. A threshold step on lp_ref_n1 adds to the 77.5 mV across lp_rbias at tt and 27 C, so the reference current and every gm move by sigma over that voltage. lp_ref_n1's sigma of 1.254 mV gives 1.62 % by hand calculation and 1.37 % by perturbation, in the same sense. The pairs run near moderate inversion, where gm grows a little more slowly than the current.
 
-The architecture aimed at 3.5 %, and the budget meets it by 0.27 points. A sample of 30 scatters about 13 % about the true spread, so the 30-sample row (limit 5 %) reads 4.00 % here.
+The architecture aimed at 3.5 %. The budget meets it by 0.27 points and the 300 samples on the schematic read it exactly, so the aim is met with no margin. A sample of 30 scatters about 13 % about the true spread, so the 30-sample row (limit 5 %) read 4.00 % on the schematic and reads 2.90 % on the extracted netlist.
 
 ## Common-mode loops
 
@@ -295,25 +298,25 @@ The rows are the project's own, held at every corner and crossing at -40, 27 and
 | input and y common mode, each ramp | 0.80 V to 1.05 V | the operating points lie at 0.871 V to 0.983 V, and a block whose reference is off leaves both common modes below 0.12 V, so the band is wide enough to hold a small move of the common-mode reference and still separates the two states by 0.68 V |
 | settling of the supply current, each ramp | at most 5 us | the start-up branch must have the block running within a few us of a full supply, and a reference woken by leakage alone takes hundreds of us |
 
-Figures from the final `signoff run signoff/lowpass.toml` on 2026-12-21, on the schematic (build/signoff/lowpass/spec/values.csv). The 1 ms ramp gives the same figures as the 10 us ramp to the five digits printed.
+Figures from `signoff run signoff/lowpass.toml` on the tree of commit dbe92ba, on 2026-12-22, on the extracted netlist (build/signoff/lowpass/spec/values.csv). The 1 ms ramp gives the same figures as the 10 us ramp to the five digits printed.
 
 | Corner | supply (uA) | input common mode (V) | y common mode (V) | settling (us) |
 |---|---|---|---|---|
-| tt, 1.8 V, -40 C | 27.89 | 0.903 | 0.903 | 0 |
-| tt, 1.8 V, 27 C | 33.88 | 0.934 | 0.934 | 0 |
-| tt, 1.8 V, 85 C | 38.85 | 0.969 | 0.969 | 0 |
-| ss, 1.62 V, -40 C | 27.22 | 0.904 | 0.904 | 0 |
-| ss, 1.62 V, 27 C | 33.30 | 0.935 | 0.935 | 0 |
-| ss, 1.62 V, 85 C | 38.32 | 0.970 | 0.970 | 0 |
-| ff, 1.98 V, -40 C | 28.56 | 0.900 | 0.900 | 0 |
-| ff, 1.98 V, 27 C | 34.45 | 0.931 | 0.931 | 0 |
-| ff, 1.98 V, 85 C | 39.36 | 0.966 | 0.966 | 0 |
+| tt, 1.8 V, -40 C | 27.93 | 0.903 | 0.903 | 0 |
+| tt, 1.8 V, 27 C | 33.93 | 0.934 | 0.934 | 0 |
+| tt, 1.8 V, 85 C | 38.90 | 0.969 | 0.969 | 0 |
+| ss, 1.62 V, -40 C | 27.24 | 0.904 | 0.904 | 0 |
+| ss, 1.62 V, 27 C | 33.32 | 0.935 | 0.935 | 0 |
+| ss, 1.62 V, 85 C | 38.36 | 0.970 | 0.970 | 0 |
+| ff, 1.98 V, -40 C | 28.62 | 0.900 | 0.900 | 0 |
+| ff, 1.98 V, 27 C | 34.51 | 0.931 | 0.931 | 0 |
+| ff, 1.98 V, 85 C | 39.42 | 0.966 | 0.966 | 0 |
 
 Over the nine crossings the supply lies at 23.6 uA (ss, passives high, -40 C) to 46.7 uA (ff, passives low, 85 C) and the common modes at 0.871 V (ff at 1.62 V, -40 C) to 0.983 V (res low and cap high, 85 C), and every point settles in 0 us, because the current is in its band before the ramp ends. The figures equal the operating point of the ac bench.
 
 ### Without the start-up device
 
-We deleted xsuk in a copy of the final project under /tmp, rebuilt the netlist with `make lowpass` and ran `signoff sim signoff/lowpass.toml startup --schematic --corner CORNER --at temp=-40,27,85` there on 2026-12-21.
+The planted fault no_startup of signoff/lowpass.toml deletes xsuk from the schematic and the layout alike (tests/faults/lowpass_no_startup.patch), and every CI run shows the 10 us row failing at all 9 points. On the extracted netlist at commit dbe92ba it read 0.0014 uA at tt and 27 C, against the patch's hand figure of under 2 nA. Before the layout we deleted xsuk in a copy of the project under /tmp, rebuilt the netlist with `make lowpass` and ran `signoff sim signoff/lowpass.toml startup --schematic --corner CORNER --at temp=-40,27,85` there on 2026-12-21.
 
 | Corner | 10 us: supply (uA) | input cm (V) | y cm (V) | settling (us) | 1 ms: supply (uA) | input cm (V) | y cm (V) | settling (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -327,10 +330,26 @@ We deleted xsuk in a copy of the final project under /tmp, rebuilt the netlist w
 | ff, 27 C | 0.00025 | 0.046 | 0.063 | 20 | 0.00024 | 0.099 | 0.091 | 20 |
 | ff, 85 C | 0.00120 | 0.042 | 0.060 | 20 | 39.36 | 0.966 | 0.966 | 0 |
 
-The 10 us run fails every row at every point. The 1 ms run stays off except at tt and ff at 85 C, where the block wakes before the ramp ends and passes that run's rows. It wakes through leakage. While the reference is off, ng sits near ground and the only current in lp_ref_n8 is its off-state current, which pulls pg away from vdd. At 85 C that current is about thirteen times larger than at 27 C, the loop gain around the reference passes one while vdd rises, and the loop regenerates from picoamperes over a few hundred us. So the 10 us rows catch a missing start-up device at every point, and the 1 ms rows at seven of nine. The planted fault that removes the device comes with the layout.
+The 10 us run fails every row at every point. The 1 ms run stays off except at tt and ff at 85 C, where the block wakes before the ramp ends and passes that run's rows. It wakes through leakage. While the reference is off, ng sits near ground and the only current in lp_ref_n8 is its off-state current, which pulls pg away from vdd. At 85 C that current is about thirteen times larger than at 27 C, the loop gain around the reference passes one while vdd rises, and the loop regenerates from picoamperes over a few hundred us. So the 10 us rows catch a missing start-up device at every point, and the 1 ms rows at seven of nine.
 
 The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V the drain junctions of the output loads conduct from the load sources into vdd, and the supply current reads negative (about -1.8 mA at the first time point of the 10 us run at tt and 27 C). This is over long before the reference wakes, and a run with the loads ramped together with vdd entered its band at the same time to within one time step.
 
+## Noise and linearity
+
+`benches/noise.sp` runs `.noise` of the differential output current, copied by two noiseless 1 ohm transresistances from the sources that hold the outputs, against one drive voltage that feeds two noiseless 0.5 S transconductances into inp and out of inn. A volt of input-referred noise is then an ampere of differential input current, as in the ac bench. The bench integrates the input-referred power density from 10 kHz to 1 MHz by the trapezoid rule (`in_noise_na`) and prints the spot density at 100 kHz (`in_density_pa`). `benches/im3.sp` drives two tones of 0.5 uA differential amplitude at 300 kHz and 400 kHz, lets the block settle for 5 us, and takes the Fourier components of the differential output current at 200, 300, 400 and 500 kHz over the next 10 us, a whole period of all four, by integrating it against their cosine and sine. `iip3_ua` is the tone amplitude times the square root of the smaller fundamental over the larger product. Both figures are stretch rows of the specification, with no limit.
+
+| Corner | noise, 10 kHz to 1 MHz (nA) | IIP3 per tone (uA) |
+|---|---|---|
+| tt, 1.8 V, -40 C / 27 C / 85 C | 4.89 / 5.51 / 5.97 | 10.14 / 12.52 / 14.36 |
+| ss, 1.62 V, -40 C / 27 C / 85 C | 4.83 / 5.46 / 5.93 | 9.89 / 12.30 / 14.16 |
+| ff, 1.98 V, -40 C / 27 C / 85 C | 4.95 / 5.55 / 6.01 | 10.37 / 12.72 / 14.53 |
+
+The figures are from `signoff run signoff/lowpass.toml` on the extracted netlist, on the tree of the commit that added the two benches, on 2026-12-22.
+
+On the schematic at tt and 27 C the noise bench reads 5.48 nA and 6.69 pA/sqrt(Hz) at 100 kHz. The four input pairs give 91 % of the power at 100 kHz, three quarters of it flicker noise. Over 10 kHz to 1 MHz the pairs' flicker noise gives 47 % of the power, their channel noise 40 % and the pmos loads 13 %, and the tails, the bias and the loops under 0.01 %. A hand calculation of the channel noise, 4 kT gamma gm of each pair and load finger referred to the input (the noise of the y nodes through 1 + 2 s C2 / gm), gives 3.74 pA/sqrt(Hz) with the gamma of the kit's noise model (tnoimod = 1, 1.49 for the pairs near weak inversion and 0.96 for the loads), against 3.79 pA/sqrt(Hz) of channel noise in the bench. The textbook gamma (n/2 and 2/3) gives 2.55 pA/sqrt(Hz), 1.48 times low. The flicker noise, 5.51 pA/sqrt(Hz) at 100 kHz in the bench, has no hand figure. `tests/test_noise_bench.py` runs the bench on an ideal model whose only noise is a resistor across the inputs and one from an output, and holds both figures within 0.1 % of their closed forms, with the resistor halved as well.
+
+The y-side transconductors G2 and GO limit the linearity. Runs of the schematic with pairs swapped for linear sources at tt and 27 C read 12.92 uA with every pair, 12.99 uA with GR and G1 linear and 57.0 uA with G2 and GO linear. G2 and GO take the same input, so their distortion mostly cancels at the output, and what remains is scaled by |(1 + j w 2 C2 / gm)(j w 2 C3 / gm)| at the product's frequency, 0.258 at 200 kHz and 0.672 at 500 kHz. A DC sweep of one pair on its 4.94 uA tail gives an input intercept of 188 mV, or 10.44 uA times gm, and the hand figure of the block is 10.44 uA over the square root of that factor, 12.94 uA at 500 kHz, where the bench reads 12.92 uA. The intercept falls to 9.9 uA at -40 C. That fits the PTAT tails, which carry less current there, but it was not run apart. `tests/test_im3_bench.py` runs the schematic at two tone levels 6 dB apart, whose products move by 18.16 dB and whose intercepts agree within 0.05 dB, and runs an ideal model with a known cubic term whose intercept the bench reads within 0.003 dB of the closed form.
+
 ## Not done yet
 
-The noise and im3 benches, the drive study, the Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.
+The drive study, the Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.

@@ -140,8 +140,9 @@ Timed runs on this 8-core machine:
 |---|---|---|
 | `make parts` and `make lowpass` (layout only) | 1 | under 1 s each |
 | `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 22 s |
-| `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s |
+| `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s, and 434 s with the noise and im3 benches added, run by itself |
 | `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 470 s |
 | `signoff run signoff/lowpass_centre.toml`, with wire resistance | 6, beside the other two | 86 s |
 | `.ci/run` on a clean clone at the commit that drew the parts (809c25b) | 2 (taskset -c 0,1) | 1,315 s, of which signoff/lowpass.toml 1,094 s on the schematic at 36 points |
 | `.ci/run` on a clean clone at the commit that assembled the block (9a017ff) | 2 (taskset -c 0,1) | 1,400 s: signoff/lowpass.toml 686 s, signoff/lowpass_crossings.toml 1,172 s, signoff/lowpass_parts.toml 36 s, run at the same time |
+| `.ci/run` on a clean clone at the commit that re-centred the block (dbe92ba) | 2 (taskset -c 0,1) | 1,830 s: signoff/lowpass.toml 1,187 s with its four faults, signoff/lowpass_crossings.toml 1,512 s, signoff/lowpass_centre.toml 130 s, signoff/lowpass_parts.toml 46 s and signoff/primitives.toml 102 s, run at the same time |

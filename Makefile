@@ -5,7 +5,7 @@ CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossing
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass parts montecarlo lef rules test check clean
+.PHONY: all setup cells lowpass parts montecarlo drive lef rules test check clean
 
 all: setup cells
 
@@ -31,6 +31,12 @@ montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
 	$(PYTHON) designs/lowpass/montecarlo.py
 	signoff sim signoff/lowpass.toml ac --corner tt --samples 300
+
+# The drive study of lowpass, outside CI: the least source resistance, the largest source capacitance and DC
+# common-mode current, and the largest load resistance at which the specification's ac rows hold, at every corner
+# and crossing of signoff/lowpass_drive.toml (doc/lowpass_drive.md)
+drive: lowpass
+	$(PYTHON) designs/lowpass/drive.py --out build/drive
 
 # The committed LEF views under lef/ (the block's under lef/block) are held equal to the build by [[rebuilt]].
 lef: cells lowpass

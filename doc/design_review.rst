@@ -362,8 +362,8 @@ open until the step that builds their test.
      - medium
      - A project row holds the extracted netlist's f3db at tt and 27 C
        within 0.5 % of 0.990 MHz.
-     - The row f3db_centre of signoff/lowpass.toml, on the extracted
-       netlist with wire resistance, in CI. The unit is sized on that
+     - The row f3db_centre of signoff/lowpass_centre.toml, on the
+       extracted netlist with wire resistance, in CI. The unit is sized on that
        netlist (doc/lowpass_design.md, sizing passes).
      - closed
    * - L4
@@ -544,8 +544,8 @@ open until the step that builds their test.
      - medium
      - Three attempts, each recorded in doc/lowpass_design.md. The
        channels put nb beside vss and pb, cmg1 and cmg2 beside vdd (8.7
-       mV). Gate capacitors of about 2 pF hold pg and pb to vdd and nb to
-       vss (about 2.3 mV). C2 and C3 are arrays of their own, lp_c2 and
+       mV). MOS gate capacitors of about 1.4 pF hold pg and pb to vdd and
+       one of 1.7 pF holds nb to vss (about 2.3 mV). C2 and C3 are arrays of their own, lp_c2 and
        lp_c3 (y loop 2.5 mV).
      - The eight cm rows of signoff/lowpass.toml and
        signoff/lowpass_crossings.toml on the extracted netlist

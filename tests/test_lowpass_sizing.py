@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -97,16 +98,18 @@ def test_missing_or_garbled_f3db_is_refused():
 
 def test_committed_unit_is_sized_from_the_operating_point(schematic):
     """The committed unit is the fixed point of the sizing on the extracted netlist, which signoff's centring row
-    holds; the schematic, without the wiring, reads the recorded SCHEMATIC_F3DB, and the formula gives the
-    committed C3 for it."""
-    folder, netlist, gms = schematic
+    holds. Without the wiring the schematic reads the recorded SCHEMATIC_F3DB, within 0.3 %, so a unit moved by
+    1 % (2 % of capacitance) without a new sizing fails here too."""
+    folder, netlist, _ = schematic
     f3db = sizing.read_f3db(ngspice(folder, sizing.f3db_deck(netlist)))
-    assert f3db == pytest.approx(sizing.SCHEMATIC_F3DB, rel=0.01)
-    gm = sizing.gyrator_gm(gms)
-    side = sizing.committed_unit()
-    c2, c3 = (units * sizing.unit_capacitance(side) for units in (sizing.C2_UNITS, sizing.C3_UNITS))
-    f0 = sizing.f0_for(sizing.SCHEMATIC_F3DB, f3db, sizing.f0_of(gm, c2, c3))
-    assert c3 == pytest.approx(sizing.capacitors(gm, f0)[0], rel=0.01)
+    assert f3db == pytest.approx(sizing.SCHEMATIC_F3DB, rel=0.003)
+
+
+def test_decks_include_the_netlist_by_its_whole_path():
+    """ngspice runs in a folder of its own, so a netlist given relative to the project must reach it whole."""
+    deck = sizing.f3db_deck(Path("build/extracted/lowpass.spice"))
+    included = [line.split(maxsplit=1)[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert included == [str((Path.cwd() / "build/extracted/lowpass.spice").resolve())]
 
 
 def test_zin_matches_ac(schematic):

@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/lowpass_drive.toml"
+BENCH = "drive"
+ROUNDS = 3
+PROBES = 3  # a round cuts each bracket into four
+COMPARED_RS = 200e3
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    key: str
+    param: str
+    ideal: float
+    grid: tuple  # from the ideal outward
+    scale: str
+    unit: str
+    factor: float
+
+
+SWEEPS = (
+    Sweep("rs", "rs", 1e12, (20e6, 10e6, 5e6, 2e6, 1e6, 500e3, 200e3, 100e3, 50e3, 20e3, 10e3),
+          "log", "kOhm", 1e-3),
+    Sweep("cs", "cs", 0.0, (0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 50e-12), "log", "pF", 1e12),
+    Sweep("icm_in", "icm", 0.0, (0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 1.25e-6, 1.5e-6, 2e-6, 3e-6),
+          "linear", "uA", 1e6),
+    Sweep("icm_out", "icm", 0.0, (-0.25e-6, -0.5e-6, -0.75e-6, -1e-6, -1.25e-6, -1.5e-6, -2e-6, -3e-6),
+          "linear", "uA", 1e6),
+    Sweep("rl", "rl", 0.0, (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6), "log", "kOhm", 1e-3),
+)
+
+ROWS = ("f3db_mhz", "gain_db", "atten10m_db", "idd_ua", "zin100k_kohm")
+EXTRA = ("gin1m_us", "bin100k_us", "bin1m_us")
+COUNTS = {"gain_db": 3}
+FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+# CONFIGURATION
+
+def read_config(path):
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from error
+    limits = {}
+    temps = set()
+    for row in config.get("spec", []):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench != BENCH:
+            continue
+        limits[figure] = (row.get("min"), row.get("max"))
+        temps.update(row.get("at", {}).get("temp", []))
+    missing = [figure for figure in ROWS if figure not in limits]
+    if missing:
+        raise StudyError(f"{path}: no row on {', '.join(missing)}")
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    if not corners or not temps:
+        raise StudyError(f"{path}: no corners or temperatures")
+    return corners, sorted(temps), limits
+
+
+# ONE RUN
+
+def read_run(folder):
+    """Temperature, parameters and figures of one run folder of signoff sim.
+
+    A missing deck or log, or a deck without its temperature, raises StudyError. A log that voids the run
+    (an ngspice error, a figure missing, repeated or not a number) gives figures None and the reason."""
+    folder = Path(folder)
+    try:
+        deck = (folder / "run.sp").read_text(errors="replace")
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise StudyError(f"{folder}: {error}") from error
+
+    temps = re.findall(r"^\.temp\s+(\S+)", deck, re.M)
+    if len(temps) != 1:
+        raise StudyError(f"{folder}/run.sp: {len(temps)} .temp lines")
+    params = {}
+    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.M):
+        params[name.lower()] = value  # the last definition is the one ngspice keeps
+    try:
+        temp = float(temps[0])
+        values = {name: float(params[name]) for name in ("rs", "cs", "icm", "rl")}
+    except (KeyError, ValueError) as error:
+        raise StudyError(f"{folder}/run.sp: unreadable temperature or parameter ({error})") from error
+
+    figures = {}
+    for line in log.splitlines():
+        if re.match(r"\s*error\b", line, re.I):
+            return temp, values, None, f"ngspice: {line.strip()}"
+        match = FIGURE.match(line)
+        if match and match.group(1) in ROWS + EXTRA:
+            if not NUMBER.match(match.group(2)):
+                return temp, values, None, f"{match.group(1)} printed as '{match.group(2)}'"
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    for name in ROWS + EXTRA:
+        count = len(figures.get(name, []))
+        if count != COUNTS.get(name, 1):
+            return temp, values, None, f"{name} printed {count} times"
+    return temp, values, figures, ""
+
+
+def judge(figures, limits):
+    """The rows that a point misses, as words; an empty list when every row holds."""
+    if figures is None:
+        return ["no value"]
+    missed = []
+    for name in ROWS:
+        low, high = limits[name]
+        for value in figures[name]:
+            if low is not None and value < low:
+                missed.append(f"{name} {value:g} < {low:g}")
+            elif high is not None and value > high:
+                missed.append(f"{name} {value:g} > {high:g}")
+            elif low is None and high is not None and value < 0:
+                missed.append(f"{name} {value:g} meets its max only by being negative")
+    return missed
+
+
+# EDGES
+
+def edge(ideal, points):
+    """The last value that holds walking out from the ideal, with every value before it holding, and the first
+    value that does not (None if none fails). points maps each value to True where every row holds."""
+    if points.get(ideal) is not True:
+        raise StudyError(f"the rows do not hold at the ideal value {ideal:g}")
+    outward = [value for value in points if value != ideal]
+    if len({value > ideal for value in outward}) > 1:
+        raise StudyError("a sweep holds values on both sides of its ideal value")
+    last = ideal
+    for value in sorted(outward, key=lambda value: abs(value - ideal)):
+        if not points[value]:
+            return last, value
+        last = value
+    return last, None
+
+
+def worst(edges, ideal):
+    """The condition whose edge lies nearest the ideal value. edges maps a condition to (edge, first failing)."""
+    if not edges:
+        raise StudyError("no conditions")
+    return min(edges, key=lambda condition: (abs(edges[condition][0] - ideal), condition))
+
+
+def probes(low, high, scale, count=PROBES):
+    if scale == "log" and low > 0 and high > 0:
+        return [low * (high / low) ** (k / (count + 1)) for k in range(1, count + 1)]
+    return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
+
+
+# HALF CIRCUIT
+
+def half_circuit(gin1m_us, bin100k_us, bin1m_us):
+    """G, C and L of the half circuit from the input admittance, G + j (w C - 1 / (w L))."""
+    w1 = 2 * math.pi * 1e5
+    w2 = 2 * math.pi * 1e6
+    b1 = bin100k_us * 1e-6
+    b2 = bin1m_us * 1e-6
+    capacitance = (w2 * b2 - w1 * b1) / (w2 ** 2 - w1 ** 2)
+    inverse = w1 * (w1 * capacitance - b1)
+    if capacitance <= 0 or inverse <= 0 or gin1m_us <= 0:
+        raise StudyError(f"no half circuit fits G {gin1m_us} uS, B {bin100k_us} uS and {bin1m_us} uS")
+    return gin1m_us * 1e-6, capacitance, 1 / inverse
+
+
+def formula_f3db(conductance, capacitance, inductance, rs=math.inf):
+    """-3 dB frequency of Hi = 1 / (s^2 L C + s L G + 1) with G = gm + 1 / Rs, 3 dB below |Hi| at 100 kHz."""
+    total = conductance + (0 if math.isinf(rs) else 1 / rs)
+
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        return 20 * math.log10(abs(1 / (s * s * inductance * capacitance + s * inductance * total + 1)))
+
+    level = gain(1e5) - 3
+    low = 1e5
+    for step in range(1, 301):
+        high = 1e5 * 10 ** (step / 100)
+        if gain(high) < level:
+            break
+        low = high
+    else:
+        raise StudyError("the formula's gain does not fall 3 dB below 100 MHz")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) >= level else (low, middle)
+    return math.sqrt(low * high)
+
+
+# SIMULATION
+
+def simulate(corner, temps, param, values, out, schematic):
+    """Runs the bench at one corner, every temperature and value, and returns {(temp, value): (figures, reason)}."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(out),
+               "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
+    if values:
+        command += ["--at", f"{param}=" + ",".join(repr(float(value)) for value in values)]
+    if schematic:
+        command.append("--schematic")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff.txt").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise StudyError(f"{' '.join(command)} exited with {result.returncode}, see {out}/signoff.txt")
+
+    folder = out / "spec" / BENCH
+    runs = {}
+    for run in sorted(folder.glob("*")) if folder.is_dir() else []:
+        temp, params, figures, reason = read_run(run)
+        runs[temp, params[param]] = (figures, reason, run)
+    wanted = [(float(temp), None if value is None else float(value)) for temp in temps
+              for value in (values or [None])]
+    result = {}
+    for temp, value in wanted:
+        found = [key for key in runs if key[0] == temp and (value is None or math.isclose(key[1], value,
+                                                                                            rel_tol=1e-9))]
+        if len(found) != 1:
+            raise StudyError(f"{corner} at {temp:g} C, {param} = {value}: {len(found)} runs under {folder}")
+        result[temp, value] = runs[found[0]]
+    if len(runs) != len(wanted):
+        raise StudyError(f"{folder}: {len(runs)} runs where {len(wanted)} were asked for")
+    return result
+
+
+def study(out, schematic, jobs):
+    corners, temps, limits = read_config(ROOT / CONFIG)
+    points = {}  # (sweep key, corner, temp) -> {value: missed rows}
+    logs = {}
+
+    def record(key, corner, outcome, ideal):
+        for (temp, value), (figures, reason, run) in outcome.items():
+            value = ideal if value is None else value
+            missed = judge(figures, limits)
+            if reason:
+                missed = [f"no value ({reason})"]
+            points.setdefault((key, corner, temp), {})[value] = missed
+            logs[key, corner, temp, value] = (figures, str(run))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        try:
+            sweep_all(pool, corners, temps, out, schematic, record, points)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return corners, temps, limits, points, logs
+
+
+def sweep_all(pool, corners, temps, out, schematic, record, points):
+    # IDEAL POINTS AND COARSE GRID
+    jobs_done = []
+    for corner in corners:
+        jobs_done.append(("ideal", corner, pool.submit(simulate, corner, temps, "rs", None,
+                                                       out / "ideal" / corner, schematic)))
+        for sweep in SWEEPS:
+            jobs_done.append((sweep.key, corner, pool.submit(simulate, corner, temps, sweep.param, sweep.grid,
+                                                             out / sweep.key / "grid" / corner, schematic)))
+    ideal_outcome = {}
+    for key, corner, future in jobs_done:
+        if key == "ideal":
+            ideal_outcome[corner] = future.result()
+        else:
+            sweep = next(sweep for sweep in SWEEPS if sweep.key == key)
+            record(key, corner, future.result(), sweep.ideal)
+    for corner, outcome in ideal_outcome.items():
+        for sweep in SWEEPS:
+            record(sweep.key, corner, {key: run for key, run in outcome.items()}, sweep.ideal)
+
+    # REFINEMENT NEAR EACH EDGE
+    for round_ in range(1, ROUNDS + 1):
+        futures = []
+        for sweep in SWEEPS:
+            for corner in corners:
+                wanted = {}
+                for temp in temps:
+                    holds = {value: not missed for value, missed in points[sweep.key, corner, temp].items()}
+                    last, first = edge(sweep.ideal, holds)
+                    if first is not None:
+                        wanted[temp] = probes(last, first, sweep.scale)
+                if not wanted:
+                    continue
+                values = sorted({value for probes_ in wanted.values() for value in probes_})
+                folder = out / sweep.key / f"round{round_}" / corner
+                futures.append((sweep, corner, pool.submit(simulate, corner, sorted(wanted), sweep.param,
+                                                           values, folder, schematic)))
+        for sweep, corner, future in futures:
+            record(sweep.key, corner, future.result(), sweep.ideal)
+
+
+# REPORT
+
+def summarise(corners, temps, points):
+    summary = {}
+    for sweep in SWEEPS:
+        edges = {}
+        for corner in corners:
+            for temp in temps:
+                runs = points[sweep.key, corner, temp]
+                holds = {value: not missed for value, missed in runs.items()}
+                last, first = edge(sweep.ideal, holds)
+                edges[corner, temp] = (last, first, runs[first] if first is not None else [])
+        corner, temp = worst(edges, sweep.ideal)
+        last, first, missed = edges[corner, temp]
+        summary[sweep.key] = {
+            "unit": sweep.unit,
+            "edge": last * sweep.factor,
+            "first_failing": None if first is None else first * sweep.factor,
+            "missed": missed,
+            "corner": corner,
+            "temp": temp,
+            "conditions": [{"corner": c, "temp": t, "edge": e * sweep.factor,
+                            "first_failing": None if f is None else f * sweep.factor, "missed": m}
+                           for (c, t), (e, f, m) in edges.items()],
+        }
+    return summary
+
+
+def comparison(logs):
+    ideal, _ = logs["rs", "tt", 27.0, 1e12]
+    driven, run = logs["rs", "tt", 27.0, COMPARED_RS]
+    if ideal is None or driven is None:
+        raise StudyError("the rs runs at tt and 27 C gave no value for the comparison")
+    conductance, capacitance, inductance = half_circuit(ideal["gin1m_us"][0], ideal["bin100k_us"][0],
+                                                        ideal["bin1m_us"][0])
+    extra = 1 / COMPARED_RS
+    return {
+        "run": run,
+        "gm_us": conductance * 1e6,
+        "c_pf": capacitance * 1e12,
+        "l_h": inductance,
+        "f0_mhz": 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) / 1e6,
+        "q_ideal": math.sqrt(capacitance / inductance) / conductance,
+        "q_rs": math.sqrt(capacitance / inductance) / (conductance + extra),
+        "formula_ideal_mhz": formula_f3db(conductance, capacitance, inductance) / 1e6,
+        "formula_rs_mhz": formula_f3db(conductance, capacitance, inductance, COMPARED_RS) / 1e6,
+        "bench_ideal_mhz": ideal["f3db_mhz"][0],
+        "bench_rs_mhz": driven["f3db_mhz"][0],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="drive study of lowpass on the bench benches/drive.sp")
+    parser.add_argument("--out", default="build/drive")
+    parser.add_argument("--schematic", action="store_true")
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args()
+
+    start = time.time()
+    out = (ROOT / args.out).resolve()
+    try:
+        corners, temps, limits, points, logs = study(out, args.schematic, args.jobs)
+        summary = summarise(corners, temps, points)
+        compared = comparison(logs)
+    except StudyError as error:
+        print(f"drive: {error}", file=sys.stderr)
+        return 1
+    wall = time.time() - start
+
+    names = {"rs": "least source resistance", "cs": "largest source capacitance",
+             "icm_in": "largest common-mode current into the inputs",
+             "icm_out": "largest common-mode current out of the inputs", "rl": "largest load resistance"}
+    for key, name in names.items():
+        entry = summary[key]
+        beyond = "beyond the grid" if entry["first_failing"] is None else \
+            f"first miss {entry['first_failing']:.4g} {entry['unit']}: {'; '.join(entry['missed'])}"
+        print(f"{name}: {entry['edge']:.4g} {entry['unit']} at {entry['corner']}, {entry['temp']:g} C ({beyond})")
+    print(f"rs = {COMPARED_RS / 1e3:g} kOhm at tt and 27 C: gm {compared['gm_us']:.2f} uS, "
+          f"C {compared['c_pf']:.3f} pF, L {compared['l_h']:.4g} H, Q {compared['q_ideal']:.3f} -> "
+          f"{compared['q_rs']:.3f}; f3db formula {compared['formula_ideal_mhz']:.4f} -> "
+          f"{compared['formula_rs_mhz']:.4f} MHz, bench {compared['bench_ideal_mhz']:.4f} -> "
+          f"{compared['bench_rs_mhz']:.4f} MHz")
+    runs = sum(len(values) for values in points.values())
+    print(f"{runs} points, {len(corners)} corners at {', '.join(f'{t:g}' for t in temps)} C, "
+          f"{'schematic' if args.schematic else 'extracted netlist'}, wall time {wall:.0f} s")
+    (out / "drive.json").write_text(json.dumps({
+        "netlist": "schematic" if args.schematic else "extracted",
+        "wall_s": round(wall),
+        "summary": summary,
+        "comparison": compared,
+        "points": [{"sweep": key, "corner": corner, "temp": temp, "value": value, "missed": missed}
+                   for (key, corner, temp), values in points.items() for value, missed in sorted(values.items())],
+    }, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,228 @@
+import importlib.util
+import math
+import re
+import tomllib
+
+import pytest
+
+from simulate import ROOT, figures, ngspice, with_parameters
+
+SPEC = importlib.util.spec_from_file_location("drive", ROOT / "designs/lowpass/drive.py")
+drive = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(drive)
+
+LIMITS = {"f3db_mhz": (0.7, 1.4), "gain_db": (-1.5, 1.5), "atten10m_db": (30, None), "idd_ua": (None, 50),
+          "zin100k_kohm": (None, 5)}
+GOOD = {"f3db_mhz": [1.0], "gain_db": [-0.2, -0.2, -0.3], "atten10m_db": [40.0], "idd_ua": [34.0],
+        "zin100k_kohm": [2.5], "gin1m_us": [57.0], "bin100k_us": [-380.0], "bin1m_us": [1.0]}
+
+
+# JUDGING A POINT
+
+def test_every_row_holds_on_its_limits():
+    on_limits = {**GOOD, "f3db_mhz": [0.7], "gain_db": [-1.5, 1.5, 0.0], "atten10m_db": [30.0],
+                 "idd_ua": [50.0], "zin100k_kohm": [5.0]}
+    assert drive.judge(on_limits, LIMITS) == []
+    assert drive.judge({**GOOD, "f3db_mhz": [1.4]}, LIMITS) == []
+
+
+@pytest.mark.parametrize("name, values", [
+    ("f3db_mhz", [0.6999]), ("f3db_mhz", [1.4001]), ("gain_db", [-0.2, -1.5001, -0.3]),
+    ("gain_db", [-0.2, -0.2, 1.5001]), ("atten10m_db", [29.999]), ("idd_ua", [50.001]),
+    ("zin100k_kohm", [5.001])])
+def test_just_past_each_limit_misses(name, values):
+    missed = drive.judge({**GOOD, name: values}, LIMITS)
+    assert len(missed) == 1 and missed[0].startswith(name)
+
+
+def test_negative_supply_misses_its_max():
+    assert drive.judge({**GOOD, "idd_ua": [-502.0]}, LIMITS) == ["idd_ua -502 meets its max only by being negative"]
+
+
+def test_point_without_figures_misses():
+    assert drive.judge(None, LIMITS) == ["no value"]
+
+
+# EDGES
+
+def test_least_source_resistance_in_both_orders():
+    points = {1e12: True, 2e6: True, 1e6: True, 500e3: False, 200e3: False}
+    assert drive.edge(1e12, points) == (1e6, 500e3)
+    assert drive.edge(1e12, dict(reversed(list(points.items())))) == (1e6, 500e3)
+
+
+def test_greatest_capacitance_stops_at_the_first_miss():
+    points = {0.0: True, 1e-12: True, 2e-12: False, 5e-12: True}
+    assert drive.edge(0.0, points) == (1e-12, 2e-12)
+    assert drive.edge(0.0, dict(reversed(list(points.items())))) == (1e-12, 2e-12)
+
+
+def test_negative_current_walks_away_from_zero():
+    points = {0.0: True, -0.5e-6: True, -1e-6: True, -1.25e-6: False}
+    assert drive.edge(0.0, points) == (-1e-6, -1.25e-6)
+
+
+def test_edge_beyond_the_grid_has_no_miss():
+    assert drive.edge(0.0, {0.0: True, 10e3: True, 20e3: True}) == (20e3, None)
+
+
+def test_first_value_missing_leaves_the_ideal():
+    assert drive.edge(0.0, {0.0: True, 10e3: False}) == (0.0, 10e3)
+
+
+@pytest.mark.parametrize("points", [{0.0: False, 1e-12: True}, {1e-12: True}])
+def test_ideal_that_misses_or_is_absent_fails(points):
+    with pytest.raises(drive.StudyError, match="ideal"):
+        drive.edge(0.0, points)
+
+
+def test_values_on_both_sides_fail():
+    with pytest.raises(drive.StudyError):
+        drive.edge(0.0, {0.0: True, 1e-6: True, -1e-6: True})
+
+
+@pytest.mark.parametrize("ideal, near, far", [(1e12, 1e6, 500e3), (0.0, 2e-12, 3e-12), (0.0, -0.9e-6, -1.1e-6)])
+def test_worst_condition_is_nearest_the_ideal_in_both_orders(ideal, near, far):
+    edges = {("tt", 27.0): (far, None), ("ss", -40.0): (near, None)}
+    assert drive.worst(edges, ideal) == ("ss", -40.0)
+    edges = {("ss", -40.0): (far, None), ("tt", 27.0): (near, None)}
+    assert drive.worst(edges, ideal) == ("tt", 27.0)
+
+
+def test_probes_lie_inside_the_bracket():
+    assert drive.probes(1e6, 500e3, "log") == pytest.approx([1e6 * 0.5 ** 0.25, 1e6 * 0.5 ** 0.5,
+                                                             1e6 * 0.5 ** 0.75])
+    assert drive.probes(0.0, 1e-12, "log") == pytest.approx([0.25e-12, 0.5e-12, 0.75e-12])
+    assert drive.probes(-1e-6, -2e-6, "linear") == pytest.approx([-1.25e-6, -1.5e-6, -1.75e-6])
+
+
+# READING A RUN
+
+def write_run(folder, log, deck=".temp -40.0\n.param rs=1e12\n.param cs = 0\n.param icm = 0\n.param rl = 0\n"
+                                    ".param rs=200000.0\n"):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at ss, 1.62 V, -40 C\n" + deck)
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def good_log():
+    return "".join(f"{name} = {value}\n" for name, values in GOOD.items() for value in values)
+
+
+def test_run_is_read(tmp_path):
+    temp, params, found, reason = drive.read_run(write_run(tmp_path / "run", "zin100k    =  2.5e+03\n" + good_log()))
+    assert (temp, params["rs"], params["cs"], reason) == (-40.0, 200e3, 0.0, "")
+    assert found == GOOD
+
+
+@pytest.mark.parametrize("log, reason", [
+    (good_log().replace("f3db_mhz = 1.0", "f3db_mhz = "), "f3db_mhz printed as ''"),
+    (good_log().replace("atten10m_db = 40.0", "atten10m_db = 4O.0"), "atten10m_db printed as '4O.0'"),
+    (good_log().replace("gain_db = -0.3\n", ""), "gain_db printed 2 times"),
+    (good_log() + "idd_ua = 34.0\n", "idd_ua printed 2 times"),
+    ("Error: no such vector as gain.\n" + good_log(), "ngspice: Error: no such vector as gain."),
+    ("", "f3db_mhz printed 0 times")])
+def test_garbled_log_gives_no_value(tmp_path, log, reason):
+    _, _, found, said = drive.read_run(write_run(tmp_path / "run", log))
+    assert found is None and reason in said
+    assert drive.judge(found, LIMITS) == ["no value"]
+
+
+def test_missing_log_fails(tmp_path):
+    folder = write_run(tmp_path / "run", good_log())
+    (folder / "run.log").unlink()
+    with pytest.raises(drive.StudyError):
+        drive.read_run(folder)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(drive.StudyError):
+        drive.read_run(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("deck", [".param rs=1e12\n.param cs=0\n.param icm=0\n.param rl=0\n",
+                                  ".temp 27\n.param rs=abc\n.param cs=0\n.param icm=0\n.param rl=0\n",
+                                  ".temp 27\n.param rs=1e12\n.param cs=0\n.param icm=0\n"])
+def test_garbled_deck_fails(tmp_path, deck):
+    with pytest.raises(drive.StudyError):
+        drive.read_run(write_run(tmp_path / "run", good_log(), deck))
+
+
+# CONFIGURATION
+
+def test_rows_are_the_specification_limits():
+    corners, temps, limits = drive.read_config(ROOT / drive.CONFIG)
+    spec = tomllib.loads((ROOT / "signoff/lowpass.limits.toml").read_text())
+    wanted = {row["figure"].partition(".")[2]: (row.get("min"), row.get("max")) for row in spec["spec"]
+              if row["figure"].startswith("ac.") and "samples" not in row}
+    assert limits == wanted == LIMITS
+    assert temps == [-40, 27, 85]
+    crossings = tomllib.loads((ROOT / "signoff/lowpass_crossings.toml").read_text())
+    assert set(corners) == {corner["name"] for corner in spec["corner"] + crossings["corner"]}
+
+
+def test_drive_configuration_is_not_run_by_check():
+    configs = re.search(r"^CONFIGS :=(.*?)(?<!\\)\n", (ROOT / "Makefile").read_text(), re.M | re.S).group(1)
+    assert "signoff/lowpass.toml" in configs and "lowpass_drive" not in configs
+
+
+# HALF CIRCUIT
+
+GM, C2, C3 = 56e-6, 3.15e-12, 6.3e-12
+
+
+def admittance(f, conductance, capacitance, inductance):
+    w = 2 * math.pi * f
+    return complex(conductance, w * capacitance - 1 / (w * inductance))
+
+
+def test_half_circuit_is_recovered():
+    half = (GM, 2 * C2, 2 * C3 / GM ** 2)
+    y100k, y1m = admittance(1e5, *half), admittance(1e6, *half)
+    found = drive.half_circuit(1e6 * y1m.real, 1e6 * y100k.imag, 1e6 * y1m.imag)
+    assert found == pytest.approx(half, rel=1e-9)
+
+
+def test_half_circuit_refuses_a_negative_capacitance():
+    with pytest.raises(drive.StudyError):
+        drive.half_circuit(57.0, 380.0, -1.0)
+
+
+def test_formula_at_q_of_0707_gives_f0_and_rs_lowers_it():
+    """C3 = 2 C2 gives Q = 0.7071, where f3db is f0 = gm / (4 pi sqrt(C2 C3)) = 1.0003 MHz within the 100 kHz
+    reference's 0.15 %. 200 kOhm adds 5 uS to 56 uS, Q = 0.649."""
+    half = (GM, 2 * C2, 2 * C3 / GM ** 2)
+    f0 = GM / (4 * math.pi * math.sqrt(C2 * C3))
+    assert drive.formula_f3db(*half) == pytest.approx(f0, rel=1.5e-3)
+    assert drive.formula_f3db(*half, 200e3) < 0.95 * f0
+
+
+# BENCH ON THE IDEAL MODEL
+
+def bench(folder, bench_name, **params):
+    folder.mkdir()
+    (folder / "lowpass.spice").write_text(with_parameters(ROOT / "tests/cases/lowpass_ideal.spice"))
+    lines = (ROOT / "benches" / bench_name).read_text().splitlines()
+    overrides = [f".param {name}={value!r}" for name, value in params.items()]
+    deck = [lines[0], ".temp 27", ".param vdd=1.8", f".include {folder / 'lowpass.spice'}"] + lines[1:-1]
+    return ngspice(folder, "\n".join(deck + overrides + [".end"]) + "\n")
+
+
+def test_defaults_reproduce_the_ac_bench(tmp_path):
+    ideal = bench(tmp_path / "drive", "drive.sp")
+    ac = bench(tmp_path / "ac", "ac.sp")
+    for name in drive.ROWS:
+        assert figures(ideal, name) == pytest.approx(figures(ac, name), rel=1e-5, abs=1e-5), name
+
+
+@pytest.mark.parametrize("params", [{"rs": 200e3}, {"cs": 2e-12}, {"rs": 100e3, "cs": 1e-12}])
+def test_source_matches_the_formula(tmp_path, params):
+    """The Norton source's resistance adds 1 / rs to G and its capacitance adds cs to C of the half circuit."""
+    printed = bench(tmp_path / "drive", "drive.sp", **params)
+    conductance, capacitance, inductance = drive.half_circuit(
+        figures(printed, "gin1m_us")[0], figures(printed, "bin100k_us")[0], figures(printed, "bin1m_us")[0])
+    assert (conductance, capacitance, inductance) == pytest.approx((GM, 2 * C2, 2 * C3 / GM ** 2), rel=1e-3)
+    extra = params.get("cs", 0)
+    expected = drive.formula_f3db(GM, 2 * C2 + extra, 2 * C3 / GM ** 2, params.get("rs", math.inf))
+    assert figures(printed, "f3db_mhz")[0] * 1e6 == pytest.approx(expected, rel=2e-3)

@@ -46,7 +46,7 @@ make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, u
 make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```
 
-`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
+`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive study of the conditions under which a source and a load keep every row ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

@@ -24,7 +24,7 @@ and a maximally flat response (Q = 0.707) takes C2 = C3 / 2 and C3 = gm / (sqrt(
 | reference | xbias (xrefp, xrefn1, xrefn8, xrefr) | lp_ref_pmirror, lp_ref_n1, lp_ref_n8, lp_rbias | self-biased PTAT reference, K = 8, 1.25 uA a branch over 61 kOhm of res_high_po |
 | start-up | xbias (xsup1, xsup2, xsus, xsuk) | lp_su_pull, lp_su_sense, lp_su_kick | pulls pg down while ng sits at ground |
 | distribution | xbias (xdcopy, xdnb, xdpbn, xdpb) | lp_ref_pcopy, lp_nunit, lp_punit4 | copies twice the reference current to nb, which biases every tail and both loops, and to pb |
-| gate capacitors | xbias (xbypg, xbypb, xbynb) | lp_byp_p, lp_byp_n | 24/5 um gates, two fingers, about 2 pF each, holding pg and pb to vdd and nb to vss when vdd steps |
+| gate capacitors | xbias (xbypg, xbypb, xbynb) | lp_byp_p, lp_byp_n | 24/5 um gates, two fingers, about 1.4 pF (pmos, on pg and pb) and 1.7 pF (nmos, on nb) at the operating point, holding pg and pb to vdd and nb to vss when vdd steps |
 
 The netlist is split into the parts of the layout (lp_bias, lp_gm, lp_loads and lp_cmfb, with the capacitor arrays), each a subcircuit that lowpass instantiates (doc/lowpass_layout.md). The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device. `signoff run signoff/lowpass.toml` before the split (commit 47249f6, the .ci/run of that commit) and after it (commit ac016ff) wrote identical spec/values.csv files, all 829 figures of both runs equal to the last digit, the 30 mismatch samples included.
 
@@ -65,7 +65,7 @@ The passes ran on 2026-12-21 and 2026-12-22 on the working tree of each step, ea
 
 These are the script's output at the fixed point on 2026-12-22. The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
 
-`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the schematic's f3db within 1 % of the 1.0510 MHz that it reads at the fixed point, so a unit moved without a new sizing fails it.
+`tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the schematic's f3db within 0.3 % of the 1.0510 MHz that it reads at the fixed point, so a unit moved by 1 % without a new sizing fails it, and the centring row of signoff/lowpass_centre.toml fails a smaller move.
 
 ## Operating point
 
@@ -164,7 +164,7 @@ The block is laid out from its parts (doc/lowpass_layout.md), and every row runs
 | ff, 1.98 V, 85 C | 1.003 / 1.009 | -0.274 / -0.260 | 39.65 / 39.73 | 39.4 / 39.4 | 2.444 / 2.430 |
 | limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
 
-The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz.
+The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side with capacitance only. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz, and 0.7265 MHz at ss with both passives high at -40 C, so the low-side margin with wire resistance is 0.027 MHz.
 
 ### Wire resistance
 
@@ -178,7 +178,7 @@ We ran the ac bench once on the extraction with wire resistance at tt and 27 C (
 | supply | 33.93 uA | 34.03 uA | +0.3 % | 1.6 uA |
 | Zin | 2.508 kOhm | 2.514 kOhm | +0.2 % | 0.25 kOhm |
 
-Every row of the specification moves by under a tenth of its margin, so signoff/lowpass.toml and signoff/lowpass_crossings.toml keep capacitance only. The centring row would move by more than its whole tolerance, so it runs with wire resistance in its own configuration, and the unit is sized on that extraction. The extraction with resistance holds about 15,000 resistors, and a run of the cm bench on it took several times as long as on the capacitance-only netlist, too long for CI at every point.
+At tt and 27 C every row of the specification moves by under a tenth of its margin. At the crossing that binds f3db, ss with both passives high at -40 C, f3db falls from 0.7298 MHz to 0.7265 MHz, 11 % of its margin, and the centring row would move by more than its whole tolerance. These two rows therefore run with wire resistance in signoff/lowpass_centre.toml, the unit is sized on that extraction, and signoff/lowpass.toml and signoff/lowpass_crossings.toml keep capacitance only. The common-mode benches were not run with wire resistance. The extraction with resistance holds about 15,000 resistors, and a run of the cm bench on it took several times as long as on the capacitance-only netlist, too long for CI at every point.
 
 ### Common-mode loops on the extracted netlist
 
@@ -192,12 +192,12 @@ The first extraction of the block missed three of the project's overshoot rows, 
 | same, the inputs' capacitors to y removed, ff and -40 C | 2.11 mV | | |
 | same, the bias nets' capacitors removed, ff and -40 C | 5.26 mV | | |
 | attempt 1: channels with nb beside vss and pb, cmg1, cmg2 beside vdd | 4.83 mV | 8.82 mV (ss, 85 C) | 7.28 mV (ff, 85 C) |
-| attempt 2: gate capacitors of about 2 pF on pg, pb and nb | 4.76 mV | 2.27 mV | 2.34 mV |
+| attempt 2: gate capacitors on pg, pb and nb (about 2 pF ideal capacitors first, then the MOS gates) | 4.76 mV | 2.27 mV | 2.34 mV |
 | attempt 3: C2 and C3 in arrays of their own (this design) | 2.53 mV (ss, -40 C) | 3.22 mV (ff, 85 C) | 2.41 mV (ff, 85 C) |
 | limit | 4 mV | 5 mV | 4.5 mV |
 
 - The y loop's overshoot after the inputs' common-mode step came from the 168 fF between the nets of C2 and those of C3 in the one MIM array, which carried the 46 mV step of the inputs' common mode into y. The bias nets' wiring had no part in it: removing it made the overshoot worse. With C2 and C3 in two arrays the coupling between the inputs and y is the channels' and bridges' few fF, and the row reads 2.5 mV.
-- The overshoot after a vdd step came from the bias. The wiring and the drain and source areas that Magic gives each device hold the mirror gates pg and pb back from vdd and push the tails' gate nb, so the tails and the loads part until the loops correct them. Without any wiring the y row still read 4.66 mV at ss and 85 C, so routing alone could not mend it. Gate capacitors hold pg and pb to vdd and nb to vss (lp_byp_p and lp_byp_n in lp_bias, 24/5 um, two fingers), and the rows read 2.1 mV to 3.2 mV. They lengthen the vdd step's settling from 0.45 us to 0.72 us, against the 2 us limit, and leave the start-up rows as they were.
+- The overshoot after a vdd step came from the bias. The wiring and the drain and source areas that Magic gives each device hold the mirror gates pg and pb back from vdd and push the tails' gate nb, so the tails and the loads part until the loops correct them. Without any wiring the y row still read 4.66 mV at ss and 85 C, so routing alone could not mend it. Gate capacitors hold pg and pb to vdd and nb to vss (lp_byp_p and lp_byp_n in lp_bias, 24/5 um, two fingers, 1.34 pF to 1.46 pF on the pmos gates and 1.69 pF to 1.73 pF on nb as cgg at the operating points of tt, ss and ff from -40 C to 85 C; the pmos gates sit only 40 mV to 80 mV beyond their threshold), and the rows read 2.1 mV to 3.2 mV. They lengthen the vdd step's settling from 0.45 us to 0.72 us, against the 2 us limit, and leave the start-up rows as they were.
 - Adding 250 fF to 320 fF from each input and y node to vss on the schematic left the vdd step's overshoot at 2.65 mV at ff and 85 C, so the grounded capacitance of those nodes is not a cause.
 
 | Row | Worst on the extracted netlist | Limit |
@@ -348,8 +348,8 @@ The figures are from `signoff run signoff/lowpass.toml` on the extracted netlist
 
 On the schematic at tt and 27 C the noise bench reads 5.48 nA and 6.69 pA/sqrt(Hz) at 100 kHz. The four input pairs give 91 % of the power at 100 kHz, three quarters of it flicker noise. Over 10 kHz to 1 MHz the pairs' flicker noise gives 47 % of the power, their channel noise 40 % and the pmos loads 13 %, and the tails, the bias and the loops under 0.01 %. A hand calculation of the channel noise, 4 kT gamma gm of each pair and load finger referred to the input (the noise of the y nodes through 1 + 2 s C2 / gm), gives 3.74 pA/sqrt(Hz) with the gamma of the kit's noise model (tnoimod = 1, 1.49 for the pairs near weak inversion and 0.96 for the loads), against 3.79 pA/sqrt(Hz) of channel noise in the bench. The textbook gamma (n/2 and 2/3) gives 2.55 pA/sqrt(Hz), 1.48 times low. The flicker noise, 5.51 pA/sqrt(Hz) at 100 kHz in the bench, has no hand figure. `tests/test_noise_bench.py` runs the bench on an ideal model whose only noise is a resistor across the inputs and one from an output, and holds both figures within 0.1 % of their closed forms, with the resistor halved as well.
 
-The y-side transconductors G2 and GO limit the linearity. Runs of the schematic with pairs swapped for linear sources at tt and 27 C read 12.92 uA with every pair, 12.99 uA with GR and G1 linear and 57.0 uA with G2 and GO linear. G2 and GO take the same input, so their distortion mostly cancels at the output, and what remains is scaled by |(1 + j w 2 C2 / gm)(j w 2 C3 / gm)| at the product's frequency, 0.258 at 200 kHz and 0.672 at 500 kHz. A DC sweep of one pair on its 4.94 uA tail gives an input intercept of 188 mV, or 10.44 uA times gm, and the hand figure of the block is 10.44 uA over the square root of that factor, 12.94 uA at 500 kHz, where the bench reads 12.92 uA. The intercept falls to 9.9 uA at -40 C. That fits the PTAT tails, which carry less current there, but it was not run apart. `tests/test_im3_bench.py` runs the schematic at two tone levels 6 dB apart, whose products move by 18.16 dB and whose intercepts agree within 0.05 dB, and runs an ideal model with a known cubic term whose intercept the bench reads within 0.003 dB of the closed form.
+The y-side transconductors G2 and GO limit the linearity. Runs of the schematic with pairs swapped for linear sources at tt and 27 C read 12.92 uA with every pair, 12.99 uA with GR and G1 linear and 57.0 uA with G2 and GO linear. G2 and GO take the same input, so their distortion mostly cancels at the output, and what remains is scaled by |(1 + j w 2 C2 / gm)(j w 2 C3 / gm)| at the product's frequency, 0.258 at 200 kHz and 0.672 at 500 kHz. A DC sweep of one pair on its 4.94 uA tail gives an input intercept of 188 mV, or 10.44 uA times gm, and the hand figure of the block is 10.44 uA over the square root of that factor, 12.73 uA at 500 kHz, where the bench reads 12.92 uA (1.5 % apart). The intercept falls to 9.9 uA at -40 C. That fits the PTAT tails, which carry less current there, but it was not run apart. `tests/test_im3_bench.py` runs the schematic at two tone levels 6 dB apart, whose products move by 18.16 dB and whose intercepts agree within 0.05 dB, and runs an ideal model with a known cubic term whose intercept the bench reads within 0.003 dB of the closed form.
 
 ## Not done yet
 
-The drive study, the Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.
+The driving conditions under which every binding row still holds with a real source and load (least Rs 486 kOhm a side, largest Cs 3.35 pF a side, DC common-mode current from 1.20 uA out of to 0.89 uA into each input, RL up to 286 kOhm) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.

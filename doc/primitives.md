@@ -170,7 +170,7 @@ Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: W
 | diffpair_p6_min | diffpair | pfet_01v8, 0.42/0.15 um fingers (the minimum), 6 a side, 2 dummies at each end, ring of 0.29 um |
 | diffpair_n_short_gate_pads | diffpair | nfet_01v8, 2.695/0.17 um fingers, 2 a side, 2 dummies at each end, ring of 0.605 um |
 | cap_small | caparray | 5 by 5 um units, 2 by 2 with a ring of dummies, groups a and b of 2 units |
-| lp_c2, lp_c3 | caparray | 9.27 by 9.27 um units, 4 by 4 and 4 by 8 with a ring of dummies each, c2 of 16 units and c3 of 32, both split: lowpass's own C2 and C3, links to designs/lowpass/cells so that the bench follows the block's sizing |
+| lp_c2, lp_c3 | caparray | 9.245 by 9.245 um units, 4 by 4 and 4 by 8 with a ring of dummies each, c2 of 16 units and c3 of 32, both split: lowpass's own C2 and C3, links to designs/lowpass/cells so that the bench follows the block's sizing |
 | res_sense_xhigh | resarray | res_xhigh_po, 0.69/55 um strips, 6 in series a group, groups p and n (ABBA repeated), 1.04 MOhm each, the CMFB sense pair |
 | res_bias_high | resarray | res_high_po, 1.41/42 um strips, 4 in series, one group, 39.8 kOhm |
 | res_small | resarray | res_high_po, 0.35/0.51 um strips (the minimum), 2 in parallel a group, groups a and b (ABBA), 735 Ohm each |
@@ -228,7 +228,7 @@ The signoff figures are from the run made on 2026-12-21 while this step was buil
 
 ## Capacitor bench
 
-`benches/caparray.sp` drives one port of each group with 1 V at 1 MHz, holds every other port at 0 V, and takes the capacitance from the current into the group's other port. It prints `cap_err_pct`, the capacitance over the kit's nominal for the group's drawn units, less one, in percent, for cap_small's a and b and for lp_c2's c2 and lp_c3's c3 in that order, and the capacitances themselves as `*_pf`. The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um), so lowpass's 9.27 um unit is 177.5 fF, C2 of 16 units 2.840 pF and C3 of 32 units 5.679 pF. The bench holds the unit's nominal as a number, so a change of the block's unit side must change it too, and tests/test_caparray.py fails until it does.
+`benches/caparray.sp` drives one port of each group with 1 V at 1 MHz, holds every other port at 0 V, and takes the capacitance from the current into the group's other port. It prints `cap_err_pct`, the capacitance over the kit's nominal for the group's drawn units, less one, in percent, for cap_small's a and b and for lp_c2's c2 and lp_c3's c3 in that order, and the capacitances themselves as `*_pf`. The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um), so lowpass's 9.245 um unit is 176.5 fF, C2 of 16 units 2.825 pF and C3 of 32 units 5.649 pF. The bench holds the unit's nominal as a number, so a change of the block's unit side must change it too, and tests/test_caparray.py fails until it does.
 
 The row `cap_value` holds the error from 0 % to 6 %. The configuration has no cap corner, so the kit's model gives exactly the nominal at tt, ss and ff, and on the extracted netlist every difference is wiring between the group's two nets, which can only add. The upper limit keeps that wiring under 6 %, so that a design sized from the nominal is off by no more than that, and the lower limit fails an array with a unit missing (C2 reads 6.3 % low and C3 3.1 % low, before the wiring).
 
@@ -236,10 +236,10 @@ The row `cap_value` holds the error from 0 % to 6 %. The configuration has no ca
 |---|---|---|---|
 | cap_small a | 0.1061 pF | 0.1074 pF | 1.23 % |
 | cap_small b | 0.1061 pF | 0.1074 pF | 1.25 % |
-| lp_c2 c2 | 2.840 pF | 2.914 pF | 2.63 % |
-| lp_c3 c3 | 5.679 pF | 5.817 pF | 2.42 % |
+| lp_c2 c2 | 2.825 pF | 2.899 pF | 2.64 % |
+| lp_c3 c3 | 5.649 pF | 5.786 pF | 2.43 % |
 
-These are from `signoff run signoff/primitives.toml` on 2026-12-22, on the tree of the commit that split the block's array into lp_c2 and lp_c3 (build/signoff/primitives/spec/caparray/tt/run.log), and ss and ff read the same. In the netlists that run extracted, the wiring between c2_p and c2_n is 75 fF and between c3_p and c3_n 138 fF, each net has 82 fF to 86 fF (C2) and 148 fF to 153 fF (C3) to the dummy net, which the lowpass layout ties to ground, and 19 fF to 36 fF to the substrate. About 1.8 fF of the wiring between the two nets comes from each unit, where Magic puts the fringe of the met4 track over the unit onto the met3 bottom plate below the capm.
+These are from `signoff run signoff/primitives.toml` on 2026-12-22, on the tree after commit dc682e1 with the unit of 9.245 um (build/signoff/primitives/spec/caparray/tt/run.log), and ss and ff read the same. In the netlists that run extracted, the wiring between c2_p and c2_n is 75 fF and between c3_p and c3_n 138 fF, each net has 82 fF to 86 fF (C2) and 148 fF to 153 fF (C3) to the dummy net, which the lowpass layout ties to ground, and 19 fF to 36 fF to the substrate. About 1.8 fF of the wiring between the two nets comes from each unit, where Magic puts the fringe of the met4 track over the unit onto the met3 bottom plate below the capm.
 
 The block's first array, lp_cmain, held C2 and C3 side by side in one common centroid. Its extraction gave each net of C2 38 fF to 52 fF to each net of C3, 168 fF in all, and an earlier drawing without the dummy tracks gave 162 fF between c2_p and c3_n but 34 fF between c2_n and c3_p, because the tracks of c2_p and c3_n lay side by side in every column. With the two arrays apart, a step of the block's input common mode no longer reaches y through them.
 

@@ -25,10 +25,15 @@ def bench_deck(bench: str, cell: Path) -> str:
     return "\n".join(header + lines[1:]) + "\n"
 
 
-def run(folder: Path, cell_text: str) -> str:
+def run_bench(bench: str, folder: Path, cell_text: str) -> str:
+    """What benches/<bench> prints on a cell netlist written into folder as lowpass.spice."""
     folder.mkdir(exist_ok=True)
     (folder / "lowpass.spice").write_text(cell_text)
-    return ngspice(folder, bench_deck("ac.sp", folder / "lowpass.spice"))
+    return ngspice(folder, bench_deck(bench, folder / "lowpass.spice"))
+
+
+def run(folder: Path, cell_text: str) -> str:
+    return run_bench("ac.sp", folder, cell_text)
 
 
 def printed(text: str) -> dict[str, list[float]]:

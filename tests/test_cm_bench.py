@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from simulate import FIGURE, figures, ngspice
-from test_ac_bench import bench_deck, model
+from test_ac_bench import bench_deck, model, run_bench
 
 CURRENT = 0.5e-6
 SUPPLY_STEP = 0.05
@@ -21,9 +21,7 @@ TOLERANCE = {"overshoot_mv": 0.02, "settle_us": 0.01, "shift_mv": 0.01}
 
 
 def run(folder: Path, **values) -> str:
-    folder.mkdir(exist_ok=True)
-    (folder / "lowpass.spice").write_text(model(**values))
-    return ngspice(folder, bench_deck("cm.sp", folder / "lowpass.spice"))
+    return run_bench("cm.sp", folder, model(**values))
 
 
 def printed(text: str) -> dict[str, float]:

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from simulate import ROOT, figures, ngspice, with_parameters
-from test_ac_bench import bench_deck, gain
+from simulate import ROOT, figures, with_parameters
+from test_ac_bench import gain, run_bench
 
 MODEL = ROOT / "tests/cases/lowpass_noise_ideal.spice"
 FILTER = {"gm": 56e-6, "c2": 3.15e-12, "c3": 6.3e-12}
@@ -30,9 +30,7 @@ def model(**values) -> str:
 
 
 def run(folder: Path, cell_text: str) -> str:
-    folder.mkdir(exist_ok=True)
-    (folder / "lowpass.spice").write_text(cell_text)
-    return ngspice(folder, bench_deck("noise.sp", folder / "lowpass.spice"))
+    return run_bench("noise.sp", folder, cell_text)
 
 
 def printed(text: str) -> dict[str, list[float]]:

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from simulate import FIGURE, ROOT, figures, ngspice, with_parameters
-from test_ac_bench import bench_deck
+from test_ac_bench import bench_deck, run_bench
 
 MODEL = ROOT / "tests/cases/lowpass_startup_ideal.spice"
 RAMPS = {"10u": 10e-6, "1m": 1e-3}
@@ -43,9 +43,7 @@ def model(**values) -> str:
 
 
 def run(folder: Path, cell_text: str) -> str:
-    folder.mkdir(exist_ok=True)
-    (folder / "lowpass.spice").write_text(cell_text)
-    return ngspice(folder, bench_deck("startup.sp", folder / "lowpass.spice"))
+    return run_bench("startup.sp", folder, cell_text)
 
 
 def printed(text: str) -> dict[str, float]:

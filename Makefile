@@ -5,7 +5,7 @@ CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossing
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass parts montecarlo drive lef rules test check clean
+.PHONY: all setup cells lowpass parts model montecarlo drive lef rules test check clean
 
 all: setup cells
 
@@ -24,6 +24,11 @@ lowpass: cells
 # The parts of lowpass as GDS, SPICE and LEF under build/parts, for signoff/lowpass_parts.toml
 parts:
 	$(PYTHON) designs/lowpass/layout.py parts
+
+# The Verilog-A model of lowpass, which signoff/lowpass.toml runs beside the extracted netlist
+model:
+	mkdir -p build/va
+	openvaf designs/lowpass/lowpass.va -o build/va/lowpass.osdi
 
 # 300 mismatch samples of the ac bench at tt, outside CI, first on the schematic, whose spread is recorded in
 # designs/lowpass/montecarlo.toml for the mismatch budget's test, then on the extracted netlist.
@@ -53,7 +58,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # The configurations run at the same time, each printing its own wall time.
-check: cells lowpass parts test rules
+check: cells lowpass parts model test rules
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	  ( start=$$(date +%s); signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
 	    code=$$?; echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" \

@@ -30,6 +30,12 @@ let iin = i(vsense_p) - i(vsense_n)
 let gain = db((i(vload_p) - i(vload_n)) / iin)
 let zin = mag((v(inp) - v(inn)) / iin)
 
+* CURVES
+* The gain in dB and |Zin| in ohms at every point of the sweep, one file a run, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt gain zin
+
 * GAIN AND IMPEDANCE
 meas ac gain10k find gain at=10e3
 meas ac gain100k find gain at=100e3

@@ -97,6 +97,8 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
         OPTIONS,
         ".control",
         "op",
+        "let supply = -i(vsupply)",
+        'echo "supply = $&supply"',
     ]
     for probe in probes:
         lines.append(f'echo "gm {probe} = $&{probe}[gm]"')
@@ -145,6 +147,21 @@ def pair_gm(text: str) -> dict[str, float]:
             raise SizingError(f"x{cell} has a side without gm: {sides}")
         gms[cell] = sum(sides) / 2
     return gms
+
+
+def supply_current(text: str) -> float:
+    found = re.findall(r"^supply = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise SizingError("no supply current in the operating point")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SizingError(f"unreadable supply current {found[0]!r}") from None
+
+
+def model_defaults(text: str) -> dict[str, float]:
+    """The defaults of the Verilog-A model (designs/lowpass/lowpass.va) from an operating point at tt and 27 C."""
+    return {"f0": F3DB, "q": Q, "gm": pair_gm(text)["gr"], "isupply": supply_current(text)}
 
 
 # FILTER
@@ -485,7 +502,8 @@ def size(extracted: Path | None = None) -> None:
     for path in (NETLIST, extracted):
         if path is not None and not path.is_file():
             raise SizingError(f"{path} is missing; run make lowpass (and signoff extract for the layout) first")
-    gms = pair_gm(ngspice(op_deck(NETLIST)))
+    operating_point = ngspice(op_deck(NETLIST))
+    gms = pair_gm(operating_point)
     gm = gyrator_gm(gms)
     drawn = committed_unit()
     c3_drawn, c2_drawn = C3_UNITS * unit_capacitance(drawn), C2_UNITS * unit_capacitance(drawn)
@@ -509,6 +527,9 @@ def size(extracted: Path | None = None) -> None:
         value = abs(zin(f, gm, gms["gr"], c2_drawn, c3_drawn))
         print(f"Zin of the committed unit at {f / 1e6:.3f} MHz: {value / 1e3:.3f} kOhm")
     print(f"Zin at w0, 1/gm of GR: {1 / gms['gr'] / 1e3:.3f} kOhm")
+    defaults = model_defaults(operating_point)
+    print(f"defaults of the Verilog-A model: f0 {defaults['f0'] / 1e6:.4f} MHz, q {defaults['q']:.4f}, "
+          f"gm {defaults['gm'] * 1e6:.2f} uS, isupply {defaults['isupply'] * 1e6:.2f} uA")
     print()
     if extracted:
         return

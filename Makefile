@@ -5,7 +5,7 @@ CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossing
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass parts model montecarlo drive lef rules test check clean
+.PHONY: all setup cells lowpass parts model symbols example datasheet montecarlo drive lef rules test check clean
 
 all: setup cells
 
@@ -29,6 +29,30 @@ parts:
 model:
 	mkdir -p build/va
 	openvaf designs/lowpass/lowpass.va -o build/va/lowpass.osdi
+
+# The xschem symbols of every case and of lowpass under build/symbols, and their committed copies under symbols/,
+# which tests/test_symbols.py holds equal to what kotprim symbol writes
+symbols: lowpass
+	rm -rf build/symbols
+	$(PYTHON) -m kotprim symbol $(CASES) --subckt build/spice/lowpass.spice --name lowpass
+	mkdir -p symbols
+	rm -f symbols/*.sym
+	cp build/symbols/*.sym symbols/
+
+# The example schematic of lowpass with its bench sources, netlisted by xschem into build/xschem
+example:
+	mkdir -p build/xschem
+	xschem -q -x -n -s -r --rcfile designs/lowpass/xschem/xschemrc -o build/xschem designs/lowpass/xschem/lowpass_bench.sch
+
+# The datasheet of lowpass, doc/lowpass_datasheet.md, from the last signoff run of signoff/lowpass.toml under
+# build/signoff/lowpass and from the drive study's build/drive/drive.json (DRIVE=path for another). Neither is run
+# here. COMMIT=sha names the run's commit where the working tree differs from HEAD, and DRIVE_RUN="text" says where
+# the drive study was run.
+DRIVE ?= build/drive/drive.json
+datasheet:
+	$(PYTHON) designs/lowpass/datasheet.py collect --run build/signoff/lowpass --drive $(DRIVE) \
+	  $(if $(COMMIT),--commit $(COMMIT)) $(if $(DRIVE_RUN),--drive-run "$(DRIVE_RUN)")
+	$(PYTHON) designs/lowpass/datasheet.py write
 
 # 300 mismatch samples of the ac bench at tt, outside CI, first on the schematic, whose spread is recorded in
 # designs/lowpass/montecarlo.toml for the mismatch budget's test, then on the extracted netlist.

@@ -51,8 +51,20 @@ meas ac f3db when gain=$&level fall=1 from=100e3
 meas ac model_f3db when model_gain=$&model_level fall=1 from=100e3
 let zin_mag = mag(zin)
 let model_zin_mag = mag(model_zin)
+meas ac zin10k find zin_mag at=10e3
 meas ac zin100k find zin_mag at=100e3
+meas ac zin1m find zin_mag at=1e6
+meas ac model_zin10k find model_zin_mag at=10e3
 meas ac model_zin100k find model_zin_mag at=100e3
+meas ac model_zin1m find model_zin_mag at=1e6
+
+* PHASE OF THE GAIN
+* The gains in dB do not see a sign, so the phase of the model's gain over the block's is measured as well.
+let gain_over = ((i(vload_model_p) - i(vload_model_n)) / model_iin) / ((i(vload_p) - i(vload_n)) / iin)
+let phase_over = 180 / pi * ph(gain_over)
+meas ac phase10k find phase_over at=10e3
+meas ac phase300k find phase_over at=300e3
+meas ac phase1m find phase_over at=1e6
 
 * RESONANCE OF ZIN
 * Zin is inductive below the resonance and capacitive above it, so its phase falls through zero there.
@@ -64,13 +76,20 @@ let f3db_ratio = model_f3db / f3db
 let gain10k_ratio = 10 ^ ((model_gain10k - gain10k) / 20)
 let gain100k_ratio = 10 ^ ((model_gain100k - gain100k) / 20)
 let gain300k_ratio = 10 ^ ((model_gain300k - gain300k) / 20)
-let zin_ratio = model_zin100k / zin100k
+let zin10k_ratio = model_zin10k / zin10k
+let zin100k_ratio = model_zin100k / zin100k
+let zin1m_ratio = model_zin1m / zin1m
 let resonance_ratio = model_resonance / resonance
 echo "f3db_ratio = $&f3db_ratio"
 echo "gain_ratio = $&gain10k_ratio"
 echo "gain_ratio = $&gain100k_ratio"
 echo "gain_ratio = $&gain300k_ratio"
-echo "zin_ratio = $&zin_ratio"
+echo "zin_ratio = $&zin10k_ratio"
+echo "zin_ratio = $&zin100k_ratio"
+echo "zin_ratio = $&zin1m_ratio"
+echo "phase_deg = $&phase10k"
+echo "phase_deg = $&phase300k"
+echo "phase_deg = $&phase1m"
 echo "resonance_ratio = $&resonance_ratio"
 .endc
 .end

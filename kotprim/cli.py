@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import PRIMITIVES, rules, tech, views
+from . import PRIMITIVES, rules, symbol, tech, views
 
 BYTE_ORDER_MARKS = (codecs.BOM_UTF8, codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)
 
@@ -129,6 +129,13 @@ def main(argv=None) -> int:
                       f"right kind within {rules.DISTANCE} um")
     check_command.add_argument("gds", nargs="+", type=Path)
     check_command.add_argument("--cell", help="the cell to check, when it is not the single top cell")
+    symbol_command = commands.add_parser(
+        "symbol", help="write an xschem symbol for case files, and for one subcircuit of a SPICE netlist")
+    symbol_command.add_argument("cases", nargs="*", type=Path)
+    symbol_command.add_argument("--subckt", type=Path, metavar="NETLIST",
+                                help="a SPICE netlist that defines the subcircuit named by --name once")
+    symbol_command.add_argument("--name", metavar="SUBCIRCUIT", help="the subcircuit of --subckt to draw")
+    symbol_command.add_argument("--out", default="build", help="the folder for symbols/ (default build)")
     arguments = parser.parse_args(argv)
     if arguments.command == "check":
         return check(arguments.gds, arguments.cell)
@@ -136,6 +143,14 @@ def main(argv=None) -> int:
         print(f"kotprim: --out {arguments.out!r}: names no folder, and the views would go into the current one; "
               f"give a folder", file=sys.stderr)
         return 1
+    if arguments.command == "symbol":
+        try:
+            for path in symbol.write(arguments.cases, arguments.subckt, arguments.name, Path(arguments.out)):
+                print(path)
+        except (CaseError, symbol.SymbolError) as error:
+            print(f"kotprim: {one_line(error)}", file=sys.stderr)
+            return 1
+        return 0
     try:
         for path in build(arguments.cases, Path(arguments.out)):
             print(path)

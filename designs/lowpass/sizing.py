@@ -88,8 +88,8 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
         f".temp {temp}",
         f".include {netlist.resolve()}",
         f"vsupply vdd 0 {vdd}",
-        "iinp 0 inp 0",
-        "iinn 0 inn 0",
+        "iinp 0 inp dc 0 ac 0.5",
+        "iinn 0 inn dc 0 ac -0.5",
         "voutp outp 0 0.9",
         "voutn outn 0 0.9",
         "xdut inp inn outp outn vdd 0 lowpass",
@@ -99,12 +99,29 @@ def op_deck(netlist: Path, corner: str = "tt", temp: float = 27, vdd: float = 1.
         "op",
         "let supply = -i(vsupply)",
         'echo "supply = $&supply"',
+        "let input_cm = (v(inp) + v(inn)) / 2",
+        'echo "input_cm = $&input_cm"',
     ]
     for probe in probes:
         lines.append(f'echo "gm {probe} = $&{probe}[gm]"')
         lines.append(f'echo "id {probe} = $&{probe}[id]"')
-    lines += [".endc", ".end"]
+    lines += MODEL_LINES + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The Verilog-A model's inductor loss from |Zin| at 1 kHz, where the input is resistive, and its common-mode
+# conductance from the input common mode with 0.5 uA into each input
+MODEL_LINES = [
+    "ac lin 1 1e3 1e3",
+    "let zin_low = mag(v(inp) - v(inn))",
+    'echo "zin_low = $&zin_low"',
+    "alter iinp dc=0.5u",
+    "alter iinn dc=0.5u",
+    "op",
+    "let loaded_cm = (v(inp) + v(inn)) / 2",
+    'echo "loaded_cm = $&loaded_cm"',
+]
+CM_CURRENT = 0.5e-6          # A into each input for the common-mode conductance
 
 
 def ngspice(deck: str) -> str:
@@ -149,19 +166,46 @@ def pair_gm(text: str) -> dict[str, float]:
     return gms
 
 
-def supply_current(text: str) -> float:
-    found = re.findall(r"^supply = (\S+)$", text, re.M)
+def printed(text: str, name: str) -> float:
+    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
     if len(found) != 1:
-        raise SizingError("no supply current in the operating point")
+        raise SizingError(f"{len(found)} values of {name} in the operating point")
     try:
         return float(found[0])
     except ValueError:
-        raise SizingError(f"unreadable supply current {found[0]!r}") from None
+        raise SizingError(f"unreadable {name} {found[0]!r}") from None
+
+
+def tail_current(text: str, cell: str) -> float:
+    """Drain current of both sides of a transconductor, the sum over its fingers, in A."""
+    total = 0.0
+    for kind, found, side, finger, value in LINE.findall(text):
+        if kind == "id" and found == cell:
+            try:
+                total += float(value)
+            except ValueError:
+                raise SizingError(f"unreadable id of x{cell}.x{side}{finger}: {value!r}") from None
+    if total <= 0:
+        raise SizingError(f"no drain current of x{cell}")
+    return total
 
 
 def model_defaults(text: str) -> dict[str, float]:
-    """The defaults of the Verilog-A model (designs/lowpass/lowpass.va) from an operating point at tt and 27 C."""
-    return {"f0": F3DB, "q": Q, "gm": pair_gm(text)["gr"], "isupply": supply_current(text)}
+    """The defaults of the Verilog-A model (designs/lowpass/lowpass.va) from op_deck's run at tt and 27 C.
+
+    The half circuit's inductor has a series loss r, in parallel with G = gm at the input, so |Zin| at 1 kHz,
+    where the inductor's reactance is 26 ohm, is r / (1 + gm r).
+    """
+    gm = pair_gm(text)["gr"]
+    zin_low = printed(text, "zin_low")
+    if not 0 < gm * zin_low < 1:
+        raise SizingError(f"|Zin| at 1 kHz of {zin_low:.4g} ohm is not below 1/gm")
+    input_cm, loaded_cm = printed(text, "input_cm"), printed(text, "loaded_cm")
+    if loaded_cm <= input_cm:
+        raise SizingError(f"the input common mode did not rise with current into the inputs ({input_cm:.4g} V, "
+                          f"{loaded_cm:.4g} V)")
+    return {"f0": F3DB, "q": Q, "gm": gm, "isupply": printed(text, "supply"), "rloss": zin_low / (1 - gm * zin_low),
+            "itail": tail_current(text, "go"), "vcm": input_cm, "gcm": CM_CURRENT / (loaded_cm - input_cm)}
 
 
 # FILTER
@@ -529,7 +573,9 @@ def size(extracted: Path | None = None) -> None:
     print(f"Zin at w0, 1/gm of GR: {1 / gms['gr'] / 1e3:.3f} kOhm")
     defaults = model_defaults(operating_point)
     print(f"defaults of the Verilog-A model: f0 {defaults['f0'] / 1e6:.4f} MHz, q {defaults['q']:.4f}, "
-          f"gm {defaults['gm'] * 1e6:.2f} uS, isupply {defaults['isupply'] * 1e6:.2f} uA")
+          f"gm {defaults['gm'] * 1e6:.2f} uS, isupply {defaults['isupply'] * 1e6:.2f} uA, "
+          f"rloss {defaults['rloss']:.1f} ohm, itail {defaults['itail'] * 1e6:.3f} uA, vcm {defaults['vcm']:.4f} V, "
+          f"gcm {defaults['gcm'] * 1e6:.2f} uS")
     print()
     if extracted:
         return

@@ -1,0 +1,1 @@
+include = ["tests/cases/datasheet/lowpass.limits.toml"]

@@ -613,3 +613,81 @@ open until the step that builds their test.
        a negative supply current and fail spec:supply.
      - doc/lowpass_design.md, mismatch budget
      - open
+   * - D23
+     - The model's gain could have the wrong sign and pass
+     - With the outputs swapped in designs/lowpass/lowpass_model.spice
+       the model's current gain read +179.2 degrees at 10 kHz against
+       the block's -0.8, and every row, which compared gains in dB, was
+       met (fresh review of the Verilog-A model, fault 1).
+     - medium
+     - benches/model.sp measures the phase of the model's gain over the
+       block's at 10 kHz, 300 kHz and 1 MHz, and the row model_phase
+       holds it within 10 degrees. The port test reads the line that
+       places the model as well.
+     - fault model_outputs_swapped in signoff/lowpass.toml,
+       ``tests/test_lowpass_model.py``
+     - closed
+   * - D24
+     - The model's Zin below 30 kHz was wrong by 2 to 17 times
+     - The block's gyrator inductor has about 450 ohm of series loss, so
+       |Zin| reads 441 ohm at 1 kHz and 504 ohm at 10 kHz, where the
+       lossless model read 26 and 258 ohm. The same loss gives the
+       block's passband gain of -0.22 dB (fault 2).
+     - medium
+     - The model has a series loss rloss, which sizing.py takes from the
+       schematic's |Zin| at 1 kHz (452 ohm), and L and C are solved so
+       that the lossy response keeps f0 and q. model_zin compares |Zin|
+       at 10 kHz, 100 kHz and 1 MHz.
+     - rows model_gain and model_zin, ``tests/test_lowpass_model.py``,
+       test of the loss against the hand figures
+     - closed
+   * - D25
+     - The model had no current limit
+     - With 5 uA and 20 uA a side at 200 kHz the block's differential
+       output swung 10.0 uA peak to peak, and the linear model 20.0 and
+       79.9 uA (fault 3).
+     - medium
+     - Each transconductor of the model limits its side current to half
+       its tail (tanh), with the tail of GO from the sizing (4.937 uA).
+       On the extracted netlist of the block the model swings 9.87 uA
+       against the block's 10.01 uA at 5 uA a side, and 1.945 against
+       1.944 uA at 0.5 uA a side (doc/lowpass_design.md).
+     - ``tests/test_lowpass_model.py``, swing at 0.1 uA and 20 uA a side
+       against the hand figures
+     - closed
+   * - D26
+     - The model ignores the supply and the outputs' voltage
+     - At a 0.5 V supply the block passes nothing and draws -0.76 uA,
+       while the model passes the signal and draws 33.93 uA. With the
+       outputs held at 0.3 V the block loses 2.5 dB and the model
+       nothing. Open outputs rail in the block (fault 4).
+     - low
+     - None. The model's first lines state that it holds for vdd within
+       1.62 V to 1.98 V with the outputs held near 0.9 V, and that it
+       does not model the supply's turn-on or the outputs' compliance and
+       output resistance. A power-up or a load study needs the block's
+       netlist.
+     - designs/lowpass/lowpass.va, the README's views
+     - open
+   * - D27
+     - The model's common mode was a typed value
+     - vcm was 0.9 V and gcm 40 uS, where the block's inputs sit at
+       0.934 V with about 85 kOhm a side (fault 5).
+     - low
+     - sizing.py takes vcm from the operating point and gcm from a
+       second one with 0.5 uA into each input (0.9343 V, 11.83 uS).
+     - ``tests/test_lowpass_model.py``, test of the defaults against the
+       sizing
+     - closed
+   * - D28
+     - A fault's stated figure was false
+     - The first resonance fault lifted the gain ratio at 300 kHz to
+       1.077, past the row, where its header said it stood at the edge
+       (fault 6).
+     - low
+     - A smaller move of C2 and C3 (w0 to 0.897, Q to 0.80) keeps f3db,
+       the gains and Zin inside their rows and fails model_resonance
+       (0.887). Its header gives the figures of that run, including the
+       phase at 1 MHz at the edge of model_phase.
+     - fault model_resonance_moved in signoff/lowpass.toml
+     - closed

@@ -154,14 +154,35 @@ def escaped(text: str) -> str:
     return re.sub(r"([\\{}])", r"\\\1", text)
 
 
+def stem(port: str) -> str:
+    """What a port shares with its partner: the name before its last underscore (a_top, a_bot), or else all but
+    its last letter (inp, inn); a one-letter port has none."""
+    return port.rpartition("_")[0] if "_" in port else port[:-1]
+
+
+def split(ports: list[str]) -> int:
+    """How many ports go down the left side: about half, moved so that no two neighbours of one stem fall on
+    different sides, the nearer move first and the left side shorter on a tie."""
+    middle = math.ceil(len(ports) / 2)
+
+    def cuts(at: int) -> bool:
+        return 0 < at < len(ports) and stem(ports[at - 1]) != "" and stem(ports[at - 1]) == stem(ports[at])
+
+    for distance in range(len(ports)):
+        for at in (middle - distance, middle + distance):
+            if 0 < at <= len(ports) and not cuts(at):
+                return at
+    return middle
+
+
 def text(subckt: Subckt, source: str) -> str:
-    """The .sym file of a subcircuit: a box with the first half of the ports down its left side and the rest down
-    its right side, each a pin of direction inout, the pin boxes in the order of the .subckt line."""
+    """The .sym file of a subcircuit: a box with the first ports down its left side and the rest down its right
+    side (split), each a pin of direction inout, the pin boxes in the order of the .subckt line."""
     ports = subckt.ports
-    left, right = ports[:math.ceil(len(ports) / 2)], ports[math.ceil(len(ports) / 2):]
+    left, right = ports[:split(ports)], ports[split(ports):]
     longest = max(len(port) for port in left) + (max(len(port) for port in right) if right else 0)
     half = max(LEAST_HALF_WIDTH, math.ceil((longest * CHARACTER + 20) / 2 / 10) * 10)
-    top, bottom = -PITCH, PITCH * len(left)
+    top, bottom = -PITCH, PITCH * max(len(left), len(right))
     lines = [
         f"v {{xschem version={XSCHEM_VERSION} file_version={FILE_VERSION}",
         f"* {subckt.name}, written by kotprim symbol from {escaped(source)}. A generated file: do not edit it, run",

@@ -17,18 +17,18 @@ L 4 -40 60 40 60 {}
 L 4 -40 -20 -40 60 {}
 L 4 -60 0 -40 0 {}
 L 4 -60 20 -40 20 {}
-L 4 -60 40 -40 40 {}
 L 4 40 0 60 0 {}
 L 4 40 20 60 20 {}
+L 4 40 40 60 40 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=p_1 dir=inout}
 B 5 -62.5 17.5 -57.5 22.5 {name=p_2 dir=inout}
-B 5 -62.5 37.5 -57.5 42.5 {name=n_1 dir=inout}
-B 5 57.5 -2.5 62.5 2.5 {name=n_2 dir=inout}
-B 5 57.5 17.5 62.5 22.5 {name=b dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=n_1 dir=inout}
+B 5 57.5 17.5 62.5 22.5 {name=n_2 dir=inout}
+B 5 57.5 37.5 62.5 42.5 {name=b dir=inout}
 T {p_1} -35 -6 0 0 0.2 0.2 {}
 T {p_2} -35 14 0 0 0.2 0.2 {}
-T {n_1} -35 34 0 0 0.2 0.2 {}
-T {n_2} 35 -6 0 1 0.2 0.2 {}
-T {b} 35 14 0 1 0.2 0.2 {}
+T {n_1} 35 -6 0 1 0.2 0.2 {}
+T {n_2} 35 14 0 1 0.2 0.2 {}
+T {b} 35 34 0 1 0.2 0.2 {}
 T {@symname} -40 65 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -657,3 +657,18 @@ def test_command_prints_the_symbols(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out.splitlines() == [str(out / "symbols/ring_p.sym"), str(out / "symbols/mirror_n4.sym")]
     assert captured.err == ""
+
+
+# SIDES OF THE PINS
+
+@pytest.mark.parametrize("ports, left", [
+    (["inp", "inn", "outp", "outn", "vdd", "vss"], 2),
+    (["vdd", "vss", "inp", "inn", "outp", "outn"], 2),
+    (["a_top", "a_bot", "b_top", "b_bot", "dummy"], 2),
+    (["dummy", "a_top", "a_bot", "b_top", "b_bot"], 3),
+    (["p_1", "p_2", "n_1", "n_2", "b"], 2),
+    (["d", "g", "s", "b"], 2),
+    (["b"], 1),
+])
+def test_pairs_stay_on_one_side(ports, left):
+    assert symbol.split(ports) == left

@@ -14,10 +14,10 @@ models and build/spice/lowpass.spice around it.} -400 -340 0 0 0.3 0.3 {}
 C {lowpass.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -60 0 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -60 20 0 0 {name=l2 lab=inn}
-C {lab_pin.sym} -60 40 0 0 {name=l3 lab=outp}
-C {lab_pin.sym} 60 0 0 1 {name=l4 lab=outn}
-C {lab_pin.sym} 60 20 0 1 {name=l5 lab=vdd}
-C {gnd.sym} 60 40 0 0 {name=l6 lab=0}
+C {lab_pin.sym} 60 0 0 1 {name=l3 lab=outp}
+C {lab_pin.sym} 60 20 0 1 {name=l4 lab=outn}
+C {lab_pin.sym} 60 40 0 1 {name=l5 lab=vdd}
+C {gnd.sym} 60 60 0 0 {name=l6 lab=0}
 T {supply} 360 -260 0 0 0.3 0.3 {}
 C {vsource.sym} 400 -180 0 0 {name=vsupply value=1.8 savecurrent=false}
 C {lab_pin.sym} 400 -210 0 0 {name=l7 lab=vdd}

@@ -35,13 +35,29 @@ ratio = 4        # out over in, or "p/q"
 
 `kotprim build tests/cases/mirror_n4.toml` writes `build/gds/mirror_n4.gds`, `build/spice/mirror_n4.spice` and `build/lef/mirror_n4.lef`. A value the kit cannot draw is refused with the parameter, the value and the rule, and nothing is written.
 
+## Views of lowpass
+
+A group that reuses lowpass takes these views. Each is written from the project's sources by the command in the table, and the committed ones are held to their generator by a test or by signoff.
+
+| View | Where | Written by |
+|---|---|---|
+| SPICE subcircuit (schematic) | build/spice/lowpass.spice | `make lowpass` (designs/lowpass/sizing.py) |
+| GDS | build/gds/lowpass.gds | `make lowpass` (designs/lowpass/layout.py) |
+| LEF | lef/block/lowpass.lef | `make lef`, held to the build by `[[rebuilt]]` in signoff/lowpass.toml |
+| Verilog-A model | designs/lowpass/lowpass.va, compiled to build/va/lowpass.osdi | `make model` (OpenVAF) |
+| Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from a named run of signoff/lowpass.toml |
+| xschem symbols | symbols/ (lowpass.sym and one for every case in tests/cases) | `make symbols` (`kotprim symbol`) |
+| Example schematic | designs/lowpass/xschem/lowpass_bench.sch with its xschemrc | netlisted by `make example` into build/xschem |
+
+The model has the block's ports and takes f0, q, gm, the supply current, the inductor's loss, the tail current and the common mode as parameters, whose defaults come from the sizing at tt and 27 C. ngspice loads it with `osdi build/va/lowpass.osdi` in .spiceinit, and designs/lowpass/lowpass_model.spice places it as the subcircuit lowpass_model. signoff/lowpass.toml runs it beside the extracted netlist and holds its f3db, gain, Zin, phase, the resonance of Zin and the supply current within its rows. In xschem, point XSCHEM_LIBRARY_PATH at symbols/ (designs/lowpass/xschem/xschemrc shows how) and include build/spice/lowpass.spice or the cells' own netlists with the kit's models.
+
 ## Set-up and checks
 
-The machine must have `signoff`, ngspice, Magic, Netgen and Python 3.11 with `klayout`. make and patch come from Debian's packages. Two commands do all the set-up, one runs the main job and one runs the tests:
+The machine must have `signoff`, ngspice, Magic, Netgen, OpenVAF, xschem and Python 3.11 with `klayout`. make and patch come from Debian's packages. Two commands do all the set-up, one runs the main job and one runs the tests:
 
 ```sh
 apt-get update && apt-get install -y make patch   # Debian's tools that the flow uses
-make setup    # installs kotprim and pytest
+make setup    # installs kotprim, pytest and matplotlib
 make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
 make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```

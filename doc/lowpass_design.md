@@ -350,6 +350,36 @@ On the schematic at tt and 27 C the noise bench reads 5.48 nA and 6.69 pA/sqrt(H
 
 The y-side transconductors G2 and GO limit the linearity. Runs of the schematic with pairs swapped for linear sources at tt and 27 C read 12.92 uA with every pair, 12.99 uA with GR and G1 linear and 57.0 uA with G2 and GO linear. G2 and GO take the same input, so their distortion mostly cancels at the output, and what remains is scaled by |(1 + j w 2 C2 / gm)(j w 2 C3 / gm)| at the product's frequency, 0.258 at 200 kHz and 0.672 at 500 kHz. A DC sweep of one pair on its 4.94 uA tail gives an input intercept of 188 mV, or 10.44 uA times gm, and the hand figure of the block is 10.44 uA over the square root of that factor, 12.73 uA at 500 kHz, where the bench reads 12.92 uA (1.5 % apart). The intercept falls to 9.9 uA at -40 C. That fits the PTAT tails, which carry less current there, but it was not run apart. `tests/test_im3_bench.py` runs the schematic at two tone levels 6 dB apart, whose products move by 18.16 dB and whose intercepts agree within 0.05 dB, and runs an ideal model with a known cubic term whose intercept the bench reads within 0.003 dB of the closed form.
 
-## Not done yet
+## Verilog-A model
 
-The driving conditions under which every binding row still holds with a real source and load (least Rs 486 kOhm a side, largest Cs 3.35 pF a side, DC common-mode current from 1.20 uA out of to 0.89 uA into each input, RL up to 286 kOhm) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The Verilog-A model, the datasheet and the symbols come in later steps, and each stands in signoff/pending.
+designs/lowpass/lowpass.va models the block by its half circuit, for system simulation where the transistor netlist is too slow. Each transconductor is a current source of gm whose side current is limited to half its tail by a tanh, C2 and C3 are the differential capacitors, and the gyrator's inductor carries a series loss. L and C are solved so that the lossy response keeps the natural frequency f0 and the quality factor q, and its passband gain is then 1 / (1 + gm rloss). The common mode of the inputs and of y is held at vcm through gcm on each node, which the differential half circuit does not see. The supply current is a constant. The model does not follow the supply's turn-on or the outputs' voltage (design review D26), so it holds for vdd within 1.62 V to 1.98 V with the outputs held near 0.9 V.
+
+| Parameter | Default | From |
+|---|---|---|
+| f0 | 0.990 MHz | the centre of the f3db window that the sizing lands on |
+| q | 0.7071 | the sizing's Q |
+| gm | 55.44 uS | gm of GR, one side, in the operating point |
+| isupply | 33.93 uA | supply current in the operating point |
+| rloss | 452 ohm | from \|Zin\| at 1 kHz, r / (1 + gm r) |
+| itail | 4.937 uA | drain current of GO, both sides |
+| vcm | 0.9343 V | input common mode in the operating point |
+| gcm | 11.83 uS | 0.5 uA into each input over the rise of the common mode |
+
+`python3 designs/lowpass/sizing.py` prints these from the schematic at tt and 27 C, and `tests/test_lowpass_model.py` holds the model's defaults to them. `make model` compiles the model with OpenVAF to build/va/lowpass.osdi, and designs/lowpass/lowpass_model.spice places it as lowpass_model. `benches/model.sp` drives the extracted block and the model from the same sources in one run at tt and 27 C, and the rows model_* of signoff/lowpass.toml hold each figure of the model within 5 % of the block's and the phase of the gain within 10 degrees. `signoff run signoff/lowpass.toml` at commit 9d28cf6 on 2026-12-22 read:
+
+| Figure | Extracted netlist | Model | Model over block |
+|---|---|---|---|
+| f3db | 0.9952 MHz | 0.9888 MHz | 0.9936 |
+| gain at 10 kHz, 100 kHz, 300 kHz | -0.219, -0.221, -0.262 dB | -0.215, -0.215, -0.251 dB | 1.0005, 1.0006, 1.0012 |
+| \|Zin\| at 10 kHz, 100 kHz, 1 MHz | 504.2 ohm, 2.496 kOhm, 17.31 kOhm | 509.1 ohm, 2.583 kOhm, 17.82 kOhm | 1.0097, 1.0347, 1.0290 |
+| phase of the gain, model over block, at 10 kHz, 300 kHz, 1 MHz | | | -0.002, -0.109, -0.664 degrees |
+| resonance of Zin | 0.9888 MHz | 0.9777 MHz | 0.9887 |
+| supply current | 33.93 uA | 33.93 uA | 1.0001 |
+
+Zin at 100 kHz is the nearest to its limit. The model's inductor is that of the sizing's C3 and gm, and the block's reads about 3 % lower there. The faults model_f0_doubled, model_resonance_moved and model_outputs_swapped of the same configuration were caught in the same run by the rows they name: f0 doubled by model_f3db (ratio 1.987), the resonance of Zin moved by 11 % by model_resonance (0.887) while f3db and the gains stay inside their rows (scratch runs of the same patch), and the outputs swapped by model_phase (179.3 to 180 degrees).
+
+The tests compare the model with hand figures and with a second simulation. With rloss at zero it meets the closed forms of the ideal half circuit, and the ideal SPICE model of tests/cases/lowpass_ideal.spice, as closely as the ac bench's own tests. With the loss its gains and Zin at 100 kHz meet the lossy formula within 0.002 dB and 0.1 %. A 200 kHz tone of 0.1 uA a side swings the output by 4 |Hi| times the amplitude within 1 %, and one of 20 uA a side by twice the tail within 2 %. A scratch run of the same tones beside the extracted block at tt and 27 C (the extracted netlist of the CI run of commit ab798d2, whose layout is the same) read 1.944 uA for the block and 1.945 uA for the model at 0.5 uA a side, and 10.01 uA and 9.87 uA at 5 uA and at 20 uA a side.
+
+## Driving conditions and views
+
+The driving conditions under which every binding row still holds with a real source and load (least Rs 486 kOhm a side, largest Cs 3.35 pF a side, DC common-mode current from 1.20 uA out of to 0.89 uA into each input, RL up to 286 kOhm) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The datasheet, doc/lowpass_datasheet.md, is written by `make datasheet` from a named run of signoff/lowpass.toml, and the xschem symbols under symbols/ by `make symbols`.

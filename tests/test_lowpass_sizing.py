@@ -57,6 +57,70 @@ def test_empty_output_is_refused():
 
 # FILTER FORMULAS
 
+# DEFAULTS OF THE VERILOG-A MODEL
+
+def model_text(zin_low="452.0", input_cm="0.934", loaded_cm="0.976", supply="3.39e-05", go_id=6e-07) -> str:
+    text = op_text({"gr": 55e-6, "g1": 55e-6, "g2": 60e-6, "go": 56e-6})
+    text = text.replace("xgo.xpair.xa1.msky130_fd_pr__nfet_01v8 = 6e-07", f"xgo.xpair.xa1.msky130_fd_pr__nfet_01v8 = {go_id}")
+    for name, value in (("zin_low", zin_low), ("input_cm", input_cm), ("loaded_cm", loaded_cm), ("supply", supply)):
+        if value is not None:
+            text += f"{name} = {value}\n"
+    return text
+
+
+def test_model_defaults_by_hand():
+    found = sizing.model_defaults(model_text())
+    assert found["gm"] == pytest.approx(55e-6)
+    assert found["rloss"] == pytest.approx(452.0 / (1 - 55e-6 * 452.0))
+    assert found["itail"] == pytest.approx(7 * 6e-7 + 6e-7)
+    assert found["vcm"] == pytest.approx(0.934)
+    assert found["gcm"] == pytest.approx(0.5e-6 / 0.042)
+    assert found["isupply"] == pytest.approx(3.39e-5)
+    assert (found["f0"], found["q"]) == (sizing.F3DB, sizing.Q)
+
+
+@pytest.mark.parametrize("zin_low, good", [(1 / 55e-6 * 0.999, True), (1 / 55e-6 * 1.001, False), (1e-3, True),
+                                           (-1e-3, False)])
+def test_zin_at_1_khz_just_inside_and_past_1_over_gm(zin_low, good):
+    if good:
+        assert sizing.model_defaults(model_text(zin_low=f"{zin_low:.9g}"))["rloss"] > 0
+    else:
+        with pytest.raises(sizing.SizingError, match="not below 1/gm"):
+            sizing.model_defaults(model_text(zin_low=f"{zin_low:.9g}"))
+
+
+@pytest.mark.parametrize("input_cm, loaded_cm, good", [("0.934", "0.9341", True), ("0.934", "0.934", False),
+                                                       ("0.9341", "0.934", False)])
+def test_common_mode_must_rise_with_current_in_either_order(input_cm, loaded_cm, good):
+    if good:
+        assert sizing.model_defaults(model_text(input_cm=input_cm, loaded_cm=loaded_cm))["gcm"] > 0
+    else:
+        with pytest.raises(sizing.SizingError, match="did not rise"):
+            sizing.model_defaults(model_text(input_cm=input_cm, loaded_cm=loaded_cm))
+
+
+@pytest.mark.parametrize("edit, words", [
+    ({"zin_low": None}, "0 values of zin_low"),
+    ({"supply": "3.3x-05"}, "unreadable supply"),
+    ({"input_cm": None}, "0 values of input_cm"),
+    ({"go_id": "six"}, "unreadable id of xgo"),
+])
+def test_missing_or_garbled_model_figure_is_refused(edit, words):
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.model_defaults(model_text(**edit))
+
+
+def test_model_figure_printed_twice_is_refused():
+    with pytest.raises(sizing.SizingError, match="2 values of supply"):
+        sizing.model_defaults(model_text() + "supply = 3.4e-05\n")
+
+
+def test_missing_tail_current_is_refused():
+    text = "\n".join(line for line in model_text().splitlines() if not line.startswith("id @m.xdut.xgo"))
+    with pytest.raises(sizing.SizingError, match="no drain current of xgo"):
+        sizing.model_defaults(text + "\n")
+
+
 def test_maximally_flat_capacitors():
     """56 uS at 1 MHz and Q = 0.707: C3 = gm / (sqrt 2 w0) = 6.30 pF and C2 = C3 / 2."""
     c3, c2 = sizing.capacitors(56e-6, 1e6)

@@ -1,9 +1,3 @@
-"""xschem symbols of kotprim cells and of a subcircuit of a SPICE netlist, in the file format of XSCHEM V3.4.7.
-
-A symbol is drawn from a .subckt line alone: its pins are the subcircuit's ports in the order of that line, which is
-the order in which xschem lists an instance's nodes (the order of the pin boxes in the file, whatever their place).
-For a case file the .subckt line is the one of the SPICE view that `kotprim build` writes for the same case.
-"""
 import math
 import re
 from dataclasses import dataclass
@@ -175,6 +169,8 @@ def split(ports: list[str]) -> int:
     return middle
 
 
+# xschem lists an instance's nodes in the order of the pin boxes in the file, whatever their place, so the boxes are
+# written in the order of the .subckt line.
 def text(subckt: Subckt, source: str) -> str:
     """The .sym file of a subcircuit: a box with the first ports down its left side and the rest down its right
     side (split), each a pin of direction inout, the pin boxes in the order of the .subckt line."""

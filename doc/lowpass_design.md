@@ -365,7 +365,7 @@ designs/lowpass/lowpass.va models the block by its half circuit, for system simu
 | vcm | 0.9343 V | input common mode in the operating point |
 | gcm | 11.83 uS | 0.5 uA into each input over the rise of the common mode |
 
-`python3 designs/lowpass/sizing.py` prints these from the schematic at tt and 27 C, and `tests/test_lowpass_model.py` holds the model's defaults to them. `make model` compiles the model with OpenVAF to build/va/lowpass.osdi, and designs/lowpass/lowpass_model.spice places it as lowpass_model. `benches/model.sp` drives the extracted block and the model from the same sources in one run at tt and 27 C, and the rows model_* of signoff/lowpass.toml hold each figure of the model within 5 % of the block's and the phase of the gain within 10 degrees. `signoff run signoff/lowpass.toml` at commit 9d28cf6 on 2026-12-22 read:
+`python3 designs/lowpass/sizing.py` prints these from the schematic at tt and 27 C (the figures above are from `sizing.model_defaults` in the working tree between commits 9f21ad2 and 9d28cf6 on 2026-12-22, on the schematic netlist that is unchanged since commit ab798d2), and `tests/test_lowpass_model.py` holds the model's defaults to them within 0.5 % in every CI run. `make model` compiles the model with OpenVAF to build/va/lowpass.osdi, and designs/lowpass/lowpass_model.spice places it as lowpass_model. `benches/model.sp` drives the extracted block and the model from the same sources in one run at tt and 27 C, and the rows model_* of signoff/lowpass.toml hold each figure of the model within 5 % of the block's and the phase of the gain within 10 degrees. `signoff run signoff/lowpass.toml` at commit 9d28cf6 on 2026-12-22 read:
 
 | Figure | Extracted netlist | Model | Model over block |
 |---|---|---|---|

@@ -166,6 +166,31 @@ The block is laid out from its parts (doc/lowpass_layout.md), and every row runs
 
 The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side with capacitance only. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz, and 0.7265 MHz at ss with both passives high at -40 C, so the low-side margin with wire resistance is 0.027 MHz.
 
+### Skewed corners
+
+The specification's corners and the crossings of the bias study leave out the skewed process corners, sf and fs, and the supply ends other than each corner's own. We ran the ac, cm and start-up benches once at sf and fs at 1.62 V and at 1.98 V, each at -40, 27 and 85 C, with `signoff run signoff/lowpass_skewed.toml` on Magic's extraction with capacitance only (a clone of commit a8df132, 2026-12-22 07:10 UTC, 225 s on 2 cores, SIGNOFF PASS). signoff/lowpass_skewed.toml is not one of the Makefile's CONFIGS. Every row held at every point. Each cell gives the least and the greatest figure over the three temperatures, with the temperature of each in parentheses.
+
+| Row | sf, 1.62 V | sf, 1.98 V | fs, 1.62 V | fs, 1.98 V | Limit |
+|---|---|---|---|---|---|
+| f3db (MHz) | 0.931 (-40) to 0.983 (85) | 0.974 (-40) to 1.014 (85) | 0.934 (-40) to 0.984 (85) | 0.975 (-40) to 1.014 (85) | 0.7 to 1.4 |
+| gain (dB) | -0.295 (-40) to -0.228 (85) | -0.274 (-40) to -0.218 (85) | -0.287 (-40) to -0.222 (27) | -0.266 (-40) to -0.212 (85) | -1.5 to 1.5 |
+| attenuation (dB) | 40.16 (85) | 39.63 (85) | 40.15 (85) | 39.65 (85) | at least 30 |
+| supply (uA) | 38.02 (85) | 39.58 (85) | 38.20 (85) | 39.74 (85) | at most 50 |
+| Zin (kOhm) | 2.840 (-40) | 2.604 (-40) | 2.825 (-40) | 2.598 (-40) | at most 5 |
+| settling, every step and loop (us) | 0.70 (85) | 0.68 (85) | 0.72 (85) | 0.70 (85) | at most 2 |
+| current step, input, overshoot (mV) | 13.32 (-40) | 13.45 (-40) | 13.24 (-40) | 13.40 (-40) | at most 40 |
+| current step, y, overshoot (mV) | 2.47 (-40) | 2.47 (-40) | 2.50 (-40) | 2.48 (-40) | at most 4 |
+| vdd step, input, overshoot (mV) | 2.29 (85) | 3.12 (85) | 2.48 (27) | 3.14 (85) | at most 5 |
+| vdd step, y, overshoot (mV) | 2.28 (85) | 2.29 (85) | 2.52 (85) | 2.54 (85) | at most 4.5 |
+| start-up supply (uA) | 26.97 (-40) to 38.02 (85) | 28.67 (-40) to 39.58 (85) | 27.17 (-40) to 38.20 (85) | 28.87 (-40) to 39.74 (85) | 20 to 50 |
+| start-up common mode, input and y (V) | 0.855 (-40) to 0.921 (85) | 0.885 (-40) to 0.952 (85) | 0.919 (-40) to 0.986 (85) | 0.947 (-40) to 1.014 (85) | 0.8 to 1.05 |
+| start-up settling (us) | 0 | 0 | 0 | 0 | at most 5 |
+
+- No row missed, so no corner had to be mended.
+- The point nearest to a limit is fs at 1.98 V and 85 C, where the common mode of the inputs and of y reads 1.014 V against the start-up rows' 1.05 V (36 mV of margin, 14 % of the window). The fast pmos loads and the slow nmos reference raise the level that the loops hold. That corner, fs_high_supply, is kept in signoff/lowpass_crossings.toml, where CI holds every row at it at -40, 27 and 85 C.
+- The supply reads 39.74 uA there, below the 46.7 uA of ff with both passives low at 85 C, which remains the greatest.
+- The input and y common modes read alike to six digits at every point. Both loops hold their nodes to the same reference (the replica's Vgs), and a scratch operating point of the schematic at tt and 27 C read 0.93426 V on inp, inn, yp, yn and both sense midpoints alike to seven digits.
+
 ### Wire resistance
 
 We ran the ac bench once on the extraction with wire resistance at tt and 27 C (`signoff sim` with `parasitics = "rc"`, on the tree of the unit of 9.27 um, 2026-12-22) beside the capacitance-only extraction of the same layout.

@@ -62,8 +62,9 @@ montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --corner tt --samples 300
 
 # The drive study of lowpass, outside CI: the least source resistance, the largest source capacitance and DC
-# common-mode current, and the largest load resistance at which the specification's ac rows hold, at every corner
-# and crossing of signoff/lowpass_drive.toml (doc/lowpass_drive.md)
+# common-mode current, the largest load resistance and the range of output voltage at which the specification's
+# ac rows hold, the input common mode and a combined source, at every corner and crossing of
+# signoff/lowpass_drive.toml (doc/lowpass_drive.md)
 drive: lowpass
 	$(PYTHON) designs/lowpass/drive.py --out build/drive
 

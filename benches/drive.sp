@@ -2,11 +2,12 @@ lowpass current gain, input impedance and supply current, driven by Norton sourc
 
 * DRIVING CONDITIONS
 * Source resistance and capacitance of each input to ground, DC common-mode current into each input, load
-* resistance of each output. The defaults give the ac bench.
+* resistance of each output and the DC voltage that holds each output. The defaults give the ac bench.
 .param rs = 1e12
 .param cs = 0
 .param icm = 0
 .param rl = 0
+.param vo = 0.9
 
 vsupply vdd 0 {vdd}
 xdut inp inn outp outn vdd 0 lowpass
@@ -38,16 +39,18 @@ icm_p 0 inp dc {icm}
 icm_n 0 inn dc {icm}
 
 * LOAD
-* rl = 0 keeps the ac bench's ideal 0.9 V sources behind 1 mOhm.
+* rl = 0 keeps the ac bench's ideal sources behind 1 mOhm.
 rload_p outp hold_p {max(rl, 1e-3)}
-vload_p hold_p 0 0.9
+vload_p hold_p 0 {vo}
 rload_n outn hold_n {max(rl, 1e-3)}
-vload_n hold_n 0 0.9
+vload_n hold_n 0 {vo}
 
 .control
 op
 let idd_ua = -1e6 * i(vsupply)
+let vin_cm_v = (v(inp) + v(inn)) / 2
 echo "idd_ua = $&idd_ua"
+echo "vin_cm_v = $&vin_cm_v"
 
 ac dec 100 1k 100meg
 let inorton = i(vnorton_p) - i(vnorton_n)

@@ -1,7 +1,11 @@
 import importlib.util
 import math
 import re
+import subprocess
+import sys
 import tomllib
+
+from pathlib import Path
 
 import pytest
 
@@ -14,7 +18,7 @@ SPEC.loader.exec_module(drive)
 LIMITS = {"f3db_mhz": (0.7, 1.4), "gain_db": (-1.5, 1.5), "atten10m_db": (30, None), "idd_ua": (None, 50),
           "zin100k_kohm": (None, 5)}
 GOOD = {"f3db_mhz": [1.0], "gain_db": [-0.2, -0.2, -0.3], "atten10m_db": [40.0], "idd_ua": [34.0],
-        "zin100k_kohm": [2.5], "gin1m_us": [57.0], "bin100k_us": [-380.0], "bin1m_us": [1.0]}
+        "zin100k_kohm": [2.5], "gin1m_us": [57.0], "bin100k_us": [-380.0], "bin1m_us": [1.0], "vin_cm_v": [0.93]}
 
 
 # JUDGING A POINT
@@ -62,6 +66,17 @@ def test_negative_current_walks_away_from_zero():
     assert drive.edge(0.0, points) == (-1e-6, -1.25e-6)
 
 
+def test_least_output_voltage_walks_down_in_both_orders():
+    points = {0.9: True, 0.85: True, 0.8: True, 0.7: False, 0.6: True}
+    assert drive.edge(0.9, points) == (0.8, 0.7)
+    assert drive.edge(0.9, dict(reversed(list(points.items())))) == (0.8, 0.7)
+
+
+def test_greatest_output_voltage_walks_up():
+    assert drive.edge(0.9, {0.9: True, 0.95: True, 1.0: False, 1.2: True}) == (0.95, 1.0)
+    assert drive.edge(0.9, {1.2: True, 1.0: False, 0.95: True, 0.9: True}) == (0.95, 1.0)
+
+
 def test_edge_beyond_the_grid_has_no_miss():
     assert drive.edge(0.0, {0.0: True, 10e3: True, 20e3: True}) == (20e3, None)
 
@@ -81,12 +96,22 @@ def test_values_on_both_sides_fail():
         drive.edge(0.0, {0.0: True, 1e-6: True, -1e-6: True})
 
 
-@pytest.mark.parametrize("ideal, near, far", [(1e12, 1e6, 500e3), (0.0, 2e-12, 3e-12), (0.0, -0.9e-6, -1.1e-6)])
+@pytest.mark.parametrize("ideal, near, far", [(1e12, 1e6, 500e3), (0.0, 2e-12, 3e-12), (0.0, -0.9e-6, -1.1e-6),
+                                               (0.9, 0.45, 0.35), (0.9, 1.8, 2.2)])
 def test_worst_condition_is_nearest_the_ideal_in_both_orders(ideal, near, far):
     edges = {("tt", 27.0): (far, None), ("ss", -40.0): (near, None)}
     assert drive.worst(edges, ideal) == ("ss", -40.0)
     edges = {("ss", -40.0): (far, None), ("tt", 27.0): (near, None)}
     assert drive.worst(edges, ideal) == ("tt", 27.0)
+
+
+def test_output_grids_walk_out_from_the_held_voltage():
+    low, high = drive.SWEEPS_BY_KEY["vo_low"], drive.SWEEPS_BY_KEY["vo_high"]
+    assert low.ideal == high.ideal == 0.9 and low.param == high.param == "vo"
+    assert list(low.grid) == sorted(low.grid, reverse=True) and max(low.grid) < 0.9
+    assert list(high.grid) == sorted(high.grid) and min(high.grid) > 0.9
+    assert (low.scale, high.scale, low.unit) == ("linear", "linear", "V")
+    assert max(high.grid) > 1.98  # the highest supply
 
 
 def test_probes_lie_inside_the_bracket():
@@ -99,7 +124,7 @@ def test_probes_lie_inside_the_bracket():
 # READING A RUN
 
 def write_run(folder, log, deck=".temp -40.0\n.param rs=1e12\n.param cs = 0\n.param icm = 0\n.param rl = 0\n"
-                                    ".param rs=200000.0\n"):
+                                    ".param vo = 0.9\n.param rs=200000.0\n.param vo=0.45\n"):
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("* run at ss, 1.62 V, -40 C\n" + deck)
     (folder / "run.log").write_text(log)
@@ -112,7 +137,7 @@ def good_log():
 
 def test_run_is_read(tmp_path):
     temp, params, found, reason = drive.read_run(write_run(tmp_path / "run", "zin100k    =  2.5e+03\n" + good_log()))
-    assert (temp, params["rs"], params["cs"], reason) == (-40.0, 200e3, 0.0, "")
+    assert (temp, params["rs"], params["cs"], params["vo"], reason) == (-40.0, 200e3, 0.0, 0.45, "")
     assert found == GOOD
 
 
@@ -122,6 +147,7 @@ def test_run_is_read(tmp_path):
     (good_log().replace("gain_db = -0.3\n", ""), "gain_db printed 2 times"),
     (good_log() + "idd_ua = 34.0\n", "idd_ua printed 2 times"),
     ("Error: no such vector as gain.\n" + good_log(), "ngspice: Error: no such vector as gain."),
+    (good_log().replace("vin_cm_v = 0.93\n", ""), "vin_cm_v printed 0 times"),
     ("", "f3db_mhz printed 0 times")])
 def test_garbled_log_gives_no_value(tmp_path, log, reason):
     _, _, found, said = drive.read_run(write_run(tmp_path / "run", log))
@@ -141,12 +167,114 @@ def test_missing_folder_fails(tmp_path):
         drive.read_run(tmp_path / "absent")
 
 
-@pytest.mark.parametrize("deck", [".param rs=1e12\n.param cs=0\n.param icm=0\n.param rl=0\n",
-                                  ".temp 27\n.param rs=abc\n.param cs=0\n.param icm=0\n.param rl=0\n",
-                                  ".temp 27\n.param rs=1e12\n.param cs=0\n.param icm=0\n"])
+@pytest.mark.parametrize("deck", [".param rs=1e12\n.param cs=0\n.param icm=0\n.param rl=0\n.param vo=0.9\n",
+                                  ".temp 27\n.param rs=abc\n.param cs=0\n.param icm=0\n.param rl=0\n.param vo=0.9\n",
+                                  ".temp 27\n.param rs=1e12\n.param cs=0\n.param icm=0\n.param vo=0.9\n",
+                                  ".temp 27\n.param rs=1e12\n.param cs=0\n.param icm=0\n.param rl=0\n"])
 def test_garbled_deck_fails(tmp_path, deck):
     with pytest.raises(drive.StudyError):
         drive.read_run(write_run(tmp_path / "run", good_log(), deck))
+
+
+class Signoff:
+    """Stands in for signoff sim: writes one run folder for each deck given, at the folder named by --out."""
+
+    def __init__(self, decks):
+        self.decks = decks
+        self.commands = []
+
+    def __call__(self, command, **_):
+        self.commands.append(command)
+        folder = Path(command[command.index("--out") + 1]) / "spec" / "drive"
+        for name, deck in self.decks.items():
+            write_run(folder / name, good_log(), deck)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+
+def deck_at(temp, **params):
+    values = {"rs": 1e12, "cs": 0, "icm": 0, "rl": 0, "vo": 0.9, **params}
+    return f".temp {temp}\n" + "".join(f".param {name}={value!r}\n" for name, value in values.items())
+
+
+def test_fixed_parameters_go_to_signoff_and_are_read_back(tmp_path, monkeypatch):
+    signoff = Signoff({"run": deck_at(-40.0, rs=486e3, cs=3.35e-12)})
+    monkeypatch.setattr(drive.subprocess, "run", signoff)
+    outcome = drive.simulate("ss", [-40.0], "rs", [486e3], tmp_path, False, fixed={"cs": 3.35e-12})
+    assert list(outcome) == [(-40.0, 486e3)] and outcome[-40.0, 486e3][0] == GOOD
+    command = signoff.commands[0]
+    assert command[command.index("rs=486000.0") - 1] == command[command.index("cs=3.35e-12") - 1] == "--at"
+
+
+@pytest.mark.parametrize("decks", [{"run": deck_at(-40.0, rs=486e3, cs=2e-12)}, {},
+                                   {"run": deck_at(-40.0, rs=486e3, cs=3.35e-12),
+                                    "again": deck_at(-40.0, rs=486e3, cs=3.35e-12)}])
+def test_wrong_missing_or_doubled_run_stops_the_study(tmp_path, monkeypatch, decks):
+    monkeypatch.setattr(drive.subprocess, "run", Signoff(decks))
+    with pytest.raises(drive.StudyError):
+        drive.simulate("ss", [-40.0], "rs", [486e3], tmp_path, False, fixed={"cs": 3.35e-12})
+
+
+# COMBINED POINT
+
+def test_combined_point_takes_the_rs_worst_condition_and_both_limits():
+    rs_edges = {("tt", 27.0): (60e3, 50e3), ("ss_passives_high", -40.0): (486e3, 479e3)}
+    cs_edges = {("tt", 27.0): (3.35e-12, 3.4e-12), ("ss_passives_high", -40.0): (4.3e-12, 4.4e-12)}
+    for order in (1, -1):
+        condition, runs = drive.combined_runs(dict(list(rs_edges.items())[::order]),
+                                              dict(list(cs_edges.items())[::order]))
+        assert condition == ("ss_passives_high", -40.0)
+        assert runs == [("limits", 486e3, 3.35e-12), ("mixer", 100e3, 2e-12)]
+
+
+# INPUT COMMON MODE
+
+def test_input_common_mode_of_every_ideal_run():
+    ideal = {"tt": {27.0: ({**GOOD, "vin_cm_v": [0.934]}, "", "a"), -40.0: ({**GOOD, "vin_cm_v": [0.903]}, "", "b")},
+             "ss": {85.0: ({**GOOD, "vin_cm_v": [0.95]}, "", "c")}}
+    assert drive.input_dc(ideal) == [{"corner": "tt", "temp": -40.0, "vin_cm_v": 0.903},
+                                     {"corner": "tt", "temp": 27.0, "vin_cm_v": 0.934},
+                                     {"corner": "ss", "temp": 85.0, "vin_cm_v": 0.95}]
+
+
+@pytest.mark.parametrize("ideal", [{"tt": {27.0: (None, "vin_cm_v printed 0 times", "a")}}, {}])
+def test_input_common_mode_missing_fails(ideal):
+    with pytest.raises(drive.StudyError):
+        drive.input_dc(ideal)
+
+
+# PROVENANCE
+
+def git(folder, *args):
+    subprocess.run(["git", "-c", "user.name=drive", "-c", "user.email=drive@localhost", *args], cwd=folder,
+                   check=True, capture_output=True)
+
+
+def test_provenance_of_a_clean_and_a_changed_tree(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "bench.sp").write_text("title\n")
+    git(tmp_path, "add", "bench.sp")
+    git(tmp_path, "commit", "-q", "-m", "bench")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tmp_path, capture_output=True, text=True).stdout.strip()
+    state = drive.provenance(tmp_path)
+    assert (state["commit"], state["dirty"]) == (head, False)
+    assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", state["date"])
+    (tmp_path / "bench.sp").write_text("title changed\n")
+    assert drive.provenance(tmp_path)["dirty"] is True
+
+
+def test_provenance_outside_git_fails(tmp_path):
+    with pytest.raises(drive.StudyError, match="git"):
+        drive.provenance(tmp_path)
+
+
+# COMMAND LINE
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "three"])
+def test_jobs_below_one_are_refused_in_one_line(jobs):
+    run = subprocess.run([sys.executable, str(ROOT / "designs/lowpass/drive.py"), "--jobs", jobs],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2 and run.stdout == ""
+    assert len(run.stderr.splitlines()) == 1 and run.stderr.startswith("drive: ") and "--jobs" in run.stderr
 
 
 # CONFIGURATION
@@ -200,9 +328,9 @@ def test_formula_at_q_of_0707_gives_f0_and_rs_lowers_it():
 
 # BENCH ON THE IDEAL MODEL
 
-def bench(folder, bench_name, **params):
+def bench(folder, bench_name, model=None, **params):
     folder.mkdir()
-    (folder / "lowpass.spice").write_text(with_parameters(ROOT / "tests/cases/lowpass_ideal.spice"))
+    (folder / "lowpass.spice").write_text(model or with_parameters(ROOT / "tests/cases/lowpass_ideal.spice"))
     lines = (ROOT / "benches" / bench_name).read_text().splitlines()
     overrides = [f".param {name}={value!r}" for name, value in params.items()]
     deck = [lines[0], ".temp 27", ".param vdd=1.8", f".include {folder / 'lowpass.spice'}"] + lines[1:-1]
@@ -216,7 +344,8 @@ def test_defaults_reproduce_the_ac_bench(tmp_path):
         assert figures(ideal, name) == pytest.approx(figures(ac, name), rel=1e-5, abs=1e-5), name
 
 
-@pytest.mark.parametrize("params", [{"rs": 200e3}, {"cs": 2e-12}, {"rs": 100e3, "cs": 1e-12}])
+@pytest.mark.parametrize("params", [{"rs": 200e3}, {"cs": 2e-12}, {"rs": 100e3, "cs": 1e-12},
+                                    dict(zip(("rs", "cs"), drive.MIXER))])
 def test_source_matches_the_formula(tmp_path, params):
     """The Norton source's resistance adds 1 / rs to G and its capacitance adds cs to C of the half circuit."""
     printed = bench(tmp_path / "drive", "drive.sp", **params)
@@ -226,3 +355,33 @@ def test_source_matches_the_formula(tmp_path, params):
     extra = params.get("cs", 0)
     expected = drive.formula_f3db(GM, 2 * C2 + extra, 2 * C3 / GM ** 2, params.get("rs", math.inf))
     assert figures(printed, "f3db_mhz")[0] * 1e6 == pytest.approx(expected, rel=2e-3)
+
+
+def test_input_common_mode_is_the_model_reference(tmp_path):
+    """The ideal model holds its inputs at vcm, moved by input_supply (0.1) per volt of vdd away from 1.8 V."""
+    assert figures(bench(tmp_path / "tt", "drive.sp"), "vin_cm_v") == pytest.approx([0.85], abs=1e-6)
+    assert figures(bench(tmp_path / "low", "drive.sp", vdd=1.62), "vin_cm_v") == pytest.approx([0.832], abs=1e-6)
+    model = with_parameters(ROOT / "tests/cases/lowpass_ideal.spice", vcm=0.7)
+    assert figures(bench(tmp_path / "moved", "drive.sp", model), "vin_cm_v") == pytest.approx([0.7], abs=1e-6)
+
+
+def knee_model():
+    """The ideal model with GO's gm halved while its output is below 0.5 V."""
+    text = with_parameters(ROOT / "tests/cases/lowpass_ideal.spice")
+    for side, plus, minus in (("p", "yp", "yn"), ("n", "yn", "yp")):
+        source = f"go{side} vss out{side} {plus} {minus} {{gm/2}}"
+        assert source in text
+        text = text.replace(source, f"bo{side} vss out{side} i = {{gm/2}} * v({plus}, {minus}) "
+                                    f"* (v(out{side}, vss) > 0.5 ? 1 : 0.5)")
+    return text
+
+
+@pytest.mark.parametrize("vo, missed", [(0.55, 0), (0.45, 3), (1.5, 0)])
+def test_output_voltage_reaches_the_outputs(tmp_path, vo, missed):
+    """Below the knee the gain falls by 6 dB and each of the three gains misses. The model's outputs are ideal
+    current sources, so 1.5 V changes nothing."""
+    printed = bench(tmp_path / "drive", "drive.sp", knee_model(), vo=vo)
+    found = {name: figures(printed, name) for name in drive.ROWS}
+    assert found["gain_db"][0] == pytest.approx(-6.0206 if missed else 0.0, abs=1e-3)
+    rows = drive.judge(found, LIMITS)
+    assert len(rows) == missed and all(row.startswith("gain_db") for row in rows)

@@ -9,6 +9,7 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,6 +18,7 @@ BENCH = "drive"
 ROUNDS = 3
 PROBES = 3  # a round cuts each bracket into four
 COMPARED_RS = 200e3
+MIXER = (100e3, 2e-12)  # Rs and Cs of a typical mixer
 
 
 class StudyError(Exception):
@@ -43,10 +45,16 @@ SWEEPS = (
     Sweep("icm_out", "icm", 0.0, (-0.25e-6, -0.5e-6, -0.75e-6, -1e-6, -1.25e-6, -1.5e-6, -2e-6, -3e-6),
           "linear", "uA", 1e6),
     Sweep("rl", "rl", 0.0, (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6), "log", "kOhm", 1e-3),
+    Sweep("vo_low", "vo", 0.9, (0.85, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2), "linear", "V", 1.0),
+    # The rows still hold with the outputs above the supply, where only the supply current turning negative
+    # fails them, so the upward grid runs past the highest supply.
+    Sweep("vo_high", "vo", 0.9, (0.95, 1.0, 1.1, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6), "linear", "V", 1.0),
 )
+SWEEPS_BY_KEY = {sweep.key: sweep for sweep in SWEEPS}
+PARAMS = ("rs", "cs", "icm", "rl", "vo")
 
 ROWS = ("f3db_mhz", "gain_db", "atten10m_db", "idd_ua", "zin100k_kohm")
-EXTRA = ("gin1m_us", "bin100k_us", "bin1m_us")
+EXTRA = ("gin1m_us", "bin100k_us", "bin1m_us", "vin_cm_v")
 COUNTS = {"gain_db": 3}
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -98,7 +106,7 @@ def read_run(folder):
         params[name.lower()] = value  # the last definition is the one ngspice keeps
     try:
         temp = float(temps[0])
-        values = {name: float(params[name]) for name in ("rs", "cs", "icm", "rl")}
+        values = {name: float(params[name]) for name in PARAMS}
     except (KeyError, ValueError) as error:
         raise StudyError(f"{folder}/run.sp: unreadable temperature or parameter ({error})") from error
 
@@ -206,12 +214,16 @@ def formula_f3db(conductance, capacitance, inductance, rs=math.inf):
 
 # SIMULATION
 
-def simulate(corner, temps, param, values, out, schematic):
-    """Runs the bench at one corner, every temperature and value, and returns {(temp, value): (figures, reason)}."""
+def simulate(corner, temps, param, values, out, schematic, fixed=None):
+    """Runs the bench at one corner, every temperature and value, and returns {(temp, value): (figures, reason,
+    run folder)}. fixed holds parameters set to one value in every run."""
+    fixed = fixed or {}
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(out),
                "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
     if values:
         command += ["--at", f"{param}=" + ",".join(repr(float(value)) for value in values)]
+    for name, value in fixed.items():
+        command += ["--at", f"{name}={float(value)!r}"]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -224,6 +236,11 @@ def simulate(corner, temps, param, values, out, schematic):
     runs = {}
     for run in sorted(folder.glob("*")) if folder.is_dir() else []:
         temp, params, figures, reason = read_run(run)
+        for name, value in fixed.items():
+            if not math.isclose(params[name], value, rel_tol=1e-9):
+                raise StudyError(f"{run}/run.sp: {name} = {params[name]:g} where {value:g} was asked for")
+        if (temp, params[param]) in runs:
+            raise StudyError(f"{folder}: two runs at {temp:g} C with {param} = {params[param]:g}")
         runs[temp, params[param]] = (figures, reason, run)
     wanted = [(float(temp), None if value is None else float(value)) for temp in temps
               for value in (values or [None])]
@@ -255,11 +272,12 @@ def study(out, schematic, jobs):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         try:
-            sweep_all(pool, corners, temps, out, schematic, record, points)
+            ideal = sweep_all(pool, corners, temps, out, schematic, record, points)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    return corners, temps, limits, points, logs
+    combined = combine(corners, temps, limits, points, ideal, out, schematic)
+    return corners, temps, limits, points, logs, ideal, combined
 
 
 def sweep_all(pool, corners, temps, out, schematic, record, points):
@@ -301,20 +319,70 @@ def sweep_all(pool, corners, temps, out, schematic, record, points):
                                                            values, folder, schematic)))
         for sweep, corner, future in futures:
             record(sweep.key, corner, future.result(), sweep.ideal)
+    return {corner: {temp: outcome for (temp, _), outcome in runs.items()} for corner, runs in ideal_outcome.items()}
+
+
+# COMBINED POINT
+
+def combined_runs(rs_edges, cs_edges):
+    """The worst condition of Rs and the (rs, cs) pairs to run there: both one-at-a-time limits together, then the
+    typical mixer. Each edges maps a condition to (edge, first failing)."""
+    condition = worst(rs_edges, SWEEPS_BY_KEY["rs"].ideal)
+    rs_limit = rs_edges[condition][0]
+    cs_limit = cs_edges[worst(cs_edges, SWEEPS_BY_KEY["cs"].ideal)][0]
+    return condition, [("limits", rs_limit, cs_limit), ("mixer", *MIXER)]
+
+
+def combine(corners, temps, limits, points, ideal, out, schematic):
+    rs_edges = condition_edges(SWEEPS_BY_KEY["rs"], corners, temps, points)
+    cs_edges = condition_edges(SWEEPS_BY_KEY["cs"], corners, temps, points)
+    (corner, temp), pairs = combined_runs(rs_edges, cs_edges)
+    figures, reason, run = ideal[corner][temp]
+    if figures is None:
+        raise StudyError(f"the ideal run at {corner} and {temp:g} C gave no value ({reason}), see {run}")
+    conductance, capacitance, inductance = half_circuit(figures["gin1m_us"][0], figures["bin100k_us"][0],
+                                                        figures["bin1m_us"][0])
+    formula_ideal = formula_f3db(conductance, capacitance, inductance)
+
+    combined = []
+    for name, rs, cs in pairs:
+        outcome = simulate(corner, [temp], "rs", [rs], out / "combined" / name, schematic, fixed={"cs": cs})
+        driven, reason, run = outcome[temp, rs]
+        if driven is None:
+            raise StudyError(f"the combined run at {corner} and {temp:g} C gave no value ({reason}), see {run}")
+        combined.append({
+            "corner": corner,
+            "temp": temp,
+            "rs_kohm": rs * 1e-3,
+            "cs_pf": cs * 1e12,
+            "f3db_mhz": driven["f3db_mhz"][0],
+            "missed": judge(driven, limits),
+            "run": str(run),
+            "ideal_f3db_mhz": figures["f3db_mhz"][0],
+            "formula_ideal_mhz": formula_ideal / 1e6,
+            "formula_mhz": formula_f3db(conductance, capacitance + cs, inductance, rs) / 1e6,
+        })
+    return combined
 
 
 # REPORT
 
+def condition_edges(sweep, corners, temps, points):
+    """{(corner, temp): (edge, first failing, rows missed there)} of one sweep, in the bench's units."""
+    edges = {}
+    for corner in corners:
+        for temp in temps:
+            runs = points[sweep.key, corner, temp]
+            holds = {value: not missed for value, missed in runs.items()}
+            last, first = edge(sweep.ideal, holds)
+            edges[corner, temp] = (last, first, runs[first] if first is not None else [])
+    return edges
+
+
 def summarise(corners, temps, points):
     summary = {}
     for sweep in SWEEPS:
-        edges = {}
-        for corner in corners:
-            for temp in temps:
-                runs = points[sweep.key, corner, temp]
-                holds = {value: not missed for value, missed in runs.items()}
-                last, first = edge(sweep.ideal, holds)
-                edges[corner, temp] = (last, first, runs[first] if first is not None else [])
+        edges = condition_edges(sweep, corners, temps, points)
         corner, temp = worst(edges, sweep.ideal)
         last, first, missed = edges[corner, temp]
         summary[sweep.key] = {
@@ -329,6 +397,19 @@ def summarise(corners, temps, points):
                            for (c, t), (e, f, m) in edges.items()],
         }
     return summary
+
+
+def input_dc(ideal):
+    """The input common-mode voltage of every ideal run, {corner: {temp: (figures, reason, run)}}."""
+    levels = []
+    for corner, runs in ideal.items():
+        for temp, (figures, reason, run) in sorted(runs.items()):
+            if figures is None:
+                raise StudyError(f"the ideal run at {corner} and {temp:g} C gave no value ({reason}), see {run}")
+            levels.append({"corner": corner, "temp": temp, "vin_cm_v": figures["vin_cm_v"][0]})
+    if not levels:
+        raise StudyError("no ideal runs for the input common mode")
+    return levels
 
 
 def comparison(logs):
@@ -354,19 +435,56 @@ def comparison(logs):
     }
 
 
+def provenance(root):
+    """Commit and state of the git tree at root, and the time now."""
+    def git(*args):
+        try:
+            result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+        except OSError as error:
+            raise StudyError(f"git: {error}") from error
+        if result.returncode != 0:
+            raise StudyError(f"git {' '.join(args)} in {root}: {result.stderr.strip() or result.returncode}")
+        return result.stdout
+
+    commit = git("rev-parse", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise StudyError(f"git rev-parse HEAD in {root} printed '{commit}'")
+    return {"commit": commit, "dirty": bool(git("status", "--porcelain").strip()),
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+# COMMAND LINE
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"drive: {message}\n")
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--jobs must be a whole number, not '{text}'") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"--jobs must be at least 1, not {value}")
+    return value
+
+
 def main():
-    parser = argparse.ArgumentParser(description="drive study of lowpass on the bench benches/drive.sp")
+    parser = Parser(description="drive study of lowpass on the bench benches/drive.sp")
     parser.add_argument("--out", default="build/drive")
     parser.add_argument("--schematic", action="store_true")
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=count, default=6)
     args = parser.parse_args()
 
     start = time.time()
     out = (ROOT / args.out).resolve()
     try:
-        corners, temps, limits, points, logs = study(out, args.schematic, args.jobs)
+        corners, temps, limits, points, logs, ideal, combined = study(out, args.schematic, args.jobs)
         summary = summarise(corners, temps, points)
         compared = comparison(logs)
+        levels = input_dc(ideal)
+        state = provenance(ROOT)
     except StudyError as error:
         print(f"drive: {error}", file=sys.stderr)
         return 1
@@ -374,12 +492,21 @@ def main():
 
     names = {"rs": "least source resistance", "cs": "largest source capacitance",
              "icm_in": "largest common-mode current into the inputs",
-             "icm_out": "largest common-mode current out of the inputs", "rl": "largest load resistance"}
+             "icm_out": "largest common-mode current out of the inputs", "rl": "largest load resistance",
+             "vo_low": "least output voltage", "vo_high": "greatest output voltage"}
     for key, name in names.items():
         entry = summary[key]
         beyond = "beyond the grid" if entry["first_failing"] is None else \
             f"first miss {entry['first_failing']:.4g} {entry['unit']}: {'; '.join(entry['missed'])}"
         print(f"{name}: {entry['edge']:.4g} {entry['unit']} at {entry['corner']}, {entry['temp']:g} C ({beyond})")
+    low = min(levels, key=lambda level: level["vin_cm_v"])
+    high = max(levels, key=lambda level: level["vin_cm_v"])
+    print(f"input common mode: {low['vin_cm_v']:.4f} V at {low['corner']}, {low['temp']:g} C to "
+          f"{high['vin_cm_v']:.4f} V at {high['corner']}, {high['temp']:g} C")
+    for point in combined:
+        print(f"rs = {point['rs_kohm']:.4g} kOhm with cs = {point['cs_pf']:.4g} pF at {point['corner']}, "
+              f"{point['temp']:g} C: f3db {point['f3db_mhz']:.4f} MHz (formula {point['formula_mhz']:.4f} MHz "
+              f"from {point['formula_ideal_mhz']:.4f} MHz), {'; '.join(point['missed']) or 'every row holds'}")
     print(f"rs = {COMPARED_RS / 1e3:g} kOhm at tt and 27 C: gm {compared['gm_us']:.2f} uS, "
           f"C {compared['c_pf']:.3f} pF, L {compared['l_h']:.4g} H, Q {compared['q_ideal']:.3f} -> "
           f"{compared['q_rs']:.3f}; f3db formula {compared['formula_ideal_mhz']:.4f} -> "
@@ -387,12 +514,17 @@ def main():
           f"{compared['bench_rs_mhz']:.4f} MHz")
     runs = sum(len(values) for values in points.values())
     print(f"{runs} points, {len(corners)} corners at {', '.join(f'{t:g}' for t in temps)} C, "
-          f"{'schematic' if args.schematic else 'extracted netlist'}, wall time {wall:.0f} s")
+          f"{'schematic' if args.schematic else 'extracted netlist'}, wall time {wall:.0f} s, "
+          f"commit {state['commit'][:7]}{' with changes' if state['dirty'] else ''}")
     (out / "drive.json").write_text(json.dumps({
+        **state,
         "netlist": "schematic" if args.schematic else "extracted",
+        "config": CONFIG,
         "wall_s": round(wall),
         "summary": summary,
         "comparison": compared,
+        "input_dc": levels,
+        "combined": combined,
         "points": [{"sweep": key, "corner": corner, "temp": temp, "value": value, "missed": missed}
                    for (key, corner, temp), values in points.items() for value, missed in sorted(values.items())],
     }, indent=1))

@@ -1,35 +1,41 @@
 # lowpass drive study
 
-The specification's rows hold lowpass with an ideal current source at each input and an ideal 0.9 V source at each output. A real mixer has a source resistance Rs and a source capacitance Cs on each side, and may push or pull a DC common-mode current, and a real load has a resistance RL. We ran the ac bench with such a source and load, one condition at a time, and found how far each can go before a binding row of the specification fails at some corner.
+The specification's rows hold lowpass with an ideal current source at each input and an ideal 0.9 V source at each output. A real mixer has a source resistance Rs and a source capacitance Cs on each side, and may push or pull a DC common-mode current, and a real load has a resistance RL and may hold the outputs at another DC voltage. We ran the ac bench with such a source and load, one condition at a time, and found how far each can go before a binding row of the specification fails at some corner. The same runs give the DC level at which the block holds its inputs, which a DC-coupled mixer must accept.
+
+Each limit below holds with every other condition ideal. The limits do not add up. Rs and Cs both at their limits together, at the condition that binds them, put f3db below its row (see Combined source).
 
 ## Bench
 
-benches/drive.sp is the ac bench (benches/ac.sp) with a Norton source on each input and a resistor in front of each 0.9 V output source.
+benches/drive.sp is the ac bench (benches/ac.sp) with a Norton source on each input and a resistor in front of each output source.
 
 | Parameter | Default | What it is |
 |---|---|---|
 | rs | 1e12 (ohm) | source resistance of each input, in parallel with the AC current source |
 | cs | 0 (F) | source capacitance of each input to ground |
 | icm | 0 (A) | DC current into each input, positive into the block |
-| rl | 0 (ohm) | load resistance between each output and its 0.9 V source, 1 mOhm at 0 |
+| rl | 0 (ohm) | load resistance between each output and its source, 1 mOhm at 0 |
+| vo | 0.9 (V) | DC voltage of the sources that hold outp and outn |
 
-Each source resistance returns to ground through a 1 F capacitor, so the source draws no DC current and the block's own loop still sets the input common mode. The capacitor is under 0.2 mOhm at 1 kHz, the bottom of the sweep. The gain, f3db and the attenuation are taken over the Norton current, which is what the mixer delivers, and Zin over the current that enters the block. With the defaults the bench printed the ac bench's figures to every digit at tt and 27 C on the extracted netlist (f3db 0.99522 MHz). The bench also prints the input admittance at 100 kHz and 1 MHz (gin1m_us, bin100k_us, bin1m_us), from which the half circuit's G, C and L are taken below.
+Each source resistance returns to ground through a 1 F capacitor, so the source draws no DC current and the block's own loop still sets the input common mode. The capacitor is under 0.2 mOhm at 1 kHz, the bottom of the sweep. The gain, f3db and the attenuation are taken over the Norton current, which is what the mixer delivers, and Zin over the current that enters the block. With the defaults the bench printed the ac bench's figures to every digit at tt and 27 C on the extracted netlist (f3db 0.995221 MHz, idd 33.9267 uA, in the run named below and in `signoff sim signoff/lowpass.toml ac --corner tt` at the same commit). The bench also prints the input admittance at 100 kHz and 1 MHz (gin1m_us, bin100k_us, bin1m_us), from which the half circuit's G, C and L are taken below, and the input common mode at the operating point, (v(inp) + v(inn)) / 2 (vin_cm_v).
 
-tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lowpass_ideal.spice). The defaults give the ac bench's figures, the admittance gives back G = gm, C = 2 C2 and L = 2 C3 / gm^2, and f3db with Rs, Cs or both agrees with the formula below within 0.2 %.
+tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lowpass_ideal.spice). The defaults give the ac bench's figures, the admittance gives back G = gm, C = 2 C2 and L = 2 C3 / gm^2, and f3db with Rs, Cs or both (the typical mixer of 100 kOhm and 2 pF among them) agrees with the formula below within 0.2 %. vin_cm_v reads the model's vcm, and follows it when vcm or the supply moves. A copy of the model whose GO halves its gm below 0.5 V at the output fails the three gain rows at vo = 0.45 V and holds them at 0.55 V, so vo reaches the outputs.
 
 ## Sweep
 
 `make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, each at -40, 27 and 85 C, 36 conditions in all, and the specification's ac rows at their own limits on the drive bench. It is not one of the configurations of `make check`.
 
 - One parameter moves at a time, and the others keep their defaults.
-- A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm).
-- At each condition the edge is the last value, walking out from the default, at which every row holds with every value before it holding too. Three rounds then split the bracket between the edge and the first value that fails into four (geometric steps, linear for the current), so each edge is known within about 1.5 % (0.004 uA for the current).
-- A point holds when f3db lies within 0.7 to 1.4 MHz, each of the three gains within -1.5 to 1.5 dB, the attenuation is at least 30 dB, the supply at most 50 uA and Zin at most 5 kOhm. A run that prints no figure, or an ngspice error, counts as a point that fails. A run folder or log that is missing stops the study with an error.
+- A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm, the output voltage from 0.85 V down to 0.2 V and from 0.95 V up to 2.6 V).
+- At each condition the edge is the last value, walking out from the default, at which every row holds with every value before it holding too. Three rounds then split the bracket between the edge and the first value that fails into four (geometric steps, linear for the current and the output voltage), so each edge is known within about 1.5 % (0.004 uA for the current, 1.6 mV and 3.1 mV for the output voltage down and up).
+- The upward grid of the output voltage runs past the highest supply (1.98 V), because at no condition did a row fail below the supply.
+- After the sweeps, two runs are made at the worst condition of Rs with Rs and Cs set together (see Combined source).
+- The input common mode is read from the runs with the ideal source and load at every condition.
+- A point holds when f3db lies within 0.7 to 1.4 MHz, each of the three gains within -1.5 to 1.5 dB, the attenuation is at least 30 dB, the supply at most 50 uA and not negative, and Zin at most 5 kOhm. A run that prints no figure, or an ngspice error, counts as a point that fails. A run folder or log that is missing, two runs at one point, or an ideal or combined run that prints no figure stops the study with an error.
 - The worst condition of each parameter is the one whose edge lies nearest the default.
 
 ## Driving conditions
 
-From `make drive` in a copy of the working tree of commit dbe92ba under /tmp on 2026-12-22 (5094 points, build/drive/drive.json). The edge is the last value that held, and the next column gives the first value that failed at the same condition.
+From `python3 designs/lowpass/drive.py --out build/drive --jobs 3` after `make cells lowpass parts model`, in the clone /work/runs/drive at commit 29fb166 with a clean tree, ended 2026-12-22 07:57 UTC after 2358 s (7506 points and the two combined runs, build/drive/drive.json). The edge is the last value that held, and the next column gives the first value that failed at the same condition.
 
 | Condition, each side | Limit | Worst condition | First failure there |
 |---|---|---|---|
@@ -38,6 +44,8 @@ From `make drive` in a copy of the working tree of commit dbe92ba under /tmp on 
 | DC common-mode current into the inputs | at most 0.89 uA | ff, passives high, -40 C | 0.895 uA, gain -1.58 dB |
 | DC common-mode current out of the inputs | at most 1.20 uA | ss, passives high, -40 C | 1.203 uA, Zin 5.010 kOhm |
 | load resistance RL | 0 to 286 kOhm | tt, res low and cap high, 85 C | 290 kOhm, gain -1.509 dB |
+| DC voltage of the outputs, down from 0.9 V | at least 0.414 V | ff, passives low, 85 C | 0.4125 V, gain -1.502 dB |
+| DC voltage of the outputs, up from 0.9 V | at most 1.825 V, above the supply at every corner | ss, passives high, -40 C | 1.828 V, supply current -0.11 uA |
 
 The worst temperature of each corner:
 
@@ -60,13 +68,72 @@ The worst temperature of each corner:
 - The common-mode current moves the input loop, which drives only a quarter of the load current. Into the inputs the gain falls by several dB within a few tenths of a uA past the edge (-7.1 dB at 1.25 uA at tt and -40 C), so the edge is the end of the loop's range rather than a slow drift. Out of the inputs f3db fails first, and Zin at ss with both passives high. Both signs clear the 0.5 uA a side of the cm bench. The range is least at -40 C at every corner, except ss with both passives low, which held the whole grid into the inputs.
 - RL forms a divider with the output resistance of GO and its loads, so the gain reaches -1.5 dB at 286 kOhm to 376 kOhm. The edge is least at 85 C at every corner.
 
+## Output compliance
+
+The outputs were held at vo instead of 0.9 V, with the ideal source and no load resistance. Going down, the three gains fail first at every condition. Going up, no row fails below the supply, and the first to fail is the supply current, which turns negative.
+
+| Corner | Supply (V) | least vo (V), at 85 C | greatest vo (V), at -40 C | greatest vo over the supply (V) |
+|---|---|---|---|---|
+| tt | 1.8 | 0.394 | 2.016 | 0.216 |
+| ss | 1.62 | 0.381 | 1.841 | 0.221 |
+| ff | 1.98 | 0.405 | 2.194 | 0.214 |
+| ff at 1.62 V | 1.62 | 0.380 | 1.828 | 0.208 |
+| ss, passives high | 1.62 | 0.377 | 1.825 | 0.205 |
+| tt, passives high | 1.8 | 0.389 | 2.003 | 0.203 |
+| ff, passives high | 1.98 | 0.400 | 2.181 | 0.201 |
+| ss, passives low | 1.62 | 0.389 | 1.859 | 0.239 |
+| tt, passives low | 1.8 | 0.403 | 2.034 | 0.234 |
+| ff, passives low | 1.98 | 0.414 | 2.213 | 0.233 |
+| tt, res high and cap low | 1.8 | 0.386 | 2.003 | 0.203 |
+| tt, res low and cap high | 1.8 | 0.403 | 2.034 | 0.234 |
+
+- The least voltage is highest at 85 C at every corner, and lies between 0.242 V and 0.273 V at -40 C. It follows the common source node of GO's pair (xgo_s). A scratch copy of the bench that also printed that node, run at the same commit with the outputs at 0.9 V, read it 13 mV to 36 mV below the edge at tt, at ss with the passives high and at ff with the passives low, each at -40, 27 and 85 C (0.2439 V against 0.2578 V at tt and -40 C, 0.3778 V against 0.4141 V at ff, passives low and 85 C). At tt the edge rises by 1.09 mV/K and the node by 0.94 mV/K. The node sits a gate-source voltage below the y common mode, which its loop holds at the level of the input common mode.
+- Above the supply the outputs feed current into vdd through GO's pmos sources, which connect them to vdd. The edge is where that current outweighs the rest of the supply current. It lies 0.20 V to 0.24 V above the supply at -40 C and moves with it, so ss, tt and ff read 1.841 V, 2.016 V and 2.194 V for supplies 0.18 V apart.
+- The supply current falls well before that, which we read as GO's pmos sources leaving saturation, and no binding row catches it. It stays within 1.7 % of its value at 0.9 V up to 0.2 V below the supply (1.4 V, 1.6 V and 1.8 V on the grid), and has fallen by 11 % to 15 % at 1.6 V with the 1.62 V supply and at 1.8 V with the 1.8 V supply. We therefore do not read the upper edge as a level at which the outputs may be held. It only shows that the ac rows hold up to the supply.
+
+## Input DC level
+
+The block holds its inputs at its own common mode, so a DC-coupled source must accept this level. The table gives vin_cm_v of the ideal runs of the same study.
+
+| Corner | -40 C (V) | 27 C (V) | 85 C (V) |
+|---|---|---|---|
+| tt | 0.903 | 0.934 | 0.969 |
+| ss | 0.904 | 0.935 | 0.970 |
+| ff | 0.900 | 0.931 | 0.966 |
+| ff at 1.62 V | 0.871 | 0.903 | 0.937 |
+| ss, passives high | 0.895 | 0.926 | 0.959 |
+| tt, passives high | 0.894 | 0.925 | 0.959 |
+| ff, passives high | 0.891 | 0.922 | 0.956 |
+| ss, passives low | 0.914 | 0.947 | 0.983 |
+| tt, passives low | 0.914 | 0.947 | 0.983 |
+| ff, passives low | 0.910 | 0.944 | 0.980 |
+| tt, res high and cap low | 0.894 | 0.925 | 0.959 |
+| tt, res low and cap high | 0.914 | 0.947 | 0.983 |
+
+- The level spans 0.871 V (ff at 1.62 V and -40 C) to 0.983 V (tt with both passives low at 85 C), and rises by 0.52 mV/K to 0.55 mV/K at every corner. The resistors move it by 22 mV from high to low and the capacitors not at all, which fits a level set by the replica standing on lp_rcm.
+- The startup bench prints the same common mode at the end of its ramps, from a transient. `signoff sim signoff/lowpass.toml startup --corner tt` at the same commit read 0.90258 V, 0.93420 V and 0.96929 V at -40, 27 and 85 C, against 0.902577 V, 0.93426 V and 0.96932 V here.
+
+## Combined source
+
+At the worst condition of Rs (ss, passives high, -40 C) we ran Rs and Cs together, once at their two limits from the table above and once at 100 kOhm and 2 pF, a typical mixer. The formula is that of the next section with Cs added to C, taking G, C and L from the ideal run at the same condition (G 47.6 uS), and each shift is taken from its own value with the ideal source.
+
+| Source | Rs (kOhm) | Cs (pF) | f3db of the bench (MHz) | f3db of the formula (MHz) | Rows missed |
+|---|---|---|---|---|---|
+| ideal | - | 0 | 0.7298 | 0.7020 | none |
+| both limits | 485.9 | 3.349 | 0.6811 (-6.7 %) | 0.6605 (-5.9 %) | f3db |
+| typical mixer | 100 | 2 | 0.6044 (-17.2 %) | 0.5783 (-17.6 %) | f3db |
+
+- Each limit takes the whole margin of f3db alone, so both together put f3db 0.019 MHz below its row. The limits of the table hold one at a time and only then.
+- The typical mixer misses f3db by 0.096 MHz at this condition. Every other row held in both runs.
+- The shifts of the bench and the formula agree within 0.8 and 0.5 points.
+
 ## Source resistance against the formula
 
 In the half circuit of doc/lowpass_design.md the source resistance stands in parallel with C, G and L, so G becomes gm + 1/Rs and
 
     Hi = 1 / (s^2 L C + s L (gm + 1/Rs) + 1)       Q = sqrt(C / L) / (gm + 1/Rs) = sqrt(C2 / C3) gm / (gm + 1/Rs)
 
-while f0 = 1 / (2 pi sqrt(L C)) is unchanged. We took G, C and L from the input admittance that the bench printed with the ideal source at tt and 27 C (G is its real part at 1 MHz, and C and L follow from its imaginary part at 100 kHz and 1 MHz), and computed f3db from Hi, 3 dB below its value at 100 kHz, as the bench does.
+while f0 = 1 / (2 pi sqrt(L C)) is unchanged. We took G, C and L from the input admittance that the bench printed with the ideal source at tt and 27 C in the run named above (G is its real part at 1 MHz, and C and L follow from its imaginary part at 100 kHz and 1 MHz), and computed f3db from Hi, 3 dB below its value at 100 kHz, as the bench does.
 
 | Quantity | Ideal source | Rs = 200 kOhm |
 |---|---|---|
@@ -80,4 +147,4 @@ The formula reads 5.7 % below the bench with the ideal source, because it takes 
 
 ## Runs
 
-`make drive` ran in 28 min 19 s (1699 s inside drive.py) on cores 2 to 7, with six signoff runs at a time and one ngspice thread each, while other jobs loaded the machine. Each call of signoff took about 6 s before its first run, and an ac run took about 1.5 s under that load. Every run's deck and log is under build/drive/PARAMETER/grid, round1 to round3 and ideal, by corner.
+The run named above took 39 min 18 s (2358 s inside drive.py) with three signoff runs at a time and one ngspice thread each, while other jobs shared the machine. `signoff sim` extracted the layout itself in every call. Every run's deck and log is under build/drive/PARAMETER/grid, round1 to round3 and ideal, by corner, and the two combined runs are under build/drive/combined/limits and build/drive/combined/mixer.

@@ -464,9 +464,9 @@ def count(text):
     try:
         value = int(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"--jobs must be a whole number, not '{text}'") from None
+        raise argparse.ArgumentTypeError(f"must be a whole number, not '{text}'") from None
     if value < 1:
-        raise argparse.ArgumentTypeError(f"--jobs must be at least 1, not {value}")
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
     return value
 
 

@@ -44,13 +44,15 @@ example:
 	mkdir -p build/xschem
 	xschem -q -x -n -s -r --rcfile designs/lowpass/xschem/xschemrc -o build/xschem designs/lowpass/xschem/lowpass_bench.sch
 
-# The datasheet of lowpass, doc/lowpass_datasheet.md, from the last signoff run of signoff/lowpass.toml under
-# build/signoff/lowpass and from the drive study's build/drive/drive.json (DRIVE=path for another). Neither is run
-# here. COMMIT=sha names the run's commit where the working tree differs from HEAD, and DRIVE_RUN="text" says where
-# the drive study was run.
+# The datasheet of lowpass, doc/lowpass_datasheet.md, from the last signoff runs of every configuration that signs
+# the block off, under build/signoff, and from the drive study's build/drive/drive.json (DRIVE=path for another).
+# Neither is run here. COMMIT=sha names the runs' commit where the working tree differs from HEAD, and
+# DRIVE_RUN="text" says where the drive study ran where its tree differed from the commit it names.
 DRIVE ?= build/drive/drive.json
 datasheet:
-	$(PYTHON) designs/lowpass/datasheet.py collect --run build/signoff/lowpass --drive $(DRIVE) \
+	$(PYTHON) designs/lowpass/datasheet.py collect --run signoff/lowpass.toml=build/signoff/lowpass \
+	  --run signoff/lowpass_crossings.toml=build/signoff/lowpass_crossings \
+	  --run signoff/lowpass_centre.toml=build/signoff/lowpass_centre --drive $(DRIVE) \
 	  $(if $(COMMIT),--commit $(COMMIT)) $(if $(DRIVE_RUN),--drive-run "$(DRIVE_RUN)")
 	$(PYTHON) designs/lowpass/datasheet.py write
 

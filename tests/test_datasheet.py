@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import os
 import shutil
 import subprocess
@@ -13,7 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "designs/lowpass/datasheet.py"
 CASE = ROOT / "tests/cases/datasheet"
-CONFIG = "tests/cases/datasheet/lowpass.toml"
+NAMES = ("lowpass", "lowpass_crossings", "lowpass_centre")
+CONFIGS = {name: f"tests/cases/datasheet/{name}.toml" for name in NAMES}
 PENDING = CASE / "pending"
 COMMIT = "0123abc"
 STAMP = datetime(2026, 12, 22, 2, 56, 40, tzinfo=timezone.utc).timestamp()
@@ -23,24 +25,50 @@ SPEC = importlib.util.spec_from_file_location("datasheet", SCRIPT)
 datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 
+ROWS = [
+    'iip3,"in-band input intercept current per tone, two tones at 300 kHz and 400 kHz",uA,,,true,least,9.88511,'
+    'lowpass,ss temp=-40,"extracted, c",12.5193,measured,lowpass:iip3',
+    'noise,"input-referred noise current, integrated from 10 kHz to 1 MHz",nA,,,true,greatest,6.01158,lowpass,'
+    'ff temp=85,"extracted, c",5.51151,measured,lowpass:noise',
+    'area,"bounding box of the whole block, guard rings included",um2,,50000,true,,76583.5112,lowpass,'
+    'the bounding box of lowpass,"extracted, c",76583.5112,missed,lowpass:area',
+    'f3db,"-3 dB frequency of the current gain, 3 dB below the gain at 100 kHz",MHz,0.7,1.4,false,,0.72646,'
+    'lowpass_centre,ss_passives_high,"extracted, rc",0.995221,met,'
+    'lowpass:f3db lowpass_crossings:f3db lowpass_centre:f3db_binding_crossing',
+    'supply,"supply current drawn from vdd, bias included",uA,,50,false,,46.7445,lowpass_crossings,'
+    'ff_passives_low temp=85,"extracted, c",33.9267,met,lowpass:supply lowpass_crossings:supply',
+    'f3db_centre,"-3 dB frequency of the extracted netlist with wire resistance at tt and 27 C, within 0.5 % of '
+    '0.990 MHz",MHz,0.98505,0.99495,false,,0.989463,lowpass_centre,tt,"extracted, rc",,met,'
+    'lowpass_centre:f3db_centre',
+]
+
 
 @pytest.fixture(autouse=True)
 def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
+def stamp(folder):
+    for name in NAMES:
+        os.utime(folder / "runs" / name / "report.json", (STAMP, STAMP))
+
+
 @pytest.fixture
 def case(tmp_path):
-    shutil.copytree(CASE / "run", tmp_path / "run")
+    shutil.copytree(CASE / "runs", tmp_path / "runs")
     shutil.copy(CASE / "drive.json", tmp_path / "drive.json")
-    os.utime(tmp_path / "run/report.json", (STAMP, STAMP))
+    stamp(tmp_path)
     return tmp_path
 
 
-def collect(case, *extra, config=CONFIG):
-    return datasheet.main(["collect", "--config", str(config), "--run", str(case / "run"), "--drive",
-                           str(case / "drive.json"), "--table", str(case / "table"), "--commit", COMMIT,
-                           *map(str, extra)])
+def runs(case, configs=None, leave=()):
+    configs = {**CONFIGS, **(configs or {})}
+    return [f"--run={configs[name]}={case / 'runs' / name}" for name in NAMES if name not in leave]
+
+
+def collect(case, *extra, configs=None, leave=()):
+    return datasheet.main(["collect", *runs(case, configs, leave), "--drive", str(case / "drive.json"), "--table",
+                           str(case / "table"), "--commit", COMMIT, *map(str, extra)])
 
 
 def write(case, *extra, pending=PENDING):
@@ -63,6 +91,22 @@ def edit(path, old, new, count=1):
     path.write_text(text.replace(old, new))
 
 
+def rows_of(case):
+    return (case / "table/rows.csv").read_text().splitlines()[2:]
+
+
+def row_of(case, name):
+    return next(line for line in rows_of(case) if line.startswith(name + ","))
+
+
+def status_of(case, name):
+    return next(datasheet.csv.reader([row_of(case, name)]))[12]
+
+
+def run_toml(case):
+    return tomllib.loads((case / "table/run.toml").read_text())
+
+
 @pytest.fixture
 def table(case, capsys):
     assert collect(case) == 0
@@ -72,225 +116,541 @@ def table(case, capsys):
 
 # COLLECT
 
-def test_collect_writes_the_run_rows_and_curves(case, capsys):
+def test_collect_writes_the_rows_of_every_run(case, capsys):
     assert collect(case) == 0
-    assert "3 rows" in capsys.readouterr().out
-    run = tomllib.loads((case / "table/run.toml").read_text())
-    assert run["commit"] == COMMIT and run["verdict"] == "PASS" and run["date"] == "2026-12-22 02:56"
-    assert run["config"] == CONFIG and run["run"] == str(case / "run")
-    assert run["ports"] == ["inp", "inn", "outp", "outn", "vdd", "vss"]
-    assert run["temperatures"] == [-40, 27, 85]
-    assert [(corner["name"], corner["vdd"]) for corner in run["corner"]] == [("tt", 1.8), ("ss", 1.62), ("ff", 1.98)]
-    assert run["drive"]["run"] == "make drive at commit dbe92ba on 2026-12-22"
-    assert run["drive"]["icm_out"] == {"unit": "uA", "edge": -1.19921875, "held_to_end": False,
-                                       "corner": "ss_passives_high", "temp": -40, "first_failing": -1.203125}
-    assert sorted(run["drive"]) == ["cs", "icm_in", "icm_out", "rl", "rs", "run"]
-
+    assert "6 rows of 3 runs" in capsys.readouterr().out
     lines = (case / "table/rows.csv").read_text().splitlines()
     assert lines[0].startswith("# Generated by designs/lowpass/datasheet.py collect")
-    assert lines[1:] == [
-        "name,about,unit,min,max,stretch,worst,where,least,greatest,status,netlist",
-        'noise,"input-referred noise current, integrated from 10 kHz to 1 MHz",nA,,,true,5.5115,tt temp=27,'
-        '5.5115,5.5115,measured,layout',
-        'f3db,"-3 dB frequency of the current gain, 3 dB below the gain at 100 kHz",MHz,0.7,1.4,false,0.93809,'
-        'ss temp=-40,0.93809,1.0085,met,layout',
-        'supply,"supply current drawn from vdd, bias included",uA,,50,false,39.422,ff temp=85,27.24,39.422,met,layout',
-    ]
+    assert lines[1] == "name,about,unit,min,max,stretch,sense,worst,config,where,netlist,typical,status,counted"
+    assert lines[2:] == ROWS
+
+    run = run_toml(case)
+    assert run["commit"] == COMMIT and run["ports"] == ["inp", "inn", "outp", "outn", "vdd", "vss"]
+    assert [entry["name"] for entry in run["run"]] == list(NAMES)
+    for entry, name in zip(run["run"], NAMES):
+        assert entry["path"] == CONFIGS[name] and entry["folder"] == str(case / "runs" / name)
+        assert entry["date"] == "2026-12-22 02:56" and entry["verdict"] == "PASS"
+    assert [entry["parasitics"] for entry in run["run"]] == ["c", "c", "rc"]
 
 
-def test_curves_keep_twenty_points_a_decade_as_printed(case):
+def test_f3db_is_the_worst_over_every_configuration(case):
     assert collect(case) == 0
-    lines = (case / "table/curves.csv").read_text().splitlines()
-    assert lines[0].startswith("# Generated by") and lines[1] == "corner,frequency_hz,gain_db,zin_ohm"
-    for corner in ("tt", "ss", "ff"):
-        source = (case / f"run/spec/ac/{corner}_temp_27/ac_curve.txt").read_text().split("\n")[1:]
-        source = [line.split() for line in source if line.strip()]
-        kept = [line.split(",")[1:] for line in lines[2:] if line.startswith(corner + ",")]
-        assert len(source) == 201 and len(kept) == 101
-        assert kept == source[::2]
+    fields = next(datasheet.csv.reader([row_of(case, "f3db")]))
+    assert fields[7:12] == ["0.72646", "lowpass_centre", "ss_passives_high", "extracted, rc", "0.995221"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_collect_refuses_runs_that_lack_a_configuration_of_the_block(case, capsys, name):
+    line = failure(capsys, collect(case, leave=(name,)))
+    assert f"the runs lack {name} (signoff/{name}.toml)" in line
+    assert not (case / "table").exists()
+
+
+def test_sheet_of_signoff_lowpass_toml_alone_is_refused(case, capsys):
+    line = failure(capsys, collect(case, leave=("lowpass_crossings", "lowpass_centre")))
+    assert "the runs lack lowpass_crossings" in line
+
+
+@pytest.mark.parametrize("text, words", [
+    ("tests/cases/datasheet/lowpass.toml", "not CONFIG=FOLDER"),
+    ("=build/signoff/lowpass", "not CONFIG=FOLDER"),
+    ("tests/cases/datasheet/lowpass.toml=", "not CONFIG=FOLDER"),
+    ("tests/cases/datasheet/lowpass_rows.toml=x", "lowpass_rows is none of the configurations"),
+    ("tests/cases/datasheet/none.toml=x", "none.toml: No such file"),
+])
+def test_collect_refuses_a_run_it_cannot_place(case, capsys, text, words):
+    code = datasheet.main(["collect", *runs(case), f"--run={text}", "--drive", str(case / "drive.json"), "--table",
+                           str(case / "table"), "--commit", COMMIT])
+    assert words in failure(capsys, code)
+
+
+def test_collect_refuses_a_configuration_given_twice(case, capsys):
+    code = datasheet.main(["collect", *runs(case), runs(case)[0], "--drive", str(case / "drive.json"), "--table",
+                           str(case / "table"), "--commit", COMMIT])
+    assert "a second run of lowpass" in failure(capsys, code)
+
+
+def test_runs_in_either_order_give_the_same_table(case):
+    assert collect(case) == 0
+    forward = [(case / "table" / name).read_text() for name in ("rows.csv", "run.toml")]
+    code = datasheet.main(["collect", *runs(case)[::-1], "--drive", str(case / "drive.json"), "--table",
+                           str(case / "table"), "--commit", COMMIT])
+    assert code == 0
+    assert [(case / "table" / name).read_text() for name in ("rows.csv", "run.toml")] == forward
+
+
+def test_row_with_its_own_limits_stands_alone_and_copies_are_counted(case):
+    assert collect(case) == 0
+    assert row_of(case, "f3db").endswith("lowpass:f3db lowpass_crossings:f3db lowpass_centre:f3db_binding_crossing")
+    assert row_of(case, "f3db_centre").endswith(",,met,lowpass_centre:f3db_centre")
+    assert not any(line.startswith("f3db_binding_crossing,") for line in rows_of(case))
+
+
+def test_worst_of_f3db_moves_to_a_lower_value_of_lowpass(case):
+    edit(case / "runs/lowpass/spec/values.csv", "f3db,ss temp=-40,0.938089", "f3db,ss temp=-40,0.72")
+    edit(case / "runs/lowpass/spec/table.md", "| 0.93809 | MHz | ss temp=-40 | 0.93809 |",
+         "| 0.72 | MHz | ss temp=-40 | 0.72 |")
+    edit(case / "runs/lowpass/report.json", '"spec.f3db": 0.938089', '"spec.f3db": 0.72')
+    assert collect(case) == 0
+    assert ',0.72,lowpass,ss temp=-40,"extracted, c",0.995221,met,' in row_of(case, "f3db")
+
+
+def test_worst_of_f3db_moves_to_a_value_of_the_crossings_past_its_max(case):
+    edit(case / "runs/lowpass_crossings/spec/values.csv", "f3db,ff_passives_low temp=85,1.34376",
+         "f3db,ff_passives_low temp=85,1.41")
+    edit(case / "runs/lowpass_crossings/spec/table.md",
+         "| 0.72978 | MHz | ss_passives_high temp=-40 | 0.72978 | 1.3438 | met |",
+         "| 1.41 | MHz | ff_passives_low temp=85 | 0.72978 | 1.41 | missed |")
+    edit(case / "runs/lowpass_crossings/report.json", '"spec.f3db": 0.729778', '"spec.f3db": 1.41')
+    edit(case / "runs/lowpass_crossings/report.json", '"PASS"', '"OPEN"')
+    assert collect(case) == 0
+    assert ',1.41,lowpass_crossings,ff_passives_low temp=85,"extracted, c",0.995221,missed,' in row_of(case, "f3db")
+
+
+def test_points_name_every_corner_and_temperature_that_ran(case):
+    assert collect(case) == 0
+    run = run_toml(case)
+    lowpass, crossings, centre = run["run"]
+    assert [(corner["name"], corner["points"], corner["netlist"]) for corner in lowpass["corner"]] == [
+        (name, ["-40 C", "27 C", "85 C"], "extracted, c") for name in ("tt", "ss", "ff")]
+    assert [corner["name"] for corner in crossings["corner"]] == [
+        "tt", "ff_low_supply", "ss_passives_high", "tt_passives_high", "ff_passives_high", "ss_passives_low",
+        "tt_passives_low", "ff_passives_low", "tt_split_rh_cl", "tt_split_rl_ch"]
+    assert crossings["corner"][1] == {"name": "ff_low_supply", "process": "ff", "vdd": 1.62, "temp": 85,
+                                      "points": ["-40 C", "27 C", "85 C"], "netlist": "extracted, c"}
+    assert centre["corner"] == [
+        {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "points": ["27 C"], "netlist": "extracted, rc"},
+        {"name": "ss_passives_high", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high", "cap": "high",
+         "points": ["-40 C"], "netlist": "extracted, rc"}]
+
+
+def sf_corner(case, value):
+    """A copy of the crossings' configuration with a corner sf_low_supply, its f3db at -40 C at value."""
+    config = case / "lowpass_crossings.toml"
+    shutil.copy(CASE / "lowpass_crossings.toml", config)
+    edit(config, "[[corner]]\nname = \"tt_split_rh_cl\"",
+         '[[corner]]\nname = "sf_low_supply"\nprocess = "sf"\nvdd = 1.62\ntemp = 27\n\n'
+         '[[corner]]\nname = "tt_split_rh_cl"')
+    values = case / "runs/lowpass_crossings/spec/values.csv"
+    edit(values, "f3db,tt_split_rh_cl temp=-40", f"f3db,sf_low_supply temp=-40,{value},MHz,layout\n"
+                                                "f3db,sf_low_supply temp=85,0.9,MHz,layout\n"
+                                                "f3db,tt_split_rh_cl temp=-40")
+    edit(values, "supply,tt_split_rh_cl temp=-40", "supply,sf_low_supply temp=-40,30,uA,layout\n"
+                                                  "supply,sf_low_supply temp=85,40,uA,layout\n"
+                                                  "supply,tt_split_rh_cl temp=-40")
+    return {"lowpass_crossings": str(config)}
+
+
+def test_corner_sf_in_the_crossings_appears_like_any_other(case, capsys):
+    configs = sf_corner(case, "0.72")
+    edit(case / "runs/lowpass_crossings/spec/table.md", "0.72978 | MHz | ss_passives_high temp=-40 | 0.72978 |",
+         "0.72 | MHz | sf_low_supply temp=-40 | 0.72 |")
+    edit(case / "runs/lowpass_crossings/report.json", '"spec.f3db": 0.729778', '"spec.f3db": 0.72')
+    assert collect(case, configs=configs) == 0
+    crossings = run_toml(case)["run"][1]
+    assert {"name": "sf_low_supply", "process": "sf", "vdd": 1.62, "temp": 27, "points": ["-40 C", "85 C"],
+            "netlist": "extracted, c"} in crossings["corner"]
+    assert ",0.72,lowpass_crossings,sf_low_supply temp=-40," in row_of(case, "f3db")
+    assert write(case) == 0
+    sheet = (case / "sheet.md").read_text()
+    assert f"| {case / 'lowpass_crossings.toml'} | sf_low_supply | sf | 1.62 | not set | not set | -40 C and 85 C | " \
+           "extracted, c |" in sheet
+    assert "| f3db | 0.7 to 1.4 | 0.72 | 0.02 (min) | MHz | lowpass_crossings | sf_low_supply, -40 C |" in sheet
+
+
+def test_corner_sf_whose_values_are_not_in_the_table_is_refused(case, capsys):
+    configs = sf_corner(case, "0.72")
+    assert "table.md:3: least 0.72978 of f3db is not the least" in failure(capsys, collect(case, configs=configs))
+
+
+# WORST, LEAST AND GREATEST
+
+def entry(value, order, config="lowpass", where="tt temp=27"):
+    return {"value": value, "order": order, "config": config, "where": where}
+
+
+@pytest.mark.parametrize("low, high, sense, values, worst", [
+    (0.7, 1.4, None, (0.75, 1.36), 1.36), (0.7, 1.4, None, (0.73, 1.36), 0.73),
+    (0.7, 1.4, None, (0.69, 1.45), 1.45), (0.7, None, None, (0.8, 0.9), 0.8), (None, 50, None, (30.0, 40.0), 40.0),
+    (None, None, "greatest", (4.8, 6.0), 6.0), (None, None, "least", (9.9, 14.5), 9.9),
+    (None, 50, None, (-1.0, 40.0), -1.0)])
+def test_worst_in_either_order(low, high, sense, values, worst):
+    entries = [entry(value, (index, ())) for index, value in enumerate(values)]
+    assert datasheet.worst_entry(entries, low, high, sense)["value"] == worst
+    assert datasheet.worst_entry(entries[::-1], low, high, sense)["value"] == worst
+
+
+def test_equal_values_go_to_the_first_configuration_and_corner():
+    first = entry(0.0, (0, ((0, -40.0, ()), "tt temp=-40")), "lowpass", "tt temp=-40")
+    later = entry(0.0, (1, ((0, -40.0, ()), "tt temp=-40")), "lowpass_crossings", "tt temp=-40")
+    hotter = entry(0.0, (0, ((0, 85.0, ()), "tt temp=85")), "lowpass", "tt temp=85")
+    for entries in ([first, later, hotter], [hotter, later, first]):
+        assert datasheet.worst_entry(entries, None, 5, None) is first
+
+
+@pytest.mark.parametrize("value, low, high, good", [
+    (0.7, 0.7, 1.4, True), (0.6999999, 0.7, 1.4, False), (1.4, 0.7, 1.4, True), (1.4000001, 0.7, 1.4, False),
+    (50.0, None, 50, True), (50.0001, None, 50, False), (29.9999, 30, None, False), (0.0, None, 5, True),
+    (-0.001, None, 5, False), (-0.001, -1.5, 1.5, True)])
+def test_value_just_inside_and_past_its_limit(value, low, high, good):
+    assert datasheet.holds(value, low, high) is good
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limitless_rows_take_their_worst_end_in_either_order(case, order):
+    values = case / "runs/lowpass/spec/values.csv"
+    lines = values.read_text().splitlines()
+    values.write_text("\n".join(lines[:1] + lines[1:][::order]) + "\n")
+    assert collect(case) == 0
+    assert ",least,9.88511,lowpass,ss temp=-40," in row_of(case, "iip3")
+    assert ",greatest,6.01158,lowpass,ff temp=85," in row_of(case, "noise")
+
+
+def test_limitless_row_without_a_sense_is_refused(case, capsys, monkeypatch):
+    monkeypatch.setattr(datasheet, "SENSES", {"iip3": "least"})
+    assert "row noise has no limit and no sense in SENSES" in failure(capsys, collect(case))
+    assert not (case / "table").exists()
+
+
+def test_row_of_a_copy_with_the_name_but_not_the_limits_is_refused(case, capsys):
+    config = case / "lowpass_crossings.toml"
+    shutil.copy(CASE / "lowpass_crossings.toml", config)
+    edit(config, "max = 50\n", "max = 49\n")
+    edit(case / "runs/lowpass_crossings/spec/table.md", "| at most 50 | 46.745 |", "| at most 49 | 46.745 |")
+    line = failure(capsys, collect(case, configs={"lowpass_crossings": str(config)}))
+    assert "row supply has the name of an earlier row but another figure or other limits" in line
+
+
+def test_copy_of_a_row_that_is_stretch_in_one_place_only_is_refused(case, capsys):
+    config = case / "lowpass_crossings.toml"
+    shutil.copy(CASE / "lowpass_crossings.toml", config)
+    edit(config, 'name = "supply"\n', 'name = "supply"\nstretch = true\n')
+    edit(case / "runs/lowpass_crossings/spec/table.md", "| 46.745 | met |", "| 46.745 | met (stretch) |")
+    line = failure(capsys, collect(case, configs={"lowpass_crossings": str(config)}))
+    assert "row supply has the figure and limits of row supply of lowpass but another unit or stretch" in line
 
 
 def test_values_in_either_order_give_the_same_rows(case):
     assert collect(case) == 0
     forward = (case / "table/rows.csv").read_text()
-    values = case / "run/spec/values.csv"
-    lines = values.read_text().splitlines()
-    values.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    for name in NAMES:
+        values = case / "runs" / name / "spec/values.csv"
+        lines = values.read_text().splitlines()
+        values.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
     assert collect(case) == 0
     assert (case / "table/rows.csv").read_text() == forward
 
 
 def test_configuration_rows_in_either_order_give_the_same_set(case, tmp_path):
     assert collect(case) == 0
-    forward = sorted((case / "table/rows.csv").read_text().splitlines())
-    config = tmp_path / "reversed.toml"
+    forward = sorted(rows_of(case))
+    config = tmp_path / "lowpass.toml"
     config.write_text('include = ["tests/cases/datasheet/lowpass_rows.toml", "tests/cases/datasheet/lowpass.toml"]\n'
                       'name = "lowpass"\n')
-    assert collect(case, config=config) == 0
-    lines = (case / "table/rows.csv").read_text().splitlines()
-    assert sorted(lines) == forward
-    assert [line.split(",")[0] for line in lines[2:]] == ["f3db", "supply", "noise"]
+    assert collect(case, configs={"lowpass": str(config)}) == 0
+    assert sorted(rows_of(case)) == forward
+    assert [line.split(",")[0] for line in rows_of(case)] == ["f3db", "supply", "iip3", "noise", "area",
+                                                              "f3db_centre"]
 
 
 def test_a_file_included_twice_is_read_once(case, tmp_path):
     config = tmp_path / "lowpass.toml"
     config.write_text('include = ["tests/cases/datasheet/lowpass.toml", "tests/cases/datasheet/lowpass_rows.toml"]\n')
-    assert collect(case, config=config) == 0
-    assert len((case / "table/rows.csv").read_text().splitlines()) == 5
+    assert collect(case, configs={"lowpass": str(config)}) == 0
+    assert len(rows_of(case)) == 6
 
 
 def test_corner_named_again_adds_nothing(case, tmp_path):
     config = tmp_path / "lowpass.toml"
-    config.write_text(f'include = ["{CONFIG}"]\n[[corner]]\nname = "ss"\nlib = "models.lib"\n'
+    config.write_text(f'include = ["{CONFIGS["lowpass"]}"]\n[[corner]]\nname = "ss"\nlib = "models.lib"\n'
                       '[[corner]]\nname = "ss"\nvdd = 1.5\ntemp = 27\n')
-    assert collect(case, config=config) == 0
-    run = tomllib.loads((case / "table/run.toml").read_text())
-    assert [(corner["name"], corner["vdd"]) for corner in run["corner"]] == [("tt", 1.8), ("ss", 1.62), ("ff", 1.98)]
-
-
-def test_drive_run_text_is_recorded(case):
-    assert collect(case, "--drive-run", "make drive at commit 1234567 on 2027-01-05") == 0
-    run = tomllib.loads((case / "table/run.toml").read_text())
-    assert run["drive"]["run"] == "make drive at commit 1234567 on 2027-01-05"
-
-
-def test_drive_condition_beyond_the_grid_is_recorded(case):
-    edit(case / "drive.json", '"first_failing": 290.19713745863174', '"first_failing": null')
-    assert collect(case) == 0
-    run = tomllib.loads((case / "table/run.toml").read_text())
-    assert run["drive"]["rl"]["held_to_end"] is True and "first_failing" not in run["drive"]["rl"]
+    assert collect(case, configs={"lowpass": str(config)}) == 0
+    assert [(corner["name"], corner["vdd"]) for corner in run_toml(case)["run"][0]["corner"]] == [
+        ("tt", 1.8), ("ss", 1.62), ("ff", 1.98)]
 
 
 @pytest.mark.parametrize("value, good", [
     ("0.9380851", True), ("0.9380949", True), ("0.9380849", False), ("0.9380951", False)])
 def test_least_just_inside_and_past_its_printed_precision(case, capsys, value, good):
-    edit(case / "run/spec/values.csv", "ss temp=-40,0.938089", f"ss temp=-40,{value}")
+    edit(case / "runs/lowpass/spec/values.csv", "ss temp=-40,0.938089", f"ss temp=-40,{value}")
     code = collect(case)
     if good:
         assert code == 0
     else:
-        assert "table.md:4: least 0.93809 of f3db" in failure(capsys, code)
+        assert "table.md:3: least 0.93809 of f3db" in failure(capsys, code)
 
 
 @pytest.mark.parametrize("value, good", [("1.008549", True), ("1.008451", True), ("1.008551", False),
                                          ("1.008449", False)])
 def test_greatest_just_inside_and_past_its_printed_precision(case, capsys, value, good):
-    edit(case / "run/spec/values.csv", "ff temp=85,1.00853", f"ff temp=85,{value}")
+    edit(case / "runs/lowpass/spec/values.csv", "ff temp=85,1.00853", f"ff temp=85,{value}")
     code = collect(case)
     if good:
         assert code == 0
     else:
-        assert "table.md:4: greatest 1.0085 of f3db" in failure(capsys, code)
+        assert "table.md:3: greatest 1.0085 of f3db" in failure(capsys, code)
 
 
 @pytest.mark.parametrize("value, words", [("27.1", "least 27.24 of supply"), ("39.5", "greatest 39.422 of supply")])
 def test_extremes_in_the_middle_of_the_values_are_found(case, capsys, value, words):
-    edit(case / "run/spec/values.csv", "supply,tt temp=85,35.9012", f"supply,tt temp=85,{value}")
-    assert f"table.md:5: {words}" in failure(capsys, collect(case))
+    edit(case / "runs/lowpass/spec/values.csv", "supply,tt temp=85,38.9008", f"supply,tt temp=85,{value}")
+    assert f"table.md:4: {words}" in failure(capsys, collect(case))
 
 
 def test_worst_must_be_a_value_at_its_place(case, capsys):
-    edit(case / "run/spec/table.md", "| 0.93809 | MHz | ss temp=-40 |", "| 0.93809 | MHz | tt temp=-40 |")
-    assert "table.md:4: worst 0.93809 at 'tt temp=-40' of f3db" in failure(capsys, collect(case))
+    edit(case / "runs/lowpass/spec/table.md", "| 0.93809 | MHz | ss temp=-40 |", "| 0.93809 | MHz | tt temp=-40 |")
+    assert "table.md:3: worst 0.93809 at 'tt temp=-40' of f3db" in failure(capsys, collect(case))
 
+
+# STATUS AND VERDICT
+
+@pytest.mark.parametrize("verdict, good", [("PASS", True), ("OPEN", True), ("FAIL", False), ("PARTIAL", False),
+                                           ("ERROR", False)])
+@pytest.mark.parametrize("name", NAMES)
+def test_only_a_verdict_of_pass_or_open_is_taken(case, capsys, verdict, good, name):
+    edit(case / f"runs/{name}/report.json", '"verdict": "PASS"', f'"verdict": "{verdict}"')
+    code = collect(case)
+    if good:
+        assert code == 0 and run_toml(case)["run"][NAMES.index(name)]["verdict"] == verdict
+    else:
+        assert f"{name}/report.json: verdict {verdict}, where a sheet takes PASS or OPEN only" in failure(capsys, code)
+
+
+@pytest.mark.parametrize("value, good", [("49.99999", True), ("50.00001", False)])
+def test_supply_just_inside_and_past_its_limit(case, capsys, value, good):
+    edit(case / "runs/lowpass/spec/values.csv", "supply,ff temp=85,39.4225", f"supply,ff temp=85,{value}")
+    table_path = case / "runs/lowpass/spec/table.md"
+    edit(table_path, "| 39.422 | uA | ff temp=85 | 27.24 | 39.422 | met |",
+         "| 50 | uA | ff temp=85 | 27.24 | 50 | met |")
+    edit(case / "runs/lowpass/report.json", '"spec.supply": 39.4225', f'"spec.supply": {value}')
+    code = collect(case)
+    if good:
+        assert code == 0 and status_of(case, "supply") == "met"
+        return
+    line = failure(capsys, code)
+    assert "table.md:4: status 'met' of supply, where its values in" in line and "make it 'missed'" in line
+
+    edit(table_path, "| 27.24 | 50 | met |", "| 27.24 | 50 | missed |")
+    edit(case / "runs/lowpass/report.json", '"PASS"', '"OPEN"')
+    assert collect(case) == 0
+    assert status_of(case, "supply") == "missed"
+
+
+def test_negative_value_misses_a_lone_max(case, capsys):
+    edit(case / "runs/lowpass/spec/values.csv", "supply,ss temp=-40,27.2401", "supply,ss temp=-40,-0.5")
+    edit(case / "runs/lowpass/spec/table.md", "| ff temp=85 | 27.24 | 39.422 | met |",
+         "| ff temp=85 | -0.5 | 39.422 | met |")
+    line = failure(capsys, collect(case))
+    assert "table.md:4: status 'met' of supply" in line and "make it 'missed'" in line
+
+
+def test_table_status_that_disagrees_with_the_values_is_refused(case, capsys):
+    edit(case / "runs/lowpass_crossings/spec/table.md", "| 46.745 | met |", "| 46.745 | missed |")
+    line = failure(capsys, collect(case))
+    assert "lowpass_crossings/spec/table.md:4: status 'missed' of supply" in line and "make it 'met'" in line
+
+
+def test_report_figure_that_is_not_the_worst_is_refused(case, capsys):
+    edit(case / "runs/lowpass_centre/report.json", '"spec.f3db_binding_crossing": 0.72646',
+         '"spec.f3db_binding_crossing": 0.73646')
+    line = failure(capsys, collect(case))
+    assert "report.json: figure spec.f3db_binding_crossing is 0.73646, where the worst of" in line
+
+
+def test_report_without_a_figure_of_a_row_is_refused(case, capsys):
+    edit(case / "runs/lowpass_crossings/report.json", '"spec.supply"', '"spec.power"')
+    assert "lowpass_crossings/report.json: no figure spec.supply" in failure(capsys, collect(case))
+
+
+def test_values_of_the_schematic_are_said_so(case):
+    edit(case / "runs/lowpass_centre/spec/values.csv", "MHz,layout", "MHz,schematic", 2)
+    edit(case / "runs/lowpass_centre/spec/table.md", "| met |", "| met on the schematic |", 2)
+    assert collect(case) == 0
+    assert ",0.72646,lowpass_centre,ss_passives_high,schematic,0.995221,met on the schematic," in row_of(case,
+                                                                                                     "f3db")
+    assert run_toml(case)["run"][2]["corner"][0]["netlist"] == "schematic"
+
+
+# COMMIT
 
 @pytest.mark.parametrize("commit, good", [("0123ab", False), ("0123abc", True), ("a" * 40, True),
                                           ("a" * 41, False), ("0123abg", False)])
 def test_commit_given_is_seven_to_forty_hexadecimal_digits(case, capsys, commit, good):
-    code = datasheet.main(["collect", "--config", CONFIG, "--run", str(case / "run"), "--drive",
-                           str(case / "drive.json"), "--table", str(case / "table"), "--commit", commit])
+    code = datasheet.main(["collect", *runs(case), "--drive", str(case / "drive.json"), "--table",
+                           str(case / "table"), "--commit", commit])
     if good:
         assert code == 0
     else:
         assert f"--commit {commit}" in failure(capsys, code)
 
 
+# GARBLED INPUTS
+
 def garble(case, name, old, new):
     edit(case / name, old, new)
 
 
+LOWPASS = "runs/lowpass/"
 COLLECT_FAILURES = {
-    "values_header": (lambda case: garble(case, "run/spec/values.csv", "row,where,value", "row,place,value"),
+    "values_header": (lambda case: garble(case, LOWPASS + "spec/values.csv", "row,where,value", "row,place,value"),
                       "values.csv:1: header"),
-    "values_columns": (lambda case: garble(case, "run/spec/values.csv", "0.999311,MHz,layout",
-                                           "0.999311,MHz,layout,extra"), "values.csv:3: 6 columns"),
-    "values_short": (lambda case: garble(case, "run/spec/values.csv", "0.999311,MHz,layout", "0.999311,MHz"),
-                     "values.csv:3: 4 columns"),
-    "values_blank_line": (lambda case: garble(case, "run/spec/values.csv", "layout\nsupply,tt", "layout\n\nsupply,tt"),
-                          "values.csv:8: 0 columns"),
-    "values_text": (lambda case: garble(case, "run/spec/values.csv", "0.954526", "0.95x4526"),
+    "values_columns": (lambda case: garble(case, LOWPASS + "spec/values.csv", "0.999311,MHz,layout",
+                                           "0.999311,MHz,layout,extra"), "values.csv:4: 6 columns"),
+    "values_short": (lambda case: garble(case, LOWPASS + "spec/values.csv", "0.999311,MHz,layout", "0.999311,MHz"),
+                     "values.csv:4: 4 columns"),
+    "values_blank_line": (lambda case: garble(case, LOWPASS + "spec/values.csv", "layout\nsupply,tt",
+                                              "layout\n\nsupply,tt"), "values.csv:11: 0 columns"),
+    "values_text": (lambda case: garble(case, LOWPASS + "spec/values.csv", "0.954526", "0.95x4526"),
                     "values.csv:2: value '0.95x4526' is not a number"),
-    "values_nan": (lambda case: garble(case, "run/spec/values.csv", "5.51151", "nan"),
-                   "values.csv:14: value 'nan' is not a number"),
-    "values_empty": (lambda case: (case / "run/spec/values.csv").write_text(""), "values.csv: empty file"),
-    "values_missing": (lambda case: (case / "run/spec/values.csv").unlink(), "values.csv: No such file"),
-    "values_lack_a_row": (lambda case: (case / "run/spec/values.csv").write_text(
-        "".join(line for line in (CASE / "run/spec/values.csv").read_text().splitlines(True)
+    "values_nan": (lambda case: garble(case, LOWPASS + "spec/values.csv", "5.51151", "nan"),
+                   "values.csv:30: value 'nan' is not a number"),
+    "values_empty": (lambda case: (case / LOWPASS / "spec/values.csv").write_text(""), "values.csv: empty file"),
+    "values_missing": (lambda case: (case / LOWPASS / "spec/values.csv").unlink(), "values.csv: No such file"),
+    "values_lack_a_row": (lambda case: (case / LOWPASS / "spec/values.csv").write_text(
+        "".join(line for line in (CASE / "runs/lowpass/spec/values.csv").read_text().splitlines(True)
                 if not line.startswith("supply,"))), "values.csv: no value of row supply"),
-    "values_extra_row": (lambda case: garble(case, "run/spec/values.csv", "noise,", "gain,tt temp=27,-0.2,dB,layout\n"
-                                             "noise,"), "values.csv:14: row gain is no row of"),
-    "values_unit": (lambda case: garble(case, "run/spec/values.csv", "33.5071,uA", "33.5071,mA"),
-                    "values.csv:8: unit 'mA'"),
-    "values_no_netlist": (lambda case: garble(case, "run/spec/values.csv", "33.5071,uA,layout", "33.5071,uA,"),
-                          "values.csv:8: empty row, where or netlist"),
-    "table_lacks_a_row": (lambda case: garble(case, "run/spec/table.md",
+    "values_extra_row": (lambda case: garble(case, LOWPASS + "spec/values.csv", "noise,tt temp=-40",
+                                             "gain,tt temp=27,-0.2,dB,layout\nnoise,tt temp=-40"),
+                         "values.csv:29: row gain is no row of"),
+    "values_unit": (lambda case: garble(case, LOWPASS + "spec/values.csv", "33.9267,uA", "33.9267,mA"),
+                    "values.csv:12: unit 'mA'"),
+    "values_no_netlist": (lambda case: garble(case, LOWPASS + "spec/values.csv", "33.9267,uA,layout", "33.9267,uA,"),
+                          "values.csv:12: empty row, where or netlist"),
+    "values_netlist": (lambda case: garble(case, LOWPASS + "spec/values.csv", "33.9267,uA,layout",
+                                           "33.9267,uA,model"), "values.csv:12: netlist 'model'"),
+    "values_temperature": (lambda case: garble(case, LOWPASS + "spec/values.csv", "supply,tt temp=27,",
+                                               "supply,tt temp=hot,"), "values.csv:12: place 'tt temp=hot'"),
+    "table_lacks_a_row": (lambda case: garble(case, LOWPASS + "spec/table.md",
                                               "| supply current drawn from vdd, bias included | at most 50 | 39.422 "
                                               "| uA | ff temp=85 | 27.24 | 39.422 | met |\n", ""),
                           "table.md: no line for row supply"),
-    "table_unknown_row": (lambda case: garble(case, "run/spec/table.md", "input-referred noise current,",
+    "table_unknown_row": (lambda case: garble(case, LOWPASS + "spec/table.md", "input-referred noise current,",
                                               "output noise current,"),
-                          "table.md:3: row 'output noise current, integrated from 10 kHz to 1 MHz' matches no row"),
-    "table_twice": (lambda case: (case / "run/spec/table.md").write_text(
-        (CASE / "run/spec/table.md").read_text() + (CASE / "run/spec/table.md").read_text().splitlines(True)[3]),
-        "table.md:6: row '-3 dB frequency"),
-    "table_header": (lambda case: garble(case, "run/spec/table.md", "| Row | Limit |", "| Row | Bound |"),
+                          "table.md:6: row 'output noise current, integrated from 10 kHz to 1 MHz' matches no row"),
+    "table_twice": (lambda case: (case / LOWPASS / "spec/table.md").write_text(
+        (CASE / "runs/lowpass/spec/table.md").read_text()
+        + (CASE / "runs/lowpass/spec/table.md").read_text().splitlines(True)[2]), "table.md:8: row '-3 dB frequency"),
+    "table_header": (lambda case: garble(case, LOWPASS + "spec/table.md", "| Row | Limit |", "| Row | Bound |"),
                      "table.md:1: not the header"),
-    "table_rule": (lambda case: garble(case, "run/spec/table.md", "|---|---|---|---|---|---|---|---|",
+    "table_rule": (lambda case: garble(case, LOWPASS + "spec/table.md", "|---|---|---|---|---|---|---|---|",
                                        "|---|---|---|"), "table.md:2: not the rule"),
-    "table_line": (lambda case: garble(case, "run/spec/table.md", "| supply current", "supply current"),
-                   "table.md:5: not a row of the table"),
-    "table_cells": (lambda case: garble(case, "run/spec/table.md", "| 27.24 | 39.422 | met |", "| 27.24 | met |"),
-                    "table.md:5: 7 cells where 8"),
-    "table_limit": (lambda case: garble(case, "run/spec/table.md", "| at most 50 |", "| at most 51 |"),
-                    "table.md:5: limit 'at most 51' where"),
-    "table_unit": (lambda case: garble(case, "run/spec/table.md", "| 39.422 | uA |", "| 39.422 | mA |"),
-                   "table.md:5: unit 'mA'"),
-    "table_not_stretch": (lambda case: garble(case, "run/spec/table.md", "measured (stretch)", "measured"),
-                          "table.md:3: status 'measured' and stretch = true"),
-    "table_stretch": (lambda case: garble(case, "run/spec/table.md", "| 39.422 | met |", "| 39.422 | met (stretch) |"),
-                      "table.md:5: status 'met (stretch)' and stretch = false"),
-    "table_status": (lambda case: garble(case, "run/spec/table.md", "| 39.422 | met |", "| 39.422 | passed |"),
-                     "table.md:5: status 'passed' is none of"),
-    "table_worst": (lambda case: garble(case, "run/spec/table.md", "| at most 50 | 39.422 |", "| at most 50 | high |"),
-                    "table.md:5: worst 'high' is not a number"),
-    "table_missing": (lambda case: (case / "run/spec/table.md").unlink(), "table.md: No such file"),
-    "report_missing": (lambda case: (case / "run/report.json").unlink(), "report.json: No such file"),
-    "report_garbled": (lambda case: garble(case, "run/report.json", '"verdict": "PASS"', '"verdict": PASS'),
+    "table_line": (lambda case: garble(case, LOWPASS + "spec/table.md", "| supply current", "supply current"),
+                   "table.md:4: not a row of the table"),
+    "table_cells": (lambda case: garble(case, LOWPASS + "spec/table.md", "| 27.24 | 39.422 | met |", "| 27.24 | met |"),
+                    "table.md:4: 7 cells where 8"),
+    "table_limit": (lambda case: garble(case, LOWPASS + "spec/table.md", "| at most 50 |", "| at most 51 |"),
+                    "table.md:4: limit 'at most 51' where"),
+    "table_unit": (lambda case: garble(case, LOWPASS + "spec/table.md", "| 39.422 | uA |", "| 39.422 | mA |"),
+                   "table.md:4: unit 'mA'"),
+    "table_not_stretch": (lambda case: garble(case, LOWPASS + "spec/table.md", "| 6.0116 | measured (stretch)",
+                                              "| 6.0116 | measured"),
+                          "table.md:6: status 'measured' and stretch = true"),
+    "table_stretch": (lambda case: garble(case, LOWPASS + "spec/table.md", "| 39.422 | met |",
+                                          "| 39.422 | met (stretch) |"),
+                      "table.md:4: status 'met (stretch)' and stretch = false"),
+    "table_status": (lambda case: garble(case, LOWPASS + "spec/table.md", "| 39.422 | met |", "| 39.422 | passed |"),
+                     "table.md:4: status 'passed' is none of"),
+    "table_worst": (lambda case: garble(case, LOWPASS + "spec/table.md", "| at most 50 | 39.422 |",
+                                        "| at most 50 | high |"), "table.md:4: worst 'high' is not a number"),
+    "table_missing": (lambda case: (case / LOWPASS / "spec/table.md").unlink(), "table.md: No such file"),
+    "report_missing": (lambda case: (case / LOWPASS / "report.json").unlink(), "report.json: No such file"),
+    "report_garbled": (lambda case: garble(case, LOWPASS + "report.json", '"verdict": "PASS"', '"verdict": PASS'),
                        "report.json: not JSON"),
-    "report_verdict": (lambda case: garble(case, "run/report.json", '"verdict": "PASS"', '"outcome": "PASS"'),
+    "report_verdict": (lambda case: garble(case, LOWPASS + "report.json", '"verdict": "PASS"', '"outcome": "PASS"'),
                        "report.json: no verdict"),
-    "report_name": (lambda case: garble(case, "run/report.json", '"name": "lowpass"', '"name": "lowpass_centre"'),
+    "report_name": (lambda case: garble(case, LOWPASS + "report.json", '"name": "lowpass"',
+                                        '"name": "lowpass_centre"'),
                     "report.json: a run of 'lowpass_centre', not of 'lowpass'"),
+    "report_no_figures": (lambda case: garble(case, LOWPASS + "report.json", '"figures"', '"numbers"'),
+                          "report.json: no figures"),
+    "crossings_missing": (lambda case: shutil.rmtree(case / "runs/lowpass_crossings"),
+                          "lowpass_crossings/report.json: No such file"),
+    "centre_values_missing": (lambda case: (case / "runs/lowpass_centre/spec/values.csv").unlink(),
+                              "lowpass_centre/spec/values.csv: No such file"),
+    "centre_table_garbled": (lambda case: garble(case, "runs/lowpass_centre/spec/table.md", "| 0.72646 | MHz |",
+                                                 "| 0.72646 | kHz |"), "lowpass_centre/spec/table.md:4: unit 'kHz'"),
     "drive_missing": (lambda case: (case / "drive.json").unlink(), "drive.json: No such file"),
     "drive_garbled": (lambda case: garble(case, "drive.json", '"summary": {', '"summary": {{'), "drive.json: not JSON"),
+    "drive_list": (lambda case: (case / "drive.json").write_text("[]\n"), "drive.json: not a JSON object"),
     "drive_no_summary": (lambda case: garble(case, "drive.json", '"summary"', '"points"'), "drive.json: no summary"),
-    "drive_edge_text": (lambda case: garble(case, "drive.json", '"edge": 3.3486615116642335', '"edge": "3.35"'),
+    "drive_summary_text": (lambda case: garble(case, "drive.json", '"summary": {', '"summary": "none", "old": {'),
+                           "drive.json: no summary"),
+    "drive_edge_text": (lambda case: garble(case, "drive.json", '"edge": 3.3486615116642335, "first_failing": '
+                                                                '3.3969492857035566, "missed": ["f3db_mhz 0.69976',
+                                            '"edge": "3.35", "first_failing": 3.3969492857035566, "missed": '
+                                            '["f3db_mhz 0.69976'),
                         "drive.json: summary.cs has a field of the wrong type"),
-    "curve_header": (lambda case: garble(case, "run/spec/ac/ss_temp_27/ac_curve.txt", " frequency ", " freq "),
+    "drive_unit": (lambda case: garble(case, "drive.json", '"unit": "pF"', '"unit": "nF"'),
+                   "drive.json: summary.cs is in 'nF', not pF"),
+    "drive_commit": (lambda case: garble(case, "drive.json", '"commit": "0123456789abcdef', '"commit": "dbe92ba'),
+                     "drive.json: commit 'dbe92ba"),
+    "drive_dirty": (lambda case: garble(case, "drive.json", '"dirty": false', '"dirty": "no"'),
+                    "drive.json: dirty is neither true nor false"),
+    "drive_date": (lambda case: garble(case, "drive.json", '"2026-12-22 00:00 UTC"', '"22 December"'),
+                   "drive.json: date '22 December' is not YYYY-MM-DD HH:MM UTC"),
+    "drive_netlist": (lambda case: garble(case, "drive.json", '"netlist": "extracted"', '"netlist": "layout"'),
+                      "drive.json: netlist 'layout' is neither extracted nor schematic"),
+    "drive_schematic": (lambda case: garble(case, "drive.json", '"netlist": "extracted"', '"netlist": "schematic"'),
+                        "drive.json: a drive study of the schematic"),
+    "drive_dirty_tree": (lambda case: garble(case, "drive.json", '"dirty": false', '"dirty": true'),
+                         "drive.json: the study ran in a tree that differed from commit 0123456; say where"),
+    "drive_config": (lambda case: garble(case, "drive.json", '"config": "signoff/lowpass_drive.toml"',
+                                         '"config": 3'), "drive.json: config is not a path"),
+    "drive_no_conditions": (lambda case: garble(case, "drive.json", '"conditions": [', '"conditions": [] , "x": ['),
+                            "drive.json: summary.rs has no conditions"),
+    "drive_condition_field": (lambda case: garble(case, "drive.json", '{"corner": "tt", "temp": -40.0, "edge": 59.5,',
+                                                  '{"corner": "tt", "temp": -40.0,'),
+                              "drive.json: summary.rs.conditions[0] has no edge"),
+    "drive_wrong_side": (lambda case: garble(case, "drive.json", '"edge": 14.6, "first_failing": 14.9',
+                                             '"edge": 14.6, "first_failing": 14.5'),
+                         "drive.json: summary.cs.conditions[0]: first failing value 14.5 pF is not beyond the edge"),
+    "drive_edge_past_ideal": (lambda case: garble(case, "drive.json", '"edge": 0.41, "first_failing": 0.4',
+                                                  '"edge": 0.95, "first_failing": 0.94'),
+                              "drive.json: summary.vo_low.conditions[0]: edge 0.95 V lies on the wrong side"),
+    "drive_not_the_nearest": (lambda case: garble(case, "drive.json", '"edge": 372.0, "first_failing": 377.0',
+                                                  '"edge": 280.0, "first_failing": 285.0'),
+                              "drive.json: summary.rl names tt_split_rl_ch, 85 C, where tt, -40 C has an edge"),
+    "drive_summary_elsewhere": (lambda case: garble(case, "drive.json", '"corner": "tt_split_rl_ch", "temp": 85.0, '
+                                                                        '"conditions"',
+                                                    '"corner": "tt", "temp": 85.0, "conditions"'),
+                                "drive.json: summary.rl (tt, 85 C) is none of its conditions"),
+    "drive_other_conditions": (lambda case: garble(case, "drive.json", '{"corner": "tt", "temp": 85.0, "edge": 17.3',
+                                                   '{"corner": "tt", "temp": 27.0, "edge": 17.3'),
+                               "drive.json: summary.cs has other conditions than summary.rs"),
+    "drive_condition_twice": (lambda case: garble(case, "drive.json", '{"corner": "tt", "temp": 85.0, "edge": 41.2',
+                                                  '{"corner": "tt", "temp": -40.0, "edge": 41.2'),
+                              "drive.json: summary.rs holds a corner and temperature twice"),
+    "drive_input_dc_hole": (lambda case: garble(case, "drive.json", '{"corner": "tt", "temp": 85.0, "vin_cm_v"',
+                                                '{"corner": "tt", "temp": 27.0, "vin_cm_v"'),
+                            "drive.json: input_dc has no level at tt, 85 C"),
+    "drive_input_dc_twice": (lambda case: garble(case, "drive.json", '{"corner": "tt", "temp": 85.0, "vin_cm_v"',
+                                                 '{"corner": "tt", "temp": -40.0, "vin_cm_v"'),
+                             "drive.json: input_dc holds tt, -40 C twice"),
+    "drive_input_dc_text": (lambda case: garble(case, "drive.json", '"vin_cm_v": 0.90258', '"vin_cm_v": "0.9"'),
+                            "drive.json: input_dc[0] is not a corner, a temp and a vin_cm_v"),
+    "drive_combined_empty": (lambda case: garble(case, "drive.json", '"combined": [', '"combined": [], "old": ['),
+                             "drive.json: combined holds no point"),
+    "drive_combined_field": (lambda case: garble(case, "drive.json", '"rs_kohm": 100.0, ', ''),
+                             "drive.json: combined[1] has no rs_kohm"),
+    "drive_combined_missed": (lambda case: garble(case, "drive.json", '"missed": ["f3db_mhz 0.5731 < 0.7"]',
+                                                  '"missed": "f3db"'),
+                              "drive.json: combined[1] has a field of the wrong type"),
+    "curve_header": (lambda case: garble(case, LOWPASS + "spec/ac/ss_temp_27/ac_curve.txt", " frequency ", " freq "),
                      "ss_temp_27/ac_curve.txt:1: header"),
-    "curve_two_numbers": (lambda case: garble(case, "run/spec/ac/tt_temp_27/ac_curve.txt", " 2.37146335e+01 \n", "\n"),
-                          "tt_temp_27/ac_curve.txt:3: not three numbers"),
-    "curve_text": (lambda case: garble(case, "run/spec/ac/ff_temp_27/ac_curve.txt", "1.00000000e+08", "1.0e+08x"),
-                   "ff_temp_27/ac_curve.txt:202: not three numbers"),
-    "curve_four_numbers": (lambda case: garble(case, "run/spec/ac/tt_temp_27/ac_curve.txt", " 2.37146335e+01 \n",
-                                               " 2.37146335e+01 1.0\n"), "tt_temp_27/ac_curve.txt:3: not three"),
-    "curve_not_rising": (lambda case: garble(case, "run/spec/ac/tt_temp_27/ac_curve.txt", "1.05925373e+03",
+    "curve_two_numbers": (lambda case: garble(case, LOWPASS + "spec/ac/tt_temp_27/ac_curve.txt", " 2.37146335e+01 \n",
+                                              "\n"), "tt_temp_27/ac_curve.txt:3: not three numbers"),
+    "curve_text": (lambda case: garble(case, LOWPASS + "spec/ac/ff_temp_27/ac_curve.txt", "1.00000000e+08",
+                                       "1.0e+08x"), "ff_temp_27/ac_curve.txt:202: not three numbers"),
+    "curve_four_numbers": (lambda case: garble(case, LOWPASS + "spec/ac/tt_temp_27/ac_curve.txt",
+                                               " 2.37146335e+01 \n", " 2.37146335e+01 1.0\n"),
+                           "tt_temp_27/ac_curve.txt:3: not three"),
+    "curve_not_rising": (lambda case: garble(case, LOWPASS + "spec/ac/tt_temp_27/ac_curve.txt", "1.05925373e+03",
                                              "0.99999999e+03"), "tt_temp_27/ac_curve.txt:3: frequency does not rise"),
-    "curve_zero_impedance": (lambda case: garble(case, "run/spec/ac/tt_temp_27/ac_curve.txt", "2.37146335e+01",
+    "curve_zero_impedance": (lambda case: garble(case, LOWPASS + "spec/ac/tt_temp_27/ac_curve.txt", "2.37146335e+01",
                                                  "0.00000000e+00"), "tt_temp_27/ac_curve.txt:3: frequency and |Zin|"),
-    "curve_empty": (lambda case: (case / "run/spec/ac/tt_temp_27/ac_curve.txt").write_text(""),
+    "curve_empty": (lambda case: (case / LOWPASS / "spec/ac/tt_temp_27/ac_curve.txt").write_text(""),
                     "tt_temp_27/ac_curve.txt:1: header"),
-    "curve_only_header": (lambda case: (case / "run/spec/ac/tt_temp_27/ac_curve.txt").write_text(
+    "curve_only_header": (lambda case: (case / LOWPASS / "spec/ac/tt_temp_27/ac_curve.txt").write_text(
         "frequency gain zin\n"), "tt_temp_27/ac_curve.txt: the points do not cover"),
     "spice_no_subckt": (lambda case: (case / "lowpass.spice").write_text(".subckt lowpass_core inp inn\n.ends\n"),
                         "lowpass.spice: no .subckt lowpass line"),
@@ -315,22 +675,8 @@ def test_collect_fails_on_a_garbled_or_missing_input(case, capsys, name):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_collect_fails_without_a_curve_at_27_c(case, capsys, corner):
-    (case / f"run/spec/ac/{corner}_temp_27/ac_curve.txt").unlink()
+    (case / f"runs/lowpass/spec/ac/{corner}_temp_27/ac_curve.txt").unlink()
     assert f"{corner}_temp_27/ac_curve.txt: No such file" in failure(capsys, collect(case))
-
-
-@pytest.mark.parametrize("key", ["rs", "cs", "icm_in", "icm_out", "rl"])
-def test_collect_fails_without_a_drive_limit(case, capsys, key):
-    edit(case / "drive.json", f'"{key}": {{', f'"{key}_old": {{')
-    assert f"drive.json: summary has no {key}" in failure(capsys, collect(case))
-
-
-@pytest.mark.parametrize("field", ["unit", "edge", "first_failing", "corner", "temp"])
-def test_collect_fails_without_a_field_of_a_drive_limit(case, capsys, field):
-    text = (case / "drive.json").read_text()
-    start = text.index('"rl": {')
-    (case / "drive.json").write_text(text[:start] + text[start:].replace(f'"{field}":', f'"{field}_old":', 1))
-    assert f"drive.json: summary.rl has no {field}" in failure(capsys, collect(case))
 
 
 def test_run_that_lacks_a_row_of_the_configuration_fails(case, capsys, tmp_path):
@@ -338,58 +684,170 @@ def test_run_that_lacks_a_row_of_the_configuration_fails(case, capsys, tmp_path)
     more.write_text('[[spec]]\nname = "model_f3db"\nfigure = "model.f3db_ratio"\nmin = 0.95\nmax = 1.05\n'
                     'about = "-3 dB frequency of the model over the extracted netlist\'s"\ncorners = ["tt"]\n')
     config = tmp_path / "lowpass.toml"
-    config.write_text(f'include = ["{CONFIG}", "{more}"]\n')
-    assert "table.md: no line for row model_f3db" in failure(capsys, collect(case, config=config))
+    config.write_text(f'include = ["{CONFIGS["lowpass"]}", "{more}"]\n')
+    assert "table.md: no line for row model_f3db" in failure(capsys, collect(case, configs={"lowpass": config}))
 
 
 @pytest.mark.parametrize("text, words", [
     ('include = ["tests/cases/datasheet/none.toml"]\n', "none.toml: No such file"),
     ('include = 3\n', "include is neither a path nor a list"),
-    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[[spec]]\nname = "f3db"\nmax = 2\n', "two rows are named f3db"),
-    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[[spec]]\nname = "other"\nmax = "two"\n',
+    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[[spec]]\nname = "f3db"\nfigure = "ac.f3db_mhz"\nmax = 2\n',
+     "two rows are named f3db"),
+    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[[spec]]\nname = "other"\nfigure = "ac.x"\nmax = "two"\n',
      "row other has a max that is not a number"),
+    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[[spec]]\nname = "other"\nmax = 2\n',
+     "row other has no figure"),
+    ('include = ["tests/cases/datasheet/lowpass.toml"]\n[library]\nparasitics = "r"\n',
+     "parasitics 'r' is neither c nor rc"),
+    ('include = ["tests/cases/datasheet/lowpass.toml", "tests/cases/datasheet/lowpass_centre.toml"]\n'
+     '[library]\nparasitics = "c"\n', "its files set parasitics to c and rc"),
+    ('include = ["tests/cases/datasheet/lowpass.toml"]\nlibrary = 3\n', "library is not a table"),
     ('[[corner]]\nname = "tt"\nvdd = 1.8\ntemp = 27\n', "no [[spec]] row"),
-    ('[[spec]]\nname = "f3db"\nmax = 2\n', "no [[corner]]"),
-    ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "f3db"\nmax = 2\n', "corner tt lacks its vdd or temp"),
-    ('[[corner]]\nvdd = 1.8\ntemp = 27\n[[spec]]\nname = "f3db"\nmax = 2\n', "a [[corner]] has no name"),
+    ('[[spec]]\nname = "f3db"\nfigure = "ac.f3db_mhz"\nmax = 2\n', "no [[corner]]"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "f3db"\nfigure = "ac.f3db_mhz"\nmax = 2\n',
+     "corner tt lacks its vdd or temp"),
+    ('[[corner]]\nvdd = 1.8\ntemp = 27\n[[spec]]\nname = "f3db"\nfigure = "ac.f3db_mhz"\nmax = 2\n',
+     "a [[corner]] has no name"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.8\ntemp = 27\nprocess = 1\n', "corner tt has a process that is not text"),
     ('include = [\n', "lowpass.toml: "),
 ])
 def test_collect_fails_on_a_configuration_it_cannot_read(case, capsys, tmp_path, text, words):
     config = tmp_path / "lowpass.toml"
     config.write_text(text)
-    assert words in failure(capsys, collect(case, config=config))
+    assert words in failure(capsys, collect(case, configs={"lowpass": config}))
 
 
 def test_configuration_that_includes_itself_fails(case, capsys, tmp_path):
     config = tmp_path / "lowpass.toml"
     config.write_text(f'include = ["{config}"]\n')
-    assert "includes itself" in failure(capsys, collect(case, config=config))
+    assert "includes itself" in failure(capsys, collect(case, configs={"lowpass": config}))
 
 
-# CURVE SPAN AND THINNING
+# DRIVE STUDY
 
-@pytest.mark.parametrize("old, new, good", [
-    ("1.00000000e+03", "1.00000050e+03", True), ("1.00000000e+03", "1.00000200e+03", False),
-    ("1.00000000e+08", "9.99999500e+07", True), ("1.00000000e+08", "9.99998000e+07", False)])
-def test_curve_span_just_inside_and_past_its_ends(case, capsys, old, new, good):
-    edit(case / "run/spec/ac/ss_temp_27/ac_curve.txt", old, new)
-    code = collect(case)
-    if good:
-        assert code == 0
-    else:
-        assert "ss_temp_27/ac_curve.txt: the points do not cover 1000 Hz to 1e+08 Hz" in failure(capsys, code)
+@pytest.mark.parametrize("key", datasheet.DRIVE_TOP)
+def test_drive_study_of_an_older_drive_py_is_refused(case, capsys, key):
+    study = json.loads((case / "drive.json").read_text())
+    del study[key]
+    (case / "drive.json").write_text(json.dumps(study))
+    assert failure(capsys, collect(case)).endswith(
+        f"drive.json: no {key}, so it is not a drive.json of the current drive.py")
 
 
-def test_thinning_keeps_a_step_just_inside_and_drops_one_just_short():
-    inside = 10 ** 0.0496
-    short = 10 ** 0.0494
-    assert datasheet.thin([1.0, inside, inside * 10 ** 0.05]) == [0, 1, 2]
-    assert datasheet.thin([1.0, short, short * 10 ** 0.05]) == [0, 2]
+@pytest.mark.parametrize("key", ["rs", "cs", "icm_in", "icm_out", "rl", "vo_low", "vo_high"])
+def test_collect_fails_without_a_drive_limit(case, capsys, key):
+    edit(case / "drive.json", f'"{key}": {{', f'"{key}_old": {{')
+    assert f"drive.json: summary has no {key}" in failure(capsys, collect(case))
 
 
-def test_thinning_keeps_the_last_point():
-    assert datasheet.thin([1.0, 1.05, 1.10]) == [0, 2]
-    assert datasheet.thin([1.0]) == [0]
+@pytest.mark.parametrize("field", ["unit", "edge", "first_failing", "missed", "corner", "temp", "conditions"])
+def test_collect_fails_without_a_field_of_a_drive_limit(case, capsys, field):
+    text = (case / "drive.json").read_text()
+    start = text.index('"rl": {')
+    (case / "drive.json").write_text(text[:start] + text[start:].replace(f'"{field}":', f'"{field}_old":', 1))
+    assert f"drive.json: summary.rl has no {field}" in failure(capsys, collect(case))
+
+
+def test_drive_study_gives_its_commit_date_and_netlist(case):
+    assert collect(case) == 0
+    drive = run_toml(case)["drive"]
+    assert {key: drive[key] for key in ("file", "config", "commit", "dirty", "date", "netlist")} == {
+        "file": str(case / "drive.json"), "config": "signoff/lowpass_drive.toml",
+        "commit": "0123456789abcdef0123456789abcdef01234567", "dirty": False, "date": "2026-12-22 00:00 UTC",
+        "netlist": "extracted"}
+    assert "run" not in drive
+
+
+def test_drive_study_of_a_changed_tree_needs_the_words_of_drive_run(case):
+    edit(case / "drive.json", '"dirty": false', '"dirty": true')
+    assert collect(case, "--drive-run", "make drive in a copy of the working tree under /tmp") == 0
+    drive = run_toml(case)["drive"]
+    assert drive["dirty"] is True and drive["run"] == "make drive in a copy of the working tree under /tmp"
+
+
+def test_drive_limits_and_corners_are_recorded(case):
+    assert collect(case) == 0
+    drive = run_toml(case)["drive"]
+    assert {key: value for key, value in drive["icm_out"].items() if key != "corners"} == {
+        "unit": "uA", "corner": "ss_passives_high", "temp": -40.0, "edge": -1.19921875, "held_to_end": False,
+        "first_failing": -1.203125, "missed": ["zin100k_kohm 5.00973 > 5"]}
+    assert [(corner["corner"], corner["temp"], corner["edge"]) for corner in drive["rs"]["corners"]] == [
+        ("tt", -40.0, 59.5), ("ss_passives_high", -40.0, 485.8859925014275), ("ff_passives_high", -40.0, 266.3),
+        ("tt_split_rl_ch", -40.0, 44.6)]
+    assert [(corner["corner"], corner["temp"], corner["edge"]) for corner in drive["vo_low"]["corners"]] == [
+        ("tt", 85.0, 0.45), ("ss_passives_high", 85.0, 0.5546875), ("ff_passives_high", 85.0, 0.43),
+        ("tt_split_rl_ch", 85.0, 0.47)]
+    held = drive["vo_high"]["corners"][3]
+    assert held == {"corner": "tt_split_rl_ch", "temp": 85.0, "edge": 1.33, "held_to_end": False,
+                    "first_failing": 1.34}
+    assert drive["icm_in"]["corners"][3]["temp"] == -40.0
+    assert [level["vin_cm_v"] for level in drive["input_dc"]][:2] == [0.90258, 0.969291]
+    assert drive["combined"][1] == {"corner": "ss_passives_high", "temp": -40.0, "rs_kohm": 100.0, "cs_pf": 2.0,
+                                    "f3db_mhz": 0.5731, "missed": ["f3db_mhz 0.5731 < 0.7"]}
+
+
+def test_drive_conditions_in_either_order_give_the_same_table(case):
+    assert collect(case) == 0
+    forward = run_toml(case)["drive"]
+    study = json.loads((case / "drive.json").read_text())
+    for entry in study["summary"].values():
+        entry["conditions"].reverse()
+    (case / "drive.json").write_text(json.dumps(study))
+    assert collect(case) == 0
+    backward = run_toml(case)["drive"]
+    for key in datasheet.DRIVE_KEYS:
+        corners = backward[key].pop("corners")
+        assert sorted(corners, key=str) == sorted(forward[key].pop("corners"), key=str)
+        assert backward[key] == forward[key]
+
+
+def test_drive_summary_may_name_either_of_two_equal_edges(case):
+    edit(case / "drive.json", '"edge": 301.0, "first_failing": 305.0', '"edge": 286.07197319449745, '
+                                                                      '"first_failing": 290.0')
+    assert collect(case) == 0
+
+
+def test_drive_combined_point_without_f3db_is_kept(case):
+    edit(case / "drive.json", '"f3db_mhz": 0.5731, "missed": ["f3db_mhz 0.5731 < 0.7"]',
+         '"f3db_mhz": null, "missed": ["no value"]')
+    assert collect(case) == 0
+    assert "f3db_mhz" not in run_toml(case)["drive"]["combined"][1]
+    assert write(case) == 0
+    assert "| ss_passives_high | -40 C | 100 | 2 | none | no value |" in (case / "sheet.md").read_text()
+
+
+# STAGING
+
+def test_collect_that_fails_while_writing_leaves_the_old_table(case, capsys):
+    assert collect(case) == 0
+    before = {name: (case / "table" / name).read_text() for name in ("run.toml", "rows.csv")}
+    (case / "table/curves.csv").unlink()
+    (case / "table/curves.csv").mkdir()
+    edit(case / "runs/lowpass/spec/values.csv", "noise,ff temp=85,6.01158", "noise,ff temp=85,6.01157")
+    line = failure(capsys, collect(case))
+    assert "curves.csv" in line and "nothing was replaced" in line
+    assert {name: (case / "table" / name).read_text() for name in before} == before
+    assert sorted(path.name for path in (case / "table").iterdir()) == ["curves.csv", "rows.csv", "run.toml"]
+
+
+def test_write_that_fails_while_writing_leaves_the_old_sheet_and_plots(table, capsys):
+    assert write(table) == 0
+    old = {path: path.read_bytes() for path in (table / "sheet.md", table / "sheet/gain.png")}
+    (table / "sheet/zin.png").unlink()
+    (table / "sheet/zin.png").mkdir()
+    edit(table / "table/run.toml", 'verdict = "PASS"', 'verdict = "OPEN"')
+    assert "zin.png" in failure(capsys, write(table))
+    assert {path: path.read_bytes() for path in old} == old
+    assert sorted(path.name for path in (table / "sheet").iterdir()) == ["gain.png", "zin.png"]
+    assert [path.name for path in table.iterdir() if path.name.startswith(".")] == []
+
+
+def test_plot_too_large_leaves_the_old_sheet(table, capsys, monkeypatch):
+    assert write(table) == 0
+    old = (table / "sheet.md").read_text()
+    edit(table / "table/run.toml", 'verdict = "PASS"', 'verdict = "OPEN"')
+    monkeypatch.setattr(datasheet, "PNG_LIMIT", 1000)
+    assert "gain.png" in failure(capsys, write(table)) and (table / "sheet.md").read_text() == old
 
 
 # GIT
@@ -415,7 +873,8 @@ def repository(tmp_path):
 
 
 def collect_in(root, *extra):
-    command = [sys.executable, str(SCRIPT), "collect", "--config", CONFIG, "--run", "tests/cases/datasheet/run",
+    command = [sys.executable, str(SCRIPT), "collect",
+               *[f"--run={CONFIGS[name]}=tests/cases/datasheet/runs/{name}" for name in NAMES],
                "--drive", "tests/cases/datasheet/drive.json", "--spice", str(ROOT / "designs/lowpass/lowpass.spice"),
                *extra]
     return subprocess.run(command, cwd=root, capture_output=True, text=True)
@@ -465,12 +924,13 @@ def test_collect_outside_a_repository_fails(tmp_path):
 def written(tmp_path_factory):
     """A case collected and written once on the command line, as make datasheet does."""
     folder = tmp_path_factory.mktemp("written")
-    shutil.copytree(CASE / "run", folder / "run")
-    os.utime(folder / "run/report.json", (STAMP, STAMP))
+    shutil.copytree(CASE / "runs", folder / "runs")
+    stamp(folder)
     command = [sys.executable, str(SCRIPT)]
-    collected = subprocess.run(command + ["collect", "--config", CONFIG, "--run", folder / "run", "--drive",
-                                          CASE / "drive.json", "--table", folder / "table", "--commit", COMMIT],
-                               cwd=ROOT, capture_output=True, text=True)
+    collected = subprocess.run(command + ["collect", *[f"--run={CONFIGS[name]}={folder / 'runs' / name}"
+                                                       for name in NAMES],
+                                          "--drive", CASE / "drive.json", "--table", folder / "table", "--commit",
+                                          COMMIT], cwd=ROOT, capture_output=True, text=True)
     wrote = subprocess.run(command + ["write", "--table", folder / "table", "--out", folder / "sheet.md",
                                       "--pending", PENDING], cwd=ROOT, capture_output=True, text=True)
     return folder, collected, wrote
@@ -485,39 +945,104 @@ def copy(written, tmp_path):
 def test_command_line_collects_and_writes(written):
     folder, collected, wrote = written
     assert (collected.returncode, collected.stderr) == (0, "")
-    assert collected.stdout.startswith("datasheet: 3 rows and 303 curve points")
+    assert collected.stdout.startswith("datasheet: 6 rows of 3 runs and 303 curve points")
     assert (wrote.returncode, wrote.stderr) == (0, "")
     assert wrote.stdout == f"datasheet: wrote {folder / 'sheet.md'} with {folder / 'sheet'}/gain.png and zin.png\n"
 
 
-def test_sheet_says_what_the_run_gave(written):
-    sheet = (written[0] / "sheet.md").read_text()
+def test_sheet_says_what_the_runs_gave(written):
+    folder = written[0]
+    sheet = (folder / "sheet.md").read_text()
     lines = sheet.splitlines()
     assert lines[0] == ("This file is generated by `make datasheet` (designs/lowpass/datasheet.py) from the signoff "
-                        f"run of {CONFIG} at commit {COMMIT} on 2026-12-22 02:56 UTC, and must not be edited by hand.")
-    assert "The run's verdict was PASS." in sheet
+                        f"runs of {CONFIGS['lowpass']}, {CONFIGS['lowpass_crossings']} and "
+                        f"{CONFIGS['lowpass_centre']} at commit {COMMIT} and from the drive study "
+                        f"{CASE / 'drive.json'}, and must not be edited by hand.")
+    for name in NAMES:
+        assert f"| {CONFIGS[name]} | {folder / 'runs' / name} | 2026-12-22 02:56 UTC | PASS |" in lines
     ports = lines.index("| Port | Direction | Function |")
     assert [line.split(" | ")[0] for line in lines[ports + 2:ports + 8]] == [
         "| inp", "| inn", "| outp", "| outn", "| vdd", "| vss"]
     assert "| outp | output | differential current output, positive side, to be held near 0.9 V |" in lines
-    assert "| vdd | supply | 1.8 V supply |" in lines
-    assert "vdd from 1.62 V to 1.98 V and from -40 C to 85 C" in sheet
-    assert "(tt at 1.8 V, ss at 1.62 V and ff at 1.98 V)" in sheet
-    assert "(make drive at commit dbe92ba on 2026-12-22, doc/lowpass_drive.md)" in sheet
-    assert [line for line in lines if line.startswith("| source") or " each input |" in line or "RL" in line] == [
-        "| source resistance Rs of each input | at least 486 kOhm | ss_passives_high, -40 C | 479 kOhm |",
-        "| source capacitance Cs of each input | at most 3.34 pF | ss_passives_high, -40 C | 3.397 pF |",
-        "| DC common-mode current into each input | at most 0.89 uA | ff_passives_high, -40 C | 0.8945 uA |",
-        "| DC common-mode current out of each input | at most 1.19 uA | ss_passives_high, -40 C | 1.203 uA |",
-        "| load resistance RL in series with each output | at most 286 kOhm | tt_split_rl_ch, 85 C | 290.2 kOhm |"]
-    assert "| noise | none | 5.5115 | none | nA | tt, 27 C | measured (stretch) | extracted |" in lines
-    assert "| f3db | 0.7 to 1.4 | 0.93809 | 0.23809 (min) | MHz | ss, -40 C | met | extracted |" in lines
-    assert "| supply | at most 50 | 39.422 | 10.578 (max) | uA | ff, 85 C | met | extracted |" in lines
-    assert ("All 2 binding rows were met on the extracted netlist. Of the stretch rows, which gate nothing, noise was "
-            "measured without a limit.") in lines
-    assert "Extracted stands for Magic's extraction of the layout." in sheet
-    assert "| f3db | -3 dB frequency of the current gain, 3 dB below the gain at 100 kHz |" in lines
+    assert "vdd from" not in sheet and "1.62 V to 1.98 V" not in sheet
+
+    assert f"| {CONFIGS['lowpass']} | ss | ss | 1.62 | not set | not set | -40 C, 27 C and 85 C | extracted, c |" \
+        in lines
+    assert f"| {CONFIGS['lowpass_crossings']} | tt_split_rl_ch | tt | 1.8 | low | high | -40 C, 27 C and 85 C | " \
+           "extracted, c |" in lines
+    assert f"| {CONFIGS['lowpass_centre']} | tt | tt | 1.8 | not set | not set | 27 C | extracted, rc |" in lines
+    assert f"| {CONFIGS['lowpass_centre']} | ss_passives_high | ss | 1.62 | high | high | -40 C | extracted, rc |" \
+        in lines
+    assert ("Extracted, c stands for Magic's extraction of the layout with capacitance only. Extracted, rc stands "
+            "for Magic's extraction of the layout with wire resistance as well.") in lines
+
+    assert ("| f3db | 0.7 to 1.4 | 0.72646 | 0.02646 (min) | MHz | lowpass_centre | ss_passives_high, -40 C | "
+            "extracted, rc | 0.99522 | met |") in lines
+    assert ("| supply | at most 50 | 46.745 | 3.255 (max) | uA | lowpass_crossings | ff_passives_low, 85 C | "
+            "extracted, c | 33.927 | met |") in lines
+    assert ("| noise | none | 6.0116 | none | nA | lowpass | ff, 85 C | extracted, c | 5.5115 | "
+            "measured (stretch) |") in lines
+    assert ("| iip3 | none | 9.8851 | none | uA | lowpass | ss, -40 C | extracted, c | 12.519 | "
+            "measured (stretch) |") in lines
+    assert ("| area | at most 50000 | 76584 | -26584 (max) | um2 | lowpass | the bounding box of lowpass | "
+            "extracted, c | 76584 | missed (stretch) |") in lines
+    assert ("| f3db_centre | 0.98505 to 0.99495 | 0.98946 | 0.00441 (min) | MHz | lowpass_centre | tt, 27 C | "
+            "extracted, rc | none | met |") in lines
+    assert "A row without a limit has its worst at its greatest value (noise) or at its least value (iip3)." in sheet
+    assert (f"Typical is the worst value at tt and 27 C in {CONFIGS['lowpass']}, on Magic's extraction of the "
+            "layout with capacitance only.") in sheet
+    assert f"A row that {CONFIGS['lowpass']} lacks has no typical value (f3db_centre)." in sheet
+    assert ("All 3 binding rows were met. Of the stretch rows, which gate nothing, iip3 and noise were measured "
+            "without a limit and area missed its limit.") in lines
+    assert ("| f3db | -3 dB frequency of the current gain, 3 dB below the gain at 100 kHz | lowpass (f3db), "
+            "lowpass_crossings (f3db), lowpass_centre (f3db_binding_crossing) |") in lines
     assert "![Current gain at 27 C](sheet/gain.png)" in lines and "![Input impedance at 27 C](sheet/zin.png)" in lines
+
+
+def test_sheet_gives_the_drive_study(written):
+    sheet = (written[0] / "sheet.md").read_text()
+    lines = sheet.splitlines()
+    assert ("The limits below come from the drive study of signoff/lowpass_drive.toml on the extracted netlist at "
+            f"commit 0123456, dated 2026-12-22 00:00 UTC ({CASE / 'drive.json'}).") in sheet
+    assert "Each limit holds with every other condition ideal, because the study moves one condition at a time." \
+        in sheet
+    assert [line for line in lines if line.startswith("| source") or " each input |" in line or "RL in" in line
+            or "DC level of the outputs" in line] == [
+        "| source resistance Rs of each input | at least 486 kOhm | ss_passives_high, -40 C | 479 kOhm "
+        "(f3db_mhz 0.699649 < 0.7) |",
+        "| source capacitance Cs of each input | at most 3.34 pF | ss_passives_high, -40 C | 3.397 pF "
+        "(f3db_mhz 0.69976 < 0.7) |",
+        "| DC common-mode current into each input | at most 0.89 uA | ff_passives_high, -40 C | 0.8945 uA "
+        "(gain_db -1.57751 < -1.5) |",
+        "| DC common-mode current out of each input | at most 1.19 uA | ss_passives_high, -40 C | 1.203 uA "
+        "(zin100k_kohm 5.00973 > 5) |",
+        "| load resistance RL in series with each output | at most 286 kOhm | tt_split_rl_ch, 85 C | 290.2 kOhm "
+        "(gain_db -1.50877 < -1.5) |",
+        "| DC level of the outputs, least | at least 0.555 V | ss_passives_high, 85 C | 0.5508 V "
+        "(gain_db -1.52 < -1.5) |",
+        "| DC level of the outputs, greatest | at most 1.19 V | ff_passives_high, 85 C | 1.199 V "
+        "(zin100k_kohm 5.02 > 5) |"]
+    assert "The output compliance is the range of the last two rows, 0.555 V to 1.19 V, with every other " \
+           "condition ideal." in lines
+    assert ("| Corner | least Rs (kOhm) | largest Cs (pF) | largest current in (uA) | largest current out (uA) | "
+            "largest RL (kOhm) | least output level (V) | greatest output level (V) |") in lines
+    assert ("| tt | 59.5 (-40 C) | 14.6 (-40 C) | 1.11 (-40 C) | 1.51 (-40 C) | 330 (85 C) | 0.45 (85 C) | "
+            "1.27 (85 C) |") in lines
+    assert ("| ss_passives_high | 486 (-40 C) | 3.34 (-40 C) | 1.01 (-40 C) | 1.19 (-40 C) | 355 (-40 C) | "
+            "0.555 (85 C) | 1.3 (85 C) |") in lines
+    assert ("The input DC level, (v(inp)+v(inn))/2 with the ideal drive, lies between 0.892 V (ff_passives_high, "
+            "-40 C) and 0.983 V (tt_split_rl_ch, 85 C). In V at each corner and temperature:") in lines
+    assert "| tt_split_rl_ch | 0.914 | 0.983 |" in lines
+    assert "| ss_passives_high | -40 C | 485.9 | 3.349 | 0.6412 | f3db_mhz 0.6412 < 0.7 |" in lines
+    assert "| ss_passives_high | -40 C | 100 | 2 | 0.5731 | f3db_mhz 0.5731 < 0.7 |" in lines
+
+
+def test_sheet_of_a_drive_study_of_a_changed_tree_says_where_it_ran(table, capsys):
+    edit(table / "drive.json", '"dirty": false', '"dirty": true')
+    assert collect(table, "--drive-run", "a copy of the tree under /tmp") == 0
+    assert write(table) == 0
+    assert (f"at commit 0123456 with changes not committed, dated 2026-12-22 00:00 UTC ({table / 'drive.json'}, "
+            "a copy of the tree under /tmp)") in (table / "sheet.md").read_text()
 
 
 def test_sheet_lists_the_open_items_of_lowpass_only(written):
@@ -538,6 +1063,15 @@ def test_sheet_without_open_items_says_so(written, tmp_path):
     assert "No row of signoff/pending concerns lowpass." in sheet and "| Item | Reason |" not in sheet
 
 
+def test_input_level_in_either_order(written):
+    run = datasheet.read_run_toml(written[0] / "table/run.toml")
+    rows = datasheet.read_rows_csv(written[0] / "table/rows.csv")
+    forward = datasheet.render(run, rows, [], "sheet")
+    run["drive"]["input_dc"].reverse()
+    assert datasheet.render(run, rows, [], "sheet").split("In V at each corner")[0] == \
+        forward.split("In V at each corner")[0]
+
+
 def test_plots_are_pngs_under_150_kb(written):
     for name in ("gain.png", "zin.png"):
         data = (written[0] / "sheet" / name).read_bytes()
@@ -553,10 +1087,10 @@ def check(folder):
 def test_check_holds_the_sheet_to_the_table(copy, capsys):
     assert check(copy) == 0
     edit(copy / "sheet.md", "| f3db | 0.7 to 1.4 |", "| f3db | 0.7 to 1.5 |")
-    stamp = (copy / "sheet/gain.png").stat().st_mtime_ns
+    stamp_before = (copy / "sheet/gain.png").stat().st_mtime_ns
     assert f"{copy / 'sheet.md'} is not what designs/lowpass/datasheet.py write makes" in failure(
         capsys, check(copy))
-    assert (copy / "sheet/gain.png").stat().st_mtime_ns == stamp
+    assert (copy / "sheet/gain.png").stat().st_mtime_ns == stamp_before
     assert "0.7 to 1.5" in (copy / "sheet.md").read_text()
 
 
@@ -568,7 +1102,7 @@ def test_check_without_a_sheet_fails_and_writes_nothing(copy, capsys):
 
 
 def test_check_follows_a_change_of_the_table(copy, capsys):
-    edit(copy / "table/run.toml", 'verdict = "PASS"', 'verdict = "FAIL"')
+    edit(copy / "table/run.toml", 'verdict = "PASS"', 'verdict = "OPEN"')
     assert "is not what" in failure(capsys, check(copy))
 
 
@@ -579,7 +1113,7 @@ def test_check_runs_without_matplotlib(copy):
                f"runpy.run_path({str(SCRIPT)!r}, run_name='__main__')")
     result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    edit(copy / "sheet.md", "PASS", "FAIL")
+    edit(copy / "sheet.md", "PASS", "OPEN")
     result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and len(result.stderr.splitlines()) == 1 and "is not what" in result.stderr
 
@@ -597,22 +1131,48 @@ WRITE_FAILURES = {
     "run_missing": (lambda case: (case / "table/run.toml").unlink(), "run.toml: No such file"),
     "run_garbled": (lambda case: garble(case, "table/run.toml", 'verdict = "PASS"', "verdict = PASS"), "run.toml: "),
     "run_no_verdict": (lambda case: garble(case, "table/run.toml", 'verdict = "PASS"', ""),
-                       "run.toml: verdict is missing"),
+                       "run.toml: run lowpass: verdict is missing"),
+    "run_verdict": (lambda case: garble(case, "table/run.toml", 'verdict = "PASS"', 'verdict = "FAIL"'),
+                    "run.toml: run lowpass: verdict FAIL, where a sheet takes PASS or OPEN only"),
     "run_commit": (lambda case: garble(case, "table/run.toml", f'commit = "{COMMIT}"', 'commit = "head"'),
                    "run.toml: commit 'head'"),
     "run_date": (lambda case: garble(case, "table/run.toml", '"2026-12-22 02:56"', '"22 December"'),
-                 "run.toml: date '22 December'"),
+                 "run.toml: run lowpass: date '22 December'"),
     "run_ports": (lambda case: garble(case, "table/run.toml", '"vss"]', '"vss", "bias"]'), "run.toml: ports"),
-    "run_no_corner": (lambda case: garble(case, "table/run.toml", "[[corner]]", "[[corners]]", ),
-                      "run.toml: corner is missing"),
+    "run_no_run": (lambda case: garble(case, "table/run.toml", "[[run]]", "[[runs]]"),
+                   "run.toml: run is missing"),
+    "run_lacks_centre": (lambda case: garble(case, "table/run.toml", 'name = "lowpass_centre"',
+                                             'name = "lowpass_other"'),
+                         "run.toml: the runs are not those of lowpass, lowpass_crossings and lowpass_centre"),
+    "run_no_corner": (lambda case: garble(case, "table/run.toml", "[[run.corner]]", "[[run.corners]]"),
+                      "run.toml: run lowpass: corner is missing"),
     "run_vdd": (lambda case: garble(case, "table/run.toml", "vdd = 1.62", 'vdd = "1.62"'),
-                "run.toml: corner 2: vdd is missing or of the wrong type"),
-    "run_drive_key": (lambda case: garble(case, "table/run.toml", "[drive.cs]", "[drive.cap]"),
+                "run.toml: run lowpass: corner 2: vdd is missing or of the wrong type"),
+    "run_points": (lambda case: garble(case, "table/run.toml", 'points = ["27 C"]', "points = []"),
+                   "run.toml: run lowpass_centre: corner 1: points is missing"),
+    "run_netlist": (lambda case: garble(case, "table/run.toml", 'netlist = "extracted, rc"', 'netlist = "rc"'),
+                    "run.toml: run lowpass_centre: corner 1: netlist 'rc' is none of"),
+    "run_parasitics": (lambda case: garble(case, "table/run.toml", 'parasitics = "rc"', 'parasitics = "r"'),
+                       "run.toml: run lowpass_centre: parasitics 'r'"),
+    "run_drive_key": (lambda case: garble(case, "table/run.toml", "[drive.cs", "[drive.cap"),
                       "run.toml: drive.cs is missing"),
     "run_drive_field": (lambda case: garble(case, "table/run.toml", 'unit = "pF"', ""),
                         "run.toml: drive.cs.unit is missing"),
-    "run_drive_first": (lambda case: garble(case, "table/run.toml", "first_failing = 290.19713745863174", ""),
+    "run_drive_first": (lambda case: garble(case, "table/run.toml", "first_failing = 290.19713745863174\nmissed",
+                                            "missed"),
                         "run.toml: drive.rl.first_failing is missing"),
+    "run_drive_corners": (lambda case: garble(case, "table/run.toml", "[[drive.vo_high.corners]]",
+                                              "[[drive.vo_high.corner_list]]"),
+                          "run.toml: drive.vo_high.corners is missing"),
+    "run_drive_netlist": (lambda case: garble(case, "table/run.toml", 'netlist = "extracted"\n',
+                                              'netlist = "schematic"\n'),
+                          "run.toml: drive.netlist 'schematic' is not extracted"),
+    "run_drive_dirty": (lambda case: garble(case, "table/run.toml", "dirty = false", "dirty = true"),
+                        "run.toml: drive.dirty is true and drive.run does not say where the study ran"),
+    "run_drive_input_dc": (lambda case: garble(case, "table/run.toml", "vin_cm_v = 0.90258", 'vin_cm_v = "high"'),
+                           "run.toml: drive.input_dc 1: vin_cm_v is missing"),
+    "run_drive_combined": (lambda case: garble(case, "table/run.toml", "cs_pf = 2.0", ""),
+                           "run.toml: drive.combined 2: cs_pf is missing"),
     "rows_missing": (lambda case: (case / "table/rows.csv").unlink(), "rows.csv: No such file"),
     "rows_empty": (lambda case: (case / "table/rows.csv").write_text(""), "rows.csv:1: not the line that says"),
     "rows_no_header": (lambda case: (case / "table/rows.csv").write_text(
@@ -620,16 +1180,36 @@ WRITE_FAILURES = {
     "rows_no_rows": (lambda case: (case / "table/rows.csv").write_text(
         "".join((case / "table/rows.csv").read_text().splitlines(True)[:2])), "rows.csv: no rows"),
     "rows_header": (lambda case: garble(case, "table/rows.csv", "name,about", "row,about"), "rows.csv:2: header"),
-    "rows_columns": (lambda case: garble(case, "table/rows.csv", ",met,layout", ",met"), "rows.csv:4: 11 columns"),
-    "rows_worst": (lambda case: garble(case, "table/rows.csv", ",0.93809,ss", ",low,ss"),
-                   "rows.csv:4: worst 'low' is not a number"),
+    "rows_columns": (lambda case: garble(case, "table/rows.csv", ",met,lowpass:f3db", ",lowpass:f3db"),
+                     "rows.csv:6: 13 columns"),
+    "rows_worst": (lambda case: garble(case, "table/rows.csv", ",0.72646,", ",low,"),
+                   "rows.csv:6: worst 'low' is not a number"),
     "rows_limit": (lambda case: garble(case, "table/rows.csv", ",0.7,1.4,", ",0.7,1.4x,"),
-                   "rows.csv:4: max '1.4x' is not a number"),
+                   "rows.csv:6: max '1.4x' is not a number"),
+    "rows_typical": (lambda case: garble(case, "table/rows.csv", ",0.995221,", ",typical,"),
+                     "rows.csv:6: typical 'typical' is not a number"),
     "rows_stretch": (lambda case: garble(case, "table/rows.csv", ",nA,,,true,", ",nA,,,yes,"),
-                     "rows.csv:3: stretch 'yes'"),
-    "rows_status": (lambda case: garble(case, "table/rows.csv", ",met,layout", ",done,layout"),
-                    "rows.csv:4: status 'done'"),
-    "rows_twice": (lambda case: garble(case, "table/rows.csv", "supply,", "f3db,"), "rows.csv:5: row f3db again"),
+                     "rows.csv:4: stretch 'yes'"),
+    "rows_no_sense": (lambda case: garble(case, "table/rows.csv", ",greatest,", ",,"),
+                      "rows.csv:4: row noise has no limit and its sense '' is neither least nor greatest"),
+    "rows_sense_and_limit": (lambda case: garble(case, "table/rows.csv", ",1.4,false,,", ",1.4,false,least,"),
+                             "rows.csv:6: row f3db has a limit and a sense"),
+    "rows_status": (lambda case: garble(case, "table/rows.csv", ",0.995221,met,", ",0.995221,done,"),
+                    "rows.csv:6: status 'done'"),
+    "rows_status_disagrees": (lambda case: garble(case, "table/rows.csv", ",0.995221,met,", ",0.995221,missed,"),
+                              "rows.csv:6: status 'missed' of f3db, where its worst 0.72646 against its limits "
+                              "makes it 'met'"),
+    "rows_worst_past_its_limit": (lambda case: garble(case, "table/rows.csv", ",0.72646,", ",0.69999,"),
+                                  "rows.csv:6: status 'met' of f3db, where its worst 0.69999 against its limits "
+                                  "makes it 'missed'"),
+    "rows_config": (lambda case: garble(case, "table/rows.csv", ",lowpass_centre,ss_passives_high,",
+                                        ",lowpass_other,ss_passives_high,"),
+                    "rows.csv:6: config 'lowpass_other' is none of"),
+    "rows_netlist": (lambda case: garble(case, "table/rows.csv", '"extracted, rc",0.995221', "rc,0.995221"),
+                     "rows.csv:6: netlist 'rc' is none of"),
+    "rows_counted": (lambda case: garble(case, "table/rows.csv", ",lowpass:supply ", ",supply "),
+                     "rows.csv:7: counted 'supply lowpass_crossings:supply' is not a list of CONFIG:ROW"),
+    "rows_twice": (lambda case: garble(case, "table/rows.csv", "supply,", "f3db,"), "rows.csv:7: row f3db again"),
     "curves_missing": (lambda case: (case / "table/curves.csv").unlink(), "curves.csv: No such file"),
     "curves_columns": (lambda case: garble(case, "table/curves.csv", "tt,1.00000000e+03,", "tt,"),
                        "curves.csv:3: 3 columns"),
@@ -686,74 +1266,85 @@ def test_limits_round_toward_the_safe_side(value, upward, expected):
     assert datasheet.bound(value, upward) == expected
 
 
-@pytest.mark.parametrize("edge, first, sign, expected", [
-    (485.886, 478.979, 1, ("at least 486 kOhm", "479 kOhm")),
-    (3.34866, 3.39695, 1, ("at most 3.34 kOhm", "3.397 kOhm")),
-    (-1.19921875, -1.203125, -1, ("at most 1.19 kOhm", "1.203 kOhm")),
-    (-1.19921875, -1.19, -1, ("at least 1.2 kOhm", "1.19 kOhm")),
+@pytest.mark.parametrize("key, edge, first, expected", [
+    ("rs", 485.886, 478.979, ("at least 486 kOhm", "479 kOhm")),
+    ("cs", 3.34866, 3.39695, ("at most 3.34 kOhm", "3.397 kOhm")),
+    ("icm_in", 0.8906, 0.8945, ("at most 0.89 kOhm", "0.8945 kOhm")),
+    ("icm_out", -1.19921875, -1.203125, ("at most 1.19 kOhm", "1.203 kOhm")),
+    ("rl", 286.07, 290.2, ("at most 286 kOhm", "290.2 kOhm")),
+    ("vo_low", 0.5546875, 0.55078125, ("at least 0.555 kOhm", "0.5508 kOhm")),
+    ("vo_high", 1.1953125, 1.19921875, ("at most 1.19 kOhm", "1.199 kOhm")),
 ])
-def test_drive_limit_follows_the_side_of_the_first_failure(edge, first, sign, expected):
-    limit = {"unit": "kOhm", "edge": edge, "first_failing": first, "held_to_end": False, "corner": "ss", "temp": -40}
-    text, where, failing = datasheet.drive_limit(limit, sign)
+def test_drive_limit_takes_the_side_of_its_condition(key, edge, first, expected):
+    limit = {"unit": "kOhm", "edge": edge, "first_failing": first, "held_to_end": False, "corner": "ss", "temp": -40,
+             "missed": []}
+    text, where, failing = datasheet.drive_limit(limit, key)
     assert (text, failing) == expected and where == "ss, -40 C"
 
 
 def test_drive_limit_held_to_the_end_of_the_sweep():
     limit = {"unit": "uA", "edge": 3e-6 * 1e6, "held_to_end": True, "corner": "ss_passives_low", "temp": 85}
-    assert datasheet.drive_limit(limit, 1) == ("held to 3 uA, the end of the sweep", "ss_passives_low, 85 C", "none")
+    assert datasheet.drive_limit(limit, "icm_in") == ("held to 3 uA, the end of the sweep", "ss_passives_low, 85 C",
+                                                      "none")
 
 
-def test_supply_and_temperature_span_in_either_order(table):
-    run = datasheet.read_run_toml(table / "table/run.toml")
-    rows = datasheet.read_rows_csv(table / "table/rows.csv")
-    forward = datasheet.render(run, rows, [], "sheet")
-    run["corner"] = run["corner"][::-1]
-    run["temperatures"] = run["temperatures"][::-1]
-    backward = datasheet.render(run, rows, [], "sheet")
-    for sheet in (forward, backward):
-        assert "vdd from 1.62 V to 1.98 V and from -40 C to 85 C" in sheet
-    assert "(ff at 1.98 V, ss at 1.62 V and tt at 1.8 V)" in backward
+@pytest.mark.parametrize("key, edge, held, expected", [
+    ("rs", 266.3, False, "267 (-40 C)"), ("cs", 5.119, False, "5.11 (-40 C)"), ("icm_in", 3.0, True,
+                                                                                "3 or more (-40 C)"),
+    ("icm_out", -1.366, False, "1.36 (-40 C)"), ("rs", 10.0, True, "10 or less (-40 C)"),
+    ("vo_low", 0.4421, False, "0.443 (-40 C)"), ("vo_low", 0.2, True, "0.2 or less (-40 C)"),
+    ("vo_high", 1.6, True, "1.6 or more (-40 C)")])
+def test_corner_edge_rounds_toward_the_safe_side(key, edge, held, expected):
+    assert datasheet.corner_edge({"edge": edge, "held_to_end": held, "temp": -40.0}, key) == expected
+
+
+@pytest.mark.parametrize("where, temps, expected", [
+    ("ss temp=-40", {}, "ss, -40 C"), ("tt temp=27 vdd=1.7", {}, "tt, 27 C, vdd 1.7"),
+    ("tt, sigma/mean of 30 samples", {"tt": 27}, "tt, sigma/mean of 30 samples"),
+    ("the bounding box of lowpass", {}, "the bounding box of lowpass"), ("tt", {}, "tt"),
+    ("ss_passives_high", {"ss_passives_high": -40}, "ss_passives_high, -40 C"),
+    ("ss_passives_high temp=85", {"ss_passives_high": -40}, "ss_passives_high, 85 C")])
+def test_place_of_a_worst_value(where, temps, expected):
+    assert datasheet.place(where, temps) == expected
 
 
 @pytest.mark.parametrize("where, expected", [
-    ("ss temp=-40", "ss, -40 C"), ("tt temp=27 vdd=1.7", "tt, 27 C, vdd 1.7"),
-    ("tt, sigma/mean of 30 samples", "tt, sigma/mean of 30 samples"),
-    ("the bounding box of lowpass", "the bounding box of lowpass"), ("tt", "tt")])
-def test_place_of_a_worst_value(where, expected):
-    assert datasheet.place(where) == expected
+    ("ss temp=-40", ("ss", -40.0, ())), ("tt", ("tt", 27, ())), ("tt, sigma/mean of 30 samples", ("tt", 27, ())),
+    ("tt temp=27 vdd=1.7", ("tt", 27.0, (("vdd", "1.7"),))), ("the bounding box of lowpass", None),
+    ("ttx temp=27", None)])
+def test_point_of_a_place(where, expected):
+    assert datasheet.point(where, {"tt": {"name": "tt", "temp": 27}, "ss": {"name": "ss", "temp": 27}}) == expected
 
 
-def row(name, status, stretch=False, netlist="layout"):
-    return {"name": name, "status": status, "stretch": stretch, "netlist": netlist}
+def row(name, status, stretch=False):
+    return {"name": name, "status": status, "stretch": stretch}
 
 
 def test_statement_names_rows_met_and_missed():
     text = datasheet.statement([row("f3db", "met"), row("gain", "missed"), row("zin", "met"),
-                                row("supply", "met on the schematic", netlist="schematic"),
-                                row("iip3", "measured", True), row("noise", "measured", True),
-                                row("area", "missed", True), row("offset", "met", True)])
-    assert text == ("The binding rows f3db and zin were met on the extracted netlist. The binding row gain was missed "
-                    "on the extracted netlist. The binding row supply was met on the schematic netlist. Of the "
-                    "stretch rows, which gate nothing, iip3 and noise were measured without a limit, offset met its "
-                    "limit and area missed its limit.")
+                                row("supply", "met on the schematic"), row("iip3", "measured", True),
+                                row("noise", "measured", True), row("area", "missed", True),
+                                row("offset", "met", True)])
+    assert text == ("The binding rows f3db and zin were met. The binding row gain was missed. The binding row supply "
+                    "was met on the schematic. Of the stretch rows, which gate nothing, iip3 and noise were measured "
+                    "without a limit, offset met its limit and area missed its limit.")
 
 
 def test_statement_of_a_single_binding_row():
-    assert datasheet.statement([row("f3db", "met")]) == "The binding row f3db was met on the extracted netlist."
+    assert datasheet.statement([row("f3db", "met")]) == "The binding row f3db was met."
 
 
 def test_statement_of_a_clean_run():
     assert datasheet.statement([row("f3db", "met"), row("gain", "met"), row("area", "missed", True)]) == (
-        "All 2 binding rows were met on the extracted netlist. Of the stretch rows, which gate nothing, area missed "
-        "its limit.")
+        "All 2 binding rows were met. Of the stretch rows, which gate nothing, area missed its limit.")
 
 
 def test_table_cells_keep_an_escaped_bar(tmp_path):
-    table = tmp_path / "table.md"
-    table.write_text(datasheet.TABLE_HEADER + "\n" + datasheet.TABLE_RULE + "\n"
-                     r"| gain \| in dB | at most 1 | 0.5 | dB | tt temp=27 | 0.5 | 0.5 | met |" + "\n")
-    assert datasheet.read_table(table) == [(3, ["gain | in dB", "at most 1", "0.5", "dB", "tt temp=27", "0.5", "0.5",
-                                                "met"])]
+    table_path = tmp_path / "table.md"
+    table_path.write_text(datasheet.TABLE_HEADER + "\n" + datasheet.TABLE_RULE + "\n"
+                          r"| gain \| in dB | at most 1 | 0.5 | dB | tt temp=27 | 0.5 | 0.5 | met |" + "\n")
+    assert datasheet.read_table(table_path) == [(3, ["gain | in dB", "at most 1", "0.5", "dB", "tt temp=27", "0.5",
+                                                     "0.5", "met"])]
 
 
 # COMMITTED SHEET

@@ -1,4 +1,4 @@
-# A small configuration for tests/test_datasheet.py, two binding rows here and a stretch row in the file it includes
+# Two binding rows of the specification, and its stretch rows in the file it includes
 include = "tests/cases/datasheet/lowpass_rows.toml"
 kind = "analog"
 kit = "sky130"
@@ -31,7 +31,7 @@ min = 0.7
 max = 1.4
 unit = "MHz"
 about = "-3 dB frequency of the current gain, 3 dB below the gain at 100 kHz"
-at = {temp = [-40, 85]}
+at = {temp = [-40, 27, 85]}
 
 [[spec]]
 name = "supply"
@@ -40,4 +40,4 @@ cell = "lowpass"
 max = 50
 unit = "uA"
 about = "supply current drawn from vdd, bias included"
-at = {temp = [-40, 85]}
+at = {temp = [-40, 27, 85]}

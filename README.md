@@ -45,7 +45,7 @@ A group that reuses lowpass takes these views. Each is written from the project'
 | GDS | build/gds/lowpass.gds | `make lowpass` (designs/lowpass/layout.py) |
 | LEF | lef/block/lowpass.lef | `make lef`, held to the build by `[[rebuilt]]` in signoff/lowpass.toml |
 | Verilog-A model | designs/lowpass/lowpass.va, compiled to build/va/lowpass.osdi | `make model` (OpenVAF) |
-| Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from a named run of signoff/lowpass.toml |
+| Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from named runs of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml and from the drive study |
 | xschem symbols | symbols/ (lowpass.sym and one for every case in tests/cases) | `make symbols` (`kotprim symbol`) |
 | Example schematic | designs/lowpass/xschem/lowpass_bench.sch with its xschemrc | netlisted by `make example` into build/xschem |
 

@@ -38,12 +38,17 @@ class Canvas:
     def region(self, layer: tech.Layer, region: kdb.Region):
         self.top.shapes(self._layer(layer)).insert(region)
 
-    def label(self, layer: tech.Layer, shape: kdb.Box, net: str):
-        """Pin shape and text for a port, on the shape's own metal."""
-        self.top.shapes(self._layer(layer, layer.pin)).insert(shape)
+    def label(self, layer: tech.Layer, shape: kdb.Box, net: str, pin: bool = True):
+        """Text for a net on the shape's own metal, with a pin shape under it for a port.
+
+        Magic reads a text with no pin shape under it as a plain label, which names the net without making it a
+        port.
+        """
+        if pin:
+            self.top.shapes(self._layer(layer, layer.pin)).insert(shape)
+            self.labels.append((layer.name, shape, net))
         centre = shape.center()
         self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
-        self.labels.append((layer.name, shape, net))
 
     def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1") -> "Cell":
         """Move the boundary's corner to the origin and sort metal into pins and obstructions."""

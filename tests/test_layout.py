@@ -312,5 +312,18 @@ def test_pins_out_of_the_left_column_are_refused(monkeypatch):
         drawn_block(monkeypatch, (["xbias"], [item for item in left + right if item not in ("xbias", "xcc")] + ["xcc"]))
 
 
+def test_inner_nets_are_labelled_without_pins(tmp_path):
+    layout.build_block(tmp_path / "lowpass.gds", tmp_path / "lowpass.lef")
+    drawn = kdb.Layout()
+    drawn.read(str(tmp_path / "lowpass.gds"))
+    top = drawn.top_cell()
+    texts = {shape.text_string: shape.text for shape in top.shapes(drawn.layer(69, 5)).each() if shape.is_text()}
+    ports, _ = layout.subcircuits(layout.SCHEMATIC.read_text())["lowpass"]
+    assert set(texts) == set(ports) | set(layout.INNER)
+    pinned = [name for box in (shape.box for shape in top.shapes(drawn.layer(69, 16)).each())
+              for name, text in texts.items() if box.contains(kdb.Point(text.x, text.y))]
+    assert sorted(pinned) == sorted(ports)
+
+
 def test_middle_stays_on_the_grid():
     assert layout.middle(0, 605) == 300 and layout.middle(-605, 0) == -305 and layout.middle(100, 300) == 200

@@ -292,7 +292,7 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
 # the columns, where no line runs.
 COLUMNS = (["xbias", "xc3", "xc2", "xloads", "xcc"], ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])   # top to bottom
 BLOCK_PAIRS = [("inp", "inn"), ("yp", "yn"), ("outp", "outn"), ("sm1", "sm2")]
-INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports
+INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports but no pins
 # The nmos bias nets stand beside vss and the pmos gates beside vdd, so that a step of vdd reaches the gates of the
 # loads, which follow vdd, and not the tails' nb.
 BIAS_ORDER = ["cmref", "nb", "vss", "vdd", "pb", "cmg1", "cmg2"]
@@ -443,7 +443,8 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
     outer = draw_ring(canvas, inner, "ptap", RING, "vss")
 
     # PORTS
-    # Ports and the inner nets of the benches are labelled where their left tracks cross the ring to the edge.
+    # Ports and the inner nets of the benches are labelled where their left tracks cross the ring to the edge. The
+    # inner nets take text alone, so that an extraction names them without making them ports of the block.
     pinned = list(ports) + list(INNER)
     missing = [net for net in pinned if net not in left_track]
     if missing:
@@ -461,7 +462,8 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
             route.wire(canvas, "met2", [(x, low), (x, high)], TRACK, net)
     for net in pinned:
         x = left_track[net]
-        canvas.label(tech.MET2, kdb.Box(x - TRACK // 2, outer.bottom, x + TRACK // 2, outer.bottom + PIN), net)
+        canvas.label(tech.MET2, kdb.Box(x - TRACK // 2, outer.bottom, x + TRACK // 2, outer.bottom + PIN), net,
+                     pin=net in ports)
     route.via_stack(canvas, left_track["vss"], outer.bottom + RING // 2, "met1", "met2", "vss", along="y")
     cell = canvas.finish(ports, "", outer, pin_layer="met2")
     cell.uses.update({port: use for port, use in USES.items() if port in ports})

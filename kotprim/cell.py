@@ -51,8 +51,13 @@ class Canvas:
         self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
 
     def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1") -> "Cell":
-        """Move the boundary's corner to the origin and sort metal into pins and obstructions."""
-        shift = kdb.Trans(-boundary.left, -boundary.bottom)
+        """Move the corner of all that is drawn to the origin and sort metal into pins and obstructions.
+
+        The boundary is the box that placement abuts. The abstract's size also holds what is drawn beyond it, such
+        as the implant around a tap ring.
+        """
+        size = boundary + self.top.bbox()
+        shift = kdb.Trans(-size.left, -size.bottom)
         self.top.transform(shift)
         pins = {port: [] for port in ports}
         obstructions = []
@@ -66,7 +71,7 @@ class Canvas:
         if missing:
             raise AssertionError(f"ports without {pin_layer}: {missing}")
         return Cell(self.top.name, ports, self.layout, self.top, netlist, pins, obstructions,
-                    boundary.transformed(shift))
+                    boundary.transformed(shift), size=size.transformed(shift))
 
     def bbox(self, *names: str) -> kdb.Box:
         box = kdb.Box()
@@ -91,3 +96,4 @@ class Cell:
     obstructions: list[tuple[str, kdb.Box]] = field(default_factory=list)
     boundary: kdb.Box = field(default_factory=kdb.Box)
     uses: dict[str, str] = field(default_factory=dict)   # LEF USE of supply-like ports
+    size: kdb.Box = field(default_factory=kdb.Box)        # the abstract's box, with all that is drawn

@@ -29,7 +29,7 @@ def _rect(box: kdb.Box) -> str:
 
 
 def lef(cell: Cell, source: str) -> str:
-    width, height = tech.um(cell.boundary.width()), tech.um(cell.boundary.height())
+    width, height = tech.um(cell.size.width()), tech.um(cell.size.height())
     lines = [
         f"# {cell.name}, written by kotprim from {source}",
         "VERSION 5.7 ;",

@@ -6,13 +6,13 @@ MACRO diffpair_latchup
   CLASS BLOCK ;
   FOREIGN diffpair_latchup 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 43.370 BY 30.380 ;
+  SIZE 43.620 BY 30.630 ;
   PIN d1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 42.350 2.240 ;
+        RECT 1.145 2.075 42.475 2.365 ;
     END
   END d1
   PIN d2
@@ -20,7 +20,7 @@ MACRO diffpair_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 42.350 1.670 ;
+        RECT 1.145 1.505 42.475 1.795 ;
     END
   END d2
   PIN g1
@@ -28,7 +28,7 @@ MACRO diffpair_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 28.710 42.350 29.000 ;
+        RECT 1.145 28.835 42.475 29.125 ;
     END
   END g1
   PIN g2
@@ -36,7 +36,7 @@ MACRO diffpair_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 29.280 42.350 29.570 ;
+        RECT 1.145 29.405 42.475 29.695 ;
     END
   END g2
   PIN s
@@ -44,7 +44,7 @@ MACRO diffpair_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 42.350 1.100 ;
+        RECT 1.145 0.935 42.475 1.225 ;
     END
   END s
   PIN b
@@ -52,55 +52,55 @@ MACRO diffpair_latchup
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 43.370 0.410 ;
-        RECT 0.000 0.410 0.410 29.970 ;
-        RECT 42.960 0.410 43.370 30.380 ;
-        RECT 0.000 29.970 42.960 30.380 ;
+        RECT 0.125 0.125 43.495 0.535 ;
+        RECT 0.125 0.535 0.535 30.095 ;
+        RECT 43.085 0.535 43.495 30.505 ;
+        RECT 0.125 30.095 43.085 30.505 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 43.370 0.410 ;
-      RECT 0.000 0.410 0.410 29.970 ;
-      RECT 42.960 0.410 43.370 30.380 ;
-      RECT 1.080 0.870 1.250 27.760 ;
-      RECT 5.640 0.870 5.810 27.760 ;
-      RECT 10.200 0.870 10.370 27.760 ;
-      RECT 14.760 0.870 14.930 27.760 ;
-      RECT 19.320 0.870 19.490 27.760 ;
-      RECT 23.880 0.870 24.050 27.760 ;
-      RECT 28.440 0.870 28.610 27.760 ;
-      RECT 33.000 0.870 33.170 27.760 ;
-      RECT 37.560 0.870 37.730 27.760 ;
-      RECT 42.120 0.870 42.290 27.760 ;
-      RECT 7.920 1.440 8.090 27.760 ;
-      RECT 17.040 1.440 17.210 27.760 ;
-      RECT 26.160 1.440 26.330 27.760 ;
-      RECT 35.280 1.440 35.450 27.760 ;
-      RECT 3.360 2.010 3.530 27.760 ;
-      RECT 12.480 2.010 12.650 27.760 ;
-      RECT 21.600 2.010 21.770 27.760 ;
-      RECT 30.720 2.010 30.890 27.760 ;
-      RECT 39.840 2.010 40.010 27.760 ;
-      RECT 4.420 28.140 4.750 28.310 ;
-      RECT 7.840 28.140 8.170 28.310 ;
-      RECT 12.400 28.140 12.730 28.310 ;
-      RECT 16.960 28.140 17.290 28.310 ;
-      RECT 21.520 28.140 21.850 28.310 ;
-      RECT 26.080 28.140 26.410 28.310 ;
-      RECT 30.640 28.140 30.970 28.310 ;
-      RECT 35.200 28.140 35.530 28.310 ;
-      RECT 38.620 28.140 38.950 28.310 ;
-      RECT 4.500 28.310 4.670 28.940 ;
-      RECT 7.920 28.310 8.090 29.510 ;
-      RECT 12.480 28.310 12.650 28.940 ;
-      RECT 17.040 28.310 17.210 29.510 ;
-      RECT 21.600 28.310 21.770 28.940 ;
-      RECT 26.160 28.310 26.330 29.510 ;
-      RECT 30.720 28.310 30.890 28.940 ;
-      RECT 35.280 28.310 35.450 29.510 ;
-      RECT 38.700 28.310 38.870 28.940 ;
-      RECT 0.000 29.970 42.960 30.380 ;
+      RECT 0.125 0.125 43.495 0.535 ;
+      RECT 0.125 0.535 0.535 30.095 ;
+      RECT 43.085 0.535 43.495 30.505 ;
+      RECT 1.205 0.995 1.375 27.885 ;
+      RECT 5.765 0.995 5.935 27.885 ;
+      RECT 10.325 0.995 10.495 27.885 ;
+      RECT 14.885 0.995 15.055 27.885 ;
+      RECT 19.445 0.995 19.615 27.885 ;
+      RECT 24.005 0.995 24.175 27.885 ;
+      RECT 28.565 0.995 28.735 27.885 ;
+      RECT 33.125 0.995 33.295 27.885 ;
+      RECT 37.685 0.995 37.855 27.885 ;
+      RECT 42.245 0.995 42.415 27.885 ;
+      RECT 8.045 1.565 8.215 27.885 ;
+      RECT 17.165 1.565 17.335 27.885 ;
+      RECT 26.285 1.565 26.455 27.885 ;
+      RECT 35.405 1.565 35.575 27.885 ;
+      RECT 3.485 2.135 3.655 27.885 ;
+      RECT 12.605 2.135 12.775 27.885 ;
+      RECT 21.725 2.135 21.895 27.885 ;
+      RECT 30.845 2.135 31.015 27.885 ;
+      RECT 39.965 2.135 40.135 27.885 ;
+      RECT 4.545 28.265 4.875 28.435 ;
+      RECT 7.965 28.265 8.295 28.435 ;
+      RECT 12.525 28.265 12.855 28.435 ;
+      RECT 17.085 28.265 17.415 28.435 ;
+      RECT 21.645 28.265 21.975 28.435 ;
+      RECT 26.205 28.265 26.535 28.435 ;
+      RECT 30.765 28.265 31.095 28.435 ;
+      RECT 35.325 28.265 35.655 28.435 ;
+      RECT 38.745 28.265 39.075 28.435 ;
+      RECT 4.625 28.435 4.795 29.065 ;
+      RECT 8.045 28.435 8.215 29.635 ;
+      RECT 12.605 28.435 12.775 29.065 ;
+      RECT 17.165 28.435 17.335 29.635 ;
+      RECT 21.725 28.435 21.895 29.065 ;
+      RECT 26.285 28.435 26.455 29.635 ;
+      RECT 30.845 28.435 31.015 29.065 ;
+      RECT 35.405 28.435 35.575 29.635 ;
+      RECT 38.825 28.435 38.995 29.065 ;
+      RECT 0.125 30.095 43.085 30.505 ;
   END
 END diffpair_latchup
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO diffpair_n16
   CLASS BLOCK ;
   FOREIGN diffpair_n16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.130 BY 9.620 ;
+  SIZE 15.380 BY 9.870 ;
   PIN d1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 14.110 2.240 ;
+        RECT 1.145 2.075 14.235 2.365 ;
     END
   END d1
   PIN d2
@@ -20,7 +20,7 @@ MACRO diffpair_n16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 14.110 1.670 ;
+        RECT 1.145 1.505 14.235 1.795 ;
     END
   END d2
   PIN g1
@@ -28,7 +28,7 @@ MACRO diffpair_n16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 7.950 14.110 8.240 ;
+        RECT 1.145 8.075 14.235 8.365 ;
     END
   END g1
   PIN g2
@@ -36,7 +36,7 @@ MACRO diffpair_n16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 8.520 14.110 8.810 ;
+        RECT 1.145 8.645 14.235 8.935 ;
     END
   END g2
   PIN s
@@ -44,7 +44,7 @@ MACRO diffpair_n16
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 14.110 1.100 ;
+        RECT 1.145 0.935 14.235 1.225 ;
     END
   END s
   PIN b
@@ -52,39 +52,39 @@ MACRO diffpair_n16
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 15.130 0.410 ;
-        RECT 0.000 0.410 0.410 9.210 ;
-        RECT 14.720 0.410 15.130 9.620 ;
-        RECT 0.000 9.210 14.720 9.620 ;
+        RECT 0.125 0.125 15.255 0.535 ;
+        RECT 0.125 0.535 0.535 9.335 ;
+        RECT 14.845 0.535 15.255 9.745 ;
+        RECT 0.125 9.335 14.845 9.745 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 15.130 0.410 ;
-      RECT 0.000 0.410 0.410 9.210 ;
-      RECT 14.720 0.410 15.130 9.620 ;
-      RECT 1.080 0.870 1.250 7.010 ;
-      RECT 3.640 0.870 3.810 7.010 ;
-      RECT 6.200 0.870 6.370 7.010 ;
-      RECT 8.760 0.870 8.930 7.010 ;
-      RECT 11.320 0.870 11.490 7.010 ;
-      RECT 13.880 0.870 14.050 7.010 ;
-      RECT 4.920 1.440 5.090 7.010 ;
-      RECT 10.040 1.440 10.210 7.010 ;
-      RECT 2.360 2.010 2.530 7.010 ;
-      RECT 7.480 2.010 7.650 7.010 ;
-      RECT 12.600 2.010 12.770 7.010 ;
-      RECT 2.920 7.380 3.250 7.550 ;
-      RECT 4.840 7.380 5.170 7.550 ;
-      RECT 7.400 7.380 7.730 7.550 ;
-      RECT 9.960 7.380 10.290 7.550 ;
-      RECT 11.880 7.380 12.210 7.550 ;
-      RECT 3.000 7.550 3.170 8.180 ;
-      RECT 4.920 7.550 5.090 8.750 ;
-      RECT 7.480 7.550 7.650 8.180 ;
-      RECT 10.040 7.550 10.210 8.750 ;
-      RECT 11.960 7.550 12.130 8.180 ;
-      RECT 0.000 9.210 14.720 9.620 ;
+      RECT 0.125 0.125 15.255 0.535 ;
+      RECT 0.125 0.535 0.535 9.335 ;
+      RECT 14.845 0.535 15.255 9.745 ;
+      RECT 1.205 0.995 1.375 7.135 ;
+      RECT 3.765 0.995 3.935 7.135 ;
+      RECT 6.325 0.995 6.495 7.135 ;
+      RECT 8.885 0.995 9.055 7.135 ;
+      RECT 11.445 0.995 11.615 7.135 ;
+      RECT 14.005 0.995 14.175 7.135 ;
+      RECT 5.045 1.565 5.215 7.135 ;
+      RECT 10.165 1.565 10.335 7.135 ;
+      RECT 2.485 2.135 2.655 7.135 ;
+      RECT 7.605 2.135 7.775 7.135 ;
+      RECT 12.725 2.135 12.895 7.135 ;
+      RECT 3.045 7.505 3.375 7.675 ;
+      RECT 4.965 7.505 5.295 7.675 ;
+      RECT 7.525 7.505 7.855 7.675 ;
+      RECT 10.085 7.505 10.415 7.675 ;
+      RECT 12.005 7.505 12.335 7.675 ;
+      RECT 3.125 7.675 3.295 8.305 ;
+      RECT 5.045 7.675 5.215 8.875 ;
+      RECT 7.605 7.675 7.775 8.305 ;
+      RECT 10.165 7.675 10.335 8.875 ;
+      RECT 12.085 7.675 12.255 8.305 ;
+      RECT 0.125 9.335 14.845 9.745 ;
   END
 END diffpair_n16
 END LIBRARY

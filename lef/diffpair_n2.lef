@@ -6,13 +6,13 @@ MACRO diffpair_n2
   CLASS BLOCK ;
   FOREIGN diffpair_n2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 7.010 BY 7.620 ;
+  SIZE 7.260 BY 7.870 ;
   PIN d1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 5.990 2.240 ;
+        RECT 1.145 2.075 6.115 2.365 ;
     END
   END d1
   PIN d2
@@ -20,7 +20,7 @@ MACRO diffpair_n2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 5.990 1.670 ;
+        RECT 1.145 1.505 6.115 1.795 ;
     END
   END d2
   PIN g1
@@ -28,7 +28,7 @@ MACRO diffpair_n2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 5.950 5.990 6.240 ;
+        RECT 1.145 6.075 6.115 6.365 ;
     END
   END g1
   PIN g2
@@ -36,7 +36,7 @@ MACRO diffpair_n2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 6.520 5.990 6.810 ;
+        RECT 1.145 6.645 6.115 6.935 ;
     END
   END g2
   PIN s
@@ -44,7 +44,7 @@ MACRO diffpair_n2
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 5.990 1.100 ;
+        RECT 1.145 0.935 6.115 1.225 ;
     END
   END s
   PIN b
@@ -52,31 +52,31 @@ MACRO diffpair_n2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 7.010 0.410 ;
-        RECT 0.000 0.410 0.410 7.210 ;
-        RECT 6.600 0.410 7.010 7.210 ;
-        RECT 0.000 7.210 7.010 7.620 ;
+        RECT 0.125 0.125 7.135 0.535 ;
+        RECT 0.125 0.535 0.535 7.335 ;
+        RECT 6.725 0.535 7.135 7.335 ;
+        RECT 0.125 7.335 7.135 7.745 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 7.010 0.410 ;
-      RECT 0.000 0.410 0.410 7.210 ;
-      RECT 6.600 0.410 7.010 7.210 ;
-      RECT 1.080 0.870 1.250 5.160 ;
-      RECT 2.640 0.870 2.810 5.160 ;
-      RECT 4.200 0.870 4.370 5.160 ;
-      RECT 5.760 0.870 5.930 5.160 ;
-      RECT 3.420 1.440 3.590 5.160 ;
-      RECT 1.860 2.010 2.030 5.160 ;
-      RECT 4.980 2.010 5.150 5.160 ;
-      RECT 2.170 5.380 2.500 5.550 ;
-      RECT 3.340 5.380 3.670 5.550 ;
-      RECT 4.510 5.380 4.840 5.550 ;
-      RECT 2.250 5.550 2.420 6.180 ;
-      RECT 3.420 5.550 3.590 6.750 ;
-      RECT 4.590 5.550 4.760 6.180 ;
-      RECT 0.000 7.210 7.010 7.620 ;
+      RECT 0.125 0.125 7.135 0.535 ;
+      RECT 0.125 0.535 0.535 7.335 ;
+      RECT 6.725 0.535 7.135 7.335 ;
+      RECT 1.205 0.995 1.375 5.285 ;
+      RECT 2.765 0.995 2.935 5.285 ;
+      RECT 4.325 0.995 4.495 5.285 ;
+      RECT 5.885 0.995 6.055 5.285 ;
+      RECT 3.545 1.565 3.715 5.285 ;
+      RECT 1.985 2.135 2.155 5.285 ;
+      RECT 5.105 2.135 5.275 5.285 ;
+      RECT 2.295 5.505 2.625 5.675 ;
+      RECT 3.465 5.505 3.795 5.675 ;
+      RECT 4.635 5.505 4.965 5.675 ;
+      RECT 2.375 5.675 2.545 6.305 ;
+      RECT 3.545 5.675 3.715 6.875 ;
+      RECT 4.715 5.675 4.885 6.305 ;
+      RECT 0.125 7.335 7.135 7.745 ;
   END
 END diffpair_n2
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO diffpair_n_short_gate_pads
   CLASS BLOCK ;
   FOREIGN diffpair_n_short_gate_pads 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 6.320 BY 8.705 ;
+  SIZE 6.570 BY 8.955 ;
   PIN d1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.215 2.145 5.105 2.435 ;
+        RECT 1.340 2.270 5.230 2.560 ;
     END
   END d1
   PIN d2
@@ -20,7 +20,7 @@ MACRO diffpair_n_short_gate_pads
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.215 1.575 5.105 1.865 ;
+        RECT 1.340 1.700 5.230 1.990 ;
     END
   END d2
   PIN g1
@@ -28,7 +28,7 @@ MACRO diffpair_n_short_gate_pads
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.215 6.840 5.105 7.130 ;
+        RECT 1.340 6.965 5.230 7.255 ;
     END
   END g1
   PIN g2
@@ -36,7 +36,7 @@ MACRO diffpair_n_short_gate_pads
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.215 7.410 5.105 7.700 ;
+        RECT 1.340 7.535 5.230 7.825 ;
     END
   END g2
   PIN s
@@ -44,7 +44,7 @@ MACRO diffpair_n_short_gate_pads
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.215 1.005 5.105 1.295 ;
+        RECT 1.340 1.130 5.230 1.420 ;
     END
   END s
   PIN b
@@ -52,33 +52,33 @@ MACRO diffpair_n_short_gate_pads
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 6.320 0.605 ;
-        RECT 0.000 0.605 0.605 8.100 ;
-        RECT 5.715 0.605 6.320 8.100 ;
-        RECT 0.000 8.100 6.320 8.705 ;
+        RECT 0.125 0.125 6.445 0.730 ;
+        RECT 0.125 0.730 0.730 8.225 ;
+        RECT 5.840 0.730 6.445 8.225 ;
+        RECT 0.125 8.225 6.445 8.830 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 6.320 0.605 ;
-      RECT 0.000 0.605 0.605 8.100 ;
-      RECT 5.715 0.605 6.320 8.100 ;
-      RECT 1.275 1.065 1.445 6.040 ;
-      RECT 1.725 1.065 1.895 6.040 ;
-      RECT 2.625 1.065 2.795 6.040 ;
-      RECT 3.525 1.065 3.695 6.040 ;
-      RECT 4.425 1.065 4.595 6.040 ;
-      RECT 4.875 1.065 5.045 6.040 ;
-      RECT 3.075 1.635 3.245 6.040 ;
-      RECT 2.175 2.205 2.345 6.040 ;
-      RECT 3.975 2.205 4.145 6.040 ;
-      RECT 2.320 6.270 2.650 6.440 ;
-      RECT 2.995 6.270 3.325 6.440 ;
-      RECT 3.670 6.270 4.000 6.440 ;
-      RECT 2.400 6.440 2.570 7.070 ;
-      RECT 3.075 6.440 3.245 7.640 ;
-      RECT 3.750 6.440 3.920 7.070 ;
-      RECT 0.000 8.100 6.320 8.705 ;
+      RECT 0.125 0.125 6.445 0.730 ;
+      RECT 0.125 0.730 0.730 8.225 ;
+      RECT 5.840 0.730 6.445 8.225 ;
+      RECT 1.400 1.190 1.570 6.165 ;
+      RECT 1.850 1.190 2.020 6.165 ;
+      RECT 2.750 1.190 2.920 6.165 ;
+      RECT 3.650 1.190 3.820 6.165 ;
+      RECT 4.550 1.190 4.720 6.165 ;
+      RECT 5.000 1.190 5.170 6.165 ;
+      RECT 3.200 1.760 3.370 6.165 ;
+      RECT 2.300 2.330 2.470 6.165 ;
+      RECT 4.100 2.330 4.270 6.165 ;
+      RECT 2.445 6.395 2.775 6.565 ;
+      RECT 3.120 6.395 3.450 6.565 ;
+      RECT 3.795 6.395 4.125 6.565 ;
+      RECT 2.525 6.565 2.695 7.195 ;
+      RECT 3.200 6.565 3.370 7.765 ;
+      RECT 3.875 6.565 4.045 7.195 ;
+      RECT 0.125 8.225 6.445 8.830 ;
   END
 END diffpair_n_short_gate_pads
 END LIBRARY

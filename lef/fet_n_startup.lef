@@ -6,13 +6,13 @@ MACRO fet_n_startup
   CLASS BLOCK ;
   FOREIGN fet_n_startup 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 6.610 BY 5.105 ;
+  SIZE 6.860 BY 5.355 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 5.590 1.670 ;
+        RECT 1.145 1.505 5.715 1.795 ;
     END
   END d
   PIN g
@@ -20,7 +20,7 @@ MACRO fet_n_startup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 4.005 5.590 4.295 ;
+        RECT 1.145 4.130 5.715 4.420 ;
     END
   END g
   PIN s
@@ -28,7 +28,7 @@ MACRO fet_n_startup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 5.590 1.100 ;
+        RECT 1.145 0.935 5.715 1.225 ;
     END
   END s
   PIN b
@@ -36,22 +36,22 @@ MACRO fet_n_startup
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 6.610 0.410 ;
-        RECT 0.000 0.410 0.410 4.695 ;
-        RECT 6.200 0.410 6.610 5.105 ;
-        RECT 0.000 4.695 6.200 5.105 ;
+        RECT 0.125 0.125 6.735 0.535 ;
+        RECT 0.125 0.535 0.535 4.820 ;
+        RECT 6.325 0.535 6.735 5.230 ;
+        RECT 0.125 4.820 6.325 5.230 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 6.610 0.410 ;
-      RECT 0.000 0.410 0.410 4.695 ;
-      RECT 6.200 0.410 6.610 5.105 ;
-      RECT 1.080 0.870 1.250 3.205 ;
-      RECT 5.360 1.440 5.530 3.205 ;
-      RECT 3.140 3.435 3.470 3.605 ;
-      RECT 3.220 3.605 3.390 4.235 ;
-      RECT 0.000 4.695 6.200 5.105 ;
+      RECT 0.125 0.125 6.735 0.535 ;
+      RECT 0.125 0.535 0.535 4.820 ;
+      RECT 6.325 0.535 6.735 5.230 ;
+      RECT 1.205 0.995 1.375 3.330 ;
+      RECT 5.485 1.565 5.655 3.330 ;
+      RECT 3.265 3.560 3.595 3.730 ;
+      RECT 3.345 3.730 3.515 4.360 ;
+      RECT 0.125 4.820 6.325 5.230 ;
   END
 END fet_n_startup
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO fet_n_wide
   CLASS BLOCK ;
   FOREIGN fet_n_wide 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 10.130 BY 9.480 ;
+  SIZE 10.380 BY 9.730 ;
   PIN d
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 9.110 1.670 ;
+        RECT 1.145 1.505 9.235 1.795 ;
     END
   END d
   PIN g
@@ -20,7 +20,7 @@ MACRO fet_n_wide
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 8.380 9.110 8.670 ;
+        RECT 1.145 8.505 9.235 8.795 ;
     END
   END g
   PIN s
@@ -28,7 +28,7 @@ MACRO fet_n_wide
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 9.110 1.100 ;
+        RECT 1.145 0.935 9.235 1.225 ;
     END
   END s
   PIN b
@@ -36,35 +36,35 @@ MACRO fet_n_wide
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 10.130 0.410 ;
-        RECT 0.000 0.410 0.410 9.070 ;
-        RECT 9.720 0.410 10.130 9.480 ;
-        RECT 0.000 9.070 9.720 9.480 ;
+        RECT 0.125 0.125 10.255 0.535 ;
+        RECT 0.125 0.535 0.535 9.195 ;
+        RECT 9.845 0.535 10.255 9.605 ;
+        RECT 0.125 9.195 9.845 9.605 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 10.130 0.410 ;
-      RECT 0.000 0.410 0.410 9.070 ;
-      RECT 9.720 0.410 10.130 9.480 ;
-      RECT 1.080 0.870 1.250 7.450 ;
-      RECT 1.860 0.870 2.030 7.450 ;
-      RECT 2.640 0.870 2.810 7.450 ;
-      RECT 4.200 0.870 4.370 7.450 ;
-      RECT 5.760 0.870 5.930 7.450 ;
-      RECT 7.320 0.870 7.490 7.450 ;
-      RECT 8.100 0.870 8.270 7.450 ;
-      RECT 8.880 0.870 9.050 7.450 ;
-      RECT 3.420 1.440 3.590 7.450 ;
-      RECT 4.980 1.440 5.150 7.450 ;
-      RECT 6.540 1.440 6.710 7.450 ;
-      RECT 3.340 7.810 6.790 7.980 ;
-      RECT 3.420 7.980 3.590 8.610 ;
-      RECT 4.200 7.980 4.370 8.610 ;
-      RECT 4.980 7.980 5.150 8.610 ;
-      RECT 5.760 7.980 5.930 8.610 ;
-      RECT 6.540 7.980 6.710 8.610 ;
-      RECT 0.000 9.070 9.720 9.480 ;
+      RECT 0.125 0.125 10.255 0.535 ;
+      RECT 0.125 0.535 0.535 9.195 ;
+      RECT 9.845 0.535 10.255 9.605 ;
+      RECT 1.205 0.995 1.375 7.575 ;
+      RECT 1.985 0.995 2.155 7.575 ;
+      RECT 2.765 0.995 2.935 7.575 ;
+      RECT 4.325 0.995 4.495 7.575 ;
+      RECT 5.885 0.995 6.055 7.575 ;
+      RECT 7.445 0.995 7.615 7.575 ;
+      RECT 8.225 0.995 8.395 7.575 ;
+      RECT 9.005 0.995 9.175 7.575 ;
+      RECT 3.545 1.565 3.715 7.575 ;
+      RECT 5.105 1.565 5.275 7.575 ;
+      RECT 6.665 1.565 6.835 7.575 ;
+      RECT 3.465 7.935 6.915 8.105 ;
+      RECT 3.545 8.105 3.715 8.735 ;
+      RECT 4.325 8.105 4.495 8.735 ;
+      RECT 5.105 8.105 5.275 8.735 ;
+      RECT 5.885 8.105 6.055 8.735 ;
+      RECT 6.665 8.105 6.835 8.735 ;
+      RECT 0.125 9.195 9.845 9.605 ;
   END
 END fet_n_wide
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO mirror_latchup
   CLASS BLOCK ;
   FOREIGN mirror_latchup 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 52.490 BY 30.380 ;
+  SIZE 52.740 BY 30.630 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 51.470 2.240 ;
+        RECT 1.145 2.075 51.595 2.365 ;
     END
   END in
   PIN out
@@ -20,7 +20,7 @@ MACRO mirror_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 51.470 1.670 ;
+        RECT 1.145 1.505 51.595 1.795 ;
     END
   END out
   PIN s
@@ -28,7 +28,7 @@ MACRO mirror_latchup
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 51.470 1.100 ;
+        RECT 1.145 0.935 51.595 1.225 ;
     END
   END s
   PIN b
@@ -36,42 +36,42 @@ MACRO mirror_latchup
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 52.490 0.410 ;
-        RECT 0.000 0.410 0.410 29.970 ;
-        RECT 52.080 0.410 52.490 30.380 ;
-        RECT 0.000 29.970 52.080 30.380 ;
+        RECT 0.125 0.125 52.615 0.535 ;
+        RECT 0.125 0.535 0.535 30.095 ;
+        RECT 52.205 0.535 52.615 30.505 ;
+        RECT 0.125 30.095 52.205 30.505 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 52.490 0.410 ;
-      RECT 0.000 0.410 0.410 29.970 ;
-      RECT 52.080 0.410 52.490 30.380 ;
-      RECT 1.080 0.870 1.250 29.020 ;
-      RECT 3.360 0.870 3.530 29.020 ;
-      RECT 7.920 0.870 8.090 29.020 ;
-      RECT 12.480 0.870 12.650 29.020 ;
-      RECT 17.040 0.870 17.210 29.020 ;
-      RECT 21.600 0.870 21.770 29.020 ;
-      RECT 26.160 0.870 26.330 29.020 ;
-      RECT 30.720 0.870 30.890 29.020 ;
-      RECT 35.280 0.870 35.450 29.020 ;
-      RECT 39.840 0.870 40.010 29.020 ;
-      RECT 44.400 0.870 44.570 29.020 ;
-      RECT 48.960 0.870 49.130 29.020 ;
-      RECT 51.240 0.870 51.410 29.020 ;
-      RECT 5.640 1.440 5.810 29.020 ;
-      RECT 10.200 1.440 10.370 29.020 ;
-      RECT 14.760 1.440 14.930 29.020 ;
-      RECT 19.320 1.440 19.490 29.020 ;
-      RECT 33.000 1.440 33.170 29.020 ;
-      RECT 37.560 1.440 37.730 29.020 ;
-      RECT 42.120 1.440 42.290 29.020 ;
-      RECT 46.680 1.440 46.850 29.020 ;
-      RECT 23.880 2.010 24.050 29.300 ;
-      RECT 28.440 2.010 28.610 29.300 ;
-      RECT 5.560 29.300 46.930 29.470 ;
-      RECT 0.000 29.970 52.080 30.380 ;
+      RECT 0.125 0.125 52.615 0.535 ;
+      RECT 0.125 0.535 0.535 30.095 ;
+      RECT 52.205 0.535 52.615 30.505 ;
+      RECT 1.205 0.995 1.375 29.145 ;
+      RECT 3.485 0.995 3.655 29.145 ;
+      RECT 8.045 0.995 8.215 29.145 ;
+      RECT 12.605 0.995 12.775 29.145 ;
+      RECT 17.165 0.995 17.335 29.145 ;
+      RECT 21.725 0.995 21.895 29.145 ;
+      RECT 26.285 0.995 26.455 29.145 ;
+      RECT 30.845 0.995 31.015 29.145 ;
+      RECT 35.405 0.995 35.575 29.145 ;
+      RECT 39.965 0.995 40.135 29.145 ;
+      RECT 44.525 0.995 44.695 29.145 ;
+      RECT 49.085 0.995 49.255 29.145 ;
+      RECT 51.365 0.995 51.535 29.145 ;
+      RECT 5.765 1.565 5.935 29.145 ;
+      RECT 10.325 1.565 10.495 29.145 ;
+      RECT 14.885 1.565 15.055 29.145 ;
+      RECT 19.445 1.565 19.615 29.145 ;
+      RECT 33.125 1.565 33.295 29.145 ;
+      RECT 37.685 1.565 37.855 29.145 ;
+      RECT 42.245 1.565 42.415 29.145 ;
+      RECT 46.805 1.565 46.975 29.145 ;
+      RECT 24.005 2.135 24.175 29.425 ;
+      RECT 28.565 2.135 28.735 29.425 ;
+      RECT 5.685 29.425 47.055 29.595 ;
+      RECT 0.125 30.095 52.205 30.505 ;
   END
 END mirror_latchup
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO mirror_n1
   CLASS BLOCK ;
   FOREIGN mirror_n1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 15.130 BY 6.460 ;
+  SIZE 15.380 BY 6.710 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 14.110 2.240 ;
+        RECT 1.145 2.075 14.235 2.365 ;
     END
   END in
   PIN out
@@ -20,7 +20,7 @@ MACRO mirror_n1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 14.110 1.670 ;
+        RECT 1.145 1.505 14.235 1.795 ;
     END
   END out
   PIN s
@@ -28,7 +28,7 @@ MACRO mirror_n1
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 14.110 1.100 ;
+        RECT 1.145 0.935 14.235 1.225 ;
     END
   END s
   PIN b
@@ -36,30 +36,30 @@ MACRO mirror_n1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 15.130 0.410 ;
-        RECT 0.000 0.410 0.410 6.050 ;
-        RECT 14.720 0.410 15.130 6.460 ;
-        RECT 0.000 6.050 14.720 6.460 ;
+        RECT 0.125 0.125 15.255 0.535 ;
+        RECT 0.125 0.535 0.535 6.175 ;
+        RECT 14.845 0.535 15.255 6.585 ;
+        RECT 0.125 6.175 14.845 6.585 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 15.130 0.410 ;
-      RECT 0.000 0.410 0.410 6.050 ;
-      RECT 14.720 0.410 15.130 6.460 ;
-      RECT 1.080 0.870 1.250 5.160 ;
-      RECT 2.360 0.870 2.530 5.160 ;
-      RECT 4.920 0.870 5.090 5.160 ;
-      RECT 7.480 0.870 7.650 5.160 ;
-      RECT 10.040 0.870 10.210 5.160 ;
-      RECT 12.600 0.870 12.770 5.160 ;
-      RECT 13.880 0.870 14.050 5.160 ;
-      RECT 3.640 1.440 3.810 5.160 ;
-      RECT 11.320 1.440 11.490 5.160 ;
-      RECT 6.200 2.010 6.370 5.380 ;
-      RECT 8.760 2.010 8.930 5.380 ;
-      RECT 3.560 5.380 11.570 5.550 ;
-      RECT 0.000 6.050 14.720 6.460 ;
+      RECT 0.125 0.125 15.255 0.535 ;
+      RECT 0.125 0.535 0.535 6.175 ;
+      RECT 14.845 0.535 15.255 6.585 ;
+      RECT 1.205 0.995 1.375 5.285 ;
+      RECT 2.485 0.995 2.655 5.285 ;
+      RECT 5.045 0.995 5.215 5.285 ;
+      RECT 7.605 0.995 7.775 5.285 ;
+      RECT 10.165 0.995 10.335 5.285 ;
+      RECT 12.725 0.995 12.895 5.285 ;
+      RECT 14.005 0.995 14.175 5.285 ;
+      RECT 3.765 1.565 3.935 5.285 ;
+      RECT 11.445 1.565 11.615 5.285 ;
+      RECT 6.325 2.135 6.495 5.505 ;
+      RECT 8.885 2.135 9.055 5.505 ;
+      RECT 3.685 5.505 11.695 5.675 ;
+      RECT 0.125 6.175 14.845 6.585 ;
   END
 END mirror_n1
 END LIBRARY

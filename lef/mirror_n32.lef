@@ -6,13 +6,13 @@ MACRO mirror_n32
   CLASS BLOCK ;
   FOREIGN mirror_n32 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 21.050 BY 5.460 ;
+  SIZE 21.300 BY 5.710 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.950 20.030 2.240 ;
+        RECT 1.145 2.075 20.155 2.365 ;
     END
   END in
   PIN out
@@ -20,7 +20,7 @@ MACRO mirror_n32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 1.380 20.030 1.670 ;
+        RECT 1.145 1.505 20.155 1.795 ;
     END
   END out
   PIN s
@@ -28,7 +28,7 @@ MACRO mirror_n32
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.020 0.810 20.030 1.100 ;
+        RECT 1.145 0.935 20.155 1.225 ;
     END
   END s
   PIN b
@@ -36,44 +36,44 @@ MACRO mirror_n32
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 21.050 0.410 ;
-        RECT 0.000 0.410 0.410 5.050 ;
-        RECT 20.640 0.410 21.050 5.460 ;
-        RECT 0.000 5.050 20.640 5.460 ;
+        RECT 0.125 0.125 21.175 0.535 ;
+        RECT 0.125 0.535 0.535 5.175 ;
+        RECT 20.765 0.535 21.175 5.585 ;
+        RECT 0.125 5.175 20.765 5.585 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 21.050 0.410 ;
-      RECT 0.000 0.410 0.410 5.050 ;
-      RECT 20.640 0.410 21.050 5.460 ;
-      RECT 1.080 0.870 1.250 4.150 ;
-      RECT 1.860 0.870 2.030 4.150 ;
-      RECT 2.640 0.870 2.810 4.150 ;
-      RECT 4.200 0.870 4.370 4.150 ;
-      RECT 5.760 0.870 5.930 4.150 ;
-      RECT 7.320 0.870 7.490 4.150 ;
-      RECT 8.880 0.870 9.050 4.150 ;
-      RECT 10.440 0.870 10.610 4.150 ;
-      RECT 12.000 0.870 12.170 4.150 ;
-      RECT 13.560 0.870 13.730 4.150 ;
-      RECT 15.120 0.870 15.290 4.150 ;
-      RECT 16.680 0.870 16.850 4.150 ;
-      RECT 18.240 0.870 18.410 4.150 ;
-      RECT 19.020 0.870 19.190 4.150 ;
-      RECT 19.800 0.870 19.970 4.150 ;
-      RECT 3.420 1.440 3.590 4.150 ;
-      RECT 4.980 1.440 5.150 4.150 ;
-      RECT 9.660 1.440 9.830 4.150 ;
-      RECT 11.220 1.440 11.390 4.150 ;
-      RECT 15.900 1.440 16.070 4.150 ;
-      RECT 17.460 1.440 17.630 4.150 ;
-      RECT 6.540 2.010 6.710 4.380 ;
-      RECT 8.100 2.010 8.270 4.380 ;
-      RECT 12.780 2.010 12.950 4.380 ;
-      RECT 14.340 2.010 14.510 4.380 ;
-      RECT 3.340 4.380 17.710 4.550 ;
-      RECT 0.000 5.050 20.640 5.460 ;
+      RECT 0.125 0.125 21.175 0.535 ;
+      RECT 0.125 0.535 0.535 5.175 ;
+      RECT 20.765 0.535 21.175 5.585 ;
+      RECT 1.205 0.995 1.375 4.275 ;
+      RECT 1.985 0.995 2.155 4.275 ;
+      RECT 2.765 0.995 2.935 4.275 ;
+      RECT 4.325 0.995 4.495 4.275 ;
+      RECT 5.885 0.995 6.055 4.275 ;
+      RECT 7.445 0.995 7.615 4.275 ;
+      RECT 9.005 0.995 9.175 4.275 ;
+      RECT 10.565 0.995 10.735 4.275 ;
+      RECT 12.125 0.995 12.295 4.275 ;
+      RECT 13.685 0.995 13.855 4.275 ;
+      RECT 15.245 0.995 15.415 4.275 ;
+      RECT 16.805 0.995 16.975 4.275 ;
+      RECT 18.365 0.995 18.535 4.275 ;
+      RECT 19.145 0.995 19.315 4.275 ;
+      RECT 19.925 0.995 20.095 4.275 ;
+      RECT 3.545 1.565 3.715 4.275 ;
+      RECT 5.105 1.565 5.275 4.275 ;
+      RECT 9.785 1.565 9.955 4.275 ;
+      RECT 11.345 1.565 11.515 4.275 ;
+      RECT 16.025 1.565 16.195 4.275 ;
+      RECT 17.585 1.565 17.755 4.275 ;
+      RECT 6.665 2.135 6.835 4.505 ;
+      RECT 8.225 2.135 8.395 4.505 ;
+      RECT 12.905 2.135 13.075 4.505 ;
+      RECT 14.465 2.135 14.635 4.505 ;
+      RECT 3.465 4.505 17.835 4.675 ;
+      RECT 0.125 5.175 20.765 5.585 ;
   END
 END mirror_n32
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO mirror_n_narrow_short_dummies
   CLASS BLOCK ;
   FOREIGN mirror_n_narrow_short_dummies 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 7.470 BY 5.125 ;
+  SIZE 7.720 BY 5.375 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.920 1.850 6.550 2.140 ;
+        RECT 1.045 1.975 6.675 2.265 ;
     END
   END in
   PIN out
@@ -20,7 +20,7 @@ MACRO mirror_n_narrow_short_dummies
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.920 1.280 6.550 1.570 ;
+        RECT 1.045 1.405 6.675 1.695 ;
     END
   END out
   PIN s
@@ -28,7 +28,7 @@ MACRO mirror_n_narrow_short_dummies
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.920 0.710 6.550 1.000 ;
+        RECT 1.045 0.835 6.675 1.125 ;
     END
   END s
   PIN b
@@ -36,32 +36,32 @@ MACRO mirror_n_narrow_short_dummies
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 7.470 0.310 ;
-        RECT 0.000 0.310 0.310 4.815 ;
-        RECT 7.160 0.310 7.470 5.125 ;
-        RECT 0.000 4.815 7.160 5.125 ;
+        RECT 0.125 0.125 7.595 0.435 ;
+        RECT 0.125 0.435 0.435 4.940 ;
+        RECT 7.285 0.435 7.595 5.250 ;
+        RECT 0.125 4.940 7.285 5.250 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 7.470 0.310 ;
-      RECT 0.000 0.310 0.310 4.815 ;
-      RECT 7.160 0.310 7.470 5.125 ;
-      RECT 0.980 0.770 1.150 3.810 ;
-      RECT 1.425 0.770 1.595 3.810 ;
-      RECT 1.870 0.770 2.040 3.810 ;
-      RECT 2.315 0.770 2.485 3.810 ;
-      RECT 3.205 0.770 3.375 3.810 ;
-      RECT 4.095 0.770 4.265 3.810 ;
-      RECT 4.985 0.770 5.155 3.810 ;
-      RECT 5.430 0.770 5.600 3.810 ;
-      RECT 5.875 0.770 6.045 3.810 ;
-      RECT 6.320 0.770 6.490 3.810 ;
-      RECT 2.760 1.340 2.930 3.810 ;
-      RECT 4.540 1.340 4.710 3.810 ;
-      RECT 3.650 1.910 3.820 4.145 ;
-      RECT 2.680 4.145 4.790 4.315 ;
-      RECT 0.000 4.815 7.160 5.125 ;
+      RECT 0.125 0.125 7.595 0.435 ;
+      RECT 0.125 0.435 0.435 4.940 ;
+      RECT 7.285 0.435 7.595 5.250 ;
+      RECT 1.105 0.895 1.275 3.935 ;
+      RECT 1.550 0.895 1.720 3.935 ;
+      RECT 1.995 0.895 2.165 3.935 ;
+      RECT 2.440 0.895 2.610 3.935 ;
+      RECT 3.330 0.895 3.500 3.935 ;
+      RECT 4.220 0.895 4.390 3.935 ;
+      RECT 5.110 0.895 5.280 3.935 ;
+      RECT 5.555 0.895 5.725 3.935 ;
+      RECT 6.000 0.895 6.170 3.935 ;
+      RECT 6.445 0.895 6.615 3.935 ;
+      RECT 2.885 1.465 3.055 3.935 ;
+      RECT 4.665 1.465 4.835 3.935 ;
+      RECT 3.775 2.035 3.945 4.270 ;
+      RECT 2.805 4.270 4.915 4.440 ;
+      RECT 0.125 4.940 7.285 5.250 ;
   END
 END mirror_n_narrow_short_dummies
 END LIBRARY

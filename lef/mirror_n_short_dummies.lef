@@ -6,13 +6,13 @@ MACRO mirror_n_short_dummies
   CLASS BLOCK ;
   FOREIGN mirror_n_short_dummies 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 13.710 BY 6.730 ;
+  SIZE 13.960 BY 6.980 ;
   PIN in
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.310 2.240 12.400 2.530 ;
+        RECT 1.435 2.365 12.525 2.655 ;
     END
   END in
   PIN out
@@ -20,7 +20,7 @@ MACRO mirror_n_short_dummies
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.310 1.670 12.400 1.960 ;
+        RECT 1.435 1.795 12.525 2.085 ;
     END
   END out
   PIN s
@@ -28,7 +28,7 @@ MACRO mirror_n_short_dummies
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.310 1.100 12.400 1.390 ;
+        RECT 1.435 1.225 12.525 1.515 ;
     END
   END s
   PIN b
@@ -36,44 +36,44 @@ MACRO mirror_n_short_dummies
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 13.710 0.700 ;
-        RECT 0.000 0.700 0.700 6.030 ;
-        RECT 13.010 0.700 13.710 6.730 ;
-        RECT 0.000 6.030 13.010 6.730 ;
+        RECT 0.125 0.125 13.835 0.825 ;
+        RECT 0.125 0.825 0.825 6.155 ;
+        RECT 13.135 0.825 13.835 6.855 ;
+        RECT 0.125 6.155 13.135 6.855 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 13.710 0.700 ;
-      RECT 0.000 0.700 0.700 6.030 ;
-      RECT 13.010 0.700 13.710 6.730 ;
-      RECT 1.370 1.160 1.540 5.125 ;
-      RECT 1.820 1.160 1.990 5.125 ;
-      RECT 2.270 1.160 2.440 5.125 ;
-      RECT 2.720 1.160 2.890 5.125 ;
-      RECT 3.620 1.160 3.790 5.125 ;
-      RECT 4.520 1.160 4.690 5.125 ;
-      RECT 5.420 1.160 5.590 5.125 ;
-      RECT 6.320 1.160 6.490 5.125 ;
-      RECT 7.220 1.160 7.390 5.125 ;
-      RECT 8.120 1.160 8.290 5.125 ;
-      RECT 9.020 1.160 9.190 5.125 ;
-      RECT 9.920 1.160 10.090 5.125 ;
-      RECT 10.820 1.160 10.990 5.125 ;
-      RECT 11.270 1.160 11.440 5.125 ;
-      RECT 11.720 1.160 11.890 5.125 ;
-      RECT 12.170 1.160 12.340 5.125 ;
-      RECT 3.170 1.730 3.340 5.125 ;
-      RECT 4.070 1.730 4.240 5.125 ;
-      RECT 4.970 1.730 5.140 5.125 ;
-      RECT 8.570 1.730 8.740 5.125 ;
-      RECT 9.470 1.730 9.640 5.125 ;
-      RECT 10.370 1.730 10.540 5.125 ;
-      RECT 5.870 2.300 6.040 5.360 ;
-      RECT 6.770 2.300 6.940 5.360 ;
-      RECT 7.670 2.300 7.840 5.360 ;
-      RECT 3.090 5.360 10.620 5.530 ;
-      RECT 0.000 6.030 13.010 6.730 ;
+      RECT 0.125 0.125 13.835 0.825 ;
+      RECT 0.125 0.825 0.825 6.155 ;
+      RECT 13.135 0.825 13.835 6.855 ;
+      RECT 1.495 1.285 1.665 5.250 ;
+      RECT 1.945 1.285 2.115 5.250 ;
+      RECT 2.395 1.285 2.565 5.250 ;
+      RECT 2.845 1.285 3.015 5.250 ;
+      RECT 3.745 1.285 3.915 5.250 ;
+      RECT 4.645 1.285 4.815 5.250 ;
+      RECT 5.545 1.285 5.715 5.250 ;
+      RECT 6.445 1.285 6.615 5.250 ;
+      RECT 7.345 1.285 7.515 5.250 ;
+      RECT 8.245 1.285 8.415 5.250 ;
+      RECT 9.145 1.285 9.315 5.250 ;
+      RECT 10.045 1.285 10.215 5.250 ;
+      RECT 10.945 1.285 11.115 5.250 ;
+      RECT 11.395 1.285 11.565 5.250 ;
+      RECT 11.845 1.285 12.015 5.250 ;
+      RECT 12.295 1.285 12.465 5.250 ;
+      RECT 3.295 1.855 3.465 5.250 ;
+      RECT 4.195 1.855 4.365 5.250 ;
+      RECT 5.095 1.855 5.265 5.250 ;
+      RECT 8.695 1.855 8.865 5.250 ;
+      RECT 9.595 1.855 9.765 5.250 ;
+      RECT 10.495 1.855 10.665 5.250 ;
+      RECT 5.995 2.425 6.165 5.485 ;
+      RECT 6.895 2.425 7.065 5.485 ;
+      RECT 7.795 2.425 7.965 5.485 ;
+      RECT 3.215 5.485 10.745 5.655 ;
+      RECT 0.125 6.155 13.135 6.855 ;
   END
 END mirror_n_short_dummies
 END LIBRARY

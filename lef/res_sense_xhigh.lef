@@ -6,13 +6,13 @@ MACRO res_sense_xhigh
   CLASS BLOCK ;
   FOREIGN res_sense_xhigh 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 14.170 BY 61.840 ;
+  SIZE 14.420 BY 62.090 ;
   PIN p_1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.790 2.520 12.380 2.810 ;
+        RECT 1.915 2.645 12.505 2.935 ;
     END
   END p_1
   PIN p_2
@@ -20,7 +20,7 @@ MACRO res_sense_xhigh
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.790 0.810 12.380 1.100 ;
+        RECT 1.915 0.935 12.505 1.225 ;
     END
   END p_2
   PIN n_1
@@ -28,7 +28,7 @@ MACRO res_sense_xhigh
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.790 1.950 12.380 2.240 ;
+        RECT 1.915 2.075 12.505 2.365 ;
     END
   END n_1
   PIN n_2
@@ -36,7 +36,7 @@ MACRO res_sense_xhigh
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.790 1.380 12.380 1.670 ;
+        RECT 1.915 1.505 12.505 1.795 ;
     END
   END n_2
   PIN b
@@ -44,57 +44,57 @@ MACRO res_sense_xhigh
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 14.170 0.410 ;
-        RECT 0.000 0.410 0.410 61.430 ;
-        RECT 13.760 0.410 14.170 61.430 ;
-        RECT 0.000 61.430 14.170 61.840 ;
+        RECT 0.125 0.125 14.295 0.535 ;
+        RECT 0.125 0.535 0.535 61.555 ;
+        RECT 13.885 0.535 14.295 61.555 ;
+        RECT 0.125 61.555 14.295 61.965 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 14.170 0.410 ;
-      RECT 0.000 0.410 0.410 61.430 ;
-      RECT 13.760 0.410 14.170 61.430 ;
-      RECT 11.690 0.810 12.380 3.950 ;
-      RECT 10.790 1.380 11.480 3.950 ;
-      RECT 0.410 1.790 1.580 3.950 ;
-      RECT 1.790 1.790 2.480 3.950 ;
-      RECT 2.690 1.790 3.380 3.950 ;
-      RECT 3.590 1.790 4.280 3.950 ;
-      RECT 4.490 1.790 5.180 3.950 ;
-      RECT 5.390 1.790 6.080 3.950 ;
-      RECT 6.290 1.790 6.980 3.950 ;
-      RECT 7.190 1.790 7.880 3.950 ;
-      RECT 8.090 1.790 8.780 3.950 ;
-      RECT 8.990 1.790 9.680 3.950 ;
-      RECT 9.890 1.790 10.580 3.950 ;
-      RECT 12.590 1.790 13.760 3.950 ;
-      RECT 0.410 58.790 1.580 60.950 ;
-      RECT 1.790 58.790 2.480 60.950 ;
-      RECT 2.690 58.790 3.380 60.950 ;
-      RECT 3.590 58.790 4.280 60.950 ;
-      RECT 4.490 58.790 5.180 60.950 ;
-      RECT 5.390 58.790 6.080 60.950 ;
-      RECT 6.290 58.790 6.980 60.950 ;
-      RECT 7.190 58.790 7.880 60.950 ;
-      RECT 8.090 58.790 8.780 60.950 ;
-      RECT 8.990 58.790 9.680 60.950 ;
-      RECT 9.890 58.790 10.580 60.950 ;
-      RECT 10.790 58.790 11.480 60.950 ;
-      RECT 11.690 58.790 12.380 60.950 ;
-      RECT 12.590 58.790 13.760 60.950 ;
-      RECT 0.000 61.430 14.170 61.840 ;
+      RECT 0.125 0.125 14.295 0.535 ;
+      RECT 0.125 0.535 0.535 61.555 ;
+      RECT 13.885 0.535 14.295 61.555 ;
+      RECT 11.815 0.935 12.505 4.075 ;
+      RECT 10.915 1.505 11.605 4.075 ;
+      RECT 0.535 1.915 1.705 4.075 ;
+      RECT 1.915 1.915 2.605 4.075 ;
+      RECT 2.815 1.915 3.505 4.075 ;
+      RECT 3.715 1.915 4.405 4.075 ;
+      RECT 4.615 1.915 5.305 4.075 ;
+      RECT 5.515 1.915 6.205 4.075 ;
+      RECT 6.415 1.915 7.105 4.075 ;
+      RECT 7.315 1.915 8.005 4.075 ;
+      RECT 8.215 1.915 8.905 4.075 ;
+      RECT 9.115 1.915 9.805 4.075 ;
+      RECT 10.015 1.915 10.705 4.075 ;
+      RECT 12.715 1.915 13.885 4.075 ;
+      RECT 0.535 58.915 1.705 61.075 ;
+      RECT 1.915 58.915 2.605 61.075 ;
+      RECT 2.815 58.915 3.505 61.075 ;
+      RECT 3.715 58.915 4.405 61.075 ;
+      RECT 4.615 58.915 5.305 61.075 ;
+      RECT 5.515 58.915 6.205 61.075 ;
+      RECT 6.415 58.915 7.105 61.075 ;
+      RECT 7.315 58.915 8.005 61.075 ;
+      RECT 8.215 58.915 8.905 61.075 ;
+      RECT 9.115 58.915 9.805 61.075 ;
+      RECT 10.015 58.915 10.705 61.075 ;
+      RECT 10.915 58.915 11.605 61.075 ;
+      RECT 11.815 58.915 12.505 61.075 ;
+      RECT 12.715 58.915 13.885 61.075 ;
+      RECT 0.125 61.555 14.295 61.965 ;
     LAYER met1 ;
-      RECT 4.490 3.090 6.080 3.380 ;
-      RECT 8.090 3.090 9.680 3.380 ;
-      RECT 3.590 3.660 6.980 3.950 ;
-      RECT 7.190 3.660 10.580 3.950 ;
-      RECT 1.790 58.790 5.180 59.080 ;
-      RECT 5.390 58.790 8.780 59.080 ;
-      RECT 8.990 58.790 12.380 59.080 ;
-      RECT 2.690 59.360 4.280 59.650 ;
-      RECT 6.290 59.360 7.880 59.650 ;
-      RECT 9.890 59.360 11.480 59.650 ;
+      RECT 4.615 3.215 6.205 3.505 ;
+      RECT 8.215 3.215 9.805 3.505 ;
+      RECT 3.715 3.785 7.105 4.075 ;
+      RECT 7.315 3.785 10.705 4.075 ;
+      RECT 1.915 58.915 5.305 59.205 ;
+      RECT 5.515 58.915 8.905 59.205 ;
+      RECT 9.115 58.915 12.505 59.205 ;
+      RECT 2.815 59.485 4.405 59.775 ;
+      RECT 6.415 59.485 8.005 59.775 ;
+      RECT 10.015 59.485 11.605 59.775 ;
   END
 END res_sense_xhigh
 END LIBRARY

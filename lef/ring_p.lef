@@ -6,24 +6,24 @@ MACRO ring_p
   CLASS BLOCK ;
   FOREIGN ring_p 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 4.820 BY 3.820 ;
+  SIZE 5.070 BY 4.070 ;
   PIN b
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 0.000 4.820 0.410 ;
-        RECT 0.000 0.410 0.410 3.410 ;
-        RECT 4.410 0.410 4.820 3.820 ;
-        RECT 0.000 3.410 4.410 3.820 ;
+        RECT 0.125 0.125 4.945 0.535 ;
+        RECT 0.125 0.535 0.535 3.535 ;
+        RECT 4.535 0.535 4.945 3.945 ;
+        RECT 0.125 3.535 4.535 3.945 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 4.820 0.410 ;
-      RECT 0.000 0.410 0.410 3.410 ;
-      RECT 4.410 0.410 4.820 3.820 ;
-      RECT 0.000 3.410 4.410 3.820 ;
+      RECT 0.125 0.125 4.945 0.535 ;
+      RECT 0.125 0.535 0.535 3.535 ;
+      RECT 4.535 0.535 4.945 3.945 ;
+      RECT 0.125 3.535 4.535 3.945 ;
   END
 END ring_p
 END LIBRARY

@@ -254,7 +254,7 @@ def drawn_block(monkeypatch, columns=None):
     def keep(canvas, ports, netlist, boundary, **keywords):
         cell = finish(canvas, ports, netlist, boundary, **keywords)
         if canvas.top.name == "lowpass":
-            shift = kdb.Trans(-boundary.left, -boundary.bottom)
+            shift = kdb.Trans(cell.boundary.left - boundary.left, cell.boundary.bottom - boundary.bottom)
             kept.update(shapes=[(name, shape.transformed(shift), net) for name, shape, net in canvas.shapes if net],
                         layout=canvas.layout, top=canvas.top)
         return cell

@@ -50,20 +50,25 @@ class Canvas:
         centre = shape.center()
         self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
 
-    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1") -> "Cell":
+    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1",
+               labelled: bool = False) -> "Cell":
         """Move the corner of all that is drawn to the origin and sort metal into pins and obstructions.
 
         The boundary is the box that placement abuts. The abstract's size also holds what is drawn beyond it, such
-        as the implant around a tap ring.
+        as the implant around a tap ring. With labelled, a port's pins are only its labelled pin shapes.
         """
         size = boundary + self.top.bbox()
         shift = kdb.Trans(-size.left, -size.bottom)
         self.top.transform(shift)
         pins = {port: [] for port in ports}
         obstructions = []
+        if labelled:
+            for layer, shape, net in self.labels:
+                if net in pins and layer == pin_layer:
+                    pins[net].append((layer, shape.transformed(shift)))
         for layer, shape, net in self.shapes:
             moved = shape.transformed(shift)
-            if net in pins and layer == pin_layer:
+            if net in pins and layer == pin_layer and not labelled:
                 pins[net].append((layer, moved))
             else:
                 obstructions.append((layer, moved))
@@ -97,3 +102,4 @@ class Cell:
     boundary: kdb.Box = field(default_factory=kdb.Box)
     uses: dict[str, str] = field(default_factory=dict)   # LEF USE of supply-like ports
     size: kdb.Box = field(default_factory=kdb.Box)        # the abstract's box, with all that is drawn
+    covered: tuple[str, ...] = ()                        # layers that the abstract obstructs whole

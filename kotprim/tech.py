@@ -40,6 +40,7 @@ LAYERS = {layer.name: layer for layer in
           (NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, CAPM, MET4,
            POLYRES, RPM, URPM)}
 ROUTING = ("li1", "met1", "met2", "met3", "met4")
+ABSTRACT = ROUTING + ("met5",)     # layers of an abstract; kotprim draws no met5, but a block may obstruct it
 
 
 @dataclass(frozen=True)

@@ -28,6 +28,46 @@ def _rect(box: kdb.Box) -> str:
     return " ".join(f"{tech.um(v):.3f}" for v in (box.left, box.bottom, box.right, box.top))
 
 
+# A router keeps from an obstruction the spacing of the obstruction's own width (USEMINSPACING OBS OFF in the
+# kit's technology LEF), so a pin's way out through a covered layer is widened by the wide-metal spacing.
+WAY_OUT = {"li1": "li_space", "met1": "m1_wide_space", "met2": "m2_wide_space", "met3": "m3_wide_space",
+           "met4": "m4_wide_space"}
+
+
+def ways_out(cell: Cell, layer: str) -> kdb.Region:
+    """Each pin on the layer and the strip from it to the nearest side of the cell's box, widened on both sides."""
+    region = kdb.Region()
+    size = cell.size
+    for port in cell.ports:
+        for name, box in cell.pins[port]:
+            if name != layer:
+                continue
+            space = tech.rule(WAY_OUT[layer])
+            gaps = [box.left - size.left, box.bottom - size.bottom, size.right - box.right, size.top - box.top]
+            side = gaps.index(min(gaps))
+            way = [kdb.Box(size.left, box.bottom - space, box.right, box.top + space),
+                   kdb.Box(box.left - space, size.bottom, box.right + space, box.top),
+                   kdb.Box(box.left, box.bottom - space, size.right, box.top + space),
+                   kdb.Box(box.left - space, box.bottom, box.right + space, size.top)][side]
+            region.insert(way & size)
+    return region.merged()
+
+
+def covered(cell: Cell, layer: str) -> kdb.Region:
+    """The whole box of the cell on the layer but for the pins' ways out, which must pass no other metal."""
+    ways = ways_out(cell, layer)
+    pins = kdb.Region([box for port in cell.ports for name, box in cell.pins[port] if name == layer])
+    drawn = tech.LAYERS.get(layer)
+    index = cell.layout.find_layer(drawn.layer, drawn.datatype) if drawn else None
+    if index is not None:
+        exposed = kdb.Region(cell.top.begin_shapes_rec(index)) & (ways - pins)
+        if not exposed.is_empty():
+            where = exposed.bbox()
+            raise ValueError(f"{cell.name}: a pin's way out on {layer} passes metal at "
+                             f"{tech.um(where.left)}, {tech.um(where.bottom)} um")
+    return kdb.Region(cell.size) - ways
+
+
 def lef(cell: Cell, source: str) -> str:
     width, height = tech.um(cell.size.width()), tech.um(cell.size.height())
     lines = [
@@ -55,8 +95,11 @@ def lef(cell: Cell, source: str) -> str:
                 lines += [f"        RECT {_rect(box)} ;" for box in _merged(boxes)]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for layer in tech.ROUTING:
-        boxes = [box for name, box in cell.obstructions if name == layer]
+    for layer in tech.ABSTRACT:
+        if layer in cell.covered:
+            boxes = list(covered(cell, layer).each())
+        else:
+            boxes = [box for name, box in cell.obstructions if name == layer]
         if boxes:
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      RECT {_rect(box)} ;" for box in _merged(boxes)]
@@ -64,7 +107,7 @@ def lef(cell: Cell, source: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _merged(boxes: list[kdb.Box]) -> list[kdb.Box]:
+def _merged(boxes: list) -> list[kdb.Box]:
     region = kdb.Region()
     for box in boxes:
         region.insert(box)

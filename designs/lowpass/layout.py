@@ -465,8 +465,13 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
         canvas.label(tech.MET2, kdb.Box(x - TRACK // 2, outer.bottom, x + TRACK // 2, outer.bottom + PIN), net,
                      pin=net in ports)
     route.via_stack(canvas, left_track["vss"], outer.bottom + RING // 2, "met1", "met2", "vss", along="y")
-    cell = canvas.finish(ports, "", outer, pin_layer="met2")
+
+    # ABSTRACT
+    # The abstract obstructs the whole block up to met5, because the top plates of C2 and C3 are met4 on the
+    # high-impedance input and y nodes. Only the pins at the lower edge are left open, each with its way out.
+    cell = canvas.finish(ports, "", outer, pin_layer="met2", labelled=True)
     cell.uses.update({port: use for port, use in USES.items() if port in ports})
+    cell.covered = tech.ABSTRACT
     return cell
 
 

@@ -11,7 +11,7 @@ The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lo
 | lp_c2, lp_c3 | C2 and C3, each a kotprim cell itself | 1 each (xc2, xc3) | c2_p c2_n dummy, c3_p c3_n dummy |
 | lp_ccomp | the four compensation capacitors, the kotprim cell itself | 1 (xcc) | f1_top to f4_bot |
 
-The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device as before. The sense nodes sm1 and sm2 and the nodes yp and yn stay nets of the top, because the benches start the operating point from them and a layout fault reaches only nets labelled in the top cell.
+The split keeps every device and the order in which the netlist names them, so ngspice draws the same mismatch for each device as before. The sense nodes sm1 and sm2 and the nodes yp and yn stay nets of the top, because the benches start the operating point from them and a layout fault reaches only nets labelled in the top cell. They are labelled there but are not ports of the block (see Labels, pins and the abstract).
 
 ## How a part is drawn
 
@@ -22,7 +22,8 @@ Every kotprim cell closes its own ring of tap, li1 and met1 around its met1 buse
 - Each net of the part has one met3 track of 0.4 um in the channel, on a 0.8 um pitch.
 - Each net of each cell has one met2 line of 0.3 um that takes a via1 on every bus of that net it crosses, inside the cell's ring, and a via2 onto the net's track. The via1 pads are drawn along the bus, so they stay within its 0.29 um.
 - The lines of a channel are placed from left to right, each at the least x that keeps 0.52 um from every line whose vertical span it shares. Two lines may share an x where their spans do not meet. At 0.52 um the met2 pads of two via2 on one track keep m2.2 between them.
-- Ports are labelled on met3 at the part's left edge, where their tracks end, and no metal leaves the part's LEF size. vdd and vss are POWER and GROUND in the LEF.
+- Ports are labelled on met3 at the part's left edge, where their tracks end. vdd and vss are POWER and GROUND in the LEF.
+- The LEF size holds everything drawn. The psdm around a p-tap ring stands 0.125 um outside the ring, so a part whose cells have such rings at its edge is up to 0.25 um wider and taller than the box of the rings that the placement uses. Every kotprim cell is written the same way, with the corner of everything drawn at the origin of its GDS and LEF.
 - The differential halves of lp_loads stand one above the other. The first nets of its pairs (inp, yp, outp) take the tracks from the top of the channel down and the second nets (inn, yn, outn) from the bottom up, so both halves of a pair have stubs of equal length and mirrored neighbours. In lp_gm and lp_cmfb both nets of a pair come from one cell (d1 and d2, g1 and g2, p and n), so they take neighbouring tracks of equal length, and their stubs differ by one track pitch, 0.8 um of met2.
 - The placement is computed from the cells' bounding boxes and the short table of rows in layout.py (`ROWS`), never from typed coordinates.
 
@@ -34,13 +35,13 @@ Sizes are the LEF sizes of the parts from `make parts`, and areas are signoff's 
 
 | Part | Width (um) | Height (um) | Area (um2) | Picture |
 |---|---|---|---|---|
-| lp_gm | 17.13 | 23.33 | 406.8 | ![lp_gm](lowpass_layout/lp_gm.png) |
-| lp_loads | 59.93 | 20.93 | 1,254.3 | ![lp_loads](lowpass_layout/lp_loads.png) |
-| lp_cmfb | 25.42 | 78.66 | 2,005.9 | ![lp_cmfb](lowpass_layout/lp_cmfb.png) |
-| lp_bias | 165.40 | 88.56 | 14,680 | ![lp_bias](lowpass_layout/lp_bias.png) |
-| lp_c2 | 68.15 | 78.98 | 5,382.1 | ![lp_c2](lowpass_layout/lp_c2.png) |
-| lp_c3 | 111.05 | 78.98 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
-| lp_ccomp | 39.32 | 26.65 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
+| lp_gm | 17.255 | 23.575 | 406.8 | ![lp_gm](lowpass_layout/lp_gm.png) |
+| lp_loads | 59.930 | 20.930 | 1,254.3 | ![lp_loads](lowpass_layout/lp_loads.png) |
+| lp_cmfb | 25.420 | 78.910 | 2,005.9 | ![lp_cmfb](lowpass_layout/lp_cmfb.png) |
+| lp_bias | 165.525 | 88.685 | 14,680 | ![lp_bias](lowpass_layout/lp_bias.png) |
+| lp_c2 | 68.150 | 78.975 | 5,382.1 | ![lp_c2](lowpass_layout/lp_c2.png) |
+| lp_c3 | 111.050 | 78.975 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
+| lp_ccomp | 39.320 | 26.645 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
 
 The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out.
 
@@ -62,6 +63,8 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 | lef | 18 of 18 items |
 | spec | open, a tool row of signoff/pending: signoff's analog kind needs a binding row measured by a bench, and the parts have none of their own |
 
+On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), `signoff run signoff/lowpass_parts.toml --only lef,rebuilt,lvs,drc,pex` passed lef (21 of 21 items), lvs, pex and drc on all seven parts, with the areas of the table above.
+
 Every part with a MOS device (lp_gm, lp_loads, lp_cmfb, lp_bias) passes `kotprim check`, the guard-ring rule guardring.1, in `make rules`.
 
 The first run failed DRC on lp_cmfb and lp_loads, where two lines of one net 0.5 um apart landed on the same track. Their via2 pads, square for met3's minimum area, came 10 nm apart on met3 and 130 nm apart on met2. The via2 pads are now drawn along the track, where they merge with it, and the lines keep 0.52 um.
@@ -73,7 +76,7 @@ The block stands its parts in two columns about a vertical axis, each with its p
 - Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in both channels, so both nets of a pair have the same neighbours along the tracks. The two tracks of a pair run the same height, and the two bridges of a pair have the same length. The bridges and the lines from the ports are not shielded, and there inn runs 30 um beside yp and inp 18 um beside yp, at the fF level against the arrays' own coupling.
 - Beside the pairs the channels hold cmref, nb, vss, vdd, pb, cmg1 and cmg2 in that order, so that the tails' bias nb stands beside vss and the gates of the loads beside vdd.
 - lp_c2, lp_c3 and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel. A part with such feet must stand lowest in its column, and layout.py refuses any other order.
-- The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the left channel cross the ring to the block's lower edge. vss takes a via onto the ring's met1 there.
+- The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the left channel cross the ring to the block's lower edge. Only the ports take a pin there. vss takes a via onto the ring's met1 there.
 - The placement comes from the parts' bounding boxes, the two columns of `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. A test draws the block and checks with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces.
 
 The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. We stand the parts in two columns about the channels instead, because every port then faces a channel and each pair runs side by side from its part to the axis. The MIM arrays stand in the left column, so the block is symmetric in the order of its channels but not in its outline.
@@ -89,13 +92,30 @@ The architecture puts the MIM array in the middle of a floorplan symmetric about
 | lp_ccomp | 1 | 1,047.7 | 1,048 |
 | parts together | | | 36,774 |
 | channels, bridges, ring and the room beside the narrow right column | | | 39,810 |
-| lowpass, 231.77 um by 329.83 um | | | 76,584 |
+| lowpass, 232.015 um by 330.080 um | | | 76,584 |
 
 The block's area misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as both MIM arrays together, because its two tall resistors set the height of its lower row, and the right column of narrow parts leaves room beside it. It stands in signoff/pending with its figure.
 
 ![lowpass](lowpass_layout/lowpass.png)
 
 The picture is drawn by designs/lowpass/picture.py from build/gds/lowpass.gds, like those of the parts.
+
+### Labels, pins and the abstract
+
+Each port has a pin shape (met2.pin, 69/16) under its text (69/5), 0.4 um wide and 1 um tall where its track meets the lower edge. The inner nets yp, yn, sm1 and sm2 have the text alone at the same place. The kit's Magic tech file (sky130A.tech) reads 69/5 text with no pin shape under it as a text label on met2, and Magic's extraction gives the net the label's name without making it a port, so the benches' `.nodeset` on v(xdut.yp), v(xdut.yn), v(xdut.sm1) and v(xdut.sm2) still finds them.
+
+tests/test_user_lvs.py extracts build/gds/lowpass.gds as a user would, with the kit's sky130A.magicrc, `extract all` and `ext2spice lvs`, and runs `netgen -batch lvs` with the kit's sky130A_setup.tcl against `lowpass` in build/spice/lowpass.spice. The extraction has the six ports of the schematic and netgen matches the circuits uniquely, with nothing beyond the kit's setup file. The same run on the GDS with pins under the four inner labels, as the block was first drawn, extracted ten ports and ended in "Top level cell failed pin matching".
+
+lef/block/lowpass.lef is written for a router that must not touch the block:
+
+| Layer | In the LEF |
+|---|---|
+| met2 | the six pins, each 0.4 um by 1 um at the lower edge, and an obstruction of the whole block but for each pin's way out |
+| li1, met1, met3, met4, met5 | an obstruction of the whole block |
+
+A pin's way out runs from the pin down to the block's lower edge and is 0.28 um wider than the pin on either side. The kit's technology LEF sets USEMINSPACING OBS OFF, so a router keeps from the obstruction the spacing of its own width, and at over 3 um that is the 0.28 um of m2.3ab. The writer refuses an abstract whose ways out would pass any other metal. met5 is obstructed too, although the block draws none, because the top plates of C2 and C3 are met4 on the high-impedance input and y nodes. A user's router may therefore route around the block outside its LEF size on any layer, and reach each pin only on met2 from below the block's lower edge.
+
+The LEF size, 232.015 um by 330.080 um, is the box of everything drawn, whose lower left corner is the origin of the GDS. It includes the psdm that stands 0.125 um outside the block's p-tap ring, so the layout moved by 0.125 um in x and y. Apart from that shift and the four pin shapes taken from the inner nets, the GDS is the same as before (an XOR of every layer).
 
 ### Sign-off of the block
 
@@ -132,6 +152,8 @@ The wiring capacitance of the block's nodes, from signoff's extracted netlist (b
 
 Most of the wiring on the input and y nodes is the MIM arrays' own: about 150 fF (C2) and 230 fF (C3) from each node to its array's dummy net and the substrate, both on vss, and 75 fF and 138 fF between the two nets of each array. With C2 and C3 in one array, as first drawn, each input had 250 fF to 270 fF to vss and each net of C2 38 fF to 52 fF to each net of C3, and before the shields the channels put inn beside yp, which gave inn 86 fF to yp against 42 fF for inp.
 
+On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), after those that dropped the inner nets' pins and made the LEF size hold every drawn layer, `signoff run signoff/lowpass.toml --only lef,rebuilt,lvs,drc,pex` passed all five checks, with lowpass.area_um2 at 76,583.5 um2 and 2,473.6 fF of wiring, both as before. Magic's extraction holds the same devices and the same capacitance between every pair of nets as the base run of signoff/lowpass.toml at 4adf023, except that the shared source area on vdd falls to another of the pfets whose source and body are both on vdd. `signoff sim signoff/lowpass.toml ac cm --corner tt` gave the same 45 figures as that run, digit for digit. Only f3db_spread moved, from 0.0290 to 0.0324, still within its 0.05. The shift of 0.125 um changes the order in which Magic lists the devices, so the 30 samples draw their mismatch onto other devices. `signoff sim signoff/lowpass.toml ac --corner tt` on a copy of the project whose new GDS was moved back by 0.125 um gave 0.0290 again.
+
 ## Wall time
 
 Timed runs on this 8-core machine:
@@ -146,3 +168,6 @@ Timed runs on this 8-core machine:
 | `.ci/run` on a clean clone at the commit that drew the parts (809c25b) | 2 (taskset -c 0,1) | 1,315 s, of which signoff/lowpass.toml 1,094 s on the schematic at 36 points |
 | `.ci/run` on a clean clone at the commit that assembled the block (9a017ff) | 2 (taskset -c 0,1) | 1,400 s: signoff/lowpass.toml 686 s, signoff/lowpass_crossings.toml 1,172 s, signoff/lowpass_parts.toml 36 s, run at the same time |
 | `.ci/run` on a clean clone at the commit that re-centred the block (dbe92ba) | 2 (taskset -c 0,1) | 1,830 s: signoff/lowpass.toml 1,187 s with its four faults, signoff/lowpass_crossings.toml 1,512 s, signoff/lowpass_centre.toml 130 s, signoff/lowpass_parts.toml 46 s and signoff/primitives.toml 102 s, run at the same time |
+| `signoff run` of signoff/lowpass.toml, signoff/lowpass_parts.toml and signoff/primitives.toml with `--only lef,rebuilt,lvs,drc,pex`, at 265c2cf | 2 (taskset -c 4,5) | 10 s, 7 s and 11 s |
+| `signoff sim signoff/lowpass.toml ac cm --corner tt`, at 265c2cf | 2 (taskset -c 4,5) | 42 s |
+| `python3 -m pytest -q tests/test_user_lvs.py`, at 265c2cf | 1 (taskset -c 4) | 14 s, of which magic and netgen on the block 5.6 s |

@@ -1,6 +1,6 @@
 # kotprim primitives
 
-Every primitive is a frozen dataclass whose constructor checks each parameter against the kit's rules. A value it cannot draw raises a `ValueError` that names the parameter, the value and the rule (for example `w = 0.415: is under the minimum transistor width of 0.42 um (difftap.2)`). Building it returns a `Cell` with the geometry, the `.subckt` and the LEF abstract, drawn from one description. All lengths are in um and must lie on the 0.005 um grid.
+Every primitive is a frozen dataclass whose constructor checks each parameter against the kit's rules. A value it cannot draw raises a `ValueError` that names the parameter, the value and the rule (for example `w = 0.415: is under the minimum transistor width of 0.42 um (difftap.2)`). Building it returns a `Cell` with the geometry, the `.subckt` and the LEF abstract, drawn from one description. All lengths are in um and must lie on the 0.005 um grid. The LEF's SIZE is the box of everything drawn, so it includes the psdm that stands 0.125 um outside a p-tap ring, and the lower left corner of that box is the origin of both the GDS and the LEF.
 
 Every length has a ceiling, given below with each primitive, and a length over it is refused before anything is drawn. A guard ring's tap is at most 10 um wide in every primitive. The ring holds one row of contacts along the middle of its tap, so a wider tap adds area and no contacts.
 

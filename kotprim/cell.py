@@ -38,22 +38,37 @@ class Canvas:
     def region(self, layer: tech.Layer, region: kdb.Region):
         self.top.shapes(self._layer(layer)).insert(region)
 
-    def label(self, layer: tech.Layer, shape: kdb.Box, net: str):
-        """Pin shape and text for a port, on the shape's own metal."""
-        self.top.shapes(self._layer(layer, layer.pin)).insert(shape)
+    def label(self, layer: tech.Layer, shape: kdb.Box, net: str, pin: bool = True):
+        """Text for a net on the shape's own metal, with a pin shape under it for a port.
+
+        Magic reads a text with no pin shape under it as a plain label, which names the net without making it a
+        port.
+        """
+        if pin:
+            self.top.shapes(self._layer(layer, layer.pin)).insert(shape)
+            self.labels.append((layer.name, shape, net))
         centre = shape.center()
         self.top.shapes(self._layer(layer, layer.label)).insert(kdb.Text(net, kdb.Trans(centre.x, centre.y)))
-        self.labels.append((layer.name, shape, net))
 
-    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1") -> "Cell":
-        """Move the boundary's corner to the origin and sort metal into pins and obstructions."""
-        shift = kdb.Trans(-boundary.left, -boundary.bottom)
+    def finish(self, ports: list[str], netlist: str, boundary: kdb.Box, pin_layer: str = "met1",
+               labelled: bool = False) -> "Cell":
+        """Move the corner of all that is drawn to the origin and sort metal into pins and obstructions.
+
+        The boundary is the box that placement abuts. The abstract's size also holds what is drawn beyond it, such
+        as the implant around a tap ring. With labelled, a port's pins are only its labelled pin shapes.
+        """
+        size = boundary + self.top.bbox()
+        shift = kdb.Trans(-size.left, -size.bottom)
         self.top.transform(shift)
         pins = {port: [] for port in ports}
         obstructions = []
+        if labelled:
+            for layer, shape, net in self.labels:
+                if net in pins and layer == pin_layer:
+                    pins[net].append((layer, shape.transformed(shift)))
         for layer, shape, net in self.shapes:
             moved = shape.transformed(shift)
-            if net in pins and layer == pin_layer:
+            if net in pins and layer == pin_layer and not labelled:
                 pins[net].append((layer, moved))
             else:
                 obstructions.append((layer, moved))
@@ -61,7 +76,7 @@ class Canvas:
         if missing:
             raise AssertionError(f"ports without {pin_layer}: {missing}")
         return Cell(self.top.name, ports, self.layout, self.top, netlist, pins, obstructions,
-                    boundary.transformed(shift))
+                    boundary.transformed(shift), size=size.transformed(shift))
 
     def bbox(self, *names: str) -> kdb.Box:
         box = kdb.Box()
@@ -86,3 +101,5 @@ class Cell:
     obstructions: list[tuple[str, kdb.Box]] = field(default_factory=list)
     boundary: kdb.Box = field(default_factory=kdb.Box)
     uses: dict[str, str] = field(default_factory=dict)   # LEF USE of supply-like ports
+    size: kdb.Box = field(default_factory=kdb.Box)        # the abstract's box, with all that is drawn
+    covered: tuple[str, ...] = ()                        # layers that the abstract obstructs whole

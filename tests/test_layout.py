@@ -254,7 +254,7 @@ def drawn_block(monkeypatch, columns=None):
     def keep(canvas, ports, netlist, boundary, **keywords):
         cell = finish(canvas, ports, netlist, boundary, **keywords)
         if canvas.top.name == "lowpass":
-            shift = kdb.Trans(-boundary.left, -boundary.bottom)
+            shift = kdb.Trans(cell.boundary.left - boundary.left, cell.boundary.bottom - boundary.bottom)
             kept.update(shapes=[(name, shape.transformed(shift), net) for name, shape, net in canvas.shapes if net],
                         layout=canvas.layout, top=canvas.top)
         return cell
@@ -310,6 +310,19 @@ def test_pins_out_of_the_left_column_are_refused(monkeypatch):
     left, right = layout.COLUMNS
     with pytest.raises(layout.LayoutError, match="must reach the left column"):
         drawn_block(monkeypatch, (["xbias"], [item for item in left + right if item not in ("xbias", "xcc")] + ["xcc"]))
+
+
+def test_inner_nets_are_labelled_without_pins(tmp_path):
+    layout.build_block(tmp_path / "lowpass.gds", tmp_path / "lowpass.lef")
+    drawn = kdb.Layout()
+    drawn.read(str(tmp_path / "lowpass.gds"))
+    top = drawn.top_cell()
+    texts = {shape.text_string: shape.text for shape in top.shapes(drawn.layer(69, 5)).each() if shape.is_text()}
+    ports, _ = layout.subcircuits(layout.SCHEMATIC.read_text())["lowpass"]
+    assert set(texts) == set(ports) | set(layout.INNER)
+    pinned = [name for box in (shape.box for shape in top.shapes(drawn.layer(69, 16)).each())
+              for name, text in texts.items() if box.contains(kdb.Point(text.x, text.y))]
+    assert sorted(pinned) == sorted(ports)
 
 
 def test_middle_stays_on_the_grid():

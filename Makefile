@@ -5,7 +5,8 @@ CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossing
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass parts model symbols example datasheet montecarlo drive lef rules test check clean
+.PHONY: all setup cells lowpass parts model extracted symbols example datasheet montecarlo drive lef rules test \
+        check clean
 
 all: setup cells
 
@@ -29,6 +30,12 @@ parts:
 model:
 	mkdir -p build/va
 	openvaf designs/lowpass/lowpass.va -o build/va/lowpass.osdi
+
+# Magic's extraction of lowpass with capacitance only, the netlist that signoff/lowpass.toml signs off, as
+# build/extracted/lowpass.spice. signoff extract signoff/lowpass_centre.toml writes the same file with wire
+# resistance, so this target extracts again every time.
+extracted: lowpass
+	signoff extract signoff/lowpass.toml lowpass
 
 # The xschem symbols of every case and of lowpass under build/symbols, and their committed copies under symbols/,
 # which tests/test_symbols.py holds equal to what kotprim symbol writes
@@ -82,7 +89,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # The configurations run at the same time, each printing its own wall time.
-check: cells lowpass parts model test rules
+check: cells lowpass parts model extracted test rules
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	  ( start=$$(date +%s); signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
 	    code=$$?; echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" \

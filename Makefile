@@ -5,10 +5,10 @@ CONFIGS := signoff/primitives.toml signoff/lowpass.toml signoff/lowpass_crossing
 RINGED := $(patsubst tests/cases/%.toml,build/gds/%.gds,$(shell grep -l -E '^primitive = "(mirror|diffpair|transistor)"' $(CASES)))
 PARTS := $(patsubst %,build/parts/gds/%.gds,lp_gm lp_loads lp_cmfb lp_bias)
 
-.PHONY: all setup cells lowpass parts model extracted symbols example datasheet montecarlo drive lef rules test \
+.PHONY: all setup cells lowpass parts model extracted views symbols example datasheet montecarlo drive lef rules test \
         check clean
 
-all: setup cells
+all: setup views
 
 setup:
 	$(PYTHON) -m pip install -q -e ".[test]"
@@ -36,6 +36,10 @@ model:
 # resistance, so this target extracts again every time.
 extracted: lowpass
 	signoff extract signoff/lowpass.toml lowpass
+
+# Every view of lowpass that a user takes: the cells, the block's schematic netlist, GDS and LEF, the Verilog-A
+# model, the extracted netlist, the symbols and the example schematic's netlist
+views: cells lowpass model extracted symbols example
 
 # The xschem symbols of every case and of lowpass under build/symbols, and their committed copies under symbols/,
 # which tests/test_symbols.py holds equal to what kotprim symbol writes

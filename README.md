@@ -37,19 +37,38 @@ ratio = 4        # out over in, or "p/q"
 
 ## Views of lowpass
 
-A group that reuses lowpass takes these views. Each is written from the project's sources by the command in the table, and the committed ones are held to their generator by a test or by signoff.
+A group that reuses lowpass takes these views. Each is written from the project's sources by the command in the table, and the committed ones are held to their generator by a test or by signoff. `make views` writes all of them but the datasheet, which comes from a named signoff run.
 
 | View | Where | Written by |
 |---|---|---|
 | SPICE subcircuit (schematic) | build/spice/lowpass.spice | `make lowpass` (designs/lowpass/sizing.py) |
+| SPICE subcircuit (extracted) | build/extracted/lowpass.spice, Magic's extraction with capacitance only, as signoff/lowpass.toml signs it off | `make extracted` (`signoff extract signoff/lowpass.toml lowpass`) |
 | GDS | build/gds/lowpass.gds | `make lowpass` (designs/lowpass/layout.py) |
-| LEF | lef/block/lowpass.lef | `make lef`, held to the build by `[[rebuilt]]` in signoff/lowpass.toml |
+| LEF | lef/block/lowpass.lef | `make lowpass` writes build/block/lowpass.lef and `make lef` copies it, held to the build by `[[rebuilt]]` in signoff/lowpass.toml. <!-- PLACEHOLDER for one sentence on the LEF's obstruction and on met5: what a router may do over and around the block. --> |
 | Verilog-A model | designs/lowpass/lowpass.va, compiled to build/va/lowpass.osdi | `make model` (OpenVAF) |
+| ngspice deck | designs/lowpass/ngspice/lowpass_ac.sp with its .spiceinit and [its note](designs/lowpass/ngspice/README.md) | committed, run on the extracted netlist and the model by tests/test_ngspice_deck.py |
 | Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from a named run of signoff/lowpass.toml |
 | xschem symbols | symbols/ (lowpass.sym and one for every case in tests/cases) | `make symbols` (`kotprim symbol`) |
 | Example schematic | designs/lowpass/xschem/lowpass_bench.sch with its xschemrc | netlisted by `make example` into build/xschem |
 
-The model has the block's ports and takes f0, q, gm, the supply current, the inductor's loss, the tail current and the common mode as parameters, whose defaults come from the sizing at tt and 27 C. ngspice loads it with `osdi build/va/lowpass.osdi` in .spiceinit, and designs/lowpass/lowpass_model.spice places it as the subcircuit lowpass_model. signoff/lowpass.toml runs it beside the extracted netlist and holds its f3db, gain, Zin, phase, the resonance of Zin and the supply current within its rows. In xschem, point XSCHEM_LIBRARY_PATH at symbols/ (designs/lowpass/xschem/xschemrc shows how) and include build/spice/lowpass.spice or the cells' own netlists with the kit's models.
+The model has the block's ports and takes f0, q, gm, the supply current, the inductor's loss, the tail current and the common mode as parameters, whose defaults come from the sizing at tt and 27 C. designs/lowpass/lowpass_model.spice places it as the subcircuit lowpass_model, once ngspice has loaded build/va/lowpass.osdi (`osdi` in .spiceinit, or `pre_osdi` in the deck's control section). signoff/lowpass.toml runs it beside the extracted netlist and holds its f3db, gain, Zin, phase, the resonance of Zin and the supply current within its rows.
+
+The ngspice deck runs the extracted netlist and the model side by side with the ac bench's sources at tt, 1.8 V and 27 C, without signoff, and prints the supply current, the gain at 100 kHz and f3db of each (`ngspice -b designs/lowpass/ngspice/lowpass_ac.sp` after `make views`, with PDK_ROOT set). It reads f3db 0.995221 MHz for the block, as the run of signoff/lowpass.toml at commit 4adf023 does. The schematic reads 1.0510 MHz there (sizing.py's SCHEMATIC_F3DB), 5.6 % higher, because it lacks the wiring, so a user who simulates lowpass should take the extracted netlist. In xschem, point XSCHEM_LIBRARY_PATH at symbols/ (designs/lowpass/xschem/xschemrc shows how) and include build/extracted/lowpass.spice, or build/spice/lowpass.spice for the schematic, with the kit's models.
+
+## Netlists and simulation settings
+
+Every simulated figure in the project comes from ngspice (version 45 on this machine) with the kit's combined models, $PDK_ROOT/sky130A/libs.tech/combined. Each signoff run includes the files of the corner's section of sky130.lib.spice one by one (for a crossing with the passives high or low, the rescap files of that corner). Its .spiceinit holds the kit's init, `set ngbehavior=hsa` and `set ng_nomodcheck`, followed by signoff's `set num_threads=1`, `set norefvalue` and `set numdgt=10` and the configurations' `unset ng_nomodcheck`, which turns BSIM4's parameter check back on. designs/lowpass/ngspice/.spiceinit holds the same lines. The block's benches other than the start-up bench add `.options gminsteps=0` and a .nodeset on the block's inner nodes. sizing.py and the tests load the same library with `.lib` and set ngbehavior=hsa and one thread.
+
+The figures belong to these netlists:
+
+| Figures | Netlist |
+|---|---|
+| the specification's rows and the project's rows in signoff/lowpass.toml and signoff/lowpass_crossings.toml, the datasheet, the drive study | Magic's extraction with capacitance only (`make extracted`) |
+| the centring rows f3db_centre and f3db_binding_crossing in signoff/lowpass_centre.toml, and the capacitor unit of the sizing | Magic's extraction with wire resistance (`signoff extract signoff/lowpass_centre.toml`) |
+| the model's rows model_* | the Verilog-A model beside the extraction with capacitance only, at tt and 27 C |
+| the gm of the sizing, the model's defaults and the mismatch budget (designs/lowpass/sizing.py) | the schematic, build/spice/lowpass.spice |
+
+`signoff extract signoff/lowpass_centre.toml` writes its netlist to build/extracted/lowpass.spice as well, and `make extracted` writes the one with capacitance only back.
 
 ## Set-up and checks
 
@@ -58,11 +77,13 @@ The machine must have `signoff`, ngspice, Magic, Netgen, OpenVAF, xschem and Pyt
 ```sh
 apt-get update && apt-get install -y make patch   # Debian's tools that the flow uses
 make setup    # installs kotprim, pytest and matplotlib
-make cells    # the main job: GDS, SPICE and LEF of every case in tests/cases, under build/
+make views    # the main job: every view of lowpass above, and the cells of every case in tests/cases, under build/
 make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```
 
-`make` alone does `make setup` and `make cells`. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive study of the conditions under which a source and a load keep every row ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
+`make check` takes about half an hour. The last timed `.ci/run` on a clean clone pinned to 2 cores took 1,840 s. The signoff runs of signoff/lowpass.toml and signoff/lowpass_crossings.toml, which run at the same time as the other configurations, took 1,285 s and 1,517 s of it. That run came before `make extracted` and tests/test_ngspice_deck.py joined `make check`, which add about 20 s on one core.
+
+`make` alone does `make setup` and `make views`. `make cells` writes only the GDS, SPICE and LEF of every case in tests/cases. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist with wire resistance. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive study of the conditions under which a source and a load keep every row ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

@@ -691,3 +691,173 @@ open until the step that builds their test.
        phase at 1 MHz at the edge of model_phase.
      - fault model_resonance_moved in signoff/lowpass.toml
      - closed
+   * - D29
+     - The datasheet's worst case was that of one configuration
+     - doc/lowpass_datasheet.md took its rows from signoff/lowpass.toml
+       alone: its worst f3db read 0.938 MHz, while
+       signoff/lowpass_centre.toml read 0.7265 MHz at ss with both
+       passives high at -40 C (issue 22).
+     - high
+     - ``datasheet.py collect`` takes a named run of every configuration
+       that signs the block off (lowpass, lowpass_crossings and
+       lowpass_centre), refuses a set that lacks one, and prints for each
+       row the worst over all of them with its configuration, corner and
+       netlist, and the typical figure at tt and 27 C beside it.
+     - ``tests/test_datasheet.py``: test of f3db as the worst over every
+       configuration, test that refuses signoff/lowpass.toml alone; the
+       committed sheet, from the named runs of all three
+     - closed
+   * - D30
+     - A stretch row without a limit printed one point's value
+     - rows.csv held noise from 4.834 to 6.012 nA and iip3 from 9.885 to
+       14.53 uA, and the sheet printed 4.8946 nA and 10.139 uA (issue 22).
+     - medium
+     - Each row without a limit has its sense in datasheet.py (the
+       greatest noise, the least iip3), and a row without one is refused.
+     - ``tests/test_datasheet.py``: tests of the worst end of a row
+       without a limit in either order, and of a row without a sense
+     - closed
+   * - D31
+     - The supply range and the skewed corners were claimed, not run
+     - The sheet said the rows hold from 1.62 V to 1.98 V, but only each
+       corner's own supply ran, and sf and fs ran nowhere. fs at 85 C and
+       1.98 V reads 1.014 V of start-up common mode against 1.05 V
+       (issue 22).
+     - medium
+     - One run of signoff/lowpass_skewed.toml (sf and fs, both supply
+       ends, -40, 27 and 85 C) outside CI, in doc/lowpass_design.md
+       (Skewed corners). No row missed. The nearest point, fs at 1.98 V,
+       is the corner fs_high_supply of signoff/lowpass_crossings.toml and
+       of the drive study. The sheet lists the points it covers.
+     - run of signoff/lowpass_skewed.toml at commit a8df132 (SIGNOFF
+       PASS); corner fs_high_supply in CI; ``tests/test_datasheet.py``,
+       test of the points that ran
+     - closed
+   * - D32
+     - The drive limits could not be combined by a user
+     - The drive study gave each condition alone; 100 kOhm and 2 pF a
+       side together bring f3db to 0.604 MHz at ss, both passives high
+       and -40 C (issue 22).
+     - medium
+     - drive.py runs one combined point (both one-at-a-time limits, then
+       the typical mixer) at the condition that binds Rs, and records the
+       input DC level of every ideal run. The sheet gives the per-corner
+       table, the input DC level, the output compliance and the combined
+       point, and states that the limits hold one at a time.
+     - ``tests/test_drive.py``: tests of the combined point and of the
+       input common mode; ``tests/test_datasheet.py``: test of the drive
+       limits and corners; the drive study run named in the sheet
+     - closed
+   * - D33
+     - The datasheet copied each status and took any verdict
+     - A worst value outside its limit marked met, or a report whose
+       verdict was FAIL, gave a sheet in which every binding row was met
+       (issue 22).
+     - high
+     - collect computes each status from the worst value against the
+       limit, takes a run only with the verdict PASS or OPEN, and refuses
+       a table whose status disagrees with its values.
+     - ``tests/test_datasheet.py``: tests of each verdict, of a value just
+       inside and just past its limit, of the supply at its limit, and of
+       a table whose status disagrees
+     - closed
+   * - D34
+     - The drive study's provenance was a constant
+     - datasheet.py printed "make drive at commit dbe92ba" whatever
+       drive.json it was given, and ignored its netlist (issue 22).
+     - medium
+     - drive.py writes its commit, whether the tree was changed, the date,
+       the configuration and the netlist into drive.json; the sheet prints
+       them, refuses a study of the schematic, and needs the words of
+       ``--drive-run`` for a study of a changed tree.
+     - ``tests/test_drive.py``, test of the provenance of a clean and a
+       changed tree; ``tests/test_datasheet.py``, tests of the commit,
+       date and netlist and of a study of the schematic
+     - closed
+   * - D35
+     - A failed collect or write left new files beside old ones
+     - collect and write rewrote their files one by one, so a failure left
+       a new table beside old curves, or a new sheet beside old plots
+       (issue 22).
+     - medium
+     - Both write every file into a staging folder and move the files into
+       place only when all are written. The moves themselves still run
+       one file at a time, so a kill between two of them can leave a mix;
+       no test covers a kill.
+     - ``tests/test_datasheet.py``: tests of a collect and a write that
+       fail while writing, and of a plot too large
+     - closed
+   * - D36
+     - Inner nets drawn as pins gave a user a ten-port block
+     - yp, yn, sm1 and sm2 were met2.pin labels, so Magic's extraction
+       with the kit's setup gave ten ports, and netgen against the
+       six-port ``.subckt lowpass`` failed pin matching (issue 22).
+     - high
+     - The four nets are text labels on met2 (69/5), which name the nets
+       without making them ports; signoff's benches still probe them.
+     - ``tests/test_user_lvs.py``: Magic and netgen with the kit's setup
+       match the six ports, and a net drawn as a pin fails the match; the
+       named runs of signoff/lowpass.toml, whose cm benches probe y
+     - closed
+   * - D37
+     - The block's LEF let a router through the filter
+     - lef/block/lowpass.lef obstructed only the drawn shapes (2 to 14 %
+       of li1 to met4), and the GDS's psdm overhung the LEF box by
+       0.125 um on every side (issue 22).
+     - high
+     - The block's LEF obstructs the whole box from li1 to met5, with a
+       way out below each pin on met2, and its box covers every drawn
+       layer (the GDS origin moves by 0.125 um). The README says that
+       met5 may not pass over the block. The LEFs of the parts and of the
+       cases under tests/cases still obstruct only their drawn shapes.
+     - ``tests/test_abstracts.py``: every shape within the size, a shape
+       just past it found, the block obstructed whole but for the ways
+       out, every metal under a pin or an obstruction
+     - closed for the block; open for the parts and cases
+   * - D38
+     - A user had only the schematic netlist
+     - The datasheet, the model and the drive study are on Magic's
+       extraction, while the schematic reads f3db 5.6 % higher (1.051
+       against 0.995 MHz at tt and 27 C) (issue 22).
+     - medium
+     - ``make extracted`` writes build/extracted/lowpass.spice with
+       ``signoff extract``; the README and the sheet say which netlist
+       each figure comes from; designs/lowpass/ngspice/lowpass_ac.sp runs
+       the block and the model in ngspice without signoff.
+     - ``tests/test_ngspice_deck.py``: the deck reads signoff's figures,
+       and stops without the netlist, PDK_ROOT or the kit's behaviour
+     - closed
+   * - D39
+     - The README's main job did not build the block
+     - ``make cells`` wrote only the cells of tests/cases (issue 22).
+     - low
+     - ``make views`` writes every view of lowpass and the cells; the
+       README gives the time of ``make check``, the model library and the
+       ngspice settings.
+     - ``make views`` in a clean clone, named in the closing note of
+       issue 22
+     - closed
+   * - D40
+     - The sheet printed an output level above the supply as a limit
+     - The drive study's greatest output level lay above vdd at every
+       corner (1.825 V at ss with both passives high and -40 C, where vdd
+       is 1.62 V), and the sheet printed "at most 1.82 V".
+     - low
+     - Where the edge lies above the supply at every corner the sheet
+       gives vdd as the upper end, with the figure at which the rows held
+       and how far above the supply it lies.
+     - ``tests/test_datasheet.py``: an edge just above and just below
+       the supply at one corner, in both orders, and a run.toml without
+       the supply
+     - closed
+   * - D41
+     - The drive study left out a corner that CI keeps
+     - fs_high_supply joined signoff/lowpass_crossings.toml after the
+       drive study ran, and the test that holds the study's corners to
+       the configurations' failed in CI.
+     - medium
+     - fs_high_supply is a corner of signoff/lowpass_drive.toml, and the
+       study ran again with it.
+     - ``tests/test_drive.py``, test of the study's rows and corners; the
+       drive study run named in the sheet
+     - closed

@@ -779,7 +779,8 @@ def test_drive_limits_and_corners_are_recorded(case):
         ("tt_split_rl_ch", 85.0, 0.47)]
     held = drive["vo_high"]["corners"][3]
     assert held == {"corner": "tt_split_rl_ch", "temp": 85.0, "edge": 1.33, "held_to_end": False,
-                    "first_failing": 1.34}
+                    "first_failing": 1.34, "vdd": 1.8}
+    assert drive["vo_high"]["vdd"] == 1.98
     assert drive["icm_in"]["corners"][3]["temp"] == -40.0
     assert [level["vin_cm_v"] for level in drive["input_dc"]][:2] == [0.90258, 0.969291]
     assert drive["combined"][1] == {"corner": "ss_passives_high", "temp": -40.0, "rs_kohm": 100.0, "cs_pf": 2.0,
@@ -1277,7 +1278,7 @@ def test_limits_round_toward_the_safe_side(value, upward, expected):
 ])
 def test_drive_limit_takes_the_side_of_its_condition(key, edge, first, expected):
     limit = {"unit": "kOhm", "edge": edge, "first_failing": first, "held_to_end": False, "corner": "ss", "temp": -40,
-             "missed": []}
+             "missed": [], "vdd": 1.62, "corners": []}
     text, where, failing = datasheet.drive_limit(limit, key)
     assert (text, failing) == expected and where == "ss, -40 C"
 
@@ -1286,6 +1287,91 @@ def test_drive_limit_held_to_the_end_of_the_sweep():
     limit = {"unit": "uA", "edge": 3e-6 * 1e6, "held_to_end": True, "corner": "ss_passives_low", "temp": 85}
     assert datasheet.drive_limit(limit, "icm_in") == ("held to 3 uA, the end of the sweep", "ss_passives_low, 85 C",
                                                       "none")
+
+
+def vo_high(edges):
+    """A greatest output level whose worst is the least of edges, a list of (corner, vdd, edge)."""
+    corners = [{"corner": corner, "temp": 85.0, "edge": edge, "held_to_end": False, "vdd": vdd}
+               for corner, vdd, edge in edges]
+    worst = min(corners, key=lambda entry: entry["edge"])
+    return {"unit": "V", "first_failing": worst["edge"] + 0.01, "missed": [], **worst, "corners": corners}
+
+
+@pytest.mark.parametrize("edges, above", [
+    ([("ss", 1.62, 1.63), ("ff", 1.98, 1.99)], True),
+    ([("ff", 1.98, 1.99), ("ss", 1.62, 1.63)], True),
+    ([("ss", 1.62, 1.61), ("ff", 1.98, 1.99)], False),
+    ([("ff", 1.98, 1.99), ("ss", 1.62, 1.61)], False),
+    ([("ss", 1.62, 1.63), ("ff", 1.98, 1.97)], False),
+    ([("ff", 1.98, 1.97), ("ss", 1.62, 1.63)], False)])
+def test_greatest_output_level_is_the_supply_only_above_it_at_every_corner(edges, above):
+    limit = vo_high(edges)
+    assert datasheet.above_supply(limit) is above
+    text = datasheet.drive_limit(limit, "vo_high")[0]
+    if above:
+        assert text == f"vdd (the rows held to {datasheet.bound(limit['edge'], False)} V, 0.01 V above its 1.62 V)"
+    else:
+        assert text == f"at most {datasheet.bound(limit['edge'], False)} V"
+
+
+def test_greatest_output_level_held_to_the_end_is_not_the_supply():
+    limit = {**vo_high([("ss", 1.62, 2.2)]), "held_to_end": True}
+    assert not datasheet.above_supply(limit)
+
+
+def set_vo_high(case, edges):
+    """Sets the drive study's greatest output level at every condition, edges mapping (corner, temp) to an edge."""
+    study = json.loads((case / "drive.json").read_text())
+    summary = study["summary"]["vo_high"]
+    for condition in summary["conditions"]:
+        condition.update(edge=edges[condition["corner"], condition["temp"]], first_failing=None, missed=[])
+        condition["first_failing"] = condition["edge"] + 0.01
+        condition["missed"] = ["a row"]
+    worst = min(summary["conditions"], key=lambda condition: condition["edge"])
+    summary.update({key: worst[key] for key in ("corner", "temp", "edge", "first_failing", "missed")})
+    (case / "drive.json").write_text(json.dumps(study))
+
+
+VDD = {"tt": 1.8, "ss_passives_high": 1.62, "ff_passives_high": 1.98, "tt_split_rl_ch": 1.8}
+
+
+@pytest.mark.parametrize("below", [None, "ss_passives_high", "tt_split_rl_ch"])
+def test_sheet_gives_the_supply_as_the_upper_end_only_above_it_everywhere(case, below):
+    edges = {(corner, temp): vdd + (0.02 if temp < 0 else 0.01) for corner, vdd in VDD.items()
+             for temp in (-40.0, 85.0)}
+    if below:
+        edges[below, 85.0] = VDD[below] - 0.01
+    set_vo_high(case, edges)
+    assert collect(case) == 0
+    assert write(case) == 0
+    text = (case / "sheet.md").read_text()
+    if below is None:
+        assert "| DC level of the outputs, greatest | vdd (the rows held to 1.63 V, 0.01 V above its 1.62 V) |" in text
+        assert "The output compliance runs from 0.555 V up to the supply" in text
+    else:
+        least = min(edges.values())
+        assert f"| DC level of the outputs, greatest | at most {datasheet.bound(least, False)} V |" in text
+        assert "up to the supply" not in text
+        assert "The output compliance is the range of the last two rows" in text
+
+
+def test_drive_corner_that_its_configuration_lacks_is_refused(case, capsys):
+    text = (case / "drive.json").read_text()
+    (case / "drive.json").write_text(text.replace('"tt_split_rl_ch"', '"nokit_corner"'))
+    assert "drive study: corner nokit_corner of vo_high is not a corner of its configuration" in failure(
+        capsys, collect(case))
+
+
+@pytest.mark.parametrize("old, new", [("vdd = 1.98\n", ""), ("vdd = 1.8\n", "")])
+def test_run_toml_without_the_supply_of_the_greatest_output_level_fails(case, capsys, old, new):
+    assert collect(case) == 0
+    capsys.readouterr()
+    path = case / "table/run.toml"
+    text = path.read_text()
+    start = text.index("[drive.vo_high]")
+    assert old in text[start:]
+    path.write_text(text[:start] + text[start:].replace(old, new, 1))
+    assert "vdd" in failure(capsys, write(case))
 
 
 @pytest.mark.parametrize("key, edge, held, expected", [

@@ -608,6 +608,34 @@ def read_drive(path, words_given):
     return provenance, limits, input_dc, together
 
 
+def read_supplies(path):
+    """vdd of every corner of the drive study's configuration."""
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise SheetError(f"{path}: {error}") from error
+    supplies = {}
+    for corner in config.get("corner", []):
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str) or not is_number(corner.get("vdd")):
+            raise SheetError(f"{path}: a corner without a name or a vdd")
+        supplies[corner["name"]] = corner["vdd"]
+    return supplies
+
+
+def add_supplies(limits, supplies):
+    """Sets vdd beside the worst and every corner of the greatest output level, which is compared with the supply."""
+    limit = limits["vo_high"]
+    for entry in [limit, *limit["corners"]]:
+        if entry["corner"] not in supplies:
+            raise SheetError(f"drive study: corner {entry['corner']} of vo_high is not a corner of its configuration")
+        entry["vdd"] = supplies[entry["corner"]]
+
+
+def above_supply(limit):
+    """True where the greatest output level lies above the supply at the worst corner and at every other."""
+    return not limit["held_to_end"] and all(entry["edge"] > entry["vdd"] for entry in [limit, *limit["corners"]])
+
+
 # COMMIT
 
 def git(*command):
@@ -841,6 +869,7 @@ def collect(args):
         for index in thin([frequency[1] for frequency, _, _ in points]):
             curves.append([corner, *(text for text, _ in points[index])])
     provenance, limits, input_dc, combined = read_drive(args.drive, args.drive_run)
+    add_supplies(limits, read_supplies(ROOT / provenance["config"]))
     ports = read_ports(args.spice)
 
     sources = ", ".join(run["folder"] for run in runs) + f" and {args.drive}"
@@ -946,8 +975,12 @@ def read_run_toml(path):
             need(limit, "first_failing", "number", f"drive.{key}.")
         if not isinstance(limit.get("missed"), list) or not all(isinstance(text, str) for text in limit["missed"]):
             raise SheetError(f"{path}: drive.{key}.missed is missing or of the wrong type")
+        if key == "vo_high":
+            need(limit, "vdd", "number", f"drive.{key}.")
         for index, corner in enumerate(need(limit, "corners", list, f"drive.{key}.")):
             inside = f"drive.{key}.corners {index + 1}: "
+            if key == "vo_high":
+                need(corner, "vdd", "number", inside)
             need(corner, "corner", str, inside)
             need(corner, "temp", "number", inside)
             need(corner, "edge", "number", inside)
@@ -1102,6 +1135,9 @@ def drive_limit(limit, key):
     if limit["held_to_end"]:
         return f"held to {edge:.3g} {unit}, the end of the sweep", where, "none"
     text = f"at most {bound(edge, False)} {unit}" if upper(key) else f"at least {bound(edge, True)} {unit}"
+    if key == "vo_high" and above_supply(limit):
+        text = f"vdd (the rows held to {bound(edge, False)} {unit}, {limit['edge'] - limit['vdd']:.2f} V above its " \
+               f"{limit['vdd']:g} V)"
     failing = f"{sign * limit['first_failing']:.4g} {unit}"
     if limit.get("missed"):
         failing += f" ({', '.join(limit['missed'])})"
@@ -1292,7 +1328,12 @@ def render(run, rows, pending, pictures):
         lines.append(f"| {condition.words} | " + " | ".join(cell(text) for text in drive_limit(drive[key], key))
                      + " |")
     low, high = drive["vo_low"], drive["vo_high"]
-    if not low["held_to_end"] and not high["held_to_end"]:
+    if not low["held_to_end"] and above_supply(high):
+        lines += ["", f"The output compliance runs from {bound(low['edge'], True)} V up to the supply, with every "
+                      "other condition ideal. At every corner the ac rows held with the outputs above vdd, up to "
+                      "where the supply current turns negative, which is no working level of the outputs, so the "
+                      "sheet gives the supply as the upper end."]
+    elif not low["held_to_end"] and not high["held_to_end"]:
         lines += ["", f"The output compliance is the range of the last two rows, {bound(low['edge'], True)} V to "
                       f"{bound(high['edge'], False)} V, with every other condition ideal."]
 

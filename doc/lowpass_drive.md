@@ -22,7 +22,7 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Sweep
 
-`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, each at -40, 27 and 85 C, 36 conditions in all, and the specification's ac rows at their own limits on the drive bench. It is not one of the configurations of `make check`.
+`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. It is not one of the configurations of `make check`.
 
 - One parameter moves at a time, and the others keep their defaults.
 - A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm, the output voltage from 0.85 V down to 0.2 V and from 0.95 V up to 2.6 V).
@@ -35,7 +35,7 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Driving conditions
 
-From `python3 designs/lowpass/drive.py --out build/drive --jobs 3` after `make cells lowpass parts model`, in the clone /work/runs/drive at commit 29fb166 with a clean tree, ended 2026-12-22 07:57 UTC after 2358 s (7506 points and the two combined runs, build/drive/drive.json). The edge is the last value that held, and the next column gives the first value that failed at the same condition.
+From `python3 designs/lowpass/drive.py --out build/drive --jobs 4` after `make lowpass`, in a clone of commit d2abddb whose only changes were two untracked logs of the run, ended 2026-12-22 15:39 UTC after 2029 s (8130 points and the two combined runs, build/drive/drive.json). The run before it, at commit 29fb166 without fs_high_supply, gave the same limits. The edge is the last value that held, and the next column gives the first value that failed at the same condition.
 
 | Condition, each side | Limit | Worst condition | First failure there |
 |---|---|---|---|
@@ -63,6 +63,7 @@ The worst temperature of each corner:
 | ff, passives low | 23.8 | 21.5 | 1.24 | 1.85 | 290 |
 | tt, res high and cap low | 67.7 | 12.8 | 0.95 | 1.32 | 376 |
 | tt, res low and cap high | 44.6 | 17.6 | 1.38 | 1.79 | 286 |
+| fs at 1.98 V | 54.5 | 15.1 | 1.06 | 1.57 | 335 |
 
 - Rs and Cs are both limited by the low side of f3db where the passives are high, which is where the ideal source leaves only 0.030 MHz of margin. Rs adds damping and lowers Q. Cs adds to C2, which lowers f0 faster than the rise of Q lifts f3db.
 - The common-mode current moves the input loop, which drives only a quarter of the load current. Into the inputs the gain falls by several dB within a few tenths of a uA past the edge (-7.1 dB at 1.25 uA at tt and -40 C), so the edge is the end of the loop's range rather than a slow drift. Out of the inputs f3db fails first, and Zin at ss with both passives high. Both signs clear the 0.5 uA a side of the cm bench. The range is least at -40 C at every corner, except ss with both passives low, which held the whole grid into the inputs.
@@ -86,6 +87,7 @@ The outputs were held at vo instead of 0.9 V, with the ideal source and no load 
 | ff, passives low | 1.98 | 0.414 | 2.213 | 0.233 |
 | tt, res high and cap low | 1.8 | 0.386 | 2.003 | 0.203 |
 | tt, res low and cap high | 1.8 | 0.403 | 2.034 | 0.234 |
+| fs at 1.98 V | 1.98 | 0.406 | 2.200 | 0.220 |
 
 - The least voltage is highest at 85 C at every corner, and lies between 0.242 V and 0.273 V at -40 C. It follows the common source node of GO's pair (xgo_s). A scratch copy of the bench that also printed that node, run at the same commit with the outputs at 0.9 V, read it 13 mV to 36 mV below the edge at tt, at ss with the passives high and at ff with the passives low, each at -40, 27 and 85 C (0.2439 V against 0.2578 V at tt and -40 C, 0.3778 V against 0.4141 V at ff, passives low and 85 C). At tt the edge rises by 1.09 mV/K and the node by 0.94 mV/K. The node sits a gate-source voltage below the y common mode, which its loop holds at the level of the input common mode.
 - Above the supply the outputs feed current into vdd through GO's pmos sources, which connect them to vdd. The edge is where that current outweighs the rest of the supply current. It lies 0.20 V to 0.24 V above the supply at -40 C and moves with it, so ss, tt and ff read 1.841 V, 2.016 V and 2.194 V for supplies 0.18 V apart.
@@ -109,8 +111,9 @@ The block holds its inputs at its own common mode, so a DC-coupled source must a
 | ff, passives low | 0.910 | 0.944 | 0.980 |
 | tt, res high and cap low | 0.894 | 0.925 | 0.959 |
 | tt, res low and cap high | 0.914 | 0.947 | 0.983 |
+| fs at 1.98 V | 0.947 | 0.979 | 1.014 |
 
-- The level spans 0.871 V (ff at 1.62 V and -40 C) to 0.983 V (tt with both passives low at 85 C), and rises by 0.52 mV/K to 0.55 mV/K at every corner. The resistors move it by 22 mV from high to low and the capacitors not at all, which fits a level set by the replica standing on lp_rcm.
+- The level spans 0.871 V (ff at 1.62 V and -40 C) to 1.014 V (fs at 1.98 V and 85 C), and rises by 0.52 mV/K to 0.55 mV/K at every corner. The resistors move it by 22 mV from high to low and the capacitors not at all, which fits a level set by the replica standing on lp_rcm.
 - The startup bench prints the same common mode at the end of its ramps, from a transient. `signoff sim signoff/lowpass.toml startup --corner tt` at the same commit read 0.90258 V, 0.93420 V and 0.96929 V at -40, 27 and 85 C, against 0.902577 V, 0.93426 V and 0.96932 V here.
 
 ## Combined source

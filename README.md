@@ -81,7 +81,7 @@ make views    # the main job: every view of lowpass above, and the cells of ever
 make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```
 
-`make check` takes about half an hour. The last timed `.ci/run` on a clean clone of commit 4adf023 pinned to 2 cores took 1,840 s. The signoff runs of signoff/lowpass.toml and signoff/lowpass_crossings.toml, which run at the same time as the other configurations, took 1,285 s and 1,517 s of it. That run came before `make extracted` and tests/test_ngspice_deck.py joined `make check`, which add about 20 s on one core. `make clean && make check` at commit f6c4085, pinned to 2 cores beside other work on the machine, took 1,060 s, with 693 s for signoff/lowpass.toml and 800 s for signoff/lowpass_crossings.toml (pytest 254 s).
+`make check` takes about 18 minutes on 2 cores. The last timed `.ci/run` on a clean clone of commit e421561 with an empty HOME, pinned to 2 cores beside other work on the machine, took 1,045 s: pytest 259 s, then the signoff runs side by side, signoff/primitives.toml 81 s, signoff/lowpass.toml 617 s, signoff/lowpass_crossings.toml 773 s, signoff/lowpass_parts.toml 40 s and signoff/lowpass_centre.toml 124 s. `make views` on a clean clone of the same commit took 6 s.
 
 `make` alone does `make setup` and `make views`. `make cells` writes only the GDS, SPICE and LEF of every case in tests/cases. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist with wire resistance. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive study of the conditions under which a source and a load keep every row ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 

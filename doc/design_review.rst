@@ -834,8 +834,8 @@ open until the step that builds their test.
      - ``make views`` writes every view of lowpass and the cells; the
        README gives the time of ``make check``, the model library and the
        ngspice settings.
-     - ``make views`` in a clean clone, named in the closing note of
-       issue 22
+     - ``make views`` in a clean clone of commit e421561 (exit 0, 6 s,
+       pinned to 2 cores)
      - closed
    * - D40
      - The sheet printed an output level above the supply as a limit

@@ -63,25 +63,62 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 # CONFIGURATION
 
 def read_config(path):
+    """Corners, temperatures and limits of the drive rows of a configuration. Where the rows name their corners,
+    the study runs those alone, so every drive row must name the same ones."""
     try:
         config = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"{path}: {error}") from error
     limits = {}
     temps = set()
+    named = set()
     for row in config.get("spec", []):
         bench, _, figure = row.get("figure", "").partition(".")
         if bench != BENCH:
             continue
         limits[figure] = (row.get("min"), row.get("max"))
         temps.update(row.get("at", {}).get("temp", []))
+        named.add(tuple(row["corners"]) if "corners" in row else None)
     missing = [figure for figure in ROWS if figure not in limits]
     if missing:
         raise StudyError(f"{path}: no row on {', '.join(missing)}")
     corners = [corner["name"] for corner in config.get("corner", [])]
+    if len(named) > 1:
+        raise StudyError(f"{path}: the drive rows name different corners")
+    chosen = named.pop()
+    if chosen is not None:
+        unknown = [name for name in chosen if name not in corners]
+        if unknown or not chosen:
+            raise StudyError(f"{path}: the drive rows name {', '.join(unknown) or 'no corner'}, "
+                             "which is not a corner of the configuration")
+        corners = list(chosen)
     if not corners or not temps:
         raise StudyError(f"{path}: no corners or temperatures")
     return corners, sorted(temps), limits
+
+
+def read_parasitics(path):
+    """The parasitics of the configuration's library, c or rc, through its includes."""
+    found = set()
+
+    def walk(path, seen):
+        if path.resolve() in seen:
+            raise StudyError(f"{path}: includes itself")
+        try:
+            config = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise StudyError(f"{path}: {error}") from error
+        library = config.get("library", {})
+        if isinstance(library, dict) and "parasitics" in library:
+            found.add(str(library["parasitics"]))
+        included = config.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            walk(ROOT / name, (*seen, path.resolve()))
+
+    walk(Path(path), ())
+    if len(found) != 1 or not found <= {"c", "rc"}:
+        raise StudyError(f"{path}: parasitics {', '.join(sorted(found)) or 'not set'}, where c or rc is needed")
+    return found.pop()
 
 
 # ONE RUN
@@ -214,11 +251,11 @@ def formula_f3db(conductance, capacitance, inductance, rs=math.inf):
 
 # SIMULATION
 
-def simulate(corner, temps, param, values, out, schematic, fixed=None):
+def simulate(corner, temps, param, values, out, schematic, fixed=None, config=CONFIG):
     """Runs the bench at one corner, every temperature and value, and returns {(temp, value): (figures, reason,
     run folder)}. fixed holds parameters set to one value in every run."""
     fixed = fixed or {}
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(out),
+    command = ["signoff", "sim", config, BENCH, "--corner", corner, "-j", "1", "--out", str(out),
                "--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
     if values:
         command += ["--at", f"{param}=" + ",".join(repr(float(value)) for value in values)]
@@ -256,8 +293,8 @@ def simulate(corner, temps, param, values, out, schematic, fixed=None):
     return result
 
 
-def study(out, schematic, jobs):
-    corners, temps, limits = read_config(ROOT / CONFIG)
+def study(out, schematic, jobs, config=CONFIG):
+    corners, temps, limits = read_config(ROOT / config)
     points = {}  # (sweep key, corner, temp) -> {value: missed rows}
     logs = {}
 
@@ -272,23 +309,24 @@ def study(out, schematic, jobs):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         try:
-            ideal = sweep_all(pool, corners, temps, out, schematic, record, points)
+            ideal = sweep_all(pool, corners, temps, out, schematic, record, points, config)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    combined = combine(corners, temps, limits, points, ideal, out, schematic)
+    combined = combine(corners, temps, limits, points, ideal, out, schematic, config)
     return corners, temps, limits, points, logs, ideal, combined
 
 
-def sweep_all(pool, corners, temps, out, schematic, record, points):
+def sweep_all(pool, corners, temps, out, schematic, record, points, config=CONFIG):
     # IDEAL POINTS AND COARSE GRID
     jobs_done = []
     for corner in corners:
         jobs_done.append(("ideal", corner, pool.submit(simulate, corner, temps, "rs", None,
-                                                       out / "ideal" / corner, schematic)))
+                                                       out / "ideal" / corner, schematic, config=config)))
         for sweep in SWEEPS:
             jobs_done.append((sweep.key, corner, pool.submit(simulate, corner, temps, sweep.param, sweep.grid,
-                                                             out / sweep.key / "grid" / corner, schematic)))
+                                                             out / sweep.key / "grid" / corner, schematic,
+                                                             config=config)))
     ideal_outcome = {}
     for key, corner, future in jobs_done:
         if key == "ideal":
@@ -316,7 +354,7 @@ def sweep_all(pool, corners, temps, out, schematic, record, points):
                 values = sorted({value for probes_ in wanted.values() for value in probes_})
                 folder = out / sweep.key / f"round{round_}" / corner
                 futures.append((sweep, corner, pool.submit(simulate, corner, sorted(wanted), sweep.param,
-                                                           values, folder, schematic)))
+                                                           values, folder, schematic, config=config)))
         for sweep, corner, future in futures:
             record(sweep.key, corner, future.result(), sweep.ideal)
     return {corner: {temp: outcome for (temp, _), outcome in runs.items()} for corner, runs in ideal_outcome.items()}
@@ -333,7 +371,7 @@ def combined_runs(rs_edges, cs_edges):
     return condition, [("limits", rs_limit, cs_limit), ("mixer", *MIXER)]
 
 
-def combine(corners, temps, limits, points, ideal, out, schematic):
+def combine(corners, temps, limits, points, ideal, out, schematic, config=CONFIG):
     rs_edges = condition_edges(SWEEPS_BY_KEY["rs"], corners, temps, points)
     cs_edges = condition_edges(SWEEPS_BY_KEY["cs"], corners, temps, points)
     (corner, temp), pairs = combined_runs(rs_edges, cs_edges)
@@ -346,7 +384,8 @@ def combine(corners, temps, limits, points, ideal, out, schematic):
 
     combined = []
     for name, rs, cs in pairs:
-        outcome = simulate(corner, [temp], "rs", [rs], out / "combined" / name, schematic, fixed={"cs": cs})
+        outcome = simulate(corner, [temp], "rs", [rs], out / "combined" / name, schematic, fixed={"cs": cs},
+                           config=config)
         driven, reason, run = outcome[temp, rs]
         if driven is None:
             raise StudyError(f"the combined run at {corner} and {temp:g} C gave no value ({reason}), see {run}")
@@ -435,6 +474,24 @@ def comparison(logs):
     }
 
 
+def first_order(summary, ideal, limits):
+    """Rs at which f3db falls to its least limit, to first order, at the condition that binds Rs. Near a Q of 0.707
+    f3db moves as Q, and Rs lowers Q by the fraction 1 / (gm Rs), so Rs = 1 / (gm x margin), where margin is the
+    fraction by which f3db may fall."""
+    entry = summary["rs"]
+    figures, reason, run = ideal[entry["corner"]][entry["temp"]]
+    if figures is None:
+        raise StudyError(f"the ideal run at {entry['corner']} and {entry['temp']:g} C gave no value ({reason}), "
+                         f"see {run}")
+    conductance = half_circuit(figures["gin1m_us"][0], figures["bin100k_us"][0], figures["bin1m_us"][0])[0]
+    f3db = figures["f3db_mhz"][0]
+    margin = 1 - limits["f3db_mhz"][0] / f3db
+    if margin <= 0:
+        raise StudyError(f"f3db {f3db:g} MHz at {entry['corner']} and {entry['temp']:g} C leaves no margin")
+    return {"corner": entry["corner"], "temp": entry["temp"], "gm_us": conductance * 1e6, "f3db_mhz": f3db,
+            "margin": margin, "rs_kohm": 1 / (conductance * margin) * 1e-3}
+
+
 def provenance(root):
     """Commit and state of the git tree at root, and the time now."""
     def git(*args):
@@ -472,6 +529,7 @@ def count(text):
 
 def main():
     parser = Parser(description="drive study of lowpass on the bench benches/drive.sp")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default="build/drive")
     parser.add_argument("--schematic", action="store_true")
     parser.add_argument("--jobs", type=count, default=6)
@@ -480,9 +538,11 @@ def main():
     start = time.time()
     out = (ROOT / args.out).resolve()
     try:
-        corners, temps, limits, points, logs, ideal, combined = study(out, args.schematic, args.jobs)
+        parasitics = read_parasitics(ROOT / args.config)
+        corners, temps, limits, points, logs, ideal, combined = study(out, args.schematic, args.jobs, args.config)
         summary = summarise(corners, temps, points)
-        compared = comparison(logs)
+        compared = comparison(logs) if ("rs", "tt", 27.0, 1e12) in logs else None
+        estimate = first_order(summary, ideal, limits)
         levels = input_dc(ideal)
         state = provenance(ROOT)
     except StudyError as error:
@@ -507,22 +567,28 @@ def main():
         print(f"rs = {point['rs_kohm']:.4g} kOhm with cs = {point['cs_pf']:.4g} pF at {point['corner']}, "
               f"{point['temp']:g} C: f3db {point['f3db_mhz']:.4f} MHz (formula {point['formula_mhz']:.4f} MHz "
               f"from {point['formula_ideal_mhz']:.4f} MHz), {'; '.join(point['missed']) or 'every row holds'}")
-    print(f"rs = {COMPARED_RS / 1e3:g} kOhm at tt and 27 C: gm {compared['gm_us']:.2f} uS, "
-          f"C {compared['c_pf']:.3f} pF, L {compared['l_h']:.4g} H, Q {compared['q_ideal']:.3f} -> "
-          f"{compared['q_rs']:.3f}; f3db formula {compared['formula_ideal_mhz']:.4f} -> "
-          f"{compared['formula_rs_mhz']:.4f} MHz, bench {compared['bench_ideal_mhz']:.4f} -> "
-          f"{compared['bench_rs_mhz']:.4f} MHz")
+    if compared is not None:
+        print(f"rs = {COMPARED_RS / 1e3:g} kOhm at tt and 27 C: gm {compared['gm_us']:.2f} uS, "
+              f"C {compared['c_pf']:.3f} pF, L {compared['l_h']:.4g} H, Q {compared['q_ideal']:.3f} -> "
+              f"{compared['q_rs']:.3f}; f3db formula {compared['formula_ideal_mhz']:.4f} -> "
+              f"{compared['formula_rs_mhz']:.4f} MHz, bench {compared['bench_ideal_mhz']:.4f} -> "
+              f"{compared['bench_rs_mhz']:.4f} MHz")
+    print(f"first order at {estimate['corner']}, {estimate['temp']:g} C: gm {estimate['gm_us']:.2f} uS, f3db "
+          f"{estimate['f3db_mhz']:.4f} MHz, margin {100 * estimate['margin']:.2f} %, rs at least "
+          f"{estimate['rs_kohm']:.4g} kOhm")
     runs = sum(len(values) for values in points.values())
     print(f"{runs} points, {len(corners)} corners at {', '.join(f'{t:g}' for t in temps)} C, "
-          f"{'schematic' if args.schematic else 'extracted netlist'}, wall time {wall:.0f} s, "
+          f"{'schematic' if args.schematic else f'extracted netlist ({parasitics})'}, wall time {wall:.0f} s, "
           f"commit {state['commit'][:7]}{' with changes' if state['dirty'] else ''}")
     (out / "drive.json").write_text(json.dumps({
         **state,
         "netlist": "schematic" if args.schematic else "extracted",
-        "config": CONFIG,
+        "config": args.config,
+        "parasitics": parasitics,
         "wall_s": round(wall),
         "summary": summary,
         "comparison": compared,
+        "first_order": estimate,
         "input_dc": levels,
         "combined": combined,
         "points": [{"sweep": key, "corner": corner, "temp": temp, "value": value, "missed": missed}

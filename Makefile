@@ -56,14 +56,16 @@ example:
 	xschem -q -x -n -s -r --rcfile designs/lowpass/xschem/xschemrc -o build/xschem designs/lowpass/xschem/lowpass_bench.sch
 
 # The datasheet of lowpass, doc/lowpass_datasheet.md, from the last signoff runs of every configuration that signs
-# the block off, under build/signoff, and from the drive study's build/drive/drive.json (DRIVE=path for another).
-# Neither is run here. COMMIT=sha names the runs' commit where the working tree differs from HEAD, and
-# DRIVE_RUN="text" says where the drive study ran where its tree differed from the commit it names.
+# the block off, under build/signoff, and from the drive studies' build/drive/drive.json and
+# build/drive_rc/drive.json (DRIVE and DRIVE_RC for others). Neither is run here. COMMIT=sha names the runs' commit
+# where the working tree differs from HEAD, and DRIVE_RUN="text" says where the drive studies ran where a tree
+# differed from the commit it names.
 DRIVE ?= build/drive/drive.json
+DRIVE_RC ?= build/drive_rc/drive.json
 datasheet:
 	$(PYTHON) designs/lowpass/datasheet.py collect --run signoff/lowpass.toml=build/signoff/lowpass \
 	  --run signoff/lowpass_crossings.toml=build/signoff/lowpass_crossings \
-	  --run signoff/lowpass_centre.toml=build/signoff/lowpass_centre --drive $(DRIVE) \
+	  --run signoff/lowpass_centre.toml=build/signoff/lowpass_centre --drive $(DRIVE) --drive $(DRIVE_RC) \
 	  $(if $(COMMIT),--commit $(COMMIT)) $(if $(DRIVE_RUN),--drive-run "$(DRIVE_RUN)")
 	$(PYTHON) designs/lowpass/datasheet.py write
 
@@ -77,9 +79,11 @@ montecarlo: lowpass
 # The drive study of lowpass, outside CI: the least source resistance, the largest source capacitance and DC
 # common-mode current, the largest load resistance and the range of output voltage at which the specification's
 # ac rows hold, the input common mode and a combined source, at every corner and crossing of
-# signoff/lowpass_drive.toml (doc/lowpass_drive.md)
+# signoff/lowpass_drive.toml on the extraction with capacitance only, then at the crossing that binds Rs and Cs on
+# the extraction with wire resistance, signoff/lowpass_drive_rc.toml (doc/lowpass_drive.md)
 drive: lowpass
 	$(PYTHON) designs/lowpass/drive.py --out build/drive
+	$(PYTHON) designs/lowpass/drive.py --config signoff/lowpass_drive_rc.toml --out build/drive_rc
 
 # The committed LEF views under lef/ (the block's under lef/block) are held equal to the build by [[rebuilt]].
 lef: cells lowpass

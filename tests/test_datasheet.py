@@ -750,19 +750,18 @@ def test_collect_fails_without_a_field_of_a_drive_limit(case, capsys, field):
 
 def test_drive_study_gives_its_commit_date_and_netlist(case):
     assert collect(case) == 0
-    drive = run_toml(case)["drive"]
-    assert {key: drive[key] for key in ("file", "config", "commit", "dirty", "date", "netlist")} == {
+    studies = run_toml(case)["drive"]["study"]
+    assert studies == [{
         "file": str(case / "drive.json"), "config": "signoff/lowpass_drive.toml",
         "commit": "0123456789abcdef0123456789abcdef01234567", "dirty": False, "date": "2026-12-22 00:00 UTC",
-        "netlist": "extracted"}
-    assert "run" not in drive
+        "netlist": "extracted", "parasitics": "c"}]
 
 
 def test_drive_study_of_a_changed_tree_needs_the_words_of_drive_run(case):
     edit(case / "drive.json", '"dirty": false', '"dirty": true')
     assert collect(case, "--drive-run", "make drive in a copy of the working tree under /tmp") == 0
-    drive = run_toml(case)["drive"]
-    assert drive["dirty"] is True and drive["run"] == "make drive in a copy of the working tree under /tmp"
+    study = run_toml(case)["drive"]["study"][0]
+    assert study["dirty"] is True and study["run"] == "make drive in a copy of the working tree under /tmp"
 
 
 def test_drive_limits_and_corners_are_recorded(case):
@@ -770,7 +769,7 @@ def test_drive_limits_and_corners_are_recorded(case):
     drive = run_toml(case)["drive"]
     assert {key: value for key, value in drive["icm_out"].items() if key != "corners"} == {
         "unit": "uA", "corner": "ss_passives_high", "temp": -40.0, "edge": -1.19921875, "held_to_end": False,
-        "first_failing": -1.203125, "missed": ["zin100k_kohm 5.00973 > 5"]}
+        "first_failing": -1.203125, "missed": ["zin100k_kohm 5.00973 > 5"], "parasitics": "c"}
     assert [(corner["corner"], corner["temp"], corner["edge"]) for corner in drive["rs"]["corners"]] == [
         ("tt", -40.0, 59.5), ("ss_passives_high", -40.0, 485.8859925014275), ("ff_passives_high", -40.0, 266.3),
         ("tt_split_rl_ch", -40.0, 44.6)]
@@ -779,12 +778,15 @@ def test_drive_limits_and_corners_are_recorded(case):
         ("tt_split_rl_ch", 85.0, 0.47)]
     held = drive["vo_high"]["corners"][3]
     assert held == {"corner": "tt_split_rl_ch", "temp": 85.0, "edge": 1.33, "held_to_end": False,
-                    "first_failing": 1.34, "vdd": 1.8}
+                    "first_failing": 1.34, "vdd": 1.8, "parasitics": "c"}
     assert drive["vo_high"]["vdd"] == 1.98
     assert drive["icm_in"]["corners"][3]["temp"] == -40.0
     assert [level["vin_cm_v"] for level in drive["input_dc"]][:2] == [0.90258, 0.969291]
     assert drive["combined"][1] == {"corner": "ss_passives_high", "temp": -40.0, "rs_kohm": 100.0, "cs_pf": 2.0,
-                                    "f3db_mhz": 0.5731, "missed": ["f3db_mhz 0.5731 < 0.7"]}
+                                    "f3db_mhz": 0.5731, "missed": ["f3db_mhz 0.5731 < 0.7"], "parasitics": "c"}
+    assert drive["first_order"] == {"corner": "ss_passives_high", "temp": -40.0, "gm_us": 45.92,
+                                    "f3db_mhz": 0.72646, "margin": 0.03642320292927348,
+                                    "rs_kohm": 597.8882067732239, "parasitics": "c"}
 
 
 def test_drive_conditions_in_either_order_give_the_same_table(case):
@@ -814,7 +816,93 @@ def test_drive_combined_point_without_f3db_is_kept(case):
     assert collect(case) == 0
     assert "f3db_mhz" not in run_toml(case)["drive"]["combined"][1]
     assert write(case) == 0
-    assert "| ss_passives_high | -40 C | 100 | 2 | none | no value |" in (case / "sheet.md").read_text()
+    assert "| ss_passives_high | -40 C | capacitance only | 100 | 2 | none | no value |" in (case / "sheet.md").read_text()
+
+
+def binding_study(case, rs=550.0, cs=3.2, first_order=True):
+    """A second drive study, of the crossing that binds Rs and Cs with wire resistance, made from the case's own."""
+    study = json.loads((case / "drive.json").read_text())
+    study["config"] = "signoff/lowpass_drive_rc.toml"
+    place = ("ss_passives_high", -40.0)
+    for key, entry in study["summary"].items():
+        entry["conditions"] = [item for item in entry["conditions"] if (item["corner"], item["temp"]) == place]
+        entry.update({field: entry["conditions"][0][field] for field in ("edge", "first_failing", "missed")},
+                     corner=place[0], temp=place[1])
+    for key, edge in (("rs", rs), ("cs", cs)):
+        factor = 0.98 if key == "rs" else 1.02
+        study["summary"][key]["conditions"][0].update(edge=edge, first_failing=edge * factor,
+                                                      missed=["f3db_mhz 0.6995 < 0.7"])
+        study["summary"][key].update(edge=edge, first_failing=edge * factor, missed=["f3db_mhz 0.6995 < 0.7"])
+    study["input_dc"] = [level for level in study["input_dc"] if (level["corner"], level["temp"]) == place]
+    study["combined"] = [{**entry, "rs_kohm": rs, "cs_pf": cs} for entry in study["combined"]][:1]
+    if first_order:
+        study["first_order"].update(f3db_mhz=0.7226, margin=1 - 0.7 / 0.7226, rs_kohm=700.0)
+    else:
+        del study["first_order"]
+    (case / "drive_rc.json").write_text(json.dumps(study))
+    return ["--drive", str(case / "drive.json"), "--drive", str(case / "drive_rc.json")]
+
+
+def collect_both(case, drives):
+    return datasheet.main(["collect", *runs(case), *drives, "--table", str(case / "table"), "--commit", COMMIT])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_drive_limit_is_the_worst_over_both_studies(case, order):
+    drives = binding_study(case)
+    drives = drives if order == 1 else drives[2:] + drives[:2]
+    assert collect_both(case, drives) == 0
+    drive = run_toml(case)["drive"]
+    assert [study["parasitics"] for study in drive["study"]] == ["c", "rc"][::order]
+    assert (drive["rs"]["edge"], drive["rs"]["parasitics"]) == (550.0, "rc")
+    assert (drive["cs"]["edge"], drive["cs"]["parasitics"]) == (3.2, "rc")
+    assert (drive["icm_in"]["corner"], drive["icm_in"]["parasitics"]) == ("ff_passives_high", "c")
+    assert (drive["icm_out"]["corner"], drive["icm_out"]["parasitics"]) == ("ss_passives_high", "c")
+    assert drive["first_order"]["rs_kohm"] == 700.0 and drive["first_order"]["parasitics"] == "rc"
+    assert ("ss_passives_high", "rc") in [(corner["corner"], corner["parasitics"]) for corner in drive["rs"]["corners"]]
+    assert [entry["parasitics"] for entry in drive["combined"]] == (["c", "c", "rc"] if order == 1 else
+                                                                     ["rc", "c", "c"])
+    assert write(case) == 0
+    sheet = (case / "sheet.md").read_text()
+    assert "| source resistance Rs of each input | at least 550 kOhm | ss_passives_high, -40 C | wire resistance |" \
+        in sheet
+    assert "- signoff/lowpass_drive_rc.toml on Magic's extraction with wire resistance, at commit 0123456" in sheet
+    assert "which gives 700 kOhm against the study's 550 kOhm." in sheet
+    assert "| ss_passives_high | wire resistance | 550 (-40 C) | 3.2 (-40 C) |" in sheet
+
+
+@pytest.mark.parametrize("rs, parasitics", [(485.0, "c"), (486.0, "rc")])
+@pytest.mark.parametrize("order", [1, -1])
+def test_rs_just_either_side_of_the_other_studys_edge(case, rs, parasitics, order):
+    drives = binding_study(case, rs=rs, cs=3.5)
+    assert collect_both(case, drives if order == 1 else drives[2:] + drives[:2]) == 0
+    drive = run_toml(case)["drive"]
+    assert drive["rs"]["parasitics"] == parasitics and drive["cs"]["parasitics"] == "c"
+    assert drive["first_order"]["parasitics"] == parasitics
+
+
+def test_study_that_sets_rs_without_a_first_order_fails(case, capsys):
+    drives = binding_study(case, first_order=False)
+    assert "drive_rc.json: it sets the limit of Rs and holds no first_order" in failure(capsys,
+                                                                                        collect_both(case, drives))
+
+
+def test_drive_study_given_twice_or_of_one_configuration_twice_fails(case, capsys):
+    assert "a drive study is given twice" in failure(capsys, collect_both(
+        case, ["--drive", str(case / "drive.json"), "--drive", str(case / "drive.json")]))
+    shutil.copy(case / "drive.json", case / "again.json")
+    assert "again.json: a second drive study of signoff/lowpass_drive.toml" in failure(capsys, collect_both(
+        case, ["--drive", str(case / "drive.json"), "--drive", str(case / "again.json")]))
+
+
+def test_run_toml_entry_of_no_study_fails(case, capsys):
+    assert collect(case) == 0
+    capsys.readouterr()
+    path = case / "table/run.toml"
+    text = path.read_text()
+    start = text.index("[drive.rs]")
+    path.write_text(text[:start] + text[start:].replace('parasitics = "c"', 'parasitics = "rc"', 1))
+    assert "drive.rs.parasitics 'rc' is that of no drive study" in failure(capsys, write(case))
 
 
 # STAGING
@@ -957,7 +1045,7 @@ def test_sheet_says_what_the_runs_gave(written):
     lines = sheet.splitlines()
     assert lines[0] == ("This file is generated by `make datasheet` (designs/lowpass/datasheet.py) from the signoff "
                         f"runs of {CONFIGS['lowpass']}, {CONFIGS['lowpass_crossings']} and "
-                        f"{CONFIGS['lowpass_centre']} at commit {COMMIT} and from the drive study "
+                        f"{CONFIGS['lowpass_centre']} at commit {COMMIT} and from the drive studies "
                         f"{CASE / 'drive.json'}, and must not be edited by hand.")
     for name in NAMES:
         assert f"| {CONFIGS[name]} | {folder / 'runs' / name} | 2026-12-22 02:56 UTC | PASS |" in lines
@@ -1003,39 +1091,45 @@ def test_sheet_says_what_the_runs_gave(written):
 def test_sheet_gives_the_drive_study(written):
     sheet = (written[0] / "sheet.md").read_text()
     lines = sheet.splitlines()
-    assert ("The limits below come from the drive study of signoff/lowpass_drive.toml on the extracted netlist at "
-            f"commit 0123456, dated 2026-12-22 00:00 UTC ({CASE / 'drive.json'}).") in sheet
-    assert "Each limit holds with every other condition ideal, because the study moves one condition at a time." \
+    assert ("- signoff/lowpass_drive.toml on Magic's extraction with capacitance only, at commit 0123456, dated "
+            f"2026-12-22 00:00 UTC ({CASE / 'drive.json'})") in lines
+    assert "Each limit holds with every other condition ideal, because the studies move one condition at a time." \
         in sheet
+    assert ("Each limit is per side, from each input or output to ground. A source connected across the inputs "
+            "needs at least twice the resistance and at most half the capacitance given here") in sheet
     assert [line for line in lines if line.startswith("| source") or " each input |" in line or "RL in" in line
             or "DC level of the outputs" in line] == [
-        "| source resistance Rs of each input | at least 486 kOhm | ss_passives_high, -40 C | 479 kOhm "
-        "(f3db_mhz 0.699649 < 0.7) |",
-        "| source capacitance Cs of each input | at most 3.34 pF | ss_passives_high, -40 C | 3.397 pF "
-        "(f3db_mhz 0.69976 < 0.7) |",
-        "| DC common-mode current into each input | at most 0.89 uA | ff_passives_high, -40 C | 0.8945 uA "
-        "(gain_db -1.57751 < -1.5) |",
-        "| DC common-mode current out of each input | at most 1.19 uA | ss_passives_high, -40 C | 1.203 uA "
-        "(zin100k_kohm 5.00973 > 5) |",
-        "| load resistance RL in series with each output | at most 286 kOhm | tt_split_rl_ch, 85 C | 290.2 kOhm "
-        "(gain_db -1.50877 < -1.5) |",
-        "| DC level of the outputs, least | at least 0.555 V | ss_passives_high, 85 C | 0.5508 V "
+        "| source resistance Rs of each input | at least 486 kOhm | ss_passives_high, -40 C | capacitance only | "
+        "479 kOhm (f3db_mhz 0.699649 < 0.7) |",
+        "| source capacitance Cs of each input | at most 3.34 pF | ss_passives_high, -40 C | capacitance only | "
+        "3.397 pF (f3db_mhz 0.69976 < 0.7) |",
+        "| DC common-mode current into each input | at most 0.89 uA | ff_passives_high, -40 C | capacitance only | "
+        "0.8945 uA (gain_db -1.57751 < -1.5) |",
+        "| DC common-mode current out of each input | at most 1.19 uA | ss_passives_high, -40 C | capacitance only | "
+        "1.203 uA (zin100k_kohm 5.00973 > 5) |",
+        "| load resistance RL in series with each output | at most 286 kOhm | tt_split_rl_ch, 85 C | "
+        "capacitance only | 290.2 kOhm (gain_db -1.50877 < -1.5) |",
+        "| DC level of the outputs, least | at least 0.555 V | ss_passives_high, 85 C | capacitance only | 0.5508 V "
         "(gain_db -1.52 < -1.5) |",
-        "| DC level of the outputs, greatest | at most 1.19 V | ff_passives_high, 85 C | 1.199 V "
+        "| DC level of the outputs, greatest | at most 1.19 V | ff_passives_high, 85 C | capacitance only | 1.199 V "
         "(zin100k_kohm 5.02 > 5) |"]
     assert "The output compliance is the range of the last two rows, 0.555 V to 1.19 V, with every other " \
            "condition ideal." in lines
-    assert ("| Corner | least Rs (kOhm) | largest Cs (pF) | largest current in (uA) | largest current out (uA) | "
-            "largest RL (kOhm) | least output level (V) | greatest output level (V) |") in lines
-    assert ("| tt | 59.5 (-40 C) | 14.6 (-40 C) | 1.11 (-40 C) | 1.51 (-40 C) | 330 (85 C) | 0.45 (85 C) | "
-            "1.27 (85 C) |") in lines
-    assert ("| ss_passives_high | 486 (-40 C) | 3.34 (-40 C) | 1.01 (-40 C) | 1.19 (-40 C) | 355 (-40 C) | "
-            "0.555 (85 C) | 1.3 (85 C) |") in lines
+    assert ("At ss_passives_high, -40 C on the extraction with capacitance only, gm is 45.92 uS and f3db 0.7265 MHz, "
+            "a margin of 3.64 %, which gives 598 kOhm against the study's 486 kOhm.") in sheet
+    assert ("| Corner | Extraction | least Rs (kOhm) | largest Cs (pF) | largest current in (uA) | "
+            "largest current out (uA) | largest RL (kOhm) | least output level (V) | greatest output level (V) |") \
+        in lines
+    assert ("| tt | capacitance only | 59.5 (-40 C) | 14.6 (-40 C) | 1.11 (-40 C) | 1.51 (-40 C) | 330 (85 C) | "
+            "0.45 (85 C) | 1.27 (85 C) |") in lines
+    assert ("| ss_passives_high | capacitance only | 486 (-40 C) | 3.34 (-40 C) | 1.01 (-40 C) | 1.19 (-40 C) | "
+            "355 (-40 C) | 0.555 (85 C) | 1.3 (85 C) |") in lines
     assert ("The input DC level, (v(inp)+v(inn))/2 with the ideal drive, lies between 0.892 V (ff_passives_high, "
             "-40 C) and 0.983 V (tt_split_rl_ch, 85 C). In V at each corner and temperature:") in lines
-    assert "| tt_split_rl_ch | 0.914 | 0.983 |" in lines
-    assert "| ss_passives_high | -40 C | 485.9 | 3.349 | 0.6412 | f3db_mhz 0.6412 < 0.7 |" in lines
-    assert "| ss_passives_high | -40 C | 100 | 2 | 0.5731 | f3db_mhz 0.5731 < 0.7 |" in lines
+    assert "| tt_split_rl_ch | capacitance only | 0.914 | 0.983 |" in lines
+    assert ("| ss_passives_high | -40 C | capacitance only | 485.9 | 3.349 | 0.6412 | f3db_mhz 0.6412 < 0.7 |"
+            in lines)
+    assert "| ss_passives_high | -40 C | capacitance only | 100 | 2 | 0.5731 | f3db_mhz 0.5731 < 0.7 |" in lines
 
 
 def test_sheet_of_a_drive_study_of_a_changed_tree_says_where_it_ran(table, capsys):
@@ -1167,9 +1261,9 @@ WRITE_FAILURES = {
                           "run.toml: drive.vo_high.corners is missing"),
     "run_drive_netlist": (lambda case: garble(case, "table/run.toml", 'netlist = "extracted"\n',
                                               'netlist = "schematic"\n'),
-                          "run.toml: drive.netlist 'schematic' is not extracted"),
+                          "run.toml: drive.study 1: netlist 'schematic' is not extracted"),
     "run_drive_dirty": (lambda case: garble(case, "table/run.toml", "dirty = false", "dirty = true"),
-                        "run.toml: drive.dirty is true and drive.run does not say where the study ran"),
+                        "run.toml: drive.study 1: dirty is true and run does not say where the study ran"),
     "run_drive_input_dc": (lambda case: garble(case, "table/run.toml", "vin_cm_v = 0.90258", 'vin_cm_v = "high"'),
                            "run.toml: drive.input_dc 1: vin_cm_v is missing"),
     "run_drive_combined": (lambda case: garble(case, "table/run.toml", "cs_pf = 2.0", ""),

@@ -290,6 +290,100 @@ def test_rows_are_the_specification_limits():
     assert set(corners) == {corner["name"] for corner in spec["corner"] + crossings["corner"]}
 
 
+def test_binding_crossing_runs_alone_with_wire_resistance():
+    corners, temps, limits = drive.read_config(ROOT / "signoff/lowpass_drive_rc.toml")
+    assert limits == LIMITS and temps == [-40]
+    centre = tomllib.loads((ROOT / "signoff/lowpass_centre.toml").read_text())
+    binding = next(row for row in centre["spec"] if row["name"] == "f3db_binding_crossing")
+    assert corners == binding["corners"] == ["ss_passives_high"]
+    rc = tomllib.loads((ROOT / "signoff/lowpass_drive_rc.toml").read_text())
+    c = tomllib.loads((ROOT / drive.CONFIG).read_text())
+    for config in (centre, c):
+        assert next(corner for corner in rc["corner"] if corner["name"] == "ss_passives_high") == \
+            next(corner for corner in config["corner"] if corner["name"] == "ss_passives_high")
+    assert drive.read_parasitics(ROOT / "signoff/lowpass_drive_rc.toml") == "rc"
+    assert drive.read_parasitics(ROOT / "signoff/lowpass_centre.toml") == "rc"
+    assert drive.read_parasitics(ROOT / drive.CONFIG) == "c"
+
+
+ROW = '[[spec]]\nname = "{name}"\nfigure = "drive.{name}"\nmin = 0\nat = {{temp = [-40]}}\n{corners}\n'
+CORNERS = '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n'
+
+
+def drive_rows(tmp_path, named):
+    """A configuration of two corners and the drive rows, each naming the corners given beside it, or none."""
+    path = tmp_path / "drive.toml"
+    path.write_text(CORNERS + "".join(ROW.format(name=name, corners=f"corners = {corners}" if corners else "")
+                                      for name, corners in zip(drive.ROWS, named)))
+    return path
+
+
+@pytest.mark.parametrize("named, corners", [((None,) * 5, ["tt", "ss"]), (('["ss"]',) * 5, ["ss"]),
+                                            (('["ss", "tt"]',) * 5, ["ss", "tt"])])
+def test_rows_that_name_their_corners_choose_the_study_s_corners(tmp_path, named, corners):
+    assert drive.read_config(drive_rows(tmp_path, named))[0] == corners
+
+
+@pytest.mark.parametrize("named, words", [(('["ss"]',) * 4 + (None,), "different corners"),
+                                          (('["ss"]',) * 4 + ('["tt"]',), "different corners"),
+                                          (('["ff"]',) * 5, "ff, which is not a corner"),
+                                          (("[]",) * 5, "no corner, which is not a corner")])
+def test_rows_that_name_other_or_unknown_corners_fail(tmp_path, named, words):
+    with pytest.raises(drive.StudyError, match=words):
+        drive.read_config(drive_rows(tmp_path, named))
+
+
+@pytest.mark.parametrize("files, found", [
+    ({"a.toml": '[library]\nparasitics = "rc"\n'}, "rc"),
+    ({"a.toml": 'include = "{b}"\n', "b.toml": '[library]\nparasitics = "c"\n'}, "c"),
+    ({"a.toml": 'include = ["{b}"]\n[library]\nparasitics = "rc"\n', "b.toml": '[library]\nparasitics = "c"\n'},
+     None),
+    ({"a.toml": "[library]\n"}, None),
+    ({"a.toml": '[library]\nparasitics = "r"\n'}, None),
+    ({"a.toml": 'include = "{a}"\n'}, None),
+    ({"a.toml": 'include = "{b}"\n'}, None)])
+def test_parasitics_through_the_includes(tmp_path, files, found):
+    for name, text in files.items():
+        (tmp_path / name).write_text(text.format(a=tmp_path / "a.toml", b=tmp_path / "b.toml"))
+    if found is None:
+        with pytest.raises(drive.StudyError):
+            drive.read_parasitics(tmp_path / "a.toml")
+    else:
+        assert drive.read_parasitics(tmp_path / "a.toml") == found
+
+
+# FIRST-ORDER RS
+
+def ideal_of(half, f3db):
+    conductance, capacitance, inductance = half
+    y100k, y1m = admittance(1e5, *half), admittance(1e6, *half)
+    return {**GOOD, "f3db_mhz": [f3db], "gin1m_us": [1e6 * y1m.real], "bin100k_us": [1e6 * y100k.imag],
+            "bin1m_us": [1e6 * y1m.imag]}
+
+
+def test_first_order_rs_brings_the_formula_to_the_least_f3db():
+    """With a 3 % margin the formula's f3db at the first-order Rs lies within 0.3 % of the least f3db, where
+    Rs twice or half as large would move it by about 1.5 %."""
+    half = (GM, 2 * C2, 2 * C3 / GM ** 2)
+    f3db = drive.formula_f3db(*half) / 1e6
+    least = 0.97 * f3db
+    summary = {"rs": {"corner": "ss", "temp": -40.0}}
+    estimate = drive.first_order(summary, {"ss": {-40.0: (ideal_of(half, f3db), "", "a")}},
+                                 {"f3db_mhz": (least, 1.4)})
+    assert estimate["gm_us"] == pytest.approx(56.0, rel=1e-9)
+    assert estimate["margin"] == pytest.approx(0.03, rel=1e-9)
+    assert estimate["rs_kohm"] == pytest.approx(1 / (56e-6 * 0.03) / 1e3, rel=1e-9)
+    assert drive.formula_f3db(*half, estimate["rs_kohm"] * 1e3) / 1e6 == pytest.approx(least, rel=3e-3)
+
+
+@pytest.mark.parametrize("f3db", [0.7, 0.69, None])
+def test_first_order_without_a_margin_or_a_value_fails(f3db):
+    half = (GM, 2 * C2, 2 * C3 / GM ** 2)
+    outcome = (None, "f3db_mhz printed 0 times", "a") if f3db is None else (ideal_of(half, f3db), "", "a")
+    with pytest.raises(drive.StudyError):
+        drive.first_order({"rs": {"corner": "ss", "temp": -40.0}}, {"ss": {-40.0: outcome}}, {"f3db_mhz": (0.7, 1.4)})
+
+
 def test_drive_configuration_is_not_run_by_check():
     configs = re.search(r"^CONFIGS :=(.*?)(?<!\\)\n", (ROOT / "Makefile").read_text(), re.M | re.S).group(1)
     assert "signoff/lowpass.toml" in configs and "lowpass_drive" not in configs

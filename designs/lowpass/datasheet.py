@@ -25,7 +25,7 @@ BLOCK = {
     "lowpass_centre": "signoff/lowpass_centre.toml",
 }
 TYPICAL = ("lowpass", "tt", 27)  # configuration, corner and temperature of the typical figure
-DRIVE = "build/drive/drive.json"
+DRIVES = ("build/drive/drive.json", "build/drive_rc/drive.json")
 SPICE = "designs/lowpass/lowpass.spice"
 TABLE = "doc/lowpass_datasheet"
 SHEET = "doc/lowpass_datasheet.md"
@@ -91,6 +91,9 @@ DRIVE_TOP = ("commit", "dirty", "date", "netlist", "config", "summary", "input_d
 DRIVE_FIELDS = ("unit", "edge", "first_failing", "missed", "corner", "temp", "conditions")
 CONDITION_FIELDS = ("corner", "temp", "edge", "first_failing", "missed")
 COMBINED_FIELDS = ("corner", "temp", "rs_kohm", "cs_pf", "f3db_mhz", "missed")
+FIRST_ORDER_FIELDS = ("gm_us", "f3db_mhz", "margin", "rs_kohm")
+STUDY_FIELDS = ("file", "config", "commit", "date", "netlist", "parasitics")
+EXTRACTION = {"c": "capacitance only", "rc": "wire resistance"}
 
 
 class SheetError(Exception):
@@ -200,12 +203,13 @@ def publish(files):
 
 # CONFIGURATION
 
-def read_config(path, parents=(), sources=None):
+def read_config(path, parents=(), sources=None, base=None):
     """Corners, [[spec]] rows and parasitics of a signoff configuration and of every file it includes, in signoff's
     order.
 
     Like signoff, a file is read once, the includes that hold a *.limits.toml come before the others and the file's
-    own entries last, and a corner named again adds nothing."""
+    own entries last, and a corner named again adds nothing. Includes are paths from base, or from the working
+    folder without it."""
     sources = [] if sources is None else sources
     path = Path(path)
     if path.resolve() in parents:
@@ -228,7 +232,7 @@ def read_config(path, parents=(), sources=None):
     limits, others = [], []
     for name in include:
         known = len(sources)
-        part = read_config(name, parents + (path.resolve(),), sources)
+        part = read_config(Path(base, name) if base else name, parents + (path.resolve(),), sources, base)
         included = any(source.name.endswith(".limits.toml") for source in sources[known:])
         (limits if included else others).append(part)
     own_corners = [(path, corner) for corner in config.get("corner", [])]
@@ -274,8 +278,8 @@ def spec_row(path, row):
             "statistic": row.get("statistic"), "samples": row.get("samples")}
 
 
-def configuration(path):
-    corners, rows, parasitics = read_config(path)
+def configuration(path, base=None):
+    corners, rows, parasitics = read_config(path, base=base)
     corners = [{key: corner.get(key) for key in ("name", "process", "vdd", "temp", "res", "cap")}
                for _, corner in corners]
     if not corners:
@@ -604,8 +608,59 @@ def read_drive(path, words_given):
             raise SheetError(f"{path}: combined[{index}] has a field of the wrong type")
         together.append({key: entry[key] for key in COMBINED_FIELDS})
 
+    # FIRST-ORDER ESTIMATE OF RS
+    first = study.get("first_order")
+    if first is not None:
+        if not isinstance(first, dict) or not isinstance(first.get("corner"), str) \
+                or not all(is_number(first.get(key)) for key in ("temp", *FIRST_ORDER_FIELDS)):
+            raise SheetError(f"{path}: first_order is not a corner, a temp and {', '.join(FIRST_ORDER_FIELDS)}")
+        first = {key: first[key] for key in ("corner", "temp", *FIRST_ORDER_FIELDS)}
+
     provenance = {key: study[key] for key in ("config", "commit", "dirty", "date", "netlist")}
-    return provenance, limits, input_dc, together
+    return provenance, limits, input_dc, together, first
+
+
+def read_studies(paths, words_given):
+    """Every drive study given, each with its provenance and the parasitics of its configuration."""
+    if len({Path(path).resolve() for path in paths}) != len(paths):
+        raise SheetError(f"a drive study is given twice ({', '.join(map(str, paths))})")
+    studies = []
+    for path in paths:
+        provenance, limits, input_dc, combined, first = read_drive(path, words_given)
+        config = ROOT / provenance["config"]
+        if provenance["config"] in [study["provenance"]["config"] for study in studies]:
+            raise SheetError(f"{path}: a second drive study of {provenance['config']}")
+        provenance = {"file": str(path), **provenance, "parasitics": configuration(config, ROOT)["parasitics"]}
+        if words_given:
+            provenance["run"] = words_given
+        add_supplies(limits, read_supplies(config))
+        studies.append({"provenance": provenance, "limits": limits, "input_dc": input_dc, "combined": combined,
+                        "first_order": first})
+    return studies
+
+
+def merge_studies(studies):
+    """Each condition's limit as the worst over the studies (capacitance only on a tie), every corner of every study,
+    and the first-order estimate of the study that sets the limit of Rs. Each entry names its parasitics."""
+    limits = {}
+    for key, condition in DRIVE_KEYS.items():
+        found = [(study, study["limits"][key]) for study in studies]
+        study, limit = min(found, key=lambda pair: (condition.outward * pair[1]["edge"],
+                                                    list(EXTRACTION).index(pair[0]["provenance"]["parasitics"])))
+        corners = [{**corner, "parasitics": other["provenance"]["parasitics"]}
+                   for other in studies for corner in other["limits"][key]["corners"]]
+        limits[key] = {**{field: value for field, value in limit.items() if field != "corners"},
+                       "parasitics": study["provenance"]["parasitics"], "corners": corners}
+        if key == "rs":
+            if study["first_order"] is None:
+                raise SheetError(f"{study['provenance']['file']}: it sets the limit of Rs and holds no first_order, "
+                                 "so it is not a drive.json of the current drive.py")
+            first = {**study["first_order"], "parasitics": study["provenance"]["parasitics"]}
+    input_dc = [{**level, "parasitics": study["provenance"]["parasitics"]} for study in studies
+                for level in study["input_dc"]]
+    combined = [{**entry, "parasitics": study["provenance"]["parasitics"]} for study in studies
+                for entry in study["combined"]]
+    return limits, input_dc, combined, first
 
 
 def read_supplies(path):
@@ -868,18 +923,21 @@ def collect(args):
         points = read_curve(Path(typical["folder"]) / "spec/ac" / f"{corner}_temp_{CURVE_TEMP}" / "ac_curve.txt")
         for index in thin([frequency[1] for frequency, _, _ in points]):
             curves.append([corner, *(text for text, _ in points[index])])
-    provenance, limits, input_dc, combined = read_drive(args.drive, args.drive_run)
-    add_supplies(limits, read_supplies(ROOT / provenance["config"]))
+    drives = args.drive or list(DRIVES)
+    studies = read_studies(drives, args.drive_run)
+    limits, input_dc, combined, first = merge_studies(studies)
     ports = read_ports(args.spice)
 
-    sources = ", ".join(run["folder"] for run in runs) + f" and {args.drive}"
+    sources = ", ".join(run["folder"] for run in runs) + f" and {words(map(str, drives))}"
     text = [generated("collect", sources), f"commit = {toml_value(commit)}", f"ports = {toml_value(ports)}"]
     for run in runs:
         text += toml_table("[[run]]", {key: run[key] for key in ("name", "path", "folder", "date", "verdict",
                                                                   "parasitics")})
         for corner in coverage(run):
             text += toml_table("[[run.corner]]", corner)
-    text += toml_table("[drive]", {"file": str(args.drive), **provenance, "run": args.drive_run})
+    for study in studies:
+        text += toml_table("[[drive.study]]", study["provenance"])
+    text += toml_table("[drive.first_order]", first)
     for key, limit in limits.items():
         text += toml_table(f"[drive.{key}]", {field: value for field, value in limit.items() if field != "corners"})
         for corner in limit["corners"]:
@@ -958,16 +1016,36 @@ def read_run_toml(path):
 
     # DRIVE STUDY
     drive = need(run, "drive", dict)
-    for key in ("file", "config", "commit", "date", "netlist"):
-        need(drive, key, str, "drive.")
-    need(drive, "dirty", bool, "drive.")
-    optional(drive, "run", str, "drive.")
-    if drive["netlist"] != "extracted":
-        raise SheetError(f"{path}: drive.netlist '{drive['netlist']}' is not extracted")
-    if drive["dirty"] and "run" not in drive:
-        raise SheetError(f"{path}: drive.dirty is true and drive.run does not say where the study ran")
+    studies = need(drive, "study", list, "drive.")
+    for index, study in enumerate(studies):
+        inside = f"drive.study {index + 1}: "
+        for key in STUDY_FIELDS:
+            need(study, key, str, inside)
+        need(study, "dirty", bool, inside)
+        optional(study, "run", str, inside)
+        if study["netlist"] != "extracted":
+            raise SheetError(f"{path}: {inside}netlist '{study['netlist']}' is not extracted")
+        if study["parasitics"] not in EXTRACTION:
+            raise SheetError(f"{path}: {inside}parasitics '{study['parasitics']}' is neither "
+                             f"{' nor '.join(EXTRACTION)}")
+        if study["dirty"] and "run" not in study:
+            raise SheetError(f"{path}: {inside}dirty is true and run does not say where the study ran")
+    known = [study["parasitics"] for study in studies]
+    if len(set(known)) != len(known):
+        raise SheetError(f"{path}: two drive studies on the extraction with {EXTRACTION[known[0]]}")
+
+    def extraction(table, where):
+        if need(table, "parasitics", str, where) not in known:
+            raise SheetError(f"{path}: {where}parasitics '{table['parasitics']}' is that of no drive study")
+
+    first = need(drive, "first_order", dict, "drive.")
+    need(first, "corner", str, "drive.first_order.")
+    for key in ("temp", *FIRST_ORDER_FIELDS):
+        need(first, key, "number", "drive.first_order.")
+    extraction(first, "drive.first_order.")
     for key in DRIVE_KEYS:
         limit = need(drive, key, dict, "drive.")
+        extraction(limit, f"drive.{key}.")
         for field, kind in (("unit", str), ("edge", "number"), ("held_to_end", bool), ("corner", str),
                             ("temp", "number")):
             need(limit, field, kind, f"drive.{key}.")
@@ -982,6 +1060,7 @@ def read_run_toml(path):
             if key == "vo_high":
                 need(corner, "vdd", "number", inside)
             need(corner, "corner", str, inside)
+            extraction(corner, inside)
             need(corner, "temp", "number", inside)
             need(corner, "edge", "number", inside)
             need(corner, "held_to_end", bool, inside)
@@ -991,9 +1070,11 @@ def read_run_toml(path):
         need(level, "corner", str, f"drive.input_dc {index + 1}: ")
         need(level, "temp", "number", f"drive.input_dc {index + 1}: ")
         need(level, "vin_cm_v", "number", f"drive.input_dc {index + 1}: ")
+        extraction(level, f"drive.input_dc {index + 1}: ")
     for index, entry in enumerate(need(drive, "combined", list, "drive.")):
         inside = f"drive.combined {index + 1}: "
         need(entry, "corner", str, inside)
+        extraction(entry, inside)
         for key in ("temp", "rs_kohm", "cs_pf"):
             need(entry, key, "number", inside)
         optional(entry, "f3db_mhz", "number", inside)
@@ -1201,8 +1282,8 @@ def render(run, rows, pending, pictures):
     typical_run = runs[TYPICAL[0]]
     lines = [
         f"This file is generated by `make datasheet` ({GENERATOR}) from the signoff runs of "
-        f"{words(entry['path'] for entry in run['run'])} at commit {run['commit'][:7]} and from the drive study "
-        f"{drive['file']}, and must not be edited by hand.",
+        f"{words(entry['path'] for entry in run['run'])} at commit {run['commit'][:7]} and from the drive studies "
+        f"{words(study['file'] for study in drive['study'])}, and must not be edited by hand.",
         "",
         "# lowpass datasheet",
         "",
@@ -1305,28 +1386,37 @@ def render(run, rows, pending, pictures):
         lines.append(f"| {row['name']} | {cell(row['about'] or row['name'])} | {counted} |")
 
     # DRIVING CONDITIONS
-    provenance = f"commit {drive['commit'][:7]}" + (" with changes not committed" if drive["dirty"] else "")
-    source = drive["file"] + (f", {drive['run']}" if "run" in drive else "")
     lines += [
         "",
         "## Driving conditions",
         "",
         "The specification drives the block with an ideal current source at each input and an ideal 0.9 V source "
-        f"at each output. The limits below come from the drive study of {drive['config']} on the "
-        f"{drive['netlist']} netlist at {provenance}, dated {drive['date']} ({source}). doc/lowpass_drive.md "
-        "describes the study.",
+        "at each output. The limits below come from these drive studies, which doc/lowpass_drive.md describes:",
         "",
-        "Each limit holds with every other condition ideal, because the study moves one condition at a time. It is "
-        "the last value at which every binding ac row held at the study's worst corner and temperature, rounded to "
-        "three digits toward the safe side. The limits were not run together except at the combined points "
-        "further down.",
+    ]
+    for study in drive["study"]:
+        provenance = f"commit {study['commit'][:7]}" + (" with changes not committed" if study["dirty"] else "")
+        source = study["file"] + (f", {study['run']}" if "run" in study else "")
+        lines.append(f"- {study['config']} on Magic's extraction with {EXTRACTION[study['parasitics']]}, at "
+                     f"{provenance}, dated {study['date']} ({source})")
+    lines += [
         "",
-        "| Condition | Limit | Worst condition | First failing value there |",
-        "|---|---|---|---|",
+        "Each limit holds with every other condition ideal, because the studies move one condition at a time. It "
+        "is the last value at which every binding ac row held at the worst corner and temperature over the "
+        "studies, rounded to three digits toward the safe side. The limits were not run together except at the "
+        "combined points further down.",
+        "",
+        "Each limit is per side, from each input or output to ground. A source connected across the inputs needs "
+        "at least twice the resistance and at most half the capacitance given here, because each side of it sees "
+        "half its resistance and twice its capacitance to the virtual ground between them.",
+        "",
+        "| Condition | Limit | Worst condition | Extraction | First failing value there |",
+        "|---|---|---|---|---|",
     ]
     for key, condition in DRIVE_KEYS.items():
-        lines.append(f"| {condition.words} | " + " | ".join(cell(text) for text in drive_limit(drive[key], key))
-                     + " |")
+        limit, where, failing = drive_limit(drive[key], key)
+        lines.append(f"| {condition.words} | {cell(limit)} | {cell(where)} | {EXTRACTION[drive[key]['parasitics']]} "
+                     f"| {cell(failing)} |")
     low, high = drive["vo_low"], drive["vo_high"]
     if not low["held_to_end"] and above_supply(high):
         lines += ["", f"The output compliance runs from {bound(low['edge'], True)} V up to the supply, with every "
@@ -1336,20 +1426,30 @@ def render(run, rows, pending, pictures):
     elif not low["held_to_end"] and not high["held_to_end"]:
         lines += ["", f"The output compliance is the range of the last two rows, {bound(low['edge'], True)} V to "
                       f"{bound(high['edge'], False)} V, with every other condition ideal."]
+    first = drive["first_order"]
+    lines += ["", "To first order Rs lowers Q by the fraction 1/(gm Rs), and near a Q of 0.707 f3db falls by the "
+                  "same fraction, so Rs must be at least 1/(gm x margin), where the margin is the fraction by which "
+                  f"f3db may fall. At {first['corner']}, {first['temp']:g} C on the extraction with "
+                  f"{EXTRACTION[first['parasitics']]}, gm is {first['gm_us']:.2f} uS and f3db "
+                  f"{first['f3db_mhz']:.4f} MHz, a margin of {100 * first['margin']:.2f} %, which gives "
+                  f"{first['rs_kohm']:.0f} kOhm against the study's {bound(drive['rs']['edge'], True)} kOhm."]
 
-    order = list(dict.fromkeys(corner["corner"] for key in DRIVE_KEYS for corner in drive[key]["corners"]))
+    order = list(dict.fromkeys((corner["corner"], corner["parasitics"]) for key in DRIVE_KEYS
+                               for corner in drive[key]["corners"]))
     lines += [
         "",
         "Each corner at its own worst temperature, which stands beside each limit:",
         "",
-        "| Corner | " + " | ".join(condition.column for condition in DRIVE_KEYS.values()) + " |",
-        "|---" * (len(DRIVE_KEYS) + 1) + "|",
+        "| Corner | Extraction | " + " | ".join(condition.column for condition in DRIVE_KEYS.values()) + " |",
+        "|---" * (len(DRIVE_KEYS) + 2) + "|",
     ]
-    for name in order:
-        found = [next((corner for corner in drive[key]["corners"] if corner["corner"] == name), None)
+    for name, parasitics in order:
+        found = [next((corner for corner in drive[key]["corners"]
+                       if (corner["corner"], corner["parasitics"]) == (name, parasitics)), None)
                  for key in DRIVE_KEYS]
-        lines.append(f"| {name} | " + " | ".join("none" if corner is None else corner_edge(corner, key)
-                                                 for corner, key in zip(found, DRIVE_KEYS)) + " |")
+        lines.append(f"| {name} | {EXTRACTION[parasitics]} | "
+                     + " | ".join("none" if corner is None else corner_edge(corner, key)
+                                  for corner, key in zip(found, DRIVE_KEYS)) + " |")
 
     levels = drive["input_dc"]
     temps = sorted({level["temp"] for level in levels})
@@ -1361,25 +1461,27 @@ def render(run, rows, pending, pictures):
         f"{lowest['vin_cm_v']:.3f} V ({lowest['corner']}, {lowest['temp']:g} C) and {highest['vin_cm_v']:.3f} V "
         f"({highest['corner']}, {highest['temp']:g} C). In V at each corner and temperature:",
         "",
-        "| Corner | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
-        "|---" * (len(temps) + 1) + "|",
+        "| Corner | Extraction | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
+        "|---" * (len(temps) + 2) + "|",
     ]
-    for name in dict.fromkeys(level["corner"] for level in levels):
-        found = {level["temp"]: level["vin_cm_v"] for level in levels if level["corner"] == name}
-        lines.append(f"| {name} | " + " | ".join(f"{found[temp]:.3f}" if temp in found else "not run"
-                                                 for temp in temps) + " |")
+    for name, parasitics in dict.fromkeys((level["corner"], level["parasitics"]) for level in levels):
+        found = {level["temp"]: level["vin_cm_v"] for level in levels
+                 if (level["corner"], level["parasitics"]) == (name, parasitics)}
+        lines.append(f"| {name} | {EXTRACTION[parasitics]} | "
+                     + " | ".join(f"{found[temp]:.3f}" if temp in found else "not run" for temp in temps) + " |")
 
     lines += [
         "",
         "At the combined points Rs and Cs were applied together, with every other condition ideal:",
         "",
-        "| Corner | Temperature | Rs (kOhm) | Cs (pF) | f3db (MHz) | Rows missed |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Temperature | Extraction | Rs (kOhm) | Cs (pF) | f3db (MHz) | Rows missed |",
+        "|---|---|---|---|---|---|---|",
     ]
     for entry in drive["combined"]:
         f3db = f"{entry['f3db_mhz']:.5g}" if "f3db_mhz" in entry else "none"
-        lines.append(f"| {entry['corner']} | {entry['temp']:g} C | {entry['rs_kohm']:.4g} | {entry['cs_pf']:.4g} | "
-                     f"{f3db} | {cell(', '.join(entry['missed'])) or 'none'} |")
+        lines.append(f"| {entry['corner']} | {entry['temp']:g} C | {EXTRACTION[entry['parasitics']]} | "
+                     f"{entry['rs_kohm']:.4g} | {entry['cs_pf']:.4g} | {f3db} | "
+                     f"{cell(', '.join(entry['missed'])) or 'none'} |")
 
     lines += ["", "## Open items", ""]
     if pending:
@@ -1465,8 +1567,9 @@ def main(argv=None):
     gather = commands.add_parser("collect", help="the committed table under doc/lowpass_datasheet from the runs")
     gather.add_argument("--run", action="append", metavar="CONFIG=FOLDER",
                         help=f"a configuration and its run folder, once for each of {words(BLOCK)}")
-    gather.add_argument("--drive", default=DRIVE)
-    gather.add_argument("--drive-run", help="where the drive study ran, needed when its tree had changes")
+    gather.add_argument("--drive", action="append", help=f"a drive.json, once for each study (default "
+                                                         f"{' and '.join(DRIVES)})")
+    gather.add_argument("--drive-run", help="where the drive studies ran, needed when a tree had changes")
     gather.add_argument("--spice", default=SPICE)
     gather.add_argument("--table", default=TABLE)
     gather.add_argument("--commit")

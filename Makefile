@@ -71,7 +71,7 @@ datasheet:
 # designs/lowpass/montecarlo.toml for the mismatch budget's test, then on the extracted netlist.
 montecarlo: lowpass
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
-	$(PYTHON) designs/lowpass/montecarlo.py
+	$(PYTHON) designs/lowpass/montecarlo.py --netlist schematic --samples 300
 	signoff sim signoff/lowpass.toml ac --corner tt --samples 300
 
 # The drive study of lowpass, outside CI: the least source resistance, the largest source capacitance and DC

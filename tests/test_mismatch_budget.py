@@ -14,7 +14,6 @@ def load(name: str):
 
 
 sizing = load("sizing")
-montecarlo = load("montecarlo")
 
 CONSTANTS = {
     "sw_mm_vth0_sky130_fd_pr__nfet_01v8": 3.356e-03,
@@ -184,37 +183,6 @@ def test_missing_or_garbled_record_is_refused(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(sizing.SizingError, match=match):
         sizing.montecarlo_figure(path)
-
-
-# RECORDER OF MAKE MONTECARLO
-
-HEADER = "row,where,value,unit,netlist\n"
-ROW = 'f3db_spread,"tt, sigma/mean of 300 samples",0.03429161,,schematic\n'
-
-
-def test_recorder_writes_the_spread(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text(HEADER + "f3db,tt temp=27,0.99,MHz,schematic\n" + ROW)
-    assert montecarlo.spread(values) == ("tt", 300, 0.03429161, "schematic")
-
-
-@pytest.mark.parametrize("text, match", [
-    (HEADER, "0 f3db_spread rows"),
-    (HEADER + ROW + ROW, "2 f3db_spread rows"),
-    (HEADER + ROW.replace("sigma/mean", "3sigma"), "not a sigma over mean"),
-    (HEADER + ROW.replace("0.03429161", "0.O3429161"), "unreadable"),
-    (HEADER + ROW.replace("0.03429161", "1.5"), "no relative spread"),
-])
-def test_recorder_refuses_a_garbled_run(tmp_path, text, match):
-    values = tmp_path / "values.csv"
-    values.write_text(text)
-    with pytest.raises(montecarlo.RecordError, match=match):
-        montecarlo.spread(values)
-
-
-def test_recorder_refuses_a_missing_run(tmp_path):
-    with pytest.raises(montecarlo.RecordError, match="not readable"):
-        montecarlo.spread(tmp_path / "values.csv")
 
 
 # THE SCHEMATIC

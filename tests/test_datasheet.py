@@ -1241,6 +1241,54 @@ def test_write_fails_on_a_garbled_or_missing_table(table, capsys, name):
     assert not (table / "sheet.md").exists() and not (table / "sheet").exists()
 
 
+# PATHS
+
+def command_line(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+def one_line(result):
+    assert result.returncode == 1 and result.stdout == "", result.stdout
+    assert len(result.stderr.splitlines()) == 1 and result.stderr.startswith("datasheet: "), result.stderr
+    return result.stderr
+
+
+@pytest.mark.parametrize("table", ["file", "file/table", "file/a/table"])
+def test_collect_with_its_table_beneath_a_file_fails_in_one_line(case, table):
+    (case / "file").write_text("kept\n")
+    result = command_line("collect", *runs(case), "--drive", case / "drive.json", "--commit", COMMIT, "--table",
+                          case / table)
+    assert "a file stands there or above it; nothing was replaced" in one_line(result)
+    assert (case / "file").read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("out", ["file/sheet.md", "file/a/sheet.md"])
+def test_write_with_its_sheet_beneath_a_file_fails_in_one_line(table, out):
+    (table / "file").write_text("kept\n")
+    arguments = ("write", "--table", table / "table", "--pending", PENDING, "--out", table / out)
+    assert "a file stands there or above it; nothing was replaced" in one_line(command_line(*arguments))
+    assert "is not what" in one_line(command_line(*arguments, "--check"))
+    assert (table / "file").read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("folder", ["file", "file/table"])
+def test_write_from_a_table_beneath_a_file_fails_in_one_line(table, folder):
+    (table / "file").write_text("kept\n")
+    result = command_line("write", "--table", table / folder, "--pending", PENDING, "--out", table / "sheet.md")
+    assert "run.toml" in one_line(result)
+    assert not (table / "sheet.md").exists()
+
+
+@pytest.mark.parametrize("out", ["sheet", ".", "sheet.txt"])
+def test_write_to_other_than_a_markdown_file_fails_in_one_line_and_writes_nothing(table, out):
+    before = sorted(path.name for path in table.iterdir())
+    result = subprocess.run([sys.executable, str(SCRIPT), "write", "--table", table / "table", "--pending", PENDING,
+                             "--out", out], cwd=table, capture_output=True, text=True)
+    assert "not a .md file" in one_line(result)
+    assert sorted(path.name for path in table.iterdir()) == before
+
+
 # SHEET PIECES
 
 @pytest.mark.parametrize("worst, low, high, expected", [

@@ -189,6 +189,9 @@ def publish(files):
     """Writes every file under a temporary name beside its own and moves them into place once all are written."""
     try:
         staged = views.stage(files)
+    except (FileExistsError, NotADirectoryError) as error:
+        raise SheetError(f"{error.filename}: not a folder, as a file stands there or above it; nothing was "
+                         "replaced") from error
     except OSError as error:
         raise SheetError(f"{error.filename or 'a staged file'}: {one_line(error)}; nothing was replaced") from error
     try:
@@ -1438,6 +1441,8 @@ def draw(curves):
 def write(args):
     table = Path(args.table)
     out = Path(args.out)
+    if out.suffix != ".md":
+        raise SheetError(f"--out {args.out}: not a .md file")
     run = read_run_toml(table / "run.toml")
     rows = read_rows_csv(table / "rows.csv")
     curves = read_curves_csv(table / "curves.csv")

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build/signoff/lowpass/netlists/lowpass.spice"
 NODES = ("inp", "inn", "yp", "yn", "outp", "outn", "sm1", "sm2", "nb", "pb", "cmref", "cmg1", "cmg2")
-VALUE = re.compile(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\Z")
+VALUE = re.compile(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnu]?)\Z")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -15,8 +15,19 @@ class WiringError(RuntimeError):
     pass
 
 
+def read_netlist(path: Path) -> str:
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise WiringError(f"{path}: not a text netlist") from None
+    except OSError as error:
+        raise WiringError(f"{path}: {error.strerror or error}") from None
+
+
 def couplings(text: str) -> dict[tuple[str, str], float]:
     """Capacitance between every two nets of an extracted netlist, in F, over its capacitors (lines C...)."""
+    if "\x00" in text:
+        raise WiringError("not a text netlist: it holds NUL bytes")
     found = defaultdict(float)
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -51,8 +62,8 @@ def main() -> int:
     parser.add_argument("netlist", nargs="?", type=Path, default=EXTRACTED)
     arguments = parser.parse_args()
     try:
-        rows = node_table(couplings(arguments.netlist.read_text()))
-    except (OSError, WiringError) as error:
+        rows = node_table(couplings(read_netlist(arguments.netlist)))
+    except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     print("| Node | Wiring (fF) | Largest share (fF) |")

@@ -43,7 +43,7 @@ Sizes are the LEF sizes of the parts from `make parts`, and areas are signoff's 
 | lp_c3 | 111.050 | 78.975 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
 | lp_ccomp | 39.320 | 26.645 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
 
-The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out.
+The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out. The script checks every GDS before it draws, and the committed pictures are replaced only when all eight are drawn within their sizes (150 kB for a part, 200 kB for the block).
 
 - lp_gm puts the pair above the channel and its tail below. Its seven tracks carry d1, d2, g1, g2, nb, the pair's source and vss.
 - lp_loads puts the p halves of the five loads above the channel and the n halves below, so each pair of loads shares its column. inp and inn, and yp and yn, have mirrored neighbours. outp and outn border the middle nets of the channel, outp beside cmg1 and outn beside vdd, so only their stubs are matched.

@@ -176,6 +176,8 @@ def test_old_weights_miss_the_recorded_figure():
     ("samples = 300\nsigma_over_mean = 3.4\n", "no relative spread"),
     ("samples = 300\nsigma_over_mean = \"0.034\"\n", "no relative spread"),
     ("samples = 300\nsigma_over_mean = 0.034\n[", "no Monte Carlo figure"),
+    ("samples = 300\nsigma_over_mean = 0.034\n", "where the budget is the schematic's"),
+    ("samples = 300\nsigma_over_mean = 0.034\nnetlist = \"layout\"\n", "where the budget is the schematic's"),
 ])
 def test_missing_or_garbled_record_is_refused(tmp_path, text, match):
     path = tmp_path / "montecarlo.toml"

@@ -516,6 +516,8 @@ def montecarlo_figure(path: Path) -> dict:
         raise SizingError(f"{path}: samples = {samples!r} is no sample count")
     if isinstance(figure, bool) or not isinstance(figure, float) or not 0 < figure < 1:
         raise SizingError(f"{path}: sigma_over_mean = {figure!r} is no relative spread")
+    if data.get("netlist") != "schematic":
+        raise SizingError(f"{path}: netlist = {data.get('netlist')!r}, where the budget is the schematic's")
     return data
 
 

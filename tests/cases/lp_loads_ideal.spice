@@ -1,0 +1,10 @@
+.subckt lp_loads inp inn yp yn outp outn pb cmg1 cmg2 vdd
++ iinp=5u iinn=5u iyp=2.5u iyn=2.5u ioutp=2.5u ioutn=2.5u
+
+iinp vdd inp {iinp}
+iinn vdd inn {iinn}
+iyp vdd yp {iyp}
+iyn vdd yn {iyn}
+ioutp vdd outp {ioutp}
+ioutn vdd outn {ioutn}
+.ends lp_loads

@@ -1,0 +1,54 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
+from simulate import MODELS, ROOT, ngspice
+
+STANDINS = ROOT / "tests/cases/kit_standins.spice"
+CONFIG = ROOT / "signoff/lowpass_parts.toml"
+
+
+def bench_deck(bench: str, cells: list[Path], kit: bool = False) -> str:
+    """A bench of signoff/lowpass_parts.toml at 1.8 V and 27 C on these cell netlists, with the kit's stand-ins or
+    with the kit's own models at tt."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    header = [lines[0], ".temp 27", ".param vdd=1.8", f".lib {MODELS} tt" if kit else f".include {STANDINS}"]
+    header += [f".include {cell}" for cell in cells]
+    return "\n".join(header + lines[1:]) + "\n"
+
+
+def run(bench: str, folder: Path, cell_text: str, kit: bool = False) -> str:
+    """What benches/<bench> prints on a cell netlist written into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "part.spice").write_text(cell_text)
+    return ngspice(folder, bench_deck(bench, [folder / "part.spice"], kit))
+
+
+def row_limits(name: str) -> tuple[float | None, float | None]:
+    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == name]
+    assert len(rows) == 1, f"{len(rows)} rows named {name}"
+    return rows[0].get("min"), rows[0].get("max")
+
+
+def passes(name: str, value: float) -> bool:
+    low, high = row_limits(name)
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def just_past(name: str, step: float) -> list[tuple[float, bool]]:
+    """Values a step inside and a step outside each limit of a row, each with whether it passes."""
+    cases = []
+    low, high = row_limits(name)
+    if low is not None:
+        cases += [(low - step, False), (low + step, True)]
+    if high is not None:
+        cases += [(high - step, True), (high + step, False)]
+    return cases
+
+
+def schematic(folder: Path) -> str:
+    """The text of the block's schematic netlist, which holds every part as a subcircuit."""
+    spec = importlib.util.spec_from_file_location("sizing", ROOT / "designs/lowpass/sizing.py")
+    sizing = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sizing)
+    return sizing.write_netlist(folder / "lowpass.spice").read_text()

@@ -1,0 +1,85 @@
+import math
+
+import pytest
+
+from part_bench import just_past, passes, run, schematic
+from simulate import FIGURE, ROOT, figures, with_parameters
+
+MODEL = ROOT / "tests/cases/lp_bias_ideal.spice"
+NAMES = ("inb_ua", "ipb_ua", "cmref_v", "nb_v", "pb_v", "idd_ua")
+ROWS = {"bias_nb": ("inb", "inb_ua"), "bias_pb": ("ipb", "ipb_ua")}
+
+# The stand-ins' nfet and their res_high_po sheet
+KP = 100e-6
+SHEET = 325
+
+
+def printed(text: str) -> dict[str, float]:
+    found = {}
+    for name in NAMES:
+        values = figures(text, name)
+        assert len(values) == 1, name
+        found[name] = values[0]
+    return found
+
+
+def model(**values) -> str:
+    return with_parameters(MODEL, **values)
+
+
+def test_ideal_part(tmp_path):
+    """Each replica is the diode it copies at the same gate and drain voltage, so it carries the diode's current.
+    The part's own supply is both currents."""
+    text = run("bias.sp", tmp_path, model(inb=2.2e-6, ipb=2.7e-6, vcmref=0.95))
+    assert len(FIGURE.findall(text)) == len(NAMES)
+    measured = printed(text)
+    assert [measured[name] for name in ("inb_ua", "ipb_ua", "cmref_v", "idd_ua")] == pytest.approx(
+        [2.2, 2.7, 0.95, 4.9], rel=1e-5)
+
+
+def test_replicas_are_one_unit_and_four_fingers(tmp_path):
+    """An nb diode of twice the unit's width halves the current in the unit replica, and pb fingers of half the
+    width double it in the four-finger replica."""
+    measured = printed(run("bias.sp", tmp_path, model(nb_width=4, pb_width=0.5)))
+    assert [measured["inb_ua"], measured["ipb_ua"]] == pytest.approx([1.25, 5.0], rel=1e-5)
+
+
+def test_part_on_square_law_devices(tmp_path):
+    """lp_bias as drawn on the stand-ins. The loop of lp_ref_n1 (4/2 um) and lp_ref_n8 (eight of them) over R sets
+    vov1 (1 - 1/sqrt(8)) = i R, so i = 2 (1 - 1/sqrt(8))^2 / (kp (w/l) R^2) = 1.2002 uA with R = 8 segments of 32
+    squares over 1.41 um. lp_ref_pcopy has twice the fingers of the mirror's diode, so nb and pb carry 2.4005 uA.
+    cmref is the replica's vgs at half of pb's current over lp_rcm."""
+    measured = printed(run("bias.sp", tmp_path, schematic(tmp_path)))
+    resistance = 8 * SHEET * 32 / 1.41
+    reference = 2 * (1 - 1 / math.sqrt(8)) ** 2 / (KP * 2 * resistance**2)
+    assert reference == pytest.approx(1.2002e-6, rel=1e-4)
+    assert measured["inb_ua"] == pytest.approx(2e6 * reference, rel=1e-3)
+    assert measured["ipb_ua"] == pytest.approx(2e6 * reference, rel=1e-3)
+    replica = reference * (16 * SHEET * 65 / 1.41) + 0.4 + math.sqrt(2 * reference / (KP * 8))
+    assert measured["cmref_v"] == pytest.approx(replica, rel=1e-3)
+
+
+EDGES = [(row, value, inside) for row in ROWS for value, inside in just_past(row, 0.01)]
+
+
+@pytest.mark.parametrize("row, value, inside", EDGES)
+def test_edge_of_each_row(tmp_path, row, value, inside):
+    """Each current a step inside and a step past each limit of its row, with the other current nominal."""
+    parameter, name = ROWS[row]
+    measured = printed(run("bias.sp", tmp_path, model(**{parameter: value * 1e-6})))
+    assert measured[name] == pytest.approx(value, rel=1e-5)
+    assert passes(row, measured[name]) == inside
+    other = "bias_pb" if row == "bias_nb" else "bias_nb"
+    assert passes(other, measured[ROWS[other][1]])
+
+
+def test_missing_nb_diode_fails(tmp_path):
+    """Without its diode nb floats to megavolts on gmin, and the replica's current is far past any limit."""
+    measured = printed(run("bias.sp", tmp_path, model().replace("xnb nb nb", "* xnb nb nb")))
+    assert measured["inb_ua"] > 1e6
+    assert not passes("bias_nb", measured["inb_ua"])
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(AssertionError, match="unknown subckt"):
+        run("bias.sp", tmp_path, model().replace("lp_bias", "lp_bias_ideal"))

@@ -1,0 +1,75 @@
+import math
+import re
+
+import pytest
+
+from part_bench import just_past, passes, run, schematic
+from simulate import FIGURE, ROOT, figures, with_parameters
+
+MODEL = ROOT / "tests/cases/lp_gm_ideal.spice"
+NAMES = ("itail_ua", "gm_us", "gm_per_id")
+
+# The stand-ins' nfet
+KP = 100e-6
+
+
+def printed(text: str) -> dict[str, float]:
+    found = {}
+    for name in NAMES:
+        values = figures(text, name)
+        assert len(values) == 1, name
+        found[name] = values[0]
+    return found
+
+
+def hand(gm: float, itail: float) -> dict[str, float]:
+    return {"itail_ua": 1e6 * itail, "gm_us": 1e6 * gm, "gm_per_id": 2 * gm / itail}
+
+
+def model(**values) -> str:
+    return with_parameters(MODEL, **values)
+
+
+def test_ideal_part(tmp_path):
+    """gm of one side is the slope of one side's current against the differential input, so i1 - i2 = gm vd."""
+    text = run("gm.sp", tmp_path, model(gm=48e-6, itail=4e-6))
+    assert len(FIGURE.findall(text)) == len(NAMES)
+    assert printed(text) == pytest.approx(hand(48e-6, 4e-6), rel=1e-5)
+
+
+def test_part_on_square_law_devices(tmp_path):
+    """lp_gm as drawn on the stand-ins. The bench's diode is one unit of nb and the tail two, so the tail carries
+    5 uA, and each side of 16/1 um at 2.5 uA has gm = sqrt(2 kp (w/l) id) = 89.44 uS. A bench diode of twice the
+    unit, or a tail read as one side, would be off by two."""
+    measured = printed(run("gm.sp", tmp_path, schematic(tmp_path)))
+    gm = math.sqrt(2 * KP * 16 * 2.5e-6)
+    assert gm == pytest.approx(89.443e-6, rel=1e-4)
+    assert measured == pytest.approx(hand(gm, 5e-6), rel=1e-4)
+
+
+@pytest.mark.parametrize("value, inside", just_past("gm", 0.1))
+def test_edge_of_the_row(tmp_path, value, inside):
+    measured = printed(run("gm.sp", tmp_path, model(gm=value * 1e-6)))
+    assert measured["gm_us"] == pytest.approx(value, rel=1e-5)
+    assert passes("gm", measured["gm_us"]) == inside
+
+
+def test_crossed_drains_fail(tmp_path):
+    """Drains crossed read the same gm with the wrong sign, below any lower limit."""
+    crossed = model().replace("bside1 d1 ", "bside1 d2 ").replace("bside2 d2 ", "bside2 d1 ")
+    measured = printed(run("gm.sp", tmp_path, crossed))
+    assert measured["gm_us"] == pytest.approx(-55.44, rel=1e-5)
+    assert not passes("gm", measured["gm_us"])
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(AssertionError, match="unknown subckt"):
+        run("gm.sp", tmp_path, model().replace("lp_gm", "lp_gm_ideal"))
+
+
+def test_part_that_is_off_fails(tmp_path):
+    """A part with no tail current reads no gm, and its gm over Id, zero over zero, is printed with no number."""
+    text = run("gm.sp", tmp_path, model(gm=0, itail=0))
+    assert figures(text, "gm_us") == [0]
+    assert not passes("gm", 0)
+    assert re.search(r"(?m)^gm_per_id = *$", text)

@@ -174,7 +174,6 @@ These rows of signoff/pending concern lowpass and stand open.
 
 | Item | Reason |
 |---|---|
-| lowpass_parts:spec | tool: signoff's analog kind needs at least one binding row measured by a bench, and the parts of lowpass have none of their own, because every figure is the block's (signoff/lowpass.toml); drc, lvs, pex and lef, which signoff/lowpass_parts.toml is for, run on every part |
 | lowpass_plan:area | missed, a stretch row: 76,584 um2 (at most 50,000 um2; the architecture's estimate is 30,000 um2); lp_bias is as large as both MIM arrays together and the right column of narrow parts leaves room beside it (doc/lowpass_layout.md) |
 
 ## Curves

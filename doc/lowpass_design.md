@@ -86,6 +86,49 @@ From ngspice .op of the schematic with the ac bench's sources, rerun at commit d
 
 At ss, 1.62 V and -40 C the tail mirror keeps 0.23 V across it and the reference's pmos mirror 1.21 V of source-gate voltage.
 
+## Figures of the parts
+
+Each part of the layout (doc/lowpass_layout.md) has rows of its own in signoff/lowpass_parts.toml, measured on the part's extraction at the specification's corners, tt, ss and ff at 27 C. The benches feed a part the sizing's currents and levels, not lp_bias's, so that a row holds the part alone. Where a part needs nb, a unit nfet diode (2/4 um, the size of lp_bias's nb diode) carries the sizing's unit current of 2.5 uA. The nodes and references stand at 0.934 V, the block's common mode at tt and 27 C.
+
+| Bench | Part | Row figure | How it is read |
+|---|---|---|---|
+| benches/gm.sp | lp_gm | gm_us | gm of one side, (i1 - i2) / (vg1 - vg2) at 1 kHz, with gates and drains at 0.934 V |
+| benches/bias.sp | lp_bias | inb_ua, ipb_ua | a unit nfet with its gate on nb and four pfet fingers with their gates on pb, each with its drain held at the node's own voltage by a controlled source, so that each carries the current of the diode it copies |
+| benches/cmfb.sp | lp_cmfb | gcm_us | fall of the current of two pfet fingers on cmg (one controlled load of an input, like lp_pctl2) per volt of common mode on p and n, at 1 kHz, with cmref at 0.934 V |
+| benches/loads.sp | lp_loads | load_err_pct | current of each load against the pairs' current that it must match, with pb set by four pfet fingers at 2.5 uA and each cmg by two at 1.25 uA |
+| benches/capacitors.sp | lp_c2, lp_c3, lp_ccomp | cap_err_pct | capacitance of each group at 1 MHz over the kit's nominal for its drawn units, less one |
+
+The benches also print the tail current and gm/Id (gm), cmref, nb, pb and the part's own supply current (bias), the copy's current at balance and the tail current (cmfb), and each capacitance in pF. No row reads these.
+
+| Row | Limit | Why |
+|---|---|---|
+| gm | 51.0 uS to 59.9 uS | the sizing's 55.44 uS within 8 %. The passive corners take most of the f3db window and leave about 8 % for temperature, transistors and the centring (the architecture's bias section), and at a fixed tail current only the transistors move gm |
+| bias_nb, bias_pb | 2.3 uA to 2.7 uA | the sizing's unit current of 2.5 uA within 8 %, because gm follows the tail current |
+| cmfb_gcm | 9.7 uS to 14.6 uS | the sizing gives the loops no figure, so the row holds the part's own figure at tt, 12.14 uS, within 20 %. That moves the loop gain by under 2 dB, against the 20 dB of gain margin measured on the block's loops (Common-mode loops below), and a copy off by a factor of two would read 6 uS or 24 uS |
+| load_current | -5 % to 5 % | one finger more or less is 12.5 % at an input and 25 % at a y node or an output |
+| capacitance | 0 % to 6 % | as the row cap_value of signoff/primitives.toml (doc/primitives.md). The wiring can only add to the kit's nominal, and C2 with a unit missing reads 6.3 % low |
+
+`signoff run signoff/lowpass_parts.toml -j 2` on the tree of commit fe12b4d, on 2026-12-22, ended in SIGNOFF PASS (build/signoff/lowpass_parts/spec/values.csv):
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| gm (uS) | 54.78 | 54.53 | 55.01 | 51.0 to 59.9 |
+| bias_nb (uA) | 2.532 | 2.508 | 2.553 | 2.3 to 2.7 |
+| bias_pb (uA) | 2.523 | 2.476 | 2.564 | 2.3 to 2.7 |
+| cmfb_gcm (uS) | 12.14 | 11.89 | 12.30 | 9.7 to 14.6 |
+| load_current, farthest from 0 (%) | -0.29 | -0.54 | -0.08 | -5 to 5 |
+| capacitance, C2, C3 and the four compensation capacitors (%) | 2.64, 2.43, 0.85 to 1.00 | the same | the same | 0 to 6 |
+
+We compared each figure at tt with a hand calculation.
+
+- gm. The bench's tail carries 4.875 uA, a little under the block's 4.94 uA because nb's diode carries 2.5 uA here against 2.53 uA in the block. A side carries 2.438 uA, and the gm/Id of 22.6 /V of the architecture's sizing table gives 55.09 uS. The bench reads 54.78 uS, 0.6 % lower. A tail read as one side, or a pair at half its current, would be a factor of two off.
+- nb and pb. lp_rbias is eight segments of res_high_po 1.41 by 32 um, 61.18 kOhm by the kit's card (as in benches/resistor.sp). The PTAT drop across it, n Vt ln 8, is 70 mV to 81 mV for n from 1.3 to 1.5, so the reference carries 1.14 uA to 1.32 uA. lp_ref_pcopy has eight fingers against the four of the mirror's diode, so nb carries twice that, 2.29 uA to 2.64 uA. The bench reads 2.532 uA, which is the 77.5 mV across lp_rbias of the mismatch budget (n = 1.44) within 0.05 %. pb takes nb's current through one unit (xdpbn) into four fingers, and the bench reads 0.4 % less, 2.523 uA, because xdpbn's drain stands at pb (0.66 V), below the nb diode's 0.75 V.
+- gcm. The bench's tail carries 2.428 uA, 1.214 uA a side. With the input pair's gm/Id of 22.47 /V (the gm bench) a side's gm is 27.3 uS, and the copy loses half of it per volt of common mode, 13.6 uS. The bench reads 12.14 uS, 11 % lower, because the CMFB pair (4/1 um a side) runs at twice the input pair's current per square, where gm/Id is lower. At balance the copy carries 1.120 uA, a little under half the tail, because the pair's other side has its drain at vdd.
+- Loads. The finger ratios give 5 uA at each input (6/4 of 2.5 uA and 2/2 of 1.25 uA), 2.5 uA at each y node (3/4 and 1/2) and 2.5 uA at each output (4/4). The bench reads 0.25 % to 0.29 % less, because the loads stand at 0.87 V to 0.90 V of source-drain voltage against the 1.14 V of the pb diode.
+- Capacitors. 16 and 32 units of 176.5 fF give C2 = 2.825 pF and C3 = 5.649 pF, and two units of 102.2 fF give each compensation capacitor 0.2045 pF. The bench reads 2.899 pF, 5.786 pF and 0.2065 pF. C2 and C3 are the same as in the row cap_value of signoff/primitives.toml on the same cells.
+
+Each bench has a short test (tests/test_gm_bench.py, test_bias_bench.py, test_cmfb_bench.py, test_loads_bench.py and test_capacitors_bench.py). Each runs the bench on an ideal part with a known answer, one step inside and one step past each limit of its rows, and on broken parts (crossed drains, no nb diode, no loop diode, a load or a plate missing, a missing cell), which read outside the limits or print no number. lp_gm, lp_bias, lp_cmfb and lp_loads also run as drawn on square-law stand-ins for the kit's fets and poly resistors (tests/cases/kit_standins.spice), where each figure has a closed form (89.44 uS, 2.4005 uA, 15.81 uS and 0 %), and the three arrays run as drawn on the kit's model at tt with no wiring, where each reads 0 %. In scratch runs on 2026-12-22, a bench diode or replica of the wrong size, a figure read with the wrong sign or against the wrong target, and a capacitor unit that the bench no longer follows each failed these tests.
+
 ## Bias study
 
 The gm of every transconductor is set by its tail, so the bias decides how f3db, Zin and the supply move with process, temperature and the passives. We compared two forms on the schematic, both self-biased loops with a 1:1 pmos mirror over two nmos and a res_high_po resistor, so that only the reference changed.

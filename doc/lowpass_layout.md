@@ -1,6 +1,6 @@
 # lowpass layout
 
-The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the capacitor arrays lp_c2, lp_c3 and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction and LEF), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
+The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the capacitor arrays lp_c2, lp_c3 and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction, LEF and the part's own figures at tt, ss and ff), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
 
 | Part | Holds | Instances in lowpass | Ports |
 |---|---|---|---|
@@ -62,6 +62,8 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 | pex | 6 of 6 |
 | lef | 18 of 18 items |
 | spec | open, a tool row of signoff/pending: signoff's analog kind needs a binding row measured by a bench, and the parts have none of their own |
+
+Since commit fe12b4d each part has rows of its own, measured by a bench at tt, ss and ff (doc/lowpass_design.md, Figures of the parts), and the tool row has left signoff/pending. `signoff run signoff/lowpass_parts.toml -j 2` on the tree of that commit, on 2026-12-22, ended in SIGNOFF PASS, with spec 7 of 7 items and drc, lvs, pex and lef as above.
 
 On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), `signoff run signoff/lowpass_parts.toml --only lef,rebuilt,lvs,drc,pex` passed lef (21 of 21 items), lvs, pex and drc on all seven parts, with the areas of the table above.
 
@@ -162,6 +164,7 @@ Timed runs on this 8-core machine:
 |---|---|---|
 | `make parts` and `make lowpass` (layout only) | 1 | under 1 s each |
 | `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 22 s |
+| `signoff run signoff/lowpass_parts.toml -j 2`, at 71b1af6 (no rows of the parts) and at 3f6db2a and fe12b4d (with them), on 2026-12-22 | 2 (taskset -c 6,7), other runs beside it | 6.1 s to 6.3 s before, 7.9 s to 9.3 s with the rows, of which spec 7 s to 8 s |
 | `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s, and 434 s with the noise and im3 benches added, run by itself |
 | `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 470 s |
 | `signoff run signoff/lowpass_centre.toml`, with wire resistance | 6, beside the other two | 86 s |

@@ -1,3 +1,4 @@
+import operator
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -26,6 +27,7 @@ class Canvas:
         return self._index[key]
 
     def box(self, layer: tech.Layer, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> kdb.Box:
+        x0, y0, x1, y1 = (operator.index(value) for value in (x0, y0, x1, y1))
         for value in (x0, y0, x1, y1):
             if value % tech.GRID:
                 raise AssertionError(f"{layer.name} edge {value} nm is off the {tech.GRID} nm grid")

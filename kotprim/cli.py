@@ -21,6 +21,8 @@ def one_line(error: BaseException) -> str:
 
 def load_case(path: Path):
     """The primitive that a case file describes, validated; nothing is drawn yet."""
+    if path.is_dir():
+        raise CaseError(f"{path}: is a folder, not a case file")
     if not path.is_file():
         raise CaseError(f"{path}: no such case file")
     try:
@@ -65,7 +67,9 @@ def load_case(path: Path):
 def build(paths: list[Path], out: Path) -> list[Path]:
     """Every case is drawn, and every view written under a temporary name, before any view takes its own name.
 
-    A bad case, a failed write or a killed build then leaves the earlier views in out as they were.
+    A bad case, a failed write, SIGINT, SIGTERM or SIGHUP then leaves the earlier views in out as they were, and no
+    file of this build (views.install). A SIGKILL can leave hidden .part and .old files beside the views and, while
+    the views are moved into place, some new and the others as they were.
     """
     files, names = {}, {}
     for path in paths:
@@ -86,17 +90,24 @@ def build(paths: list[Path], out: Path) -> list[Path]:
         while not folder.exists() and folder != folder.parent:
             made.add(folder)
             folder = folder.parent
-    try:
-        staged = views.stage(files)
-    except OSError as error:
+
+    def remove_made():
         for folder in sorted(made, key=lambda folder: len(folder.parts), reverse=True):
             with contextlib.suppress(OSError):
                 folder.rmdir()
-        raise CaseError(f"{out}: cannot write the views ({one_line(error)})") from None
+
     try:
-        return views.commit(staged)
+        return views.install(files)
+    except views.MoveError as error:
+        remove_made()
+        raise CaseError(f"{out}: cannot move the views into place ({one_line(error)}); the earlier views are as "
+                        f"they were") from None
     except OSError as error:
-        raise CaseError(f"{out}: cannot move the views into place ({one_line(error)})") from None
+        remove_made()
+        raise CaseError(f"{out}: cannot write the views ({one_line(error)})") from None
+    except BaseException:
+        remove_made()
+        raise
 
 
 # Exit status of check: 1 when a layout breaks the rule, 2 when the rule could not run on one.
@@ -150,6 +161,9 @@ def main(argv=None) -> int:
         except (CaseError, symbol.SymbolError) as error:
             print(f"kotprim: {one_line(error)}", file=sys.stderr)
             return 1
+        except views.Stopped as stop:
+            print(f"kotprim: {stop}; the earlier symbols in {arguments.out} are as they were", file=sys.stderr)
+            return 128 + stop.number
         return 0
     try:
         for path in build(arguments.cases, Path(arguments.out)):
@@ -157,6 +171,9 @@ def main(argv=None) -> int:
     except CaseError as error:
         print(f"kotprim: {error}", file=sys.stderr)
         return 1
+    except views.Stopped as stop:
+        print(f"kotprim: {stop}; the earlier views in {arguments.out} are as they were", file=sys.stderr)
+        return 128 + stop.number
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -70,27 +71,48 @@ REACH = 10 ** 8     # nm from the origin, far beyond any die
 
 
 def refuse(parameter: str, value, reason: str):
-    raise ValueError(f"{parameter} = {value!r}: {reason}")
+    # The repr of an array or a long list runs over several lines.
+    raise ValueError(" ".join(f"{parameter} = {value!r}: {reason}".split()))
 
 
 def limit(key: str) -> str:
     """A rule as a refusal quotes it."""
     entry = tech.RULES[key]
+    if entry.text.endswith(", in nm2"):
+        return f"the {entry.text.removesuffix(', in nm2')} of {entry.value} nm2 ({entry.name})"
     return f"the {entry.text} of {entry.value} nm ({entry.name})"
 
 
 def integer(value) -> bool:
-    return isinstance(value, int) and not isinstance(value, bool)
+    """A whole number, a NumPy integer among them, but not a bool."""
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
 
 
 def coordinate(parameter: str, value) -> int:
     if not integer(value):
         refuse(parameter, value, "must be a whole number of nm")
+    value = int(value)
     if abs(value) > REACH:
         refuse(parameter, value, f"lies over {REACH} nm from the origin")
     if value % tech.GRID:
         refuse(parameter, value, f"is off the {tech.GRID} nm manufacturing grid (x.1b)")
     return value
+
+
+def within(parameter: str, value, edges, what: str):
+    """Refuses a shape with an edge over REACH from the origin, before anything is drawn."""
+    far = max(abs(edge) for edge in edges)
+    if far > REACH:
+        refuse(parameter, value, f"puts {what} at {far} nm from the origin, over {REACH} nm")
+
+
+def sized(parameter: str, value, layer: str, width: int, height: int, what: str):
+    """Refuses a shape of the layer narrower than its width rule or smaller than its area rule."""
+    rules = METALS[layer]
+    if min(width, height) < rule(rules.width):
+        refuse(parameter, value, f"leaves {what} {width} by {height} nm, under {limit(rules.width)}")
+    if width * height < rule(rules.area):
+        refuse(parameter, value, f"leaves {what} of {width * height} nm2, under {limit(rules.area)}")
 
 
 def metal(parameter: str, value, choices: tuple[str, ...] = tech.ROUTING) -> str:
@@ -103,7 +125,7 @@ def width_of(parameter: str, value, layer: str) -> int:
     least = rule(METALS[layer].width)
     if value is None:
         return least
-    coordinate(parameter, value)
+    value = coordinate(parameter, value)
     if value < least:
         refuse(parameter, value, f"is under {limit(METALS[layer].width)}")
     return value
@@ -112,7 +134,7 @@ def width_of(parameter: str, value, layer: str) -> int:
 def count(parameter: str, value) -> int:
     if not integer(value) or value < 1:
         refuse(parameter, value, "must be a whole number of cuts, one or more")
-    return value
+    return int(value)
 
 
 def axis(parameter: str, value, optional: bool = False) -> str | None:
@@ -182,6 +204,18 @@ def pad(layer: str, needs: list[kdb.Box], along: str | None) -> kdb.Box:
     return grow(box, side, side)
 
 
+def reach(x: int, y: int, layers: list[str], rows: int, columns: int):
+    """Refuses cuts that would run over REACH from the origin, before a box of them is made."""
+    for pair in zip(layers, layers[1:]):
+        size, space = rule(VIAS[pair].size), rule(VIAS[pair].space)
+        for parameter, number, centre in (("rows", rows, y), ("columns", columns, x)):
+            low, high = halves(number * size + (number - 1) * space)
+            far = max(abs(centre - low), abs(centre + high))
+            if far > REACH:
+                refuse(parameter, number, f"puts {VIAS[pair].layer.name} cuts at up to {far} nm from the origin, "
+                                          f"over {REACH} nm")
+
+
 def levels(bottom: str, top: str) -> list[str]:
     """The routing layers from bottom to top, both included."""
     low, high = sorted((tech.ROUTING.index(bottom), tech.ROUTING.index(top)))
@@ -216,18 +250,21 @@ def via_stack(canvas: Canvas, x: int, y: int, bottom: str, top: str, net: str | 
     of them on each level, and a pad on each layer. A pad keeps the larger of its two enclosure rules on every
     side, or with `along` ("x" or "y") only at both ends along that axis, so it is narrower across; it then grows
     to its layer's minimum area. Returns the pad of each layer by name."""
-    coordinate("x", x)
-    coordinate("y", y)
+    x = coordinate("x", x)
+    y = coordinate("y", y)
     metal("bottom", bottom)
     metal("top", top)
     if bottom == top:
         refuse("top", top, "is the bottom layer too, so the stack has no cut")
-    count("rows", rows)
-    count("columns", columns)
+    rows = count("rows", rows)
+    columns = count("columns", columns)
     axis("along", along, optional=True)
 
     layers = levels(bottom, top)
+    reach(x, y, layers, rows, columns)
     outlines, pads = plan(x, y, layers, rows, columns, along)
+    for layer in layers:
+        within("rows, columns", (rows, columns), pad_edges(pads[layer]), f"an edge of the {layer} pad")
     for layer in layers:
         canvas.box(tech.LAYERS[layer], *pad_edges(pads[layer]), net=net)
     for pair, outline in zip(zip(layers, layers[1:]), outlines):
@@ -240,7 +277,7 @@ def via_stack(canvas: Canvas, x: int, y: int, bottom: str, top: str, net: str | 
 def wire(canvas: Canvas, layer: str, points, width: int | None = None, net: str | None = None) -> list[kdb.Box]:
     """A wire on `layer` through `points`, two or more (x, y) in nm, each step along x or y. Each segment runs on
     by half the width past both of its points, so bends are filled. `width` in nm defaults to the layer's
-    minimum. Returns one box per segment."""
+    minimum. A wire of less than its layer's minimum area is refused. Returns one box per segment."""
     metal("layer", layer)
     width = width_of("width", width, layer)
     if not isinstance(points, (list, tuple)) or len(points) < 2:
@@ -248,6 +285,8 @@ def wire(canvas: Canvas, layer: str, points, width: int | None = None, net: str 
     for k, point in enumerate(points):
         if not isinstance(point, (list, tuple)) or len(point) != 2 or not all(integer(v) for v in point):
             refuse(f"points[{k}]", point, "must be an (x, y) pair of whole nm")
+    points = [(int(x), int(y)) for x, y in points]
+    for k, point in enumerate(points):
         if max(abs(point[0]), abs(point[1])) > REACH:
             refuse(f"points[{k}]", point, f"lies over {REACH} nm from the origin")
         if point[0] % tech.GRID or point[1] % tech.GRID:
@@ -261,11 +300,14 @@ def wire(canvas: Canvas, layer: str, points, width: int | None = None, net: str 
             refuse(f"points[{k}]", point, f"is diagonal from {tuple(before)}, and a wire only runs along x or y")
 
     low, high = halves(width)
-    boxes = []
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        boxes.append(canvas.box(tech.LAYERS[layer], min(x0, x1) - low, min(y0, y1) - low, max(x0, x1) + high,
-                                max(y0, y1) + high, net=net))
-    return boxes
+    edges = [(min(x0, x1) - low, min(y0, y1) - low, max(x0, x1) + high, max(y0, y1) + high)
+             for (x0, y0), (x1, y1) in zip(points, points[1:])]
+    for k, box in enumerate(edges):
+        within(f"points[{k + 1}]", points[k + 1], box, "an edge of the wire")
+    outline = kdb.Region([kdb.Box(*box) for box in edges]).merged()
+    if outline.area() < rule(METALS[layer].area):
+        refuse("points", points, f"leave a {layer} wire of {outline.area()} nm2, under {limit(METALS[layer].area)}")
+    return [canvas.box(tech.LAYERS[layer], *box, net=net) for box in edges]
 
 
 # TRACKS
@@ -281,16 +323,17 @@ def tracks(canvas: Canvas, layer: str, nets: list, start: int, end: int, first: 
     """Parallel tracks on `layer`, one per entry of `nets` (a net name or None), running along `along` from
     `start` to `end` in nm, the first centred on `first` across and each next one a pitch above it (along x) or
     right of it (along y). Give `pitch` or `spacing` in nm, or neither for the layer's minimum spacing. `width`
-    in nm defaults to the layer's minimum. Returns the tracks in order."""
+    in nm defaults to the layer's minimum. Tracks shorter than the layer's minimum width, or of less than its
+    minimum area, are refused. Returns the tracks in order."""
     metal("layer", layer)
     if not isinstance(nets, (list, tuple)) or not nets:
         refuse("nets", nets, "must be a list of one or more net names")
     for k, net in enumerate(nets):
         if net is not None and not isinstance(net, str):
             refuse(f"nets[{k}]", net, "must be a net name or None")
-    coordinate("start", start)
-    coordinate("end", end)
-    coordinate("first", first)
+    start = coordinate("start", start)
+    end = coordinate("end", end)
+    first = coordinate("first", first)
     if start == end:
         refuse("end", end, "equals start, which leaves tracks of no length")
     axis("along", along)
@@ -300,25 +343,27 @@ def tracks(canvas: Canvas, layer: str, nets: list, start: int, end: int, first: 
     if spacing is not None and pitch is not None:
         refuse("pitch", pitch, "is given with spacing; give one of them")
     if pitch is not None:
-        coordinate("pitch", pitch)
+        pitch = coordinate("pitch", pitch)
         if pitch - width < rule(key):
             refuse("pitch", pitch, f"leaves {pitch - width} nm between {width} nm tracks, under {limit(key)}")
     else:
         if spacing is None:
             spacing = rule(key)
-        coordinate("spacing", spacing)
+        spacing = coordinate("spacing", spacing)
         if spacing < rule(key):
             refuse("spacing", spacing, f"is under {limit(key)}")
         pitch = width + spacing
 
     low, high = halves(width)
     lo, hi = min(start, end), max(start, end)
-    boxes = []
-    for k, net in enumerate(nets):
+    sized("end", end, layer, hi - lo, width, "tracks")
+    every = []
+    for k in range(len(nets)):
         centre = first + k * pitch
         edges = (lo, centre - low, hi, centre + high) if along == "x" else (centre - low, lo, centre + high, hi)
-        boxes.append(canvas.box(tech.LAYERS[layer], *edges, net=net))
-    return boxes
+        within("pitch" if k else "first", pitch if k else first, edges, f"an edge of track {k}")
+        every.append(edges)
+    return [canvas.box(tech.LAYERS[layer], *edges, net=net) for edges, net in zip(every, nets)]
 
 
 # STRAPS
@@ -327,7 +372,7 @@ def port_box(parameter: str, value) -> kdb.Box:
     if isinstance(value, kdb.Box):
         box = value
     elif isinstance(value, (list, tuple)) and len(value) == 4 and all(integer(v) and abs(v) <= REACH for v in value):
-        box = kdb.Box(*value)
+        box = kdb.Box(*(int(v) for v in value))
     else:
         refuse(parameter, value, "must be a klayout.db.Box or an (x0, y0, x1, y1) box in nm")
     if box.empty() or box.width() == 0 or box.height() == 0:
@@ -358,8 +403,8 @@ def strap(canvas: Canvas, layer: str, ports: list, along: str, net: str | None =
         port_layer = below[-1]
     metal("port_layer", port_layer, below)
     axis("along", along)
-    count("rows", rows)
-    count("columns", columns)
+    rows = count("rows", rows)
+    columns = count("columns", columns)
     if not isinstance(ports, (list, tuple)) or not ports:
         refuse("ports", ports, f"must be a list of one or more {port_layer} boxes")
     boxes = [port_box(f"ports[{k}]", port) for k, port in enumerate(ports)]
@@ -371,7 +416,7 @@ def strap(canvas: Canvas, layer: str, ports: list, along: str, net: str | None =
         if max(lows) >= min(highs):
             refuse("ports", ports, f"share no span across a strap along {along}")
         at = (max(lows) + min(highs)) // 2 // tech.GRID * tech.GRID
-    coordinate("at", at)
+    at = coordinate("at", at)
 
     # Stacks
     layers = levels(port_layer, layer)
@@ -381,11 +426,14 @@ def strap(canvas: Canvas, layer: str, ports: list, along: str, net: str | None =
         middle = ((box.bottom + box.top) // 2 if along == "y" else (box.left + box.right) // 2)
         middle = middle // tech.GRID * tech.GRID
         x, y = (at, middle) if along == "y" else (middle, at)
+        reach(x, y, layers, rows, columns)
         outlines, pads = plan(x, y, layers, rows, columns, along)
         if not holds(box, outlines[0], lowest.below):
             every, end = lowest.below
             refuse(f"ports[{k}]", ports[k], f"cannot hold {rows} by {columns} {lowest.layer.name} cuts at ({x}, {y}) "
                                             f"inside {limit(every)} and {limit(end)}")
+        for name in layers[1:]:
+            within(f"ports[{k}]", ports[k], pad_edges(pads[name]), f"an edge of its {name} pad")
         stacks.append((k, outlines, pads))
 
     # Neighbouring stacks

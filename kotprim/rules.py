@@ -40,7 +40,8 @@ class Violation:
 class Report:
     path: str
     cell: str
-    devices: int
+    devices: int        # gates, each a piece of poly over diff
+    islands: int        # merged pieces of diff that poly touches, each held to its own ring
     violations: list[Violation]
 
     def __str__(self) -> str:
@@ -48,14 +49,17 @@ class Report:
             return "\n".join(str(violation) for violation in self.violations)
         each = "it lies" if self.devices == 1 else "each lies"
         noun = "device" if self.devices == 1 else "devices"
-        return (f"{NAME} passed: {self.path} {self.cell}: {self.devices} MOS {noun} checked, {each} in a closed "
-                f"tap ring of the right kind within {DISTANCE} um")
+        islands = "island" if self.islands == 1 else "islands"
+        return (f"{NAME} passed: {self.path} {self.cell}: {self.devices} MOS {noun} in {self.islands} diffusion "
+                f"{islands} checked, {each} in a closed tap ring of the right kind within {DISTANCE} um")
 
 
 # READING
 
 def load(path: Path, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
     """The layout in a GDS file and the cell to check: the one named, or else the single top cell."""
+    if path.is_dir():
+        raise CheckError(f"{path}: is a folder, not a GDS file")
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
     try:
@@ -245,7 +249,8 @@ def devices_in_rings(path: Path, layout: kdb.Layout, cell: kdb.Cell) -> Report:
     def layer(which: tech.Layer) -> kdb.Region:
         return flat(layout, cell, which)
 
-    devices = layer(tech.DIFF).merged().interacting(layer(tech.POLY))
+    poly = layer(tech.POLY)
+    devices = layer(tech.DIFF).merged().interacting(poly)
     if devices.is_empty():
         raise CheckError(f"{path}: cell {cell.name} has no MOS device (no diff touched by poly)")
 
@@ -269,4 +274,5 @@ def devices_in_rings(path: Path, layout: kdb.Layout, cell: kdb.Cell) -> Report:
             box = device.bbox()
             violations.append(Violation(str(path), cell.name, kind, (box.left + box.right) / 2 * dbu,
                                         (box.bottom + box.top) / 2 * dbu, what))
-    return Report(str(path), cell.name, len(polygons), violations)
+    gates = (devices & poly).merged().count()
+    return Report(str(path), cell.name, gates, len(polygons), violations)

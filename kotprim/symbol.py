@@ -108,6 +108,8 @@ def find(text: str, name: str, source: str) -> Subckt:
 
 
 def from_netlist(path: Path, name: str) -> Subckt:
+    if path.is_dir():
+        raise SymbolError(f"{path}: is a folder, not a netlist")
     if not path.is_file():
         raise SymbolError(f"{path}: no such netlist")
     try:
@@ -223,8 +225,8 @@ def files(symbols: list[tuple[Subckt, str]], out: Path) -> dict[Path, bytes]:
 def write(cases: list[Path], netlist: Path | None, name: str | None, out: Path) -> list[Path]:
     """The symbol of every case and, with a netlist, of its subcircuit name, under out/symbols.
 
-    Every symbol is drawn before any is written, and each file is written under a temporary name first, so a bad
-    input writes nothing and leaves the earlier symbols as they were.
+    Every symbol is drawn before any is written, and then all are written together (views.install), so a bad input,
+    a failed write, SIGINT, SIGTERM or SIGHUP writes nothing and leaves the earlier symbols as they were.
     """
     if (netlist is None) != (name is None):
         raise SymbolError("--subckt and --name go together: --subckt NETLIST --name SUBCIRCUIT")
@@ -243,10 +245,9 @@ def write(cases: list[Path], netlist: Path | None, name: str | None, out: Path) 
             raise SymbolError(f"{netlist}: name {subckt.name!r} is taken by {taken[subckt.name.lower()]}")
         symbols.append((subckt, netlist.as_posix()))
     try:
-        staged = views.stage(files(symbols, out))
+        return views.install(files(symbols, out))
+    except views.MoveError as error:
+        raise SymbolError(f"{out}: cannot move the symbols into place ({cli.one_line(error)}); the earlier symbols "
+                          f"are as they were") from None
     except OSError as error:
         raise SymbolError(f"{out}: cannot write the symbols ({cli.one_line(error)})") from None
-    try:
-        return views.commit(staged)
-    except OSError as error:
-        raise SymbolError(f"{out}: cannot move the symbols into place ({cli.one_line(error)})") from None

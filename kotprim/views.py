@@ -1,7 +1,10 @@
 import contextlib
 import errno
 import os
+import shutil
+import signal
 import tempfile
+import threading
 from pathlib import Path
 
 import klayout.db as kdb
@@ -129,42 +132,180 @@ def temporary(path: Path) -> Path:
     return path.with_name(f".{path.name}.{os.getpid()}.part")
 
 
+def backup(path: Path) -> Path:
+    return path.with_name(f".{path.name}.{os.getpid()}.old")
+
+
+# SIGNALS
+
+STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+
+
+class Stopped(BaseException):
+    """A SIGTERM or SIGHUP that stopped a write of views."""
+
+    def __init__(self, number: int):
+        super().__init__(f"stopped by {signal.Signals(number).name}")
+        self.number = number
+
+
+class Guard:
+    """SIGINT, SIGTERM and SIGHUP during a write: the first is raised, so that the write is undone as on an error,
+    and any later one waits until the clean-up is done and then goes to the handler that stood before."""
+
+    def __init__(self):
+        self.holding = False
+        self.waiting: list[int] = []
+        self.earlier = {}
+
+    def __enter__(self) -> "Guard":
+        # A signal ignored, as SIGHUP under nohup, stays ignored.
+        if threading.current_thread() is threading.main_thread():
+            self.earlier = {number: signal.signal(number, self.stop) for number in STOPS
+                            if signal.getsignal(number) is not signal.SIG_IGN}
+        return self
+
+    def __exit__(self, *exception):
+        for number, handler in self.earlier.items():
+            signal.signal(number, handler)
+        for number in dict.fromkeys(self.waiting):
+            signal.raise_signal(number)
+
+    def stop(self, number, frame):
+        if self.holding:
+            self.waiting.append(number)
+            return
+        self.holding = True
+        if number == signal.SIGINT:
+            raise KeyboardInterrupt
+        raise Stopped(number)
+
+    def clean(self, action):
+        """Runs action with every signal held. A signal taken before the hold begins is held as well."""
+        while True:
+            try:
+                self.holding = True
+                action()
+                return
+            except Stopped as stop:
+                self.waiting.append(stop.number)
+            except KeyboardInterrupt:
+                self.waiting.append(signal.SIGINT)
+
+
+# WRITING
+
+class MoveError(OSError):
+    """A staged file that could not take its final name."""
+
+
+def _stage(staged: dict[Path, Path], contents: dict[Path, bytes]):
+    for path, data in contents.items():
+        if path.is_dir():
+            raise IsADirectoryError(errno.EISDIR, "a folder stands where the view goes", str(path))
+        path.parent.mkdir(parents=True, exist_ok=True)
+        staged[path].write_bytes(data)
+
+
+def _keep(path: Path):
+    """A second name for the earlier file, a hard link where the file system has them."""
+    try:
+        os.link(path, backup(path))
+    except OSError:
+        shutil.copy2(path, backup(path))
+
+
+def _move(staged: dict[Path, Path]):
+    # A second name left by a killed run of the same process id would otherwise be taken for an earlier file.
+    for path in staged:
+        if path.exists():
+            _keep(path)
+        else:
+            backup(path).unlink(missing_ok=True)
+    for path, part in staged.items():
+        try:
+            os.replace(part, path)
+        except OSError as error:
+            raise MoveError(error.errno, error.strerror, error.filename) from None
+
+
+def undo(staged: dict[Path, Path], moving: bool):
+    """Puts every earlier file back under its own name and removes every view that had none, then every temporary.
+
+    Once every file is staged, a part that is gone has taken its final name. The folder is read for that, and not a
+    record that a signal could cut short.
+    """
+    for path, part in staged.items():
+        if moving and not part.exists():
+            with contextlib.suppress(OSError):
+                if backup(path).exists():
+                    os.replace(backup(path), path)
+                else:
+                    path.unlink(missing_ok=True)
+    discard(staged)
+
+
+def discard(staged: dict[Path, Path]):
+    for path, part in staged.items():
+        for left in (part, backup(path)):
+            with contextlib.suppress(OSError):
+                left.unlink(missing_ok=True)
+
+
 def stage(contents: dict[Path, bytes]) -> dict[Path, Path]:
     """Writes every file under a temporary name in its own folder and returns each path with its temporary.
 
-    Nothing is left on an error, and no file under its final name has been touched.
+    Nothing is left on an error, and no file under its final name has been touched. install also undoes a write
+    stopped by a signal.
     """
-    staged = {}
+    staged = {path: temporary(path) for path in contents}
     try:
-        for path, data in contents.items():
-            if path.is_dir():
-                raise IsADirectoryError(errno.EISDIR, "a folder stands where the view goes", str(path))
-            path.parent.mkdir(parents=True, exist_ok=True)
-            staged[path] = temporary(path)
-            staged[path].write_bytes(data)
+        _stage(staged, contents)
     except BaseException:
         discard(staged)
         raise
     return staged
 
 
-def discard(staged: dict[Path, Path]):
-    for part in staged.values():
-        with contextlib.suppress(OSError):
-            part.unlink(missing_ok=True)
-
-
 def commit(staged: dict[Path, Path]) -> list[Path]:
-    """Moves every staged file to its final name; each move replaces the earlier file in one step."""
+    """Moves every staged file to its final name, each earlier file kept under a second name until all are moved.
+
+    On an error every earlier file is put back and every new one removed, and MoveError is raised where a move
+    failed.
+    """
     try:
-        for path, part in staged.items():
-            os.replace(part, path)
+        _move(staged)
     except BaseException:
-        discard(staged)
+        undo(staged, True)
         raise
+    discard(staged)
+    return list(staged)
+
+
+def install(contents: dict[Path, bytes]) -> list[Path]:
+    """Writes every file under its final name, so that either every file is new or every one is as it was.
+
+    Every file is written under a temporary name first, and each earlier one is kept under a second name while the
+    files are moved into place. An error, SIGINT, SIGTERM or SIGHUP on the way puts every earlier file back and
+    removes every new and temporary file before it is raised; SIGTERM and SIGHUP as Stopped. A signal that comes
+    while that clean-up runs, or while the second names are removed after the moves, takes its effect once they are
+    done. A SIGKILL, which no process can catch, can leave hidden .part and .old files beside the views and, during
+    the moves, some files new and the others as they were.
+    """
+    staged = {path: temporary(path) for path in contents}
+    moving = False
+    with Guard() as guard:
+        try:
+            _stage(staged, contents)
+            moving = True
+            _move(staged)
+        except BaseException:
+            guard.clean(lambda: undo(staged, moving))
+            raise
+        guard.clean(lambda: discard(staged))
     return list(staged)
 
 
 def write(cell: Cell, folder: Path, source: str) -> list[Path]:
     """GDS, SPICE and LEF of one cell under folder/gds, folder/spice and folder/lef."""
-    return commit(stage(files(cell, folder, source)))
+    return install(files(cell, folder, source))

@@ -1,4 +1,5 @@
 import errno
+import os
 import signal
 import subprocess
 import sys
@@ -41,6 +42,15 @@ def test_missing_case(tmp_path, capsys):
     error = capsys.readouterr().err
     assert str(missing) in error
     assert "no such case file" in error
+    assert written(out) == []
+
+
+def test_folder_as_a_case(tmp_path, capsys):
+    folder = tmp_path / "cases.toml"
+    folder.mkdir()
+    out = tmp_path / "out"
+    assert cli.main(["build", str(GOOD), str(folder), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"kotprim: {folder}: is a folder, not a case file\n"
     assert written(out) == []
 
 
@@ -271,3 +281,84 @@ def test_killed_build_keeps_earlier_views(tmp_path):
     left = [path for path in after if path not in before]
     assert left
     assert all(Path(path).name.startswith(".") and path.endswith(".part") for path in left), left
+
+
+# A BUILD THAT IS STOPPED WHILE MOVING ITS VIEWS INTO PLACE
+# The script's os.replace sleeps before the move that it is given, until the test sends it SIGTERM. Before the fifth
+# move of a build, one cell has all its views moved and the next one some of them.
+
+SLOW_MOVES = """
+import os, runpy, sys, time
+from pathlib import Path
+
+replace = os.replace
+moves = []
+stop = int(sys.argv[1])
+
+def slow_replace(source, target):
+    moves.append(target)
+    if len(moves) == stop:
+        print("moving", flush=True)
+        time.sleep(60)
+    return replace(source, target)
+
+os.replace = slow_replace
+command, out, *inputs = sys.argv[2:]
+if command == "parts":
+    sys.argv = ["layout.py", "parts", "--out", out]
+    runpy.run_path(str(Path("designs/lowpass/layout.py")), run_name="__main__")
+from kotprim import cli
+sys.exit(cli.main([command, *inputs, "--out", out]))
+"""
+
+
+def earlier_files(out: Path, names: list[str]) -> dict[str, bytes]:
+    for name in names:
+        (out / name).parent.mkdir(parents=True, exist_ok=True)
+        (out / name).write_bytes(f"earlier {name}\n".encode())
+    return contents(out)
+
+
+@pytest.mark.parametrize("command,stop", [("build", 5), ("symbol", 2), ("parts", 5)])
+def test_build_stopped_while_moving_keeps_earlier_views(tmp_path, command, stop):
+    if command == "build":
+        out, cases, before = earlier_build(tmp_path)
+    else:
+        out = tmp_path / "out"
+        cases = ring_cases(tmp_path, 4.0) if command == "symbol" else []
+        parts = ("lp_gm", "lp_loads", "lp_cmfb", "lp_bias", "lp_c2", "lp_c3", "lp_ccomp")
+        names = [f"symbols/{path.stem}.sym" for path in cases] if command == "symbol" else [
+            f"{view}/{part}.{view}" for part in parts for view in ("gds", "spice", "lef")]
+        before = earlier_files(out, names)
+    process = subprocess.Popen([sys.executable, "-c", SLOW_MOVES, str(stop), command, str(out), *map(str, cases)],
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        assert process.stdout.readline() == "moving\n"
+        process.send_signal(signal.SIGTERM)
+        _, error = process.communicate(timeout=60)
+    finally:
+        process.kill()
+    left = [name for name in written(out) if Path(name).name.startswith(".")]
+    assert left == []
+    assert contents(out) == before
+    assert process.returncode == 128 + signal.SIGTERM
+    [line] = error.splitlines()
+    assert "stopped by SIGTERM" in line
+
+
+def test_failed_move_puts_the_earlier_views_back(tmp_path, monkeypatch, capsys):
+    out, cases, before = earlier_build(tmp_path)
+    replace, moves = os.replace, []
+
+    def fifth_fails(source, target):
+        moves.append(target)
+        if len(moves) == 5:
+            raise OSError(errno.EIO, "Input/output error", str(target))
+        return replace(source, target)
+
+    monkeypatch.setattr(os, "replace", fifth_fails)
+    assert cli.main(["build", *map(str, cases), "--out", str(out)]) == 1
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith(f"kotprim: {out}: cannot move the views into place")
+    assert contents(out) == before
+    assert written(out) == sorted(before)

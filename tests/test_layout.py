@@ -327,3 +327,41 @@ def test_inner_nets_are_labelled_without_pins(tmp_path):
 
 def test_middle_stays_on_the_grid():
     assert layout.middle(0, 605) == 300 and layout.middle(-605, 0) == -305 and layout.middle(100, 300) == 200
+
+
+# PLACEMENT
+
+@pytest.mark.parametrize("gap,fault", [(-5, "xrefn1 and xrefn8 overlap by 0.005 by"), (0, None),
+                                       (2003, "off the 5 nm grid"), (2005, None)])
+def test_cells_of_a_part_may_abut_on_the_grid(monkeypatch, gap, fault):
+    monkeypatch.setattr(layout, "GAP", gap)
+    parts = layout.parts_of(layout.SCHEMATIC.read_text())
+    if fault is None:
+        layout.draw_part("lp_bias", parts, {})
+        return
+    with pytest.raises(layout.LayoutError, match=f"^lp_bias: .*{fault}"):
+        layout.draw_part("lp_bias", parts, {})
+
+
+@pytest.mark.parametrize("clearance,fault", [(-5, "and the channel overlap by"), (0, None)])
+def test_rows_of_a_part_keep_out_of_its_channel(monkeypatch, clearance, fault):
+    monkeypatch.setattr(layout, "CLEARANCE", clearance)
+    parts = layout.parts_of(layout.SCHEMATIC.read_text())
+    if fault is None:
+        layout.draw_part("lp_gm", parts, {})
+        return
+    with pytest.raises(layout.LayoutError, match=f"^lp_gm: x(pair|tail) {fault}"):
+        layout.draw_part("lp_gm", parts, {})
+
+
+@pytest.mark.parametrize("gap,fault", [(-5, "xbias and xc3 overlap by 111.05 by 0.005 um"), (0, None),
+                                       (3003, "lp_bias would stand at .* off the 5 nm grid")])
+def test_parts_of_the_block_may_abut_on_the_grid(monkeypatch, gap, fault):
+    monkeypatch.setattr(layout, "PART_GAP", gap)
+    parts = layout.parts_of(layout.SCHEMATIC.read_text())
+    if fault is None:
+        layout.draw_block(parts, {})
+        return
+    with pytest.raises(layout.LayoutError, match=f"^lowpass: {fault}"):
+        layout.draw_block(parts, {})
+

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -248,4 +249,22 @@ def test_unwritable_netlist_is_refused(tmp_path):
 
 def test_netlist_on_a_folder_is_refused(tmp_path):
     (tmp_path / "lowpass.spice").mkdir()
-    assert "cannot write" in one_line_failure(run_script("--netlist", str(tmp_path / "lowpass.spice")))
+    line = one_line_failure(run_script("--netlist", str(tmp_path / "lowpass.spice")))
+    assert line == f"sizing: --netlist {tmp_path / 'lowpass.spice'}: is a folder; give the .spice file to write"
+    assert not (tmp_path / "lowpass_cells").exists()
+
+
+@pytest.mark.parametrize("which", ["schematic", "extracted"])
+def test_input_netlist_that_is_a_folder_is_named_a_folder(tmp_path, monkeypatch, which):
+    monkeypatch.setattr(sizing, "models", lambda: tmp_path / "sky130.lib.spice")
+    schematic, extracted = tmp_path / "lowpass.spice", tmp_path / "extracted.spice"
+    schematic.write_text("* lowpass\n")
+    folder = {"schematic": schematic, "extracted": extracted}[which]
+    folder.unlink(missing_ok=True)
+    folder.mkdir()
+    monkeypatch.setattr(sizing, "NETLIST", schematic)
+    with pytest.raises(sizing.SizingError, match=f"^{re.escape(str(folder))} is a folder, not a netlist$"):
+        sizing.size(extracted)
+    folder.rmdir()
+    with pytest.raises(sizing.SizingError, match=f"^{re.escape(str(folder))} is missing"):
+        sizing.size(extracted)

@@ -1,6 +1,7 @@
 import itertools
 
 import klayout.db as kdb
+import numpy
 import pytest
 
 from kotprim import route, tech
@@ -416,3 +417,162 @@ def test_strap_refuses_close_pads():
     ports = [kdb.Box(0, 0, 4000, 300), kdb.Box(0, 450, 4000, 750)]
     with pytest.raises(ValueError, match=r"ports\[1\] .*met2 pad .*\(m2.2\)"):
         route.strap(Canvas("bad"), "met3", ports, "y", port_layer="met1")
+
+
+# SHAPES UNDER THE WIDTH AND AREA RULES
+
+REACH = 10 ** 8
+AREA_NAME = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
+
+
+def least_length(layer: str, width: int) -> int:
+    """The shortest length on the grid that gives a box of this width the layer's minimum area."""
+    return -(-AREA[layer] // width // 5) * 5
+
+
+def line(start: int, end: int, along: str) -> list[tuple[int, int]]:
+    return [(start, 0), (end, 0)] if along == "x" else [(0, start), (0, end)]
+
+
+def test_examples_under_the_rules_are_refused():
+    canvas = Canvas("bad")
+    with pytest.raises(ValueError, match=r"end = 5: leaves tracks 5 by 140 nm, under .*\(m1.1\)"):
+        route.tracks(canvas, "met1", ["a", "b"], 0, 5, 0)
+    with pytest.raises(ValueError, match=r"leave a met3 wire of 91500 nm2, under .* 240000 nm2 \(m3.6\)"):
+        route.wire(canvas, "met3", [(0, 0), (5, 0)])
+    assert drawn(canvas) == 0
+
+
+@pytest.mark.parametrize("layer", METALS)
+@pytest.mark.parametrize("along", ["x", "y"])
+@pytest.mark.parametrize("backwards", [False, True])
+def test_wire_area_at_and_under_rule(layer, along, backwards):
+    # A wire runs on by half its width past both ends, so its box is the distance plus the width long.
+    width = WIDTH[layer]
+    at = least_length(layer, width) - width
+    assert (at + width) * width >= AREA[layer] > (at - 5 + width) * width
+    for distance, good in ((at, True), (at - 5, False)):
+        points = line(0, distance, along)[::-1] if backwards else line(0, distance, along)
+        canvas = Canvas("wire")
+        if good:
+            route.wire(canvas, layer, points)
+            assert shapes(canvas, GDS[layer]).merged().area() == (distance + width) * width
+            continue
+        with pytest.raises(ValueError, match=rf"{(distance + width) * width} nm2, under .*\({AREA_NAME[layer]}\)"):
+            route.wire(canvas, layer, points)
+        assert drawn(canvas) == 0
+
+
+def test_bent_wire_counts_its_area_once():
+    # Two met3 segments of 300 by 500 nm share a 300 nm square at the bend: 210,000 nm2, under m3.6's 240,000.
+    with pytest.raises(ValueError, match="210000 nm2"):
+        route.wire(Canvas("bend"), "met3", [(0, 0), (200, 0), (200, 200)])
+    route.wire(Canvas("bend"), "met3", [(0, 0), (250, 0), (250, 250)])
+
+
+@pytest.mark.parametrize("layer", METALS)
+@pytest.mark.parametrize("along", ["x", "y"])
+@pytest.mark.parametrize("backwards", [False, True])
+def test_track_length_at_and_under_rules(layer, along, backwards):
+    def draw(length, width):
+        start, end = (length, 0) if backwards else (0, length)
+        canvas = Canvas("tracks")
+        return canvas, lambda: route.tracks(canvas, layer, ["a", "b"], start, end, 0, along=along, width=width)
+
+    # Width: tracks 1 um wide and as long as the width rule, which their area then passes
+    canvas, call = draw(WIDTH[layer], 1000)
+    boxes = call()
+    assert [min(box.width(), box.height()) for box in boxes] == [WIDTH[layer]] * 2
+    canvas, call = draw(WIDTH[layer] - 5, 1000)
+    with pytest.raises(ValueError, match=rf"leaves tracks {WIDTH[layer] - 5} by 1000 nm, .*\({RULE_NAME[layer]}\)"):
+        call()
+    assert drawn(canvas) == 0
+
+    # Area: tracks of the least width
+    length = least_length(layer, WIDTH[layer])
+    canvas, call = draw(length, None)
+    assert [box.area() for box in call()] == [length * WIDTH[layer]] * 2
+    canvas, call = draw(length - 5, None)
+    with pytest.raises(ValueError, match=rf"of {(length - 5) * WIDTH[layer]} nm2, .*\({AREA_NAME[layer]}\)"):
+        call()
+    assert drawn(canvas) == 0
+
+
+# SHAPES PAST REACH
+
+def test_stack_of_a_million_rows_is_refused_before_drawing():
+    canvas = Canvas("rows")
+    with pytest.raises(ValueError, match=r"rows = 1000000: puts via cuts at up to \d+ nm from the origin, over 10+ nm"):
+        route.via_stack(canvas, 0, 0, "met1", "met2", rows=10 ** 6)
+    with pytest.raises(ValueError, match=r"columns = 1000000000000: "):
+        route.via_stack(canvas, 0, 0, "met1", "met2", columns=10 ** 12)
+    assert drawn(canvas) == 0
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_stack_at_and_past_reach(side):
+    pads = route.via_stack(Canvas("origin"), 0, 0, "met1", "met3")
+    far = max(max(-box.left, box.right) for box in pads.values())
+    canvas = Canvas("at")
+    pads = route.via_stack(canvas, side * (REACH - far), 0, "met1", "met3")
+    assert max(max(abs(box.left), abs(box.right)) for box in pads.values()) == REACH
+    canvas = Canvas("past")
+    with pytest.raises(ValueError, match=rf"puts an edge of the met\d pad at {REACH + 5} nm from the origin"):
+        route.via_stack(canvas, side * (REACH - far + 5), 0, "met1", "met3")
+    assert drawn(canvas) == 0
+
+
+@pytest.mark.parametrize("along", ["x", "y"])
+def test_tracks_at_and_past_reach(along):
+    # Two met1 tracks 140 nm wide: the second one's far edge lies a pitch and 70 nm from the first's centre.
+    route.tracks(Canvas("at"), "met1", ["a", "b"], 0, 5000, 0, along=along, pitch=REACH - 70)
+    route.tracks(Canvas("at"), "met1", ["a", "b"], 0, 5000, -REACH + 70, along=along)
+    canvas = Canvas("past")
+    with pytest.raises(ValueError, match=rf"pitch = 100000000: puts an edge of track 1 at {REACH + 70} nm"):
+        route.tracks(canvas, "met1", ["a", "b"], 0, 5000, 0, along=along, pitch=10 ** 8)
+    with pytest.raises(ValueError, match=rf"pitch = {REACH - 65}: .* at {REACH + 5} nm"):
+        route.tracks(canvas, "met1", ["a", "b"], 0, 5000, 0, along=along, pitch=REACH - 65)
+    with pytest.raises(ValueError, match=rf"first = {-REACH + 65}: .* at {REACH + 5} nm"):
+        route.tracks(canvas, "met1", ["a", "b"], 0, 5000, -REACH + 65, along=along)
+    assert drawn(canvas) == 0
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_wire_at_and_past_reach(side):
+    route.wire(Canvas("at"), "met1", [(0, 0), (side * (REACH - 70), 0)])
+    canvas = Canvas("past")
+    with pytest.raises(ValueError, match=rf"points\[1\] = \({side * (REACH - 65)}, 0\): .* at {REACH + 5} nm"):
+        route.wire(canvas, "met1", [(0, 0), (side * (REACH - 65), 0)])
+    assert drawn(canvas) == 0
+
+
+# NUMPY INTEGERS
+
+def test_numpy_integers_are_whole_numbers():
+    plain, taken = Canvas("plain"), Canvas("numpy")
+    route.wire(plain, "met2", [(0, 0), (1000, 0), (1000, 2000)], width=200)
+    route.wire(taken, "met2", [(numpy.int64(0), numpy.int32(0)), (numpy.int64(1000), 0), (1000, numpy.int16(2000))],
+               width=numpy.int64(200))
+    route.via_stack(plain, 0, 5000, "met1", "met3", rows=2)
+    route.via_stack(taken, numpy.int64(0), numpy.int64(5000), "met1", "met3", rows=numpy.int64(2))
+    route.tracks(plain, "met3", ["a", "b"], 0, 3000, 8000, pitch=1000)
+    route.tracks(taken, "met3", ["a", "b"], numpy.int64(0), numpy.int64(3000), numpy.int64(8000),
+                 pitch=numpy.int64(1000))
+    for key in list(GDS.values()) + [cut[0] for cut in CUTS.values()]:
+        assert (shapes(plain, key) ^ shapes(taken, key)).is_empty()
+    assert shapes(taken, GDS["met2"]).count() > 0
+    assert {type(value) for _, box, _ in taken.shapes for value in (box.left, box.top)} == {int}
+
+
+@pytest.mark.parametrize("points,match", [
+    (numpy.array([[0, 0], [1000, 0]]), r"^points = array\(\[\[ 0, 0\], \[1000, 0\]\]\): must be a list"),
+    ([(0, 0), numpy.array([1000, 0])], r"^points\[1\] = array\(\[1000, 0\]\): must be an \(x, y\) pair"),
+    ([(0, 0), (numpy.float64(1000), 0)], r"^points\[1\] = "),
+    ([(numpy.bool_(True), 0), (1000, 0)], r"^points\[0\] = "),
+])
+def test_numpy_arrays_and_other_numbers_are_refused_in_one_line(points, match):
+    canvas = Canvas("bad")
+    with pytest.raises(ValueError, match=match) as refused:
+        route.wire(canvas, "met2", points)
+    assert "\n" not in str(refused.value)
+    assert drawn(canvas) == 0

@@ -79,14 +79,17 @@ def centre(box: kdb.Box) -> str:
 
 # RUNNING THE RULE AND THE CLI
 
-def passes(path: Path, capsys, devices: int = 1, cell: str | None = None):
+def passes(path: Path, capsys, islands: int = 1, devices: int = 2, cell: str | None = None):
+    """The rule passes on the layout; device() draws two gates on each diffusion island."""
     report = rules.check(path, cell)
     assert report.violations == []
-    assert report.devices == devices
+    assert (report.devices, report.islands) == (devices, islands)
     assert cli.main(["check", str(path)] + (["--cell", cell] if cell else [])) == 0
     output = capsys.readouterr()
     noun = "device" if devices == 1 else "devices"
-    assert output.out.startswith(f"guardring.1 passed: {path} {report.cell}: {devices} MOS {noun} checked")
+    pieces = "island" if islands == 1 else "islands"
+    assert output.out.startswith(f"guardring.1 passed: {path} {report.cell}: {devices} MOS {noun} in {islands} "
+                                 f"diffusion {pieces} checked")
     assert len(output.out.splitlines()) == 1
     assert output.err == ""
 
@@ -430,7 +433,7 @@ def test_only_the_unringed_device_is_reported(tmp_path, capsys, ringed_first, ri
     path = write(canvas, tmp_path / "pair.gds")
     assert violations(path, capsys) == [
         f"guardring.1: {path} pair: nfet device at {centre(boxes['bare'])}: no closed p-tap ring around it"]
-    assert rules.check(path).devices == 2
+    assert (rules.check(path).devices, rules.check(path).islands) == (4, 2)
 
 
 def test_hierarchy_is_flattened(tmp_path, capsys):
@@ -443,7 +446,7 @@ def test_hierarchy_is_flattened(tmp_path, capsys):
     top.insert(kdb.CellInstArray(canvas.top.cell_index(), kdb.Trans(kdb.Vector(0, 20000)),
                                  kdb.Vector(20000, 0), kdb.Vector(0, 20000), 3, 2))
     path = write(canvas, tmp_path / "block.gds")
-    passes(path, capsys, devices=8)
+    passes(path, capsys, islands=8, devices=16)
 
 
 def test_device_in_a_subcell_with_the_ring_above_passes(tmp_path, capsys):
@@ -495,7 +498,7 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_folder_fails(tmp_path, capsys):
-    refused([str(tmp_path)], capsys, "no such file")
+    refused([str(tmp_path)], capsys, f"{tmp_path}: is a folder, not a GDS file")
 
 
 def test_garbage_fails(tmp_path, capsys):
@@ -608,7 +611,7 @@ def test_cyclic_hierarchy_fails(tmp_path, capsys, references, loop):
     for parent, child, x, y in (("a", "b", 40000, 0), ("a", "c", 0, 40000), ("b", "d", 0, 0), ("c", "d", 0, 0)):
         holder = canvas.top if parent == "a" else cells[parent]
         holder.insert(kdb.CellInstArray(cells[child].cell_index(), kdb.Trans(0, False, x, y)))
-    passes(write(canvas, tmp_path / "diamond.gds"), capsys, devices=3)
+    passes(write(canvas, tmp_path / "diamond.gds"), capsys, islands=3, devices=6)
 
 
 def test_error_of_klayout_in_the_rule_is_its_own_error(tmp_path, capsys, monkeypatch):
@@ -637,7 +640,7 @@ def test_every_file_is_checked(tmp_path, capsys):
 
     assert cli.main(["check", str(clean_path), str(bare_path)]) == cli.VIOLATED
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith(f"guardring.1 passed: {clean_path} clean: 1 MOS device checked")
+    assert lines[0].startswith(f"guardring.1 passed: {clean_path} clean: 2 MOS devices in 1 diffusion island checked")
     assert lines[1].startswith(f"guardring.1: {bare_path} bare: nfet device at ")
     assert len(lines) == 2
 
@@ -681,5 +684,23 @@ def test_cases_are_found():
 
 @pytest.mark.parametrize("case", device_cases(), ids=lambda path: path.stem)
 def test_case_passes(tmp_path, capsys, case):
+    # Every kotprim primitive draws its devices on one diffusion island, and the netlist holds one line per device.
     cli.build([case], tmp_path)
-    passes(tmp_path / "gds" / f"{cli.load_case(case).name}.gds", capsys)
+    name = cli.load_case(case).name
+    netlist = (tmp_path / "spice" / f"{name}.spice").read_text()
+    devices = len(re.findall(r"^X\S+ .* sky130_fd_pr__[np]fet_", netlist, re.MULTILINE))
+    assert devices > 0
+    passes(tmp_path / "gds" / f"{name}.gds", capsys, devices=devices)
+
+
+@pytest.mark.parametrize("case,line", [
+    ("mirror_n4", "12 MOS devices in 1 diffusion island checked, each lies"),
+    ("mirror_n1", "10 MOS devices in 1 diffusion island checked, each lies"),
+    ("fet_n_startup", "1 MOS device in 1 diffusion island checked, it lies"),
+])
+def test_devices_are_counted_and_not_islands(tmp_path, capsys, case, line):
+    cli.build([CASES / f"{case}.toml"], tmp_path)
+    path = tmp_path / "gds" / f"{case}.gds"
+    assert cli.main(["check", str(path)]) == 0
+    assert capsys.readouterr().out == (f"guardring.1 passed: {path} {case}: {line} in a closed tap ring of the right "
+                                       f"kind within 5.0 um\n")

@@ -599,6 +599,14 @@ def test_missing_netlist(tmp_path, capsys):
     assert "no such netlist" in one_error(capsys)
 
 
+def test_netlist_that_is_a_folder(tmp_path, capsys):
+    (tmp_path / "lowpass.spice").mkdir()
+    assert cli.main(["symbol", "--subckt", str(tmp_path / "lowpass.spice"), "--name", "lowpass", "--out",
+                     str(tmp_path / "out")]) == 1
+    assert one_error(capsys) == f"kotprim: {tmp_path / 'lowpass.spice'}: is a folder, not a netlist"
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("arguments, message", [
     ([], "give case files, or --subckt NETLIST --name SUBCIRCUIT"),
     (["--subckt", "build/spice/lowpass.spice"], "--subckt and --name go together"),

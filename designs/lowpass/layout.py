@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import re
 import sys
 from dataclasses import dataclass
@@ -105,6 +106,10 @@ def placement(cell: Cell, x: int, y: int, mirror: str = "") -> kdb.Trans:
 
 def place(canvas: Canvas, cell: Cell, trans: kdb.Trans) -> kdb.Trans:
     """An instance of the cell, copied into the canvas's layout the first time it is placed."""
+    if trans.disp.x % tech.GRID or trans.disp.y % tech.GRID:
+        corner = cell.boundary.transformed(trans).p1
+        raise LayoutError(f"{canvas.top.name}: {cell.name} would stand at {tech.um(corner.x)}, {tech.um(corner.y)} "
+                          f"um, off the {tech.GRID} nm grid")
     if canvas.layout.has_cell(cell.name):
         index = canvas.layout.cell_by_name(cell.name)
     else:
@@ -117,6 +122,15 @@ def place(canvas: Canvas, cell: Cell, trans: kdb.Trans) -> kdb.Trans:
     for layer, shape in cell.obstructions + [pin for pins in cell.pins.values() for pin in pins]:
         canvas.shapes.append((layer, shape.transformed(trans), None))
     return trans
+
+
+def apart(name: str, boxes: dict[str, kdb.Box]):
+    """Refuses a placement in which two of the boxes overlap. Boxes may abut."""
+    for (first, one), (second, other) in itertools.combinations(boxes.items(), 2):
+        if one.overlaps(other):
+            both = one & other
+            raise LayoutError(f"{name}: {first} and {second} overlap by {tech.um(both.width())} by "
+                              f"{tech.um(both.height())} um at {tech.um(both.left)}, {tech.um(both.bottom)} um")
 
 
 # CHANNEL
@@ -237,6 +251,9 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
             transforms[item] = place(canvas, cell, placement(cell, x, y, "x" if mirrored else ""))
             boxes[item] = kdb.Box(x, y, x + cell.boundary.width(), y + height)
             x += cell.boundary.width() + GAP
+    cells = list(boxes.values())
+    apart(name, boxes | {"the channel": kdb.Box(min(box.left for box in cells), channel_bottom,
+                                                max(box.right for box in cells), channel_top)})
 
     # STUBS
     # One line for each net of each cell, with a via on every bus of that net that it crosses.
@@ -377,6 +394,11 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
             x = axis_left - cell.boundary.width() if mirror else axis_right
             placed[item] = place(canvas, cell, placement(cell, x, y, mirror))
             y -= PART_GAP
+    boxes = {item: drawn[by_name[item].cell].boundary.transformed(placed[item]) for item in placed}
+    low = min(box.bottom for box in boxes.values())
+    boxes["the left channel"] = kdb.Box(0, low, len(left_slots) * TRACK_PITCH, top)
+    boxes["the right channel"] = kdb.Box(right_start, low, right_start + len(right_slots) * TRACK_PITCH, top)
+    apart("lowpass", boxes)
 
     # LINES FROM THE PORTS
     # A staircase runs below its part, so only the lowest part of a column may have feet; its steps are ordered
@@ -501,14 +523,14 @@ def build(out: Path = OUT) -> list[Path]:
     for name in list(ROWS) + list(SINGLE):
         cell = draw_part(name, parts, cache) if name in ROWS else kotprim_cell(name, cache)
         files.update(views.files(cell, out, SCHEMATIC.relative_to(ROOT).as_posix()))
-    return views.commit(views.stage(files))
+    return views.install(files)
 
 
 def build_block(gds: Path = BLOCK_GDS, lef: Path = BLOCK_LEF) -> list[Path]:
     """The GDS and LEF of lowpass; its netlist is the schematic's, which sizing.py writes."""
     cell = draw_block(parts_of(SCHEMATIC.read_text()), {})
     source = SCHEMATIC.relative_to(ROOT).as_posix()
-    return views.commit(views.stage({gds: views.gds(cell), lef: views.lef(cell, source).encode()}))
+    return views.install({gds: views.gds(cell), lef: views.lef(cell, source).encode()})
 
 
 def main() -> int:
@@ -522,6 +544,9 @@ def main() -> int:
     except (LayoutError, OSError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
+    except views.Stopped as stop:
+        print(f"layout: {stop}; the earlier views are as they were", file=sys.stderr)
+        return 128 + stop.number
     return 0
 
 

@@ -54,10 +54,13 @@ def models() -> Path:
 def write_netlist(out: Path) -> Path:
     """The block's kotprim cells, drawn under out's folder, followed by the block that instantiates them."""
     sys.path.insert(0, str(ROOT))
+    from kotprim import views
     from kotprim.cli import CaseError, build
 
     if out.suffix != ".spice":
         raise SizingError(f"--netlist {out}: the schematic netlist must be a .spice file")
+    if out.is_dir():
+        raise SizingError(f"--netlist {out}: is a folder; give the .spice file to write")
     folder = out.parent / "lowpass_cells"
     cells = sorted(CELLS.glob("*.toml"))
     try:
@@ -69,6 +72,8 @@ def write_netlist(out: Path) -> Path:
         out.write_text("\n".join(text))
     except CaseError as error:
         raise SizingError(str(error)) from None
+    except views.Stopped as stop:
+        raise SizingError(f"{stop}; the earlier cells in {folder} are as they were") from None
     except OSError as error:
         raise SizingError(f"cannot write {out} ({error.strerror or error})") from None
     return out
@@ -544,6 +549,8 @@ def size(extracted: Path | None = None) -> None:
     is given, and prints the mismatch budget after a sizing on the schematic."""
     models()
     for path in (NETLIST, extracted):
+        if path is not None and path.is_dir():
+            raise SizingError(f"{path} is a folder, not a netlist")
         if path is not None and not path.is_file():
             raise SizingError(f"{path} is missing; run make lowpass (and signoff extract for the layout) first")
     operating_point = ngspice(op_deck(NETLIST))

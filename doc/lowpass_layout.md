@@ -26,6 +26,7 @@ Every kotprim cell closes its own ring of tap, li1 and met1 around its met1 buse
 - The LEF size holds everything drawn. The psdm around a p-tap ring stands 0.125 um outside the ring, so a part whose cells have such rings at its edge is up to 0.25 um wider and taller than the box of the rings that the placement uses. Every kotprim cell is written the same way, with the corner of everything drawn at the origin of its GDS and LEF.
 - The differential halves of lp_loads stand one above the other. The first nets of its pairs (inp, yp, outp) take the tracks from the top of the channel down and the second nets (inn, yn, outn) from the bottom up, so both halves of a pair have stubs of equal length and mirrored neighbours. In lp_gm and lp_cmfb both nets of a pair come from one cell (d1 and d2, g1 and g2, p and n), so they take neighbouring tracks of equal length, and their stubs differ by one track pitch, 0.8 um of met2.
 - The placement is computed from the cells' bounding boxes and the short table of rows in layout.py (`ROWS`), never from typed coordinates.
+- layout.py refuses a placement in which the boxes of two cells, or a cell's box and the channel, overlap, and a cell that would stand off the 5 nm grid. Boxes may abut. The block is held to the same rule for its parts and its two channels.
 
 Only lp_loads, which holds nothing but pmos, could stand in an n-tap ring of its own. It does not need one at this step, because every cell keeps its own ring and the guard-ring rule passes on it.
 
@@ -130,7 +131,7 @@ The LEF size, 232.015 um by 330.080 um, is the box of everything drawn, whose lo
 | faults | all four caught: pair_ring_removed by `kotprim check` (guardring.1), half_capacitors by spec:f3db, mirror_doubled by spec:supply and no_startup by startup_supply_10u (doc/lowpass_design.md) |
 | spec | every row met at the specification's 9 points and at every crossing and temperature, on the extracted netlist (doc/lowpass_design.md); the area stretch row missed |
 
-`kotprim check build/gds/lowpass.gds` passes in `make rules`, with 40 MOS devices each in a closed ring of the right kind within 5 um.
+`kotprim check build/gds/lowpass.gds` passes in `make rules`. We ran it on the tree of the commit that makes it count devices rather than diffusion islands (branch i23-kotprim, 2026-12-22), and it counted 145 MOS devices in 40 diffusion islands, each island in a closed ring of the right kind within 5 um.
 
 The wiring capacitance of the block's nodes, from signoff's extracted netlist (build/signoff/lowpass/netlists/lowpass.spice) of the same run by `python3 designs/lowpass/wiring.py`:
 

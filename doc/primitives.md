@@ -6,7 +6,7 @@ Every length has a ceiling, given below with each primitive, and a length over i
 
 A cell name is lower-case letters, digits and `_`, starts with a letter and has at most 64 characters. It must not start with `sky130_fd_pr__`, the prefix of the kit's own devices. A cell named after a kit device (`sky130_fd_pr__nfet_01v8`) clashes with the kit's subcircuit, and ngspice ignored the second definition and stopped with a fatal error when we included such a view after the kit's tt library.
 
-`kotprim build` draws every case before it writes anything. It then writes every view of every cell under a hidden temporary name in its own folder, and only when all are written moves each one to its final name with `os.replace`. A bad case, a failed write or a killed build therefore leaves the earlier views as they were. A killed build can leave hidden files named like `.ring_p.lef.PID.part` beside them, which no glob of the views takes. An error while drawing is reported as one line, never a traceback, and `--out ""` is refused.
+`kotprim build` draws every case before it writes anything. It then writes every view of every cell under a hidden temporary name in its own folder (`.ring_p.lef.PID.part`), keeps each earlier view under a second hidden name (`.ring_p.lef.PID.old`, a hard link) and only then moves each new view to its final name with `os.replace`. A bad case, a failed write or move, SIGINT, SIGTERM or SIGHUP undoes the whole build. Every earlier view is put back, every view that had none before is removed, and so is every hidden file. A signal that comes while that clean-up runs waits until it is done. SIGTERM and SIGHUP end the build with one line and the exit status 128 plus the signal's number. A SIGKILL cannot be caught. It can leave the hidden files beside the views, which no glob of the views takes, and a SIGKILL during the moves leaves some views new and the others as they were. `kotprim symbol` and designs/lowpass/layout.py write their files the same way (`views.install`). An error while drawing is reported as one line, never a traceback, and `--out ""` is refused. A case file that is a folder is refused as a folder.
 
 ## Current mirror
 
@@ -146,9 +146,9 @@ The lone ring has no device, and signoff's LVS refuses a cell whose schematic ho
 
 ## Guard-ring rule
 
-`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides, and the ring's tap must hold a contact on each of its four sides. A side runs between the corners of the hole, and a contact counts for it only when the contact lies wholly in that side's tap. A cut in a corner counts for no side, because it would otherwise count for both sides it joins, and two cuts at opposite corners would pass as a contact on all four. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed ring, a gap in its tap or a side without contacts is flagged even where the kit's DRC and LVS pass. Each device needs a ring of its own. Two devices that share one ring pass only while the ring lies within 5 um of each of them, so a primitive's ring cannot yet be left out for placement inside a larger ring.
+`kotprim check GDS [GDS ...] [--cell NAME]` runs the library's own layout rule, `guardring.1`, which the kit's deck does not have. Every MOS device region (a merged piece of diff touched by poly, a diffusion island that can hold many devices) must lie in the hole of a closed tap ring of the right kind. An nfet needs p-tap (tap in psdm outside nwell) and a pfet, which is any device region over nwell, needs n-tap (tap in nsdm inside nwell). The ring's inner edge must lie within 5.0 um of the device's bounding box on each of the four sides, and the ring's tap must hold a contact on each of its four sides. A side runs between the corners of the hole, and a contact counts for it only when the contact lies wholly in that side's tap. A cut in a corner counts for no side, because it would otherwise count for both sides it joins, and two cuts at opposite corners would pass as a contact on all four. Every kotprim primitive draws its ring's inner edge within 2.74 um of its row, and the limit keeps a ring drawn around a whole block from counting as a device's own guard ring. The rule reads only the GDS, so a removed ring, a gap in its tap or a side without contacts is flagged even where the kit's DRC and LVS pass. Each device needs a ring of its own. Two devices that share one ring pass only while the ring lies within 5 um of each of them, so a primitive's ring cannot yet be left out for placement inside a larger ring.
 
-Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, on which side and how far the nearest closed ring lies, or which sides of the ring have no contact. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a cyclic cell hierarchy, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass. The cell references are read from the stream before klayout reads it, because klayout stops on a cycle with an internal error of its own.
+A passing layout prints one line with the count of MOS devices, each a gate (a merged piece of poly over diff), and the count of diffusion islands that hold them, for example `12 MOS devices in 1 diffusion island checked` for mirror_n4. Each violation is one line, `guardring.1: PATH CELL: nfet device at (X, Y) um: WHAT`, where the device is the diffusion island and WHAT says which ring is missing, whether a ring of the wrong kind encloses the device, on which side and how far the nearest closed ring lies, or which sides of the ring have no contact. The command exits 1 on any violation. A missing, unreadable or non-GDS file, a folder, a cyclic cell hierarchy, a layout with no cell or no shapes, an unknown `--cell`, several top cells without `--cell`, and a layout with no MOS device are failures that exit 2 and are never a pass. The cell references are read from the stream before klayout reads it, because klayout stops on a cycle with an internal error of its own.
 
 `make rules` runs the rule on every case in tests/cases that holds a MOS device, and `make check` runs it before signoff. The fault `diffpair_ring_removed` in signoff/primitives.toml applies tests/faults/diffpair_no_ring.patch, a deliberate test bug that leaves the pair's ring out, to a copy of the project, and `make rules` must then print `no closed p-tap ring around it`.
 

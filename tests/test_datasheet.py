@@ -2,6 +2,7 @@ import importlib.util
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import tomllib
@@ -907,6 +908,48 @@ def test_run_toml_entry_of_no_study_fails(case, capsys):
 
 # STAGING
 
+# The script's os.replace sleeps before the second move until the test sends it SIGTERM, when the sheet has taken
+# its place and the plots have not.
+SLOW_WRITE = """
+import os, runpy, sys, time
+replace = os.replace
+moves = []
+
+def slow_replace(source, target):
+    moves.append(target)
+    if len(moves) == 2:
+        print("moving", flush=True)
+        time.sleep(60)
+    return replace(source, target)
+
+os.replace = slow_replace
+sys.argv = ["datasheet.py", *sys.argv[2:]]
+runpy.run_path(SCRIPT_PATH, run_name="__main__")
+"""
+
+
+def test_write_stopped_while_moving_leaves_the_old_sheet_and_plots(table):
+    earlier = {table / "sheet.md": b"earlier sheet\n", table / "sheet/gain.png": b"earlier gain\n",
+               table / "sheet/zin.png": b"earlier zin\n"}
+    (table / "sheet").mkdir()
+    for path, data in earlier.items():
+        path.write_bytes(data)
+    script = SLOW_WRITE.replace("SCRIPT_PATH", repr(str(SCRIPT)))
+    process = subprocess.Popen([sys.executable, "-c", script, "-", "write", "--table", str(table / "table"), "--out",
+                                str(table / "sheet.md"), "--pending", str(PENDING)], cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        assert process.stdout.readline() == "moving\n"
+        process.send_signal(signal.SIGTERM)
+        _, error = process.communicate(timeout=60)
+    finally:
+        process.kill()
+    assert {path: path.read_bytes() for path in earlier} == earlier
+    assert sorted(path.name for path in table.rglob("*") if path.name.startswith(".")) == []
+    assert process.returncode == 128 + signal.SIGTERM
+    assert error.splitlines() == ["datasheet: stopped by SIGTERM; the earlier files are as they were"]
+
+
 def test_collect_that_fails_while_writing_leaves_the_old_table(case, capsys):
     assert collect(case) == 0
     before = {name: (case / "table" / name).read_text() for name in ("run.toml", "rows.csv")}
@@ -1095,9 +1138,11 @@ def test_sheet_gives_the_drive_study(written):
             f"2026-12-22 00:00 UTC ({CASE / 'drive.json'})") in lines
     assert "Each limit holds with every other condition ideal, because the studies move one condition at a time." \
         in sheet
-    assert ("Each limit is per side, from each input or output to ground. A source connected across the inputs "
-            "needs at least twice the resistance and at most half the capacitance given here") in sheet
-    assert [line for line in lines if line.startswith("| source") or " each input |" in line or "RL in" in line
+    assert ("Each limit is per side: Rs and Cs from each input to ground, the current into or out of each input, "
+            "and RL in series with each output. A source connected across the inputs needs at least twice the "
+            "resistance and at most half the capacitance given here") in sheet
+    limits = [line for line in lines if line.startswith("| ")]
+    assert [line for line in limits if line.startswith("| source") or " each input |" in line or "RL in" in line
             or "DC level of the outputs" in line] == [
         "| source resistance Rs of each input | at least 486 kOhm | ss_passives_high, -40 C | capacitance only | "
         "479 kOhm (f3db_mhz 0.699649 < 0.7) |",

@@ -258,6 +258,8 @@ def test_provenance_of_a_clean_and_a_changed_tree(tmp_path):
     state = drive.provenance(tmp_path)
     assert (state["commit"], state["dirty"]) == (head, False)
     assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", state["date"])
+    (tmp_path / "run.log").write_text("a log of the run\n")
+    assert drive.provenance(tmp_path)["dirty"] is False
     (tmp_path / "bench.sp").write_text("title changed\n")
     assert drive.provenance(tmp_path)["dirty"] is True
 

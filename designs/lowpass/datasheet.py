@@ -189,19 +189,15 @@ def one_line(error):
 
 
 def publish(files):
-    """Writes every file under a temporary name beside its own and moves them into place once all are written."""
+    """Writes every file under a temporary name beside its own and moves them into place once all are written. A
+    failure or a stop on the way leaves every earlier file as it was (views.install)."""
     try:
-        staged = views.stage(files)
+        views.install(files)
     except (FileExistsError, NotADirectoryError) as error:
         raise SheetError(f"{error.filename}: not a folder, as a file stands there or above it; nothing was "
                          "replaced") from error
     except OSError as error:
         raise SheetError(f"{error.filename or 'a staged file'}: {one_line(error)}; nothing was replaced") from error
-    try:
-        views.commit(staged)
-    except OSError as error:
-        raise SheetError(f"{error.filename or 'a staged file'}: {one_line(error)} while moving the files into "
-                         "place") from error
 
 
 # CONFIGURATION
@@ -1409,9 +1405,10 @@ def render(run, rows, pending, pictures):
         "studies, rounded to three digits toward the safe side. The limits were not run together except at the "
         "combined points further down.",
         "",
-        "Each limit is per side, from each input or output to ground. A source connected across the inputs needs "
-        "at least twice the resistance and at most half the capacitance given here, because each side of it sees "
-        "half its resistance and twice its capacitance to the virtual ground between them.",
+        "Each limit is per side: Rs and Cs from each input to ground, the current into or out of each input, and "
+        "RL in series with each output. A source connected across the inputs needs at least twice the resistance "
+        "and at most half the capacitance given here, because each side of it sees half its resistance and twice "
+        "its capacitance to the virtual ground between them.",
         "",
         "| Condition | Limit | Worst condition | Extraction | First failing value there |",
         "|---|---|---|---|---|",
@@ -1589,6 +1586,9 @@ def main(argv=None):
     except SheetError as error:
         print("datasheet: " + " ".join(str(error).split("\n")), file=sys.stderr)
         return 1
+    except views.Stopped as stop:
+        print(f"datasheet: {stop}; the earlier files are as they were", file=sys.stderr)
+        return 128 + stop.number
     return 0
 
 

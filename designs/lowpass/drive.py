@@ -506,7 +506,8 @@ def provenance(root):
     commit = git("rev-parse", "HEAD").strip()
     if not re.fullmatch(r"[0-9a-f]{40}", commit):
         raise StudyError(f"git rev-parse HEAD in {root} printed '{commit}'")
-    return {"commit": commit, "dirty": bool(git("status", "--porcelain").strip()),
+    # Files that git does not track, such as the logs of the run, are no change to the tree.
+    return {"commit": commit, "dirty": bool(git("status", "--porcelain", "--untracked-files=no").strip()),
             "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
 
 

@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -904,6 +905,28 @@ def test_run_toml_entry_of_no_study_fails(case, capsys):
     start = text.index("[drive.rs]")
     path.write_text(text[:start] + text[start:].replace('parasitics = "c"', 'parasitics = "rc"', 1))
     assert "drive.rs.parasitics 'rc' is that of no drive study" in failure(capsys, write(case))
+
+
+# THE COMMITTED SHEET AGAINST THE CONFIGURATIONS AND NOTES
+
+def test_centre_row_holds_the_datasheets_least_rs():
+    run = tomllib.loads((ROOT / datasheet.TABLE / "run.toml").read_text())
+    rs = run["drive"]["rs"]
+    centre = tomllib.loads((ROOT / "signoff/lowpass_centre.toml").read_text())
+    row = next(row for row in centre["spec"] if row["name"] == "f3db_drive_rs_limit")
+    assert row["at"]["rs"] == float(datasheet.bound(rs["edge"], True)) * 1e3
+    assert row["corners"] == [rs["corner"]] and rs["parasitics"] == centre["library"]["parasitics"] == "rc"
+    assert next(corner for corner in centre["corner"] if corner["name"] == rs["corner"])["temp"] == rs["temp"]
+
+
+def test_drive_note_gives_the_datasheets_limits():
+    sheet = (ROOT / datasheet.SHEET).read_text()
+    note = (ROOT / "doc/lowpass_drive.md").read_text()
+    limits = re.findall(r"^\| [^|]+ \| ((?:at least|at most) [\d.]+ \w+|vdd \([^|]*\)) \| [^|]+ \| "
+                        r"(?:capacitance only|wire resistance) \|", sheet, re.M)
+    assert len(limits) == len(datasheet.DRIVE_KEYS)
+    for limit in limits:
+        assert f"| {limit} |" in note
 
 
 # STAGING

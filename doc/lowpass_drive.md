@@ -22,7 +22,7 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Sweep
 
-`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. It is not one of the configurations of `make check`.
+`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. `make drive` then runs the same study with signoff/lowpass_drive_rc.toml, whose rows name the crossing that binds Rs and Cs (ss with both passives high, -40 C), on the extraction with wire resistance, as signoff/lowpass_centre.toml holds f3db there. Neither is one of the configurations of `make check`. signoff/lowpass_centre.toml holds one point of the second study in CI instead: its row f3db_drive_rs_limit drives the block through the datasheet's least Rs at that crossing, which read 0.70016 MHz in `signoff sim signoff/lowpass_drive_rc.toml drive --corner ss_passives_high --at rs=546000.0` at commit aa93791. A change of the layout that moves the edge past the published limit fails that row, and tests/test_datasheet.py holds the row's Rs to the datasheet's.
 
 - One parameter moves at a time, and the others keep their defaults.
 - A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm, the output voltage from 0.85 V down to 0.2 V and from 0.95 V up to 2.6 V).
@@ -35,37 +35,28 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Driving conditions
 
-From `python3 designs/lowpass/drive.py --out build/drive --jobs 4` after `make lowpass`, in a clone of commit d2abddb whose only changes were two untracked logs of the run, ended 2026-12-22 15:39 UTC after 2029 s (8130 points and the two combined runs, build/drive/drive.json). The run before it, at commit 29fb166 without fs_high_supply, gave the same limits. The edge is the last value that held, and the next column gives the first value that failed at the same condition.
+We ran two studies, both with `make drive`'s commands:
 
-| Condition, each side | Limit | Worst condition | First failure there |
-|---|---|---|---|
-| source resistance Rs | at least 486 kOhm | ss, passives high, -40 C | 479 kOhm, f3db 0.6996 MHz |
-| source capacitance Cs | at most 3.35 pF | ss, passives high, -40 C | 3.40 pF, f3db 0.6998 MHz |
-| DC common-mode current into the inputs | at most 0.89 uA | ff, passives high, -40 C | 0.895 uA, gain -1.58 dB |
-| DC common-mode current out of the inputs | at most 1.20 uA | ss, passives high, -40 C | 1.203 uA, Zin 5.010 kOhm |
-| load resistance RL | 0 to 286 kOhm | tt, res low and cap high, 85 C | 290 kOhm, gain -1.509 dB |
-| DC voltage of the outputs, down from 0.9 V | at least 0.414 V | ff, passives low, 85 C | 0.4125 V, gain -1.502 dB |
-| DC voltage of the outputs, up from 0.9 V | at most 1.825 V, above the supply at every corner | ss, passives high, -40 C | 1.828 V, supply current -0.11 uA |
+- signoff/lowpass_drive.toml on the extraction with capacitance only: `python3 designs/lowpass/drive.py --out build/drive --jobs 4` after `make lowpass`, in a clone of commit d2abddb whose only changes were two untracked logs of the run, ended 2026-12-22 15:39 UTC after 2029 s (8130 points and the two combined runs). The run before it, at commit 29fb166 without fs_high_supply, gave the same limits.
+- signoff/lowpass_drive_rc.toml, the crossing that binds Rs and Cs alone (ss with both passives high, -40 C) on the extraction with wire resistance: `python3 designs/lowpass/drive.py --config signoff/lowpass_drive_rc.toml --out build/drive_rc --jobs 3` after `make lowpass`, in a clone of commit aa93791 whose only changes were two untracked logs, ended 2026-12-22 15:32 UTC after 1257 s (133 points and the two combined runs).
 
-The worst temperature of each corner:
+The wires' resistance lowers f3db at that crossing from 0.7298 MHz to 0.7265 MHz with the ideal source, which takes 11 % of its margin and moves the edges of Rs and Cs by 12 % and 6 %. Each limit below is the worst over the two studies, rounded to three digits toward the safe side, and reads as in the datasheet (doc/lowpass_datasheet.md, Driving conditions), which also gives the edge of every corner at its worst temperature and the input DC level at every point. The edge is the last value that held, and the last column gives the first value that failed at the same condition.
 
-| Corner | least Rs (kOhm) | largest Cs (pF) | largest current in (uA) | largest current out (uA) | largest RL (kOhm) |
-|---|---|---|---|---|---|
-| tt | 59.5 | 14.6 | 1.11 | 1.51 | 330 |
-| ss | 63.5 | 14.3 | 1.88 | 1.48 | 330 |
-| ff | 55.7 | 14.9 | 1.04 | 1.56 | 330 |
-| ff at 1.62 V | 67.0 | 14.1 | 1.64 | 1.45 | 325 |
-| ss, passives high | 486 | 3.35 | 1.01 | 1.20 | 355 |
-| tt, passives high | 340 | 4.33 | 0.95 | 1.32 | 355 |
-| ff, passives high | 266 | 5.11 | 0.89 | 1.36 | 350 |
-| ss, passives low | 26.3 | 20.3 | 3 or more | 1.80 | 290 |
-| tt, passives low | 24.8 | 20.9 | 1.38 | 1.79 | 294 |
-| ff, passives low | 23.8 | 21.5 | 1.24 | 1.85 | 290 |
-| tt, res high and cap low | 67.7 | 12.8 | 0.95 | 1.32 | 376 |
-| tt, res low and cap high | 44.6 | 17.6 | 1.38 | 1.79 | 286 |
-| fs at 1.98 V | 54.5 | 15.1 | 1.06 | 1.57 | 335 |
+| Condition, each side | Limit | Worst condition | Extraction | First failure there |
+|---|---|---|---|---|
+| source resistance Rs of each input | at least 546 kOhm | ss, passives high, -40 C | wire resistance | 539.4 kOhm, f3db 0.69985 MHz |
+| source capacitance Cs of each input | at most 3.16 pF | ss, passives high, -40 C | wire resistance | 3.208 pF, f3db 0.69992 MHz |
+| DC common-mode current into each input | at most 0.89 uA | ff, passives high, -40 C | capacitance only | 0.8945 uA, gain -1.578 dB |
+| DC common-mode current out of each input | at most 1.19 uA | ss, passives high, -40 C | capacitance only | 1.203 uA, Zin 5.010 kOhm |
+| load resistance RL in series with each output | at most 286 kOhm | tt, res low and cap high, 85 C | capacitance only | 290.2 kOhm, gain -1.509 dB |
+| DC level of the outputs, least | at least 0.415 V | ff, passives low, 85 C | capacitance only | 0.4125 V, gain -1.502 dB |
+| DC level of the outputs, greatest | vdd (the rows held to 1.82 V, 0.21 V above its 1.62 V) | ss, passives high, -40 C | capacitance only | 1.828 V, supply current -0.11 uA |
 
-- Rs and Cs are both limited by the low side of f3db where the passives are high, which is where the ideal source leaves only 0.030 MHz of margin. Rs adds damping and lowers Q. Cs adds to C2, which lowers f0 faster than the rise of Q lifts f3db.
+The limits are per side: Rs and Cs from each input to ground, the current into or out of each input, and RL in series with each output. A source connected across the inputs needs at least twice the resistance (1.09 MOhm) and at most half the capacitance (1.58 pF), because each side of it sees half its resistance and twice its capacitance to the virtual ground between the inputs.
+
+As a first-order check of the Rs limit, Rs lowers Q by the fraction 1/(gm Rs), and near a Q of 0.707 f3db falls by the same fraction, so Rs must be at least 1/(gm x margin), where the margin is the fraction by which f3db may fall. At the binding crossing on the extraction with wire resistance the ideal run reads gm (the real part of the input admittance at 1 MHz) as 47.93 uS and f3db as 0.7265 MHz, a margin of 3.64 % above 0.7 MHz, which gives 573 kOhm against the study's 546 kOhm. The estimate is 5 % high because the rest of the block also shapes the response (see Source resistance against the formula). tests/test_drive.py holds the estimate to the formula of the half circuit within 0.3 % at a margin of 3 %.
+
+- Rs and Cs are both limited by the low side of f3db where the passives are high, which is where the ideal source leaves only 0.0265 MHz of margin with wire resistance (0.0298 MHz with capacitance only). Rs adds damping and lowers Q. Cs adds to C2, which lowers f0 faster than the rise of Q lifts f3db.
 - The common-mode current moves the input loop, which drives only a quarter of the load current. Into the inputs the gain falls by several dB within a few tenths of a uA past the edge (-7.1 dB at 1.25 uA at tt and -40 C), so the edge is the end of the loop's range rather than a slow drift. Out of the inputs f3db fails first, and Zin at ss with both passives high. Both signs clear the 0.5 uA a side of the cm bench. The range is least at -40 C at every corner, except ss with both passives low, which held the whole grid into the inputs.
 - RL forms a divider with the output resistance of GO and its loads, so the gain reaches -1.5 dB at 286 kOhm to 376 kOhm. The edge is least at 85 C at every corner.
 
@@ -73,21 +64,23 @@ The worst temperature of each corner:
 
 The outputs were held at vo instead of 0.9 V, with the ideal source and no load resistance. Going down, the three gains fail first at every condition. Going up, no row fails below the supply, and the first to fail is the supply current, which turns negative.
 
-| Corner | Supply (V) | least vo (V), at 85 C | greatest vo (V), at -40 C | greatest vo over the supply (V) |
-|---|---|---|---|---|
-| tt | 1.8 | 0.394 | 2.016 | 0.216 |
-| ss | 1.62 | 0.381 | 1.841 | 0.221 |
-| ff | 1.98 | 0.405 | 2.194 | 0.214 |
-| ff at 1.62 V | 1.62 | 0.380 | 1.828 | 0.208 |
-| ss, passives high | 1.62 | 0.377 | 1.825 | 0.205 |
-| tt, passives high | 1.8 | 0.389 | 2.003 | 0.203 |
-| ff, passives high | 1.98 | 0.400 | 2.181 | 0.201 |
-| ss, passives low | 1.62 | 0.389 | 1.859 | 0.239 |
-| tt, passives low | 1.8 | 0.403 | 2.034 | 0.234 |
-| ff, passives low | 1.98 | 0.414 | 2.213 | 0.233 |
-| tt, res high and cap low | 1.8 | 0.386 | 2.003 | 0.203 |
-| tt, res low and cap high | 1.8 | 0.403 | 2.034 | 0.234 |
-| fs at 1.98 V | 1.98 | 0.406 | 2.200 | 0.220 |
+The datasheet gives the least and the greatest level at every corner. The greatest lies above the supply by these amounts at -40 C, where it is least:
+
+| Corner | Supply (V) | greatest vo over the supply (V) |
+|---|---|---|
+| tt | 1.8 | 0.216 |
+| ss | 1.62 | 0.221 |
+| ff | 1.98 | 0.214 |
+| ff at 1.62 V | 1.62 | 0.208 |
+| ss, passives high | 1.62 | 0.205 |
+| tt, passives high | 1.8 | 0.203 |
+| ff, passives high | 1.98 | 0.201 |
+| ss, passives low | 1.62 | 0.239 |
+| tt, passives low | 1.8 | 0.234 |
+| ff, passives low | 1.98 | 0.233 |
+| tt, res high and cap low | 1.8 | 0.203 |
+| tt, res low and cap high | 1.8 | 0.234 |
+| fs at 1.98 V | 1.98 | 0.220 |
 
 - The least voltage is highest at 85 C at every corner, and lies between 0.242 V and 0.273 V at -40 C. It follows the common source node of GO's pair (xgo_s). A scratch copy of the bench that also printed that node, run at the same commit with the outputs at 0.9 V, read it 13 mV to 36 mV below the edge at tt, at ss with the passives high and at ff with the passives low, each at -40, 27 and 85 C (0.2439 V against 0.2578 V at tt and -40 C, 0.3778 V against 0.4141 V at ff, passives low and 85 C). At tt the edge rises by 1.09 mV/K and the node by 0.94 mV/K. The node sits a gate-source voltage below the y common mode, which its loop holds at the level of the input common mode.
 - Above the supply the outputs feed current into vdd through GO's pmos sources, which connect them to vdd. The edge is where that current outweighs the rest of the supply current. It lies 0.20 V to 0.24 V above the supply at -40 C and moves with it, so ss, tt and ff read 1.841 V, 2.016 V and 2.194 V for supplies 0.18 V apart.
@@ -95,40 +88,27 @@ The outputs were held at vo instead of 0.9 V, with the ideal source and no load 
 
 ## Input DC level
 
-The block holds its inputs at its own common mode, so a DC-coupled source must accept this level. The table gives vin_cm_v of the ideal runs of the same study.
-
-| Corner | -40 C (V) | 27 C (V) | 85 C (V) |
-|---|---|---|---|
-| tt | 0.903 | 0.934 | 0.969 |
-| ss | 0.904 | 0.935 | 0.970 |
-| ff | 0.900 | 0.931 | 0.966 |
-| ff at 1.62 V | 0.871 | 0.903 | 0.937 |
-| ss, passives high | 0.895 | 0.926 | 0.959 |
-| tt, passives high | 0.894 | 0.925 | 0.959 |
-| ff, passives high | 0.891 | 0.922 | 0.956 |
-| ss, passives low | 0.914 | 0.947 | 0.983 |
-| tt, passives low | 0.914 | 0.947 | 0.983 |
-| ff, passives low | 0.910 | 0.944 | 0.980 |
-| tt, res high and cap low | 0.894 | 0.925 | 0.959 |
-| tt, res low and cap high | 0.914 | 0.947 | 0.983 |
-| fs at 1.98 V | 0.947 | 0.979 | 1.014 |
+The block holds its inputs at its own common mode, so a DC-coupled source must accept this level. The datasheet gives vin_cm_v of the ideal runs of the study with capacitance only at every corner and temperature.
 
 - The level spans 0.871 V (ff at 1.62 V and -40 C) to 1.014 V (fs at 1.98 V and 85 C), and rises by 0.52 mV/K to 0.55 mV/K at every corner. The resistors move it by 22 mV from high to low and the capacitors not at all, which fits a level set by the replica standing on lp_rcm.
 - The startup bench prints the same common mode at the end of its ramps, from a transient. `signoff sim signoff/lowpass.toml startup --corner tt` at the same commit read 0.90258 V, 0.93420 V and 0.96929 V at -40, 27 and 85 C, against 0.902577 V, 0.93426 V and 0.96932 V here.
 
 ## Combined source
 
-At the worst condition of Rs (ss, passives high, -40 C) we ran Rs and Cs together, once at their two limits from the table above and once at 100 kOhm and 2 pF, a typical mixer. The formula is that of the next section with Cs added to C, taking G, C and L from the ideal run at the same condition (G 47.6 uS), and each shift is taken from its own value with the ideal source.
+At the worst condition of Rs (ss, passives high, -40 C) each study ran Rs and Cs together, once at its own two limits and once at 100 kOhm and 2 pF, a typical mixer. The formula is that of the next section with Cs added to C, taking G, C and L from the ideal run of the same study at the same condition (G 47.6 uS with capacitance only, 47.9 uS with wire resistance), and each shift is taken from its own value with the ideal source.
 
-| Source | Rs (kOhm) | Cs (pF) | f3db of the bench (MHz) | f3db of the formula (MHz) | Rows missed |
-|---|---|---|---|---|---|
-| ideal | - | 0 | 0.7298 | 0.7020 | none |
-| both limits | 485.9 | 3.349 | 0.6811 (-6.7 %) | 0.6605 (-5.9 %) | f3db |
-| typical mixer | 100 | 2 | 0.6044 (-17.2 %) | 0.5783 (-17.6 %) | f3db |
+| Extraction | Source | Rs (kOhm) | Cs (pF) | f3db of the bench (MHz) | f3db of the formula (MHz) | Rows missed |
+|---|---|---|---|---|---|---|
+| capacitance only | ideal | - | 0 | 0.7298 | 0.7020 | none |
+| capacitance only | both limits | 485.9 | 3.349 | 0.6811 (-6.7 %) | 0.6605 (-5.9 %) | f3db |
+| capacitance only | typical mixer | 100 | 2 | 0.6044 (-17.2 %) | 0.5783 (-17.6 %) | f3db |
+| wire resistance | ideal | - | 0 | 0.7265 | 0.6950 | none |
+| wire resistance | both limits | 545.3 | 3.162 | 0.6829 (-6.0 %) | 0.6592 (-5.2 %) | f3db |
+| wire resistance | typical mixer | 100 | 2 | 0.6023 (-17.1 %) | 0.5727 (-17.6 %) | f3db |
 
-- Each limit takes the whole margin of f3db alone, so both together put f3db 0.019 MHz below its row. The limits of the table hold one at a time and only then.
-- The typical mixer misses f3db by 0.096 MHz at this condition. Every other row held in both runs.
-- The shifts of the bench and the formula agree within 0.8 and 0.5 points.
+- Each limit takes the whole margin of f3db alone, so both together put f3db 0.017 MHz to 0.019 MHz below its row. The limits of the table hold one at a time and only then.
+- The typical mixer misses f3db by 0.098 MHz at this condition with wire resistance. Every other row held in every run.
+- The shifts of the bench and the formula agree within 0.8 points.
 
 ## Source resistance against the formula
 
@@ -150,4 +130,4 @@ The formula reads 5.7 % below the bench with the ideal source, because it takes 
 
 ## Runs
 
-The run named above took 39 min 18 s (2358 s inside drive.py) with three signoff runs at a time and one ngspice thread each, while other jobs shared the machine. `signoff sim` extracted the layout itself in every call. Every run's deck and log is under build/drive/PARAMETER/grid, round1 to round3 and ideal, by corner, and the two combined runs are under build/drive/combined/limits and build/drive/combined/mixer.
+The study with capacitance only took 33 min 49 s (2029 s inside drive.py) with four signoff runs at a time, and the one with wire resistance 20 min 57 s (1257 s inside drive.py) with three, each with one ngspice thread a run, while other jobs shared the machine. `signoff sim` extracted the layout itself in every call. Every run's deck and log is under build/drive (build/drive_rc for wire resistance)/PARAMETER/grid, round1 to round3 and ideal, by corner, and the two combined runs are under combined/limits and combined/mixer.

@@ -861,3 +861,183 @@ open until the step that builds their test.
      - ``tests/test_drive.py``, test of the study's rows and corners; the
        drive study run named in the sheet
      - closed
+   * - D42
+     - The drive limits came from the extraction that does not bind
+     - The drive study ran on the extraction with capacitance only, while
+       the crossing that sets its limits (ss, both passives high, -40 C)
+       is held with wire resistance. There f3db read 0.6969 MHz at
+       Rs = 486 kOhm and 0.6982 MHz at Cs = 3.35 pF, both under 0.7 MHz
+       (issue 23).
+     - high
+     - ``make drive`` also runs signoff/lowpass_drive_rc.toml, the study
+       at that crossing on the extraction with wire resistance (Rs at
+       least 546 kOhm, Cs at most 3.16 pF), and the datasheet takes each
+       limit as the worst over both studies, naming the extraction.
+       signoff/lowpass_centre.toml holds f3db at the datasheet's least Rs
+       there (row f3db_drive_rs_limit, 0.70016 MHz).
+     - the drive study with wire resistance at commit aa93791;
+       row f3db_drive_rs_limit in CI; ``tests/test_datasheet.py``: tests
+       of the worst over both studies in either order, of Rs just either
+       side of the other study's edge, and of the centre row against the
+       committed sheet; ``tests/test_drive.py``, test of the binding
+       crossing's configuration
+     - closed
+   * - D43
+     - The limits did not say they are per side
+     - A source across the inputs needs twice the resistance and half the
+       capacitance of the per-side limits, and neither the sheet nor the
+       note said so. No first-order figure stood beside the study's
+       (issue 23).
+     - medium
+     - The sheet and doc/lowpass_drive.md state the per-side rule with
+       the figures for a source across the inputs, and give the
+       first-order Rs, 1/(gm x margin), with the binding run's gm (47.93
+       uS, 573 kOhm against the study's 546 kOhm).
+     - ``tests/test_drive.py``: the first-order Rs brings the half
+       circuit's f3db to the least f3db within 0.3 %, and a run without
+       margin or value fails; ``tests/test_datasheet.py``, test of the
+       sheet's drive section
+     - closed
+   * - D44
+     - One limit was given as two figures
+     - The datasheet gave 3.34 pF and 1.19 uA where the note gave 3.35 pF
+       and 1.20 uA (issue 23).
+     - low
+     - The note's table of limits takes the sheet's words, each rounded
+       toward the safe side, and the per-corner and input DC tables stand
+       only in the sheet.
+     - ``tests/test_datasheet.py``, test that every limit of the committed
+       sheet stands in doc/lowpass_drive.md
+     - closed
+   * - D45
+     - A killed build left views of one cell new and others old
+     - kotprim build sent SIGTERM after four of six moves left ring_b.gds
+       new, ring_b.lef old and two hidden .part files, exit -15, although
+       build() said a killed build leaves the earlier views. A failed move
+       also left the earlier moves in place. kotprim symbol, layout.py
+       parts and datasheet.py write left .part files the same way
+       (issue 23).
+     - high
+     - views.install stages every file, keeps each earlier one under a
+       hidden .old link and moves them. An error, SIGINT, SIGTERM or SIGHUP
+       puts every earlier file back and removes every new and hidden file,
+       and a second signal waits for that. A stop is one line with status
+       128 plus the signal. kotprim build, kotprim symbol, layout.py and
+       datasheet.py write through it. What a SIGKILL leaves is written in
+       the docstrings and doc/primitives.md.
+     - ``tests/test_cli.py``: build, symbol and parts sent SIGTERM during
+       the moves, and a failed move; ``tests/test_datasheet.py``, a write
+       sent SIGTERM during the moves
+     - closed
+   * - D46
+     - layout.py drew overlapping or off-grid cells without a word
+     - A negative GAP or CLEARANCE overlapped cells of lp_bias with each
+       other or with the channel, and a negative PART_GAP put lp_c3 over
+       lp_bias and lp_c2 in the block. Each exited 0. A gap of 2003 nm
+       placed cells off the 5 nm grid (issue 23).
+     - medium
+     - place() refuses a cell off the grid, and apart() refuses two
+       overlapping boxes of cells, parts or channels. Boxes may abut. The
+       GDS, LEF and SPICE of every case, part and the block came out byte
+       for byte those of commit 71b1af6.
+     - ``tests/test_layout.py``: gaps -5, 0, 2003 and 2005 nm in lp_bias,
+       clearance -5 and 0 in lp_gm, and PART_GAP -5, 0 and 3003 in the
+       block
+     - closed
+   * - D47
+     - route.wire and route.tracks drew shapes under the width and area rules
+     - tracks(c, "met1", ["a", "b"], 0, 5, 0) drew tracks 5 nm long, and
+       wire(c, "met3", [(0, 0), (5, 0)]) drew 91,500 nm2 under m3.6's
+       240,000. via_stack with 10^6 rows drew for 8.8 s, and tracks at a
+       pitch of 10^8 drew past REACH (issue 23).
+     - medium
+     - wire refuses a merged outline under the area rule. tracks refuses
+       tracks shorter than the width rule or under the area rule. Every
+       helper refuses an edge past REACH before drawing. Refused rather
+       than grown, so no drawn shape changed.
+     - ``tests/test_route.py``: just under and at the area and width rules
+       for every metal, along x and y, in both directions; reach just at
+       and past for wire, tracks and via_stack; 10^6 rows
+     - closed
+   * - D48
+     - NumPy points and folders as inputs gave wrong or multi-line errors
+     - A NumPy array of points was refused with a repr over two lines, and
+       NumPy integers were refused. A folder as case file, GDS or netlist
+       was called missing. sizing.py --netlist at a folder said "cannot
+       write" after it had built lowpass_cells (issue 23).
+     - low
+     - NumPy integers are taken as whole numbers, and every refusal is one
+       line. Each tool names a folder as a folder. sizing.py refuses a
+       folder before it builds.
+     - ``tests/test_route.py`` (NumPy); ``tests/test_cli.py``,
+       ``tests/test_rules.py``, ``tests/test_symbols.py`` and
+       ``tests/test_lowpass_sizing.py`` (folders)
+     - closed
+   * - D49
+     - kotprim check counted diffusion islands as MOS devices
+     - mirror_n4 holds 12 devices and was reported as "1 MOS device
+       checked" (issue 23).
+     - low
+     - The report counts gates (poly over diff) and the diffusion islands
+       that hold them, for example "12 MOS devices in 1 diffusion island".
+     - ``tests/test_rules.py``: mirror_n4 12, mirror_n1 10, fet_n_startup
+       1, and every case against its netlist's device count
+     - closed
+   * - D50
+     - montecarlo.py recorded any run
+     - Given a values.csv with only the extracted run, it wrote
+       netlist = "layout" into designs/lowpass/montecarlo.toml and exited
+       0, and did the same for 1 or 299 samples and for a file without
+       the unit and netlist columns; the budget test then took the record
+       whatever its netlist. --help exited 1 (issue 23).
+     - medium
+     - --netlist, --samples and --corner (schematic, 300 and tt by
+       default); signoff's five columns required; exactly one f3db_spread
+       row of the netlist asked for, with its corner and count; the
+       netlist named in the record. sizing.py takes only a record of the
+       schematic for the budget.
+     - ``tests/test_montecarlo.py``; ``tests/test_mismatch_budget.py``,
+       a record without a netlist or of the layout refused
+     - closed
+   * - D51
+     - picture.py replaced pictures before checking them
+     - A picture over its size replaced the committed PNG and was then
+       deleted. With build/gds/lowpass.gds missing it rewrote the parts'
+       pictures and exited 1. A garbled GDS or --out beneath a file gave a
+       traceback (issue 23).
+     - low
+     - Every GDS, the layer properties and --out are checked first.
+       Pictures are drawn under temporary names and moved into place only
+       when all are within their sizes.
+     - ``tests/test_picture.py``
+     - closed
+   * - D52
+     - Bad paths and values in datasheet.py, drive.py and wiring.py
+     - datasheet.py write --out . gave a traceback and --out sheet left an
+       empty folder. wiring.py read 1.2.3f, "." and 1..5p and a binary
+       netlist with a traceback. drive.py --jobs 0 already failed in one
+       line (issue 23).
+     - low
+     - datasheet.py takes only an --out ending in .md, checked first, and
+       names a path that a file blocks. wiring.py has a stricter number
+       pattern, refuses NUL bytes and reports read errors in one line.
+     - ``tests/test_datasheet.py``, paths; ``tests/test_wiring.py``;
+       ``tests/test_drive.py``, --jobs below one
+     - closed
+   * - D53
+     - The parts of lowpass had no figure of their own
+     - A part with a wrong own figure (a bias copy ratio of 1, a pair at
+       half its current, C2 and C3 unit counts swapped) passed the parts'
+       DRC, LVS and LEF and was found only in the block, and
+       signoff/lowpass_parts.toml stood open on a tool row (issue 23).
+     - medium
+     - Benches gm, bias, cmfb, loads and capacitors give every part rows
+       at tt, ss and ff, each compared with a hand figure in
+       doc/lowpass_design.md. The cmfb row's window is the part's own
+       figure at tt within 20 %, because the sizing has no figure for the
+       loops.
+     - signoff/lowpass_parts.toml in CI (SIGNOFF PASS at commit
+       fe12b4d); ``tests/test_gm_bench.py``, ``test_bias_bench.py``,
+       ``test_cmfb_bench.py``, ``test_loads_bench.py`` and
+       ``test_capacitors_bench.py``
+     - closed

@@ -47,7 +47,7 @@ A group that reuses lowpass takes these views. Each is written from the project'
 | LEF | lef/block/lowpass.lef | `make lowpass` writes build/block/lowpass.lef and `make lef` copies it, held to the build by `[[rebuilt]]` in signoff/lowpass.toml. The LEF obstructs the whole block from li1 to met5, so a router may pass around lowpass on any layer but never over it, met5 included, because the top plates of C2 and C3 are met4 tracks on the high-impedance input and y nodes. It reaches each of the six pins only on met2 from below the block's lower edge, where each pin has a way out 0.28 um clear on either side. |
 | Verilog-A model | designs/lowpass/lowpass.va, compiled to build/va/lowpass.osdi | `make model` (OpenVAF) |
 | ngspice deck | designs/lowpass/ngspice/lowpass_ac.sp with its .spiceinit and [its note](designs/lowpass/ngspice/README.md) | committed, run on the extracted netlist and the model by tests/test_ngspice_deck.py |
-| Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from named runs of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml and from the drive study |
+| Datasheet | doc/lowpass_datasheet.md, its plots and its table under doc/lowpass_datasheet/ | `make datasheet`, from named runs of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml and from the two drive studies of `make drive` |
 | xschem symbols | symbols/ (lowpass.sym and one for every case in tests/cases) | `make symbols` (`kotprim symbol`) |
 | Example schematic | designs/lowpass/xschem/lowpass_bench.sch with its xschemrc | netlisted by `make example` into build/xschem |
 
@@ -63,10 +63,11 @@ The figures belong to these netlists:
 
 | Figures | Netlist |
 |---|---|
-| the specification's rows and the project's rows in signoff/lowpass.toml and signoff/lowpass_crossings.toml, the datasheet, the drive study | Magic's extraction with capacitance only (`make extracted`) |
-| the centring rows f3db_centre and f3db_binding_crossing in signoff/lowpass_centre.toml, and the capacitor unit of the sizing | Magic's extraction with wire resistance (`signoff extract signoff/lowpass_centre.toml`) |
+| the specification's rows and the project's rows in signoff/lowpass.toml and signoff/lowpass_crossings.toml, the datasheet's rows from those two, the drive study of signoff/lowpass_drive.toml | Magic's extraction with capacitance only (`make extracted`) |
+| the rows of signoff/lowpass_centre.toml (f3db_centre, f3db_binding_crossing and f3db_drive_rs_limit), the drive study of signoff/lowpass_drive_rc.toml at the crossing that binds Rs and Cs, and the capacitor unit of the sizing | Magic's extraction with wire resistance (`signoff extract signoff/lowpass_centre.toml`) |
 | the model's rows model_* | the Verilog-A model beside the extraction with capacitance only, at tt and 27 C |
 | the gm of the sizing, the model's defaults and the mismatch budget (designs/lowpass/sizing.py) | the schematic, build/spice/lowpass.spice |
+| the parts' own rows in signoff/lowpass_parts.toml (gm, bias, cmfb, loads and capacitors benches) | each part's extraction with capacitance only, at tt, ss and ff |
 
 `signoff extract signoff/lowpass_centre.toml` writes its netlist to build/extracted/lowpass.spice as well, and `make extracted` writes the one with capacitance only back.
 
@@ -83,7 +84,7 @@ make check    # pytest, a fresh build, the guard-ring rule, and signoff run on e
 
 `make check` takes about half an hour. The last timed `.ci/run` on a clean clone of commit 4adf023 pinned to 2 cores took 1,840 s. The signoff runs of signoff/lowpass.toml and signoff/lowpass_crossings.toml, which run at the same time as the other configurations, took 1,285 s and 1,517 s of it. That run came before `make extracted` and tests/test_ngspice_deck.py joined `make check`, which add about 20 s on one core. `make clean && make check` at commit f6c4085, pinned to 2 cores beside other work on the machine, took 1,060 s, with 693 s for signoff/lowpass.toml and 800 s for signoff/lowpass_crossings.toml (pytest 254 s).
 
-`make` alone does `make setup` and `make views`. `make cells` writes only the GDS, SPICE and LEF of every case in tests/cases. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist with wire resistance. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive study of the conditions under which a source and a load keep every row ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
+`make` alone does `make setup` and `make views`. `make cells` writes only the GDS, SPICE and LEF of every case in tests/cases. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist with wire resistance. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive studies of the conditions under which a source and a load keep every row, first at every corner on the extraction with capacitance only, then at the crossing that binds Rs and Cs with wire resistance ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 

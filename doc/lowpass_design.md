@@ -101,47 +101,50 @@ Both ran the ac bench at the specification's corners and at the crossings (`sign
 | B, strong inversion | 0.554 to 1.655 | 6.95 at most | 57.9 at most | -0.73 at the lowest |
 | limit | 0.7 to 1.4 | 5 | 50 | -1.5 to 1.5 |
 
-Form B moves f3db by 27 % from -40 to 85 C at tt and by the square of the resistor's corner, and misses f3db, Zin and the supply at the passive corners. Form A moves f3db by 4 % over temperature and only as the resistor's corner itself, so we chose form A. Those runs were made with the common-mode loops' tails at half their present current, and their figures differ from the final ones below by under 1 %.
+Form B moves f3db by 27 % from -40 to 85 C at tt and by the square of the resistor's corner, and misses f3db, Zin and the supply at the passive corners. Form A moves f3db by 4 % over temperature and only as the resistor's corner itself, so we chose form A. Those runs were made with the common-mode loops' tails at half their present current, and their figures differ by under 1 % from those of the schematic's run of 2026-12-21, before the capacitors were sized on the extraction.
 
 Form A first missed two crossings. With f3db centred on 0.954 MHz it read 0.695 MHz at ss with both passives high at -40 C, and the supply reached 51.8 uA with both passives low at 85 C. We mended both without a trim. The capacitors are now sized for f3db = 0.990 MHz, the window's geometric centre, and the reference runs at half its first current with twice the copy ratio, and the common-mode reference at half its current, which take 3.5 uA from the supply at tt. A trim of the distribution mirror is therefore not built.
 
 ## Margins on the schematic
 
-`signoff run signoff/lowpass.toml` on 2026-12-21, every row on the schematic (items ROW/schematic, build/signoff/lowpass/spec/values.csv). The specification's corners are tt, ss and ff, and the crossings of the bias study are kept as corners of signoff/lowpass.toml, each run at -40, 27 and 85 C. The slow and cold crossing is the ss corner at -40 C. The gain is the lowest of the three frequencies.
+We ran the ac bench on the schematic at every point of signoff/lowpass.toml and signoff/lowpass_crossings.toml, on the tree of commit 766ba09 on 2026-12-22, with `signoff sim signoff/lowpass.toml ac --schematic --samples 0` and `signoff sim signoff/lowpass_crossings.toml ac --schematic --samples 0` (each run's spec/values.csv). The specification's corners are tt, ss and ff, and the crossings of the bias study are corners of signoff/lowpass_crossings.toml, each run at -40, 27 and 85 C. The slow and cold crossing is the ss corner at -40 C. The gain is the lowest of the three frequencies. The capacitors are sized on the extracted netlist (Sizing above), so the schematic lacks the wiring capacitance and reads f3db about 5.6 % above the extraction.
 
 | Corner | f3db (MHz) | gain (dB) | attenuation (dB) | supply (uA) | Zin (kOhm) |
 |---|---|---|---|---|---|
-| tt, 1.8 V, -40 C | 0.949 | -0.295 | 40.61 | 27.9 | 2.723 |
-| tt, 1.8 V, 27 C | 0.990 | -0.277 | 39.89 | 33.9 | 2.509 |
-| tt, 1.8 V, 85 C | 0.994 | -0.277 | 39.81 | 38.9 | 2.488 |
-| ss, 1.62 V, -40 C | 0.933 | -0.302 | 40.90 | 27.2 | 2.816 |
-| ss, 1.62 V, 27 C | 0.977 | -0.282 | 40.11 | 33.3 | 2.575 |
-| ss, 1.62 V, 85 C | 0.983 | -0.282 | 39.99 | 38.3 | 2.542 |
-| ff, 1.98 V, -40 C | 0.963 | -0.291 | 40.35 | 28.6 | 2.645 |
-| ff, 1.98 V, 27 C | 1.001 | -0.274 | 39.70 | 34.5 | 2.455 |
-| ff, 1.98 V, 85 C | 1.003 | -0.274 | 39.65 | 39.4 | 2.444 |
-| ff at 1.62 V, -40 C | 0.922 | -0.313 | 41.09 | 26.9 | 2.879 |
-| ff at 1.62 V, 85 C | 0.973 | -0.291 | 40.16 | 37.8 | 2.593 |
-| ss, passives high, -40 C | 0.722 | -0.398 | 45.35 | 23.6 | 4.120 |
-| ss, passives high, 85 C | 0.761 | -0.362 | 44.43 | 33.4 | 3.714 |
-| tt, passives high, -40 C | 0.734 | -0.385 | 45.04 | 24.3 | 3.979 |
-| tt, passives high, 85 C | 0.769 | -0.354 | 44.25 | 33.8 | 3.635 |
-| ff, passives high, -40 C | 0.746 | -0.376 | 44.78 | 24.9 | 3.862 |
-| ff, passives high, 85 C | 0.776 | -0.349 | 44.08 | 34.3 | 3.567 |
-| ss, passives low, -40 C | 1.254 | -0.258 | 35.80 | 32.4 | 1.807 |
-| ss, passives low, 85 C | 1.319 | -0.245 | 34.91 | 45.5 | 1.636 |
-| tt, passives low, -40 C | 1.275 | -0.253 | 35.51 | 33.2 | 1.748 |
-| tt, passives low, 85 C | 1.334 | -0.241 | 34.72 | 46.1 | 1.601 |
-| ff, passives low, -40 C | 1.293 | -0.251 | 35.26 | 33.9 | 1.701 |
-| ff, passives low, 85 C | 1.346 | -0.239 | 34.57 | 46.7 | 1.574 |
-| tt, res high and cap low, 27 C | 0.996 | -0.274 | 39.80 | 29.5 | 2.841 |
-| tt, res low and cap high, 27 C | 1.022 | -0.271 | 39.32 | 40.3 | 2.074 |
+| tt, 1.8 V, -40 C | 1.008 | -0.283 | 39.58 | 27.9 | 2.569 |
+| tt, 1.8 V, 27 C | 1.051 | -0.266 | 38.86 | 33.9 | 2.368 |
+| tt, 1.8 V, 85 C | 1.055 | -0.266 | 38.78 | 38.9 | 2.348 |
+| ss, 1.62 V, -40 C | 0.991 | -0.289 | 39.88 | 27.2 | 2.658 |
+| ss, 1.62 V, 27 C | 1.037 | -0.271 | 39.09 | 33.3 | 2.430 |
+| ss, 1.62 V, 85 C | 1.044 | -0.271 | 38.97 | 38.4 | 2.399 |
+| ff, 1.98 V, -40 C | 1.023 | -0.279 | 39.33 | 28.6 | 2.496 |
+| ff, 1.98 V, 27 C | 1.063 | -0.263 | 38.67 | 34.5 | 2.317 |
+| ff, 1.98 V, 85 C | 1.065 | -0.263 | 38.62 | 39.4 | 2.306 |
+| ff at 1.62 V, -40 C | 0.979 | -0.299 | 40.06 | 26.9 | 2.717 |
+| ff at 1.62 V, 85 C | 1.033 | -0.279 | 39.14 | 37.9 | 2.447 |
+| ss, passives high, -40 C | 0.766 | -0.366 | 44.33 | 23.7 | 3.887 |
+| ss, passives high, 85 C | 0.807 | -0.335 | 43.42 | 33.4 | 3.504 |
+| tt, passives high, -40 C | 0.779 | -0.355 | 44.03 | 24.3 | 3.755 |
+| tt, passives high, 85 C | 0.816 | -0.328 | 43.23 | 33.9 | 3.429 |
+| ff, passives high, -40 C | 0.791 | -0.347 | 43.77 | 24.9 | 3.644 |
+| ff, passives high, 85 C | 0.824 | -0.324 | 43.06 | 34.4 | 3.366 |
+| ss, passives low, -40 C | 1.332 | -0.252 | 34.76 | 32.5 | 1.707 |
+| ss, passives low, 85 C | 1.402 | -0.241 | 33.87 | 45.6 | 1.545 |
+| tt, passives low, -40 C | 1.355 | -0.248 | 34.47 | 33.2 | 1.652 |
+| tt, passives low, 85 C | 1.417 | -0.237 | 33.69 | 46.2 | 1.513 |
+| ff, passives low, -40 C | 1.374 | -0.246 | 34.23 | 34.0 | 1.607 |
+| ff, passives low, 85 C | 1.430 | -0.235 | 33.53 | 46.7 | 1.487 |
+| tt, res high and cap low, 27 C | 1.058 | -0.263 | 38.77 | 29.5 | 2.679 |
+| tt, res low and cap high, 27 C | 1.085 | -0.261 | 38.31 | 40.3 | 1.958 |
+| fs, 1.98 V, 85 C | 1.071 | -0.255 | 38.54 | 39.7 | 2.283 |
 | limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
-| worst margin | 0.022 MHz (ss, passives high, -40 C) | 1.10 dB | 4.57 dB | 3.3 uA (ff, passives low, 85 C) | 0.88 kOhm |
+| worst margin | 0.066 MHz (ss, passives high, -40 C) and -0.030 MHz (ff, passives low, 85 C) | 1.13 dB | 3.53 dB | 3.3 uA (ff, passives low, 85 C) | 1.11 kOhm |
 
-The crossings' other temperatures, which the configuration runs as well, lie inside these. The f3db window is nearly used up by the passives. The resistor's corner moves gm as 1/R and the capacitor's corner moves f0 as 1/C, which spread f3db by 1.86 to 1 against the window's 2 to 1. The margin is 3 % at the low side and 4 % at the high side, and the layout's wiring capacitance (about 5 % on C2 in the cap array's extraction) will have to be taken into the sizing again.
+The crossings' other temperatures lie inside these. The f3db window is nearly used up by the passives. The resistor's corner moves gm as 1/R and the capacitor's corner moves f0 as 1/C, which spread f3db by 1.87 to 1 against the window's 2 to 1. On the schematic f3db passes the 1.4 MHz limit at five points with both passives low (by up to 0.030 MHz at ff and 85 C), because the wiring capacitance that the sizing counts is missing. The rows are held on the extracted netlist, where f3db reaches 1.344 MHz at that crossing (Margins on the extracted netlist below).
 
-The 30-sample mismatch row gives sigma over mean of f3db of 4.00 % at tt (limit 5 %), and the mismatch budget below accounts for it.
+An earlier table of this section came from `signoff run signoff/lowpass.toml` on the schematic on 2026-12-21, before the capacitors were sized on the extraction. It read 0.990 MHz, 39.89 dB and 2.509 kOhm at tt and 27 C where the schematic now reads 1.051 MHz, 38.86 dB and 2.368 kOhm.
+
+The 30-sample mismatch row, seeds 1 to 30, reads 3.79 % on the schematic at tt (limit 5 %), the first 30 samples of the paired run under Mismatch budget, and the mismatch budget below accounts for it.
 
 ngspice can settle the operating point of this block on a false solution, with a sense node of the common-mode loops hundreds of volts or kilovolts outside the supply, because the body of res_xhigh_po is a behavioural resistor whose value falls at large voltages. We saw it at ff with both passives high, in mismatch samples, and on the second of two operating points in one run. Every bench therefore starts the operating point from the block's own levels with `.nodeset` on the inputs, y and the two sense nodes.
 
@@ -252,17 +255,48 @@ f3db goes as gm1 gm2 / (gmR C3), so the reference, the distribution and each tai
 | the other cell instances | loads, pairs, loops, capacitors, gate capacitors, start-up | 300 | 0.10 % together |
 | total | | 361 | 3.227 % |
 | `make montecarlo`, 300 samples on the schematic | | | 3.502 % |
-| 300 samples on the extracted netlist | | | 3.036 % |
+| 300 samples on the extracted netlist, Magic's device order at commit dbe92ba | | | 3.036 % |
+| paired run, 600 samples on the schematic | | | 3.332 % |
+| paired run, 599 samples on the extracted netlist in the schematic's device order | | | 3.321 % |
 
-The weights are from `python3 designs/lowpass/sizing.py` on the tree of commit dbe92ba on 2026-12-22 (the block with lp_c2, lp_c3 and the gate capacitors). The first budget, at commit 2a3ada7 before the split into parts, gave 3.228 % from 339 sources with the same weights to the digits shown. The 300-sample figure on the schematic is from `make montecarlo` at commit dbe92ba (sigma 0.0368 MHz, f3db 0.941 MHz to 1.154 MHz), recorded in designs/lowpass/montecarlo.toml, and the one on the extracted netlist from `signoff sim signoff/lowpass.toml ac --corner tt --samples 300` at the same commit (sigma 0.0303 MHz, f3db 0.910 MHz to 1.076 MHz). A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here. The budget lies 1.9 standard errors below the schematic's figure, and at commit d090e94, before the parts, the figure was 3.429 % and the budget 1.4 standard errors below it. `tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the recorded figure, so it passes now with little to spare, and the weights of the earlier budget (2.72 %) lie 5 standard errors below and fail it. The budget reads low in both runs, which suggests that about 0.2 points of the spread come from effects of second order in the sources, which a one-sigma perturbation of each source alone does not see.
+The weights are from `python3 designs/lowpass/sizing.py` on the tree of commit dbe92ba on 2026-12-22 (the block with lp_c2, lp_c3 and the gate capacitors). The first budget, at commit 2a3ada7 before the split into parts, gave 3.228 % from 339 sources with the same weights to the digits shown. The 300-sample figure on the schematic is from `make montecarlo` at commit dbe92ba (sigma 0.0368 MHz, f3db 0.941 MHz to 1.154 MHz), recorded in designs/lowpass/montecarlo.toml, and the one on the extracted netlist from `signoff sim signoff/lowpass.toml ac --corner tt --samples 300` at the same commit (sigma 0.0303 MHz, f3db 0.910 MHz to 1.076 MHz). A sigma taken from 300 samples has a standard error of 1/sqrt(598) of itself, or 0.14 points here. The budget lies 1.9 standard errors below the schematic's figure, and at commit d090e94, before the parts, the figure was 3.429 % and the budget 1.4 standard errors below it. The paired run below takes the same seeds to 600 samples, and its first 300 read 3.502 % again. Over all 600 the schematic reads 3.332 % with a standard error of 0.096 points, and the budget lies 0.105 points, or 1.1 standard errors, below it. The 0.2 points of second-order effects that the 300-sample figures suggested therefore lie within the scatter of 600 samples.
 
-The extracted netlist reads 0.47 points lower than the schematic, three standard errors apart. Its devices stand in another order, so ngspice gives each a different draw, but that moves only the estimate's scatter. The budget is not run on the extracted netlist, because it perturbs the schematic's named instances, so the cause of the lower spread is not found yet. In sample 163 of the extracted run, source stepping settled the first operating point on a false solution with a supply current of -502 uA, and the ac analysis' own operating point found the block's (f3db 1.017 MHz). That sample's f3db is the block's, and no row of the run reads its false supply current.
+`tests/test_mismatch_budget.py` runs the budget and holds it within two standard errors of the figure in designs/lowpass/montecarlo.toml, and the weights of the earlier budget (2.72 %) lie 5.5 standard errors below it and fail. That reference still stands. It is the 300-sample figure of make montecarlo at commit dbe92ba, the paired run reproduces it from the same seeds on an unchanged schematic netlist, and the window of two standard errors is that of its own 300 samples. The budget passes it with 0.011 points to spare, because these 300 samples lie high. Against the 600-sample figure it would pass with 0.087 points to spare, and the earlier weights would lie 6.4 standard errors below and still fail, so a record of 600 samples from make montecarlo would make the test less marginal without weakening it.
 
-The largest source is the reference's pmos mirror, and the earlier budget had it wrong. Its four diode fingers set pg, which is also the gate of the copy to nb, so each diode finger moves the PTAT loop and the copy at once (-0.47 %/mV of f3db per finger, against +0.17 %/mV for each of the mirror's output fingers and +0.15 %/mV for each of the copy's eight fingers). The earlier budget took the mirror through the loop alone and gave the copy four fingers where lp_ref_pcopy has eight. Its tails were weighted 0.25, 0.5 and 0.5, and the perturbation gives +0.41 %/mV, -0.40 %/mV and -0.42 %/mV a finger for GR, G1 and G2, so each tail counts in full. GO's tail moves f3db by under 0.001 %. The resistors and capacitors add 0.13 % together, most of it the bodies and heads of lp_rbias. No source of the 300-sample spread is left unexplained beyond the Monte Carlo figure's own confidence.
+The extracted netlist read 0.47 points lower than the schematic at commit dbe92ba. The two figures were independent samples, and the paired run below shows both netlists at the same spread. In sample 163 of the extracted run, source stepping settled the first operating point on a false solution with a supply current of -502 uA, and the ac analysis' own operating point found the block's (f3db 1.017 MHz). That sample's f3db is the block's, and no row of the run reads its false supply current.
+
+The largest source is the reference's pmos mirror, and the earlier budget had it wrong. Its four diode fingers set pg, which is also the gate of the copy to nb, so each diode finger moves the PTAT loop and the copy at once (-0.47 %/mV of f3db per finger, against +0.17 %/mV for each of the mirror's output fingers and +0.15 %/mV for each of the copy's eight fingers). The earlier budget took the mirror through the loop alone and gave the copy four fingers where lp_ref_pcopy has eight. Its tails were weighted 0.25, 0.5 and 0.5, and the perturbation gives +0.41 %/mV, -0.40 %/mV and -0.42 %/mV a finger for GR, G1 and G2, so each tail counts in full. GO's tail moves f3db by under 0.001 %. The resistors and capacitors add 0.13 % together, most of it the bodies and heads of lp_rbias. No source of the spread is left unexplained beyond the Monte Carlo figure's own confidence.
 
 One weight is compared with a hand figure in the test. A threshold step on lp_ref_n1 adds to the 77.5 mV across lp_rbias at tt and 27 C, so the reference current and every gm move by sigma over that voltage. lp_ref_n1's sigma of 1.254 mV gives 1.62 % by hand calculation and 1.37 % by perturbation, in the same sense. The pairs run near moderate inversion, where gm grows a little more slowly than the current.
 
-The architecture aimed at 3.5 %. The budget meets it by 0.27 points and the 300 samples on the schematic read it exactly, so the aim is met with no margin. A sample of 30 scatters about 13 % about the true spread, so the 30-sample row (limit 5 %) read 4.00 % on the schematic and reads 2.90 % on the extracted netlist.
+The architecture aimed at 3.5 %. The budget meets it by 0.27 points, the 300 samples on the schematic read it exactly and the 600 samples of the paired run read 3.33 %, so the aim is met with a margin of about 0.17 points, under two standard errors. A sample of 30 scatters about 13 % about the true spread. The 30-sample row (limit 5 %, seeds 1 to 30) read 4.00 % on the schematic in the run of 2026-12-21, and reads 3.79 % on the schematic and 3.24 % on the extracted netlist in Magic's order at commit 766ba09 (2.90 % at commit dbe92ba).
+
+### Schematic and extraction under the same draws
+
+signoff runs mismatch sample N with `.option seed=N` and the kit's mismatch switch on (MC_MM_SWITCH=1 in each run's deck). The kit's device subcircuits draw their mismatch with AGAUSS, and ngspice draws in the order in which it expands the devices of the netlist, so a device takes the draw of its place in that order. The schematic lists its 305 kit devices part by part, starting with the fingers of lp_ref_pmirror (xbias.xrefp.xout1, xout2, xin1 and so on). Magic's netlist lists the same 305 devices in the order of its extraction, starting with a finger of lp_ref_pcopy (X0), a finger of lp_ref_n8 (X1) and a finger of G2's pair (X2). Under one seed each device therefore takes another draw in the two netlists, and their spreads are independent estimates. At commit dbe92ba they read 3.502 % and 3.036 %, 0.47 points apart, and the standard error of a difference of two independent 300-sample figures is 0.19 points, so they lay 2.5 standard errors apart. Magic's order also moves with the layout. The commits after dbe92ba that move the drawing's origin and add labels leave 8 of the 305 devices in their place, and the extraction of commit 766ba09 reads 3.438 % over the same 300 seeds and 3.384 % (standard error 0.098 points) over 600.
+
+designs/lowpass/reorder.py pairs the draws. It matches each device of the extraction with the schematic's device of the same model, size and connections, by colour refinement over both netlists from the nets that carry the same name in both, with drain and source, and the two ends of a resistor, interchangeable. It checks that the matching maps the nets one to one and writes the extracted netlist with its devices in the schematic's order (build/paired/lowpass.spice) and a configuration that gives it to signoff as the lowpass's extracted netlist (build/paired/lowpass_paired.toml). Fingers with the same connections are interchangeable, so which of them takes which draw changes only their drain and source areas. An ngspice run of both netlists under seeds 1 and 7 gave each of the 305 devices the same threshold shift, MIM capacitance or resistance in both, where Magic's order gave 1 of 305 the same value. `tests/test_reorder.py` holds the matching on a small block, refuses a device connected otherwise, a missing device and an unknown model, and runs ngspice to show that the reordered netlist takes the schematic's draws and Magic's order does not.
+
+The paired run was made on the tree of commit 6dcc43b on 2026-12-22 with 2 cores, after `make lowpass`, `signoff extract signoff/lowpass.toml` and `python3 designs/lowpass/reorder.py`:
+
+| Run | Command | Wall time |
+|---|---|---|
+| schematic | `signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 600 -j 2` | 244 s |
+| extraction, the schematic's order | `signoff sim build/paired/lowpass_paired.toml ac --corner tt --samples 600 -j 2` | 258 s |
+| extraction, Magic's order, commit 766ba09 | `signoff sim signoff/lowpass.toml ac --corner tt --samples 600 -j 2` | 251 s |
+
+| Netlist | Samples | sigma over mean of f3db | Standard error | Mean f3db |
+|---|---|---|---|---|
+| schematic | 600 | 3.332 % | 0.096 points | 1.0513 MHz |
+| schematic | 599 | 3.328 % | 0.096 points | 1.0512 MHz |
+| extraction, the schematic's order | 599 | 3.321 % | 0.096 points | 0.9954 MHz |
+| extraction, Magic's order | 600 | 3.384 % | 0.098 points | 0.9945 MHz |
+
+- In sample 287 the extraction's ac analysis settled on a false operating point (gain -173 dB, Zin 42 ohm, with the schematic's supply current of 35.11 uA), so f3db had no value and signoff reported the spread of that run as not measured. The paired figures are therefore taken over the other 599 samples, from each sample's run.log.
+- In every sample the extraction's f3db is 0.9469 of the schematic's, with a standard deviation of 0.00018 over the samples. The two netlists' f3db correlate with r = 0.99999, so the standard error of the difference of their spreads is 0.0007 points, and the 0.007 points between them are what the layout does to the relative spread. Over the first 299 samples they read 3.495 % and 3.488 %.
+- The schematic and the extraction in Magic's order, 600 samples each, read 3.332 % and 3.384 %, 0.4 standard errors of a difference apart.
+
+So the extraction's lower spread at commit dbe92ba was the scatter of two independent estimates. The budget of the schematic lies within one standard error of the extracted netlist's paired figure as well.
 
 ## Common-mode loops
 
@@ -371,7 +405,16 @@ The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V 
 
 The figures are from `signoff run signoff/lowpass.toml` on the extracted netlist, on the tree of the commit that added the two benches, on 2026-12-22.
 
-On the schematic at tt and 27 C the noise bench reads 5.48 nA and 6.69 pA/sqrt(Hz) at 100 kHz. The four input pairs give 91 % of the power at 100 kHz, three quarters of it flicker noise. Over 10 kHz to 1 MHz the pairs' flicker noise gives 47 % of the power, their channel noise 40 % and the pmos loads 13 %, and the tails, the bias and the loops under 0.01 %. A hand calculation of the channel noise, 4 kT gamma gm of each pair and load finger referred to the input (the noise of the y nodes through 1 + 2 s C2 / gm), gives 3.74 pA/sqrt(Hz) with the gamma of the kit's noise model (tnoimod = 1, 1.49 for the pairs near weak inversion and 0.96 for the loads), against 3.79 pA/sqrt(Hz) of channel noise in the bench. The textbook gamma (n/2 and 2/3) gives 2.55 pA/sqrt(Hz), 1.48 times low. The flicker noise, 5.51 pA/sqrt(Hz) at 100 kHz in the bench, has no hand figure. `tests/test_noise_bench.py` runs the bench on an ideal model whose only noise is a resistor across the inputs and one from an output, and holds both figures within 0.1 % of their closed forms, with the resistor halved as well.
+On the schematic at tt and 27 C the noise bench reads 5.48 nA and 6.69 pA/sqrt(Hz) at 100 kHz. The four input pairs give 91 % of the power at 100 kHz, three quarters of it flicker noise. Over 10 kHz to 1 MHz the pairs' flicker noise gives 47 % of the power, their channel noise 40 % and the pmos loads 13 %, and the tails, the bias and the loops under 0.01 %. A hand calculation of the channel noise, 4 kT gamma gm of each pair and load finger referred to the input (the noise of the y nodes through 1 + 2 s C2 / gm), gives 3.74 pA/sqrt(Hz) with the gamma of the kit's noise model (tnoimod = 1, 1.49 for the pairs near weak inversion and 0.96 for the loads), against 3.79 pA/sqrt(Hz) of channel noise in the bench. That gamma is read from the simulator, so this figure checks only how each device's noise is referred to the input, not the noise itself.
+
+The independent figure is the long-channel one, from the operating point of the schematic at tt and 27 C (ngspice .op with the ac bench's sources, on the tree of commit 766ba09).
+
+- Each of the 32 pair fingers carries 0.617 uA at gm/Id = 22.5 /V. Near weak inversion its channel noise is shot noise, 2 q Id = 1.98e-25 A^2/Hz, which is 4 kT (n/2) gm with n = 1 / (Vt gm/Id) = 1.72.
+- GR and G2 (16 fingers) drive the inputs and count once. G1 (8 fingers) drives y and counts |1 + j w 2 C2 / gm|^2 = 1.004 at 100 kHz. GO (8 fingers) drives the outputs and counts 1/|Hi|^2 = 1.052, from the gain of -0.22 dB. The pairs give 1.98e-25 x 32.45 = 6.42e-24 A^2/Hz.
+- The pmos loads run in strong inversion (gm/Id = 9.4 /V) with gamma = 2/3. Their gm adds to 93.8 uS at the inputs, 46.9 uS at y and 47.5 uS at the outputs, so they give 4 kT (2/3) (93.8 + 1.004 x 46.9 + 1.052 x 47.5) uS = 2.11e-24 A^2/Hz.
+- The sum, 8.53e-24 A^2/Hz, is 2.92 pA/sqrt(Hz), 0.77 of the bench's channel noise. The kit's model gives the pairs 1.73 times and the loads 1.44 times the long-channel noise.
+
+The flicker noise, 5.51 pA/sqrt(Hz) at 100 kHz in the bench, has no hand figure. `tests/test_noise_bench.py` runs the bench on an ideal model whose only noise is a resistor across the inputs and one from an output, and holds both figures within 0.1 % of their closed forms, with the resistor halved as well.
 
 The y-side transconductors G2 and GO limit the linearity. Runs of the schematic with pairs swapped for linear sources at tt and 27 C read 12.92 uA with every pair, 12.99 uA with GR and G1 linear and 57.0 uA with G2 and GO linear. G2 and GO take the same input, so their distortion mostly cancels at the output, and what remains is scaled by |(1 + j w 2 C2 / gm)(j w 2 C3 / gm)| at the product's frequency, 0.258 at 200 kHz and 0.672 at 500 kHz. A DC sweep of one pair on its 4.94 uA tail gives an input intercept of 188 mV, or 10.44 uA times gm, and the hand figure of the block is 10.44 uA over the square root of that factor, 12.73 uA at 500 kHz, where the bench reads 12.92 uA (1.5 % apart). The intercept falls to 9.9 uA at -40 C. That fits the PTAT tails, which carry less current there, but it was not run apart. `tests/test_im3_bench.py` runs the schematic at two tone levels 6 dB apart, whose products move by 18.16 dB and whose intercepts agree within 0.05 dB, and runs an ideal model with a known cubic term whose intercept the bench reads within 0.003 dB of the closed form.
 

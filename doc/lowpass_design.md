@@ -169,6 +169,12 @@ The block is laid out from its parts (doc/lowpass_layout.md), and every row runs
 
 The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side with capacitance only. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz, and 0.7265 MHz at ss with both passives high at -40 C, so the low-side margin with wire resistance is 0.027 MHz.
 
+### Half of the capacitor array open
+
+The planted fault half_capacitors of signoff/lowpass.toml draws 8 of the 16 units of lp_c2 and 16 of the 32 of lp_c3 without the via3 of their top plates (tests/faults/lowpass_half_capacitors.patch). Every other shape stays, so each of those units keeps its bottom plate on its net, and the extraction keeps all of the wiring capacitance of the inputs and of y. The patch's hand figure is 1.81 MHz at tt and 27 C with the fixed capacitance of the nodes, and 1.99 MHz without it. `signoff run signoff/lowpass.toml --only faults -j 2` on the tree of commit 766ba09 (2026-12-22, 438 s for the seven faults) caught it by spec:f3db at all 9 points, from 1.735 MHz to 1.866 MHz, and 1.841 MHz at tt and 27 C, 1.7 % above the hand figure.
+
+Each floating top plate is a node with no DC path, so the operating point's matrix is singular. ngspice then falls back to a transient operating point, and the bench prints a supply current of 31.67 uA at tt and 27 C. A scratch run of the same extracted netlist with `.options rshunt=1e15` settled directly and read 33.93 uA and 1.8412 MHz, and the intact extraction read 33.93 uA and 0.9952 MHz with that option as without it. So f3db is the block's, and the supply figure of the fault run is not. An earlier version of the patch also left out the bottom plates' tabs and via2, so 25 fF of the wiring capacitors on the inputs and 48 fF of those on y left with them (each capacitor counted once), and it read 1.865 MHz.
+
 ### Skewed corners
 
 The specification's corners and the crossings of the bias study leave out the skewed process corners, sf and fs, and the supply ends other than each corner's own. We ran the ac, cm and start-up benches once at sf and fs at 1.62 V and at 1.98 V, each at -40, 27 and 85 C, with `signoff run signoff/lowpass_skewed.toml` on Magic's extraction with capacitance only (a clone of commit a8df132, 2026-12-22 07:10 UTC, 225 s on 2 cores, SIGNOFF PASS). signoff/lowpass_skewed.toml is not one of the Makefile's CONFIGS. Every row held at every point. Each cell gives the least and the greatest figure over the three temperatures, with the temperature of each in parentheses.
@@ -375,7 +381,7 @@ Over the nine crossings the supply lies at 23.6 uA (ss, passives high, -40 C) to
 
 ### Without the start-up device
 
-The planted fault no_startup of signoff/lowpass.toml deletes xsuk from the schematic and the layout alike (tests/faults/lowpass_no_startup.patch), and every CI run shows the 10 us row failing at all 9 points. On the extracted netlist at commit dbe92ba it read 0.0014 uA at tt and 27 C, against the patch's hand figure of under 2 nA. Before the layout we deleted xsuk in a copy of the project under /tmp, rebuilt the netlist with `make lowpass` and ran `signoff sim signoff/lowpass.toml startup --schematic --corner CORNER --at temp=-40,27,85` there on 2026-12-21.
+The planted fault no_startup of signoff/lowpass.toml deletes xsuk from the schematic and the layout alike (tests/faults/lowpass_no_startup.patch), and every CI run shows the 10 us row failing at all 9 points. On the extracted netlist at commit dbe92ba it read 0.0014 uA at tt and 27 C, against the patch's bound of 2 nA, and 0.00137 uA in the faults run of commit 766ba09 (`signoff run signoff/lowpass.toml --only faults -j 2`, 2026-12-22). Before the layout we deleted xsuk in a copy of the project under /tmp, rebuilt the netlist with `make lowpass` and ran `signoff sim signoff/lowpass.toml startup --schematic --corner CORNER --at temp=-40,27,85` there on 2026-12-21.
 
 | Corner | 10 us: supply (uA) | input cm (V) | y cm (V) | settling (us) | 1 ms: supply (uA) | input cm (V) | y cm (V) | settling (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -390,6 +396,20 @@ The planted fault no_startup of signoff/lowpass.toml deletes xsuk from the schem
 | ff, 85 C | 0.00120 | 0.042 | 0.060 | 20 | 39.36 | 0.966 | 0.966 | 0 |
 
 The 10 us run fails every row at every point. The 1 ms run stays off except at tt and ff at 85 C, where the block wakes before the ramp ends and passes that run's rows. It wakes through leakage. While the reference is off, ng sits near ground and the only current in lp_ref_n8 is its off-state current, which pulls pg away from vdd. At 85 C that current is about thirteen times larger than at 27 C, the loop gain around the reference passes one while vdd rises, and the loop regenerates from picoamperes over a few hundred us. So the 10 us rows catch a missing start-up device at every point, and the 1 ms rows at seven of nine.
+
+The patch's 2 nA is a bound read from these runs, not a hand figure. We ran the stopped state once more in scratch decks, the fault's netlists of commit 766ba09 with the bench's sources and 10 us ramp, held to 2 ms at tt and 27 C (2026-12-22), to see what the current is.
+
+| Netlist | 30 us | 100 us | 300 us | 2 ms |
+|---|---|---|---|---|
+| schematic | 0.170 nA | 0.171 nA | 0.173 nA | 0.186 nA |
+| schematic, ngspice's gmin at 1e-15 S in place of 1e-12 S | 0.058 nA | 0.057 nA | 0.052 nA | 0.038 nA |
+| extracted | 1.369 nA | 0.752 nA | 0.399 nA | 0.192 nA |
+| extracted, without its 320 wiring capacitors | 0.175 nA | 0.176 nA | 0.177 nA | 0.187 nA |
+| extracted, without the drain and source areas of its devices | 1.304 nA | 0.731 nA | 0.396 nA | 0.191 nA |
+
+- About two thirds of the schematic's current at the end of the bench's hold (30 us) is the 1 pS that ngspice places across every junction, not the devices.
+- The rest is subthreshold current of the stopped reference. With the smaller gmin, ng sits at 0.107 V, where the eight fingers of lp_ref_n8 carry 43 pA with 1.78 V across them, the common-mode reference's lp_replica_half 7 pA, the start-up's sense device lp_su_sense 5 pA (through the two pull-ups) and lp_ref_n1 4 pA, about 60 pA together, as the run's 58 pA.
+- The factor of nine between the extracted netlist and the schematic at 30 us is not a larger leakage. The extraction's wiring capacitance carries a current while the stopped block's nodes drift, and it falls to the schematic's figure within 2 ms. Without the wiring capacitors the extraction reads the schematic's current, and without the drain and source areas it still reads nine times more. Which nets carry that current was not traced.
 
 The outputs are held at 0.9 V from the start, so while vdd is below about 0.5 V the drain junctions of the output loads conduct from the load sources into vdd, and the supply current reads negative (about -1.8 mA at the first time point of the 10 us run at tt and 27 C). This is over long before the reference wakes, and a run with the loads ramped together with vdd entered its band at the same time to within one time step.
 

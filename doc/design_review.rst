@@ -1041,3 +1041,83 @@ open until the step that builds their test.
        ``test_cmfb_bench.py``, ``test_loads_bench.py`` and
        ``test_capacitors_bench.py``
      - closed
+   * - D54
+     - The half-capacitor fault planted more than its header said
+     - tests/faults/lowpass_half_capacitors.patch said that the top plates
+       float, but its continue also skipped each unit's bottom-plate tab
+       and via2, so both plates of 24 of 48 units floated, 25 fF and 48 fF
+       of wiring on the inputs and y left with them, and LVS failed
+       (issue 23).
+     - medium
+     - The patch leaves out only the top plates' via3 of 8 of 16 C2 units
+       and 16 of 32 C3 units and keeps every other shape. Its header gives
+       the hand figure, 1.81 MHz with the node capacitance that remains
+       (1.99 MHz with none), beside the run's 1.841 MHz at tt and 27 C.
+       The 24 floating top plates still leave the DC matrix singular, so
+       ngspice takes a transient operating point and the supply reads
+       31.67 uA in that fault's runs; a scratch run with
+       .options rshunt=1e15 read 33.93 uA and the same f3db. The benches
+       were not changed for it.
+     - fault half_capacitors in signoff/lowpass.toml (caught by spec:f3db
+       at all 9 points, 1.735 to 1.866 MHz, in the faults run on the tree
+       of commit 766ba09)
+     - closed
+   * - D55
+     - The no_startup fault's hand figure was a bound
+     - Its header gave "under 2 nA" as a hand figure, where it was read
+       from the runs (0.16 nA on the schematic, 1.4 nA on the extraction),
+       and the factor of 9 between the netlists stood unexplained
+       (issue 23).
+     - low
+     - The header calls 2 nA a bound read from the runs. doc/lowpass_design.md
+       gives the leakage of the stopped state: about two thirds of the
+       schematic's 0.17 nA is ngspice's gmin, and the rest about 60 pA of
+       subthreshold current (lp_ref_n8 43 pA). The extraction's 1.37 nA at
+       30 us is a transient in its wiring capacitance that decays to the
+       schematic's 0.19 nA at 2 ms; which nets carry it was not traced.
+     - scratch decks of the stopped state held to 2 ms at tt and 27 C
+       (doc/lowpass_design.md); fault no_startup in signoff/lowpass.toml
+     - closed
+   * - D56
+     - The noise hand figure took its gamma from the simulation
+     - The design note's 3.74 pA/sqrt(Hz) took each device's channel
+       noise from ngspice, so it checked only how the noise is referred to
+       the input (issue 23).
+     - low
+     - The note says so and gives the long-channel figure beside it,
+       2.92 pA/sqrt(Hz) from 2qId of the pairs at gm/Id = 22.5 /V and
+       4kT (2/3) gm of the loads, 0.77 of the bench's 3.79.
+     - ``.op`` of the schematic at commit 766ba09 (doc/lowpass_design.md)
+     - closed
+   * - D57
+     - The two 300-sample spreads were independent draws
+     - 3.50 % on the schematic and 3.04 % on the extraction differ because
+       ngspice draws mismatch in the order the netlist lists its devices,
+       and Magic lists them in another order, so one seed gave each device
+       another draw (issue 23).
+     - medium
+     - designs/lowpass/reorder.py writes the extracted netlist in the
+       schematic's device order, matching each device by model, size and
+       connections with nets one to one. The paired 600-sample run reads
+       3.328 % on the schematic and 3.321 % on the extraction over the 599
+       samples that both measured, 0.007 points apart. The budget test's
+       reference (3.502 % over 300 samples) still stands, but the budget
+       clears it by only 0.011 points; a 600-sample reference is not
+       recorded yet.
+     - ``tests/test_reorder.py``; the paired runs at commit 6dcc43b
+       (doc/lowpass_design.md)
+     - closed; the 600-sample reference open
+   * - D58
+     - The note's table of margins on the schematic predated the re-sizing
+     - It read 0.990 MHz, 39.89 dB and 2.509 kOhm, where the schematic now
+       reads 1.051 MHz, 38.86 dB and 2.368 kOhm (issue 23).
+     - low
+     - The table is refreshed from runs of the schematic and dated, and the
+       old one named by its run. The schematic misses the 1.4 MHz f3db
+       limit at five points with both passives low, by up to 0.030 MHz,
+       because the capacitors are sized on the extraction, which reads at
+       most 1.344 MHz there and carries the rows.
+     - ``signoff sim signoff/lowpass.toml ac --schematic`` and the same on
+       signoff/lowpass_crossings.toml at commit 766ba09
+       (doc/lowpass_design.md)
+     - closed

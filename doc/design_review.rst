@@ -1121,3 +1121,19 @@ open until the step that builds their test.
        signoff/lowpass_crossings.toml at commit 766ba09
        (doc/lowpass_design.md)
      - closed
+   * - D59
+     - Magic's extraction with wire resistance differs from run to run
+     - Ten runs of the drive row of signoff/lowpass_centre.toml on one GDS
+       (commit 04e1a9f) gave six different extracted netlists, whose wire
+       resistors split the nets at other points, and f3db at the
+       datasheet's least Rs read 0.70011 MHz eight times and 0.70016 MHz
+       twice. A row held close to its limit on that extraction could pass
+       in one run and fail in the next.
+     - low
+     - None in the design. The row f3db_drive_rs_limit keeps 0.00011 MHz
+       in the worse of the two figures seen, twice the spread between
+       them, and doc/lowpass_drive.md gives both. The rows f3db_centre and
+       f3db_binding_crossing keep 0.0044 MHz and 0.0265 MHz. Not a fault
+       of signoff's own checks, so no tool row.
+     - the ten runs above (doc/lowpass_drive.md, Sweep)
+     - open

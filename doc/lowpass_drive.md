@@ -22,7 +22,7 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Sweep
 
-`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. `make drive` then runs the same study with signoff/lowpass_drive_rc.toml, whose rows name the crossing that binds Rs and Cs (ss with both passives high, -40 C), on the extraction with wire resistance, as signoff/lowpass_centre.toml holds f3db there. Neither is one of the configurations of `make check`. signoff/lowpass_centre.toml holds one point of the second study in CI instead: its row f3db_drive_rs_limit drives the block through the datasheet's least Rs at that crossing, which read 0.70016 MHz in `signoff sim signoff/lowpass_drive_rc.toml drive --corner ss_passives_high --at rs=546000.0` at commit aa93791. A change of the layout that moves the edge past the published limit fails that row, and tests/test_datasheet.py holds the row's Rs to the datasheet's.
+`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. `make drive` then runs the same study with signoff/lowpass_drive_rc.toml, whose rows name the crossing that binds Rs and Cs (ss with both passives high, -40 C), on the extraction with wire resistance, as signoff/lowpass_centre.toml holds f3db there. Neither is one of the configurations of `make check`. signoff/lowpass_centre.toml holds one point of the second study in CI instead: its row f3db_drive_rs_limit drives the block through the datasheet's least Rs at that crossing, which read 0.70016 MHz in `signoff sim signoff/lowpass_drive_rc.toml drive --corner ss_passives_high --at rs=546000.0` at commit aa93791. Magic's extraction with wire resistance is not the same from one run to the next: ten runs of `signoff sim signoff/lowpass_centre.toml drive --corner ss_passives_high` at commit 04e1a9f gave six different netlists, whose wires are split at other points, and read 0.70011 MHz eight times and 0.70016 MHz twice. The row therefore holds with 0.00011 MHz to spare in the worse of the two, about half a kOhm of Rs. A change of the layout that moves the edge past the published limit fails that row, and tests/test_datasheet.py holds the row's Rs to the datasheet's.
 
 - One parameter moves at a time, and the others keep their defaults.
 - A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm, the output voltage from 0.85 V down to 0.2 V and from 0.95 V up to 2.6 V).

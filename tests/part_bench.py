@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import tomllib
 from pathlib import Path
 
@@ -52,3 +53,39 @@ def schematic(folder: Path) -> str:
     sizing = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(sizing)
     return sizing.write_netlist(folder / "lowpass.spice").read_text()
+
+
+def standin(kind: str) -> dict[str, float]:
+    """vto, kp and lambda of the stand-ins' square_n or square_p model, as magnitudes."""
+    line = re.search(rf"(?m)^\.model square_{kind} .*$", STANDINS.read_text()).group()
+    scale = {"u": 1e-6, "m": 1e-3}
+    found = {}
+    for key, value in re.findall(r"(\w+)=(\S+)", line):
+        found[key] = abs(float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value))
+    return found
+
+
+def square_law(kind: str, w: float, l: float, vgs: float, vds: float) -> float:
+    """Saturation current of one stand-in finger, kp/2 (w/l) (vgs - vto)^2 (1 + lambda vds), in magnitudes."""
+    model = standin(kind)
+    overdrive = max(vgs - model["vto"], 0)
+    return model["kp"] / 2 * w / l * overdrive**2 * (1 + model["lambda"] * vds)
+
+
+def solve(function, low: float, high: float) -> float:
+    """The root of a function that changes sign once between low and high, by bisection."""
+    f_low = function(low)
+    assert f_low * function(high) < 0, f"no root between {low} and {high}"
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (function(middle) < 0) == (f_low < 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def diode_voltage(kind: str, w: float, l: float, current: float) -> float:
+    """Gate-source magnitude of a stand-in finger that carries a current as a diode."""
+    vto = standin(kind)["vto"]
+    return solve(lambda v: square_law(kind, w, l, v, v) - current, vto, vto + 10)

@@ -1,5 +1,5 @@
 .subckt lp_loads inp inn yp yn outp outn pb cmg1 cmg2 vdd
-+ iinp=5u iinn=5u iyp=2.5u iyn=2.5u ioutp=2.5u ioutn=2.5u
++ iinp=6.25u iinn=6.25u iyp=2.125u iyn=2.125u ioutp=2.5u ioutn=2.5u
 
 iinp vdd inp {iinp}
 iinn vdd inn {iinn}

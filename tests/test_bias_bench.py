@@ -7,7 +7,8 @@ from simulate import FIGURE, ROOT, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_bias_ideal.spice"
 NAMES = ("inb_ua", "ipb_ua", "cmref_v", "nb_v", "pb_v", "idd_ua")
-ROWS = {"bias_nb": ("inb", "inb_ua"), "bias_pb": ("ipb", "ipb_ua")}
+# Each row with the ideal part's parameter, its scale and the figure it reads
+ROWS = {"bias_nb": ("inb", 1e-6, "inb_ua"), "bias_pb": ("ipb", 1e-6, "ipb_ua"), "bias_cmref": ("vcmref", 1, "cmref_v")}
 
 # The stand-ins' nfet and their res_high_po sheet
 KP = 100e-6
@@ -59,18 +60,26 @@ def test_part_on_square_law_devices(tmp_path):
     assert measured["cmref_v"] == pytest.approx(replica, rel=1e-3)
 
 
-EDGES = [(row, value, inside) for row in ROWS for value, inside in just_past(row, 0.01)]
+EDGES = [(row, value, inside) for row in ROWS for value, inside in just_past(row, 0.001)]
 
 
 @pytest.mark.parametrize("row, value, inside", EDGES)
 def test_edge_of_each_row(tmp_path, row, value, inside):
-    """Each current a step inside and a step past each limit of its row, with the other current nominal."""
-    parameter, name = ROWS[row]
-    measured = printed(run("bias.sp", tmp_path, model(**{parameter: value * 1e-6})))
+    """Each figure a step inside and a step past each limit of its row, with the others nominal."""
+    parameter, scale, name = ROWS[row]
+    measured = printed(run("bias.sp", tmp_path, model(**{parameter: value * scale})))
     assert measured[name] == pytest.approx(value, rel=1e-5)
     assert passes(row, measured[name]) == inside
-    other = "bias_pb" if row == "bias_nb" else "bias_nb"
-    assert passes(other, measured[ROWS[other][1]])
+    for other, (_, _, other_name) in ROWS.items():
+        if other != row:
+            assert passes(other, measured[other_name])
+
+
+def test_cmref_of_half_the_common_mode_resistor_fails(tmp_path):
+    """lp_rcm with half its segments took the extracted part's cmref from 0.937 V to 0.752 V."""
+    measured = printed(run("bias.sp", tmp_path, model(vcmref=0.752)))
+    assert measured["cmref_v"] == pytest.approx(0.752, rel=1e-5)
+    assert not passes("bias_cmref", measured["cmref_v"])
 
 
 def test_missing_nb_diode_fails(tmp_path):

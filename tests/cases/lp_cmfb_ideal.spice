@@ -1,9 +1,9 @@
 .subckt lp_cmfb p n sm cmref cmg nb vdd vss
-+ itail=2.5u gcm=12u rsense=1meg diode_width=1
++ itail=2.5u gcm=12u rsense_p=1.04meg rsense_n=1.04meg diode_width=1
 
 * SENSE
-rp p sm {rsense}
-rn n sm {rsense}
+rp p sm {rsense_p}
+rn n sm {rsense_n}
 
 * PAIR
 * Half the tail through the diode of two pfet fingers, less gcm for each volt of sm above cmref, and the rest

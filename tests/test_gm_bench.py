@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from part_bench import just_past, passes, run, schematic
+from part_bench import just_past, passes, row_limits, run, schematic
 from simulate import FIGURE, ROOT, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_gm_ideal.spice"
@@ -11,6 +11,9 @@ NAMES = ("itail_ua", "gm_us", "gm_per_id")
 
 # The stand-ins' nfet
 KP = 100e-6
+# The bench's hand figure of gm at tt, and lp_bias's nb and pb current at tt on the schematic
+HAND_GM = 55.09
+SCHEMATIC_BIAS = 2.53
 
 
 def printed(text: str) -> dict[str, float]:
@@ -73,3 +76,22 @@ def test_part_that_is_off_fails(tmp_path):
     assert figures(text, "gm_us") == [0]
     assert not passes("gm", 0)
     assert re.search(r"(?m)^gm_per_id = *$", text)
+
+
+def test_gm_and_bias_rows_share_the_budget():
+    """A gm row and a bias row each at the edge of its window move the block's gm by at most their sum, which must
+    stay within the 8 % left for transistors, temperature and the centring. gm follows the tail current at most
+    one to one near weak inversion."""
+    gm_low, gm_high = row_limits("gm")
+    for row in ("bias_nb", "bias_pb"):
+        low, high = row_limits(row)
+        assert (1 - gm_low / HAND_GM) + (1 - low / SCHEMATIC_BIAS) <= 0.08
+        assert (gm_high / HAND_GM - 1) + (high / SCHEMATIC_BIAS - 1) <= 0.08
+
+
+def test_stacked_tail_and_bias_errors_fail(tmp_path):
+    """lp_ntail at 4.3 um and lp_rbias at 34 um together moved the block's f3db by -10.7 %. The part benches of that
+    tree read gm = 51.86 uS and nb = 2.376 uA at tt, and each fails its own row."""
+    measured = printed(run("gm.sp", tmp_path, model(gm=51.86e-6)))
+    assert not passes("gm", measured["gm_us"])
+    assert not passes("bias_nb", 2.376)

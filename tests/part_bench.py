@@ -89,3 +89,12 @@ def diode_voltage(kind: str, w: float, l: float, current: float) -> float:
     """Gate-source magnitude of a stand-in finger that carries a current as a diode."""
     vto = standin(kind)["vto"]
     return solve(lambda v: square_law(kind, w, l, v, v) - current, vto, vto + 10)
+
+
+def small_signal(kind: str, w: float, l: float, vgs: float, vds: float) -> tuple[float, float]:
+    """gm and gds of one stand-in finger in saturation."""
+    model = standin(kind)
+    overdrive = vgs - model["vto"]
+    gm = model["kp"] * w / l * overdrive * (1 + model["lambda"] * vds)
+    gds = model["lambda"] * model["kp"] / 2 * w / l * overdrive**2
+    return gm, gds

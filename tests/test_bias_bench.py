@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from part_bench import just_past, passes, run, schematic
+from part_bench import just_past, passes, run, schematic, solve, square_law, standin
 from simulate import FIGURE, ROOT, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_bias_ideal.spice"
@@ -45,19 +45,55 @@ def test_replicas_are_one_unit_and_four_fingers(tmp_path):
     assert [measured["inb_ua"], measured["ipb_ua"]] == pytest.approx([1.25, 5.0], rel=1e-5)
 
 
+def square_law_bias(vdd: float = 1.8) -> dict[str, float]:
+    """lp_bias on the stand-ins, node by node. The start-up and the gate capacitors carry no current once the loop
+    runs, and each device is in saturation."""
+    rbias = 8 * SHEET * 32 / 1.41
+    rcm = 16 * SHEET * 65 / 1.41
+    vto = standin("n")["vto"]
+
+    # REFERENCE LOOP
+    # n1's current through the mirror's output sets the mirror's gate, and n8 over lp_rbias must carry what the
+    # mirror's diode then carries.
+    def loop(vng):
+        ia = square_law("n", 4, 2, vng, vng)
+        vsg = solve(lambda v: 4 * square_law("p", 2, 4, v, vdd - vng) - ia, vto, vdd)
+        ib = 4 * square_law("p", 2, 4, vsg, vsg)
+        vrs = ib * rbias
+        return 8 * square_law("n", 4, 2, vng - vrs, vdd - vsg - vrs) - ib, vsg
+
+    vng = solve(lambda v: loop(v)[0], vto + 1e-3, 1.0)
+    vsg = loop(vng)[1]
+
+    # DISTRIBUTION
+    vnb = solve(lambda v: square_law("n", 2, 4, v, v) - 8 * square_law("p", 2, 4, vsg, vdd - v), vto, vdd)
+    inb = square_law("n", 2, 4, vnb, vnb)
+    vpb = solve(lambda v: 4 * square_law("p", 1, 2, vdd - v, vdd - v) - square_law("n", 2, 4, vnb, v), 0, vdd - vto)
+    ipb = 4 * square_law("p", 1, 2, vdd - vpb, vdd - vpb)
+
+    # COMMON-MODE REFERENCE
+    def replica(vcmref):
+        current = 2 * square_law("p", 1, 2, vdd - vpb, vdd - vcmref)
+        vgs = vcmref - current * rcm
+        return 2 * square_law("n", 4, 1, vgs, vgs) - current
+
+    cmref = solve(replica, vto, vpb + vto)
+    return {"inb_ua": 1e6 * inb, "ipb_ua": 1e6 * ipb, "cmref_v": cmref, "nb_v": vnb, "pb_v": vpb}
+
+
 def test_part_on_square_law_devices(tmp_path):
-    """lp_bias as drawn on the stand-ins. The loop of lp_ref_n1 (4/2 um) and lp_ref_n8 (eight of them) over R sets
-    vov1 (1 - 1/sqrt(8)) = i R, so i = 2 (1 - 1/sqrt(8))^2 / (kp (w/l) R^2) = 1.2002 uA with R = 8 segments of 32
-    squares over 1.41 um. lp_ref_pcopy has twice the fingers of the mirror's diode, so nb and pb carry 2.4005 uA.
-    cmref is the replica's vgs at half of pb's current over lp_rcm."""
+    """lp_bias as drawn on the stand-ins. Without channel-length modulation the loop of lp_ref_n1 (4/2 um) and
+    lp_ref_n8 (eight of them) over R sets vov1 (1 - 1/sqrt(8)) = i R, so i = 2 (1 - 1/sqrt(8))^2 / (kp (w/l) R^2)
+    = 1.2002 uA with R = 8 segments of 32 squares over 1.41 um, and lp_ref_pcopy with twice the fingers of the
+    mirror's diode gives nb and pb 2.4005 uA. The stand-ins' lambda takes them to 2.706 uA and 2.771 uA, and a
+    replica whose drain is held at another voltage than its diode's misses them."""
     measured = printed(run("bias.sp", tmp_path, schematic(tmp_path)))
     resistance = 8 * SHEET * 32 / 1.41
     reference = 2 * (1 - 1 / math.sqrt(8)) ** 2 / (KP * 2 * resistance**2)
     assert reference == pytest.approx(1.2002e-6, rel=1e-4)
-    assert measured["inb_ua"] == pytest.approx(2e6 * reference, rel=1e-3)
-    assert measured["ipb_ua"] == pytest.approx(2e6 * reference, rel=1e-3)
-    replica = reference * (16 * SHEET * 65 / 1.41) + 0.4 + math.sqrt(2 * reference / (KP * 8))
-    assert measured["cmref_v"] == pytest.approx(replica, rel=1e-3)
+    expected = square_law_bias()
+    assert expected["inb_ua"] == pytest.approx(2e6 * reference, rel=0.15)
+    assert {name: measured[name] for name in expected} == pytest.approx(expected, rel=1e-4)
 
 
 EDGES = [(row, value, inside) for row in ROWS for value, inside in just_past(row, 0.001)]

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from part_bench import just_past, passes, row_limits, run, schematic
+from part_bench import diode_voltage, just_past, passes, row_limits, run, schematic, small_signal, solve, square_law, standin
 from simulate import FIGURE, ROOT, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_gm_ideal.spice"
@@ -40,14 +40,34 @@ def test_ideal_part(tmp_path):
     assert printed(text) == pytest.approx(hand(48e-6, 4e-6), rel=1e-5)
 
 
+def square_law_gm(vdrain: float = 0.934) -> tuple[float, float]:
+    """gm of one side and the tail current of lp_gm on the stand-ins, gates at 0.934 V. The tail (two units) copies
+    the bench's unit diode at 2.5 uA at its own drain voltage, the source node s, and each side (four 4/1 um
+    fingers) takes half of it. The differential drive leaves s still, so gm is that of one side's fingers."""
+    vcm = 0.934
+    vnb = diode_voltage("n", 2, 4, 2.5e-6)
+
+    def tail(vs):
+        return 2 * square_law("n", 2, 4, vnb, vs)
+
+    def side(vs):
+        return 4 * square_law("n", 4, 1, vcm - vs, vdrain - vs)
+
+    vs = solve(lambda v: 2 * side(v) - tail(v), 0.01, vcm - standin("n")["vto"])
+    gm, _ = small_signal("n", 4, 1, vcm - vs, vdrain - vs)
+    return 4 * gm, tail(vs)
+
+
 def test_part_on_square_law_devices(tmp_path):
-    """lp_gm as drawn on the stand-ins. The bench's diode is one unit of nb and the tail two, so the tail carries
-    5 uA, and each side of 16/1 um at 2.5 uA has gm = sqrt(2 kp (w/l) id) = 89.44 uS. A bench diode of twice the
-    unit, or a tail read as one side, would be off by two."""
+    """lp_gm as drawn on the stand-ins. Without channel-length modulation the tail would carry 5 uA and each side
+    of 16/1 um at 2.5 uA would have gm = sqrt(2 kp (w/l) id) = 89.44 uS. A bench diode of twice the unit, a tail
+    read as one side or drains held at another voltage each miss the closed form."""
     measured = printed(run("gm.sp", tmp_path, schematic(tmp_path)))
-    gm = math.sqrt(2 * KP * 16 * 2.5e-6)
-    assert gm == pytest.approx(89.443e-6, rel=1e-4)
-    assert measured == pytest.approx(hand(gm, 5e-6), rel=1e-4)
+    gm, itail = square_law_gm()
+    assert math.sqrt(2 * KP * 16 * 2.5e-6) == pytest.approx(89.443e-6, rel=1e-4)
+    assert gm == pytest.approx(89.443e-6, rel=0.03)
+    assert measured == pytest.approx(hand(gm, itail), rel=1e-4)
+    assert square_law_gm(0.6)[0] / gm - 1 < -1e-3
 
 
 @pytest.mark.parametrize("value, inside", just_past("gm", 0.1))

@@ -1,8 +1,9 @@
 * Stand-ins for the kit's devices that the parts' benches and parts use, each with a closed form. The fets are
-* square-law devices with no channel-length modulation and no body effect, id = kp/2 (w/l) (vgs - vto)^2 in
-* saturation, and each poly resistor is its sheet resistance times its squares, with no heads.
-.model square_n nmos level=1 vto=0.4 kp=100u gamma=0 lambda=0
-.model square_p pmos level=1 vto=-0.4 kp=80u gamma=0 lambda=0
+* square-law devices with channel-length modulation and no body effect, id = kp/2 (w/l) (vgs - vto)^2 (1 + lambda
+* vds) in saturation, and each poly resistor is its sheet resistance times its squares, with no heads. lambda is
+* large, so that a bench that holds a drain at the wrong voltage misses the closed form.
+.model square_n nmos level=1 vto=0.4 kp=100u gamma=0 lambda=0.05
+.model square_p pmos level=1 vto=-0.4 kp=80u gamma=0 lambda=0.08
 
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
 m1 d g s b square_n w={w*1e-6} l={l*1e-6}

@@ -1,4 +1,4 @@
-capacitance of C2, C3 and each compensation capacitor at 1 MHz against the sizing's, one plate driven and every other port at 0 V
+capacitance of C2, C3 and each compensation capacitor at 1 MHz against the sizing's, one plate driven and every other port at 0 V, and what each plate of C2 and C3 sees of the dummy ring and the ground
 
 * LP_C2 AND LP_C3
 vc2_drive c2_p 0 dc 0 ac 1
@@ -10,6 +10,19 @@ vc3_drive c3_p 0 dc 0 ac 1
 vc3_sense c3_n 0 0
 vc3_rest c3_dum 0 0
 xc3 c3_p c3_n c3_dum lp_c3
+
+* PLATES OF LP_C2 AND LP_C3
+* The same arrays with the other plate driven. Each plate's drive current less its other plate's is what it sees of
+* the dummy ring and the ground.
+vc2n_drive c2r_n 0 dc 0 ac 1
+vc2n_sense c2r_p 0 0
+vc2n_rest c2r_dum 0 0
+xc2r c2r_p c2r_n c2r_dum lp_c2
+
+vc3n_drive c3r_n 0 dc 0 ac 1
+vc3n_sense c3r_p 0 0
+vc3n_rest c3r_dum 0 0
+xc3r c3r_p c3r_n c3r_dum lp_c3
 
 * LP_CCOMP
 * Each group in turn is driven and sensed, with the other three groups held at 0 V, in four copies of the array.
@@ -54,11 +67,25 @@ let err_f1 = 100 * (f1 / (2 * unit_comp) - 1)
 let err_f2 = 100 * (f2 / (2 * unit_comp) - 1)
 let err_f3 = 100 * (f3 / (2 * unit_comp) - 1)
 let err_f4 = 100 * (f4 / (2 * unit_comp) - 1)
-echo "cap_err_pct = $&err_c2"
-echo "cap_err_pct = $&err_c3"
-echo "cap_err_pct = $&err_f1"
-echo "cap_err_pct = $&err_f2"
-echo "cap_err_pct = $&err_f3"
-echo "cap_err_pct = $&err_f4"
+echo "c2_err_pct = $&err_c2"
+echo "c3_err_pct = $&err_c3"
+echo "ccomp_err_pct = $&err_f1"
+echo "ccomp_err_pct = $&err_f2"
+echo "ccomp_err_pct = $&err_f3"
+echo "ccomp_err_pct = $&err_f4"
+
+* PLATES
+let c2p_rest_ff = 1e15 * abs(i(vc2_drive) + i(vc2_sense)) / w
+let c2n_rest_ff = 1e15 * abs(i(vc2n_drive) + i(vc2n_sense)) / w
+let c3p_rest_ff = 1e15 * abs(i(vc3_drive) + i(vc3_sense)) / w
+let c3n_rest_ff = 1e15 * abs(i(vc3n_drive) + i(vc3n_sense)) / w
+echo "c2p_rest_ff = $&c2p_rest_ff"
+echo "c2n_rest_ff = $&c2n_rest_ff"
+echo "c3p_rest_ff = $&c3p_rest_ff"
+echo "c3n_rest_ff = $&c3n_rest_ff"
+let c2_plates = c2p_rest_ff - c2n_rest_ff
+let c3_plates = c3p_rest_ff - c3n_rest_ff
+echo "c2_plate_diff_ff = $&c2_plates"
+echo "c3_plate_diff_ff = $&c3_plates"
 .endc
 .end

@@ -9,20 +9,24 @@ STANDINS = ROOT / "tests/cases/kit_standins.spice"
 CONFIG = ROOT / "signoff/lowpass_parts.toml"
 
 
-def bench_deck(bench: str, cells: list[Path], kit: bool = False) -> str:
+def bench_deck(bench: str, cells: list[Path], kit: bool = False, edits: dict[str, str] | None = None) -> str:
     """A bench of signoff/lowpass_parts.toml at 1.8 V and 27 C on these cell netlists, with the kit's stand-ins or
-    with the kit's own models at tt."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    with the kit's own models at tt, and with some of its lines replaced."""
+    text = (ROOT / "benches" / bench).read_text()
+    for old, new in (edits or {}).items():
+        assert text.count(old) == 1, f"{old!r} is not once in {bench}"
+        text = text.replace(old, new)
+    lines = text.splitlines()
     header = [lines[0], ".temp 27", ".param vdd=1.8", f".lib {MODELS} tt" if kit else f".include {STANDINS}"]
     header += [f".include {cell}" for cell in cells]
     return "\n".join(header + lines[1:]) + "\n"
 
 
-def run(bench: str, folder: Path, cell_text: str, kit: bool = False) -> str:
+def run(bench: str, folder: Path, cell_text: str, kit: bool = False, edits: dict[str, str] | None = None) -> str:
     """What benches/<bench> prints on a cell netlist written into folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "part.spice").write_text(cell_text)
-    return ngspice(folder, bench_deck(bench, [folder / "part.spice"], kit))
+    return ngspice(folder, bench_deck(bench, [folder / "part.spice"], kit, edits))
 
 
 def row_limits(name: str) -> tuple[float | None, float | None]:

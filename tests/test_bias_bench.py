@@ -38,6 +38,14 @@ def test_ideal_part(tmp_path):
         [2.2, 2.7, 0.95, 4.9], rel=1e-5)
 
 
+def test_replica_with_its_drain_at_vdd_misses(tmp_path):
+    """A deliberate test bug: the nb replica's drain is held at vdd instead of at nb. The stand-ins' lambda then
+    gives it more current than its diode."""
+    edits = {"enb nb_held 0 nb 0 1": "enb nb_held 0 vdd 0 1"}
+    measured = printed(run("bias.sp", tmp_path, model(inb=2.2e-6), edits=edits))
+    assert measured["inb_ua"] > 2.2 * 1.02
+
+
 def test_replicas_are_one_unit_and_four_fingers(tmp_path):
     """An nb diode of twice the unit's width halves the current in the unit replica, and pb fingers of half the
     width double it in the four-finger replica."""

@@ -64,6 +64,15 @@ def test_each_capacitor_in_order(tmp_path):
     assert figures(text, "c2_pf")[0] == pytest.approx(1.01 * SIZING["c2"] * 1e12, rel=1e-5)
 
 
+def test_capacitance_read_from_the_drive_misses(tmp_path):
+    """A deliberate test bug: C2 and C3 are read from their drive current, which also carries what the driven
+    plate sees of the dummy ring (60 fF and 80 fF in the ideal arrays)."""
+    edits = {"let c2 = abs(i(vc2_sense)) / w": "let c2 = abs(i(vc2_drive)) / w",
+             "let c3 = abs(i(vc3_sense)) / w": "let c3 = abs(i(vc3_drive)) / w"}
+    measured = errors(run("capacitors.sp", tmp_path, model(), edits=edits))
+    assert measured[:2] == pytest.approx([100 * 60e-15 / SIZING["c2"], 100 * 80e-15 / SIZING["c3"]], abs=1e-3)
+
+
 EDGES = [(name, value, inside) for name in ("c2", "c3", "f2") for value, inside in just_past(ROWS[name], 0.05)]
 
 

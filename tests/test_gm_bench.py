@@ -67,7 +67,16 @@ def test_part_on_square_law_devices(tmp_path):
     assert math.sqrt(2 * KP * 16 * 2.5e-6) == pytest.approx(89.443e-6, rel=1e-4)
     assert gm == pytest.approx(89.443e-6, rel=0.03)
     assert measured == pytest.approx(hand(gm, itail), rel=1e-4)
-    assert square_law_gm(0.6)[0] / gm - 1 < -1e-3
+
+
+def test_bench_with_its_drains_elsewhere_misses(tmp_path):
+    """A deliberate test bug: the bench holds both drains at 0.6 V. Channel-length modulation then moves gm by
+    0.8 %, outside the closed form's tolerance."""
+    edits = {"vdrain_p d1 0 0.934": "vdrain_p d1 0 0.6", "vdrain_n d2 0 0.934": "vdrain_n d2 0 0.6"}
+    measured = printed(run("gm.sp", tmp_path, schematic(tmp_path), edits=edits))
+    gm, itail = square_law_gm()
+    assert measured["gm_us"] != pytest.approx(1e6 * gm, rel=1e-3)
+    assert measured["gm_us"] == pytest.approx(1e6 * square_law_gm(0.6)[0], rel=1e-4)
 
 
 @pytest.mark.parametrize("value, inside", just_past("gm", 0.1))

@@ -35,8 +35,8 @@ let gcm_us = -1e6 * real(i(vload))
 echo "gcm_us = $&gcm_us"
 
 * SENSE RESISTORS
-* The current into p leaves through n, and sm splits the two drops. An open resistor carries no current and
-* prints no number.
+* The current into p leaves through n, and sm splits the two drops. An open resistor leaves only the solver's
+* leakage between p and n, which reads far above any limit or prints no number.
 alter vp dc = 0.05
 alter vn dc = 0.05
 op

@@ -90,44 +90,77 @@ At ss, 1.62 V and -40 C the tail mirror keeps 0.23 V across it and the reference
 
 Each part of the layout (doc/lowpass_layout.md) has rows of its own in signoff/lowpass_parts.toml, measured on the part's extraction at the specification's corners, tt, ss and ff at 27 C. The benches feed a part the sizing's currents and levels, not lp_bias's, so that a row holds the part alone. Where a part needs nb, a unit nfet diode (2/4 um, the size of lp_bias's nb diode) carries the sizing's unit current of 2.5 uA. The nodes and references stand at 0.934 V, the block's common mode at tt and 27 C.
 
-| Bench | Part | Row figure | How it is read |
+| Bench | Part | Row figures | How they are read |
 |---|---|---|---|
 | benches/gm.sp | lp_gm | gm_us | gm of one side, (i1 - i2) / (vg1 - vg2) at 1 kHz, with gates and drains at 0.934 V |
-| benches/bias.sp | lp_bias | inb_ua, ipb_ua | a unit nfet with its gate on nb and four pfet fingers with their gates on pb, each with its drain held at the node's own voltage by a controlled source, so that each carries the current of the diode it copies |
-| benches/cmfb.sp | lp_cmfb | gcm_us | fall of the current of two pfet fingers on cmg (one controlled load of an input, like lp_pctl2) per volt of common mode on p and n, at 1 kHz, with cmref at 0.934 V |
-| benches/loads.sp | lp_loads | load_err_pct | current of each load against the pairs' current that it must match, with pb set by four pfet fingers at 2.5 uA and each cmg by two at 1.25 uA |
-| benches/capacitors.sp | lp_c2, lp_c3, lp_ccomp | cap_err_pct | capacitance of each group at 1 MHz over the kit's nominal for its drawn units, less one |
+| benches/bias.sp | lp_bias | inb_ua, ipb_ua, cmref_v | a unit nfet with its gate on nb and four pfet fingers with their gates on pb, each with its drain held at the node's own voltage by a controlled source, so that each carries the current of the diode it copies, and the voltage of cmref |
+| benches/cmfb.sp | lp_cmfb | gcm_us, rsense_mohm | fall of the current of two pfet fingers on cmg (one controlled load of an input, like lp_pctl2) per volt of common mode on p and n, at 1 kHz, with cmref at 0.934 V. Then p and n are moved 50 mV each way from 0.934 V, and each sense resistor is its own drop (p to sm, sm to n) over the current between p and n |
+| benches/loads.sp | lp_loads | load_err_pct | current of each load against its fingers times the current a finger of its gate's diode carries. pb is set by four pfet fingers at 2.5 uA, cmg1 by two at 2.5 uA and cmg2 by two at 0.5 uA, so the three gates carry 0.625 uA, 1.25 uA and 0.25 uA a finger |
+| benches/capacitors.sp | lp_c2, lp_c3, lp_ccomp | c2_err_pct, c3_err_pct, ccomp_err_pct | capacitance of each group at 1 MHz over the kit's nominal for its drawn units, less one |
+| benches/capacitors.sp | lp_c2, lp_c3 | c2_plate_diff_ff, c3_plate_diff_ff | each plate of C2 and C3 driven in turn at 1 MHz, with the other plate and the dummy ring at 0 V. The drive current less the other plate's current is what the driven plate sees of the dummy ring and the ground, and the figure is the p plate's less the n plate's |
 
-The benches also print the tail current and gm/Id (gm), cmref, nb, pb and the part's own supply current (bias), the copy's current at balance and the tail current (cmfb), and each capacitance in pF. No row reads these.
+The benches also print the tail current and gm/Id (gm), nb, pb and the part's own supply current (bias), the copy's current at balance and the tail current (cmfb), the current of an input, a y node and an output (loads), and each capacitance in pF and each plate's capacitance to the dummy ring and the ground in fF (capacitors). No row reads these.
 
 | Row | Limit | Why |
 |---|---|---|
-| gm | 51.0 uS to 59.9 uS | the sizing's 55.44 uS within 8 %. The passive corners take most of the f3db window and leave about 8 % for temperature, transistors and the centring (the architecture's bias section), and at a fixed tail current only the transistors move gm |
-| bias_nb, bias_pb | 2.3 uA to 2.7 uA | the sizing's unit current of 2.5 uA within 8 %, because gm follows the tail current |
+| gm | 53.5 uS to 56.7 uS | the bench's hand figure at tt, 55.09 uS (below), within 3 %. The passive corners take most of the f3db window and leave about 8 % for temperature, transistors and the centring (the architecture's bias section). An error of the tail and an error of the bias current add in the block's gm, so this row and the bias rows take 3 % each, and near weak inversion gm follows the tail current at most one to one |
+| bias_nb, bias_pb | 2.46 uA to 2.60 uA | the schematic's 2.53 uA at tt within 3 %, the bias rows' share of the 8 % |
+| bias_cmref | 0.907 V to 0.967 V | the schematic's 0.937 V at tt (Operating point) within 30 mV. cmref sets the common mode of the inputs and y, and the tails' drains sit one pair's vgs below it, 0.231 V at ss and -40 C. There a tail with 30 mV less across it carries 1.0 % less current, and with 60 mV less 2.9 % less (below). 30 mV more leaves the loads 0.69 V of source-drain voltage at ss, 1.62 V and -40 C |
 | cmfb_gcm | 9.7 uS to 14.6 uS | the sizing gives the loops no figure, so the row holds the part's own figure at tt, 12.14 uS, within 20 %. That moves the loop gain by under 2 dB, against the 20 dB of gain margin measured on the block's loops (Common-mode loops below), and a copy off by a factor of two would read 6 uS or 24 uS |
-| load_current | -5 % to 5 % | one finger more or less is 12.5 % at an input and 25 % at a y node or an output |
-| capacitance | 0 % to 6 % | as the row cap_value of signoff/primitives.toml (doc/primitives.md). The wiring can only add to the kit's nominal, and C2 with a unit missing reads 6.3 % low |
+| cmfb_rsense | 1.0 MOhm to 1.2 MOhm | at least 1.0 MOhm, the plan's floor for each sense resistor. At most 1.2 MOhm, because the sizing and the loops' gain were measured with six segments of 1.04 MOhm, and a seventh segment (1.21 MOhm) or an open resistor reads above it |
+| load_current | -5 % to 5 % | one finger more or less is 10 % or 20 % at an input, 12 % or 29 % at a y node and 25 % at an output, and a load on another gate 32 % or more (Runs of the review's cases below) |
+| capacitance_c2, capacitance_c3, capacitance_ccomp | 0 % to 6 % | as the row cap_value of signoff/primitives.toml (doc/primitives.md). The wiring can only add to the kit's nominal, and C2 with a unit missing reads 6.3 % low |
+| plates_c2, plates_c3 | -10 fF to 10 fF | the anti-parallel halves give each plate of C2 and C3 half of the bottom plates, so both plates see nearly the same capacitance to the dummy ring and the ground, which the split is drawn for. The plan gives no figure for the difference, so the limit sits at about three times what the drawn arrays read (3.6 fF) and at a tenth of what lp_c2 without its split reads (104 fF) |
 
-`signoff run signoff/lowpass_parts.toml -j 2` on the tree of commit fe12b4d, on 2026-12-22, ended in SIGNOFF PASS (build/signoff/lowpass_parts/spec/values.csv):
+The tail figures of bias_cmref come from a scratch deck on the kit's models at ss, 1.62 V and -40 C (2026-12-22), two nfet fingers of 2/4 um copying a unit diode at 2.5 uA with their drain held at 0.171 V to 0.336 V. With 0.231 V across the tail it carried 4.809 uA, with 0.201 V 4.760 uA and with 0.171 V 4.667 uA.
+
+`signoff run signoff/lowpass_parts.toml -j 2` (taskset -c 4,5) on the tree of commit 505baf2, on 2026-12-22, ended in SIGNOFF PASS in 8.9 s, with spec 13 of 13 items (build/signoff/lowpass_parts/spec/values.csv):
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| gm (uS) | 54.78 | 54.53 | 55.01 | 51.0 to 59.9 |
-| bias_nb (uA) | 2.532 | 2.508 | 2.553 | 2.3 to 2.7 |
-| bias_pb (uA) | 2.523 | 2.476 | 2.564 | 2.3 to 2.7 |
+| gm (uS) | 54.78 | 54.53 | 55.01 | 53.5 to 56.7 |
+| bias_nb (uA) | 2.532 | 2.508 | 2.553 | 2.46 to 2.60 |
+| bias_pb (uA) | 2.523 | 2.476 | 2.564 | 2.46 to 2.60 |
+| bias_cmref (V) | 0.9366 | 0.9419 | 0.9302 | 0.907 to 0.967 |
 | cmfb_gcm (uS) | 12.14 | 11.89 | 12.30 | 9.7 to 14.6 |
-| load_current, farthest from 0 (%) | -0.29 | -0.54 | -0.08 | -5 to 5 |
-| capacitance, C2, C3 and the four compensation capacitors (%) | 2.64, 2.43, 0.85 to 1.00 | the same | the same | 0 to 6 |
+| cmfb_rsense, p and n (MOhm) | 1.0405, 1.0405 | the same | the same | 1.0 to 1.2 |
+| load_current, farthest from 0 (%) | -0.32 | -0.59 | -0.11 | -5 to 5 |
+| capacitance_c2, capacitance_c3 (%) | 2.64, 2.43 | the same | the same | 0 to 6 |
+| capacitance_ccomp, the four capacitors (%) | 0.85 to 1.00 | the same | the same | 0 to 6 |
+| plates_c2, plates_c3 (fF) | -3.17, -3.59 | the same | the same | -10 to 10 |
 
 We compared each figure at tt with a hand calculation.
 
 - gm. The bench's tail carries 4.875 uA, a little under the block's 4.94 uA because nb's diode carries 2.5 uA here against 2.53 uA in the block. A side carries 2.438 uA, and the gm/Id of 22.6 /V of the architecture's sizing table gives 55.09 uS. The bench reads 54.78 uS, 0.6 % lower. A tail read as one side, or a pair at half its current, would be a factor of two off.
 - nb and pb. lp_rbias is eight segments of res_high_po 1.41 by 32 um, 61.18 kOhm by the kit's card (as in benches/resistor.sp). The PTAT drop across it, n Vt ln 8, is 70 mV to 81 mV for n from 1.3 to 1.5, so the reference carries 1.14 uA to 1.32 uA. lp_ref_pcopy has eight fingers against the four of the mirror's diode, so nb carries twice that, 2.29 uA to 2.64 uA. The bench reads 2.532 uA, which is the 77.5 mV across lp_rbias of the mismatch budget (n = 1.44) within 0.05 %. pb takes nb's current through one unit (xdpbn) into four fingers, and the bench reads 0.4 % less, 2.523 uA, because xdpbn's drain stands at pb (0.66 V), below the nb diode's 0.75 V.
+- cmref. The replica's two pfet fingers on pb carry half of pb's current, 1.26 uA, through lp_rcm's 240 kOhm, which drops 0.303 V. Above that stands the vgs of one side of an input pair, 0.628 V at tt (0.934 V less the tail node's 0.306 V in Operating point), so cmref should be 0.931 V. The bench reads 0.937 V, 6 mV higher. We did not trace the 6 mV further.
 - gcm. The bench's tail carries 2.428 uA, 1.214 uA a side. With the input pair's gm/Id of 22.47 /V (the gm bench) a side's gm is 27.3 uS, and the copy loses half of it per volt of common mode, 13.6 uS. The bench reads 12.14 uS, 11 % lower, because the CMFB pair (4/1 um a side) runs at twice the input pair's current per square, where gm/Id is lower. At balance the copy carries 1.120 uA, a little under half the tail, because the pair's other side has its drain at vdd.
-- Loads. The finger ratios give 5 uA at each input (6/4 of 2.5 uA and 2/2 of 1.25 uA), 2.5 uA at each y node (3/4 and 1/2) and 2.5 uA at each output (4/4). The bench reads 0.25 % to 0.29 % less, because the loads stand at 0.87 V to 0.90 V of source-drain voltage against the 1.14 V of the pb diode.
+- Sense resistors. lp_rsense's six segments of res_xhigh_po 0.69 by 55 um are 1.04099 MOhm (the row res_sense_xhigh of doc/primitives.md). The bench reads 1.0405 MOhm on each side, 0.05 % lower.
+- Loads. The finger ratios give 6.25 uA at each input (six fingers of 0.625 uA and two of 1.25 uA), 2.125 uA at each y node (three of 0.625 uA and one of 0.25 uA) and 2.5 uA at each output (four of 0.625 uA). The bench reads 0.32 %, 0.28 % and 0.25 % less, because the loads stand at 0.87 V to 0.90 V of source-drain voltage, below the source-gate voltage of their diodes (1.14 V for pb).
 - Capacitors. 16 and 32 units of 176.5 fF give C2 = 2.825 pF and C3 = 5.649 pF, and two units of 102.2 fF give each compensation capacitor 0.2045 pF. The bench reads 2.899 pF, 5.786 pF and 0.2065 pF. C2 and C3 are the same as in the row cap_value of signoff/primitives.toml on the same cells.
+- Plates. C2's plates see 101.4 fF (p) and 104.6 fF (n) of the dummy ring and the ground, and C3's 183.7 fF and 187.3 fF. Each plate holds eight top and eight bottom plates of C2's units (16 and 16 of C3's), so only the wiring sets them apart. lp_c2 drawn without its split has every unit the same way round and read 35.3 fF and 138.9 fF.
 
-Each bench has a short test (tests/test_gm_bench.py, test_bias_bench.py, test_cmfb_bench.py, test_loads_bench.py and test_capacitors_bench.py). Each runs the bench on an ideal part with a known answer, one step inside and one step past each limit of its rows, and on broken parts (crossed drains, no nb diode, no loop diode, a load or a plate missing, a missing cell), which read outside the limits or print no number. lp_gm, lp_bias, lp_cmfb and lp_loads also run as drawn on square-law stand-ins for the kit's fets and poly resistors (tests/cases/kit_standins.spice), where each figure has a closed form (89.44 uS, 2.4005 uA, 15.81 uS and 0 %), and the three arrays run as drawn on the kit's model at tt with no wiring, where each reads 0 %. In scratch runs on 2026-12-22, a bench diode or replica of the wrong size, a figure read with the wrong sign or against the wrong target, and a capacitor unit that the bench no longer follows each failed these tests.
+### Runs of the review's cases
+
+A review of the first rows found cases that passed them. Each case below was run on a copy of the working tree of the commit that added its row, with the change shown, `make cells parts` and `signoff run signoff/lowpass_parts.toml -j 2 --only lvs,pex,spec` (2026-12-22). Each now fails the row named, at every corner.
+
+| Case | Change | Row that fails | Figures |
+|---|---|---|---|
+| controlled loads on each other's loop | lp_loads with cmg1 and cmg2 swapped | load_current | -32.4 % to 46.9 % |
+| fixed and controlled roles exchanged | the inputs' six fixed fingers on cmg1 and their two controlled fingers on pb | load_current | up to 39.8 % |
+| common-mode resistor halved | lp_rcm with 8 segments of 16 | bias_cmref | 0.740 V to 0.762 V |
+| sense resistors at a third | lp_rsense with 2 segments of 6 | cmfb_rsense | 0.347 MOhm |
+| sense resistor open | lp_cmfb's n sense resistor ending on a net of its own, in schematic and layout | cmfb_rsense | 1.9e10 MOhm to 2.9e10 MOhm in magnitude on the open side, from the solver's leakage |
+| stacked tail and reference errors | lp_ntail at l = 4.3 um and lp_rbias at l = 34 um, which moved the block's f3db by -10.7 % | gm, bias_nb, bias_pb | gm 51.63 uS to 52.06 uS, nb 2.353 uA to 2.396 uA, pb 2.324 uA to 2.408 uA |
+| C2 without its split | lp_c2 without split = ["c2"] | plates_c2 | -103.5 fF |
+
+In the stacked case bias_cmref also failed at ff (0.904 V), because cmref follows pb's current.
+
+### Tests
+
+Each bench has a short test (tests/test_gm_bench.py, test_bias_bench.py, test_cmfb_bench.py, test_loads_bench.py and test_capacitors_bench.py). Each runs the bench on an ideal part with a known answer, one step inside and one step past each limit of its rows, with unequal values in both orders for the two sense resistors and the two plates, and on broken parts (crossed drains, no nb diode, no loop diode, a load, a plate or a sense resistor missing, a missing cell), which read outside the limits or print no number. lp_gm, lp_bias, lp_cmfb and lp_loads also run as drawn on square-law stand-ins for the kit's fets and poly resistors (tests/cases/kit_standins.spice). The stand-ins have channel-length modulation (lambda of 0.05 /V for the nfet and 0.08 /V for the pfet), so a drain held at another voltage changes a current, and each test solves the part's nodes with the same square law (tests/part_bench.py) to a closed form within 1e-4. The three arrays run as drawn on the kit's model at tt with no wiring, where each reads 0 % and each plate difference 0 fF. The ideal C2 and C3 see the dummy ring from each plate (60 fF and 40 fF, 80 fF and 50 fF), so a capacitance read from the drive current shows.
+
+The tests also carry the review's cases. lp_loads with cmg1 and cmg2 swapped, or with the inputs' fixed and controlled loads exchanged, runs on the stand-ins against its closed form and fails load_current. cmref at the 0.752 V of the halved lp_rcm, sense resistors at a third, gm and nb at the figures of the stacked case and the plate capacitances of lp_c2 without its split each fail their row, and a test holds the gm and bias shares within 8 % together. Three tests run a bench with a deliberately broken line (the nb replica's drain at vdd, gm's drains at 0.6 V, C2 and C3 read from the drive current) and see it miss the closed form. Before commit b4b4ad3 the stand-ins had no lambda and the ideal arrays no dummy ring. With those, the 83 tests of the five files passed with each broken line in the bench, and the three tests, run on those stand-ins and arrays, failed. At commit 08b6267, with lambda and the dummy ring, the same broken lines failed 15, 1 and 11 tests of the five files (scratch runs on 2026-12-22, on copies of the tree).
 
 ## Bias study
 

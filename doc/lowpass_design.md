@@ -114,7 +114,7 @@ The benches also print the tail current and gm/Id (gm), nb, pb and the part's ow
 
 The tail figures of bias_cmref come from a scratch deck on the kit's models at ss, 1.62 V and -40 C (2026-12-22), two nfet fingers of 2/4 um copying a unit diode at 2.5 uA with their drain held at 0.171 V to 0.336 V. With 0.231 V across the tail it carried 4.809 uA, with 0.201 V 4.760 uA and with 0.171 V 4.667 uA.
 
-`signoff run signoff/lowpass_parts.toml -j 2` (taskset -c 4,5) on the tree of commit 59960ba, on 2026-12-22, ended in SIGNOFF PASS in 12.4 s, with spec 13 of 13 items. At commit 505baf2, which differs only in a comment, it read the same figures in 8.9 s (build/signoff/lowpass_parts/spec/values.csv):
+`signoff run signoff/lowpass_parts.toml -j 2` (taskset -c 4,5) on the tree of commit 59960ba, on 2026-12-22, ended in SIGNOFF PASS in 12.4 s, with spec 13 of 13 items (build/signoff/lowpass_parts/spec/values.csv). At commit 505baf2, which differs only in a comment, it read the same figures in 8.9 s.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|

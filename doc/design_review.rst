@@ -1137,3 +1137,92 @@ open until the step that builds their test.
        of signoff's own checks, so no tool row.
      - the ten runs above (doc/lowpass_drive.md, Sweep)
      - open
+   * - D60
+     - The loads' row passed a load on the wrong gate
+     - A fresh review of the parts' rows found that benches/loads.sp gave
+       pb, cmg1 and cmg2 the same current a finger, so lp_loads with cmg1
+       and cmg2 swapped, or with the inputs' fixed and controlled loads on
+       each other's gate, passed load_current, while the swapped block
+       missed both vdd-step overshoot rows.
+     - high
+     - The three gates carry 0.625, 1.25 and 0.25 uA a finger, and each
+       node's target follows from its finger counts (6.25, 2.125 and
+       2.5 uA). The swap now reads -32.4 % to 46.9 % and the exchange up
+       to 39.8 %, against the row's 5 %.
+     - ``tests/test_loads_bench.py``, loads on the wrong gate (both
+       wirings); the review's two cases run again on the part
+     - closed
+   * - D61
+     - The bias part's common-mode reference had no row
+     - lp_rcm with half its segments moved cmref from 0.937 V to 0.752 V
+       and passed the parts' rows, while the block's f3db fell 7.3 % on
+       the schematic (review of the parts' rows).
+     - medium
+     - Row bias_cmref, 0.907 V to 0.967 V (the schematic's 0.937 V within
+       30 mV, where a tail loses 1 % of its current at ss and -40 C).
+     - ``tests/test_bias_bench.py``, half the common-mode resistor; the
+       review's case run again (0.740 V to 0.762 V, caught)
+     - closed
+   * - D62
+     - The loop part's bench could not see its sense resistors
+     - benches/cmfb.sp tied p and n, so a third of lp_rsense or an open
+       sense resistor passed, while the block's f3db and Zin moved
+       (review of the parts' rows).
+     - medium
+     - The bench moves p and n 50 mV each way and prints each sense
+       resistor. Row cmfb_rsense, 1.0 MOhm to 1.2 MOhm; the lower end is
+       the plan's, the upper one a seventh segment (1.21 MOhm) fails.
+     - ``tests/test_cmfb_bench.py``, a third of a resistor, an open one and
+       each resistor in both orders
+     - closed
+   * - D63
+     - The gm and bias rows each spent the whole budget
+     - gm and the bias currents each had the 8 % window left for
+       transistors, temperature and centring, so a tail of ratio 1.86 with
+       a longer lp_rbias passed both while the block's f3db fell 10.7 %
+       (review of the parts' rows).
+     - medium
+     - gm within 3 % of the bench's hand figure (53.5 uS to 56.7 uS) and
+       nb and pb within 3 % of the schematic's 2.53 uA, so that the two
+       shares add to less than 8 %. pb reads 2.476 uA at ss against its
+       2.46 uA.
+     - ``tests/test_gm_bench.py`` and ``tests/test_bias_bench.py``, the
+       shared budget and the stacked errors; the review's case run again
+     - closed
+   * - D64
+     - The capacitor row passed an array without its split
+     - lp_c2 without its anti-parallel split passed, with one plate at
+       111 fF to the dummy and the other at 32 fF (review of the parts'
+       rows).
+     - low
+     - The bench drives each plate of C2 and C3 in turn; rows plates_c2
+       and plates_c3 hold their difference within 10 fF, about three times
+       the drawn arrays' 3.6 fF and a tenth of the unsplit array's 104 fF.
+     - ``tests/test_capacitors_bench.py``, an array without its split and
+       each plate in both orders
+     - closed
+   * - D65
+     - The tests of the parts' benches passed with the benches broken
+     - The square-law stand-ins had no channel-length modulation and the
+       ideal arrays no plate-to-dummy capacitance, so a replica drain at
+       vdd, gm's drains at 0.6 V, or C2 and C3 read from the drive current
+       left every test passing (review of the parts' rows).
+     - low
+     - The stand-ins have lambda (0.05 nfet, 0.08 pfet) and closed forms
+       that include it; the ideal arrays have capacitance to the dummy
+       ring. Three tests run the benches with each broken line.
+     - ``tests/test_gm_bench.py``, ``test_bias_bench.py`` and
+       ``test_capacitors_bench.py``, the broken lines
+     - closed
+   * - D66
+     - The parts' configuration departs from the plan
+     - The plan has signoff/lowpass_parts.toml hold DRC, LVS and LEF with
+       no spec rows, while issue 23 gave each part rows of its own (review
+       of the parts' rows).
+     - low
+     - None in the design. signoff's analog kind needs a bench-measured
+       row, a tool row may not stand at a release, and the rows catch part
+       faults that the parts' DRC and LVS pass. doc/lowpass_layout.md and
+       the README say that the parts carry their own rows.
+     - signoff/lowpass_parts.toml in CI
+     - closed

@@ -64,7 +64,7 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 | lef | 18 of 18 items |
 | spec | open, a tool row of signoff/pending: signoff's analog kind needs a binding row measured by a bench, and the parts have none of their own |
 
-Since commit fe12b4d each part has rows of its own, measured by a bench at tt, ss and ff (doc/lowpass_design.md, Figures of the parts), and the tool row has left signoff/pending. `signoff run signoff/lowpass_parts.toml -j 2` on the tree of that commit, on 2026-12-22, ended in SIGNOFF PASS, with spec 7 of 7 items and drc, lvs, pex and lef as above.
+Since commit fe12b4d each part has rows of its own, measured by a bench at tt, ss and ff (doc/lowpass_design.md, Figures of the parts), and the tool row has left signoff/pending. After the review of those rows added the rows on cmref, the sense resistors and the plates of C2 and C3 and narrowed the gm and bias windows, `signoff run signoff/lowpass_parts.toml -j 2` on the tree of commit 59960ba, on 2026-12-22, ended in SIGNOFF PASS, with spec 13 of 13 items and drc, lvs, pex and lef as above.
 
 On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), `signoff run signoff/lowpass_parts.toml --only lef,rebuilt,lvs,drc,pex` passed lef (21 of 21 items), lvs, pex and drc on all seven parts, with the areas of the table above.
 
@@ -165,7 +165,7 @@ Timed runs on this 8-core machine:
 |---|---|---|
 | `make parts` and `make lowpass` (layout only) | 1 | under 1 s each |
 | `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 22 s |
-| `signoff run signoff/lowpass_parts.toml -j 2`, at 71b1af6 (no rows of the parts) and at 3f6db2a and fe12b4d (with them), on 2026-12-22 | 2 (taskset -c 6,7), other runs beside it | 6.1 s to 6.3 s before, 7.9 s to 9.3 s with the rows, of which spec 7 s to 8 s |
+| `signoff run signoff/lowpass_parts.toml -j 2`, at 71b1af6 (no rows of the parts) and at 3f6db2a and fe12b4d (with them), on 2026-12-22 | 2 (taskset -c 6,7), other runs beside it | 6.1 s to 6.3 s before, 7.9 s to 9.3 s with the first rows, of which spec 7 s to 8 s, and 12.4 s with the 13 rows at 59960ba (8.9 s at 505baf2) |
 | `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s, and 434 s with the noise and im3 benches added, run by itself |
 | `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 470 s |
 | `signoff run signoff/lowpass_centre.toml`, with wire resistance | 6, beside the other two | 86 s |

@@ -25,6 +25,16 @@ def figures(text: str, name: str) -> list[float]:
     return values
 
 
+def each_once(text: str, names) -> dict[str, float]:
+    """Each figure by name, which must be printed exactly once."""
+    found = {}
+    for name in names:
+        values = figures(text, name)
+        assert len(values) == 1, f"{name} printed {len(values)} times"
+        found[name] = values[0]
+    return found
+
+
 def with_parameters(model: Path, **values) -> str:
     """An ideal model's text with some defaults of its .subckt line changed."""
     text = model.read_text()

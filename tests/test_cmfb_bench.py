@@ -4,7 +4,7 @@ import re
 import pytest
 
 from part_bench import diode_voltage, just_past, passes, run, schematic, small_signal, solve, square_law, standin
-from simulate import FIGURE, ROOT, figures, with_parameters
+from simulate import FIGURE, ROOT, each_once, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_cmfb_ideal.spice"
 NAMES = ("iload_ua", "itail_ua", "gcm_us")
@@ -16,12 +16,7 @@ SHEET = 2000
 
 
 def printed(text: str) -> dict[str, float]:
-    found = {}
-    for name in NAMES:
-        values = figures(text, name)
-        assert len(values) == 1, name
-        found[name] = values[0]
-    return found
+    return each_once(text, NAMES)
 
 
 def resistors(text: str) -> list[float]:

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from part_bench import diode_voltage, just_past, passes, row_limits, run, schematic, small_signal, solve, square_law, standin
-from simulate import FIGURE, ROOT, figures, with_parameters
+from simulate import FIGURE, ROOT, each_once, figures, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_gm_ideal.spice"
 NAMES = ("itail_ua", "gm_us", "gm_per_id")
@@ -17,12 +17,7 @@ SCHEMATIC_BIAS = 2.53
 
 
 def printed(text: str) -> dict[str, float]:
-    found = {}
-    for name in NAMES:
-        values = figures(text, name)
-        assert len(values) == 1, name
-        found[name] = values[0]
-    return found
+    return each_once(text, NAMES)
 
 
 def hand(gm: float, itail: float) -> dict[str, float]:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from simulate import MODELS, ROOT, figures, ngspice, with_parameters
+from simulate import MODELS, ROOT, each_once, figures, ngspice, with_parameters
 
 SPEC = importlib.util.spec_from_file_location("sizing", ROOT / "designs/lowpass/sizing.py")
 sizing = importlib.util.module_from_spec(SPEC)
@@ -52,12 +52,7 @@ def run(folder: Path, cell_text: str) -> str:
 
 
 def printed(text: str) -> dict[str, float]:
-    found = {}
-    for name in NAMES:
-        values = figures(text, name)
-        assert len(values) == 1, f"{name} printed {len(values)} times"
-        found[name] = values[0]
-    return found
+    return each_once(text, NAMES)
 
 
 def closed_form_ua(k1: float = 1.0, k3: float = K3) -> float:

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from part_bench import just_past, passes, run, schematic, solve, square_law, standin
-from simulate import FIGURE, ROOT, each_once, figures, with_parameters
+from simulate import FIGURE, ROOT, each_once, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_bias_ideal.spice"
 NAMES = ("inb_ua", "ipb_ua", "cmref_v", "nb_v", "pb_v", "idd_ua")

@@ -861,3 +861,368 @@ open until the step that builds their test.
      - ``tests/test_drive.py``, test of the study's rows and corners; the
        drive study run named in the sheet
      - closed
+   * - D42
+     - The drive limits came from the extraction that does not bind
+     - The drive study ran on the extraction with capacitance only, while
+       the crossing that sets its limits (ss, both passives high, -40 C)
+       is held with wire resistance. There f3db read 0.6969 MHz at
+       Rs = 486 kOhm and 0.6982 MHz at Cs = 3.35 pF, both under 0.7 MHz
+       (issue 23).
+     - high
+     - ``make drive`` also runs signoff/lowpass_drive_rc.toml, the study
+       at that crossing on the extraction with wire resistance (Rs at
+       least 546 kOhm, Cs at most 3.16 pF), and the datasheet takes each
+       limit as the worst over both studies, naming the extraction.
+       signoff/lowpass_centre.toml holds f3db at the datasheet's least Rs
+       there (row f3db_drive_rs_limit, 0.70016 MHz).
+     - the drive study with wire resistance at commit aa93791;
+       row f3db_drive_rs_limit in CI; ``tests/test_datasheet.py``: tests
+       of the worst over both studies in either order, of Rs just either
+       side of the other study's edge, and of the centre row against the
+       committed sheet; ``tests/test_drive.py``, test of the binding
+       crossing's configuration
+     - closed
+   * - D43
+     - The limits did not say they are per side
+     - A source across the inputs needs twice the resistance and half the
+       capacitance of the per-side limits, and neither the sheet nor the
+       note said so. No first-order figure stood beside the study's
+       (issue 23).
+     - medium
+     - The sheet and doc/lowpass_drive.md state the per-side rule with
+       the figures for a source across the inputs, and give the
+       first-order Rs, 1/(gm x margin), with the binding run's gm (47.93
+       uS, 573 kOhm against the study's 546 kOhm).
+     - ``tests/test_drive.py``: the first-order Rs brings the half
+       circuit's f3db to the least f3db within 0.3 %, and a run without
+       margin or value fails; ``tests/test_datasheet.py``, test of the
+       sheet's drive section
+     - closed
+   * - D44
+     - One limit was given as two figures
+     - The datasheet gave 3.34 pF and 1.19 uA where the note gave 3.35 pF
+       and 1.20 uA (issue 23).
+     - low
+     - The note's table of limits takes the sheet's words, each rounded
+       toward the safe side, and the per-corner and input DC tables stand
+       only in the sheet.
+     - ``tests/test_datasheet.py``, test that every limit of the committed
+       sheet stands in doc/lowpass_drive.md
+     - closed
+   * - D45
+     - A killed build left views of one cell new and others old
+     - kotprim build sent SIGTERM after four of six moves left ring_b.gds
+       new, ring_b.lef old and two hidden .part files, exit -15, although
+       build() said a killed build leaves the earlier views. A failed move
+       also left the earlier moves in place. kotprim symbol, layout.py
+       parts and datasheet.py write left .part files the same way
+       (issue 23).
+     - high
+     - views.install stages every file, keeps each earlier one under a
+       hidden .old link and moves them. An error, SIGINT, SIGTERM or SIGHUP
+       puts every earlier file back and removes every new and hidden file,
+       and a second signal waits for that. A stop is one line with status
+       128 plus the signal. kotprim build, kotprim symbol, layout.py and
+       datasheet.py write through it. What a SIGKILL leaves is written in
+       the docstrings and doc/primitives.md.
+     - ``tests/test_cli.py``: build, symbol and parts sent SIGTERM during
+       the moves, and a failed move; ``tests/test_datasheet.py``, a write
+       sent SIGTERM during the moves
+     - closed
+   * - D46
+     - layout.py drew overlapping or off-grid cells without a word
+     - A negative GAP or CLEARANCE overlapped cells of lp_bias with each
+       other or with the channel, and a negative PART_GAP put lp_c3 over
+       lp_bias and lp_c2 in the block. Each exited 0. A gap of 2003 nm
+       placed cells off the 5 nm grid (issue 23).
+     - medium
+     - place() refuses a cell off the grid, and apart() refuses two
+       overlapping boxes of cells, parts or channels. Boxes may abut. The
+       GDS, LEF and SPICE of every case, part and the block came out byte
+       for byte those of commit 71b1af6.
+     - ``tests/test_layout.py``: gaps -5, 0, 2003 and 2005 nm in lp_bias,
+       clearance -5 and 0 in lp_gm, and PART_GAP -5, 0 and 3003 in the
+       block
+     - closed
+   * - D47
+     - route.wire and route.tracks drew shapes under the width and area rules
+     - tracks(c, "met1", ["a", "b"], 0, 5, 0) drew tracks 5 nm long, and
+       wire(c, "met3", [(0, 0), (5, 0)]) drew 91,500 nm2 under m3.6's
+       240,000. via_stack with 10^6 rows drew for 8.8 s, and tracks at a
+       pitch of 10^8 drew past REACH (issue 23).
+     - medium
+     - wire refuses a merged outline under the area rule. tracks refuses
+       tracks shorter than the width rule or under the area rule. Every
+       helper refuses an edge past REACH before drawing. Refused rather
+       than grown, so no drawn shape changed.
+     - ``tests/test_route.py``: just under and at the area and width rules
+       for every metal, along x and y, in both directions; reach just at
+       and past for wire, tracks and via_stack; 10^6 rows
+     - closed
+   * - D48
+     - NumPy points and folders as inputs gave wrong or multi-line errors
+     - A NumPy array of points was refused with a repr over two lines, and
+       NumPy integers were refused. A folder as case file, GDS or netlist
+       was called missing. sizing.py --netlist at a folder said "cannot
+       write" after it had built lowpass_cells (issue 23).
+     - low
+     - NumPy integers are taken as whole numbers, and every refusal is one
+       line. Each tool names a folder as a folder. sizing.py refuses a
+       folder before it builds.
+     - ``tests/test_route.py`` (NumPy); ``tests/test_cli.py``,
+       ``tests/test_rules.py``, ``tests/test_symbols.py`` and
+       ``tests/test_lowpass_sizing.py`` (folders)
+     - closed
+   * - D49
+     - kotprim check counted diffusion islands as MOS devices
+     - mirror_n4 holds 12 devices and was reported as "1 MOS device
+       checked" (issue 23).
+     - low
+     - The report counts gates (poly over diff) and the diffusion islands
+       that hold them, for example "12 MOS devices in 1 diffusion island".
+     - ``tests/test_rules.py``: mirror_n4 12, mirror_n1 10, fet_n_startup
+       1, and every case against its netlist's device count
+     - closed
+   * - D50
+     - montecarlo.py recorded any run
+     - Given a values.csv with only the extracted run, it wrote
+       netlist = "layout" into designs/lowpass/montecarlo.toml and exited
+       0, and did the same for 1 or 299 samples and for a file without
+       the unit and netlist columns; the budget test then took the record
+       whatever its netlist. --help exited 1 (issue 23).
+     - medium
+     - --netlist, --samples and --corner (schematic, 300 and tt by
+       default); signoff's five columns required; exactly one f3db_spread
+       row of the netlist asked for, with its corner and count; the
+       netlist named in the record. sizing.py takes only a record of the
+       schematic for the budget.
+     - ``tests/test_montecarlo.py``; ``tests/test_mismatch_budget.py``,
+       a record without a netlist or of the layout refused
+     - closed
+   * - D51
+     - picture.py replaced pictures before checking them
+     - A picture over its size replaced the committed PNG and was then
+       deleted. With build/gds/lowpass.gds missing it rewrote the parts'
+       pictures and exited 1. A garbled GDS or --out beneath a file gave a
+       traceback (issue 23).
+     - low
+     - Every GDS, the layer properties and --out are checked first.
+       Pictures are drawn under temporary names and moved into place only
+       when all are within their sizes.
+     - ``tests/test_picture.py``
+     - closed
+   * - D52
+     - Bad paths and values in datasheet.py, drive.py and wiring.py
+     - datasheet.py write --out . gave a traceback and --out sheet left an
+       empty folder. wiring.py read 1.2.3f, "." and 1..5p and a binary
+       netlist with a traceback. drive.py --jobs 0 already failed in one
+       line (issue 23).
+     - low
+     - datasheet.py takes only an --out ending in .md, checked first, and
+       names a path that a file blocks. wiring.py has a stricter number
+       pattern, refuses NUL bytes and reports read errors in one line.
+     - ``tests/test_datasheet.py``, paths; ``tests/test_wiring.py``;
+       ``tests/test_drive.py``, --jobs below one
+     - closed
+   * - D53
+     - The parts of lowpass had no figure of their own
+     - A part with a wrong own figure (a bias copy ratio of 1, a pair at
+       half its current, C2 and C3 unit counts swapped) passed the parts'
+       DRC, LVS and LEF and was found only in the block, and
+       signoff/lowpass_parts.toml stood open on a tool row (issue 23).
+     - medium
+     - Benches gm, bias, cmfb, loads and capacitors give every part rows
+       at tt, ss and ff, each compared with a hand figure in
+       doc/lowpass_design.md. The cmfb row's window is the part's own
+       figure at tt within 20 %, because the sizing has no figure for the
+       loops.
+     - signoff/lowpass_parts.toml in CI (SIGNOFF PASS at commit
+       fe12b4d); ``tests/test_gm_bench.py``, ``test_bias_bench.py``,
+       ``test_cmfb_bench.py``, ``test_loads_bench.py`` and
+       ``test_capacitors_bench.py``
+     - closed
+   * - D54
+     - The half-capacitor fault planted more than its header said
+     - tests/faults/lowpass_half_capacitors.patch said that the top plates
+       float, but its continue also skipped each unit's bottom-plate tab
+       and via2, so both plates of 24 of 48 units floated, 25 fF and 48 fF
+       of wiring on the inputs and y left with them, and LVS failed
+       (issue 23).
+     - medium
+     - The patch leaves out only the top plates' via3 of 8 of 16 C2 units
+       and 16 of 32 C3 units and keeps every other shape. Its header gives
+       the hand figure, 1.81 MHz with the node capacitance that remains
+       (1.99 MHz with none), beside the run's 1.841 MHz at tt and 27 C.
+       The 24 floating top plates still leave the DC matrix singular, so
+       ngspice takes a transient operating point and the supply reads
+       31.67 uA in that fault's runs; a scratch run with
+       .options rshunt=1e15 read 33.93 uA and the same f3db. The benches
+       were not changed for it.
+     - fault half_capacitors in signoff/lowpass.toml (caught by spec:f3db
+       at all 9 points, 1.735 to 1.866 MHz, in the faults run on the tree
+       of commit 766ba09)
+     - closed
+   * - D55
+     - The no_startup fault's hand figure was a bound
+     - Its header gave "under 2 nA" as a hand figure, where it was read
+       from the runs (0.16 nA on the schematic, 1.4 nA on the extraction),
+       and the factor of 9 between the netlists stood unexplained
+       (issue 23).
+     - low
+     - The header calls 2 nA a bound read from the runs. doc/lowpass_design.md
+       gives the leakage of the stopped state: about two thirds of the
+       schematic's 0.17 nA is ngspice's gmin, and the rest about 60 pA of
+       subthreshold current (lp_ref_n8 43 pA). The extraction's 1.37 nA at
+       30 us is a transient in its wiring capacitance that decays to the
+       schematic's 0.19 nA at 2 ms; which nets carry it was not traced.
+     - scratch decks of the stopped state held to 2 ms at tt and 27 C
+       (doc/lowpass_design.md); fault no_startup in signoff/lowpass.toml
+     - closed
+   * - D56
+     - The noise hand figure took its gamma from the simulation
+     - The design note's 3.74 pA/sqrt(Hz) took each device's channel
+       noise from ngspice, so it checked only how the noise is referred to
+       the input (issue 23).
+     - low
+     - The note says so and gives the long-channel figure beside it,
+       2.92 pA/sqrt(Hz) from 2qId of the pairs at gm/Id = 22.5 /V and
+       4kT (2/3) gm of the loads, 0.77 of the bench's 3.79.
+     - ``.op`` of the schematic at commit 766ba09 (doc/lowpass_design.md)
+     - closed
+   * - D57
+     - The two 300-sample spreads were independent draws
+     - 3.50 % on the schematic and 3.04 % on the extraction differ because
+       ngspice draws mismatch in the order the netlist lists its devices,
+       and Magic lists them in another order, so one seed gave each device
+       another draw (issue 23).
+     - medium
+     - designs/lowpass/reorder.py writes the extracted netlist in the
+       schematic's device order, matching each device by model, size and
+       connections with nets one to one. The paired 600-sample run reads
+       3.328 % on the schematic and 3.321 % on the extraction over the 599
+       samples that both measured, 0.007 points apart. The budget test's
+       reference (3.502 % over 300 samples) still stands, but the budget
+       clears it by only 0.011 points; a 600-sample reference is not
+       recorded yet.
+     - ``tests/test_reorder.py``; the paired runs at commit 6dcc43b
+       (doc/lowpass_design.md)
+     - closed; the 600-sample reference open
+   * - D58
+     - The note's table of margins on the schematic predated the re-sizing
+     - It read 0.990 MHz, 39.89 dB and 2.509 kOhm, where the schematic now
+       reads 1.051 MHz, 38.86 dB and 2.368 kOhm (issue 23).
+     - low
+     - The table is refreshed from runs of the schematic and dated, and the
+       old one named by its run. The schematic misses the 1.4 MHz f3db
+       limit at five points with both passives low, by up to 0.030 MHz,
+       because the capacitors are sized on the extraction, which reads at
+       most 1.344 MHz there and carries the rows.
+     - ``signoff sim signoff/lowpass.toml ac --schematic`` and the same on
+       signoff/lowpass_crossings.toml at commit 766ba09
+       (doc/lowpass_design.md)
+     - closed
+   * - D59
+     - Magic's extraction with wire resistance differs from run to run
+     - Ten runs of the drive row of signoff/lowpass_centre.toml on one GDS
+       (commit 04e1a9f) gave six different extracted netlists, whose wire
+       resistors split the nets at other points, and f3db at the
+       datasheet's least Rs read 0.70011 MHz eight times and 0.70016 MHz
+       twice. A row held close to its limit on that extraction could pass
+       in one run and fail in the next.
+     - low
+     - None in the design. The row f3db_drive_rs_limit keeps 0.00011 MHz
+       in the worse of the two figures seen, twice the spread between
+       them, and doc/lowpass_drive.md gives both. The rows f3db_centre and
+       f3db_binding_crossing keep 0.0044 MHz and 0.0265 MHz. Not a fault
+       of signoff's own checks, so no tool row.
+     - the ten runs above (doc/lowpass_drive.md, Sweep)
+     - open
+   * - D60
+     - The loads' row passed a load on the wrong gate
+     - A fresh review of the parts' rows found that benches/loads.sp gave
+       pb, cmg1 and cmg2 the same current a finger, so lp_loads with cmg1
+       and cmg2 swapped, or with the inputs' fixed and controlled loads on
+       each other's gate, passed load_current, while the swapped block
+       missed both vdd-step overshoot rows.
+     - high
+     - The three gates carry 0.625, 1.25 and 0.25 uA a finger, and each
+       node's target follows from its finger counts (6.25, 2.125 and
+       2.5 uA). The swap now reads -32.4 % to 46.9 % and the exchange up
+       to 39.8 %, against the row's 5 %.
+     - ``tests/test_loads_bench.py``, loads on the wrong gate (both
+       wirings); the review's two cases run again on the part
+     - closed
+   * - D61
+     - The bias part's common-mode reference had no row
+     - lp_rcm with half its segments moved cmref from 0.937 V to 0.752 V
+       and passed the parts' rows, while the block's f3db fell 7.3 % on
+       the schematic (review of the parts' rows).
+     - medium
+     - Row bias_cmref, 0.907 V to 0.967 V (the schematic's 0.937 V within
+       30 mV, where a tail loses 1 % of its current at ss and -40 C).
+     - ``tests/test_bias_bench.py``, half the common-mode resistor; the
+       review's case run again (0.740 V to 0.762 V, caught)
+     - closed
+   * - D62
+     - The loop part's bench could not see its sense resistors
+     - benches/cmfb.sp tied p and n, so a third of lp_rsense or an open
+       sense resistor passed, while the block's f3db and Zin moved
+       (review of the parts' rows).
+     - medium
+     - The bench moves p and n 50 mV each way and prints each sense
+       resistor. Row cmfb_rsense, 1.0 MOhm to 1.2 MOhm; the lower end is
+       the plan's, the upper one a seventh segment (1.21 MOhm) fails.
+     - ``tests/test_cmfb_bench.py``, a third of a resistor, an open one and
+       each resistor in both orders
+     - closed
+   * - D63
+     - The gm and bias rows each spent the whole budget
+     - gm and the bias currents each had the 8 % window left for
+       transistors, temperature and centring, so a tail of ratio 1.86 with
+       a longer lp_rbias passed both while the block's f3db fell 10.7 %
+       (review of the parts' rows).
+     - medium
+     - gm within 3 % of the bench's hand figure (53.5 uS to 56.7 uS) and
+       nb and pb within 3 % of the schematic's 2.53 uA, so that the two
+       shares add to less than 8 %. pb reads 2.476 uA at ss against its
+       2.46 uA.
+     - ``tests/test_gm_bench.py`` and ``tests/test_bias_bench.py``, the
+       shared budget and the stacked errors; the review's case run again
+     - closed
+   * - D64
+     - The capacitor row passed an array without its split
+     - lp_c2 without its anti-parallel split passed, with one plate at
+       111 fF to the dummy and the other at 32 fF (review of the parts'
+       rows).
+     - low
+     - The bench drives each plate of C2 and C3 in turn; rows plates_c2
+       and plates_c3 hold their difference within 10 fF, about three times
+       the drawn arrays' 3.6 fF and a tenth of the unsplit array's 104 fF.
+     - ``tests/test_capacitors_bench.py``, an array without its split and
+       each plate in both orders
+     - closed
+   * - D65
+     - The tests of the parts' benches passed with the benches broken
+     - The square-law stand-ins had no channel-length modulation and the
+       ideal arrays no plate-to-dummy capacitance, so a replica drain at
+       vdd, gm's drains at 0.6 V, or C2 and C3 read from the drive current
+       left every test passing (review of the parts' rows).
+     - low
+     - The stand-ins have lambda (0.05 nfet, 0.08 pfet) and closed forms
+       that include it; the ideal arrays have capacitance to the dummy
+       ring. Three tests run the benches with each broken line.
+     - ``tests/test_gm_bench.py``, ``test_bias_bench.py`` and
+       ``test_capacitors_bench.py``, the broken lines
+     - closed
+   * - D66
+     - The parts' configuration departs from the plan
+     - The plan has signoff/lowpass_parts.toml hold DRC, LVS and LEF with
+       no spec rows, while issue 23 gave each part rows of its own (review
+       of the parts' rows).
+     - low
+     - None in the design. signoff's analog kind needs a bench-measured
+       row, a tool row may not stand at a release, and the rows catch part
+       faults that the parts' DRC and LVS pass. doc/lowpass_layout.md and
+       the README say that the parts carry their own rows.
+     - signoff/lowpass_parts.toml in CI
+     - closed

@@ -1,6 +1,6 @@
 # lowpass layout
 
-The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the capacitor arrays lp_c2, lp_c3 and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction and LEF), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
+The layout of lowpass follows the hierarchy of its schematic. designs/lowpass/lowpass.spice holds the parts as subcircuits (lp_bias, lp_gm, lp_loads, lp_cmfb), and lowpass instantiates them together with the capacitor arrays lp_c2, lp_c3 and lp_ccomp. designs/lowpass/layout.py draws each part from the block's own kotprim cells (`make parts`, GDS, SPICE and LEF under build/parts) and then the block from its parts (`make lowpass`, build/gds/lowpass.gds and build/block/lowpass.lef, committed as lef/block/lowpass.lef). Each part is signed off as a cell of its own in signoff/lowpass_parts.toml (DRC in KLayout and Magic, LVS, extraction, LEF and the part's own figures at tt, ss and ff), so that a short or an open is found in a part of a few devices, and the block in signoff/lowpass.toml and signoff/lowpass_crossings.toml, where every row runs on Magic's extraction.
 
 | Part | Holds | Instances in lowpass | Ports |
 |---|---|---|---|
@@ -26,6 +26,7 @@ Every kotprim cell closes its own ring of tap, li1 and met1 around its met1 buse
 - The LEF size holds everything drawn. The psdm around a p-tap ring stands 0.125 um outside the ring, so a part whose cells have such rings at its edge is up to 0.25 um wider and taller than the box of the rings that the placement uses. Every kotprim cell is written the same way, with the corner of everything drawn at the origin of its GDS and LEF.
 - The differential halves of lp_loads stand one above the other. The first nets of its pairs (inp, yp, outp) take the tracks from the top of the channel down and the second nets (inn, yn, outn) from the bottom up, so both halves of a pair have stubs of equal length and mirrored neighbours. In lp_gm and lp_cmfb both nets of a pair come from one cell (d1 and d2, g1 and g2, p and n), so they take neighbouring tracks of equal length, and their stubs differ by one track pitch, 0.8 um of met2.
 - The placement is computed from the cells' bounding boxes and the short table of rows in layout.py (`ROWS`), never from typed coordinates.
+- layout.py refuses a placement in which the boxes of two cells, or a cell's box and the channel, overlap, and a cell that would stand off the 5 nm grid. Boxes may abut. The block is held to the same rule for its parts and its two channels.
 
 Only lp_loads, which holds nothing but pmos, could stand in an n-tap ring of its own. It does not need one at this step, because every cell keeps its own ring and the guard-ring rule passes on it.
 
@@ -43,7 +44,7 @@ Sizes are the LEF sizes of the parts from `make parts`, and areas are signoff's 
 | lp_c3 | 111.050 | 78.975 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
 | lp_ccomp | 39.320 | 26.645 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
 
-The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out.
+The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 designs/lowpass/picture.py` after `make parts` and `make lowpass`), in the kit's layer colours with implants and wells left out. The script checks every GDS before it draws, and the committed pictures are replaced only when all eight are drawn within their sizes (150 kB for a part, 200 kB for the block).
 
 - lp_gm puts the pair above the channel and its tail below. Its seven tracks carry d1, d2, g1, g2, nb, the pair's source and vss.
 - lp_loads puts the p halves of the five loads above the channel and the n halves below, so each pair of loads shares its column. inp and inn, and yp and yn, have mirrored neighbours. outp and outn border the middle nets of the channel, outp beside cmg1 and outn beside vdd, so only their stubs are matched.
@@ -62,6 +63,8 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 | pex | 6 of 6 |
 | lef | 18 of 18 items |
 | spec | open, a tool row of signoff/pending: signoff's analog kind needs a binding row measured by a bench, and the parts have none of their own |
+
+Since commit fe12b4d each part has rows of its own, measured by a bench at tt, ss and ff (doc/lowpass_design.md, Figures of the parts), and the tool row has left signoff/pending. After the review of those rows added the rows on cmref, the sense resistors and the plates of C2 and C3 and narrowed the gm and bias windows, `signoff run signoff/lowpass_parts.toml -j 2` on the tree of commit 59960ba, on 2026-12-22, ended in SIGNOFF PASS, with spec 13 of 13 items and drc, lvs, pex and lef as above.
 
 On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), `signoff run signoff/lowpass_parts.toml --only lef,rebuilt,lvs,drc,pex` passed lef (21 of 21 items), lvs, pex and drc on all seven parts, with the areas of the table above.
 
@@ -130,7 +133,7 @@ The LEF size, 232.015 um by 330.080 um, is the box of everything drawn, whose lo
 | faults | all four caught: pair_ring_removed by `kotprim check` (guardring.1), half_capacitors by spec:f3db, mirror_doubled by spec:supply and no_startup by startup_supply_10u (doc/lowpass_design.md) |
 | spec | every row met at the specification's 9 points and at every crossing and temperature, on the extracted netlist (doc/lowpass_design.md); the area stretch row missed |
 
-`kotprim check build/gds/lowpass.gds` passes in `make rules`, with 40 MOS devices each in a closed ring of the right kind within 5 um.
+`kotprim check build/gds/lowpass.gds` passes in `make rules`. We ran it on the tree of the commit that makes it count devices rather than diffusion islands (branch i23-kotprim, 2026-12-22), and it counted 145 MOS devices in 40 diffusion islands, each island in a closed ring of the right kind within 5 um.
 
 The wiring capacitance of the block's nodes, from signoff's extracted netlist (build/signoff/lowpass/netlists/lowpass.spice) of the same run by `python3 designs/lowpass/wiring.py`:
 
@@ -162,6 +165,7 @@ Timed runs on this 8-core machine:
 |---|---|---|
 | `make parts` and `make lowpass` (layout only) | 1 | under 1 s each |
 | `signoff run signoff/lowpass_parts.toml` | 6 (taskset -c 2-7), other runs beside it | 22 s |
+| `signoff run signoff/lowpass_parts.toml -j 2`, at 71b1af6 (no rows of the parts) and at 3f6db2a and fe12b4d (with them), on 2026-12-22 | 2 (taskset -c 6,7), other runs beside it | 6.1 s to 6.3 s before, 7.9 s to 9.3 s with the first rows, of which spec 7 s to 8 s, and 12.4 s with the 13 rows at 59960ba (8.9 s at 505baf2) |
 | `signoff run signoff/lowpass.toml`, with its four faults | 6, beside the other two | 495 s, and 434 s with the noise and im3 benches added, run by itself |
 | `signoff run signoff/lowpass_crossings.toml` | 6, beside the other two | 470 s |
 | `signoff run signoff/lowpass_centre.toml`, with wire resistance | 6, beside the other two | 86 s |

@@ -212,6 +212,24 @@ def test_pairs_between_shields_then_the_given_order():
     assert slots == [None, "inp", "inn", None, "nb", "vss", "abc", "yp"]
 
 
+@pytest.mark.parametrize("flip", [False, True])
+def test_pair_one_in_each_column_is_split_about_the_axis(flip):
+    left, right = ["sm1", "vss", "inp", "inn"], ["sm2", "vss"]
+    if flip:
+        left, right = right, left
+    left_slots, right_slots = layout.axis_slots(left, right, [("inp", "inn"), ("sm1", "sm2")], ["vss"])
+    near, far = ("sm2", "sm1") if flip else ("sm1", "sm2")
+    assert left_slots[-2:] == [None, near] and right_slots[:2] == [far, None]
+    assert left_slots.count(near) == 1 and far not in left_slots and near not in right_slots
+
+
+@pytest.mark.parametrize("left,right", [(["sm1", "sm2"], ["sm2"]), (["sm1"], ["sm1", "sm2"]), (["sm1"], []),
+                                        ([], ["sm2"])])
+def test_lone_net_of_a_pair_is_refused(left, right):
+    with pytest.raises(layout.LayoutError, match="only one net of the pair sm1, sm2"):
+        layout.axis_slots(left + ["vss"], right + ["vss"], [("sm1", "sm2")], ["vss"])
+
+
 def test_pair_that_the_part_lacks_is_refused(monkeypatch):
     parts = layout.parts_of(layout.SCHEMATIC.read_text())
     monkeypatch.setitem(layout.PAIRS, "lp_cmfb", [("p", "n"), ("x1", "x2")])
@@ -303,13 +321,42 @@ def test_short_in_the_routing_is_found(monkeypatch):
 
 def test_feet_above_another_part_are_refused(monkeypatch):
     with pytest.raises(layout.LayoutError, match="must stand lowest"):
-        drawn_block(monkeypatch, (["xbias", "xc3", "xc2", "xcc", "xloads"], layout.COLUMNS[1]))
+        drawn_block(monkeypatch, ((["xc2", "xcc", "xloads"], ["xc3", "xbias"]), layout.COLUMNS[1]))
 
 
 def test_pins_out_of_the_left_column_are_refused(monkeypatch):
+    with pytest.raises(layout.LayoutError, match="must reach the left column of the first axis"):
+        drawn_block(monkeypatch, ((["xbias"], ["xc3"]), (["xc2", "xloads", "xcc"],
+                                                         ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])))
+
+
+def test_pair_across_two_axes_is_refused(monkeypatch):
+    with pytest.raises(layout.LayoutError, match="^lowpass: axis 2: .* only one net of the pair sm1, sm2"):
+        drawn_block(monkeypatch, (layout.COLUMNS[0], (["xcmfb1", "xgr", "xg2"], ["xg1", "xgo"]), (["xcmfb2"], [])))
+
+
+def test_bridges_pass_below_a_lowest_part_whose_ports_stand_high(monkeypatch):
+    """lp_bias has its ports at its channel, far above its foot, and its lower row must not meet a bridge."""
     left, right = layout.COLUMNS
-    with pytest.raises(layout.LayoutError, match="must reach the left column"):
-        drawn_block(monkeypatch, (["xbias"], [item for item in left + right if item not in ("xbias", "xcc")] + ["xcc"]))
+    kept = drawn_block(monkeypatch, ((left[0], ["xc3"]), (right[0], right[1] + ["xbias"])))
+    shorts, opens = joined_nets(kept)
+    assert shorts == [] and opens == {}
+
+
+def test_both_nets_of_every_pair_have_tracks_and_bridges_of_equal_length(monkeypatch):
+    kept = drawn_block(monkeypatch)
+    length = {}
+    for net in {net for pair in layout.BLOCK_PAIRS for net in pair}:
+        pieces = {}
+        for layer in ("met2", "met3"):
+            region = kdb.Region([shape for name, shape, owner in kept["shapes"] if owner == net and name == layer])
+            pieces[layer] = [polygon.bbox() for polygon in region.merged().each()]
+        tracks = sorted(box.height() for box in pieces["met2"] if box.height() > 20000)
+        bridges = [box.width() for box in pieces["met3"] if box.width() > 100000]
+        length[net] = (tracks, bridges)
+    for first, second in layout.BLOCK_PAIRS:
+        assert length[first][0] and length[first][1]
+        assert length[first] == length[second], (first, second)
 
 
 def test_inner_nets_are_labelled_without_pins(tmp_path):
@@ -354,8 +401,8 @@ def test_rows_of_a_part_keep_out_of_its_channel(monkeypatch, clearance, fault):
         layout.draw_part("lp_gm", parts, {})
 
 
-@pytest.mark.parametrize("gap,fault", [(-5, "xbias and xc3 overlap by 111.05 by 0.005 um"), (0, None),
-                                       (3003, "lp_bias would stand at .* off the 5 nm grid")])
+@pytest.mark.parametrize("gap,fault", [(-5, "xc2 and xloads overlap by 59.93 by 0.005 um"), (0, None),
+                                       (3003, "lp_c2 would stand at .* off the 5 nm grid")])
 def test_parts_of_the_block_may_abut_on_the_grid(monkeypatch, gap, fault):
     monkeypatch.setattr(layout, "PART_GAP", gap)
     parts = layout.parts_of(layout.SCHEMATIC.read_text())

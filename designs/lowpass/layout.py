@@ -198,6 +198,32 @@ def mirrored_order(nets: list[str], pairs: list[tuple[str, str]]) -> list[str]:
     return [first for first, _ in present] + middle + [second for _, second in reversed(present)]
 
 
+def axis_slots(left: list[str], right: list[str], pairs: list[tuple[str, str]],
+               rest: list[str]) -> tuple[list[str | None], list[str | None]]:
+    """Slots of the two channels of an axis. A pair whose nets stand one in each column is split about the axis,
+    each net beside the axis with a shield on its outer side, so that the two halves mirror each other. Any other
+    pair must have both nets in one channel."""
+    split = []
+    for first, second in pairs:
+        if first in left and second in right and first not in right and second not in left:
+            split.append((first, second))
+        elif second in left and first in right and first not in left and second not in right:
+            split.append((second, first))
+        else:
+            for nets, side in ((left, "left"), (right, "right")):
+                if (first in nets) != (second in nets):
+                    raise LayoutError(f"the {side} channel of an axis holds only one net of the pair {first}, "
+                                      f"{second}")
+    alone = {net for pair in split for net in pair}
+    inner_left = [item for first, _ in reversed(split) for item in (None, first)]
+    inner_right = [item for _, second in split for item in (second, None)]
+    left_slots = shielded_order([net for net in left if net not in alone], pairs, rest) if left else []
+    right_slots = shielded_order([net for net in right if net not in alone], pairs, rest) if right else []
+    if split:
+        left_slots, right_slots = left_slots + inner_left, inner_right[:-1] + right_slots
+    return left_slots, right_slots
+
+
 def shielded_order(nets: list[str], pairs: list[tuple[str, str]], rest: list[str]) -> list[str | None]:
     """Slots of a channel: each differential pair between two shields (None), so that both of its nets see the same
     neighbours, then the other nets in the order of rest, and any left over."""
@@ -303,17 +329,20 @@ def draw_part(name: str, parts: dict, cache: dict[str, Cell], layout: kdb.Layout
 
 
 # BLOCK
-# Two columns of parts stand about the block's vertical axis, each with its ports towards the axis: the left column
-# mirrored about the y axis, the right one as drawn. Each column has its own channel of met2 tracks beside the axis,
-# and met3 lines run from the ports to them. A net of both columns joins its two tracks with a met3 bridge below
-# the columns, where no line runs.
-COLUMNS = (["xbias", "xc3", "xc2", "xloads", "xcc"], ["xcmfb1", "xcmfb2", "xgr", "xg2", "xg1", "xgo"])   # top to bottom
+# The parts stand in pairs of columns about vertical axes, from left to right across the block, each column with its
+# ports towards its axis: the left column of a pair mirrored about the y axis, the right one as drawn. Each column
+# has its own channel of met2 tracks beside its axis, and met3 lines run from the ports to them. A net of more than
+# one channel joins its tracks with a met3 bridge below the columns, where no line runs.
+COLUMNS = (
+    (["xc2", "xloads", "xcc"], ["xc3", "xbias"]),
+    (["xcmfb1", "xgr", "xg2"], ["xcmfb2", "xg1", "xgo"]),
+)   # each axis as its left and right column, from left to right; each column from top to bottom
 BLOCK_PAIRS = [("inp", "inn"), ("yp", "yn"), ("outp", "outn"), ("sm1", "sm2")]
 INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports but no pins
 # The nmos bias nets stand beside vss and the pmos gates beside vdd, so that a step of vdd reaches the gates of the
 # loads, which follow vdd, and not the tails' nb.
 BIAS_ORDER = ["cmref", "nb", "vss", "vdd", "pb", "cmg1", "cmg2"]
-PART_GAP = 3000         # between parts of a column
+PART_GAP = 3000         # between parts of a column, and between the columns of two axes
 BAND = 2000             # between the columns and the bridges
 RING_GAP = 2000         # between everything inside and the block's p-tap ring
 RING = 410
@@ -345,13 +374,37 @@ def access(cell: Cell, port: str, trans: kdb.Trans, net: str) -> Access:
     raise LayoutError(f"{cell.name}: port {port} has no met3 at its side or foot")
 
 
+@dataclass
+class Channel:
+    """The tracks beside one column, the column's parts and the side of the axis it stands on."""
+
+    name: str
+    parts: list[str]
+    mirrored: bool                  # a left column, mirrored, with its channel on its right
+    slots: list[str | None]
+    x: list[int]                    # centre of every slot
+    edge: int = 0                   # the column's side towards the channel
+
+    @property
+    def tracks(self) -> dict[str, int]:
+        return {net: x for net, x in zip(self.slots, self.x) if net}
+
+    @property
+    def shields(self) -> list[int]:
+        return [x for net, x in zip(self.slots, self.x) if net is None]
+
+    @property
+    def axis(self) -> int:
+        """The x of its track nearest the axis."""
+        return max(self.x) if self.mirrored else min(self.x)
+
+
 def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
     ports, instances = parts["lowpass"]
     by_name = {instance.name: instance for instance in instances}
-    left_column, right_column = COLUMNS
-    if sorted(left_column + right_column) != sorted(by_name):
-        raise LayoutError(f"lowpass: the floorplan places {sorted(left_column + right_column)}, the netlist holds "
-                          f"{sorted(by_name)}")
+    floorplan = sorted(item for axis in COLUMNS for column in axis for item in column)
+    if floorplan != sorted(by_name):
+        raise LayoutError(f"lowpass: the floorplan places {floorplan}, the netlist holds {sorted(by_name)}")
     canvas = Canvas("lowpass")
     drawn = {}
     for instance in instances:
@@ -364,64 +417,76 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
             raise LayoutError(f"lowpass.{instance.name}: {len(instance.nets)} nets for the {len(cell.ports)} ports "
                               f"of {cell.name}")
 
-    # CHANNELS
-    def column_nets(column: list[str]) -> list[str]:
-        return sorted({net for item in column for net in by_name[item].nets})
+    def box_of(item: str) -> kdb.Box:
+        return drawn[by_name[item].cell].boundary
 
-    left_slots = shielded_order(column_nets(left_column), BLOCK_PAIRS, BIAS_ORDER)
-    right_slots = shielded_order(column_nets(right_column), BLOCK_PAIRS, BIAS_ORDER)
-    right_start = len(left_slots) * TRACK_PITCH + TRACK_PITCH
-    left_x = [k * TRACK_PITCH + TRACK_PITCH // 2 for k in range(len(left_slots))]
-    right_x = [right_start + k * TRACK_PITCH + TRACK_PITCH // 2 for k in range(len(right_slots))]
-    left_track = {net: x for net, x in zip(left_slots, left_x) if net}
-    right_track = {net: x for net, x in zip(right_slots, right_x) if net}
-    shields = [x for net, x in zip(left_slots + right_slots, left_x + right_x) if net is None]
-    left_order = [net for net in left_slots if net]
-    axis_left = -CLEARANCE - PIN
-    axis_right = right_start + len(right_slots) * TRACK_PITCH + CLEARANCE + PIN
+    # CHANNELS
+    # The columns of an axis stand their channels one pitch apart; an empty column has no channel.
+    channels, x = [], 0
+    for number, (left, right) in enumerate(COLUMNS, start=1):
+        nets = [sorted({net for item in column for net in by_name[item].nets}) for column in (left, right)]
+        try:
+            sides = axis_slots(*nets, BLOCK_PAIRS, BIAS_ORDER)
+        except LayoutError as error:
+            raise LayoutError(f"lowpass: axis {number}: {error}") from None
+        for column, mirrored, slots in ((left, True, sides[0]), (right, False, sides[1])):
+            width = max((box_of(item).width() for item in column), default=0)
+            side = "left" if mirrored else "right"
+            if mirrored:
+                edge = x + width
+                start = edge + CLEARANCE + PIN
+                x = start + len(slots) * TRACK_PITCH + TRACK_PITCH
+            else:
+                start = x
+                edge = start + len(slots) * TRACK_PITCH + CLEARANCE + PIN
+                x = edge + width + PART_GAP
+            channels.append(Channel(f"the {side} channel of axis {number}", column, mirrored, slots,
+                                    [start + k * TRACK_PITCH + TRACK_PITCH // 2 for k in range(len(slots))], edge))
 
     # PLACEMENT
-    # Each column is stacked downwards from the same top; the left column is mirrored.
-    heights = [sum(drawn[by_name[item].cell].boundary.height() for item in column) + PART_GAP * (len(column) - 1)
-               for column in COLUMNS]
+    # Each column is stacked downwards from the same top, against its channel.
+    heights = [sum(box_of(item).height() for item in channel.parts) + PART_GAP * (len(channel.parts) - 1)
+               for channel in channels]
     top = max(heights)
     placed = {}
-    for column, mirror in ((left_column, "y"), (right_column, "")):
+    for channel in channels:
         y = top
-        for item in column:
+        for item in channel.parts:
             cell = drawn[by_name[item].cell]
             y -= cell.boundary.height()
-            x = axis_left - cell.boundary.width() if mirror else axis_right
-            placed[item] = place(canvas, cell, placement(cell, x, y, mirror))
+            x = channel.edge - cell.boundary.width() if channel.mirrored else channel.edge
+            placed[item] = place(canvas, cell, placement(cell, x, y, "y" if channel.mirrored else ""))
             y -= PART_GAP
-    boxes = {item: drawn[by_name[item].cell].boundary.transformed(placed[item]) for item in placed}
+    boxes = {item: box_of(item).transformed(placed[item]) for item in placed}
     low = min(box.bottom for box in boxes.values())
-    boxes["the left channel"] = kdb.Box(0, low, len(left_slots) * TRACK_PITCH, top)
-    boxes["the right channel"] = kdb.Box(right_start, low, right_start + len(right_slots) * TRACK_PITCH, top)
+    for channel in channels:
+        if channel.slots:
+            boxes[channel.name] = kdb.Box(min(channel.x) - TRACK_PITCH // 2, low,
+                                          max(channel.x) + TRACK_PITCH // 2, top)
     apart("lowpass", boxes)
 
     # LINES FROM THE PORTS
     # A staircase runs below its part, so only the lowest part of a column may have feet; its steps are ordered
-    # from the foot nearest the axis, which turns highest, so that no step crosses another.
+    # from the foot nearest the axis, which turns highest, so that no step crosses another. The stairs and the
+    # bridges stand below the lowest part of every column, whose ports may stand well above its foot.
     lines, steps = [], {}
-    for column, tracks in ((left_column, left_track), (right_column, right_track)):
-        for item in column:
+    for channel in channels:
+        for item in channel.parts:
             instance, cell = by_name[item], drawn[by_name[item].cell]
             for port, net in zip(cell.ports, instance.nets):
                 found = access(cell, port, placed[item], net)
-                if found.below and item != column[-1]:
+                if found.below and item != channel.parts[-1]:
                     raise LayoutError(f"lowpass: {item} reaches {net} only below it, so it must stand lowest in its "
                                       f"column")
-                lines.append((tracks, found))
-        axis = min(tracks.values()) if tracks is right_track else max(tracks.values())
-        feet = sorted((item for owner, item in lines if owner is tracks and item.below),
-                      key=lambda item: abs(middle(item.box.left, item.box.right) - axis))
+                lines.append((channel, found))
+        feet = sorted((item for owner, item in lines if owner is channel and item.below),
+                      key=lambda item: abs(middle(item.box.left, item.box.right) - channel.axis))
         steps.update({id(item): k for k, item in enumerate(feet)})
-    stair = min(item.box.bottom for _, item in lines) - BAND
+    stair = min([low] + [item.box.bottom for _, item in lines]) - BAND
     bridge_top = stair - BAND
     ends = {}
-    for tracks, item in lines:
-        x_track = tracks[item.net]
+    for channel, item in lines:
+        x_track = channel.tracks[item.net]
         if item.below:
             y = stair - steps[id(item)] * TRACK_PITCH
             x = middle(item.box.left, item.box.right)
@@ -432,32 +497,50 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
             side = item.box.right if x_track > item.box.center().x else item.box.left
             route.wire(canvas, "met3", [(side, y), (x_track, y)], width, item.net)
         route.via_stack(canvas, x_track, y, "met2", "met3", item.net, along="x")
-        ends.setdefault((id(tracks), item.net), []).append(y)
+        ends.setdefault((channel.name, item.net), []).append(y)
     if steps:
         bridge_top = min(bridge_top, stair - max(steps.values()) * TRACK_PITCH - TRACK_PITCH - BAND)
 
     # BRIDGES AND TRACKS
-    both = [net for net in left_order if net in right_track]
-    bridge_y = {net: bridge_top - TRACK_PITCH // 2 - k * TRACK_PITCH for k, net in enumerate(both)}
-    floor = bridge_top - len(both) * TRACK_PITCH - BAND
-    for net in both:
-        start, end = left_track[net], right_track[net]
-        if net == "vss":
-            start, end = min([start] + shields), max([end] + shields)
+    # The bridges stand in the order of a channel, each pair between two vss lines, because a bridge runs the width
+    # of the block beside its neighbours. Both bridges of a pair span the tracks of both its nets, so that they are
+    # as long where the pair is split about an axis.
+    shields = [x for channel in channels for x in channel.shields]
+    bridged = []
+    for channel in channels:
+        for net in channel.tracks:
+            if net not in bridged and sum(net in other.tracks for other in channels) > 1:
+                bridged.append(net)
+    if "vss" not in bridged:
+        raise LayoutError("lowpass: the shields need vss in more than one channel")
+    levels = shielded_order(bridged, BLOCK_PAIRS, BIAS_ORDER)
+    level_y = [bridge_top - TRACK_PITCH // 2 - k * TRACK_PITCH for k in range(len(levels))]
+    bridge_y = {net: y for net, y in zip(levels, level_y) if net}
+    guards = [y for net, y in zip(levels, level_y) if net is None]
+    floor = bridge_top - len(levels) * TRACK_PITCH - BAND
+    reach = {net: [channel.tracks[net] for channel in channels if net in channel.tracks] for net in bridged}
+    reach["vss"] = reach["vss"] + shields
+    for first, second in BLOCK_PAIRS:
+        if first in bridged and second in bridged:
+            reach[first] = reach[second] = reach[first] + reach[second]
+    for net in bridged:
+        start, end = min(reach[net]), max(reach[net])
         route.wire(canvas, "met3", [(start, bridge_y[net]), (end, bridge_y[net])], TRACK, net)
-        for tracks in (left_track, right_track):
-            route.via_stack(canvas, tracks[net], bridge_y[net], "met2", "met3", net, along="x")
-            ends.setdefault((id(tracks), net), []).append(bridge_y[net])
+        for channel in channels:
+            if net in channel.tracks:
+                route.via_stack(canvas, channel.tracks[net], bridge_y[net], "met2", "met3", net, along="x")
+                ends[(channel.name, net)].append(bridge_y[net])
+    for y in guards:
+        route.wire(canvas, "met3", [(min(reach["vss"]), y), (max(reach["vss"]), y)], TRACK, "vss")
 
     # SHIELDS
     # Each shield is a vss track that runs the height of the channel, so that the two nets of a pair see the same
-    # neighbours and no other pair.
-    if "vss" not in bridge_y:
-        raise LayoutError("lowpass: the shields need vss in both columns")
+    # neighbours and no other pair. It takes a via on the vss bridge and on every vss line between the bridges.
     roof = max(y for ys in ends.values() for y in ys)
     for x in shields:
-        route.wire(canvas, "met2", [(x, bridge_y["vss"]), (x, roof)], TRACK, "vss")
-        route.via_stack(canvas, x, bridge_y["vss"], "met2", "met3", "vss", along="x")
+        route.wire(canvas, "met2", [(x, min(guards + [bridge_y["vss"]])), (x, roof)], TRACK, "vss")
+        for y in guards + [bridge_y["vss"]]:
+            route.via_stack(canvas, x, y, "met2", "met3", "vss", along="x")
 
     # RING
     inner = canvas.top.bbox()
@@ -465,28 +548,37 @@ def draw_block(parts: dict, cache: dict[str, Cell]) -> Cell:
     outer = draw_ring(canvas, inner, "ptap", RING, "vss")
 
     # PORTS
-    # Ports and the inner nets of the benches are labelled where their left tracks cross the ring to the edge. The
-    # inner nets take text alone, so that an extraction names them without making them ports of the block.
+    # Ports and the inner nets of the benches are labelled where their tracks of the first channel cross the ring
+    # to the edge. The inner nets take text alone, so that an extraction names them without making them ports of
+    # the block.
     pinned = list(ports) + list(INNER)
-    missing = [net for net in pinned if net not in left_track]
+    first = channels[0]
+    missing = [net for net in pinned if net not in first.tracks]
     if missing:
-        raise LayoutError(f"lowpass: {', '.join(missing)} must reach the left column, where the pins stand")
-    for tracks in (left_track, right_track):
-        spans = {net: (min(ends[(id(tracks), net)]), max(ends[(id(tracks), net)])) for net in tracks}
-        for first, second in BLOCK_PAIRS:
-            if first in spans and second in spans:
-                spans[first] = spans[second] = (min(spans[first][0], spans[second][0]),
-                                                max(spans[first][1], spans[second][1]))
-        for net, x in tracks.items():
-            low, high = spans[net]
-            if tracks is left_track and net in pinned:
+        raise LayoutError(f"lowpass: {', '.join(missing)} must reach the left column of the first axis, where the "
+                          f"pins stand")
+    # The two tracks of a pair run the same height, within a channel or split about an axis.
+    spans = {key: (min(ys), max(ys)) for key, ys in ends.items()}
+    for number in range(0, len(channels), 2):
+        left, right = channels[number], channels[number + 1]
+        for one, other in BLOCK_PAIRS:
+            for a, b in ((left, left), (right, right), (left, right), (right, left)):
+                split = a is not b and other not in a.tracks and one not in b.tracks
+                if one in a.tracks and other in b.tracks and (a is b or split):
+                    keys = (a.name, one), (b.name, other)
+                    spans[keys[0]] = spans[keys[1]] = (min(spans[keys[0]][0], spans[keys[1]][0]),
+                                                       max(spans[keys[0]][1], spans[keys[1]][1]))
+    for channel in channels:
+        for net, x in channel.tracks.items():
+            low, high = spans[(channel.name, net)]
+            if channel is first and net in pinned:
                 low = outer.bottom + TRACK // 2
             route.wire(canvas, "met2", [(x, low), (x, high)], TRACK, net)
     for net in pinned:
-        x = left_track[net]
+        x = first.tracks[net]
         canvas.label(tech.MET2, kdb.Box(x - TRACK // 2, outer.bottom, x + TRACK // 2, outer.bottom + PIN), net,
                      pin=net in ports)
-    route.via_stack(canvas, left_track["vss"], outer.bottom + RING // 2, "met1", "met2", "vss", along="y")
+    route.via_stack(canvas, first.tracks["vss"], outer.bottom + RING // 2, "met1", "met2", "vss", along="y")
 
     # ABSTRACT
     # The abstract obstructs the whole block up to met5, because the top plates of C2 and C3 are met4 on the

@@ -6,13 +6,13 @@ MACRO lowpass
   CLASS BLOCK ;
   FOREIGN lowpass 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 232.015 BY 330.080 ;
+  SIZE 347.660 BY 199.330 ;
   PIN inp
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 171.060 0.125 171.460 1.125 ;
+        RECT 73.685 0.125 74.085 1.125 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 171.860 0.125 172.260 1.125 ;
+        RECT 74.485 0.125 74.885 1.125 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 175.860 0.125 176.260 1.125 ;
+        RECT 78.485 0.125 78.885 1.125 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 176.660 0.125 177.060 1.125 ;
+        RECT 79.285 0.125 79.685 1.125 ;
     END
   END outn
   PIN vdd
@@ -44,7 +44,7 @@ MACRO lowpass
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 183.060 0.125 183.460 1.125 ;
+        RECT 84.085 0.125 84.485 1.125 ;
     END
   END vdd
   PIN vss
@@ -52,26 +52,26 @@ MACRO lowpass
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 182.260 0.125 182.660 1.125 ;
+        RECT 83.285 0.125 83.685 1.125 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 232.015 330.080 ;
+      RECT 0.000 0.000 347.660 199.330 ;
     LAYER met1 ;
-      RECT 0.000 0.000 232.015 330.080 ;
+      RECT 0.000 0.000 347.660 199.330 ;
     LAYER met2 ;
-      RECT 0.000 0.000 170.780 1.125 ;
-      RECT 172.540 0.000 175.580 1.125 ;
-      RECT 177.340 0.000 181.980 1.125 ;
-      RECT 183.740 0.000 232.015 330.080 ;
-      RECT 0.000 1.125 183.740 330.080 ;
+      RECT 0.000 0.000 73.405 1.125 ;
+      RECT 75.165 0.000 78.205 1.125 ;
+      RECT 79.965 0.000 83.005 1.125 ;
+      RECT 84.765 0.000 347.660 199.330 ;
+      RECT 0.000 1.125 84.765 199.330 ;
     LAYER met3 ;
-      RECT 0.000 0.000 232.015 330.080 ;
+      RECT 0.000 0.000 347.660 199.330 ;
     LAYER met4 ;
-      RECT 0.000 0.000 232.015 330.080 ;
+      RECT 0.000 0.000 347.660 199.330 ;
     LAYER met5 ;
-      RECT 0.000 0.000 232.015 330.080 ;
+      RECT 0.000 0.000 347.660 199.330 ;
   END
 END lowpass
 END LIBRARY

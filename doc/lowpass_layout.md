@@ -26,7 +26,7 @@ Every kotprim cell closes its own ring of tap, li1 and met1 around its met1 buse
 - The LEF size holds everything drawn. The psdm around a p-tap ring stands 0.125 um outside the ring, so a part whose cells have such rings at its edge is up to 0.25 um wider and taller than the box of the rings that the placement uses. Every kotprim cell is written the same way, with the corner of everything drawn at the origin of its GDS and LEF.
 - The differential halves of lp_loads stand one above the other. The first nets of its pairs (inp, yp, outp) take the tracks from the top of the channel down and the second nets (inn, yn, outn) from the bottom up, so both halves of a pair have stubs of equal length and mirrored neighbours. In lp_gm and lp_cmfb both nets of a pair come from one cell (d1 and d2, g1 and g2, p and n), so they take neighbouring tracks of equal length, and their stubs differ by one track pitch, 0.8 um of met2.
 - The placement is computed from the cells' bounding boxes and the short table of rows in layout.py (`ROWS`), never from typed coordinates.
-- layout.py refuses a placement in which the boxes of two cells, or a cell's box and the channel, overlap, and a cell that would stand off the 5 nm grid. Boxes may abut. The block is held to the same rule for its parts and its two channels.
+- layout.py refuses a placement in which the boxes of two cells, or a cell's box and the channel, overlap, and a cell that would stand off the 5 nm grid. Boxes may abut. The block is held to the same rule for its parts and its channels.
 
 Only lp_loads, which holds nothing but pmos, could stand in an n-tap ring of its own. It does not need one at this step, because every cell keeps its own ring and the guard-ring rule passes on it.
 
@@ -74,15 +74,44 @@ The first run failed DRC on lp_cmfb and lp_loads, where two lines of one net 0.5
 
 ## The block
 
-The block stands its parts in two columns about a vertical axis, each with its ports towards the axis. The left column (lp_bias, lp_c3, lp_c2, lp_loads and lp_ccomp, from the top) is mirrored about the y axis, and the right column (both copies of lp_cmfb and the four copies of lp_gm) stands as drawn. Each column has its own channel of vertical met2 tracks beside the axis, and a met3 line runs from each port to its net's track. A net of both columns joins its two tracks with a met3 bridge below the columns, where no line runs. The whole block stands in a p-tap ring with li1 and met1 all round, tied to vss.
+The block stands its parts in pairs of columns about two vertical axes, each column with its ports towards its axis. The left column of each pair is mirrored about the y axis, and the right column stands as drawn. `COLUMNS` in layout.py lists the instances:
 
-- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in both channels, so both nets of a pair have the same neighbours along the tracks. The two tracks of a pair run the same height, and the two bridges of a pair have the same length. The bridges and the lines from the ports are not shielded, and there inn runs 30 um beside yp and inp 18 um beside yp, at the fF level against the arrays' own coupling.
-- Beside the pairs the channels hold cmref, nb, vss, vdd, pb, cmg1 and cmg2 in that order, so that the tails' bias nb stands beside vss and the gates of the loads beside vdd.
+| Axis | Left column, from the top | Right column, from the top |
+|---|---|---|
+| 1 | xc2 (lp_c2), xloads (lp_loads), xcc (lp_ccomp) | xc3 (lp_c3), xbias (lp_bias) |
+| 2 | xcmfb1 (lp_cmfb), xgr, xg2 (lp_gm) | xcmfb2 (lp_cmfb), xg1, xgo (lp_gm) |
+
+The two MIM arrays thus stand side by side about the first axis, with the loads and the compensation array below C2 and the bias below C3. The second axis holds the two common-mode loops as mirror images, the loop of the inputs with GR and G2 on its left and the loop of y with G1 and GO on its right, so the transconductors stand on the input and y sides as the architecture places them.
+
+Each column has its own channel of vertical met2 tracks beside its axis, and a met3 line runs from each port to its net's track. A net of more than one channel joins its tracks with a met3 bridge below the columns, where no line runs. The whole block stands in a p-tap ring with li1 and met1 all round, tied to vss.
+
+- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in every channel that holds it, so both nets of a pair have the same neighbours along the tracks. Beside the pairs the channels hold cmref, nb, vss, vdd, pb, cmg1 and cmg2 in that order, so that the tails' bias nb stands beside vss and the gates of the loads beside vdd.
+- sm1 and sm2 are the one pair whose nets come from different parts of a column pair, one from each loop. They are split about the second axis, each on the track next to the axis with a shield on its outer side, so the two loops and their tracks mirror each other. Any other pair must have both nets in one channel, and layout.py refuses a floorplan that leaves one net of a pair alone in a channel. The two loops must therefore stand about one axis.
+- The bridges stand in the order of a channel, each pair between two vss lines, and both bridges of a pair span the tracks of both its nets, so they have the same length and the same neighbours. The two tracks of a pair run the same height, in one channel or split about an axis. The bridges run about 220 um across the block, and before the vss lines were added between them the extraction gave inn 27.8 fF to yp against 6.6 fF for inp, yn 22.6 fF to outp and sm1 21.4 fF to outn. With the lines, inp and inn have 6.6 fF and 6.3 fF to yp. The lines from the ports are not shielded.
 - lp_c2, lp_c3 and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel. A part with such feet must stand lowest in its column, and layout.py refuses any other order.
-- The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the left channel cross the ring to the block's lower edge. Only the ports take a pin there. vss takes a via onto the ring's met1 there.
-- The placement comes from the parts' bounding boxes, the two columns of `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. A test draws the block and checks with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces.
+- The stairs and the bridges stand below the lowest part of every column, because a part's ports may stand far above its foot (lp_bias has them 72 um up, at its channel). When they stood only below the lowest port, a floorplan with lp_bias lowest in the tallest column ran a bridge through its lower row, and the routing test found vdd joined to vss.
+- The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the first channel, beside lp_c2, cross the ring to the block's lower edge. Only the ports take a pin there. vss takes a via onto the ring's met1 there.
+- The placement comes from the parts' bounding boxes, `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. Each column hangs from a common top against its channel, and the columns of the two axes stand 3 um apart (`PART_GAP`). layout.py refuses overlapping or off-grid boxes of parts and channels as before. Tests draw the block and check with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces, and that both nets of every pair have tracks and bridges of equal length.
 
-The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. We stand the parts in two columns about the channels instead, because every port then faces a channel and each pair runs side by side from its part to the axis. The MIM arrays stand in the left column, so the block is symmetric in the order of its channels but not in its outline.
+The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. Here the arrays stand about the first axis and the loops mirror each other about the second, and every port faces a channel.
+
+### Floorplans tried
+
+We drew each floorplan with layout.py (commit 8c9fef1, on 2026-12-22) twice: with the parts as they are now, and with lp_bias replaced by a box of 110 um by 55 um with its ports at its side, the size that the smaller lp_bias is being drawn to. The stand-in was swapped in by a script outside the project before draw_block placed the parts. Areas are the block's LEF size, with the vss lines between the bridges.
+
+| Floorplan | Parts as now (um2) | lp_bias of 110 by 55 um (um2) | Result |
+|---|---|---|---|
+| A: two columns about one axis, as before (lp_bias, lp_c3, lp_c2, lp_loads, lp_ccomp beside both loops and the four transconductors) | 77,512 | 61,673 | dropped, because the left column alone (273 um with the small lp_bias) sets the height and the narrow right column leaves room beside it |
+| B: two axes, C2 with the loads, GR and lp_ccomp, C3 with lp_bias and G2, both loops in one column, G1 and GO in the last | 76,970 | 55,082 | dropped, because the stacked loops (161 um) and C3, lp_bias and G2 (164 um) set the height, and the last column costs a channel of its own |
+| C: as B, with the four transconductors in the last column | 67,353 | 53,623 | dropped, because the stacked loops set the height to 161 um and the four columns with their channels are 284 um wide |
+| D: three columns, both loops in one, the transconductors spread over all three | 70,812 | 55,897 | dropped, because the columns grow to 187 um |
+| E: C2 and C3 about the first axis, the loops split about the second, each with two transconductors | 69,299 | 48,622 | kept |
+| F: as E, with C2 and C3 swapped | 77,850 | 55,559 | dropped, because lp_c3 and lp_bias then widen both columns of the first axis |
+| G: one loop about each axis | refused | refused | sm1 and sm2 would each stand alone in a channel |
+
+We did not draw the narrow parts of A's right column two abreast. The outer part's ports would then face the back of the inner part rather than a channel. Before the vss lines between the bridges were added, A came to 76,584 um2 as before, and E to 67,908 um2 with the parts as now and 47,449 um2 with the stand-in.
+
+E stays under 50,000 um2 while lp_bias is no larger than about 111 um by 59 um. With the stand-in at 111.05 um wide it came to 47,324 um2 at 40 um tall and 50,089 um2 at 60 um tall, and at 130 um by 55 um to 51,763 um2. A wider lp_bias widens the first axis, and a taller one sets the height once C3 and lp_bias stand higher than the 133 um of the columns beside them.
 
 | Part | Instances | Area of each (um2) | Area (um2) |
 |---|---|---|---|
@@ -94,10 +123,10 @@ The architecture puts the MIM array in the middle of a floorplan symmetric about
 | lp_loads | 1 | 1,254.3 | 1,254 |
 | lp_ccomp | 1 | 1,047.7 | 1,048 |
 | parts together | | | 36,774 |
-| channels, bridges, ring and the room beside the narrow right column | | | 39,810 |
-| lowpass, 232.015 um by 330.080 um | | | 76,584 |
+| channels, bridges, ring and the room beside the shorter columns | | | 32,525 |
+| lowpass, 347.660 um by 199.330 um | | | 69,299 |
 
-The block's area misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as both MIM arrays together, because its two tall resistors set the height of its lower row, and the right column of narrow parts leaves room beside it. It stands in signoff/pending with its figure.
+With the parts as they are now the block misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as both MIM arrays together, because its two tall resistors set the height of its lower row, and it makes the column of C3 171 um tall against 133 um for the others. The parts alone would fill 74 % of 50,000 um2, while the channels take 55 um of the block's width and the stairs, bridges and ring 29 um of its height, so we found no floorplan of this kind under 50,000 um2 with the present lp_bias. It stands in signoff/pending with its figure.
 
 ![lowpass](lowpass_layout/lowpass.png)
 
@@ -118,11 +147,40 @@ lef/block/lowpass.lef is written for a router that must not touch the block:
 
 A pin's way out runs from the pin down to the block's lower edge and is 0.28 um wider than the pin on either side. The kit's technology LEF sets USEMINSPACING OBS OFF, so a router keeps from the obstruction the spacing of its own width, and at over 3 um that is the 0.28 um of m2.3ab. The writer refuses an abstract whose ways out would pass any other metal. met5 is obstructed too, although the block draws none, because the top plates of C2 and C3 are met4 on the high-impedance input and y nodes. A user's router may therefore route around the block outside its LEF size on any layer, and reach each pin only on met2 from below the block's lower edge.
 
-The LEF size, 232.015 um by 330.080 um, is the box of everything drawn, whose lower left corner is the origin of the GDS. It includes the psdm that stands 0.125 um outside the block's p-tap ring, so the layout moved by 0.125 um in x and y. Apart from that shift and the four pin shapes taken from the inner nets, the GDS is the same as before (an XOR of every layer).
+The LEF size, 347.660 um by 199.330 um, is the box of everything drawn, whose lower left corner is the origin of the GDS. It includes the psdm that stands 0.125 um outside the block's p-tap ring. When the LEF size was first made to hold it, the two-column layout moved by 0.125 um in x and y, and apart from that shift and the four pin shapes taken from the inner nets its GDS stayed the same (an XOR of every layer).
 
 ### Sign-off of the block
 
-`signoff run` of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml on 2026-12-22, on the tree of the commit that re-centred the block on its extraction, each ended in SIGNOFF PASS:
+The floorplan of two axes was signed off on 2026-12-22, on the tree of commit 8c9fef1, after `make cells lowpass parts` and `make lef`. `signoff run signoff/lowpass.toml --only drc,lvs,pex,lef -j 2` passed all four checks, and `--only rebuilt` passed too:
+
+| Check | Result |
+|---|---|
+| drc | passes in KLayout and Magic |
+| lvs | 305 devices and 6 ports match |
+| pex | passes, 2,791 fF of wiring in all |
+| lef | 3 of 3 items, 347.66 um by 199.33 um, 6 pins, every piece of metal under a PIN or an OBS |
+
+lowpass.area_um2 was 69,299.1 um2. `make rules` passed guardring.1 on the block (145 MOS devices in 40 diffusion islands), and tests/test_layout.py, tests/test_user_lvs.py and tests/test_abstracts.py passed (111 tests). We did not run the spec rows, the faults or the crossings on this floorplan, and the block has not been re-centred on its extraction. The wiring capacitance of its nodes, from that run's extracted netlist by `python3 designs/lowpass/wiring.py`, against the two-column floorplan (run of the re-centring commit, below):
+
+| Node | Wiring (fF) | Largest share (fF) | Two columns (fF) |
+|---|---|---|---|
+| inp | 343.1 | 172.0 to vss | 309.2 |
+| inn | 351.5 | 174.7 to vss | 318.4 |
+| yp | 503.4 | 259.1 to vss | 454.1 |
+| yn | 507.3 | 265.9 to vss | 457.1 |
+| outp | 96.7 | 41.6 to vss | 46.8 |
+| outn | 96.6 | 42.0 to vss | 46.6 |
+| sm1 | 129.2 | 60.6 to vss | 100.6 |
+| sm2 | 130.7 | 63.0 to vss | 103.1 |
+| nb | 181.0 | 97.0 to vss | 175.5 |
+| pb | 120.9 | 65.2 to vdd | 122.1 |
+| cmref | 135.8 | 63.7 to vss | 130.4 |
+| cmg1 | 97.6 | 30.9 to cmg2 | 76.2 |
+| cmg2 | 88.6 | 30.9 to cmg1 | 60.6 |
+
+The longer bridges add about 34 fF to each input, 50 fF to each y node and 50 fF to each output, most of it to the vss lines beside them. The added capacitance on the inputs and y lowers f3db until the block is re-centred. nb and cmref, neighbours on the bridges, have 50.9 fF between them, and cmg1 and cmg2 30.9 fF.
+
+The runs below are of the two-column floorplan (232.015 um by 330.080 um). `signoff run` of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml on 2026-12-22, on the tree of the commit that re-centred the block on its extraction, each ended in SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
@@ -135,23 +193,7 @@ The LEF size, 232.015 um by 330.080 um, is the box of everything drawn, whose lo
 
 `kotprim check build/gds/lowpass.gds` passes in `make rules`. We ran it on the tree of the commit that makes it count devices rather than diffusion islands (branch i23-kotprim, 2026-12-22), and it counted 145 MOS devices in 40 diffusion islands, each island in a closed ring of the right kind within 5 um.
 
-The wiring capacitance of the block's nodes, from signoff's extracted netlist (build/signoff/lowpass/netlists/lowpass.spice) of the same run by `python3 designs/lowpass/wiring.py`:
-
-| Node | Wiring (fF) | Largest share (fF) |
-|---|---|---|
-| inp | 309.2 | 150.5 to vss |
-| inn | 318.4 | 152.2 to vss |
-| yp | 454.1 | 229.4 to vss |
-| yn | 457.1 | 236.9 to vss |
-| outp | 46.8 | 13.8 to outn |
-| outn | 46.6 | 13.8 to vss |
-| sm1 | 100.6 | 40.5 to vss |
-| sm2 | 103.1 | 43.1 to vss |
-| nb | 175.5 | 93.0 to vss |
-| pb | 122.1 | 68.9 to vdd |
-| cmref | 130.4 | 59.4 to vss |
-| cmg1 | 76.2 | 30.6 to vdd |
-| cmg2 | 60.6 | 22.0 to cmg1 |
+The wiring of the two-column floorplan is the last column of the table above, from signoff's extracted netlist of that run by `python3 designs/lowpass/wiring.py`. Its largest shares were 150.5 fF and 152.2 fF from inp and inn to vss, 229.4 fF and 236.9 fF from yp and yn to vss, and 13.8 fF from outp to outn.
 
 Most of the wiring on the input and y nodes is the MIM arrays' own: about 150 fF (C2) and 230 fF (C3) from each node to its array's dummy net and the substrate, both on vss, and 75 fF and 138 fF between the two nets of each array. With C2 and C3 in one array, as first drawn, each input had 250 fF to 270 fF to vss and each net of C2 38 fF to 52 fF to each net of C3, and before the shields the channels put inn beside yp, which gave inn 86 fF to yp against 42 fF for inp.
 
@@ -175,3 +217,6 @@ Timed runs on this 8-core machine:
 | `signoff run` of signoff/lowpass.toml, signoff/lowpass_parts.toml and signoff/primitives.toml with `--only lef,rebuilt,lvs,drc,pex`, at 265c2cf | 2 (taskset -c 4,5) | 10 s, 7 s and 11 s |
 | `signoff sim signoff/lowpass.toml ac cm --corner tt`, at 265c2cf | 2 (taskset -c 4,5) | 42 s |
 | `python3 -m pytest -q tests/test_user_lvs.py`, at 265c2cf | 1 (taskset -c 4) | 14 s, of which magic and netgen on the block 5.6 s |
+| `make cells lowpass parts`, at 8c9fef1 | 2 (taskset -c 6,7) | 3.5 s |
+| `signoff run signoff/lowpass.toml --only drc,lvs,pex,lef -j 2`, at 8c9fef1 | 2 (taskset -c 6,7) | 7.4 s |
+| `python3 -m pytest -q tests/test_layout.py tests/test_user_lvs.py tests/test_abstracts.py`, at 8c9fef1 | 2 (taskset -c 6,7) | 16 s |

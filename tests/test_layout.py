@@ -359,6 +359,18 @@ def test_both_nets_of_every_pair_have_tracks_and_bridges_of_equal_length(monkeyp
         assert length[first] == length[second], (first, second)
 
 
+def test_bridges_of_every_pair_stand_between_vss_lines(monkeypatch):
+    kept = drawn_block(monkeypatch)
+    levels = {}
+    for name, shape, net in kept["shapes"]:
+        if name == "met3" and shape.width() > 100000:
+            levels.setdefault(shape.center().y, set()).add(net)
+    order = [levels[y] for y in sorted(levels, reverse=True)]
+    for first, second in layout.BLOCK_PAIRS:
+        k = order.index({first})
+        assert order[k - 1: k + 3] == [{"vss"}, {first}, {second}, {"vss"}], (first, second)
+
+
 def test_inner_nets_are_labelled_without_pins(tmp_path):
     layout.build_block(tmp_path / "lowpass.gds", tmp_path / "lowpass.lef")
     drawn = kdb.Layout()

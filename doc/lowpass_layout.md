@@ -91,7 +91,7 @@ Each column has its own channel of vertical met2 tracks beside its axis, and a m
 - lp_c2, lp_c3 and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel. A part with such feet must stand lowest in its column, and layout.py refuses any other order.
 - The stairs and the bridges stand below the lowest part of every column, because a part's ports may stand far above its foot (lp_bias has them 72 um up, at its channel). When they stood only below the lowest port, a floorplan with lp_bias lowest in the tallest column ran a bridge through its lower row, and the routing test found vdd joined to vss.
 - The ports (inp, inn, outp, outn, vdd, vss) and the inner nets of the benches (yp, yn, sm1, sm2) are labelled on met2 where their tracks of the first channel, beside lp_c2, cross the ring to the block's lower edge. Only the ports take a pin there. vss takes a via onto the ring's met1 there.
-- The placement comes from the parts' bounding boxes, `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. Each column hangs from a common top against its channel, and the columns of the two axes stand 3 um apart (`PART_GAP`). layout.py refuses overlapping or off-grid boxes of parts and channels as before. Tests draw the block and check with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces, and that both nets of every pair have tracks and bridges of equal length.
+- The placement comes from the parts' bounding boxes, `COLUMNS` and a handful of gaps in layout.py, never from typed coordinates. Each column hangs from a common top against its channel, and the columns of the two axes stand 3 um apart (`PART_GAP`). layout.py refuses overlapping or off-grid boxes of parts and channels as before. Tests draw the block and check with klayout's netlist extraction that its own routing joins no two nets and leaves none in pieces, that both nets of every pair have tracks and bridges of equal length, and that every pair of bridges stands between two vss lines.
 
 The architecture puts the MIM array in the middle of a floorplan symmetric about its axis. Here the arrays stand about the first axis and the loops mirror each other about the second, and every port faces a channel.
 
@@ -160,7 +160,7 @@ The floorplan of two axes was signed off on 2026-12-22, on the tree of commit 8c
 | pex | passes, 2,791 fF of wiring in all |
 | lef | 3 of 3 items, 347.66 um by 199.33 um, 6 pins, every piece of metal under a PIN or an OBS |
 
-lowpass.area_um2 was 69,299.1 um2. `make rules` passed guardring.1 on the block (145 MOS devices in 40 diffusion islands), and tests/test_layout.py, tests/test_user_lvs.py and tests/test_abstracts.py passed (111 tests). We did not run the spec rows, the faults or the crossings on this floorplan, and the block has not been re-centred on its extraction. The wiring capacitance of its nodes, from that run's extracted netlist by `python3 designs/lowpass/wiring.py`, against the two-column floorplan (run of the re-centring commit, below):
+lowpass.area_um2 was 69,299.1 um2. `make rules` passed guardring.1 on the block (145 MOS devices in 40 diffusion islands), and tests/test_layout.py, tests/test_user_lvs.py and tests/test_abstracts.py passed (111 tests, and 112 at f515af0, which adds the test of the vss lines between the bridges). We did not run the spec rows, the faults or the crossings on this floorplan, and the block has not been re-centred on its extraction. The wiring capacitance of its nodes, from that run's extracted netlist by `python3 designs/lowpass/wiring.py`, against the two-column floorplan (run of the re-centring commit, below):
 
 | Node | Wiring (fF) | Largest share (fF) | Two columns (fF) |
 |---|---|---|---|

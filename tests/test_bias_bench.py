@@ -1,9 +1,11 @@
 import math
+import tomllib
 
 import pytest
 
 from part_bench import just_past, passes, run, schematic, solve, square_law, standin
-from simulate import FIGURE, ROOT, each_once, with_parameters
+from kotprim.cli import load_case
+from simulate import FIGURE, MODELS, ROOT, each_once, figures, ngspice, with_parameters
 
 MODEL = ROOT / "tests/cases/lp_bias_ideal.spice"
 NAMES = ("inb_ua", "ipb_ua", "cmref_v", "nb_v", "pb_v", "idd_ua")
@@ -13,6 +15,11 @@ ROWS = {"bias_nb": ("inb", 1e-6, "inb_ua"), "bias_pb": ("ipb", 1e-6, "ipb_ua"), 
 # The stand-ins' nfet and their res_high_po sheet
 KP = 100e-6
 SHEET = 325
+
+# lp_rcm as the replica was sized on it, before it was folded
+FORMER_RCM_SEGMENTS = 16
+FORMER_RCM_LENGTH = 65.0
+TEMPERATURES = (-40, 27, 85)
 
 
 def printed(text: str) -> dict[str, float]:
@@ -48,11 +55,20 @@ def test_replicas_are_one_unit_and_four_fingers(tmp_path):
     assert [measured["inb_ua"], measured["ipb_ua"]] == pytest.approx([1.25, 5.0], rel=1e-5)
 
 
+def standin_resistance(cell: str) -> float:
+    """One of lp_bias's res_high_po cells on the stand-ins, every segment of every group in series, as the part
+    joins them."""
+    params = tomllib.loads((ROOT / f"designs/lowpass/cells/{cell}.toml").read_text())["params"]
+    assert params["device"] == "res_high_po" and params["join"] == "series"
+    groups = params["groups"] if isinstance(params["groups"], int) else len(params["groups"])
+    return groups * params["segments"] * SHEET * params["l"] / params["w"]
+
+
 def square_law_bias(vdd: float = 1.8) -> dict[str, float]:
     """lp_bias on the stand-ins, node by node. The start-up and the gate capacitors carry no current once the loop
     runs, and each device is in saturation."""
-    rbias = 8 * SHEET * 32 / 1.41
-    rcm = 16 * SHEET * 65 / 1.41
+    rbias = standin_resistance("lp_rbias")
+    rcm = standin_resistance("lp_rcm")
     vto = standin("n")["vto"]
 
     # REFERENCE LOOP
@@ -131,3 +147,31 @@ def test_missing_nb_diode_fails(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(AssertionError, match="unknown subckt"):
         run("bias.sp", tmp_path, model().replace("lp_bias", "lp_bias_ideal"))
+
+
+def kit_resistances(folder, cell: str) -> tuple[list[float], list[float]]:
+    """The kit's resistance at tt of the cell, its groups joined in series as in lp_bias, and of lp_rcm as it was,
+    at each temperature."""
+    case = load_case(ROOT / f"designs/lowpass/cells/{cell}.toml")
+    names = case.names
+    nodes = ["new"] + [f"j{k}" for k in range(1, len(names))] + ["0"]
+    nets = [net for k in range(len(names)) for net in (nodes[k], nodes[k + 1])] + ["0"]
+    chain = ["old"] + [f"o{k}" for k in range(1, FORMER_RCM_SEGMENTS)] + ["0"]
+    former = [f"xo{k} {chain[k]} {chain[k + 1]} 0 {case.model} l={FORMER_RCM_LENGTH}"
+              for k in range(FORMER_RCM_SEGMENTS)]
+    lines = ["lp_rcm folded and as it was", f".lib {MODELS} tt", case.netlist().strip(),
+             f"xnew {' '.join(nets)} {cell}", *former, "inew 0 new 1u", "iold 0 old 1u",
+             ".control", f"foreach t {' '.join(map(str, TEMPERATURES))}", "option temp=$t", "op",
+             "let rnew = v(new)/1u", "let rold = v(old)/1u", 'echo "new_ohm = $&rnew"', 'echo "old_ohm = $&rold"',
+             "end", ".endc", ".end"]
+    text = ngspice(folder, "\n".join(lines) + "\n")
+    return figures(text, "new_ohm"), figures(text, "old_ohm")
+
+
+def test_folded_common_mode_resistor_keeps_its_resistance(tmp_path):
+    """lp_rcm was 16 segments of 65 um. Each segment has a head besides its body, so its 32 shorter segments are
+    19 um shorter in all, and at tt they keep the former resistance within 0.2 % from -40 C to 85 C."""
+    new, old = kit_resistances(tmp_path, "lp_rcm")
+    assert len(new) == len(old) == len(TEMPERATURES)
+    assert old[1] == pytest.approx(243.97e3, rel=0.01)
+    assert new == pytest.approx(old, rel=2e-3)

@@ -29,9 +29,8 @@ ROWS = {
     "lp_gm": (["xpair"], ["xtail"]),
     "lp_loads": (["xlfp", "xlcp", "xlyfp", "xlycp", "xlop"], ["xlfn", "xlcn", "xlyfn", "xlycn", "xlon"]),
     "lp_cmfb": (["xsense", "xload"], ["xamp", "xtail"]),
-    "lp_bias": (["xrefp", "xdcopy", "xdpb", "xcrp", "xsup1", "xsup2"],
-                ["xrefn1", "xrefn8", "xsus", "xsuk", "xdnb", "xdpbn", "xcrn", "xbynb", "xbypg", "xbypb", "xrefr",
-                 "xcrr"]),
+    "lp_bias": (["xsup1", "xsup2", "xsuk", "xrefp", "xdcopy", "xdnb", "xdpbn", "xdpb"],
+                ["xrefn1", "xrefn8", "xrefr", "xsus", "xbypg", "xbypb", "xbynb", "xcrp", "xcrn", "xcrr"]),
 }
 PAIRS = {
     "lp_gm": [("d1", "d2"), ("g1", "g2")],

@@ -18,9 +18,10 @@ xdnb nb nb vss vss lp_nunit
 xdpbn pb nb vss vss lp_nunit
 xdpb pb pb vdd vdd lp_punit4
 * Half of one side of an input pair at half its current, on lp_rcm, so the reference tracks the pair's vgs.
+* lp_rcm is two interleaved groups, joined in series at crm.
 xcrp cmref pb vdd vdd lp_punit2
 xcrn cmref cmref crs vss lp_replica_half
-xcrr crs vss vss lp_rcm
+xcrr crs crm crm vss vss lp_rcm
 * Gate capacitors hold the mirror gates pg and pb to vdd and the tails' gate nb to vss when vdd steps, because the
 * wiring of the layout couples a step of vdd into them.
 xbypg vdd pg vdd vdd lp_byp_p

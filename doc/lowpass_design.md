@@ -133,7 +133,7 @@ We compared each figure at tt with a hand calculation.
 
 - gm. The bench's tail carries 4.875 uA, a little under the block's 4.94 uA because nb's diode carries 2.5 uA here against 2.53 uA in the block. A side carries 2.438 uA, and the gm/Id of 22.6 /V of the architecture's sizing table gives 55.09 uS. The bench reads 54.78 uS, 0.6 % lower. A tail read as one side, or a pair at half its current, would be a factor of two off.
 - nb and pb. lp_rbias is eight segments of res_high_po 1.41 by 32 um, 61.18 kOhm by the kit's card (as in benches/resistor.sp). The PTAT drop across it, n Vt ln 8, is 70 mV to 81 mV for n from 1.3 to 1.5, so the reference carries 1.14 uA to 1.32 uA. lp_ref_pcopy has eight fingers against the four of the mirror's diode, so nb carries twice that, 2.29 uA to 2.64 uA. The bench reads 2.532 uA, which is the 77.5 mV across lp_rbias of the mismatch budget (n = 1.44) within 0.05 %. pb takes nb's current through one unit (xdpbn) into four fingers, and the bench reads 0.4 % less, 2.523 uA, because xdpbn's drain stands at pb (0.66 V), below the nb diode's 0.75 V.
-- cmref. The replica's two pfet fingers on pb carry half of pb's current, 1.26 uA, through lp_rcm's 240 kOhm, which drops 0.303 V. Above that stands the vgs of one side of an input pair, 0.628 V at tt (0.934 V less the tail node's 0.306 V in Operating point), so cmref should be 0.931 V. The bench reads 0.937 V, 6 mV higher. We did not trace the 6 mV further.
+- cmref. The replica's two pfet fingers on pb carry half of pb's current, 1.26 uA, through lp_rcm's 240 kOhm, which drops 0.303 V. Above that stands the vgs of one side of an input pair, 0.628 V at tt (0.934 V less the tail node's 0.306 V in Operating point), so cmref should be 0.931 V. The bench reads 0.937 V, 6 mV higher. We did not trace the 6 mV further. lp_rcm is 32 segments of res_high_po 1.41 by 31.895 um in series, within 0.01 % of its former 16 segments of 65 um at tt and 27 C (doc/lowpass_layout.md, Folding lp_bias).
 - gcm. The bench's tail carries 2.428 uA, 1.214 uA a side. With the input pair's gm/Id of 22.47 /V (the gm bench) a side's gm is 27.3 uS, and the copy loses half of it per volt of common mode, 13.6 uS. The bench reads 12.14 uS, 11 % lower, because the CMFB pair (4/1 um a side) runs at twice the input pair's current per square, where gm/Id is lower. At balance the copy carries 1.120 uA, a little under half the tail, because the pair's other side has its drain at vdd.
 - Sense resistors. lp_rsense's six segments of res_xhigh_po 0.69 by 55 um are 1.04099 MOhm (the row res_sense_xhigh of doc/primitives.md). The bench reads 1.0405 MOhm on each side, 0.05 % lower.
 - Loads. The finger ratios give 6.25 uA at each input (six fingers of 0.625 uA and two of 1.25 uA), 2.125 uA at each y node (three of 0.625 uA and one of 0.25 uA) and 2.5 uA at each output (four of 0.625 uA). The bench reads 0.32 %, 0.28 % and 0.25 % less, because the loads stand at 0.87 V to 0.90 V of source-drain voltage, below the source-gate voltage of their diodes (1.14 V for pb).

@@ -39,7 +39,7 @@ Sizes are the LEF sizes of the parts from `make parts`, and areas are signoff's 
 | lp_gm | 17.255 | 23.575 | 406.8 | ![lp_gm](lowpass_layout/lp_gm.png) |
 | lp_loads | 59.930 | 20.930 | 1,254.3 | ![lp_loads](lowpass_layout/lp_loads.png) |
 | lp_cmfb | 25.420 | 78.910 | 2,005.9 | ![lp_cmfb](lowpass_layout/lp_cmfb.png) |
-| lp_bias | 165.525 | 88.685 | 14,680 | ![lp_bias](lowpass_layout/lp_bias.png) |
+| lp_bias | 176.000 | 57.280 | 10,081 | ![lp_bias](lowpass_layout/lp_bias.png) |
 | lp_c2 | 68.150 | 78.975 | 5,382.1 | ![lp_c2](lowpass_layout/lp_c2.png) |
 | lp_c3 | 111.050 | 78.975 | 8,770.2 | ![lp_c3](lowpass_layout/lp_c3.png) |
 | lp_ccomp | 39.320 | 26.645 | 1,047.7 | ![lp_ccomp](lowpass_layout/lp_ccomp.png) |
@@ -49,8 +49,59 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 - lp_gm puts the pair above the channel and its tail below. Its seven tracks carry d1, d2, g1, g2, nb, the pair's source and vss.
 - lp_loads puts the p halves of the five loads above the channel and the n halves below, so each pair of loads shares its column. inp and inn, and yp and yn, have mirrored neighbours. outp and outn border the middle nets of the channel, outp beside cmg1 and outn beside vdd, so only their stubs are matched.
 - lp_cmfb puts the sense resistors (lp_rsense, 62 um tall) and the pmos diode above the channel, and the CMFB pair and its tail below.
-- lp_bias puts the six pmos cells above the channel, and the seven nmos cells, the three gate capacitors and both resistors below. The bias resistor lp_rbias (38 um tall) and the common-mode resistor lp_rcm (71 um tall) set the height of the lower row, so most of the part's area lies below the short nmos cells. Folding lp_rcm into two shorter groups, or standing the resistors beside the rows, would take most of that back.
+- lp_bias puts its short cells above the channel (the start-up pull-ups and kick device, the reference's pmos mirror, the copy to nb, the nb diode, the pb unit and the pb diode), none taller than 6.9 um. Below stand the reference's nmos, lp_rbias, the start-up sense device, the three gate capacitors and the common-mode replica with its pmos and lp_rcm. lp_rcm (38.7 um tall) and lp_rbias (37.9 um) set the height of the lower row, and the gate capacitors stand 28.5 um tall beside them. Before the fold lp_rcm stood 70.9 um tall (Folding lp_bias, below).
 - lp_c2 and lp_c3 are the two MIM arrays of C2 and C3, each with its own ring of dummy units. They were one array (lp_cmain), where the units of C2 and C3 stood side by side and coupled about 170 fF from the inputs to y, which a step of the inputs' common mode carried into the y loop (doc/lowpass_design.md).
+
+### Folding lp_bias
+
+lp_bias was 165.525 um by 88.685 um, because lp_rcm, 16 segments of res_high_po 1.41 by 65 um in series, stood 70.9 um tall under nmos cells of 8 um. lp_rcm is now 32 segments of 1.41 by 31.895 um in two groups of 16 (r1 and r2), which resarray interleaves (ABBA) between one dummy strip at each end. The part joins the groups in series at the net crm, which takes a track of its own in the channel. The rows were re-balanced so that both are about 174 um long.
+
+| lp_bias | Commit | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|---|
+| before | 71e7e0d | 165.525 | 88.685 | 14,679.6 |
+| after | 8bfb9b7 | 176.000 | 57.280 | 10,081.3 |
+
+Sizes are the LEF sizes from `make parts`, and areas are `lp_bias.area_um2` of `signoff run signoff/lowpass_parts.toml -j 2` on the tree of each commit, on 2026-12-22.
+
+The part is 10.5 um wider than before. No two rows of these cells can be as narrow as lp_c3 (111.05 um). The cells other than the resistors are 240.3 um wide together, so with 2 um between cells two rows need at least 134 um each before any resistor is placed, and at least 160 um with the resistors unfolded. We searched every split of the 18 cells into two rows from their boxes, for each of several folds, and compared the area of the best split:
+
+| lp_rcm | lp_rbias | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|---|
+| 16 segments of 65 um | 8 of 32 um | 162.9 | 88.8 | 14,450 |
+| 32 of 31.895 um, two groups | 8 of 32 um | 176.1 | 57.4 | 10,110 |
+| 48 of 20.86 um, three groups | 12 of 20.93 um | 191.8 | 50.2 | 9,620 |
+
+These are sums of the cells' boxes, gaps and channel, and the drawn part of the second fold came out as in the table above. The third saves another 490 um2 in the part but is 16 um wider, and lp_bias sets the width of the block's left column, so we took the second. lp_rbias keeps its 8 segments of 32 um, because it is no taller than lp_rcm at 32 segments, and folding it would only lengthen the lower row. With the block's placement as it stands, `make lowpass` at 8bfb9b7 drew the block 242.490 um by 298.675 um. We did not sign the block off.
+
+Each segment of res_high_po has a head of its own besides the body (rhead_ps on the kit's card), so 32 segments need 1,020.6 um of body where 16 needed 1,040 um. The length was computed from the card in libs.tech/combined, which signoff and the tests use, and checked in ngspice with one current source into each resistor:
+
+| Corner | Temperature | 16 by 65 um (kOhm) | 32 by 31.895 um (kOhm) | Difference |
+|---|---|---|---|---|
+| tt | 27 C | 243.966 | 243.953 | -0.005 % |
+| tt | -40 C | 237.110 | 237.198 | +0.037 % |
+| tt | 85 C | 252.030 | 251.899 | -0.052 % |
+| ss | 27 C | 242.078 | 242.069 | -0.004 % |
+| ss | -40 C | 235.276 | 235.366 | +0.039 % |
+| ss | 85 C | 250.081 | 249.953 | -0.051 % |
+| ff | 27 C | 245.882 | 245.867 | -0.006 % |
+| ff | -40 C | 238.973 | 239.059 | +0.036 % |
+| ff | 85 C | 254.010 | 253.875 | -0.053 % |
+
+The two forms part by under 0.06 % from -40 C to 85 C at every corner. tests/test_bias_bench.py holds lp_rcm within 0.2 % of its former resistance at tt from -40 C to 85 C. The card in libs.tech/ngspice has another head (rcon) and gives the new form 0.11 % less at l = 31.895 um.
+
+In the same two runs cmref fell by 0.014 mV to 0.023 mV, and nb and pb read the same to every printed digit:
+
+| Row | Corner | Before (71e7e0d) | After (8bfb9b7) |
+|---|---|---|---|
+| bias_cmref (V) | tt | 0.936582 | 0.936563 |
+| bias_cmref (V) | ss | 0.941944 | 0.941930 |
+| bias_cmref (V) | ff | 0.930201 | 0.930178 |
+| bias_nb (uA) | tt, ss, ff | 2.5321, 2.50824, 2.55277 | 2.5321, 2.50824, 2.55277 |
+| bias_pb (uA) | tt, ss, ff | 2.52305, 2.47586, 2.56403 | 2.52305, 2.47586, 2.56403 |
+
+LVS of lp_bias now matches 91 devices where it matched 75, and its extraction holds 559.9 fF of wiring against 508.9 fF.
+
+lp_rcm now holds 32 segments where it held 16, so the Monte Carlo samples of the block will draw their mismatch onto other devices than before.
 
 ## Sign-off of the parts
 
@@ -67,6 +118,8 @@ The pictures are drawn by designs/lowpass/picture.py from build/parts (`python3 
 Since commit fe12b4d each part has rows of its own, measured by a bench at tt, ss and ff (doc/lowpass_design.md, Figures of the parts), and the tool row has left signoff/pending. After the review of those rows added the rows on cmref, the sense resistors and the plates of C2 and C3 and narrowed the gm and bias windows, `signoff run signoff/lowpass_parts.toml -j 2` on the tree of commit 59960ba, on 2026-12-22, ended in SIGNOFF PASS, with spec 13 of 13 items and drc, lvs, pex and lef as above.
 
 On 2026-12-22, on the tree of the commit that obstructed the whole block in its LEF (265c2cf), `signoff run signoff/lowpass_parts.toml --only lef,rebuilt,lvs,drc,pex` passed lef (21 of 21 items), lvs, pex and drc on all seven parts, with the areas of the table above.
+
+On 2026-12-22, on the tree of commit 8bfb9b7, which folded lp_rcm, `signoff run signoff/lowpass_parts.toml -j 2` ended in SIGNOFF PASS, with lef 21 of 21 items, drc, lvs and pex on all seven parts and spec 13 of 13 items (bias_nb, bias_pb and bias_cmref among them).
 
 Every part with a MOS device (lp_gm, lp_loads, lp_cmfb, lp_bias) passes `kotprim check`, the guard-ring rule guardring.1, in `make rules`.
 
@@ -175,3 +228,4 @@ Timed runs on this 8-core machine:
 | `signoff run` of signoff/lowpass.toml, signoff/lowpass_parts.toml and signoff/primitives.toml with `--only lef,rebuilt,lvs,drc,pex`, at 265c2cf | 2 (taskset -c 4,5) | 10 s, 7 s and 11 s |
 | `signoff sim signoff/lowpass.toml ac cm --corner tt`, at 265c2cf | 2 (taskset -c 4,5) | 42 s |
 | `python3 -m pytest -q tests/test_user_lvs.py`, at 265c2cf | 1 (taskset -c 4) | 14 s, of which magic and netgen on the block 5.6 s |
+| `signoff run signoff/lowpass_parts.toml -j 2`, at 71e7e0d and at 8bfb9b7 | 2 (taskset -c 4,5) | 7.8 s and 7.2 s |

@@ -6,30 +6,30 @@ MACRO lp_c2
   CLASS BLOCK ;
   FOREIGN lp_c2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 68.150 BY 78.975 ;
+  SIZE 68.060 BY 78.885 ;
   PIN c2_p
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 64.350 0.000 64.950 75.175 ;
-        RECT 15.300 11.725 15.670 13.210 ;
-        RECT 36.750 11.725 37.120 13.210 ;
-        RECT 10.725 13.210 20.250 22.735 ;
-        RECT 32.175 13.210 41.700 22.735 ;
-        RECT 15.300 24.535 15.670 26.020 ;
-        RECT 36.750 24.535 37.120 26.020 ;
-        RECT 10.725 26.020 20.250 35.545 ;
-        RECT 32.175 26.020 41.700 35.545 ;
-        RECT 26.025 37.345 26.395 38.830 ;
-        RECT 47.475 37.345 47.845 38.830 ;
-        RECT 21.450 38.830 30.975 48.355 ;
-        RECT 42.900 38.830 52.425 48.355 ;
-        RECT 26.025 50.155 26.395 51.640 ;
-        RECT 47.475 50.155 47.845 51.640 ;
-        RECT 21.450 51.640 30.975 61.165 ;
-        RECT 42.900 51.640 52.425 61.165 ;
-        RECT 0.000 75.175 64.950 75.775 ;
+        RECT 64.260 0.000 64.860 75.085 ;
+        RECT 15.280 11.710 15.650 13.195 ;
+        RECT 36.700 11.710 37.070 13.195 ;
+        RECT 10.710 13.195 20.220 22.705 ;
+        RECT 32.130 13.195 41.640 22.705 ;
+        RECT 15.280 24.505 15.650 25.990 ;
+        RECT 36.700 24.505 37.070 25.990 ;
+        RECT 10.710 25.990 20.220 35.500 ;
+        RECT 32.130 25.990 41.640 35.500 ;
+        RECT 25.990 37.300 26.360 38.785 ;
+        RECT 47.410 37.300 47.780 38.785 ;
+        RECT 21.420 38.785 30.930 48.295 ;
+        RECT 42.840 38.785 52.350 48.295 ;
+        RECT 25.990 50.095 26.360 51.580 ;
+        RECT 47.410 50.095 47.780 51.580 ;
+        RECT 21.420 51.580 30.930 61.090 ;
+        RECT 42.840 51.580 52.350 61.090 ;
+        RECT 0.000 75.085 64.860 75.685 ;
     END
   END c2_p
   PIN c2_n
@@ -37,24 +37,24 @@ MACRO lp_c2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 65.950 0.000 66.550 76.775 ;
-        RECT 26.025 12.325 26.395 13.210 ;
-        RECT 47.475 12.325 47.845 13.210 ;
-        RECT 21.450 13.210 30.975 22.735 ;
-        RECT 42.900 13.210 52.425 22.735 ;
-        RECT 26.025 25.135 26.395 26.020 ;
-        RECT 47.475 25.135 47.845 26.020 ;
-        RECT 21.450 26.020 30.975 35.545 ;
-        RECT 42.900 26.020 52.425 35.545 ;
-        RECT 15.300 37.945 15.670 38.830 ;
-        RECT 36.750 37.945 37.120 38.830 ;
-        RECT 10.725 38.830 20.250 48.355 ;
-        RECT 32.175 38.830 41.700 48.355 ;
-        RECT 15.300 50.755 15.670 51.640 ;
-        RECT 36.750 50.755 37.120 51.640 ;
-        RECT 10.725 51.640 20.250 61.165 ;
-        RECT 32.175 51.640 41.700 61.165 ;
-        RECT 0.000 76.775 66.550 77.375 ;
+        RECT 65.860 0.000 66.460 76.685 ;
+        RECT 25.990 12.310 26.360 13.195 ;
+        RECT 47.410 12.310 47.780 13.195 ;
+        RECT 21.420 13.195 30.930 22.705 ;
+        RECT 42.840 13.195 52.350 22.705 ;
+        RECT 25.990 25.105 26.360 25.990 ;
+        RECT 47.410 25.105 47.780 25.990 ;
+        RECT 21.420 25.990 30.930 35.500 ;
+        RECT 42.840 25.990 52.350 35.500 ;
+        RECT 15.280 37.900 15.650 38.785 ;
+        RECT 36.700 37.900 37.070 38.785 ;
+        RECT 10.710 38.785 20.220 48.295 ;
+        RECT 32.130 38.785 41.640 48.295 ;
+        RECT 15.280 50.695 15.650 51.580 ;
+        RECT 36.700 50.695 37.070 51.580 ;
+        RECT 10.710 51.580 20.220 61.090 ;
+        RECT 32.130 51.580 41.640 61.090 ;
+        RECT 0.000 76.685 66.460 77.285 ;
     END
   END c2_n
   PIN dummy
@@ -62,89 +62,89 @@ MACRO lp_c2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 67.550 0.000 68.150 78.375 ;
-        RECT 4.575 0.115 4.945 0.400 ;
-        RECT 15.300 0.115 15.670 0.400 ;
-        RECT 26.025 0.115 26.395 0.400 ;
-        RECT 36.750 0.115 37.120 0.400 ;
-        RECT 47.475 0.115 47.845 0.400 ;
-        RECT 58.200 0.115 58.570 0.400 ;
-        RECT 0.000 0.400 9.525 9.925 ;
-        RECT 10.725 0.400 20.250 9.925 ;
-        RECT 21.450 0.400 30.975 9.925 ;
-        RECT 32.175 0.400 41.700 9.925 ;
-        RECT 42.900 0.400 52.425 9.925 ;
-        RECT 53.625 0.400 63.150 9.925 ;
-        RECT 4.575 12.925 4.945 13.210 ;
-        RECT 58.200 12.925 58.570 13.210 ;
-        RECT 0.000 13.210 9.525 22.735 ;
-        RECT 53.625 13.210 63.150 22.735 ;
-        RECT 4.575 25.735 4.945 26.020 ;
-        RECT 58.200 25.735 58.570 26.020 ;
-        RECT 0.000 26.020 9.525 35.545 ;
-        RECT 53.625 26.020 63.150 35.545 ;
-        RECT 4.575 38.545 4.945 38.830 ;
-        RECT 58.200 38.545 58.570 38.830 ;
-        RECT 0.000 38.830 9.525 48.355 ;
-        RECT 53.625 38.830 63.150 48.355 ;
-        RECT 4.575 51.355 4.945 51.640 ;
-        RECT 58.200 51.355 58.570 51.640 ;
-        RECT 0.000 51.640 9.525 61.165 ;
-        RECT 53.625 51.640 63.150 61.165 ;
-        RECT 4.575 64.165 4.945 64.450 ;
-        RECT 15.300 64.165 15.670 64.450 ;
-        RECT 26.025 64.165 26.395 64.450 ;
-        RECT 36.750 64.165 37.120 64.450 ;
-        RECT 47.475 64.165 47.845 64.450 ;
-        RECT 58.200 64.165 58.570 64.450 ;
-        RECT 0.000 64.450 9.525 73.975 ;
-        RECT 10.725 64.450 20.250 73.975 ;
-        RECT 21.450 64.450 30.975 73.975 ;
-        RECT 32.175 64.450 41.700 73.975 ;
-        RECT 42.900 64.450 52.425 73.975 ;
-        RECT 53.625 64.450 63.150 73.975 ;
-        RECT 0.000 78.375 68.150 78.975 ;
+        RECT 67.460 0.000 68.060 78.285 ;
+        RECT 4.570 0.115 4.940 0.400 ;
+        RECT 15.280 0.115 15.650 0.400 ;
+        RECT 25.990 0.115 26.360 0.400 ;
+        RECT 36.700 0.115 37.070 0.400 ;
+        RECT 47.410 0.115 47.780 0.400 ;
+        RECT 58.120 0.115 58.490 0.400 ;
+        RECT 0.000 0.400 9.510 9.910 ;
+        RECT 10.710 0.400 20.220 9.910 ;
+        RECT 21.420 0.400 30.930 9.910 ;
+        RECT 32.130 0.400 41.640 9.910 ;
+        RECT 42.840 0.400 52.350 9.910 ;
+        RECT 53.550 0.400 63.060 9.910 ;
+        RECT 4.570 12.910 4.940 13.195 ;
+        RECT 58.120 12.910 58.490 13.195 ;
+        RECT 0.000 13.195 9.510 22.705 ;
+        RECT 53.550 13.195 63.060 22.705 ;
+        RECT 4.570 25.705 4.940 25.990 ;
+        RECT 58.120 25.705 58.490 25.990 ;
+        RECT 0.000 25.990 9.510 35.500 ;
+        RECT 53.550 25.990 63.060 35.500 ;
+        RECT 4.570 38.500 4.940 38.785 ;
+        RECT 58.120 38.500 58.490 38.785 ;
+        RECT 0.000 38.785 9.510 48.295 ;
+        RECT 53.550 38.785 63.060 48.295 ;
+        RECT 4.570 51.295 4.940 51.580 ;
+        RECT 58.120 51.295 58.490 51.580 ;
+        RECT 0.000 51.580 9.510 61.090 ;
+        RECT 53.550 51.580 63.060 61.090 ;
+        RECT 4.570 64.090 4.940 64.375 ;
+        RECT 15.280 64.090 15.650 64.375 ;
+        RECT 25.990 64.090 26.360 64.375 ;
+        RECT 36.700 64.090 37.070 64.375 ;
+        RECT 47.410 64.090 47.780 64.375 ;
+        RECT 58.120 64.090 58.490 64.375 ;
+        RECT 0.000 64.375 9.510 73.885 ;
+        RECT 10.710 64.375 20.220 73.885 ;
+        RECT 21.420 64.375 30.930 73.885 ;
+        RECT 32.130 64.375 41.640 73.885 ;
+        RECT 42.840 64.375 52.350 73.885 ;
+        RECT 53.550 64.375 63.060 73.885 ;
+        RECT 0.000 78.285 68.060 78.885 ;
     END
   END dummy
   OBS
     LAYER met2 ;
-      RECT 0.000 0.115 68.035 0.485 ;
-      RECT 0.000 11.125 68.035 11.495 ;
-      RECT 0.000 11.725 64.835 12.095 ;
-      RECT 0.000 12.325 66.435 12.695 ;
-      RECT 0.000 12.925 68.035 13.295 ;
-      RECT 0.000 23.935 68.035 24.305 ;
-      RECT 0.000 24.535 64.835 24.905 ;
-      RECT 0.000 25.135 66.435 25.505 ;
-      RECT 0.000 25.735 68.035 26.105 ;
-      RECT 0.000 36.745 68.035 37.115 ;
-      RECT 0.000 37.345 64.835 37.715 ;
-      RECT 0.000 37.945 66.435 38.315 ;
-      RECT 0.000 38.545 68.035 38.915 ;
-      RECT 0.000 49.555 68.035 49.925 ;
-      RECT 0.000 50.155 64.835 50.525 ;
-      RECT 0.000 50.755 66.435 51.125 ;
-      RECT 0.000 51.355 68.035 51.725 ;
-      RECT 0.000 64.165 68.035 64.535 ;
+      RECT 0.000 0.115 67.945 0.485 ;
+      RECT 0.000 11.110 67.945 11.480 ;
+      RECT 0.000 11.710 64.745 12.080 ;
+      RECT 0.000 12.310 66.345 12.680 ;
+      RECT 0.000 12.910 67.945 13.280 ;
+      RECT 0.000 23.905 67.945 24.275 ;
+      RECT 0.000 24.505 64.745 24.875 ;
+      RECT 0.000 25.105 66.345 25.475 ;
+      RECT 0.000 25.705 67.945 26.075 ;
+      RECT 0.000 36.700 67.945 37.070 ;
+      RECT 0.000 37.300 64.745 37.670 ;
+      RECT 0.000 37.900 66.345 38.270 ;
+      RECT 0.000 38.500 67.945 38.870 ;
+      RECT 0.000 49.495 67.945 49.865 ;
+      RECT 0.000 50.095 64.745 50.465 ;
+      RECT 0.000 50.695 66.345 51.065 ;
+      RECT 0.000 51.295 67.945 51.665 ;
+      RECT 0.000 64.090 67.945 64.460 ;
     LAYER met4 ;
-      RECT 4.560 0.540 4.960 78.975 ;
-      RECT 10.905 0.540 11.305 78.975 ;
-      RECT 13.825 0.540 14.225 77.375 ;
-      RECT 16.745 0.540 17.145 75.775 ;
-      RECT 19.665 0.540 20.065 78.975 ;
-      RECT 21.630 0.540 22.030 78.975 ;
-      RECT 24.550 0.540 24.950 77.375 ;
-      RECT 27.470 0.540 27.870 75.775 ;
-      RECT 30.390 0.540 30.790 78.975 ;
-      RECT 32.355 0.540 32.755 78.975 ;
-      RECT 35.275 0.540 35.675 77.375 ;
-      RECT 38.195 0.540 38.595 75.775 ;
-      RECT 41.115 0.540 41.515 78.975 ;
-      RECT 43.080 0.540 43.480 78.975 ;
-      RECT 46.000 0.540 46.400 77.375 ;
-      RECT 48.920 0.540 49.320 75.775 ;
-      RECT 51.840 0.540 52.240 78.975 ;
-      RECT 58.185 0.540 58.585 78.975 ;
+      RECT 4.555 0.540 4.955 78.885 ;
+      RECT 10.890 0.540 11.290 78.885 ;
+      RECT 13.805 0.540 14.205 77.285 ;
+      RECT 16.720 0.540 17.120 75.685 ;
+      RECT 19.635 0.540 20.035 78.885 ;
+      RECT 21.600 0.540 22.000 78.885 ;
+      RECT 24.515 0.540 24.915 77.285 ;
+      RECT 27.430 0.540 27.830 75.685 ;
+      RECT 30.345 0.540 30.745 78.885 ;
+      RECT 32.310 0.540 32.710 78.885 ;
+      RECT 35.225 0.540 35.625 77.285 ;
+      RECT 38.140 0.540 38.540 75.685 ;
+      RECT 41.055 0.540 41.455 78.885 ;
+      RECT 43.020 0.540 43.420 78.885 ;
+      RECT 45.935 0.540 46.335 77.285 ;
+      RECT 48.850 0.540 49.250 75.685 ;
+      RECT 51.765 0.540 52.165 78.885 ;
+      RECT 58.105 0.540 58.505 78.885 ;
   END
 END lp_c2
 END LIBRARY

@@ -6,46 +6,46 @@ MACRO lp_c3
   CLASS BLOCK ;
   FOREIGN lp_c3 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 111.050 BY 78.975 ;
+  SIZE 110.900 BY 78.885 ;
   PIN c3_p
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 107.250 0.000 107.850 75.775 ;
-        RECT 15.300 11.725 15.670 13.210 ;
-        RECT 36.750 11.725 37.120 13.210 ;
-        RECT 58.200 11.725 58.570 13.210 ;
-        RECT 79.650 11.725 80.020 13.210 ;
-        RECT 10.725 13.210 20.250 22.735 ;
-        RECT 32.175 13.210 41.700 22.735 ;
-        RECT 53.625 13.210 63.150 22.735 ;
-        RECT 75.075 13.210 84.600 22.735 ;
-        RECT 15.300 24.535 15.670 26.020 ;
-        RECT 36.750 24.535 37.120 26.020 ;
-        RECT 58.200 24.535 58.570 26.020 ;
-        RECT 79.650 24.535 80.020 26.020 ;
-        RECT 10.725 26.020 20.250 35.545 ;
-        RECT 32.175 26.020 41.700 35.545 ;
-        RECT 53.625 26.020 63.150 35.545 ;
-        RECT 75.075 26.020 84.600 35.545 ;
-        RECT 26.025 37.345 26.395 38.830 ;
-        RECT 47.475 37.345 47.845 38.830 ;
-        RECT 68.925 37.345 69.295 38.830 ;
-        RECT 90.375 37.345 90.745 38.830 ;
-        RECT 21.450 38.830 30.975 48.355 ;
-        RECT 42.900 38.830 52.425 48.355 ;
-        RECT 64.350 38.830 73.875 48.355 ;
-        RECT 85.800 38.830 95.325 48.355 ;
-        RECT 26.025 50.155 26.395 51.640 ;
-        RECT 47.475 50.155 47.845 51.640 ;
-        RECT 68.925 50.155 69.295 51.640 ;
-        RECT 90.375 50.155 90.745 51.640 ;
-        RECT 21.450 51.640 30.975 61.165 ;
-        RECT 42.900 51.640 52.425 61.165 ;
-        RECT 64.350 51.640 73.875 61.165 ;
-        RECT 85.800 51.640 95.325 61.165 ;
-        RECT 0.000 75.175 107.250 75.775 ;
+        RECT 107.100 0.000 107.700 75.685 ;
+        RECT 15.280 11.710 15.650 13.195 ;
+        RECT 36.700 11.710 37.070 13.195 ;
+        RECT 58.120 11.710 58.490 13.195 ;
+        RECT 79.540 11.710 79.910 13.195 ;
+        RECT 10.710 13.195 20.220 22.705 ;
+        RECT 32.130 13.195 41.640 22.705 ;
+        RECT 53.550 13.195 63.060 22.705 ;
+        RECT 74.970 13.195 84.480 22.705 ;
+        RECT 15.280 24.505 15.650 25.990 ;
+        RECT 36.700 24.505 37.070 25.990 ;
+        RECT 58.120 24.505 58.490 25.990 ;
+        RECT 79.540 24.505 79.910 25.990 ;
+        RECT 10.710 25.990 20.220 35.500 ;
+        RECT 32.130 25.990 41.640 35.500 ;
+        RECT 53.550 25.990 63.060 35.500 ;
+        RECT 74.970 25.990 84.480 35.500 ;
+        RECT 25.990 37.300 26.360 38.785 ;
+        RECT 47.410 37.300 47.780 38.785 ;
+        RECT 68.830 37.300 69.200 38.785 ;
+        RECT 90.250 37.300 90.620 38.785 ;
+        RECT 21.420 38.785 30.930 48.295 ;
+        RECT 42.840 38.785 52.350 48.295 ;
+        RECT 64.260 38.785 73.770 48.295 ;
+        RECT 85.680 38.785 95.190 48.295 ;
+        RECT 25.990 50.095 26.360 51.580 ;
+        RECT 47.410 50.095 47.780 51.580 ;
+        RECT 68.830 50.095 69.200 51.580 ;
+        RECT 90.250 50.095 90.620 51.580 ;
+        RECT 21.420 51.580 30.930 61.090 ;
+        RECT 42.840 51.580 52.350 61.090 ;
+        RECT 64.260 51.580 73.770 61.090 ;
+        RECT 85.680 51.580 95.190 61.090 ;
+        RECT 0.000 75.085 107.100 75.685 ;
     END
   END c3_p
   PIN c3_n
@@ -53,40 +53,40 @@ MACRO lp_c3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 108.850 0.000 109.450 77.375 ;
-        RECT 26.025 12.325 26.395 13.210 ;
-        RECT 47.475 12.325 47.845 13.210 ;
-        RECT 68.925 12.325 69.295 13.210 ;
-        RECT 90.375 12.325 90.745 13.210 ;
-        RECT 21.450 13.210 30.975 22.735 ;
-        RECT 42.900 13.210 52.425 22.735 ;
-        RECT 64.350 13.210 73.875 22.735 ;
-        RECT 85.800 13.210 95.325 22.735 ;
-        RECT 26.025 25.135 26.395 26.020 ;
-        RECT 47.475 25.135 47.845 26.020 ;
-        RECT 68.925 25.135 69.295 26.020 ;
-        RECT 90.375 25.135 90.745 26.020 ;
-        RECT 21.450 26.020 30.975 35.545 ;
-        RECT 42.900 26.020 52.425 35.545 ;
-        RECT 64.350 26.020 73.875 35.545 ;
-        RECT 85.800 26.020 95.325 35.545 ;
-        RECT 15.300 37.945 15.670 38.830 ;
-        RECT 36.750 37.945 37.120 38.830 ;
-        RECT 58.200 37.945 58.570 38.830 ;
-        RECT 79.650 37.945 80.020 38.830 ;
-        RECT 10.725 38.830 20.250 48.355 ;
-        RECT 32.175 38.830 41.700 48.355 ;
-        RECT 53.625 38.830 63.150 48.355 ;
-        RECT 75.075 38.830 84.600 48.355 ;
-        RECT 15.300 50.755 15.670 51.640 ;
-        RECT 36.750 50.755 37.120 51.640 ;
-        RECT 58.200 50.755 58.570 51.640 ;
-        RECT 79.650 50.755 80.020 51.640 ;
-        RECT 10.725 51.640 20.250 61.165 ;
-        RECT 32.175 51.640 41.700 61.165 ;
-        RECT 53.625 51.640 63.150 61.165 ;
-        RECT 75.075 51.640 84.600 61.165 ;
-        RECT 0.000 76.775 108.850 77.375 ;
+        RECT 108.700 0.000 109.300 77.285 ;
+        RECT 25.990 12.310 26.360 13.195 ;
+        RECT 47.410 12.310 47.780 13.195 ;
+        RECT 68.830 12.310 69.200 13.195 ;
+        RECT 90.250 12.310 90.620 13.195 ;
+        RECT 21.420 13.195 30.930 22.705 ;
+        RECT 42.840 13.195 52.350 22.705 ;
+        RECT 64.260 13.195 73.770 22.705 ;
+        RECT 85.680 13.195 95.190 22.705 ;
+        RECT 25.990 25.105 26.360 25.990 ;
+        RECT 47.410 25.105 47.780 25.990 ;
+        RECT 68.830 25.105 69.200 25.990 ;
+        RECT 90.250 25.105 90.620 25.990 ;
+        RECT 21.420 25.990 30.930 35.500 ;
+        RECT 42.840 25.990 52.350 35.500 ;
+        RECT 64.260 25.990 73.770 35.500 ;
+        RECT 85.680 25.990 95.190 35.500 ;
+        RECT 15.280 37.900 15.650 38.785 ;
+        RECT 36.700 37.900 37.070 38.785 ;
+        RECT 58.120 37.900 58.490 38.785 ;
+        RECT 79.540 37.900 79.910 38.785 ;
+        RECT 10.710 38.785 20.220 48.295 ;
+        RECT 32.130 38.785 41.640 48.295 ;
+        RECT 53.550 38.785 63.060 48.295 ;
+        RECT 74.970 38.785 84.480 48.295 ;
+        RECT 15.280 50.695 15.650 51.580 ;
+        RECT 36.700 50.695 37.070 51.580 ;
+        RECT 58.120 50.695 58.490 51.580 ;
+        RECT 79.540 50.695 79.910 51.580 ;
+        RECT 10.710 51.580 20.220 61.090 ;
+        RECT 32.130 51.580 41.640 61.090 ;
+        RECT 53.550 51.580 63.060 61.090 ;
+        RECT 74.970 51.580 84.480 61.090 ;
+        RECT 0.000 76.685 108.700 77.285 ;
     END
   END c3_n
   PIN dummy
@@ -94,121 +94,121 @@ MACRO lp_c3
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 110.450 0.000 111.050 78.975 ;
-        RECT 4.575 0.115 4.945 0.400 ;
-        RECT 15.300 0.115 15.670 0.400 ;
-        RECT 26.025 0.115 26.395 0.400 ;
-        RECT 36.750 0.115 37.120 0.400 ;
-        RECT 47.475 0.115 47.845 0.400 ;
-        RECT 58.200 0.115 58.570 0.400 ;
-        RECT 68.925 0.115 69.295 0.400 ;
-        RECT 79.650 0.115 80.020 0.400 ;
-        RECT 90.375 0.115 90.745 0.400 ;
-        RECT 101.100 0.115 101.470 0.400 ;
-        RECT 0.000 0.400 9.525 9.925 ;
-        RECT 10.725 0.400 20.250 9.925 ;
-        RECT 21.450 0.400 30.975 9.925 ;
-        RECT 32.175 0.400 41.700 9.925 ;
-        RECT 42.900 0.400 52.425 9.925 ;
-        RECT 53.625 0.400 63.150 9.925 ;
-        RECT 64.350 0.400 73.875 9.925 ;
-        RECT 75.075 0.400 84.600 9.925 ;
-        RECT 85.800 0.400 95.325 9.925 ;
-        RECT 96.525 0.400 106.050 9.925 ;
-        RECT 4.575 12.925 4.945 13.210 ;
-        RECT 101.100 12.925 101.470 13.210 ;
-        RECT 0.000 13.210 9.525 22.735 ;
-        RECT 96.525 13.210 106.050 22.735 ;
-        RECT 4.575 25.735 4.945 26.020 ;
-        RECT 101.100 25.735 101.470 26.020 ;
-        RECT 0.000 26.020 9.525 35.545 ;
-        RECT 96.525 26.020 106.050 35.545 ;
-        RECT 4.575 38.545 4.945 38.830 ;
-        RECT 101.100 38.545 101.470 38.830 ;
-        RECT 0.000 38.830 9.525 48.355 ;
-        RECT 96.525 38.830 106.050 48.355 ;
-        RECT 4.575 51.355 4.945 51.640 ;
-        RECT 101.100 51.355 101.470 51.640 ;
-        RECT 0.000 51.640 9.525 61.165 ;
-        RECT 96.525 51.640 106.050 61.165 ;
-        RECT 4.575 64.165 4.945 64.450 ;
-        RECT 15.300 64.165 15.670 64.450 ;
-        RECT 26.025 64.165 26.395 64.450 ;
-        RECT 36.750 64.165 37.120 64.450 ;
-        RECT 47.475 64.165 47.845 64.450 ;
-        RECT 58.200 64.165 58.570 64.450 ;
-        RECT 68.925 64.165 69.295 64.450 ;
-        RECT 79.650 64.165 80.020 64.450 ;
-        RECT 90.375 64.165 90.745 64.450 ;
-        RECT 101.100 64.165 101.470 64.450 ;
-        RECT 0.000 64.450 9.525 73.975 ;
-        RECT 10.725 64.450 20.250 73.975 ;
-        RECT 21.450 64.450 30.975 73.975 ;
-        RECT 32.175 64.450 41.700 73.975 ;
-        RECT 42.900 64.450 52.425 73.975 ;
-        RECT 53.625 64.450 63.150 73.975 ;
-        RECT 64.350 64.450 73.875 73.975 ;
-        RECT 75.075 64.450 84.600 73.975 ;
-        RECT 85.800 64.450 95.325 73.975 ;
-        RECT 96.525 64.450 106.050 73.975 ;
-        RECT 0.000 78.375 110.450 78.975 ;
+        RECT 110.300 0.000 110.900 78.885 ;
+        RECT 4.570 0.115 4.940 0.400 ;
+        RECT 15.280 0.115 15.650 0.400 ;
+        RECT 25.990 0.115 26.360 0.400 ;
+        RECT 36.700 0.115 37.070 0.400 ;
+        RECT 47.410 0.115 47.780 0.400 ;
+        RECT 58.120 0.115 58.490 0.400 ;
+        RECT 68.830 0.115 69.200 0.400 ;
+        RECT 79.540 0.115 79.910 0.400 ;
+        RECT 90.250 0.115 90.620 0.400 ;
+        RECT 100.960 0.115 101.330 0.400 ;
+        RECT 0.000 0.400 9.510 9.910 ;
+        RECT 10.710 0.400 20.220 9.910 ;
+        RECT 21.420 0.400 30.930 9.910 ;
+        RECT 32.130 0.400 41.640 9.910 ;
+        RECT 42.840 0.400 52.350 9.910 ;
+        RECT 53.550 0.400 63.060 9.910 ;
+        RECT 64.260 0.400 73.770 9.910 ;
+        RECT 74.970 0.400 84.480 9.910 ;
+        RECT 85.680 0.400 95.190 9.910 ;
+        RECT 96.390 0.400 105.900 9.910 ;
+        RECT 4.570 12.910 4.940 13.195 ;
+        RECT 100.960 12.910 101.330 13.195 ;
+        RECT 0.000 13.195 9.510 22.705 ;
+        RECT 96.390 13.195 105.900 22.705 ;
+        RECT 4.570 25.705 4.940 25.990 ;
+        RECT 100.960 25.705 101.330 25.990 ;
+        RECT 0.000 25.990 9.510 35.500 ;
+        RECT 96.390 25.990 105.900 35.500 ;
+        RECT 4.570 38.500 4.940 38.785 ;
+        RECT 100.960 38.500 101.330 38.785 ;
+        RECT 0.000 38.785 9.510 48.295 ;
+        RECT 96.390 38.785 105.900 48.295 ;
+        RECT 4.570 51.295 4.940 51.580 ;
+        RECT 100.960 51.295 101.330 51.580 ;
+        RECT 0.000 51.580 9.510 61.090 ;
+        RECT 96.390 51.580 105.900 61.090 ;
+        RECT 4.570 64.090 4.940 64.375 ;
+        RECT 15.280 64.090 15.650 64.375 ;
+        RECT 25.990 64.090 26.360 64.375 ;
+        RECT 36.700 64.090 37.070 64.375 ;
+        RECT 47.410 64.090 47.780 64.375 ;
+        RECT 58.120 64.090 58.490 64.375 ;
+        RECT 68.830 64.090 69.200 64.375 ;
+        RECT 79.540 64.090 79.910 64.375 ;
+        RECT 90.250 64.090 90.620 64.375 ;
+        RECT 100.960 64.090 101.330 64.375 ;
+        RECT 0.000 64.375 9.510 73.885 ;
+        RECT 10.710 64.375 20.220 73.885 ;
+        RECT 21.420 64.375 30.930 73.885 ;
+        RECT 32.130 64.375 41.640 73.885 ;
+        RECT 42.840 64.375 52.350 73.885 ;
+        RECT 53.550 64.375 63.060 73.885 ;
+        RECT 64.260 64.375 73.770 73.885 ;
+        RECT 74.970 64.375 84.480 73.885 ;
+        RECT 85.680 64.375 95.190 73.885 ;
+        RECT 96.390 64.375 105.900 73.885 ;
+        RECT 0.000 78.285 110.300 78.885 ;
     END
   END dummy
   OBS
     LAYER met2 ;
-      RECT 0.000 0.115 110.935 0.485 ;
-      RECT 0.000 11.125 110.935 11.495 ;
-      RECT 0.000 11.725 107.735 12.095 ;
-      RECT 0.000 12.325 109.335 12.695 ;
-      RECT 0.000 12.925 110.935 13.295 ;
-      RECT 0.000 23.935 110.935 24.305 ;
-      RECT 0.000 24.535 107.735 24.905 ;
-      RECT 0.000 25.135 109.335 25.505 ;
-      RECT 0.000 25.735 110.935 26.105 ;
-      RECT 0.000 36.745 110.935 37.115 ;
-      RECT 0.000 37.345 107.735 37.715 ;
-      RECT 0.000 37.945 109.335 38.315 ;
-      RECT 0.000 38.545 110.935 38.915 ;
-      RECT 0.000 49.555 110.935 49.925 ;
-      RECT 0.000 50.155 107.735 50.525 ;
-      RECT 0.000 50.755 109.335 51.125 ;
-      RECT 0.000 51.355 110.935 51.725 ;
-      RECT 0.000 64.165 110.935 64.535 ;
+      RECT 0.000 0.115 110.785 0.485 ;
+      RECT 0.000 11.110 110.785 11.480 ;
+      RECT 0.000 11.710 107.585 12.080 ;
+      RECT 0.000 12.310 109.185 12.680 ;
+      RECT 0.000 12.910 110.785 13.280 ;
+      RECT 0.000 23.905 110.785 24.275 ;
+      RECT 0.000 24.505 107.585 24.875 ;
+      RECT 0.000 25.105 109.185 25.475 ;
+      RECT 0.000 25.705 110.785 26.075 ;
+      RECT 0.000 36.700 110.785 37.070 ;
+      RECT 0.000 37.300 107.585 37.670 ;
+      RECT 0.000 37.900 109.185 38.270 ;
+      RECT 0.000 38.500 110.785 38.870 ;
+      RECT 0.000 49.495 110.785 49.865 ;
+      RECT 0.000 50.095 107.585 50.465 ;
+      RECT 0.000 50.695 109.185 51.065 ;
+      RECT 0.000 51.295 110.785 51.665 ;
+      RECT 0.000 64.090 110.785 64.460 ;
     LAYER met4 ;
-      RECT 4.560 0.540 4.960 78.975 ;
-      RECT 10.905 0.540 11.305 78.975 ;
-      RECT 13.825 0.540 14.225 77.375 ;
-      RECT 16.745 0.540 17.145 75.775 ;
-      RECT 19.665 0.540 20.065 78.975 ;
-      RECT 21.630 0.540 22.030 78.975 ;
-      RECT 24.550 0.540 24.950 77.375 ;
-      RECT 27.470 0.540 27.870 75.775 ;
-      RECT 30.390 0.540 30.790 78.975 ;
-      RECT 32.355 0.540 32.755 78.975 ;
-      RECT 35.275 0.540 35.675 77.375 ;
-      RECT 38.195 0.540 38.595 75.775 ;
-      RECT 41.115 0.540 41.515 78.975 ;
-      RECT 43.080 0.540 43.480 78.975 ;
-      RECT 46.000 0.540 46.400 77.375 ;
-      RECT 48.920 0.540 49.320 75.775 ;
-      RECT 51.840 0.540 52.240 78.975 ;
-      RECT 53.805 0.540 54.205 78.975 ;
-      RECT 56.725 0.540 57.125 77.375 ;
-      RECT 59.645 0.540 60.045 75.775 ;
-      RECT 62.565 0.540 62.965 78.975 ;
-      RECT 64.530 0.540 64.930 78.975 ;
-      RECT 67.450 0.540 67.850 77.375 ;
-      RECT 70.370 0.540 70.770 75.775 ;
-      RECT 73.290 0.540 73.690 78.975 ;
-      RECT 75.255 0.540 75.655 78.975 ;
-      RECT 78.175 0.540 78.575 77.375 ;
-      RECT 81.095 0.540 81.495 75.775 ;
-      RECT 84.015 0.540 84.415 78.975 ;
-      RECT 85.980 0.540 86.380 78.975 ;
-      RECT 88.900 0.540 89.300 77.375 ;
-      RECT 91.820 0.540 92.220 75.775 ;
-      RECT 94.740 0.540 95.140 78.975 ;
-      RECT 101.085 0.540 101.485 78.975 ;
+      RECT 4.555 0.540 4.955 78.885 ;
+      RECT 10.890 0.540 11.290 78.885 ;
+      RECT 13.805 0.540 14.205 77.285 ;
+      RECT 16.720 0.540 17.120 75.685 ;
+      RECT 19.635 0.540 20.035 78.885 ;
+      RECT 21.600 0.540 22.000 78.885 ;
+      RECT 24.515 0.540 24.915 77.285 ;
+      RECT 27.430 0.540 27.830 75.685 ;
+      RECT 30.345 0.540 30.745 78.885 ;
+      RECT 32.310 0.540 32.710 78.885 ;
+      RECT 35.225 0.540 35.625 77.285 ;
+      RECT 38.140 0.540 38.540 75.685 ;
+      RECT 41.055 0.540 41.455 78.885 ;
+      RECT 43.020 0.540 43.420 78.885 ;
+      RECT 45.935 0.540 46.335 77.285 ;
+      RECT 48.850 0.540 49.250 75.685 ;
+      RECT 51.765 0.540 52.165 78.885 ;
+      RECT 53.730 0.540 54.130 78.885 ;
+      RECT 56.645 0.540 57.045 77.285 ;
+      RECT 59.560 0.540 59.960 75.685 ;
+      RECT 62.475 0.540 62.875 78.885 ;
+      RECT 64.440 0.540 64.840 78.885 ;
+      RECT 67.355 0.540 67.755 77.285 ;
+      RECT 70.270 0.540 70.670 75.685 ;
+      RECT 73.185 0.540 73.585 78.885 ;
+      RECT 75.150 0.540 75.550 78.885 ;
+      RECT 78.065 0.540 78.465 77.285 ;
+      RECT 80.980 0.540 81.380 75.685 ;
+      RECT 83.895 0.540 84.295 78.885 ;
+      RECT 85.860 0.540 86.260 78.885 ;
+      RECT 88.775 0.540 89.175 77.285 ;
+      RECT 91.690 0.540 92.090 75.685 ;
+      RECT 94.605 0.540 95.005 78.885 ;
+      RECT 100.945 0.540 101.345 78.885 ;
   END
 END lp_c3
 END LIBRARY

@@ -6,13 +6,13 @@ MACRO lowpass
   CLASS BLOCK ;
   FOREIGN lowpass 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 347.660 BY 199.330 ;
+  SIZE 358.170 BY 167.835 ;
   PIN inp
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 73.685 0.125 74.085 1.125 ;
+        RECT 73.595 0.125 73.995 1.125 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 74.485 0.125 74.885 1.125 ;
+        RECT 74.395 0.125 74.795 1.125 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 78.485 0.125 78.885 1.125 ;
+        RECT 78.395 0.125 78.795 1.125 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO lowpass
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 79.285 0.125 79.685 1.125 ;
+        RECT 79.195 0.125 79.595 1.125 ;
     END
   END outn
   PIN vdd
@@ -44,7 +44,7 @@ MACRO lowpass
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 84.085 0.125 84.485 1.125 ;
+        RECT 83.995 0.125 84.395 1.125 ;
     END
   END vdd
   PIN vss
@@ -52,26 +52,26 @@ MACRO lowpass
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 83.285 0.125 83.685 1.125 ;
+        RECT 83.195 0.125 83.595 1.125 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 347.660 199.330 ;
+      RECT 0.000 0.000 358.170 167.835 ;
     LAYER met1 ;
-      RECT 0.000 0.000 347.660 199.330 ;
+      RECT 0.000 0.000 358.170 167.835 ;
     LAYER met2 ;
-      RECT 0.000 0.000 73.405 1.125 ;
-      RECT 75.165 0.000 78.205 1.125 ;
-      RECT 79.965 0.000 83.005 1.125 ;
-      RECT 84.765 0.000 347.660 199.330 ;
-      RECT 0.000 1.125 84.765 199.330 ;
+      RECT 0.000 0.000 73.315 1.125 ;
+      RECT 75.075 0.000 78.115 1.125 ;
+      RECT 79.875 0.000 82.915 1.125 ;
+      RECT 84.675 0.000 358.170 167.835 ;
+      RECT 0.000 1.125 84.675 167.835 ;
     LAYER met3 ;
-      RECT 0.000 0.000 347.660 199.330 ;
+      RECT 0.000 0.000 358.170 167.835 ;
     LAYER met4 ;
-      RECT 0.000 0.000 347.660 199.330 ;
+      RECT 0.000 0.000 358.170 167.835 ;
     LAYER met5 ;
-      RECT 0.000 0.000 347.660 199.330 ;
+      RECT 0.000 0.000 358.170 167.835 ;
   END
 END lowpass
 END LIBRARY

@@ -45,7 +45,7 @@ ac lin 1 1e6 1e6
 * SIZING
 * The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um). C2 and C3 are 16 and 32 units of
 * 9.23 um, and each compensation capacitor two units of 7 um.
-let unit_main = 2e-15 * 9.395 * 9.395
+let unit_main = 2e-15 * 9.38 * 9.38
 let unit_comp = 2e-15 * 7.15 * 7.15
 
 let w = 2 * pi * 1e6

@@ -42,8 +42,8 @@ def model(**errors_pct) -> str:
 
 
 def test_sizing_values():
-    """C2 and C3 of the design note, 2.825 pF and 5.649 pF, and 0.2 pF across each sense resistor."""
-    assert [SIZING[name] * 1e12 for name in ("c2", "c3", "f1")] == pytest.approx([2.8245, 5.649, 0.20449], rel=1e-4)
+    """C2 and C3 of the design note, 2.816 pF and 5.631 pF, and 0.2 pF across each sense resistor."""
+    assert [SIZING[name] * 1e12 for name in ("c2", "c3", "f1")] == pytest.approx([2.8155, 5.631, 0.20449], rel=1e-4)
 
 
 def test_schematic_reads_the_sizing(tmp_path):

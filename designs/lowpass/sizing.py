@@ -20,7 +20,7 @@ CELLS = ROOT / "designs/lowpass/cells"
 F3DB = math.sqrt(0.7e6 * 1.4e6)   # Hz, the geometric centre of the specification's window
 # The unit is sized so that the extracted netlist sits on F3DB. The schematic, without the wiring, then reads this
 # much higher (sizing.py --extracted at the committed unit, doc/lowpass_design.md).
-SCHEMATIC_F3DB = 1.0510e6
+SCHEMATIC_F3DB = 1.0543e6
 Q = 1 / math.sqrt(2)         # maximally flat
 MIM = 2e-15                  # F/um2 over (w + 0.15 um) by (l + 0.15 um), the kit's cap_mim_m3_1
 MIM_GROWTH = 0.15            # um

@@ -1,13 +1,13 @@
 * Each plate of C2 and C3 also sees the array's dummy ring, and the two plates see it differently.
 .subckt lp_c2 c2_p c2_n dummy
-+ c2=2.8245p p_dummy=60f n_dummy=40f
++ c2=2.8155p p_dummy=60f n_dummy=40f
 c1 c2_p c2_n {c2}
 cp c2_p dummy {p_dummy}
 cn c2_n dummy {n_dummy}
 .ends lp_c2
 
 .subckt lp_c3 c3_p c3_n dummy
-+ c3=5.649p p_dummy=80f n_dummy=50f
++ c3=5.631p p_dummy=80f n_dummy=50f
 c1 c3_p c3_n {c3}
 cp c3_p dummy {p_dummy}
 cn c3_n dummy {n_dummy}

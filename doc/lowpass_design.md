@@ -48,22 +48,24 @@ The reference is a self-biased PTAT loop. A 1:1 pmos mirror (lp_ref_pmirror) fee
 | 6 | lp_c2 and lp_c3 | 9.270 um | 0.9903 MHz | 9.270 um, the fixed point with capacitance only |
 | 7 | lp_c2 and lp_c3, extraction with wire resistance | 9.270 um | 0.9847 MHz | 9.245 um |
 | 8 | lp_c2 and lp_c3, with wire resistance | 9.245 um | 0.9895 MHz | 9.245 um, the fixed point |
+| 9 | the floorplan of two axes with lp_bias folded, with wire resistance | 9.245 um | 0.9864 MHz | 9.230 um |
+| 10 | the same | 9.230 um | 0.9895 MHz | 9.230 um, the fixed point |
 
-The passes ran on 2026-12-21 and 2026-12-22 on the working tree of each step, each with `make lowpass`, `signoff extract` and `sizing.py --extracted`. Two arrays carry less wiring than one, so the unit grew back after the split, and the wires' resistance took it down again (see Wire resistance below). The row f3db_centre of signoff/lowpass_centre.toml holds the extracted netlist's f3db at tt and 27 C within 0.5 % of 0.990 MHz in every CI run.
+The passes ran on 2026-12-21 and 2026-12-22 on the working tree of each step, each with `make lowpass`, `signoff extract` and `sizing.py --extracted`; passes 9 and 10 on the tree of the merge that brought in the new floorplan (b523d19) and of the commit that set the unit (5bfa9d8). The new floorplan adds wiring on the inputs and y (doc/lowpass_layout.md), so the unit fell by 15 nm. Two arrays carry less wiring than one, so the unit grew back after the split, and the wires' resistance took it down again (see Wire resistance below). The row f3db_centre of signoff/lowpass_centre.toml holds the extracted netlist's f3db at tt and 27 C within 0.5 % of 0.990 MHz in every CI run.
 
 | Quantity | Value |
 |---|---|
 | gm of one side, GR, G1, G2 and GO | 55.44 uS |
-| unit side of lp_c2 and lp_c3 | 9.245 um |
-| C3, 32 units | 5.649 pF |
-| C2, 16 units | 2.825 pF |
-| f0 of the formula | 1.104 MHz |
-| f3db of the schematic (sizing.py, `SCHEMATIC_F3DB`) | 1.0510 MHz |
+| unit side of lp_c2 and lp_c3 | 9.230 um |
+| C3, 32 units | 5.631 pF |
+| C2, 16 units | 2.816 pF |
+| f0 of the formula | 1.108 MHz |
+| f3db of the schematic (sizing.py, `SCHEMATIC_F3DB`) | 1.0543 MHz |
 | f3db of the extracted netlist with wire resistance | 0.9895 MHz |
-| Zin(100 kHz), bandpass formula | 2.310 kOhm |
+| Zin(100 kHz), bandpass formula | 2.303 kOhm |
 | Zin(w0) = 1 / gm of GR | 18.04 kOhm |
 
-These are the script's output at the fixed point on 2026-12-22. The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
+These are the script's output at the fixed point of pass 10 on 2026-12-22, and the schematic's f3db that of tests/test_lowpass_sizing.py at commit 5bfa9d8 (1.05426 MHz). The 55.44 uS is under the architecture's 56 uS, because the tail mirror delivers 4.94 uA with 0.31 V across it. C3 is sized from the realised gm, as design review R3 asks.
 
 `tests/test_lowpass_sizing.py` compares the formula with ngspice's .ac of the schematic at tt and 27 C, at 100 kHz within 5 % and at f0 within 10 %. Below f0 the input looks like the gyrator's inductor, 2 C3 / gm^2, so C2 and C3 swapped would halve Zin at 100 kHz. At f0 Zin is 1/gm, so half the gm would double it and twice the gm would halve it. With the first unit of 9.68 um the .ac read 2.623 kOhm at 100 kHz against the formula's 2.574 kOhm (1.9 % high) and 17.45 kOhm at f0 against 18.20 kOhm (4.1 % low, the output resistance of the loads and pairs). The same test holds the schematic's f3db within 0.3 % of the 1.0510 MHz that it reads at the fixed point, so a unit moved by 1 % without a new sizing fails it, and the centring row of signoff/lowpass_centre.toml fails a smaller move.
 

@@ -166,20 +166,36 @@ We did not draw the narrow parts of A's right column two abreast. The outer part
 
 E stays under 50,000 um2 while lp_bias is no larger than about 111 um by 59 um. With the stand-in at 111.05 um wide it came to 47,324 um2 at 40 um tall and 50,089 um2 at 60 um tall, and at 130 um by 55 um to 51,763 um2. A wider lp_bias widens the first axis, and a taller one sets the height once C3 and lp_bias stand higher than the 133 um of the columns beside them.
 
+lp_bias was then folded (Folding lp_bias above) to 176.000 um by 57.280 um. It is lower than the stand-in but 65 um wider, because the cells other than its resistors are 240 um wide together, so no split into two rows is narrower than about 134 um before a resistor goes in, and the split of least area with lp_rcm folded once is 176 um wide. E with that lp_bias, and with the unit of 9.23 um to which the block was then re-centred (doc/lowpass_design.md, Sizing), comes to 358.170 um by 167.835 um, 60,113 um2. We drew the other arrangements of the folded lp_bias in E's axes with layout.py as well (on the tree of commit b523d19, `COLUMNS` changed by a script outside the project):
+
+| Floorplan with the folded lp_bias | Area (um2) | Result |
+|---|---|---|
+| E: lp_bias below C3 | 60,161 | kept (60,113 um2 after the re-centring) |
+| E with lp_bias above C3 | 60,161 | dropped, no smaller and the arrays no longer face each other at the top |
+| E with lp_bias at the top of the first axis's left column | 88,183 | dropped, the left column grows to 220 um |
+| E with lp_bias in the second axis, at the top or the foot of its right column | 97,243 | dropped, that column widens to 176 um |
+| E with lp_bias about a third axis of its own | 76,780 | dropped, the axis costs two channels |
+| E with G1 moved to the second axis's left column | 66,343 | dropped, the left column grows taller than C3 and lp_bias |
+| E with lp_loads below lp_bias | refused | outp, outn and vdd must reach the first axis's left column, where the pins stand |
+
 | Part | Instances | Area of each (um2) | Area (um2) |
 |---|---|---|---|
-| lp_bias | 1 | 14,680 | 14,680 |
-| lp_c3 | 1 | 8,770.2 | 8,770 |
-| lp_c2 | 1 | 5,382.1 | 5,382 |
+| lp_bias | 1 | 10,081.3 | 10,081 |
+| lp_c3 | 1 | 8,748.3 | 8,748 |
+| lp_c2 | 1 | 5,368.9 | 5,369 |
 | lp_cmfb | 2 | 2,005.9 | 4,012 |
 | lp_gm | 4 | 406.8 | 1,627 |
 | lp_loads | 1 | 1,254.3 | 1,254 |
 | lp_ccomp | 1 | 1,047.7 | 1,048 |
-| parts together | | | 36,774 |
-| channels, bridges, ring and the room beside the shorter columns | | | 32,525 |
-| lowpass, 347.660 um by 199.330 um | | | 69,299 |
+| parts together | | | 32,139 |
+| channels, bridges, ring and the room beside the shorter columns | | | 27,974 |
+| lowpass, 358.170 um by 167.835 um | | | 60,113 |
 
-With the parts as they are now the block misses the stretch row's 50,000 um2 and the architecture's estimate of 30,000 um2. lp_bias is as large as both MIM arrays together, because its two tall resistors set the height of its lower row, and it makes the column of C3 171 um tall against 133 um for the others. The parts alone would fill 74 % of 50,000 um2, while the channels take 55 um of the block's width and the stairs, bridges and ring 29 um of its height, so we found no floorplan of this kind under 50,000 um2 with the present lp_bias. It stands in signoff/pending with its figure.
+Sizes are the LEF sizes of `make parts` and `make lowpass` at commit 5bfa9d8. The block misses the stretch row's 50,000 um2 by 20 % and stays in signoff/pending with this figure, after the floorplans above (A to G, and E's arrangements with the folded lp_bias), which are our recorded attempts. What holds it up:
+
+- lp_bias is the widest part. In E it stands below C3 and sets the width of the first axis's right column, 176 um against C3's 111 um, which leaves 65 um by 57 um beside C3 and 65 um by 79 um beside lp_bias's foot empty. E would come to about 48,600 um2 with an lp_bias of 110 um by 55 um.
+- An lp_bias that narrow needs more than two rows about one channel: two pairs of rows about two channels, joined at the part's side, would be about 90 um wide and 115 um tall, which in E's column would set the block's height (about 66,000 um2, estimated from the boxes and not drawn). The next step is therefore an lp_bias whose rows wrap around C3's foot, or a part split in two (the reference with its start-up, and the distribution with the common-mode reference), each in a column of its own.
+- The parts alone fill 64 % of 50,000 um2, and the two axes' channels, the bridges and the ring take 28,000 um2, so any floorplan under 50,000 um2 must also keep the overhead below 18,000 um2.
 
 ![lowpass](lowpass_layout/lowpass.png)
 

@@ -1226,3 +1226,77 @@ open until the step that builds their test.
        the README say that the parts carry their own rows.
      - signoff/lowpass_parts.toml in CI
      - closed
+   * - D67
+     - The block's area missed its stretch row by half
+     - lowpass took 76,584 um2 against the row's 50,000 um2: lp_bias
+       (14,680 um2) was as large as both MIM arrays, its 71 um lp_rcm set
+       the height of its lower row, and the narrow right column left room
+       beside it (issue 24).
+     - medium
+     - lp_rcm folded into 32 segments in two groups (lp_bias 176 um by
+       57.28 um, 10,081 um2), and the parts about two axes, the MIM
+       arrays side by side about the first and the two loops mirrored
+       about the second: 60,113 um2 after the re-centring to a unit of
+       9.23 um. Still 20 % over the row, which stays in signoff/pending
+       with the floorplans tried and what holds it up (lp_bias's width).
+     - the floorplans of doc/lowpass_layout.md (Floorplans tried); the
+       named runs of signoff/lowpass.toml, lowpass_crossings.toml and
+       lowpass_centre.toml on the new layout
+     - open, a stretch row
+   * - D68
+     - Folding res_high_po by halves changes its resistance
+     - Each segment of res_high_po has its own contact heads, so 32
+       segments of 32.5 um read 1.8 % above 16 of 65 um (issue 24).
+     - low
+     - lp_rcm's segments are 31.895 um, from the card of the combined
+       models that signoff and the tests use, within 0.06 % of the old
+       resistor from -40 to 85 C at every corner.
+     - ``tests/test_bias_bench.py``, the folded resistor against the old
+       one on the kit's card
+     - closed
+   * - D69
+     - A bridge could run through a part whose ports stand high
+     - Stairs and bridges stood below the lowest port of a column, not its
+       lowest part, so a floorplan with lp_bias lowest in the tallest
+       column ran a bridge through its lower row and joined vdd to vss
+       (issue 24, found while drawing the floorplans).
+     - high
+     - Stairs and bridges stand below every part's box.
+     - ``tests/test_layout.py``, bridges below a lowest part whose ports
+       stand high
+     - closed
+   * - D70
+     - A pair with one net alone in a channel went unshielded
+     - A floorplan with one loop about each axis left sm1 and sm2 each
+       alone in a channel, without the shields and equal neighbours of a
+       pair (issue 24).
+     - low
+     - layout.py splits a pair about an axis, each net beside it with a
+       shield outside, and refuses any other lone net of a pair.
+     - ``tests/test_layout.py``, a lone net and a pair across two axes
+       refused
+     - closed
+   * - D71
+     - Long bridges coupled the pairs unequally
+     - On the floorplan of two axes the unshielded bridges gave inn
+       27.8 fF to yp against 6.6 fF for inp (issue 24).
+     - medium
+     - A vss line between the bridges of every pair, and both bridges of
+       a pair span the tracks of both its nets: inp and inn now have
+       6.6 fF and 6.3 fF to yp.
+     - ``tests/test_layout.py``, the bridges of every pair between two vss
+       lines and of equal length; wiring.py on the named run's extraction
+     - closed
+   * - D72
+     - The two loops' gates side by side coupled the loops
+     - On the floorplan of two axes cmg1 and cmg2 ran side by side on the
+       long bridges (30 fF), and signoff/lowpass_crossings.toml missed
+       cm_step_y_overshoot at tt_split_rh_cl and -40 C, 4.229 mV against
+       4 mV, at commit 5bfa9d8 (issue 24).
+     - high
+     - The bias nets stand in the order cmg1, cmref, nb, vss, vdd, pb,
+       cmg2, with the two gates at the two ends (2.071 mV at that point
+       in a scratch run).
+     - tt_split_rh_cl, already a corner of signoff/lowpass_crossings.toml
+       in CI; the named run of that configuration on the new layout
+     - closed

@@ -338,11 +338,11 @@ COLUMNS = (
 )   # each axis as its left and right column, from left to right; each column from top to bottom
 BLOCK_PAIRS = [("inp", "inn"), ("yp", "yn"), ("outp", "outn"), ("sm1", "sm2")]
 INNER = ("yp", "yn", "sm1", "sm2")     # nets of the top that the benches reach, labelled beside the ports but no pins
-# The gates of the two loops stand at the two ends, five nets apart. Side by side on the long bridges of two axes
-# they coupled 30 fF, and a step of the inputs' common mode reached the y loop through it (cm_step_y_overshoot
-# 4.23 mV against 4 mV at tt_split_rh_cl and -40 C). nb stands beside vss and pb beside vdd, so that a step of vdd
-# reaches the gates of the pmos loads, which follow vdd, and not the tails' nb.
-BIAS_ORDER = ["cmg1", "cmref", "nb", "vss", "vdd", "pb", "cmg2"]
+# The gate of the input loop, cmg1, stands at the end beside vdd, which a step of vdd must reach so that the input
+# loads follow it, and the gate of the y loop, cmg2, two nets away with pb and vdd between them. On the long bridges
+# of two axes the two gates side by side coupled 30 fF, and a step of the inputs' common mode reached the y loop
+# through it. nb stands beside vss, so that a step of vdd does not reach the tails' nb (doc/lowpass_layout.md).
+BIAS_ORDER = ["cmref", "nb", "vss", "cmg2", "pb", "vdd", "cmg1"]
 PART_GAP = 3000         # between parts of a column, and between the columns of two axes
 BAND = 2000             # between the columns and the bridges
 RING_GAP = 2000         # between everything inside and the block's p-tap ring

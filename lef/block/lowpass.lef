@@ -44,7 +44,7 @@ MACRO lowpass
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 84.795 0.125 85.195 1.125 ;
+        RECT 85.595 0.125 85.995 1.125 ;
     END
   END vdd
   PIN vss
@@ -52,7 +52,7 @@ MACRO lowpass
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 83.995 0.125 84.395 1.125 ;
+        RECT 83.195 0.125 83.595 1.125 ;
     END
   END vss
   OBS
@@ -63,9 +63,10 @@ MACRO lowpass
     LAYER met2 ;
       RECT 0.000 0.000 73.315 1.125 ;
       RECT 75.075 0.000 78.115 1.125 ;
-      RECT 79.875 0.000 83.715 1.125 ;
-      RECT 85.475 0.000 358.170 167.835 ;
-      RECT 0.000 1.125 85.475 167.835 ;
+      RECT 79.875 0.000 82.915 1.125 ;
+      RECT 83.875 0.000 85.315 1.125 ;
+      RECT 86.275 0.000 358.170 167.835 ;
+      RECT 0.000 1.125 86.275 167.835 ;
     LAYER met3 ;
       RECT 0.000 0.000 358.170 167.835 ;
     LAYER met4 ;

@@ -1294,9 +1294,13 @@ open until the step that builds their test.
        cm_step_y_overshoot at tt_split_rh_cl and -40 C, 4.229 mV against
        4 mV, at commit 5bfa9d8 (issue 24).
      - high
-     - The bias nets stand in the order cmg1, cmref, nb, vss, vdd, pb,
-       cmg2, with the two gates at the two ends (2.071 mV at that point
-       in a scratch run).
+     - The bias nets stand in the order cmref, nb, vss, cmg2, pb, vdd,
+       cmg1: the input loop's gate at the end beside vdd, the y loop's two
+       nets away. An order with cmg1 far from vdd (commit 5ecf3ba) mended
+       the row but missed vdd_step_input_overshoot at all 33 points
+       (8.32 mV to 10.61 mV against 5 mV). The kept order read 3.412 mV
+       and 4.483 mV at the two binding points in scratch runs, less margin
+       than the two-column floorplan's.
      - tt_split_rh_cl, already a corner of signoff/lowpass_crossings.toml
        in CI; the named run of that configuration on the new layout
      - closed

@@ -138,7 +138,20 @@ The two MIM arrays thus stand side by side about the first axis, with the loads 
 
 Each column has its own channel of vertical met2 tracks beside its axis, and a met3 line runs from each port to its net's track. A net of more than one channel joins its tracks with a met3 bridge below the columns, where no line runs. The whole block stands in a p-tap ring with li1 and met1 all round, tied to vss.
 
-- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in every channel that holds it, so both nets of a pair have the same neighbours along the tracks. Beside the pairs the channels hold cmg1, cmref, nb, vss, vdd, pb and cmg2 in that order, so that the tails' bias nb stands beside vss, pb beside vdd, and the gates of the two loops at the two ends, five nets apart. With cmg1 and cmg2 side by side, as in the two-column floorplan, the long bridges of two axes coupled them by 30 fF, and the first run of signoff/lowpass_crossings.toml on this floorplan (commit 5bfa9d8) missed cm_step_y_overshoot at tt_split_rh_cl and -40 C, 4.229 mV against 4 mV, where the two-column floorplan read 3.208 mV: a step of the inputs' common mode moved cmg1 and, through that coupling, the y loop. `signoff sim signoff/lowpass_crossings.toml cm --corner tt_split_rh_cl --at temp=-40` on scratch copies of that commit with other orders read 3.934 mV with pb between the two gates, 3.429 mV, 2.792 mV and 1.033 mV with cmg1 moved one, two and three places towards the pairs, and 2.071 mV with cmg1 at the end beside the pairs. We took the last, the one that puts the whole bias group between the two gates, rather than the least figure, which rests on cmg1's coupling to cmref and nb.
+- Each differential pair (inp and inn, yp and yn, outp and outn, sm1 and sm2) stands between two vss shields in every channel that holds it, so both nets of a pair have the same neighbours along the tracks. Beside the pairs the channels hold cmref, nb, vss, cmg2, pb, vdd and cmg1 in that order. nb stands beside vss, so that a step of vdd does not reach the tails' bias, cmg1, the gate of the input loads, stands at the end beside vdd, which a step of vdd must reach so that those loads follow it, and cmg2, the gate of the y loads, two nets away from cmg1. The two-column floorplan held cmref, nb, vss, vdd, pb, cmg1 and cmg2. On the long bridges of two axes that order coupled cmg1 and cmg2 by 30 fF, and the first run of signoff/lowpass_crossings.toml on this floorplan (commit 5bfa9d8) missed cm_step_y_overshoot at tt_split_rh_cl and -40 C, 4.229 mV against 4 mV, where the two-column floorplan read 3.208 mV: a step of the inputs' common mode moved cmg1 and, through that coupling, the y loop. Moving cmg1 away from cmg2 and from vdd (cmg1, cmref, nb, vss, vdd, pb, cmg2, commit 5ecf3ba) mended that row but missed vdd_step_input_overshoot at all 33 points, 8.32 mV to 10.61 mV against 5 mV, because cmg1 no longer followed vdd. We then ran the two binding points, the common-mode step at tt_split_rh_cl and -40 C and the vdd step at ff_passives_low and 85 C, with `signoff sim signoff/lowpass_crossings.toml cm` on scratch copies of commit fff52e6 with other orders:
+
+| Order beside the pairs | cm step, y overshoot (mV), at most 4 | vdd step, input overshoot (mV), at most 5 | vdd step, y overshoot (mV), at most 4.5 |
+|---|---|---|---|
+| cmref, nb, vss, vdd, pb, cmg1, cmg2 (two columns) | 4.229 | 3.362 | 2.384 |
+| cmref, nb, vss, vdd, cmg1, pb, cmg2 | 3.934 | 3.344 | 2.377 |
+| cmref, nb, vss, pb, cmg1, vdd, cmg2 | 3.810 | 4.813 | 2.472 |
+| cmref, nb, vss, vdd, cmg2, pb, cmg1 | 3.900 | 4.549 | 2.428 |
+| cmref, nb, vss, cmg1, vdd, pb, cmg2 | 3.429 | 5.601 | 2.408 |
+| cmref, nb, vss, cmg1, vdd, cmg2, pb | 3.453 | 5.828 | 2.450 |
+| cmg2, cmref, nb, vss, pb, vdd, cmg1 | 3.559 | 7.871 | 5.543 |
+| cmref, nb, vss, cmg2, pb, vdd, cmg1 (kept) | 3.412 | 4.483 | 2.381 |
+
+The kept order leaves 0.59 mV and 0.52 mV on the two rows at those points, less than the two-column floorplan's 0.79 mV and 1.71 mV. The long bridges that join the two axes carry both gates, so no order gives both the margins of the two-column floorplan.
 - sm1 and sm2 are the one pair whose nets come from different parts of a column pair, one from each loop. They are split about the second axis, each on the track next to the axis with a shield on its outer side, so the two loops and their tracks mirror each other. Any other pair must have both nets in one channel, and layout.py refuses a floorplan that leaves one net of a pair alone in a channel. The two loops must therefore stand about one axis.
 - The bridges stand in the order of a channel, each pair between two vss lines, and both bridges of a pair span the tracks of both its nets, so they have the same length and the same neighbours. The two tracks of a pair run the same height, in one channel or split about an axis. The bridges run about 220 um across the block, and before the vss lines were added between them the extraction gave inn 27.8 fF to yp against 6.6 fF for inp, yn 22.6 fF to outp and sm1 21.4 fF to outn. With the lines, inp and inn have 6.6 fF and 6.3 fF to yp. The lines from the ports are not shielded.
 - lp_c2, lp_c3 and lp_ccomp are reached where their met3 buses end at the array's side. The bottom plates of lp_ccomp (sm1 and sm2) end at its foot, so a staircase of met3 takes them down below the array and across to the channel. A part with such feet must stand lowest in its column, and layout.py refuses any other order.

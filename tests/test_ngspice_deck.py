@@ -15,10 +15,10 @@ EXTRACTED = ROOT / "build/extracted/lowpass.spice"
 OSDI = ROOT / "build/va/lowpass.osdi"
 NAMES = ("idd_ua", "model_idd_ua", "f3db_mhz", "gain100k_db", "model_f3db_mhz", "model_gain100k_db")
 
-# signoff run of signoff/lowpass.toml at commit 4adf023, tt and 27 C, on Magic's extraction with capacitance only:
+# signoff run of signoff/lowpass.toml at commit 51c18a2, tt and 27 C, on Magic's extraction with capacitance only:
 # f3db, the gain at 100 kHz and the supply current from the ac bench, the model's f3db from the model bench.
 # Relative tolerances, and absolute in dB for the gain.
-SIGNOFF = {"f3db_mhz": 0.995221, "gain100k_db": -0.220619, "idd_ua": 33.9267, "model_f3db_mhz": 0.9888018}
+SIGNOFF = {"f3db_mhz": 0.994338, "gain100k_db": -0.220562, "idd_ua": 33.9266, "model_f3db_mhz": 0.9888018}
 TOLERANCE = {"f3db_mhz": 1e-3, "gain100k_db": 1e-3, "idd_ua": 1e-3, "model_f3db_mhz": 1e-3}
 
 

@@ -53,7 +53,7 @@ A group that reuses lowpass takes these views. Each is written from the project'
 
 The model has the block's ports and takes f0, q, gm, the supply current, the inductor's loss, the tail current and the common mode as parameters, whose defaults come from the sizing at tt and 27 C. designs/lowpass/lowpass_model.spice places it as the subcircuit lowpass_model, once ngspice has loaded build/va/lowpass.osdi (`osdi` in .spiceinit, or `pre_osdi` in the deck's control section). signoff/lowpass.toml runs it beside the extracted netlist and holds its f3db, gain, Zin, phase, the resonance of Zin and the supply current within its rows.
 
-The ngspice deck runs the extracted netlist and the model side by side with the ac bench's sources at tt, 1.8 V and 27 C, without signoff, and prints the supply current, the gain at 100 kHz and f3db of each (`ngspice -b designs/lowpass/ngspice/lowpass_ac.sp` after `make views`, with PDK_ROOT set). It reads f3db 0.995221 MHz for the block, as the run of signoff/lowpass.toml at commit 4adf023 does. The schematic reads 1.0510 MHz there (sizing.py's SCHEMATIC_F3DB), 5.6 % higher, because it lacks the wiring, so a user who simulates lowpass should take the extracted netlist. In xschem, point XSCHEM_LIBRARY_PATH at symbols/ (designs/lowpass/xschem/xschemrc shows how) and include build/extracted/lowpass.spice, or build/spice/lowpass.spice for the schematic, with the kit's models.
+The ngspice deck runs the extracted netlist and the model side by side with the ac bench's sources at tt, 1.8 V and 27 C, without signoff, and prints the supply current, the gain at 100 kHz and f3db of each (`ngspice -b designs/lowpass/ngspice/lowpass_ac.sp` after `make views`, with PDK_ROOT set). It reads f3db 0.994338 MHz for the block, as the run of signoff/lowpass.toml at commit 51c18a2 does. The schematic reads 1.0543 MHz there (sizing.py's SCHEMATIC_F3DB), 6.0 % higher, because it lacks the wiring, so a user who simulates lowpass should take the extracted netlist. In xschem, point XSCHEM_LIBRARY_PATH at symbols/ (designs/lowpass/xschem/xschemrc shows how) and include build/extracted/lowpass.spice, or build/spice/lowpass.spice for the schematic, with the kit's models.
 
 ## Netlists and simulation settings
 

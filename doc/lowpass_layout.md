@@ -233,34 +233,40 @@ The LEF size, 347.660 um by 199.330 um, is the box of everything drawn, whose lo
 
 ### Sign-off of the block
 
-The floorplan of two axes was signed off on 2026-12-22, on the tree of commit 8c9fef1, after `make cells lowpass parts` and `make lef`. `signoff run signoff/lowpass.toml --only drc,lvs,pex,lef -j 2` passed all four checks, and `--only rebuilt` passed too:
+`signoff run` of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml on the tree of commit 51c18a2 (2026-12-22, 3 cores each, one after the other), the floorplan of two axes with the folded lp_bias and the unit of 9.23 um, each ended in SIGNOFF PASS, in 223 s, 311 s and 31 s:
 
 | Check | Result |
 |---|---|
 | drc | passes in KLayout and Magic |
-| lvs | 305 devices and 6 ports match |
-| pex | passes, 2,791 fF of wiring in all |
-| lef | 3 of 3 items, 347.66 um by 199.33 um, 6 pins, every piece of metal under a PIN or an OBS |
+| lvs | matches, 6 ports |
+| pex | passes |
+| lef | passes, 358.17 um by 167.835 um, and lef/block/lowpass.lef equals the build (`[[rebuilt]]`) |
+| faults | 7 of 7 caught (the four of the block and the three of the model) |
+| spec | every binding row met at the specification's 9 points and at every crossing and temperature on the extracted netlist; f3db_centre 0.9893 MHz and f3db_binding_crossing 0.7265 MHz with wire resistance; the area stretch row missed at 60,113 um2 |
 
-lowpass.area_um2 was 69,299.1 um2. `make rules` passed guardring.1 on the block (145 MOS devices in 40 diffusion islands), and tests/test_layout.py, tests/test_user_lvs.py and tests/test_abstracts.py passed (111 tests, and 112 at f515af0, which adds the test of the vss lines between the bridges). We did not run the spec rows, the faults or the crossings on this floorplan, and the block has not been re-centred on its extraction. The wiring capacitance of its nodes, from that run's extracted netlist by `python3 designs/lowpass/wiring.py`, against the two-column floorplan (run of the re-centring commit, below):
+The worst figures of the crossings moved little from the two-column floorplan: f3db 0.7295 MHz at ss with both passives high and -40 C (0.7298 MHz before), the supply 46.74 uA, cm_step_y_overshoot 3.412 mV (3.208 mV) and vdd_step_input_overshoot 4.483 mV (3.295 mV), both at the points of the table of orders above. f3db_spread reads 3.73 % over its 30 samples, within 5 %; lp_rcm's 32 segments and the new floorplan's device order give the samples other draws. The datasheet gives every row's worst.
 
-| Node | Wiring (fF) | Largest share (fF) | Two columns (fF) |
-|---|---|---|---|
-| inp | 343.1 | 172.0 to vss | 309.2 |
-| inn | 351.5 | 174.7 to vss | 318.4 |
-| yp | 503.4 | 259.1 to vss | 454.1 |
-| yn | 507.3 | 265.9 to vss | 457.1 |
-| outp | 96.7 | 41.6 to vss | 46.8 |
-| outn | 96.6 | 42.0 to vss | 46.6 |
-| sm1 | 129.2 | 60.6 to vss | 100.6 |
-| sm2 | 130.7 | 63.0 to vss | 103.1 |
-| nb | 181.0 | 97.0 to vss | 175.5 |
-| pb | 120.9 | 65.2 to vdd | 122.1 |
-| cmref | 135.8 | 63.7 to vss | 130.4 |
-| cmg1 | 97.6 | 30.9 to cmg2 | 76.2 |
-| cmg2 | 88.6 | 30.9 to cmg1 | 60.6 |
+The wiring capacitance of the block's nodes, from signoff's extracted netlist of the lowpass run at 51c18a2 by `python3 designs/lowpass/wiring.py`, against the first drawing of the floorplan of two axes (commit 8c9fef1, lp_bias as before and the unit of 9.245 um) and the two-column floorplan (the run of the re-centring commit, below):
 
-The longer bridges add about 34 fF to each input, 50 fF to each y node and 50 fF to each output, most of it to the vss lines beside them. The added capacitance on the inputs and y lowers f3db until the block is re-centred. nb and cmref, neighbours on the bridges, have 50.9 fF between them, and cmg1 and cmg2 30.9 fF.
+| Node | Wiring (fF) | Largest share (fF) | Two axes at 8c9fef1 (fF) | Two columns (fF) |
+|---|---|---|---|---|
+| inp | 330.1 | 164.9 to vss | 343.1 | 309.2 |
+| inn | 338.6 | 167.6 to vss | 351.5 | 318.4 |
+| yp | 485.3 | 249.2 to vss | 503.4 | 454.1 |
+| yn | 489.2 | 256.0 to vss | 507.3 | 457.1 |
+| outp | 88.9 | 37.3 to vss | 96.7 | 46.8 |
+| outn | 88.9 | 37.7 to vss | 96.6 | 46.6 |
+| sm1 | 119.3 | 54.4 to vss | 129.2 | 100.6 |
+| sm2 | 120.7 | 56.9 to vss | 130.7 | 103.1 |
+| nb | 176.9 | 92.8 to vss | 181.0 | 175.5 |
+| pb | 122.8 | 61.4 to vdd | 120.9 | 122.1 |
+| cmref | 122.6 | 58.9 to vss | 135.8 | 130.4 |
+| cmg1 | 84.1 | 41.4 to vdd | 97.6 | 76.2 |
+| cmg2 | 91.9 | 43.8 to vss | 88.6 | 60.6 |
+
+At 8c9fef1 `signoff run signoff/lowpass.toml --only drc,lvs,pex,lef -j 2` passed all four checks on the first drawing of the floorplan of two axes (347.66 um by 199.33 um, 69,299.1 um2, lvs 305 devices and 6 ports), `make rules` passed guardring.1, and tests/test_layout.py, tests/test_user_lvs.py and tests/test_abstracts.py passed.
+
+Against the two-column floorplan the longer bridges add about 21 fF to each input, 31 fF to each y node and 42 fF to each output, most of it to the vss lines beside them, and the re-centring took the unit from 9.245 um to 9.23 um for it. nb and cmref, neighbours on the bridges, have 45.4 fF between them, and cmg1 and cmg2 3.7 fF, where they had 30.9 fF side by side at 8c9fef1. inp and inn have 6.6 fF and 6.3 fF to yp.
 
 The runs below are of the two-column floorplan (232.015 um by 330.080 um). `signoff run` of signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml on 2026-12-22, on the tree of the commit that re-centred the block on its extraction, each ended in SIGNOFF PASS:
 

@@ -71,7 +71,7 @@ datasheet:
 
 # 300 mismatch samples of the ac bench at tt, outside CI, first on the schematic, whose spread is recorded in
 # designs/lowpass/montecarlo.toml for the mismatch budget's test, then on the extracted netlist.
-montecarlo: lowpass
+montecarlo: lowpass model
 	signoff sim signoff/lowpass.toml ac --schematic --corner tt --samples 300
 	$(PYTHON) designs/lowpass/montecarlo.py --netlist schematic --samples 300
 	signoff sim signoff/lowpass.toml ac --corner tt --samples 300

@@ -1304,3 +1304,13 @@ open until the step that builds their test.
      - tt_split_rh_cl, already a corner of signoff/lowpass_crossings.toml
        in CI; the named run of that configuration on the new layout
      - closed
+   * - D73
+     - make montecarlo failed on a clean clone
+     - The target built the block but not the model, and signoff/lowpass.toml
+       loads build/va/lowpass.osdi in every bench, so all 300 samples failed
+       with "there is no file build/va/lowpass.osdi" (issue 24).
+     - low
+     - ``make montecarlo`` depends on ``make model`` as well.
+     - the run of make montecarlo on a clean clone for the new layout
+       (doc/lowpass_design.md)
+     - closed

@@ -611,7 +611,10 @@ open until the step that builds their test.
        as Magic joins them, so the nodeset cannot reach more of them than
        yp, yn, sm1 and sm2. A false point at a corner of CI would read as
        a negative supply current and fail spec:supply.
-     - doc/lowpass_design.md, mismatch budget
+     - doc/lowpass_design.md, mismatch budget; on the floorplan of two
+       axes, samples 69 and 228 of the 300 on the extraction settled the
+       ac analysis on a false point (gain -197 dB), which stopped make
+       montecarlo (doc/lowpass_design.md, The floorplan of two axes)
      - open
    * - D23
      - The model's gain could have the wrong sign and pass

@@ -382,6 +382,19 @@ The paired run was made on the tree of commit 6dcc43b on 2026-12-22 with 2 cores
 
 So the extraction's lower spread at commit dbe92ba was the scatter of two independent estimates. The budget of the schematic lies within one standard error of the extracted netlist's paired figure as well.
 
+### The floorplan of two axes
+
+`make montecarlo` on a clean clone of commit 5685ee2 (2026-12-22, 3 cores, 172 s), the floorplan of two axes with the folded lp_bias and the unit of 9.23 um (doc/lowpass_layout.md):
+
+| Netlist | Samples measured | sigma over mean of f3db | f3db (MHz) |
+|---|---|---|---|
+| schematic | 300 of 300 | 3.406 % | 0.949 to 1.141 |
+| extraction with capacitance only | 298 of 300 | 3.095 % | 0.914 to 1.083 |
+
+- designs/lowpass/montecarlo.toml now records the schematic's 3.406 %. The budget of `python3 designs/lowpass/sizing.py` at the same commit is 3.228 % over 393 sources (lp_rcm's 32 segments add sources), 0.178 points or 1.3 standard errors below it, and tests/test_mismatch_budget.py passes.
+- In samples 69 and 228 of the extraction the ac analysis settled on a false operating point, as in sample 287 of the paired run (gain -197 dB at 100 kHz, Zin 57 ohm, with a supply current of 35.79 uA in sample 69), so f3db had no value, signoff reported the spread as not measured and `make montecarlo` stopped with an error after recording the schematic. The 3.095 % is taken over the other 298 samples from each sample's run.log. Design review D22 keeps this open.
+- lp_rcm's 32 segments and Magic's device order on the new layout give each seed other draws than before, so these figures are new samples, not a repeat of the ones above.
+
 ## Common-mode loops
 
 `benches/cm.sp` runs one transient from the operating point. At 5 us a common-mode current of 0.5 uA steps into each input, and at 25 us vdd steps up by 50 mV, each in 10 ns. For the input common mode, (v(inp) + v(inn)) / 2, and the y common mode, (v(yp) + v(yn)) / 2, it prints after each step the shift, the overshoot (the largest excursion beyond the range from the value before the step to the final value) and the settling time into a band of 1 mV or 10 % of the shift, whichever is larger. A loop still moving at the end of its 19.9 us window reads 15 us or more. The bench and its comparison with an ideal model of known loops are in tests/test_cm_bench.py.

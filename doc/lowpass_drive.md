@@ -22,7 +22,7 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Sweep
 
-`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. `make drive` then runs the same study with signoff/lowpass_drive_rc.toml, whose rows name the crossing that binds Rs and Cs (ss with both passives high, -40 C), on the extraction with wire resistance, as signoff/lowpass_centre.toml holds f3db there. Neither is one of the configurations of `make check`. signoff/lowpass_centre.toml holds one point of the second study in CI instead: its row f3db_drive_rs_limit drives the block through the datasheet's least Rs at that crossing, which read 0.70016 MHz in `signoff sim signoff/lowpass_drive_rc.toml drive --corner ss_passives_high --at rs=546000.0` at commit aa93791. Magic's extraction with wire resistance is not the same from one run to the next: ten runs of `signoff sim signoff/lowpass_centre.toml drive --corner ss_passives_high` at commit 04e1a9f gave six different netlists, whose wires are split at other points, and read 0.70011 MHz eight times and 0.70016 MHz twice. The row therefore holds with 0.00011 MHz to spare in the worse of the two, about half a kOhm of Rs. A change of the layout that moves the edge past the published limit fails that row, and tests/test_datasheet.py holds the row's Rs to the datasheet's.
+`make drive` runs designs/lowpass/drive.py, which drives `signoff sim signoff/lowpass_drive.toml drive` on Magic's extraction. signoff/lowpass_drive.toml holds the specification's corners (tt, ss, ff) and the crossings of signoff/lowpass_crossings.toml, fs_high_supply among them, each at -40, 27 and 85 C, 39 conditions in all, and the specification's ac rows at their own limits on the drive bench. `make drive` then runs the same study with signoff/lowpass_drive_rc.toml, whose rows name the crossing that binds Rs and Cs (ss with both passives high, -40 C), on the extraction with wire resistance, as signoff/lowpass_centre.toml holds f3db there. Neither is one of the configurations of `make check`. signoff/lowpass_centre.toml holds one point of the second study in CI instead: its row f3db_drive_rs_limit drives the block through the datasheet's least Rs at that crossing, which read 0.700155 MHz in the named run of signoff/lowpass_centre.toml at commit 51c18a2 (0.70016 MHz in `signoff sim signoff/lowpass_drive_rc.toml drive --corner ss_passives_high --at rs=546000.0` at commit aa93791, on the two-column floorplan). Magic's extraction with wire resistance is not the same from one run to the next: ten runs of `signoff sim signoff/lowpass_centre.toml drive --corner ss_passives_high` at commit 04e1a9f gave six different netlists, whose wires are split at other points, and read 0.70011 MHz eight times and 0.70016 MHz twice. The row therefore holds with 0.00011 MHz to spare in the worse of the two, about half a kOhm of Rs. A change of the layout that moves the edge past the published limit fails that row, and tests/test_datasheet.py holds the row's Rs to the datasheet's.
 
 - One parameter moves at a time, and the others keep their defaults.
 - A coarse grid runs at every condition (Rs from 20 MOhm down to 10 kOhm, Cs from 0.5 pF to 50 pF, the common-mode current from 0.25 uA to 3 uA of each sign, RL from 10 kOhm to 10 MOhm, the output voltage from 0.85 V down to 0.2 V and from 0.95 V up to 2.6 V).
@@ -35,28 +35,28 @@ tests/test_drive.py runs the bench on the ideal model of lowpass (tests/cases/lo
 
 ## Driving conditions
 
-We ran two studies, both with `make drive`'s commands:
+We ran two studies on the floorplan of two axes (doc/lowpass_layout.md), both with `make drive`'s commands after `make lowpass`, each in a clone of commit 51c18a2 with a clean tree, on 2026-12-22:
 
-- signoff/lowpass_drive.toml on the extraction with capacitance only: `python3 designs/lowpass/drive.py --out build/drive --jobs 4` after `make lowpass`, in a clone of commit d2abddb whose only changes were two untracked logs of the run, ended 2026-12-22 15:39 UTC after 2029 s (8130 points and the two combined runs). The run before it, at commit 29fb166 without fs_high_supply, gave the same limits.
-- signoff/lowpass_drive_rc.toml, the crossing that binds Rs and Cs alone (ss with both passives high, -40 C) on the extraction with wire resistance: `python3 designs/lowpass/drive.py --config signoff/lowpass_drive_rc.toml --out build/drive_rc --jobs 3` after `make lowpass`, in a clone of commit aa93791 whose only changes were two untracked logs, ended 2026-12-22 15:32 UTC after 1257 s (133 points and the two combined runs).
+- signoff/lowpass_drive.toml on the extraction with capacitance only: `python3 designs/lowpass/drive.py --out build/drive --jobs 3`, 2236 s (8139 points and the two combined runs).
+- signoff/lowpass_drive_rc.toml, the crossing that binds Rs and Cs alone (ss with both passives high, -40 C) on the extraction with wire resistance: `python3 designs/lowpass/drive.py --config signoff/lowpass_drive_rc.toml --out build/drive_rc --jobs 2`, 2042 s (133 points and the two combined runs).
 
-The wires' resistance lowers f3db at that crossing from 0.7298 MHz to 0.7265 MHz with the ideal source, which takes 11 % of its margin and moves the edges of Rs and Cs by 12 % and 6 %. Each limit below is the worst over the two studies, rounded to three digits toward the safe side, and reads as in the datasheet (doc/lowpass_datasheet.md, Driving conditions), which also gives the edge of every corner at its worst temperature and the input DC level at every point. The edge is the last value that held, and the last column gives the first value that failed at the same condition.
+The studies on the two-column floorplan (commits d2abddb and aa93791) gave the same limits but for two: RL was at most 286 kOhm there against 282 kOhm here, and the current out of the inputs is now bound by the study with wire resistance (1.195 uA) rather than the one with capacitance only (1.199 uA), both rounded to 1.19 uA. The wires' resistance lowers f3db at the binding crossing from 0.7295 MHz to 0.7265 MHz with the ideal source, which takes 10 % of its margin and moves the edge of Rs from 492.9 kOhm to 545.3 kOhm and that of Cs from 3.349 pF to 3.162 pF. Each limit below is the worst over the two studies, rounded to three digits toward the safe side, and reads as in the datasheet (doc/lowpass_datasheet.md, Driving conditions), which also gives the edge of every corner at its worst temperature and the input DC level at every point. The edge is the last value that held, and the last column gives the first value that failed at the same condition.
 
 | Condition, each side | Limit | Worst condition | Extraction | First failure there |
 |---|---|---|---|---|
-| source resistance Rs of each input | at least 546 kOhm | ss, passives high, -40 C | wire resistance | 539.4 kOhm, f3db 0.69985 MHz |
-| source capacitance Cs of each input | at most 3.16 pF | ss, passives high, -40 C | wire resistance | 3.208 pF, f3db 0.69992 MHz |
-| DC common-mode current into each input | at most 0.89 uA | ff, passives high, -40 C | capacitance only | 0.8945 uA, gain -1.578 dB |
-| DC common-mode current out of each input | at most 1.19 uA | ss, passives high, -40 C | capacitance only | 1.203 uA, Zin 5.010 kOhm |
-| load resistance RL in series with each output | at most 286 kOhm | tt, res low and cap high, 85 C | capacitance only | 290.2 kOhm, gain -1.509 dB |
-| DC level of the outputs, least | at least 0.415 V | ff, passives low, 85 C | capacitance only | 0.4125 V, gain -1.502 dB |
+| source resistance Rs of each input | at least 546 kOhm | ss, passives high, -40 C | wire resistance | 539.4 kOhm, f3db 0.69983 MHz |
+| source capacitance Cs of each input | at most 3.16 pF | ss, passives high, -40 C | wire resistance | 3.208 pF, f3db 0.69964 MHz |
+| DC common-mode current into each input | at most 0.89 uA | ff, passives high, -40 C | capacitance only | 0.8945 uA, gain -1.571 dB |
+| DC common-mode current out of each input | at most 1.19 uA | ss, passives high, -40 C | wire resistance | 1.199 uA, Zin 5.003 kOhm |
+| load resistance RL in series with each output | at most 282 kOhm | tt, res low and cap high, 85 C | capacitance only | 286.1 kOhm, gain -1.503 dB |
+| DC level of the outputs, least | at least 0.415 V | ff, passives low, 85 C | capacitance only | 0.4125 V, gain -1.500 dB |
 | DC level of the outputs, greatest | vdd (the rows held to 1.82 V, 0.21 V above its 1.62 V) | ss, passives high, -40 C | capacitance only | 1.828 V, supply current -0.11 uA |
 
 The limits are per side: Rs and Cs from each input to ground, the current into or out of each input, and RL in series with each output. A source connected across the inputs needs at least twice the resistance (1.09 MOhm) and at most half the capacitance (1.58 pF), because each side of it sees half its resistance and twice its capacitance to the virtual ground between the inputs.
 
-As a first-order check of the Rs limit, Rs lowers Q by the fraction 1/(gm Rs), and near a Q of 0.707 f3db falls by the same fraction, so Rs must be at least 1/(gm x margin), where the margin is the fraction by which f3db may fall. At the binding crossing on the extraction with wire resistance the ideal run reads gm (the real part of the input admittance at 1 MHz) as 47.93 uS and f3db as 0.7265 MHz, a margin of 3.64 % above 0.7 MHz, which gives 573 kOhm against the study's 546 kOhm. The estimate is 5 % high because the rest of the block also shapes the response (see Source resistance against the formula). tests/test_drive.py holds the estimate to the formula of the half circuit within 0.3 % at a margin of 3 %.
+As a first-order check of the Rs limit, Rs lowers Q by the fraction 1/(gm Rs), and near a Q of 0.707 f3db falls by the same fraction, so Rs must be at least 1/(gm x margin), where the margin is the fraction by which f3db may fall. At the binding crossing on the extraction with wire resistance the ideal run reads gm (the real part of the input admittance at 1 MHz) as 47.84 uS and f3db as 0.7265 MHz, a margin of 3.65 % above 0.7 MHz, which gives 573 kOhm against the study's 546 kOhm. The estimate is 5 % high because the rest of the block also shapes the response (see Source resistance against the formula). tests/test_drive.py holds the estimate to the formula of the half circuit within 0.3 % at a margin of 3 %.
 
-- Rs and Cs are both limited by the low side of f3db where the passives are high, which is where the ideal source leaves only 0.0265 MHz of margin with wire resistance (0.0298 MHz with capacitance only). Rs adds damping and lowers Q. Cs adds to C2, which lowers f0 faster than the rise of Q lifts f3db.
+- Rs and Cs are both limited by the low side of f3db where the passives are high, which is where the ideal source leaves only 0.0265 MHz of margin with wire resistance (0.0295 MHz with capacitance only). Rs adds damping and lowers Q. Cs adds to C2, which lowers f0 faster than the rise of Q lifts f3db.
 - The common-mode current moves the input loop, which drives only a quarter of the load current. Into the inputs the gain falls by several dB within a few tenths of a uA past the edge (-7.1 dB at 1.25 uA at tt and -40 C), so the edge is the end of the loop's range rather than a slow drift. Out of the inputs f3db fails first, and Zin at ss with both passives high. Both signs clear the 0.5 uA a side of the cm bench. The range is least at -40 C at every corner, except ss with both passives low, which held the whole grid into the inputs.
 - RL forms a divider with the output resistance of GO and its loads, so the gain reaches -1.5 dB at 286 kOhm to 376 kOhm. The edge is least at 85 C at every corner.
 
@@ -95,16 +95,16 @@ The block holds its inputs at its own common mode, so a DC-coupled source must a
 
 ## Combined source
 
-At the worst condition of Rs (ss, passives high, -40 C) each study ran Rs and Cs together, once at its own two limits and once at 100 kOhm and 2 pF, a typical mixer. The formula is that of the next section with Cs added to C, taking G, C and L from the ideal run of the same study at the same condition (G 47.6 uS with capacitance only, 47.9 uS with wire resistance), and each shift is taken from its own value with the ideal source.
+At the worst condition of Rs (ss, passives high, -40 C) each study ran Rs and Cs together, once at its own two limits and once at 100 kOhm and 2 pF, a typical mixer. The formula is that of the next section with Cs added to C, taking G, C and L from the ideal run of the same study at the same condition (G 47.6 uS with capacitance only, 47.8 uS with wire resistance), and each shift is taken from its own value with the ideal source. The runs are those of commit 51c18a2 above.
 
 | Extraction | Source | Rs (kOhm) | Cs (pF) | f3db of the bench (MHz) | f3db of the formula (MHz) | Rows missed |
 |---|---|---|---|---|---|---|
-| capacitance only | ideal | - | 0 | 0.7298 | 0.7020 | none |
-| capacitance only | both limits | 485.9 | 3.349 | 0.6811 (-6.7 %) | 0.6605 (-5.9 %) | f3db |
-| capacitance only | typical mixer | 100 | 2 | 0.6044 (-17.2 %) | 0.5783 (-17.6 %) | f3db |
-| wire resistance | ideal | - | 0 | 0.7265 | 0.6950 | none |
-| wire resistance | both limits | 545.3 | 3.162 | 0.6829 (-6.0 %) | 0.6592 (-5.2 %) | f3db |
-| wire resistance | typical mixer | 100 | 2 | 0.6023 (-17.1 %) | 0.5727 (-17.6 %) | f3db |
+| capacitance only | ideal | - | 0 | 0.7295 | 0.7017 | none |
+| capacitance only | both limits | 492.9 | 3.349 | 0.6811 (-6.6 %) | 0.6605 (-5.9 %) | f3db |
+| capacitance only | typical mixer | 100 | 2 | 0.6042 (-17.2 %) | 0.5780 (-17.6 %) | f3db |
+| wire resistance | ideal | - | 0 | 0.7265 | 0.6953 | none |
+| wire resistance | both limits | 545.3 | 3.162 | 0.6827 (-6.0 %) | 0.6592 (-5.2 %) | f3db |
+| wire resistance | typical mixer | 100 | 2 | 0.6022 (-17.1 %) | 0.5728 (-17.6 %) | f3db |
 
 - Each limit takes the whole margin of f3db alone, so both together put f3db 0.017 MHz to 0.019 MHz below its row. The limits of the table hold one at a time and only then.
 - The typical mixer misses f3db by 0.098 MHz at this condition with wire resistance. Every other row held in every run.
@@ -121,13 +121,13 @@ while f0 = 1 / (2 pi sqrt(L C)) is unchanged. We took G, C and L from the input 
 | Quantity | Ideal source | Rs = 200 kOhm |
 |---|---|---|
 | G (uS) | 57.75 | 62.75 |
-| C, L | 6.260 pF, 4.142 mH | same |
-| Q of the formula | 0.673 | 0.620 |
-| f3db of the formula (MHz) | 0.9387 | 0.8537 (-9.1 %) |
-| f3db of the bench (MHz) | 0.9952 | 0.9129 (-8.3 %) |
+| C, L | 6.271 pF, 4.145 mH | same |
+| Q of the formula | 0.674 | 0.620 |
+| f3db of the formula (MHz) | 0.9380 | 0.8531 (-9.1 %) |
+| f3db of the bench (MHz) | 0.9943 | 0.9122 (-8.3 %) |
 
-The formula reads 5.7 % below the bench with the ideal source, because it takes only the input node and the rest of the block shapes the response too. The offset stays nearly the same at 200 kOhm (6.5 %). The shift that Rs causes agrees within 0.8 points. The fitted C is 11 % above 2 C2 (5.65 pF) because of the devices and the wiring of the input nodes, and G is 4 % above the 55.44 uS of GR that sizing.py reads on the schematic.
+The formula reads 5.7 % below the bench with the ideal source, because it takes only the input node and the rest of the block shapes the response too. The offset stays nearly the same at 200 kOhm (6.5 %). The shift that Rs causes agrees within 0.8 points. The fitted C is 11 % above 2 C2 (5.63 pF) because of the devices and the wiring of the input nodes, and G is 4 % above the 55.44 uS of GR that sizing.py reads on the schematic.
 
 ## Runs
 
-The study with capacitance only took 33 min 49 s (2029 s inside drive.py) with four signoff runs at a time, and the one with wire resistance 20 min 57 s (1257 s inside drive.py) with three, each with one ngspice thread a run, while other jobs shared the machine. `signoff sim` extracted the layout itself in every call. Every run's deck and log is under build/drive (build/drive_rc for wire resistance)/PARAMETER/grid, round1 to round3 and ideal, by corner, and the two combined runs are under combined/limits and combined/mixer.
+On the floorplan of two axes (commit 51c18a2) the study with capacitance only took 2236 s inside drive.py with three signoff runs at a time, and the one with wire resistance 2042 s with two. On the two-column floorplan they took 2029 s with four and 1257 s with three, each with one ngspice thread a run, while other jobs shared the machine. `signoff sim` extracted the layout itself in every call. Every run's deck and log is under build/drive (build/drive_rc for wire resistance)/PARAMETER/grid, round1 to round3 and ideal, by corner, and the two combined runs are under combined/limits and combined/mixer.

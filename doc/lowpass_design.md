@@ -561,4 +561,4 @@ The tests compare the model with hand figures and with a second simulation. With
 
 ## Driving conditions and views
 
-The driving conditions under which every binding row still holds with a real source and load (least Rs 546 kOhm a side, largest Cs 3.16 pF a side, DC common-mode current from 1.19 uA out of to 0.89 uA into each input, RL up to 286 kOhm, each as the datasheet rounds it toward the safe side) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The datasheet, doc/lowpass_datasheet.md, is written by `make datasheet` from named runs of the three configurations that sign lowpass off (signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml), each row at its worst over all three, and the xschem symbols under symbols/ by `make symbols`.
+The driving conditions under which every binding row still holds with a real source and load (least Rs 546 kOhm a side, largest Cs 3.16 pF a side, DC common-mode current from 1.19 uA out of to 0.89 uA into each input, RL up to 282 kOhm, each as the datasheet rounds it toward the safe side) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The datasheet, doc/lowpass_datasheet.md, is written by `make datasheet` from named runs of the three configurations that sign lowpass off (signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml), each row at its worst over all three, and the xschem symbols under symbols/ by `make symbols`.

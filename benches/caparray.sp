@@ -32,7 +32,7 @@ ac lin 1 1e6 1e6
 * NOMINAL OF A UNIT
 * The kit's cap_mim_m3_1 is 2 fF/um2 over (w + 0.15 um) by (l + 0.15 um).
 let unit_small = 2e-15 * 5.15 * 5.15
-let unit_lowpass = 2e-15 * 9.395 * 9.395
+let unit_lowpass = 2e-15 * 9.38 * 9.38
 
 let w = 2 * pi * 1e6
 let small_a = abs(i(va_sense)) / w

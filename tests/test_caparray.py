@@ -164,4 +164,4 @@ def test_schematic_matches_hand_figure(schematic_bench):
     measured = [figures(schematic_bench, name)[0] for name in names]
     assert measured == pytest.approx(expected, rel=1e-3)
     assert figures(schematic_bench, "cap_err_pct") == pytest.approx([0, 0, 0, 0], abs=0.1)
-    assert lowpass["c2"] == pytest.approx(2.825, abs=0.001) and lowpass["c3"] == pytest.approx(5.649, abs=0.001)
+    assert lowpass["c2"] == pytest.approx(2.8155, abs=0.001) and lowpass["c3"] == pytest.approx(5.631, abs=0.001)

@@ -281,6 +281,12 @@ def test_jobs_below_one_are_refused_in_one_line(jobs):
 
 # CONFIGURATION
 
+LOW_SUPPLY = {"ff_low_supply_passives_high": ("ff", 1.62, "high", "high"),
+              "tt_low_supply_passives_high": ("tt", 1.62, "high", "high"),
+              "ff_low_supply_split_rl_ch": ("ff", 1.62, "low", "high"),
+              "tt_low_supply_split_rl_ch": ("tt", 1.62, "low", "high")}
+
+
 def test_rows_are_the_specification_limits():
     corners, temps, limits = drive.read_config(ROOT / drive.CONFIG)
     spec = tomllib.loads((ROOT / "signoff/lowpass.limits.toml").read_text())
@@ -289,7 +295,14 @@ def test_rows_are_the_specification_limits():
     assert limits == wanted == LIMITS
     assert temps == [-40, 27, 85]
     crossings = tomllib.loads((ROOT / "signoff/lowpass_crossings.toml").read_text())
-    assert set(corners) == {corner["name"] for corner in spec["corner"] + crossings["corner"]}
+    assert set(corners) == {corner["name"] for corner in spec["corner"] + crossings["corner"]} | set(LOW_SUPPLY)
+
+
+def test_low_supply_crossings_set_passives_against_fast_and_typical_transistors():
+    config = tomllib.loads((ROOT / drive.CONFIG).read_text())
+    found = {corner["name"]: corner for corner in config["corner"] if corner["name"] in LOW_SUPPLY}
+    assert {name: (corner["process"], corner["vdd"], corner["res"], corner["cap"]) for name, corner in found.items()} \
+        == LOW_SUPPLY
 
 
 def test_binding_crossing_runs_alone_with_wire_resistance():
@@ -297,12 +310,12 @@ def test_binding_crossing_runs_alone_with_wire_resistance():
     assert limits == LIMITS and temps == [-40]
     centre = tomllib.loads((ROOT / "signoff/lowpass_centre.toml").read_text())
     binding = next(row for row in centre["spec"] if row["name"] == "f3db_binding_crossing")
-    assert corners == binding["corners"] == ["ss_passives_high"]
+    assert corners == binding["corners"] == ["ff_low_supply_passives_high"]
     rc = tomllib.loads((ROOT / "signoff/lowpass_drive_rc.toml").read_text())
     c = tomllib.loads((ROOT / drive.CONFIG).read_text())
     for config in (centre, c):
-        assert next(corner for corner in rc["corner"] if corner["name"] == "ss_passives_high") == \
-            next(corner for corner in config["corner"] if corner["name"] == "ss_passives_high")
+        assert next(corner for corner in rc["corner"] if corner["name"] == "ff_low_supply_passives_high") == \
+            next(corner for corner in config["corner"] if corner["name"] == "ff_low_supply_passives_high")
     assert drive.read_parasitics(ROOT / "signoff/lowpass_drive_rc.toml") == "rc"
     assert drive.read_parasitics(ROOT / "signoff/lowpass_centre.toml") == "rc"
     assert drive.read_parasitics(ROOT / drive.CONFIG) == "c"

@@ -824,7 +824,7 @@ def test_drive_combined_point_without_f3db_is_kept(case):
 def binding_study(case, rs=550.0, cs=3.2, first_order=True):
     """A second drive study, of the crossing that binds Rs and Cs with wire resistance, made from the case's own."""
     study = json.loads((case / "drive.json").read_text())
-    study["config"] = "signoff/lowpass_drive_rc.toml"
+    study["config"] = "tests/cases/datasheet/lowpass_drive_rc.toml"
     place = ("ss_passives_high", -40.0)
     for key, entry in study["summary"].items():
         entry["conditions"] = [item for item in entry["conditions"] if (item["corner"], item["temp"]) == place]
@@ -868,7 +868,8 @@ def test_each_drive_limit_is_the_worst_over_both_studies(case, order):
     sheet = (case / "sheet.md").read_text()
     assert "| source resistance Rs of each input | at least 550 kOhm | ss_passives_high, -40 C | wire resistance |" \
         in sheet
-    assert "- signoff/lowpass_drive_rc.toml on Magic's extraction with wire resistance, at commit 0123456" in sheet
+    assert ("- tests/cases/datasheet/lowpass_drive_rc.toml on Magic's extraction with wire resistance, at commit "
+            "0123456") in sheet
     assert "which gives 700 kOhm against the study's 550 kOhm." in sheet
     assert "| ss_passives_high | wire resistance | 550 (-40 C) | 3.2 (-40 C) |" in sheet
 
@@ -1161,6 +1162,8 @@ def test_sheet_gives_the_drive_study(written):
             f"2026-12-22 00:00 UTC ({CASE / 'drive.json'})") in lines
     assert "Each limit holds with every other condition ideal, because the studies move one condition at a time." \
         in sheet
+    assert ("The limits hold at the corners and temperatures that the studies ran, which the table of corners below "
+            "lists, and were not run at the other crossings of the specification's ranges.") in sheet
     assert ("Each limit is per side: Rs and Cs from each input to ground, the current into or out of each input, "
             "and RL in series with each output. A source connected across the inputs needs at least twice the "
             "resistance and at most half the capacitance given here") in sheet

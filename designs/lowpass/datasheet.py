@@ -1402,8 +1402,9 @@ def render(run, rows, pending, pictures):
         "",
         "Each limit holds with every other condition ideal, because the studies move one condition at a time. It "
         "is the last value at which every binding ac row held at the worst corner and temperature over the "
-        "studies, rounded to three digits toward the safe side. The limits were not run together except at the "
-        "combined points further down.",
+        "studies, rounded to three digits toward the safe side. The limits hold at the corners and temperatures "
+        "that the studies ran, which the table of corners below lists, and were not run at the other crossings of "
+        "the specification's ranges. They were not run together except at the combined points further down.",
         "",
         "Each limit is per side: Rs and Cs from each input to ground, the current into or out of each input, and "
         "RL in series with each output. A source connected across the inputs needs at least twice the resistance "

@@ -229,7 +229,7 @@ lef/block/lowpass.lef is written for a router that must not touch the block:
 
 A pin's way out runs from the pin down to the block's lower edge and is 0.28 um wider than the pin on either side. The kit's technology LEF sets USEMINSPACING OBS OFF, so a router keeps from the obstruction the spacing of its own width, and at over 3 um that is the 0.28 um of m2.3ab. The writer refuses an abstract whose ways out would pass any other metal. met5 is obstructed too, although the block draws none, because the top plates of C2 and C3 are met4 on the high-impedance input and y nodes. A user's router may therefore route around the block outside its LEF size on any layer, and reach each pin only on met2 from below the block's lower edge.
 
-The LEF size, 347.660 um by 199.330 um, is the box of everything drawn, whose lower left corner is the origin of the GDS. It includes the psdm that stands 0.125 um outside the block's p-tap ring. When the LEF size was first made to hold it, the two-column layout moved by 0.125 um in x and y, and apart from that shift and the four pin shapes taken from the inner nets its GDS stayed the same (an XOR of every layer).
+The LEF size, 358.170 um by 167.835 um, is the box of everything drawn, whose lower left corner is the origin of the GDS. It includes the psdm that stands 0.125 um outside the block's p-tap ring. When the LEF size was first made to hold it, the two-column layout moved by 0.125 um in x and y, and apart from that shift and the four pin shapes taken from the inner nets its GDS stayed the same (an XOR of every layer).
 
 ### Sign-off of the block
 

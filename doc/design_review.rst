@@ -1317,3 +1317,11 @@ open until the step that builds their test.
      - the run of make montecarlo on a clean clone for the new layout
        (doc/lowpass_design.md)
      - closed
+   * - D74
+     - The drive study lacked low-supply crossings
+     - ff at 1.62 V, both passives high, -40 C: Rs of 546 kOhm gave f3db
+       0.6945 MHz (issue 32).
+     - medium
+     - Low-supply crossings added, limits restated.
+     - ``tests/test_drive.py``, the named studies
+     - closed

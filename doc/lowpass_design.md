@@ -245,7 +245,7 @@ The block is laid out from its parts (doc/lowpass_layout.md), and every row runs
 | ff, 1.98 V, 85 C | 1.003 / 1.009 | -0.274 / -0.260 | 39.65 / 39.73 | 39.4 / 39.4 | 2.444 / 2.430 |
 | limit | 0.7 to 1.4 | -1.5 to 1.5 | at least 30 | at most 50 | at most 5 |
 
-The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side with capacitance only. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz, and 0.7265 MHz at ss with both passives high at -40 C, so the low-side margin with wire resistance is 0.027 MHz.
+The 30-sample mismatch row reads 2.90 % on the extracted netlist, within its 5 %. `signoff run signoff/lowpass_crossings.toml` in the same tree met every row at every crossing and temperature: f3db from 0.730 MHz (ss with both passives high at -40 C) to 1.344 MHz (ff with both passives low at 85 C), Zin at most 4.07 kOhm there, and the supply at most 46.7 uA (ff with both passives low at 85 C). The worst margin of f3db is 0.030 MHz at the low side and 0.056 MHz at the high side with capacitance only. signoff/lowpass_centre.toml read 0.9895 MHz with wire resistance at tt and 27 C, within 0.5 % of 0.990 MHz, and 0.7265 MHz at ss with both passives high at -40 C. Those crossings left out ff at 1.62 V with both passives high, where f3db is least at -40 C, and the datasheet gives the margin there.
 
 ### Half of the capacitor array open
 
@@ -290,7 +290,7 @@ We ran the ac bench once on the extraction with wire resistance at tt and 27 C (
 | supply | 33.93 uA | 34.03 uA | +0.3 % | 1.6 uA |
 | Zin | 2.508 kOhm | 2.514 kOhm | +0.2 % | 0.25 kOhm |
 
-At tt and 27 C every row of the specification moves by under a tenth of its margin. At the crossing that binds f3db, ss with both passives high at -40 C, f3db falls from 0.7298 MHz to 0.7265 MHz, 11 % of its margin, and the centring row would move by more than its whole tolerance. These two rows therefore run with wire resistance in signoff/lowpass_centre.toml, the unit is sized on that extraction, and signoff/lowpass.toml and signoff/lowpass_crossings.toml keep capacitance only. The common-mode benches were not run with wire resistance. The extraction with resistance holds about 15,000 resistors, and a run of the cm bench on it took several times as long as on the capacitance-only netlist, too long for CI at every point.
+At tt and 27 C every row of the specification moves by under a tenth of its margin. At ss with both passives high at -40 C f3db falls from 0.7298 MHz to 0.7265 MHz, 11 % of its margin, and the centring row would move by more than its whole tolerance. At the crossing that binds f3db, ff at 1.62 V with both passives high at -40 C, the named runs of signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml at commit 741ff58 read 0.7214 MHz and 0.7184 MHz, 14 % of the margin. These two rows therefore run with wire resistance in signoff/lowpass_centre.toml, the unit is sized on that extraction, and signoff/lowpass.toml and signoff/lowpass_crossings.toml keep capacitance only. The common-mode benches were not run with wire resistance. The extraction with resistance holds about 15,000 resistors, and a run of the cm bench on it took several times as long as on the capacitance-only netlist, too long for CI at every point.
 
 ### Common-mode loops on the extracted netlist
 
@@ -561,4 +561,4 @@ The tests compare the model with hand figures and with a second simulation. With
 
 ## Driving conditions and views
 
-The driving conditions under which every binding row still holds with a real source and load (least Rs 546 kOhm a side, largest Cs 3.16 pF a side, DC common-mode current from 1.19 uA out of to 0.89 uA into each input, RL up to 282 kOhm, each as the datasheet rounds it toward the safe side) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The datasheet, doc/lowpass_datasheet.md, is written by `make datasheet` from named runs of the three configurations that sign lowpass off (signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml), each row at its worst over all three, and the xschem symbols under symbols/ by `make symbols`.
+The driving conditions under which every binding row still holds with a real source and load (least Rs 788 kOhm a side, largest Cs 2.47 pF a side, DC common-mode current from 1.15 uA out of to 0.89 uA into each input, RL up to 277 kOhm, each as the datasheet rounds it toward the safe side, at the corners of the study) are found by the drive study, `make drive`, in doc/lowpass_drive.md. The datasheet, doc/lowpass_datasheet.md, is written by `make datasheet` from named runs of the three configurations that sign lowpass off (signoff/lowpass.toml, signoff/lowpass_crossings.toml and signoff/lowpass_centre.toml), each row at its worst over all three, and the xschem symbols under symbols/ by `make symbols`.

@@ -82,7 +82,7 @@ make views    # the main job: every view of lowpass above, and the cells of ever
 make check    # pytest, a fresh build, the guard-ring rule, and signoff run on every configuration under signoff/ (primitives, lowpass, lowpass_crossings, lowpass_centre, lowpass_parts)
 ```
 
-`make check` takes about 20 minutes on 2 cores. The last timed `.ci/run` on a clean clone of commit e04a16c with an empty HOME, pinned to 2 cores beside other work on the machine, took 1,165 s: pytest 301 s, then the signoff runs side by side, signoff/primitives.toml 79 s, signoff/lowpass.toml 715 s, signoff/lowpass_crossings.toml 853 s, signoff/lowpass_parts.toml 39 s and signoff/lowpass_centre.toml 218 s. `make views` on a clean clone of the same commit took 5 s.
+`make check` takes about 35 minutes on 2 cores. The last timed `.ci/run` on a clean clone of commit ee91b8b with an empty HOME, pinned to 2 cores of an otherwise idle machine, took 2,007 s: pytest 425 s, then the signoff runs side by side, signoff/primitives.toml 121 s, signoff/lowpass.toml 1,250 s, signoff/lowpass_crossings.toml 1,567 s, signoff/lowpass_parts.toml 69 s and signoff/lowpass_centre.toml 312 s. `.ci/run` on a clean clone of commit bef3623, the commit before the crossing ff_low_supply_passives_high joined signoff/lowpass_crossings.toml, took 2,052 s on the same machine right after. The same run of commit e04a16c took 1,165 s on an earlier machine, so the longer time is that of the machine and not of the added crossing. `make views` on a clean clone of commit ee91b8b took 7 s.
 
 `make` alone does `make setup` and `make views`. `make cells` writes only the GDS, SPICE and LEF of every case in tests/cases. `make lowpass` writes the lowpass schematic netlist, build/spice/lowpass.spice, from its kotprim cells, and `python3 designs/lowpass/sizing.py --extracted build/extracted/lowpass.spice`, after `signoff extract signoff/lowpass_centre.toml`, sizes its capacitors on the extracted netlist with wire resistance. `make montecarlo` runs 300 mismatch samples on the schematic and on the extracted netlist, and `make drive` the drive studies of the conditions under which a source and a load keep every row, first at every corner on the extraction with capacitance only, then at the crossing that binds Rs and Cs with wire resistance ([doc/lowpass_drive.md](doc/lowpass_drive.md)), both outside CI. `make parts` draws the parts of lowpass under build/parts with designs/lowpass/layout.py, and `make lowpass` also draws the block from them (build/gds/lowpass.gds, build/block/lowpass.lef). `make lef` refreshes the committed LEF views under `lef/` after a change to the drawing. `.ci/run` does the same set-up, runs `make check` and prints `signoff/pending`.
 

@@ -64,7 +64,7 @@ As a first-order check of the Rs limit, Rs lowers Q by the fraction 1/(gm Rs), a
 
 The outputs were held at vo instead of 0.9 V, with the ideal source and no load resistance. Going down, the three gains fail first at every condition. Going up, no row fails below the supply, and the first to fail is the supply current, which turns negative.
 
-The datasheet gives the least and the greatest level at every corner. The greatest lies above the supply by these amounts at -40 C, where it is least:
+The datasheet gives the least and the greatest level at every corner. In the study with capacitance only of commit 46066b0 the greatest lies above the supply by these amounts at -40 C, where it is least:
 
 | Corner | Supply (V) | greatest vo over the supply (V) |
 |---|---|---|

@@ -244,7 +244,7 @@ The LEF size, 358.170 um by 167.835 um, is the box of everything drawn, whose lo
 | faults | 7 of 7 caught (the four of the block and the three of the model) |
 | spec | every binding row met at the specification's 9 points and at every crossing of signoff/lowpass_crossings.toml and temperature on the extracted netlist; f3db_centre 0.9893 MHz and f3db_binding_crossing 0.7184 MHz (ff at 1.62 V with both passives high, -40 C) with wire resistance; the area stretch row missed at 60,113 um2 |
 
-The worst figures of the crossings moved little from the two-column floorplan: f3db 0.7295 MHz at ss with both passives high and -40 C (0.7298 MHz before), the supply 46.74 uA, cm_step_y_overshoot 3.412 mV (3.208 mV) and vdd_step_input_overshoot 4.483 mV (3.295 mV), both at the points of the table of orders above. The crossing ff at 1.62 V with both passives high, which the two-column floorplan's runs did not hold, reads the least f3db, 0.7214 MHz at -40 C. f3db_spread reads 3.73 % over its 30 samples, within 5 %; lp_rcm's 32 segments and the new floorplan's device order give the samples other draws. The datasheet gives every row's worst.
+At the crossings that the two-column floorplan's runs held too, the worst figures moved little: f3db 0.7295 MHz at ss with both passives high and -40 C (0.7298 MHz before), the supply 46.74 uA, cm_step_y_overshoot 3.412 mV (3.208 mV) and vdd_step_input_overshoot 4.483 mV (3.295 mV), both at the points of the table of orders above. The crossing ff at 1.62 V with both passives high, which the two-column floorplan's runs did not hold, reads the least f3db, 0.7214 MHz at -40 C. f3db_spread reads 3.73 % over its 30 samples, within 5 %; lp_rcm's 32 segments and the new floorplan's device order give the samples other draws. The datasheet gives every row's worst.
 
 The wiring capacitance of the block's nodes, from signoff's extracted netlist of the lowpass run at 51c18a2 by `python3 designs/lowpass/wiring.py`, against the first drawing of the floorplan of two axes (commit 8c9fef1, lp_bias as before and the unit of 9.245 um) and the two-column floorplan (the run of the re-centring commit, below):
 
